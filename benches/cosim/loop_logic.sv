@@ -1,0 +1,111 @@
+`timescale 1ns/1ps
+
+module loop_logic (
+  input  logic [4:0]  in_vec,
+  output logic [21:0] out_vec
+);
+
+  logic        ck16, d32, bit_wb, bit_t, rst_n;
+  logic        bus_sel, bus_we;
+  logic [3:0]  bus_addr;
+  logic [15:0] bus_wdata;
+  logic [15:0] bus_rdata;
+  logic [4:0]  band;
+  logic [9:0]  fine;
+  logic        demod_pre, cmp_ck, bias_en, out_en, div_rst_n;
+  logic        locked, holdover, cal_fail;
+
+  assign {ck16, d32, bit_wb, bit_t, rst_n} = in_vec;
+
+  assign out_vec = {band, fine, demod_pre, cmp_ck, bias_en, out_en, div_rst_n,
+                    dut.full, dut.update};
+
+  illorc_logic dut (
+    .ck16      (ck16),
+    .rst_n     (rst_n),
+    .ref_clk   (1'b0),
+    .d32       (d32),
+    .bit_wb    (bit_wb),
+    .bit_t     (bit_t),
+    .bus_sel   (bus_sel),
+    .bus_we    (bus_we),
+    .bus_addr  (bus_addr),
+    .bus_wdata (bus_wdata),
+    .band      (band),
+    .fine      (fine),
+    .demod_pre (demod_pre),
+    .cmp_ck    (cmp_ck),
+    .bias_en   (bias_en),
+    .out_en    (out_en),
+    .div_rst_n (div_rst_n),
+    .locked    (locked),
+    .holdover  (holdover),
+    .cal_fail  (cal_fail),
+    .bus_rdata (bus_rdata)
+  );
+
+  task automatic bus_write(input logic [3:0] addr, input logic [15:0] data);
+    @(posedge ck16);
+    bus_sel   <= 1'b1;
+    bus_we    <= 1'b1;
+    bus_addr  <= addr;
+    bus_wdata <= data;
+    @(posedge ck16);
+    bus_sel   <= 1'b0;
+    bus_we    <= 1'b0;
+  endtask
+
+  // preset writes
+  initial begin : preset
+    integer file, count, value;
+    integer presets [0:5];
+
+    bus_sel   = 1'b0;
+    bus_we    = 1'b0;
+    bus_addr  = 4'h0;
+    bus_wdata = 16'h0000;
+
+    file = $fopen("preset.txt", "r");
+    if (file == 0)
+      $fatal(1, "loop_logic: preset.txt not found");
+    for (int i = 0; i < 6; i++) begin
+      count = $fscanf(file, "%d", value);
+      if (count != 1)
+        $fatal(1, "loop_logic: preset.txt holds fewer than six values");
+      presets[i] = value;
+    end
+    $fclose(file);
+
+    // a bench that never pulls rst_n low leaves every flop unknown
+    @(posedge rst_n);
+    repeat (4) @(posedge ck16);
+
+    bus_write(4'h1, 16'(presets[0]));
+    bus_write(4'h2, 16'(presets[1]));
+    bus_write(4'h3, 16'(presets[2]));
+    bus_write(4'h4, 16'(presets[3]));
+    bus_write(4'h5, 16'(presets[4]));
+    bus_write(4'h0, 16'(presets[5]));
+    bus_write(4'h0, 16'(presets[5]) | 16'h0001);
+  end
+
+  // update trace
+  initial begin : trace
+    integer file;
+    real    stamp;
+
+    file = $fopen("logic_trace.txt", "w");
+    forever begin
+      @(posedge ck16);
+      if (dut.update === 1'b1) begin
+        stamp = $realtime;
+
+        // the serial multiply puts the new fine code 19 edges after the strobe
+        repeat (20) @(posedge ck16);
+        $fdisplay(file, "%0.3f %0d %0d %0d", stamp, dut.cnt, dut.error, fine);
+        $fflush(file);
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,147 @@
+phasegen testbench
+.param fck=16e6
+.param tck={1/fck}
+
+* supplies
+vdd vdd 0 {vdd}
+vdd_pg vdd_pg 0 {vdd}
+vss vss 0 0
+
+* ck16, d32 and demod_pre through kit buffers, both data edges after the same ck16 edge
+vck ck_src 0 pulse(0 {vdd} {0.25*tck} 150p 150p {0.5*tck-150p} {tck})
+xck_buf ck_src vss vss vdd vdd ck16 sky130_fd_sc_hd__buf_2
+cw_ck16_other ck16 vss 25f
+vd32 d32_src 0 pulse(0 {vdd} {8.25*tck+1n} 150p 150p {16*tck-150p} {32*tck})
+xd32_buf d32_src vss vss vdd vdd d32 sky130_fd_sc_hd__buf_2
+c_d32_other d32 vss 15f
+vdm dm_src 0 pulse(0 {vdd} {8.25*tck+0.5n} 150p 150p {16*tck-150p} {32*tck})
+xdm_buf dm_src vss vss vdd vdd demod_pre sky130_fd_sc_hd__buf_2
+
+xdut ck16 d32 demod_pre drive_p drive_n demod demod_n vdd_pg vss phasegen
+
+* wien bridge arms, with wire and resistor-body capacitance at the drive pins
+r_sp drive_p mid_p 64k
+c_sp mid_p out_p 5p
+r_gp out_p vss 64k
+c_gp out_p vss 5p
+c_wp drive_p vss 200f
+r_sn drive_n mid_n 64k
+c_sn mid_n out_n 5p
+r_gn out_n vss 64k
+c_gn out_n vss 5p
+c_wn drive_n vss 200f
+
+* pdsm chopper gates
+c_dm demod vss 50f
+c_dmn demod_n vss 50f
+
+* start both slaves in the state that d32 low gives, to avoid a metastable operating point
+.ic v(xdut.s_dr)={vdd} v(xdut.s_dm)={vdd}
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+set smax = -1e9
+set smin = 1e9
+set fmax = -1e9
+set fmin = 1e9
+foreach t -40 27 85
+  foreach v 1.71 1.8 1.89
+    alterparam vdd=$v
+    reset
+    option temp=$t
+    tran 1n 1.7u 0 50p
+    let vh = $v/2
+    meas tran t_dp when v(drive_p)=$&vh rise=1 td=0.3u
+    meas tran t_dm when v(demod)=$&vh rise=1 td=0.3u
+    meas tran t_dpf when v(drive_p)=$&vh fall=1 td=0.3u
+    meas tran t_dmf when v(demod)=$&vh fall=1 td=0.3u
+    let skew = (t_dp-t_dm)*1e12
+    let skew_fall = (t_dpf-t_dmf)*1e12
+    echo "skew at $t C, $v V: rising $&skew ps, falling $&skew_fall ps"
+    if skew gt $smax
+      set smax = $&skew
+    end
+    if skew lt $smin
+      set smin = $&skew
+    end
+    if skew_fall gt $fmax
+      set fmax = $&skew_fall
+    end
+    if skew_fall lt $fmin
+      set fmin = $&skew_fall
+    end
+    if $v = 1.8
+      if $t = -40
+        let phasegen_skew_cold_ps = skew
+        print phasegen_skew_cold_ps
+      end
+      if $t = 85
+        let phasegen_skew_hot_ps = skew
+        print phasegen_skew_hot_ps
+      end
+    end
+    if $t = 27
+      if $v = 1.71
+        let phasegen_skew_low_ps = skew
+        print phasegen_skew_low_ps
+      end
+      if $v = 1.89
+        let phasegen_skew_high_ps = skew
+        print phasegen_skew_high_ps
+      end
+      if $v = 1.8
+        meas tran t_dn when v(drive_n)=$&vh fall=1 td=0.3u
+        let phasegen_skew_ps = skew
+        let phasegen_skew_fall_ps = skew_fall
+        let phasegen_pn_skew_ps = (t_dp-t_dn)*1e12
+        meas tran dp_rise trig v(drive_p) val=0.18 td=0.3u rise=1 targ v(drive_p) val=1.62 rise=1 td=0.3u
+        meas tran dm_rise trig v(demod) val=0.18 td=0.3u rise=1 targ v(demod) val=1.62 rise=1 td=0.3u
+        let drive_rise_ps = dp_rise*1e12
+        let demod_rise_ps = dm_rise*1e12
+        print phasegen_skew_ps phasegen_skew_fall_ps phasegen_pn_skew_ps drive_rise_ps demod_rise_ps
+      end
+    end
+  end
+end
+let phasegen_skew_drift_ps = $smax - $smin
+let phasegen_skew_fall_drift_ps = $fmax - $fmin
+print phasegen_skew_drift_ps phasegen_skew_fall_drift_ps
+
+* power over the third drive period, total and into the bridge
+alterparam vdd=1.8
+reset
+option temp=27
+tran 1n 7u
+meas tran vsup avg v(vdd) from=0 to=7u
+let vh = vsup/2
+meas tran t_hi_edge when v(drive_p)=$&vh rise=3
+meas tran t_lo_edge when v(drive_p)=$&vh fall=3
+let t_hi = t_hi_edge + 5n
+let t_lo = t_lo_edge + 5n
+meas tran v_hi find v(drive_p) at=$&t_hi
+meas tran m_hi find v(mid_p) at=$&t_hi
+let i_hi = (v_hi - m_hi)/64k
+meas tran v_lo find v(drive_p) at=$&t_lo
+meas tran m_lo find v(mid_p) at=$&t_lo
+let i_lo = (v_lo - m_lo)/64k
+let drive_rout_high_ohm = (vsup - v_hi)/i_hi
+let drive_rout_low_ohm = -v_lo/i_lo
+print drive_rout_high_ohm drive_rout_low_ohm
+meas tran t0 when v(drive_p)=$&vh rise=2
+let t1 = t0 + 32/16e6
+meas tran i_pg avg i(vdd_pg) from=$&t0 to=$&t1
+let i_p = (v(drive_p) - v(mid_p))/64e3
+let i_n = (v(drive_n) - v(mid_n))/64e3
+let i_arm = (i_p + abs(i_p) + i_n + abs(i_n))/2
+let q_arm = integ(i_arm)
+meas tran q0 find q_arm at=$&t0
+meas tran q1 find q_arm at=$&t1
+let phasegen_power_uw = -i_pg*vsup*1e6
+let phasegen_bridge_uw = (q1-q0)/(t1-t0)*vsup*1e6
+let phasegen_core_uw = phasegen_power_uw - phasegen_bridge_uw
+print phasegen_power_uw phasegen_bridge_uw phasegen_core_uw
+wrdata phasegen_tt.txt v(ck16) v(d32) v(demod_pre) v(drive_p) v(drive_n) v(demod) v(demod_n) v(out_p) v(out_n)
+.endc
+.end

@@ -1,0 +1,89 @@
+ring frequency over temperature at a fixed band and code
+
+.param band=15 code=512
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+* bias on its own supply source, other outputs in diode loads
+vbias vddbias 0 {vdd}
+xbias en istarve idac ipdsm itsense vddbias 0 bias
+xpdsmload ipdsm ipdsm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtsenseload itsense itsense 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* band and code bits through kit buffers
+vb4 bin4 0 {vdd*(floor(band/16)-2*floor(band/32))}
+vb3 bin3 0 {vdd*(floor(band/8)-2*floor(band/16))}
+vb2 bin2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vb1 bin1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vb0 bin0 0 {vdd*(band-2*floor(band/2))}
+xbb4 bin4 0 0 vdd vdd band4 sky130_fd_sc_hd__buf_2
+xbb3 bin3 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
+xbb2 bin2 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
+xbb1 bin1 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
+xbb0 bin0 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
+vf9 fin9 0 {vdd*(floor(code/512)-2*floor(code/1024))}
+vf8 fin8 0 {vdd*(floor(code/256)-2*floor(code/512))}
+vf7 fin7 0 {vdd*(floor(code/128)-2*floor(code/256))}
+vf6 fin6 0 {vdd*(floor(code/64)-2*floor(code/128))}
+vf5 fin5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vf4 fin4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vf3 fin3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vf2 fin2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vf1 fin1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vf0 fin0 0 {vdd*(code-2*floor(code/2))}
+xbf9 fin9 0 0 vdd vdd fine9 sky130_fd_sc_hd__buf_2
+xbf8 fin8 0 0 vdd vdd fine8 sky130_fd_sc_hd__buf_2
+xbf7 fin7 0 0 vdd vdd fine7 sky130_fd_sc_hd__buf_2
+xbf6 fin6 0 0 vdd vdd fine6 sky130_fd_sc_hd__buf_2
+xbf5 fin5 0 0 vdd vdd fine5 sky130_fd_sc_hd__buf_2
+xbf4 fin4 0 0 vdd vdd fine4 sky130_fd_sc_hd__buf_2
+xbf3 fin3 0 0 vdd vdd fine3 sky130_fd_sc_hd__buf_2
+xbf2 fin2 0 0 vdd vdd fine2 sky130_fd_sc_hd__buf_2
+xbf1 fin1 0 0 vdd vdd fine1 sky130_fd_sc_hd__buf_2
+xbf0 fin0 0 0 vdd vdd fine0 sky130_fd_sc_hd__buf_2
+
+* oscillator on its own supply source
+vring vddring 0 {vdd}
+xdac idac fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ifine vddring 0 fine_dac
+xring istarve ifine band4 band3 band2 band1 band0 ck16 vddring 0 ring
+
+* ck16 load: div32, phasegen, outbuf and wire, then one kit inverter
+cload ck16 0 30f
+xckinv ck16 0 0 vdd vdd cknot sky130_fd_sc_hd__inv_1
+
+* The dc operating point is the ring's metastable point, so one stage is kicked.
+.ic v(xring.n1)=0 v(xring.n2)=1.8
+
+.control
+set temps = ( -40 27 85 )
+foreach t $temps
+  reset
+  option temp = $t
+  tran 1n 1u
+  meas tran tfirst when v(ck16)=0.9 rise=2
+  meas tran tsecond when v(ck16)=0.9 rise=3
+  meas tran tlast when v(ck16)=0.9 rise=last
+  let periods = floor((tlast - tfirst) / (tsecond - tfirst) + 0.5)
+  let freq = periods / (tlast - tfirst)
+  if $t = -40
+    set fcold = $&freq
+  end
+  if $t = 27
+    set froom = $&freq
+  end
+  if $t = 85
+    set fhot = $&freq
+  end
+end
+let ring_f_m40_mhz = $fcold / 1e6
+let ring_f_27_mhz = $froom / 1e6
+let ring_f_85_mhz = $fhot / 1e6
+let deviation = abs(vector(2) * 0 + ($fcold - $froom))
+let deviation[1] = abs($fhot - $froom)
+let ring_drift_pct = vecmax(deviation) / $froom * 100
+let ring_vdd = v(vdd)[0]
+print ring_f_m40_mhz ring_f_27_mhz ring_f_85_mhz ring_drift_pct ring_vdd
+.endc
+
+.end

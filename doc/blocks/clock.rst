@@ -1,0 +1,155 @@
+Clock path
+==========
+
+The clock path takes ck16 from the ring to three places: the divider chain that makes the 500 kHz bridge drive, the retiming flops that set the drive and demodulation edges, and the output buffer. The three blocks are ``div32``, ``phasegen`` and ``outbuf`` in ``blocks/``. Every device is a regular-threshold core transistor. No nfet_01v8_lvt is used, because the regular device divides correctly at 32 MHz at the slow corner.
+
+Divider
+-------
+
+``div32`` is a ripple chain of five true single-phase clock (TSPC) divide-by-2 stages. Each stage is the nine-transistor positive-edge flop with its inverted output fed back as data, so it toggles on every rising edge of its clock. The dynamic output node drives a small inverter and then an output inverter, and the output clocks the next stage. d32 therefore rises on the first ck16 rising edge after reset and has a 50% duty cycle.
+
+The reset acts on all three dynamic nodes of every stage. While rst_n is low, the first node is held low with its pull-up stack cut, the second node is held high and the output node is held low, so every output is low and the later stages see no clock. None of these devices fights a clocked device. After rst_n rises, the first node can only charge while the stage clock is low, so a release during a high clock phase waits for the next rising edge and no partial toggle is possible. A local inverter makes the active-high reset for all 15 reset gates.
+
+The evaluate stacks use 0.84 µm devices. The output node of the last stage holds its level for up to 670 ns at 12 MHz, which the junction leakage at 85 °C allows. d32 rises 1.06 ns after its ck16 edge at tt (1.35 ns slow), well inside the 33 ns period at 30 MHz, so phasegen and the logic sample it one edge later with ample setup and hold.
+
+Retiming flops
+--------------
+
+``phasegen`` holds two identical static master-slave flops built from transmission gates, each with its own clock inverter. Static flops are used instead of TSPC because a TSPC output dips at a clock edge when its data stays high, and such a dip would reach the bridge drive. The keepers are clocked, so they never fight the data path. The slave gives complementary nodes, and each of the four outputs is buffered by the same three-inverter chain (0.6/1.5, 3/7.5 and 16/40 µm n/p widths).
+
+The demodulation outputs use the drive chain unchanged, although they drive only 50 fF. With identical chains, the drive-to-demod skew depends only on the final stage's output resistance times the load difference, which is small and tracks temperature and supply. The final stage has about 82 Ω high and 47 Ω low at tt, so a ±5% supply change moves the bridge's 64 kΩ series arm by under 0.01%.
+
+drive_n switches about 25 ps after drive_p (benches/phasegen.sp, tt) because it comes from the inverted slave node. The demod pair is built the same way, and the constant offset is removed by the trim.
+
+Output buffer
+-------------
+
+``outbuf`` is a NAND2 of in and en followed by three inverters, so clk_out follows in and is held low while en is low. The NAND presents about 2 fF to ck16. The final inverter (12/36 µm) is driven at a fanout of about 20 to keep the taper's own switched capacitance small, because the 2 pF load alone takes about 104 µW at 16 MHz. The gate is not glitch-free by itself, so en must change only while in is low, which the logic's clock gate provides.
+
+Testbenches
+-----------
+
+Each bench feeds ck16 from a pulse source with 150 ps edges through sky130_fd_sc_hd__buf_2, with 25 fF for the other ck16 loads. Logic inputs are loaded by sky130_fd_sc_hd__inv_1 and logic outputs are driven through sky130_fd_sc_hd__buf_2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Deck
+     - Set-up and figures
+   * - benches/div32.sp
+     - Reset for three ck16 cycles, then four transients at 16, 30, 12 and 32 MHz. d32 is loaded by the phasegen block, 10 fF for the tsense clock input and a kit inverter. div32_ok is 1 when the d32, d16 and d2 periods are 32, 16 and 2 ck16 periods and d32 stayed low during reset, at both 16 and 30 MHz. div32_power_uw is the divider's own supply over two d32 periods at 16 MHz.
+   * - benches/phasegen.sp
+     - d32 and demod_pre rise 1 ns and 0.5 ns after the same ck16 edge. Each drive output sees a Wien arm (64 kΩ and 5 pF in series into 64 kΩ parallel with 5 pF) and 200 fF for wire and resistor body, and each demod output sees 50 fF. The skew (drive_p rising minus demod rising at half supply) is taken at -40, 27 and 85 °C and at 1.71, 1.8 and 1.89 V, all nine pairs, and phasegen_skew_drift_ps is its spread. Power is taken over the third drive period at 27 °C and 1.8 V, and phasegen_bridge_uw is the part that flows into the two bridge arms.
+   * - benches/outbuf.sp
+     - 16 MHz into 2 pF, with en dropped after 30 cycles to check that clk_out stays low. Rise and fall are 10 to 90%.
+
+Results
+-------
+
+All figures are from schematic simulation with junction areas and the cw wire estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (benches/div32.sp)
+     - tt
+     - slow
+     - fast
+   * - div32_ok (16 and 30 MHz)
+     - 1
+     - 1
+     - 1
+   * - divides correctly at 12 and 32 MHz
+     - yes
+     - yes
+     - yes
+   * - div32_power_uw at 16 MHz
+     - 1.62
+     - 1.57
+     - 1.71
+   * - d32 delay from ck16 at 16 MHz (ps)
+     - 1058
+     - 1354
+     - 828
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure (benches/phasegen.sp, tt)
+     - Value
+   * - skew at 27 °C, 1.8 V (ps)
+     - 30.0
+   * - skew at -40 °C and 85 °C, 1.8 V (ps)
+     - 26.0 and 30.6
+   * - skew at 1.71 V and 1.89 V, 27 °C (ps)
+     - 31.1 and 29.4
+   * - phasegen_skew_drift_ps, rising, nine pairs
+     - 6.4
+   * - falling-edge skew drift, nine pairs (ps)
+     - 7.0
+   * - drive_p rise, 10 to 90% (ps)
+     - 102
+   * - drive output resistance, high and low (Ω)
+     - 82 and 47
+   * - phasegen_power_uw, total
+     - 12.55
+   * - of which into the bridge arms (µW)
+     - 10.80
+   * - flops and buffers (µW)
+     - 1.75
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (benches/outbuf.sp)
+     - tt
+     - slow
+     - fast
+   * - outbuf_power_uw
+     - 111.8
+     - 101.1
+     - 123.0
+   * - outbuf_rise_ps
+     - 648
+     - 755
+     - 555
+   * - outbuf_fall_ps
+     - 593
+     - 742
+     - 414
+   * - outbuf_duty_pct
+     - 50.0
+     - 50.1
+     - 50.0
+   * - delay from ck16 (ps)
+     - 521
+     - 642
+     - 426
+
+At tt, div32 and the phasegen flops and buffers take 3.4 µW against their 40 µW budget. The 10.8 µW into the bridge arms belongs to the Wien drive budget. outbuf takes 111.8 µW against 125 µW.
+
+The phasegen bench has been run at tt only. Its skew sweep covers temperature and supply on the tt models, and it must still be run at the slow and fast corners.
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First phasegen: falling-edge skew spread from 38 to 89 ps over the nine temperature and supply pairs (benches/phasegen.sp, tt, 1 ns maximum step).
+     - The demod chains were scaled down for their 50 fF load, so the two paths mixed rise and fall delays in different proportions.
+     - The same chain drives all four outputs. The spread fell to 7 ps.
+   * - phasegen bench: the first skew at 27 °C and 1.8 V was measured at 0 s.
+     - The slave latch started at a metastable operating point, so demod crossed half supply at the start.
+     - Both slave nodes get an initial condition, and every edge is measured after 0.3 µs.
+   * - phasegen bench: the transient stopped at 203 ns with a time step too small, with a 40 ps maximum step.
+     - A pulse-source breakpoint fell at a step boundary.
+     - The maximum step is 50 ps.

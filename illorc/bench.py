@@ -1,0 +1,339 @@
+"""Benches model and loop: python3 -m illorc.bench model|loop.
+
+Every figure printed here comes from a simulation of this run at the corner
+that signoff (or ILLORC_CORNER) names.  A failed simulation, an unparsed log
+or a missing trace raises, so the command exits non-zero.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+ROOT = spice.ROOT
+KIT = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]
+ALL_BANDS = list(range(32))
+EDGE_CODES = [0, 512, 1023]
+MID_CODE = 512
+FIT_CODES = [0, 128, 256, 384, 448, 512, 576, 640, 768, 896, 1023]
+
+F_OUT = 16e6
+SINC_FULL = 32768
+KMU = 1.7
+LOOP_GAIN = 0.12
+PRESET_OFFSET = -0.002
+UPDATE = 64e-6
+
+
+def say(name, value, fmt="{:.6g}"):
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def note(text):
+    print(f"# {text}", flush=True)
+
+
+# tuning sweep
+
+def set_list(text, marker, values):
+    """Replace the list on the line below a '* band list' or '* code list' marker."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        if line.strip().lower() == f"* {marker} list":
+            target = lines[i + 1]
+            m = re.match(r"^(.*?\(\s*)[-0-9\s]+(\s*\).*)$", target)
+            if not m:
+                raise spice.SimulationError(f"unexpected {marker} list line: {target}")
+            lines[i + 1] = m.group(1) + " ".join(str(v) for v in values) + " " + m.group(2).lstrip()
+            return "\n".join(lines) + "\n"
+    raise spice.SimulationError(f"benches/ring.sp has no '* {marker} list' marker")
+
+
+def tuning(bands, codes, tag):
+    text = (ROOT / "benches" / "ring.sp").read_text()
+    text = set_list(set_list(text, "band", bands), "code", codes)
+    folder = spice.run_folder(tag)
+    deck = folder / "ring.sp"
+    deck.write_text(text)
+    path = spice.assemble(deck, folder, kit=KIT)
+    _, log, cpu = spice.run(path, folder)
+    table = measure.parse_tune_lines(log)
+    missing = [(b, c) for b in bands for c in codes if (b, c) not in table]
+    if missing:
+        raise spice.SimulationError(f"tuning sweep gave no frequency for {missing[:4]}")
+    return table, cpu
+
+
+def band_for(table, f_target):
+    """Band whose mid-code frequency lies nearest f_target."""
+    bands = sorted(b for b, c in table if c == MID_CODE)
+    if not bands:
+        raise spice.SimulationError("the tuning sweep has no mid-code points")
+    return min(bands, key=lambda b: abs(np.log(table[(b, MID_CODE)] / f_target)))
+
+
+def code_for(codes, freqs, f_target):
+    if not (freqs[0] < f_target < freqs[-1]) or np.any(np.diff(freqs) <= 0):
+        raise spice.SimulationError("fine sweep is not monotonic around the target")
+    return float(np.interp(f_target, freqs, codes))
+
+
+# model bench
+
+def model():
+    name, vdd, temp = spice.corner_settings()
+    table, cpu = tuning(ALL_BANDS, EDGE_CODES, "model_tuning")
+    figures = measure.dco_table_figures(table)
+    note(f"tuning sweep at {name}, {vdd} V, {temp} C: {len(table)} points, cpu {cpu:.0f} s")
+    for key in ["dco_fmin_mhz", "dco_fmax_mhz", "dco_overlap_pct"]:
+        say(key, figures[key])
+    say("dco_step_max_pct", figures["dco_step_max_pct"])
+
+
+# closed loop
+
+def compile_logic(folder):
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    sources.append(str(ROOT / "benches" / "cosim" / "loop_logic.sv"))
+    with open(folder / "iverilog.log", "w") as log:
+        subprocess.run(["iverilog", "-g2012", "-o", str(folder / "loop_logic.vvp")] + sources,
+                       check=True, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def write_presets(folder, band, code, phase_sel, target, k_i):
+    """Register presets for the logic wrapper; it sets loop_en after writing them.
+
+    An open-loop run passes k_i = 0, which holds the code where it was preset.
+    """
+    control = 0b1110
+    (folder / "preset.txt").write_text(
+        f"{band}\n{int(round(code))}\n{phase_sel}\n{target}\n{k_i}\n{control}\n")
+
+
+def read_trace(folder):
+    path = folder / "logic_trace.txt"
+    if not path.exists():
+        raise spice.SimulationError(f"the logic wrote no trace in {folder}")
+    rows = []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if len(parts) != 4:
+            raise spice.SimulationError(f"unparsed trace line in {path}: {line!r}")
+        rows.append([float(p) for p in parts])
+    if len(rows) < 4:
+        raise spice.SimulationError(f"the logic trace in {folder} holds {len(rows)} updates")
+    return np.array(rows)
+
+
+def fit_include(folder, codes, freqs):
+    points = ", ".join(f"{c:g}, {f / 1e6:.7f}" for c, f in zip(codes, freqs))
+    (folder / "dco.spice").write_text(f"bctl ctl 0 v=pwl(v(code), {points})\n")
+
+
+def initial_conditions(folder, pdsm, f_start):
+    """PDSM integrators near their lock voltages, and the oscillator already running."""
+    lines = [f".ic v(xpdsm.{node})={value:.6g}" for node, value in pdsm.items()]
+    lines.append(f".ic v(ctl)={f_start / 1e6:.6f}")
+    (folder / "ic.spice").write_text("\n".join(lines) + "\n")
+
+
+def settle_deck(tag, band, codes, freqs, code, phase_sel, target, k_i, f_open, t_stop, pdsm):
+    """Settling deck: behavioural oscillator fitted at the corner, or held at f_open."""
+    folder = spice.run_folder(tag)
+    compile_logic(folder)
+    write_presets(folder, band, code, phase_sel, target, k_i)
+    if f_open:
+        (folder / "dco.spice").write_text(f"bctl ctl 0 v={f_open / 1e6:.9f}\n")
+    else:
+        fit_include(folder, codes, freqs)
+    f_start = f_open or float(np.interp(code, codes, freqs))
+    initial_conditions(folder, pdsm, f_start)
+    params = dict(t_stop=f"{t_stop:.6g}", t_max="20n", t_reset="0.5u",
+                  div_delay="0.3n", retime_delay="0.25n", edge="0.3n", r_drive="300")
+    path = spice.assemble(ROOT / "benches" / "settle.sp", folder, kit=KIT, params=params)
+    return folder, path
+
+
+def settle_results(folder):
+    return read_trace(folder), measure.read_wrdata(folder / "settle.dat")
+
+
+PDSM_STATE = ["int1p", "int1n", "int2p", "int2n"]
+PHASE_SEL = {"tt": 7, "slow": 7, "fast": 7}
+OPEN_UPDATES = 9
+SETTLE_UPDATES = 30
+REFERENCE_CYCLES = 10
+DRIVE = 32 / F_OUT
+FAST_STEP = 1.12
+
+
+def pdsm_start(vdd):
+    return {node: vdd / 2 for node in PDSM_STATE}
+
+
+def open_loop(band, code, phase_sel, vdd):
+    """Density at exactly 16 MHz, with the loop held (K_I = 0)."""
+    t_stop = OPEN_UPDATES * UPDATE + 5e-6
+    folder, path = settle_deck("loop_open", band, None, None, code, phase_sel, SINC_FULL // 2,
+                               0, F_OUT, t_stop, pdsm_start(vdd))
+    _, _, cpu = spice.run(path, folder)
+    trace, wave = settle_results(folder)
+    counts = trace[-5:, 1]
+    if trace.shape[0] < OPEN_UPDATES - 1:
+        raise spice.SimulationError(f"the open-loop run gave {trace.shape[0]} counts")
+    state = {node: float(wave[f"v(xpdsm.{node})"][-1]) for node in PDSM_STATE}
+    return counts.mean() / SINC_FULL, counts.std() / SINC_FULL, cpu, state
+
+
+def settled(wave, trace, vdd):
+    """Mean frequency over the last four updates, from the drive's period."""
+    t = wave["time"]
+    t_stop = trace[-1, 0] * 1e-9
+    f_drive = measure.settled_frequency(t, wave["v(drive_p)"], vdd / 2, t_stop, 4 * UPDATE)
+    return 32 * f_drive
+
+
+def transistor_deck(tag, band, code, phase_sel, target, k_i, pdsm):
+    """Every block on transistors, started in lock, for ten reference cycles."""
+    folder = spice.run_folder(tag)
+    compile_logic(folder)
+    write_presets(folder, band, code, phase_sel, target, k_i)
+    lines = [f".ic v(xtop.xpdsm.{node})={value:.6g}" for node, value in pdsm.items()]
+    lines.append(".ic v(xtop.xring.n1)=0")
+    (folder / "ic.spice").write_text("\n".join(lines) + "\n")
+    t_start = 1.5e-6
+    params = dict(t_stop=f"{t_start + (REFERENCE_CYCLES + 1.5) * DRIVE:.6g}", t_step="0.5n",
+                  t_max="1.25n", t_reset="0.2u")
+    path = spice.assemble(ROOT / "benches" / "loop.sp", folder, kit=KIT, params=params,
+                          includes=[ROOT / "blocks" / "illorc.sp"])
+    return folder, path
+
+
+def run_parallel(decks):
+    """Run prepared decks side by side, one ngspice thread each."""
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        futures = {tag: pool.submit(spice.run, path, folder) for tag, (folder, path) in decks.items()}
+        return {tag: future.result() for tag, future in futures.items()}
+
+
+def reference_cycles(wave, vdd):
+    """Counts, bits and frequency over the last ten whole drive periods."""
+    t = wave["time"]
+    level = vdd / 2
+    counts = measure.edges_per_period(t, wave["v(ck16)"], wave["v(d32)"], level)
+    counts = counts[-REFERENCE_CYCLES:]
+    bits = measure.sample_at_edges(t, wave["v(cmp_ck)"], wave["v(bit_wb)"], level, "fall")
+    bits = bits[-REFERENCE_CYCLES:]
+    d32_rises = measure.crossings(t, wave["v(d32)"], level, "rise")
+    t0, t1 = d32_rises[-REFERENCE_CYCLES - 1], d32_rises[-1]
+    f_ck16 = measure.frequency(t, wave["v(ck16)"], level, t0, t1)
+    power = measure.mean_power(t, wave["i(vdd)"], vdd, t0, t1)
+    return counts, bits, f_ck16, power
+
+
+def loop():
+    name, vdd, temp = spice.corner_settings()
+
+    # tuning and the oscillator fit
+    coarse, _ = tuning(ALL_BANDS, [MID_CODE], "loop_tuning")
+    band = band_for(coarse, F_OUT)
+    fine_table, _ = tuning([band], FIT_CODES, "loop_fit")
+    codes = np.array(FIT_CODES, float)
+    freqs = np.array([fine_table[(band, c)] for c in FIT_CODES])
+    code_lock = code_for(codes, freqs, F_OUT)
+    code_preset = code_for(codes, freqs, F_OUT * (1 + PRESET_OFFSET))
+    kdco = measure.kdco_ppm(fine_table, band) * 1e-6
+    k_i = int(round(64 * LOOP_GAIN / (kdco * 32 * KMU)))
+    note(f"{name}: band {band}, code {code_lock:.1f} gives 16 MHz, preset {code_preset:.1f}, "
+         f"K_DCO {kdco * 1e6:.1f} ppm/LSB, K_I {k_i / 64:.2f}")
+    say("loop_band", band)
+    say("loop_kdco_ppm", kdco * 1e6)
+
+    # target density at 16 MHz, the open-loop end state being the lock state
+    phase_sel = PHASE_SEL[name]
+    for _ in range(3):
+        dens, spread, cpu_o, state = open_loop(band, round(code_lock), phase_sel, vdd)
+        note(f"open loop at 16 MHz, phase_sel {phase_sel}: density {dens:.4f} "
+             f"(spread of the last counts {spread:.4f}), cpu {cpu_o:.0f} s")
+        if 0.3 <= dens <= 0.7:
+            break
+        phase_sel += 1 if dens < 0.3 else -1
+    else:
+        raise spice.SimulationError("no phase_sel puts the 16 MHz density inside 0.3 to 0.7")
+    target = int(round(dens * SINC_FULL))
+    f_target = F_OUT * (1 + (target / SINC_FULL - dens) / KMU)
+    say("loop_phase_sel", phase_sel)
+    say("loop_target_density", target / SINC_FULL)
+
+    # settling run beside ten reference cycles on transistors, in lock and one step fast
+    fast_band = min(range(band + 1),
+                    key=lambda b: abs(coarse[(b, MID_CODE)] / coarse[(band, MID_CODE)] - FAST_STEP))
+    t_stop = SETTLE_UPDATES * UPDATE + 5e-6
+    decks = {
+        "loop_settle": settle_deck("loop_settle", band, codes, freqs, code_preset, phase_sel,
+                                   target, k_i, None, t_stop, state),
+        "loop_transistor": transistor_deck("loop_transistor", band, round(code_lock),
+                                           phase_sel, target, k_i, state),
+        "loop_transistor_fast": transistor_deck("loop_transistor_fast", fast_band,
+                                                round(code_lock), phase_sel, target, k_i, state),
+    }
+    results = run_parallel(decks)
+    for tag, (figures, _, cpu) in results.items():
+        steps = figures.get("steps", float("nan"))
+        note(f"{tag}: cpu {cpu:.0f} s, {steps:.0f} steps, {1e3 * cpu / steps:.2f} ms a step")
+        say(f"{tag}_cpu_s", cpu)
+        say(f"{tag}_ms_per_step", 1e3 * cpu / steps)
+
+    trace, wave = settle_results(decks["loop_settle"][0])
+    f_settled = settled(wave, trace, vdd)
+    lock_ppm = measure.lock_error_ppm(f_settled, f_target)
+    codes_seen = trace[:, 3].astype(int)
+    note(f"settling run: {len(trace)} updates, code {codes_seen[0]} to {codes_seen[-1]}, "
+         f"{f_settled / 1e6:.6f} MHz against {f_target / 1e6:.6f} MHz ({lock_ppm:+.0f} ppm)")
+
+    counts, bits, f_lock_tr, power = reference_cycles(
+        measure.read_wrdata(decks["loop_transistor"][0] / "loop.dat"), vdd)
+    _, bits_fast, f_fast_tr, _ = reference_cycles(
+        measure.read_wrdata(decks["loop_transistor_fast"][0] / "loop.dat"), vdd)
+    count_errors = int(np.sum(counts != 32))
+    f_fit = float(np.interp(round(code_lock), codes, freqs))
+    ones, ones_fast = int(bits.sum()), int(bits_fast.sum())
+    note(f"transistors in lock: counts {list(counts)}, bits {''.join(map(str, bits))}, "
+         f"{f_lock_tr / 1e6:.5f} MHz against the fit's {f_fit / 1e6:.5f} MHz")
+    note(f"transistors {100 * (f_fast_tr / f_lock_tr - 1):.1f}% fast: "
+         f"bits {''.join(map(str, bits_fast))}")
+    say("loop_count_errors", count_errors)
+    say("loop_fit_error_ppm", measure.lock_error_ppm(f_lock_tr, f_fit))
+    say("loop_ones_lock", ones)
+    say("loop_ones_fast", ones_fast)
+    say("power_mw", power * 1e3)
+
+    # lock stands only where the transistor runs agree with the settling run
+    expected = target / SINC_FULL * REFERENCE_CYCLES
+    if count_errors or abs(ones - expected) > 2 or ones_fast <= ones:
+        note("the transistor runs disagree with the settling run, so lock_ppm is withheld")
+        return
+    say("lock_ppm", abs(lock_ppm))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("bench", choices=["model", "loop"])
+    args = ap.parse_args(argv)
+    try:
+        {"model": model, "loop": loop}[args.bench]()
+    except (spice.SimulationError, ValueError, subprocess.CalledProcessError) as exc:
+        print(f"bench {args.bench} failed: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,234 @@
+"""Deck assembly and ngspice runs for the block and loop benches.
+
+A bench deck in benches/ is a plain ngspice deck without models or cells.
+run_deck() copies it into a run folder and puts the corner's model header,
+the block netlist, the kit cells it names and any upper levels right after
+its title line.  Under signoff the header and netlist are signoff's own
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST); outside it they are made here from the
+locked corner table so that a designer gets the same models.
+"""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+COMBINED = PDK / "libs.tech" / "combined"
+KIT_CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+LIMITS = ROOT / "signoff" / "illorc.limits.toml"
+
+LEAF_BLOCKS = ["bias", "ring", "fine_dac", "div32", "phasegen", "wien", "pdsm",
+               "tsense", "outbuf"]
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as f:
+        table = tomllib.load(f)
+    return {c["name"]: c for c in table["corner"]}
+
+
+def corner_settings():
+    """Corner name, vdd and temperature of this run."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("ILLORC_CORNER", "tt")
+    c = corners()[name]
+    vdd = float(os.environ.get("SIGNOFF_VDD", c["vdd"]))
+    temp = float(os.environ.get("SIGNOFF_TEMP", c["temp"]))
+    return name, vdd, temp
+
+
+def dev_header(name, path, seed=None):
+    """Model header equal in content to signoff's for the locked corner."""
+    c = corners()[name]
+    process = c["process"]
+    res = {"high": "high", "low": "low"}.get(c.get("res"), "typical")
+    cap = {"high": "high", "low": "low"}.get(c.get("cap"), "typical")
+    res_param = {"typical": "nom"}.get(res, res)
+    cap_param = {"typical": "nom"}.get(cap, cap)
+    mm = 1 if seed else 0
+    cont = COMBINED / "continuous"
+    lines = [f"* {name} (development header)",
+             f".param MC_MM_SWITCH={mm}", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1",
+             ".param mismatch_factor=1",
+             f".include {cont}/parameters_fet_{process}.spice",
+             f".include {cont}/parameters_res_{res_param}.spice",
+             f".include {cont}/parameters_cap_{cap_param}.spice"]
+    for part in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]:
+        lines.append(f".include {cont}/models_{part}.spice")
+    lines += [f".include {COMBINED}/corners/{process}.spice",
+              f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+              f".include {COMBINED}/rescap/res_{res}__cap_{cap}.spice",
+              f".include {COMBINED}/rescap/res_{res}__cap_{cap}__lin.spice",
+              f".option seed={seed or 1}",
+              f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def behavioural_blocks():
+    """Blocks taken from the bench-only behavioural library while closing the loop."""
+    names = os.environ.get("ILLORC_BEHAV", "")
+    if names.strip() == "all":
+        return set(LEAF_BLOCKS)
+    return {n.strip() for n in names.split(",") if n.strip()}
+
+
+def dev_netlist(path, blocks=LEAF_BLOCKS):
+    parts = []
+    behav = behavioural_blocks()
+    for b in blocks:
+        folder = ROOT / "benches" / "behav" if b in behav else ROOT / "blocks"
+        f = folder / f"{b}.sp"
+        if f.exists():
+            parts.append(f.read_text())
+    Path(path).write_text("* leaf blocks (development netlist)\n" + "\n".join(parts))
+    return Path(path)
+
+
+def kit_cells(names, path):
+    """Copy the named sky130_fd_sc_hd subcircuits out of the kit's netlist."""
+    text = KIT_CELLS.read_text()
+    out = []
+    for n in names:
+        m = re.search(rf"^\.subckt {re.escape(n)} .*?^\.ends", text, re.S | re.M | re.I)
+        if not m:
+            raise SimulationError(f"kit cell {n} not found in {KIT_CELLS}")
+        out.append(m.group(0))
+    Path(path).write_text("\n".join(out) + "\n")
+    return Path(path)
+
+
+def run_folder(name):
+    base = os.environ.get("SIGNOFF_DIR")
+    folder = Path(base) / name if base else ROOT / "build" / "run" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def setup_folder(folder):
+    """Header and netlist for a run folder, signoff's where it gave them."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header:
+        name, _, _ = corner_settings()
+        header = dev_header(name, folder / "header.spice",
+                            os.environ.get("ILLORC_SEED"))
+    if not netlist or behavioural_blocks():
+        netlist = dev_netlist(folder / "cells.spice")
+    return Path(header), Path(netlist)
+
+
+def assemble(deck, folder, includes=(), params=None, kit=()):
+    """Write the bench deck into the run folder with its includes after the title."""
+    folder = Path(folder)
+    header, netlist = setup_folder(folder)
+    lines = Path(deck).read_text().splitlines()
+    inc = [f".include {header}", f".include {netlist}"]
+    if kit:
+        inc.append(f".include {kit_cells(kit, folder / 'kitcells.spice')}")
+    inc += [f".include {Path(i).resolve()}" for i in includes]
+    for k, v in (params or {}).items():
+        inc.append(f".param {k}={v}")
+    text = "\n".join([lines[0]] + inc + lines[1:]) + "\n"
+    out = folder / Path(deck).name
+    out.write_text(text)
+    return out
+
+
+CPU_LINE = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+
+
+def run(deck_path, folder, timeout=None):
+    """Run ngspice in batch mode; return printed figures, the log and CPU seconds.
+
+    The CPU time is ngspice's own analysis time (rusage all in the deck) where
+    it printed one, so that runs side by side each report their own.
+    """
+    folder = Path(folder)
+    log = folder / (Path(deck_path).stem + ".log")
+    t0 = os.times()
+    with open(log, "w") as f:
+        proc = subprocess.run(["ngspice", "-b", str(Path(deck_path).name)],
+                              cwd=folder, stdout=f, stderr=subprocess.STDOUT,
+                              timeout=timeout)
+    t1 = os.times()
+    text = log.read_text(errors="replace")
+    check_log(text, log, proc.returncode)
+    own = CPU_LINE.findall(text)
+    if own:
+        cpu = float(own[-1])
+    else:
+        cpu = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+    return parse_figures(text), text, cpu
+
+
+# The Icarus shim of d_cosim prints these when ngspice rejects an analog step
+# after the logic has advanced; the logic then waits for the analog time to
+# catch up, so its events lag by less than one step (t_max of the deck).
+COSIM_LAG = re.compile(r"time reversal .* in Icarus Shim VPI|XSPICE time is behind vtime")
+
+
+def check_log(text, log, returncode):
+    bad = [l for l in text.splitlines()
+           if re.search(r"(?i)\berror\b|could not find|unknown subckt|"
+                        r"simulation interrupted|timestep too small|"
+                        r"no such vector|measure .* failed", l)
+           and "error(s) in" not in l.lower() and not COSIM_LAG.search(l)]
+    if returncode != 0 or bad:
+        head = "\n".join(bad[:10])
+        raise SimulationError(f"ngspice failed (exit {returncode}) in {log}:\n{head}")
+
+
+def parse_figures(text):
+    """Lines 'name = number' as printed by print, echo or meas."""
+    out = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def bench(deck, name=None, includes=(), params=None, kit=(), timeout=None):
+    """Assemble and run one bench deck in its own run folder."""
+    deck = Path(deck)
+    folder = run_folder(name or deck.stem)
+    path = assemble(deck, folder, includes, params, kit)
+    figures, log, cpu = run(path, folder, timeout)
+    return figures, folder, cpu
+
+
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser(description="run one bench deck at one corner")
+    ap.add_argument("deck")
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--name", default=None, help="run folder under build/run")
+    ap.add_argument("--include", action="append", default=[])
+    ap.add_argument("--kit", action="append", default=[],
+                    help="sky130_fd_sc_hd cell to include")
+    ap.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    a = ap.parse_args()
+    if a.corner:
+        os.environ["ILLORC_CORNER"] = a.corner
+    params = dict(p.split("=", 1) for p in a.param)
+    figs, folder, cpu = bench(a.deck, a.name, a.include, params, a.kit)
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    print(f"# run folder {folder}, cpu {cpu:.1f} s")

@@ -1,0 +1,95 @@
+`timescale 1ns/1ps
+
+module loop_filter #(
+  parameter logic [9:0] FINE_RESET = 10'd1023
+) (
+  input  logic               ck16,
+  input  logic               rst_n,
+  input  logic               enable,
+  input  logic               update,
+  input  logic               full,
+  input  logic        [15:0] cnt,
+  input  logic        [15:0] target,
+  input  logic        [15:0] k_i,
+  input  logic        [9:0]  preset,
+  input  logic signed [9:0]  spread,
+  output logic signed [16:0] error,
+  output logic        [9:0]  fine
+);
+
+  localparam logic [15:0] ACC_MAX = 16'(1023 * 64);
+
+  logic        [15:0] acc;
+  logic        [15:0] acc_next;
+  logic signed [16:0] difference;
+  logic signed [33:0] product;
+  logic signed [17:0] partial;
+  logic        [4:0]  steps;
+  logic               apply;
+  logic signed [24:0] sum;
+  logic signed [11:0] code;
+  logic        [9:0]  code_clamped;
+
+  // a density above target means the ring is fast, so a positive count error lowers the code
+  assign difference = $signed({1'b0, target}) - $signed({1'b0, cnt});
+
+  // shift-and-add multiply, low half preloaded with k_i
+  assign partial = product[33:16] + (product[0] ? 18'(error) : 18'sd0);
+
+  // integrator step and clamp
+  assign sum = $signed({9'd0, acc}) + 25'(product >>> 10);
+
+  always_comb begin
+    if (sum < 0)
+      acc_next = '0;
+    else if (sum > $signed({9'd0, ACC_MAX}))
+      acc_next = ACC_MAX;
+    else
+      acc_next = sum[15:0];
+  end
+
+  // truncated code plus spread
+  assign code = $signed({2'd0, acc[15:6]}) + 12'(spread);
+
+  always_comb begin
+    if (code < 0)
+      code_clamped = '0;
+    else if (code > 12'sd1023)
+      code_clamped = 10'd1023;
+    else
+      code_clamped = code[9:0];
+  end
+
+  always_ff @(posedge ck16 or negedge rst_n) begin
+    if (!rst_n) begin
+      error   <= '0;
+      product <= '0;
+      steps   <= '0;
+      apply   <= 1'b0;
+      acc     <= {FINE_RESET, 6'd0};
+      fine    <= FINE_RESET;
+    end else begin
+      apply <= 1'b0;
+
+      if (update) begin
+        error <= difference;
+        if (enable && full) begin
+          product <= {18'd0, k_i};
+          steps   <= 5'd16;
+        end
+      end else if (steps != 5'd0) begin
+        product <= {partial[17], partial, product[15:1]};
+        steps   <= steps - 5'd1;
+        apply   <= (steps == 5'd1);
+      end
+
+      if (!enable)
+        acc <= {preset, 6'd0};
+      else if (apply)
+        acc <= acc_next;
+
+      fine <= code_clamped;
+    end
+  end
+
+endmodule
