@@ -52,7 +52,7 @@ xring istarve ifine band4 band3 band2 band1 band0 ck16 vddring 0 ring
 cload ck16 0 30f
 xckinv ck16 0 0 vdd vdd cknot sky130_fd_sc_hd__inv_1
 
-* The dc operating point is the ring's metastable point, so one stage is kicked.
+* the dc operating point is the ring's metastable point, so two stages are preset
 .ic v(xring.n1)=0 v(xring.n2)=1.8
 
 .control
@@ -65,7 +65,7 @@ set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
 * code list
 set codes = ( 0 512 1023 )
 
-* Each run lasts 10 periods of the previous point, or of the previous band's first
+* each run lasts 10 periods of the previous point, or of the previous band's first
 * point plus one band step, and is repeated 1.5 times longer if it gave fewer than 8.
 let tper = 0
 let tband = 0

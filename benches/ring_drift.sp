@@ -1,6 +1,7 @@
 ring frequency over temperature at a fixed band and code
 
-.param band=15 code=512
+* band and code of 16 MHz at tt
+.param band=12 code=512
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -52,7 +53,7 @@ xring istarve ifine band4 band3 band2 band1 band0 ck16 vddring 0 ring
 cload ck16 0 30f
 xckinv ck16 0 0 vdd vdd cknot sky130_fd_sc_hd__inv_1
 
-* The dc operating point is the ring's metastable point, so one stage is kicked.
+* the dc operating point is the ring's metastable point, so two stages are preset
 .ic v(xring.n1)=0 v(xring.n2)=1.8
 
 .control
@@ -79,9 +80,9 @@ end
 let ring_f_m40_mhz = $fcold / 1e6
 let ring_f_27_mhz = $froom / 1e6
 let ring_f_85_mhz = $fhot / 1e6
-let deviation = abs(vector(2) * 0 + ($fcold - $froom))
-let deviation[1] = abs($fhot - $froom)
-let ring_drift_pct = vecmax(deviation) / $froom * 100
+let cold = abs($fcold - $froom)
+let hot = abs($fhot - $froom)
+let ring_drift_pct = max(cold, hot) / $froom * 100
 let ring_vdd = v(vdd)[0]
 print ring_f_m40_mhz ring_f_27_mhz ring_f_85_mhz ring_drift_pct ring_vdd
 .endc

@@ -24,18 +24,18 @@ cw_st st vss 1f
 
 * ctat current, vgs of xm5 over xr2
 xmy y pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the xm4 current into xm5
-xm5 y x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion: steep vgs tc
+xm5 y x vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ weak inversion: steep vgs tc, low x
 xm6 pc y x vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower with headroom under xpc when cold
 xr2 x vss vss sky130_fd_pr__res_high_po w=0.35 l=240 $ about 2.5 uA at 27 C
-xpc pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 output units
+xpc pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 units: low vsg keeps xm6 saturated at -40 C, 1.71 V
 xcy y vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ dominant pole of the vgs loop
 cw_y y vss 1f
 
 * outputs in units of one xm4 finger
 xpdsm ipdsm pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
 xtsense itsense pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA
-xstarvep istarve pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4:5 ptat to ctat cancels the ring drift
-xstarvec istarve pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ctat share
+xstarvep istarve pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4:10 ptat to ctat units cancel the ring drift
+xstarvec istarve pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ctat share
 xdacp idac pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mix, close to the istarve mix
-xdacc idac pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ctat share
+xdacc idac pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ctat share
 .ends bias

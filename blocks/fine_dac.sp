@@ -1,7 +1,7 @@
 .subckt fine_dac idac fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 ifine vdd vss
 
 * reference, 210 units
-xref idac idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=210 mult=210 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 um2 unit, 3.5% sigma in weak inversion
+xref idac idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=210 mult=210 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 8 um2 unit, 4% sigma in weak inversion
 cw_idac idac vss 5f
 
 * binary units, with extra units on bits 6 to 9

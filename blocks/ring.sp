@@ -8,21 +8,22 @@ xcopyf vbp ifine vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x nmos width: hole mobility
 
 * stage 1
+* band switches sit on the vss side of their capacitors, so an open unit adds only its switch junction
 xps1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 4x xpdiode
 xpi1 n1 n7 p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x min length: flicker
 xni1 n1 n7 s1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2x min length: flicker
 xns1 s1 istarve vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x xdiode
 xnf1 s1 ifine vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x xdfine
-xcb1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=18 $ base load: 4% band step at band 0
-xc10 n1 b10 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ band unit, min capm
+xcb1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=18 $ base load for a 3.8% step at band 0, same cell as the band units
+xc10 n1 b10 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ min capm unit
 xs10 b10 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min switch per unit cap
-xc11 n1 b11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ band unit, min capm
+xc11 n1 b11 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2 $ min capm unit
 xs11 b11 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min switch per unit cap
-xc12 n1 b12 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ band unit, min capm
+xc12 n1 b12 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 $ min capm unit
 xs12 b12 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min switch per unit cap
-xc13 n1 b13 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ band unit, min capm
+xc13 n1 b13 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 $ min capm unit
 xs13 b13 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min switch per unit cap
-xc14 n1 b14 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ band unit, min capm
+xc14 n1 b14 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 $ min capm unit
 xs14 b14 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min switch per unit cap
 cw_n1 n1 vss 1f
 

@@ -167,7 +167,7 @@ def settle_results(folder):
 
 PDSM_STATE = ["int1p", "int1n", "int2p", "int2n"]
 PHASE_SEL = {"tt": 7, "slow": 7, "fast": 7}
-OPEN_UPDATES = 9
+OPEN_UPDATES = 16
 SETTLE_UPDATES = 30
 REFERENCE_CYCLES = 10
 DRIVE = 32 / F_OUT
@@ -185,7 +185,7 @@ def open_loop(band, code, phase_sel, vdd):
                                0, F_OUT, t_stop, pdsm_start(vdd))
     _, _, cpu = spice.run(path, folder)
     trace, wave = settle_results(folder)
-    counts = trace[-5:, 1]
+    counts = trace[4:, 1]
     if trace.shape[0] < OPEN_UPDATES - 1:
         raise spice.SimulationError(f"the open-loop run gave {trace.shape[0]} counts")
     state = {node: float(wave[f"v(xpdsm.{node})"][-1]) for node in PDSM_STATE}
@@ -200,15 +200,40 @@ def settled(wave, trace, vdd):
     return 32 * f_drive
 
 
-def transistor_deck(tag, band, code, phase_sel, target, k_i, pdsm):
-    """Every block on transistors, started in lock, for ten reference cycles."""
+def operating_point(band, code, tag):
+    """Node voltages of the analog top with the logic's outputs held at their preset levels."""
+    folder = spice.run_folder(tag)
+    path = spice.assemble(ROOT / "benches" / "loop_op.sp", folder, kit=KIT,
+                          params=dict(band=band, code=int(round(code))),
+                          includes=[ROOT / "blocks" / "illorc.sp"])
+    _, log, _ = spice.run(path, folder)
+    nodes = {}
+    for line in log.splitlines():
+        m = re.match(r"^(xtop\.[\w.#]+)\s*=\s*([-+0-9.eE]+)$", line.strip())
+        if m and "#" not in m.group(1):
+            nodes[m.group(1)] = float(m.group(2))
+    if len(nodes) < 50:
+        raise spice.SimulationError(f"the operating point in {folder} gave {len(nodes)} nodes")
+    return nodes
+
+
+def transistor_deck(tag, band, code, phase_sel, target, k_i, pdsm, start):
+    """Every block on transistors, started in lock, for ten reference cycles.
+
+    At ngspice's operating point the logic's outputs are still low, so the bias
+    would start disabled and the fine DAC's reference (about 1 uA into its unit
+    gates) would take over 10 us to recover.  Every analog node therefore starts
+    from the operating point with the logic's preset levels, and the modulator's
+    integrators from the lock state of the open-loop run.
+    """
     folder = spice.run_folder(tag)
     compile_logic(folder)
     write_presets(folder, band, code, phase_sel, target, k_i)
-    lines = [f".ic v(xtop.xpdsm.{node})={value:.6g}" for node, value in pdsm.items()]
-    lines.append(".ic v(xtop.xring.n1)=0")
+    preset = dict(start)
+    preset.update({f"xtop.xpdsm.{node}": value for node, value in pdsm.items()})
+    lines = [f".ic v({node})={value:.6g}" for node, value in sorted(preset.items())]
     (folder / "ic.spice").write_text("\n".join(lines) + "\n")
-    t_start = 1.5e-6
+    t_start = 5e-6
     params = dict(t_stop=f"{t_start + (REFERENCE_CYCLES + 1.5) * DRIVE:.6g}", t_step="0.5n",
                   t_max="1.25n", t_reset="0.2u")
     path = spice.assemble(ROOT / "benches" / "loop.sp", folder, kit=KIT, params=params,
@@ -276,13 +301,16 @@ def loop():
     fast_band = min(range(band + 1),
                     key=lambda b: abs(coarse[(b, MID_CODE)] / coarse[(band, MID_CODE)] - FAST_STEP))
     t_stop = SETTLE_UPDATES * UPDATE + 5e-6
+    start = operating_point(band, code_lock, "loop_op")
+    start_fast = operating_point(fast_band, code_lock, "loop_op_fast")
     decks = {
         "loop_settle": settle_deck("loop_settle", band, codes, freqs, code_preset, phase_sel,
                                    target, k_i, None, t_stop, state),
         "loop_transistor": transistor_deck("loop_transistor", band, round(code_lock),
-                                           phase_sel, target, k_i, state),
+                                           phase_sel, target, k_i, state, start),
         "loop_transistor_fast": transistor_deck("loop_transistor_fast", fast_band,
-                                                round(code_lock), phase_sel, target, k_i, state),
+                                                round(code_lock), phase_sel, target, k_i, state,
+                                                start_fast),
     }
     results = run_parallel(decks)
     for tag, (figures, _, cpu) in results.items():
