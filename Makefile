@@ -3,7 +3,7 @@ CORNER ?= tt
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: all loop model test pytest signoff logic synth plots bench clean
+.PHONY: all loop model test pytest signoff logic synth plots bench closing modulator clean
 
 all: logic synth
 
@@ -40,3 +40,9 @@ plots:
 
 clean:
 	rm -rf build
+
+closing:
+	ILLORC_CORNER=tt $(PYTHON) -m illorc.closing
+
+modulator:
+	ILLORC_CORNER=$(CORNER) $(PYTHON) -m illorc.bench modulator

@@ -5,8 +5,8 @@
 .param f_mid=16.0e6
 .param f_up=16.4e6
 .param f_down=15.6e6
-.param f_hi=17.9e6
-.param f_lo=13.6e6
+.param f_hi=18.1e6
+.param f_lo=14.0e6
 .param t_start=1u
 .param s1={t_start + 10*32/f_mid}
 .param e1={s1 + (nsettle + nbits)*32/f_mid}

@@ -21,7 +21,7 @@ xrcm_p out_p vcm vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 500k, leak under 1
 xrcm_n out_n vcm vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 500k, matched to the p side
 
 * demodulator
-* demod high routes out_p to the a input, demod low swaps the pair.
+* demod high routes out_p to a
 xsw_ap_n out_p demod a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 400 ohm with the pmos, 0.6% of the 64k arm
 xsw_ap_p out_p demod_n a vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 400 ohm with the nmos
 xsw_bn_n out_n demod b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to the a path

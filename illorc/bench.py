@@ -234,7 +234,7 @@ def transistor_deck(tag, band, code, phase_sel, target, k_i, pdsm, start):
     lines = [f".ic v({node})={value:.6g}" for node, value in sorted(preset.items())]
     (folder / "ic.spice").write_text("\n".join(lines) + "\n")
     t_start = 5e-6
-    params = dict(t_stop=f"{t_start + (REFERENCE_CYCLES + 1.5) * DRIVE:.6g}", t_step="0.5n",
+    params = dict(t_stop=f"{t_start + (REFERENCE_CYCLES + 1) * DRIVE:.6g}", t_step="0.5n",
                   t_max="1.25n", t_reset="0.2u")
     path = spice.assemble(ROOT / "benches" / "loop.sp", folder, kit=KIT, params=params,
                           includes=[ROOT / "blocks" / "illorc.sp"])
@@ -263,7 +263,19 @@ def reference_cycles(wave, vdd):
     return counts, bits, f_ck16, power
 
 
-def loop():
+def fast_point(coarse, band, codes, freqs, code_lock):
+    """Band and code about FAST_STEP above the lock frequency, from the sweep and the fit.
+
+    Every band is taken to share the fitted band's shape in code.
+    """
+    shape = lambda code: np.interp(code, codes, freqs) / np.interp(MID_CODE, codes, freqs)
+    f_lock = np.interp(code_lock, codes, freqs)
+    choices = [(b, c) for b in range(band + 1) for c in (round(code_lock), max(FIT_CODES))]
+    ratio = lambda bc: coarse[(bc[0], MID_CODE)] * shape(bc[1]) / f_lock
+    return min(choices, key=lambda bc: abs(ratio(bc) - FAST_STEP))
+
+
+def loop(settle_only=False):
     name, vdd, temp = spice.corner_settings()
 
     # tuning and the oscillator fit
@@ -298,20 +310,18 @@ def loop():
     say("loop_target_density", target / SINC_FULL)
 
     # settling run beside ten reference cycles on transistors, in lock and one step fast
-    fast_band = min(range(band + 1),
-                    key=lambda b: abs(coarse[(b, MID_CODE)] / coarse[(band, MID_CODE)] - FAST_STEP))
+    fast_band, fast_code = fast_point(coarse, band, codes, freqs, code_lock)
     t_stop = SETTLE_UPDATES * UPDATE + 5e-6
-    start = operating_point(band, code_lock, "loop_op")
-    start_fast = operating_point(fast_band, code_lock, "loop_op_fast")
-    decks = {
-        "loop_settle": settle_deck("loop_settle", band, codes, freqs, code_preset, phase_sel,
-                                   target, k_i, None, t_stop, state),
-        "loop_transistor": transistor_deck("loop_transistor", band, round(code_lock),
-                                           phase_sel, target, k_i, state, start),
-        "loop_transistor_fast": transistor_deck("loop_transistor_fast", fast_band,
-                                                round(code_lock), phase_sel, target, k_i, state,
-                                                start_fast),
-    }
+    decks = {"loop_settle": settle_deck("loop_settle", band, codes, freqs, code_preset,
+                                        phase_sel, target, k_i, None, t_stop, state)}
+    if not settle_only:
+        start = operating_point(band, code_lock, "loop_op")
+        start_fast = operating_point(fast_band, fast_code, "loop_op_fast")
+        decks["loop_transistor"] = transistor_deck(
+            "loop_transistor", band, round(code_lock), phase_sel, target, k_i, state, start)
+        decks["loop_transistor_fast"] = transistor_deck(
+            "loop_transistor_fast", fast_band, fast_code, phase_sel, target, k_i, state,
+            start_fast)
     results = run_parallel(decks)
     for tag, (figures, _, cpu) in results.items():
         steps = figures.get("steps", float("nan"))
@@ -325,6 +335,9 @@ def loop():
     codes_seen = trace[:, 3].astype(int)
     note(f"settling run: {len(trace)} updates, code {codes_seen[0]} to {codes_seen[-1]}, "
          f"{f_settled / 1e6:.6f} MHz against {f_target / 1e6:.6f} MHz ({lock_ppm:+.0f} ppm)")
+    say("loop_settle_ppm", lock_ppm)
+    if settle_only:
+        return
 
     counts, bits, f_lock_tr, power = reference_cycles(
         measure.read_wrdata(decks["loop_transistor"][0] / "loop.dat"), vdd)
@@ -351,12 +364,48 @@ def loop():
     say("lock_ppm", abs(lock_ppm))
 
 
+MODULATOR_MHZ = [14.0, 15.0, 16.0, 17.0, 18.0]
+
+
+def modulator():
+    """Open-loop density against frequency, ending near densities 0.25 and 0.75."""
+    name, vdd, temp = spice.corner_settings()
+    phase_sel = PHASE_SEL[name]
+    t_stop = OPEN_UPDATES * UPDATE + 5e-6
+    decks = {f"modulator_{f:g}": settle_deck(f"modulator_{f:g}", 0, None, None, 512, phase_sel,
+                                             SINC_FULL // 2, 0, f * 1e6, t_stop, pdsm_start(vdd))
+             for f in MODULATOR_MHZ}
+    run_parallel(decks)
+    density = {}
+    for f in MODULATOR_MHZ:
+        trace, _ = settle_results(decks[f"modulator_{f:g}"][0])
+        counts = trace[4:, 1] / SINC_FULL
+        density[f] = counts.mean()
+        note(f"{f:g} MHz: density {counts.mean():.4f}, spread {counts.std():.4f}, "
+             f"{counts.size} counts")
+        say(f"modulator_density_{f:g}".replace(".", "p"), counts.mean())
+    lnf = np.log(MODULATOR_MHZ)
+    d = np.array([density[f] for f in MODULATOR_MHZ])
+    mid = MODULATOR_MHZ.index(16.0)
+    say("modulator_kmu", (d[mid + 1] - d[mid - 1]) / (lnf[mid + 1] - lnf[mid - 1]))
+    say("modulator_kmu_wide", np.polyfit(lnf, d, 1)[0])
+    monotonic = int(np.all(np.diff(d) > 0))
+    say("modulator_monotonic", monotonic)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=["model", "loop"])
+    ap.add_argument("bench", choices=["model", "loop", "modulator"])
+    ap.add_argument("--settle-only", action="store_true",
+                    help="loop: stop after the settling run (closing the loop block by block)")
     args = ap.parse_args(argv)
     try:
-        {"model": model, "loop": loop}[args.bench]()
+        if args.bench == "model":
+            model()
+        elif args.bench == "modulator":
+            modulator()
+        else:
+            loop(args.settle_only)
     except (spice.SimulationError, ValueError, subprocess.CalledProcessError) as exc:
         print(f"bench {args.bench} failed: {exc}", file=sys.stderr)
         return 1

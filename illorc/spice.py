@@ -113,7 +113,7 @@ def kit_cells(names, path):
 
 
 def run_folder(name):
-    base = os.environ.get("SIGNOFF_DIR")
+    base = os.environ.get("SIGNOFF_DIR") or os.environ.get("ILLORC_RUN_DIR")
     folder = Path(base) / name if base else ROOT / "build" / "run" / name
     folder.mkdir(parents=True, exist_ok=True)
     return folder

@@ -8,7 +8,7 @@ bctl ctl vss v=max(1, {f_top}*(i(vstarve) + i(vfine))/{i_nom} / (1 + {step}*(
 + + 2*(v(band1,vss) > 0.9) + (v(band0,vss) > 0.9))))
 rctl ctl vss 1meg
 aosc ctl ck_d osc
-.model osc d_osc(cntl_array=[0 100] freq_array=[0 100e6] duty_cycle=0.5 init_phase=0
+.model osc d_osc(cntl_array=[0 1 100] freq_array=[1e6 1e6 100e6] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-10 fall_delay=1e-10)
 aout [ck_d] [ck16] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high=1.8 t_rise=0.2n t_fall=0.2n)

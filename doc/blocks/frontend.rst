@@ -26,10 +26,10 @@ The bridge has no dc path, so the modulator sets its dc level through two
 They sit at the virtual ground and carry almost no signal current.
 
 Anything in series with the parallel resistor adds to it. This is the chopper
-switch resistance (about 400 Ω) and the first integrator's 1/gm (about 5 kΩ at
-10 µA a side). Both move the lock phase by a few degrees, which phase_sel
-absorbs. The 1/gm term tracks the bias resistor when ipdsm comes from the
-constant-gm bias, so its drift with temperature follows res_high_po.
+switch resistance (estimated at 400 Ω) and the first integrator's 1/gm
+(estimated at 5 kΩ for 10 µA a side). Both move the lock phase by a few
+degrees, which phase_sel absorbs. With ipdsm from the constant-gm bias, the
+1/gm term should follow the bias resistor over temperature.
 
 Modulator
 ---------
@@ -65,17 +65,18 @@ Ports and nodes
      - Lock value at tt (V)
    * - xpdsm.int1p, xpdsm.int1n
      - first integrator outputs, preset in the closed loop
-     - LOCK_INT1
+     - 0.89, 0.82
    * - xpdsm.int2p, xpdsm.int2n
      - second integrator outputs, preset in the closed loop
-     - LOCK_INT2
+     - 0.77, 0.92
    * - xpdsm.vcm
      - vdd/2 reference for the virtual ground and both common-mode loops
      - 0.90
 
-Presetting all four integrator nodes to 0.85 V is within the modulator's
-settling range. The differential values above only shorten the first few
-bits.
+The lock values are the means at the cmp_ck rising edges over the 16 MHz
+segment of the run below (benches/pdsm.sp, tt, phase_sel 7), and each node
+stays within 0.06 V of its mean. The testbench presets all four nodes to
+vdd/2, from which the modulator settles within its first ten bits.
 
 Phase selection
 ---------------
@@ -158,7 +159,66 @@ All figures come from the schematic.
    * - wien_drive_power_uw
      - 10.5
      - benches/wien.sp, tt
-RESULTS_PDSM
+   * - wien_f0_khz
+     - 377.4
+     - benches/wien.sp, slow
+   * - wien_phase_deg at 500 kHz
+     - −10.8
+     - benches/wien.sp, slow
+   * - wien_f0_khz
+     - 666.6
+     - benches/wien.sp, fast
+   * - wien_phase_deg at 500 kHz
+     - 11.0
+     - benches/wien.sp, fast
+   * - wien_slope_rad
+     - −0.672
+     - benches/wien.sp, slow and fast
+
+The modulator figures below come from benches/pdsm.sp at tt with phase_sel 7,
+run with 16 bits and 4 settling bits a segment instead of the deck's 200 and
+12 (1808 s of CPU). The low and high segments ran at 13.6 and 17.9 MHz. The
+deck now holds 14.0 and 18.1 MHz, which the measured slope puts nearer
+densities 0.25 and 0.75, and that setting has not been run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ck16 (MHz)
+     - Value
+   * - pdsm_density_1
+     - 15.6
+     - 0.459
+   * - pdsm_density_2
+     - 16.0
+     - 0.500
+   * - pdsm_density_3
+     - 16.4
+     - 0.573
+   * - pdsm_kmu (15.6 to 16.4)
+     -
+     - 2.29
+   * - pdsm_kmu_wide (13.6 to 17.9)
+     -
+     - 1.98
+   * - pdsm_density_lo
+     - 13.6
+     - 0.188
+   * - pdsm_density_hi
+     - 17.9
+     - 0.719
+   * - pdsm_power_uw (ipdsm included)
+     - 16.0
+     - 63.4
+
+The density rises with frequency, and phase_sel 7 gives 0.500 at 16.000 MHz.
+The comparator resolves 0.24 ns after cmp_ck crosses vdd/2 (pdsm_decision_ns,
+benches/pdsm.sp at tt shortened to one bit a segment), well inside the 20 ns
+that the logic allows.
+The modulator kept toggling in both outer segments, with no run longer than
+four equal bits. The two halves of the wide span give slopes of 2.1 (13.6 to
+16.0 MHz) and 1.8 (16.0 to 17.9 MHz).
 
 Design failures
 ---------------
