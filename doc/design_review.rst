@@ -24,7 +24,7 @@ Findings on the plan
      - Abutting 11.25° windows put the tt lock phase across a window edge near 20 °C, so no phase_sel holds over temperature.
      - serious
      - Windows (k, k+2) of 22.5° in 11.25° steps, target density 0.25 to 0.75, Kµ about 1.7.
-     - The PDSM bench at densities 0.25 and 0.75. The temperature sweep of the model comes with the model.
+     - The modulator bench (``make modulator``) runs the transistor bias, bridge and modulator open loop from 14 to 18 MHz, out to densities near 0.25 and 0.75. The temperature sweep comes with the model.
    * - R3
      - A stuck bitstream saturates the sinc³ count only three updates later, so it is flagged after 384 to 446 µs and the code has already moved by 3 to 6%.
      - serious
@@ -39,7 +39,7 @@ Findings on the plan
      - A ring starved by the constant-gm current drifts about 0.5%/K, so the fine code clamps after 6 K of cooling or 13 K of heating.
      - serious
      - The starving current is a sum of PTAT and CTAT currents with a small net TC. Drift at a fixed band and code at most ±4%.
-     - The ring drift bench at -40, 27 and 85 °C at tt. Row temp_tracking comes with the model.
+     - The ring drift bench (benches/ring_drift.sp) at -40, 27 and 85 °C at tt, schematic: 15.85, 16.14 and 16.32 MHz at band 12 and code 512, a drift of 1.8%. Row temp_tracking comes with the model.
    * - R6
      - A sinc³ count taken one update after a band change still holds 30 bits of the old band, so the band search can end 28% slow.
      - serious
@@ -97,7 +97,7 @@ Findings of the second reading
      - The fine headroom budget omits the supply. A starved stage speeds up as the supply falls, so a cold start at 1.89 V followed by heating and a drop to 1.71 V can clamp the code.
      - serious
      - Headroom is budgeted from the search code to each end with supply and temperature moving together, and the headroom run moves the supply after lock.
-     - The ring drift bench measures the supply sensitivity at tt. Row temp_tracking with a supply step comes with the model.
+     - The ring drift bench at tt (schematic) finds the opposite sign for this ring: its frequency rises 3.6% from 1.71 to 1.89 V at a fixed band and code, because the channel-length modulation of the starving mirrors outweighs the swing. The budget from the search code to each end with supply and temperature moving together still stands, and row temp_tracking with a supply step comes with the model.
    * - S3
      - After a power cycle the band search starts at about 2.2 ms with reset trim values, before firmware restores the trim, and the band cannot change afterwards.
      - serious

@@ -8,7 +8,48 @@ Closing the loop
 
 The loop was closed first on the bench-only behavioural library (benches/behav) with the real logic in d_cosim, and the transistor blocks were then swapped in one at a time. Every run below is at tt (27 °C, 1.8 V). The lock figure of a settling run is the mean frequency over the last four updates against the frequency at which the bridge and modulator of the same run give the target density, measured in an open-loop run held at exactly 16 MHz.
 
-CLOSING_TABLE
+Run by ``make closing`` (benches at tt, schematic). Every step locked from a preset 0.2% slow. The first four steps use the behavioural oscillator of the bench library, so their band and K_DCO are its own. The last step takes the oscillator fit from the transistor ring bench, which is what the loop bench's settling run uses at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks on transistors
+     - Band
+     - K_DCO (ppm per LSB)
+     - Target density
+     - Lock (ppm)
+   * - none (behavioural library)
+     - 13
+     - 240
+     - 0.4038
+     - -81
+   * - bias
+     - 13
+     - 238
+     - 0.4037
+     - -130
+   * - bias, wien
+     - 13
+     - 238
+     - 0.4191
+     - +117
+   * - bias, wien, pdsm
+     - 13
+     - 238
+     - 0.5100
+     - -129
+   * - bias, wien, pdsm, ring, fine_dac
+     - 12
+     - 218
+     - 0.5100
+     - -128
+
+The remaining blocks (div32, phasegen, tsense, outbuf) come in with the transistor reference cycles of the loop bench, where every block is a transistor subcircuit.
+
+Lock error set by the fine LSB
+------------------------------
+
+The settled frequency sits up to half a fine LSB from the target. The integrator keeps 6 fractional bits, but only the 10-bit code reaches the DAC, and near lock the fraction crosses an LSB only every ten or more updates. The four updates that the lock figure averages therefore see one code, 0.5 LSB (110 to 120 ppm at 218 to 240 ppm an LSB) from the lock point in the worst case. This is inside the 200 ppm of the lock row but takes most of its margin. A K_DCO nearer the planned 180 ppm, or a first-order noise shaper on the fractional bits into the DAC's LSB, would halve it.
 
 Full transistor loop too slow for a settled run
 -----------------------------------------------
@@ -16,6 +57,21 @@ Full transistor loop too slow for a settled run
 The plan assumed 1 to 2 ms of CPU a time step for the whole transistor deck. A 5 µs run of the deck with every block on transistors and the logic in d_cosim took 13.8 k steps and 182 s of CPU at tt (13 ms a step, about 170 steps a ck16 cycle), because every one of its 412 kit MOSFETs costs about 11 µs a step. A settled run of about 2 ms would take more than 5 hours a corner.
 
 The loop bench therefore uses the two-run arrangement. The settling run keeps the bias, Wien bridge and modulator on transistors, with the logic in d_cosim, and replaces the ring, fine DAC, divider and retiming flops by behavioural models fitted to the transistor ring bench at the same corner. Ten reference cycles (drive periods) on transistors alone follow, started in lock from the open-loop run's end state. They show a count of 32 ck16 edges in every drive period, a bit count that matches the target density, and more ones when the ring is stepped one band fast, which is the correction sign.
+
+Behavioural library on the real bias and bridge
+-----------------------------------------------
+
+The first closing runs with the transistor bias failed because the behavioural ring and DAC were scaled for the behavioural bias's 20 µA, while the transistor bias gives 5.09 µA of starving current and 1.14 µA of DAC reference. The run with the transistor bridge and the behavioural modulator gave a density of 1 at every phase_sel, because the behavioural modulator's input was high-impedance while the bridge is built to feed the modulator's virtual ground, so the bridge output had no dc path. The behavioural library now uses the transistor design's currents, and its bridge and modulator have the transistor blocks' topology and interface (current out of the bridge into a virtual ground).
+
+Modulator start-up kicked the first settling run
+------------------------------------------------
+
+In the first settling run with the transistor modulator, the integrator was enabled on the third full count, while the modulator was still leaving its start-up transient (the run began with uic, so the bias and the common-mode nodes started from zero). The count error of -11843 moved the code from 568 to 450, 25% of the way across the fine range. In the product the modulator runs through the band search before the loop is enabled, so the settling run now starts from an operating point with the integrators preset to the lock state of the open-loop run, and its first full count is valid.
+
+Transistor run started with the bias disabled
+---------------------------------------------
+
+At ngspice's operating point the logic's outputs are still low, so the first transistor runs started with the bias disabled. The fine DAC's reference (1.14 µA into about 90 pF of unit gates) then took over 10 µs to recover, and the ring ran 4% below its bench frequency in the reference cycles. The transistor runs now start every analog node from an operating point of the top computed with the logic's preset levels held at the kit buffers (benches/loop_op.sp), and the ten reference cycles begin 5 µs after the start, when the code step from the reset values has settled to within 0.3%.
 
 Behavioural oscillator stopped at power-up
 ------------------------------------------

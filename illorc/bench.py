@@ -26,7 +26,8 @@ FIT_CODES = [0, 128, 256, 384, 448, 512, 576, 640, 768, 896, 1023]
 
 F_OUT = 16e6
 SINC_FULL = 32768
-KMU = 1.7
+# density per unit of ln f, from the modulator bench at tt (schematic)
+KMU = 1.88
 LOOP_GAIN = 0.12
 PRESET_OFFSET = -0.002
 UPDATE = 64e-6
@@ -126,7 +127,10 @@ def read_trace(folder):
         parts = line.split()
         if len(parts) != 4:
             raise spice.SimulationError(f"unparsed trace line in {path}: {line!r}")
-        rows.append([float(p) for p in parts])
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError:
+            raise spice.SimulationError(f"unparsed trace line in {path}: {line!r}") from None
     if len(rows) < 4:
         raise spice.SimulationError(f"the logic trace in {folder} holds {len(rows)} updates")
     return np.array(rows)
@@ -223,13 +227,16 @@ def transistor_deck(tag, band, code, phase_sel, target, k_i, pdsm, start):
     At ngspice's operating point the logic's outputs are still low, so the bias
     would start disabled and the fine DAC's reference (about 1 uA into its unit
     gates) would take over 10 us to recover.  Every analog node therefore starts
-    from the operating point with the logic's preset levels, and the modulator's
-    integrators from the lock state of the open-loop run.
+    from the operating point with the logic's preset levels, but for the modulator's
+    integrators, which start from the lock state of the open-loop run.
     """
     folder = spice.run_folder(tag)
     compile_logic(folder)
     write_presets(folder, band, code, phase_sel, target, k_i)
-    preset = dict(start)
+    # the modulator's and bridge's other nodes are left to the operating point, which
+    # then puts on the integrating capacitors the charge of the preset outputs
+    preset = {node: value for node, value in start.items()
+              if not node.startswith(("xtop.xpdsm.", "xtop.xwien."))}
     preset.update({f"xtop.xpdsm.{node}": value for node, value in pdsm.items()})
     lines = [f".ic v({node})={value:.6g}" for node, value in sorted(preset.items())]
     (folder / "ic.spice").write_text("\n".join(lines) + "\n")

@@ -114,7 +114,7 @@ def kit_cells(names, path):
 
 def run_folder(name):
     base = os.environ.get("SIGNOFF_DIR") or os.environ.get("ILLORC_RUN_DIR")
-    folder = Path(base) / name if base else ROOT / "build" / "run" / name
+    folder = (Path(base) / name if base else ROOT / "build" / "run" / name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
@@ -143,9 +143,12 @@ def assemble(deck, folder, includes=(), params=None, kit=()):
     if kit:
         inc.append(f".include {kit_cells(kit, folder / 'kitcells.spice')}")
     inc += [f".include {Path(i).resolve()}" for i in includes]
-    for k, v in (params or {}).items():
-        inc.append(f".param {k}={v}")
-    text = "\n".join([lines[0]] + inc + lines[1:]) + "\n"
+    body = lines[1:]
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    # a later .param wins, so the run's values go after the deck's own defaults
+    tail = [f".param {k}={v}" for k, v in (params or {}).items()] + [".end"]
+    text = "\n".join([lines[0]] + inc + body + tail) + "\n"
     out = folder / Path(deck).name
     out.write_text(text)
     return out

@@ -1,21 +1,23 @@
-* behavioural phase-domain modulator: chopped integrator, second integrator, clocked comparator
+* behavioural phase-domain modulator: virtual-ground input, chopped integrator, second integrator, clocked comparator
 .subckt pdsm out_p out_n demod demod_n ck ipdsm bit_wb vdd vss
-.param g1=1e-7 g2=2e-7 ff=1.5
+.param c1=20p r2=1meg c2=4p
 vbias ipdsm vss 0.6
 ecm cm vss vdd vss 0.5
-b1p cm int1p i={g1/2}*v(out_p,out_n)*(v(demod,demod_n) > 0 ? 1 : -1)
-b1n int1n cm i={g1/2}*v(out_p,out_n)*(v(demod,demod_n) > 0 ? 1 : -1)
-c1p int1p cm 1p
-c1n int1n cm 1p
+vinp out_p cm 0
+vinn out_n cm 0
+b1p cm int1p i=0.5*(i(vinp) - i(vinn))*(v(demod,demod_n) > 0 ? 1 : -1)
+b1n int1n cm i=0.5*(i(vinp) - i(vinn))*(v(demod,demod_n) > 0 ? 1 : -1)
+c1p int1p cm {c1}
+c1n int1n cm {c1}
 r1p int1p cm 1g
 r1n int1n cm 1g
-b2p cm int2p i={g2/2}*v(int1p,int1n)
-b2n int2n cm i={g2/2}*v(int1p,int1n)
-c2p int2p cm 1p
-c2n int2n cm 1p
+b2p cm int2p i=v(int1p,int1n)/(2*{r2})
+b2n int2n cm i=v(int1p,int1n)/(2*{r2})
+c2p int2p cm {c2}
+c2n int2n cm {c2}
 r2p int2p cm 1g
 r2n int2n cm 1g
-bsum sum vss v=(v(int2p,int2n) + {ff}*v(int1p,int1n)) > 0 ? 1.8 : 0
+bsum sum vss v=(v(int1p,int1n) + 0.5*v(int2p,int2n)) > 0 ? 1.8 : 0
 ain [sum ck] [sum_d ck_d] bridge_in
 .model bridge_in adc_bridge(in_low=0.9 in_high=0.9)
 aq sum_d ck_d null null q_d qb_d flop

@@ -1,6 +1,6 @@
 * behavioural ring: f = f_top * (i_total / i_nom) / (1 + step * band)
 .subckt ring istarve ifine band4 band3 band2 band1 band0 ck16 vdd vss
-.param f_top=24.36 i_nom=20u step=0.045
+.param f_top=22.2 i_nom=5.09u step=0.045
 vstarve istarve vss 0.6
 vfine ifine vss 0.6
 bctl ctl vss v=max(1, {f_top}*(i(vstarve) + i(vfine))/{i_nom} / (1 + {step}*(

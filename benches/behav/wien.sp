@@ -1,13 +1,12 @@
-* behavioural wien bridge: ideal r and c, output referred to mid-supply
+* behavioural wien bridge: the block's topology with ideal r and c, current out into a virtual ground
 .subckt wien drive_p drive_n out_p out_n vdd vss
 .param r=64k c=5p
 rsp drive_p sp {r}
-csp sp out_p {c}
-rpp out_p cm {r}
-cpp out_p cm {c}
+csp sp mid_p {c}
+cpp mid_p vss {c}
+rpp mid_p out_p {r}
 rsn drive_n sn {r}
-csn sn out_n {c}
-rpn out_n cm {r}
-cpn out_n cm {c}
-ecm cm vss vdd vss 0.5
+csn sn mid_n {c}
+cpn mid_n vss {c}
+rpn mid_n out_n {r}
 .ends wien

@@ -264,10 +264,10 @@ Both tests run in Icarus and take the sources from ``rtl/``.
    * - Script
      - Figure
      - Check
-   * - tests/logic/run_reset.sh
+   * - tests/logic/run_tb.sh reset_tb reset_unknowns
      - reset_unknowns
      - output bits of illorc_logic seen X or Z during reset with unknown inputs and over 4000 cycles after release with random inputs and random bus traffic
-   * - tests/logic/run_loop.sh
+   * - tests/logic/run_tb.sh loop_tb loop_check_failures
      - loop_check_failures
      - count accuracy, integrator arithmetic and direction, hold before full, clamps, preset tracking, reset values and read-back
 
