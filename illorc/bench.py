@@ -170,8 +170,12 @@ def settle_results(folder):
 
 
 PDSM_STATE = ["int1p", "int1n", "int2p", "int2n"]
-PHASE_SEL = {"tt": 7, "slow": 7, "fast": 7}
-OPEN_UPDATES = 16
+BRIDGE_INNER = ["ns_p", "ns_n", "mid_p", "mid_n"]
+# the bridge phase at 500 kHz is -0.5, -10.8 and +11.0 degrees at tt, slow and fast
+# (benches/wien.sp), about one 11.25 degree step apart
+PHASE_SEL = {"tt": 7, "slow": 8, "fast": 6}
+OPEN_UPDATES = 24
+OPEN_AVERAGED = 10
 SETTLE_UPDATES = 30
 REFERENCE_CYCLES = 10
 DRIVE = 32 / F_OUT
@@ -189,11 +193,14 @@ def open_loop(band, code, phase_sel, vdd):
                                0, F_OUT, t_stop, pdsm_start(vdd))
     _, _, cpu = spice.run(path, folder)
     trace, wave = settle_results(folder)
-    counts = trace[4:, 1]
     if trace.shape[0] < OPEN_UPDATES - 1:
         raise spice.SimulationError(f"the open-loop run gave {trace.shape[0]} counts")
+    # the modulator starts from mid-supply presets and can take ten updates to settle
+    counts = trace[-OPEN_AVERAGED:, 1]
+    half = OPEN_AVERAGED // 2
+    drift = (counts[half:].mean() - counts[:half].mean()) / SINC_FULL
     state = {node: float(wave[f"v(xpdsm.{node})"][-1]) for node in PDSM_STATE}
-    return counts.mean() / SINC_FULL, counts.std() / SINC_FULL, cpu, state
+    return counts.mean() / SINC_FULL, drift, cpu, state
 
 
 def settled(wave, trace, vdd):
@@ -221,7 +228,7 @@ def operating_point(band, code, tag):
     return nodes
 
 
-def transistor_deck(tag, band, code, phase_sel, target, k_i, pdsm, start):
+def transistor_deck(tag, band, code, phase_sel, target, k_i, pdsm, start, vdd):
     """Every block on transistors, started in lock, for ten reference cycles.
 
     At ngspice's operating point the logic's outputs are still low, so the bias
@@ -233,11 +240,15 @@ def transistor_deck(tag, band, code, phase_sel, target, k_i, pdsm, start):
     folder = spice.run_folder(tag)
     compile_logic(folder)
     write_presets(folder, band, code, phase_sel, target, k_i)
-    # the modulator's and bridge's other nodes are left to the operating point, which
-    # then puts on the integrating capacitors the charge of the preset outputs
+    # The modulator's other nodes are left to the operating point, which then puts on
+    # the integrating capacitors the charge of the preset outputs.  The bridge's
+    # capacitors start at their running mean (no dc across the series arm), because
+    # the static drive of the operating point would charge them to half the supply
+    # and that charge would drain into the modulator over the first microseconds.
     preset = {node: value for node, value in start.items()
               if not node.startswith(("xtop.xpdsm.", "xtop.xwien."))}
     preset.update({f"xtop.xpdsm.{node}": value for node, value in pdsm.items()})
+    preset.update({f"xtop.xwien.{node}": vdd / 2 for node in BRIDGE_INNER})
     lines = [f".ic v({node})={value:.6g}" for node, value in sorted(preset.items())]
     (folder / "ic.spice").write_text("\n".join(lines) + "\n")
     t_start = 5e-6
@@ -302,19 +313,21 @@ def loop(settle_only=False):
 
     # target density at 16 MHz, the open-loop end state being the lock state
     phase_sel = PHASE_SEL[name]
-    for _ in range(3):
-        dens, spread, cpu_o, state = open_loop(band, round(code_lock), phase_sel, vdd)
-        note(f"open loop at 16 MHz, phase_sel {phase_sel}: density {dens:.4f} "
-             f"(spread of the last counts {spread:.4f}), cpu {cpu_o:.0f} s")
+    for _ in range(4):
+        dens, drift, cpu_o, state = open_loop(band, round(code_lock), phase_sel, vdd)
+        note(f"open loop at 16 MHz, phase_sel {phase_sel}: density {dens:.4f}, "
+             f"drift over the last {OPEN_AVERAGED} counts {drift:+.5f}, cpu {cpu_o:.0f} s")
         if 0.3 <= dens <= 0.7:
             break
-        phase_sel += 1 if dens < 0.3 else -1
+        # a later window pair lowers the density
+        phase_sel += 1 if dens > 0.7 else -1
     else:
         raise spice.SimulationError("no phase_sel puts the 16 MHz density inside 0.3 to 0.7")
     target = int(round(dens * SINC_FULL))
     f_target = F_OUT * (1 + (target / SINC_FULL - dens) / KMU)
     say("loop_phase_sel", phase_sel)
     say("loop_target_density", target / SINC_FULL)
+    say("loop_open_drift_ppm", 1e6 * drift / KMU)
 
     # settling run beside ten reference cycles on transistors, in lock and one step fast
     fast_band, fast_code = fast_point(coarse, band, codes, freqs, code_lock)
@@ -325,10 +338,10 @@ def loop(settle_only=False):
         start = operating_point(band, code_lock, "loop_op")
         start_fast = operating_point(fast_band, fast_code, "loop_op_fast")
         decks["loop_transistor"] = transistor_deck(
-            "loop_transistor", band, round(code_lock), phase_sel, target, k_i, state, start)
+            "loop_transistor", band, round(code_lock), phase_sel, target, k_i, state, start, vdd)
         decks["loop_transistor_fast"] = transistor_deck(
             "loop_transistor_fast", fast_band, fast_code, phase_sel, target, k_i, state,
-            start_fast)
+            start_fast, vdd)
     results = run_parallel(decks)
     for tag, (figures, _, cpu) in results.items():
         steps = figures.get("steps", float("nan"))
@@ -386,7 +399,7 @@ def modulator():
     density = {}
     for f in MODULATOR_MHZ:
         trace, _ = settle_results(decks[f"modulator_{f:g}"][0])
-        counts = trace[4:, 1] / SINC_FULL
+        counts = trace[-OPEN_AVERAGED:, 1] / SINC_FULL
         density[f] = counts.mean()
         note(f"{f:g} MHz: density {counts.mean():.4f}, spread {counts.std():.4f}, "
              f"{counts.size} counts")

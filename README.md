@@ -22,7 +22,23 @@ Illorc is a crystal-less 16 MHz clock generator for SKY130 microcontroller-class
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor-level blocks on the kit's models); no block is drawn yet, and the noise model does not exist yet. The run named beside each figure made it. The CI run of `signoff run` repeats the rows at every corner and prints them.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Lock error, closed loop at tt | LOCK_PPM ppm | 200 ppm | `make loop` (bench loop, tt): settling run and ten transistor reference cycles |
+| Power at tt into 2 pF, logic excluded | POWER_MW mW | 0.8 mW | `make loop`, transistor reference cycles in lock |
+| Slowest band at code 0, tt / slow / fast | 9.49 / 6.64 / 14.03 MHz | ≤ 14.7 MHz | `make model CORNER=...` (benches/ring.sp) |
+| Fastest band at code 1023, tt / slow / fast | 26.17 / 18.59 / 38.02 MHz | ≥ 17.3 MHz | same |
+| Least band overlap, tt / slow / fast | 20.1 / 18.6 / 22.0 % | ≥ 1 % | same |
+| Fine LSB (K_DCO) at 16 MHz, tt | 218 ppm | about 180 ppm planned | `make loop`, fine sweep of the lock band |
+| Ring drift at a fixed band and code, −40 to 85 °C, tt | 1.8 % | ±4 % | `make bench B=ring_drift` |
+| Modulator gain Kµ at 16 MHz, tt | 1.88 | 1.7 planned | `make modulator` |
+| Modulator density at 14 / 16 / 18 MHz, tt | 0.260 / 0.510 / 0.730 | 0.25 to 0.75 in use | `make modulator` |
+| Temperature sensor density at −40 / 27 / 85 °C, tt | 0.109 / 0.383 / 0.574 | monotonic | `make bench B=tsense` |
+| CPU of the transistor deck, tt | TR_MS ms a step | | `make loop` |
+
+The closed loop is judged by the two-run arrangement, because the deck with every block on transistors costs about 13 ms of CPU a time step (about 170 steps a ck16 cycle), and a settled run of about 2 ms would take more than 5 hours a corner. The settling run keeps the bias, Wien bridge and modulator on transistors, with the logic in d_cosim, and replaces the ring, fine DAC, divider and retiming flops by behavioural models fitted to the transistor ring bench at the same corner. Its lock figure is the mean frequency over the last four updates against the frequency at which the same bridge and modulator, held open loop at exactly 16 MHz, give the target density. Ten reference cycles (drive periods) with every block on transistors follow, started in lock. They must count 32 ck16 edges in every drive period, give a bit count within 2 of the target density times ten, and give more ones when the ring is stepped about 12% fast. The lock figure is printed only when they do.
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
