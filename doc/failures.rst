@@ -56,7 +56,7 @@ Full transistor loop too slow for a settled run
 
 The plan assumed 1 to 2 ms of CPU a time step for the whole transistor deck. A 5 µs run of the deck with every block on transistors and the logic in d_cosim took 13.8 k steps and 182 s of CPU at tt (13 ms a step, about 170 steps a ck16 cycle), because every one of its 412 kit MOSFETs costs about 11 µs a step. A settled run of about 2 ms would take more than 5 hours a corner.
 
-The loop bench therefore uses the two-run arrangement. The settling run keeps the bias, Wien bridge and modulator on transistors, with the logic in d_cosim, and replaces the ring, fine DAC, divider and retiming flops by behavioural models fitted to the transistor ring bench at the same corner. Ten reference cycles (drive periods) on transistors alone follow, started in lock from the open-loop run's end state. They show a count of 32 ck16 edges in every drive period, a bit count that matches the target density, and more ones when the ring is stepped one band fast, which is the correction sign.
+The loop bench therefore uses the two-run arrangement. The settling run keeps the bias, Wien bridge and modulator on transistors, with the logic in d_cosim, and replaces the ring, fine DAC, divider and retiming flops by behavioural models. The oscillator is fitted to the transistor ring bench at the same corner, and the divider and retiming flops are ideal flops with fixed delays. Ten reference cycles (drive periods) on transistors alone follow, started in lock from the open-loop run's end state. They show a count of 32 ck16 edges in every drive period, a bit count that matches the target density, and more ones when the ring is stepped about 12% fast, which is the correction sign.
 
 Behavioural library on the real bias and bridge
 -----------------------------------------------
@@ -71,7 +71,17 @@ In the first settling run with the transistor modulator, the integrator was enab
 Transistor run started with the bias disabled
 ---------------------------------------------
 
-At ngspice's operating point the logic's outputs are still low, so the first transistor runs started with the bias disabled. The fine DAC's reference (1.14 µA into about 90 pF of unit gates) then took over 10 µs to recover, and the ring ran 4% below its bench frequency in the reference cycles. The transistor runs now start every analog node from an operating point of the top computed with the logic's preset levels held at the kit buffers (benches/loop_op.sp), and the ten reference cycles begin 5 µs after the start, when the code step from the reset values has settled to within 0.3%.
+At ngspice's operating point the logic's outputs are still low, so the first transistor runs started with the bias disabled. The fine DAC's reference (1.14 µA into about 90 pF of unit gates) then took over 10 µs to recover, and the ring ran 4% below its bench frequency in the reference cycles. The transistor runs now start every analog node from an operating point of the top computed with the logic's preset levels held at the kit buffers (benches/loop_op.sp), and the ten reference cycles begin 5 µs after the start, when the code step from the reset values has settled. Over the ten cycles the ring then runs 473 ppm below the fit of its bench at tt (loop_fit_error_ppm of bench loop), which is about two fine LSB and is taken up by the loop.
+
+Modulator preset and bridge charge in the transistor run
+--------------------------------------------------------
+
+Two transistor runs in lock gave no ones and nine ones in ten reference cycles against the expected five. In the first, every modulator node was forced to the static operating point except the integrator outputs, which put a wrong charge on the integrating capacitors. In the second, the bridge's series capacitors started at the static drive's half supply, and that charge drained into the modulator's virtual ground during the first microseconds. The modulator's inner nodes are now left to the operating point, and the bridge's inner nodes start at mid-supply, their running mean. The next run gave five ones.
+
+Open-loop target taken before the modulator settled
+---------------------------------------------------
+
+At the slow and fast corners the settling runs locked 1502 ppm and 1901 ppm above their targets, while their transistor reference cycles agreed. The open-loop runs that set the target started saturated from the mid-supply presets and then drifted over about ten updates (17383 down to 17040 counts at slow, 15257 down to 14710 at fast), so the mean of their counts was taken before the density settled. At tt the same run settles within two updates. The open-loop run now lasts 24 updates and averages the last ten, and bench loop prints the drift between the two halves of those ten (loop_open_drift_ppm). Why the modulator takes this long to leave saturation at the process corners is not yet known, and its recovery comes with the crossing runs of the corners.
 
 Behavioural oscillator stopped at power-up
 ------------------------------------------

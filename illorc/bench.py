@@ -1,4 +1,4 @@
-"""Benches model and loop: python3 -m illorc.bench model|loop.
+"""Benches model and loop, and the modulator sweep: python3 -m illorc.bench model|loop|modulator.
 
 Every figure printed here comes from a simulation of this run at the corner
 that signoff (or ILLORC_CORNER) names.  A failed simulation, an unparsed log
@@ -6,12 +6,10 @@ or a missing trace raises, so the command exits non-zero.
 """
 
 import argparse
-import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -366,7 +364,7 @@ def loop(settle_only=False):
     count_errors = int(np.sum(counts != 32))
     f_fit = float(np.interp(round(code_lock), codes, freqs))
     ones, ones_fast = int(bits.sum()), int(bits_fast.sum())
-    note(f"transistors in lock: counts {list(counts)}, bits {''.join(map(str, bits))}, "
+    note(f"transistors in lock: counts {[int(c) for c in counts]}, bits {''.join(map(str, bits))}, "
          f"{f_lock_tr / 1e6:.5f} MHz against the fit's {f_fit / 1e6:.5f} MHz")
     note(f"transistors {100 * (f_fast_tr / f_lock_tr - 1):.1f}% fast: "
          f"bits {''.join(map(str, bits_fast))}")

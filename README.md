@@ -26,8 +26,9 @@ Every figure below comes from the schematic (transistor-level blocks on the kit'
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock error, closed loop at tt | LOCK_PPM ppm | 200 ppm | `make loop` (bench loop, tt): settling run and ten transistor reference cycles |
-| Power at tt into 2 pF, logic excluded | POWER_MW mW | 0.8 mW | `make loop`, transistor reference cycles in lock |
+| Lock error, closed loop at tt | 128 ppm | 200 ppm | `make loop` (bench loop, tt): settling run, with the ten transistor reference cycles agreeing (32 edges in every cycle, 5 ones against 5.1 expected, 8 ones when 11.9% fast) |
+| Lock error, closed loop at slow / fast | 9 / 125 ppm | 200 ppm | `make loop CORNER=slow` and `CORNER=fast`, each with its transistor reference cycles agreeing |
+| Power at tt into 2 pF, logic excluded | 0.32 mW | 0.8 mW | `make loop`, transistor reference cycles in lock |
 | Slowest band at code 0, tt / slow / fast | 9.49 / 6.64 / 14.03 MHz | ≤ 14.7 MHz | `make model CORNER=...` (benches/ring.sp) |
 | Fastest band at code 1023, tt / slow / fast | 26.17 / 18.59 / 38.02 MHz | ≥ 17.3 MHz | same |
 | Least band overlap, tt / slow / fast | 20.1 / 18.6 / 22.0 % | ≥ 1 % | same |
@@ -36,11 +37,18 @@ Every figure below comes from the schematic (transistor-level blocks on the kit'
 | Modulator gain Kµ at 16 MHz, tt | 1.88 | 1.7 planned | `make modulator` |
 | Modulator density at 14 / 16 / 18 MHz, tt | 0.260 / 0.510 / 0.730 | 0.25 to 0.75 in use | `make modulator` |
 | Temperature sensor density at −40 / 27 / 85 °C, tt | 0.109 / 0.383 / 0.574 | monotonic | `make bench B=tsense` |
-| CPU of the transistor deck, tt | TR_MS ms a step | | `make loop` |
+| CPU of the transistor deck, tt | 14 ms a step, 71 k steps, 995 s a run | | `make loop` |
+| CPU of the settling run, tt | 1.2 ms a step, 244 k steps, 291 s | | `make loop` |
 
-The closed loop is judged by the two-run arrangement, because the deck with every block on transistors costs about 13 ms of CPU a time step (about 170 steps a ck16 cycle), and a settled run of about 2 ms would take more than 5 hours a corner. The settling run keeps the bias, Wien bridge and modulator on transistors, with the logic in d_cosim, and replaces the ring, fine DAC, divider and retiming flops by behavioural models fitted to the transistor ring bench at the same corner. Its lock figure is the mean frequency over the last four updates against the frequency at which the same bridge and modulator, held open loop at exactly 16 MHz, give the target density. Ten reference cycles (drive periods) with every block on transistors follow, started in lock. They must count 32 ck16 edges in every drive period, give a bit count within 2 of the target density times ten, and give more ones when the ring is stepped about 12% fast. The lock figure is printed only when they do.
+The closed loop is judged by the two-run arrangement, because the deck with every block on transistors costs about 13 ms of CPU a time step (about 170 steps a ck16 cycle), and a settled run of about 2 ms would take more than 5 hours a corner. The settling run keeps the bias, Wien bridge and modulator on transistors, with the logic in d_cosim, and replaces the ring, fine DAC, divider and retiming flops by behavioural models. The oscillator is fitted to the transistor ring bench at the same corner (frequency against fine code in the lock band). The divider and retiming flops are ideal flops with fixed delays that drive the bridge through 300 Ω. The settling run's lock figure is the mean frequency over the last four updates against the frequency at which the same bridge and modulator, held open loop at exactly 16 MHz, give the target density. Ten reference cycles (drive periods) with every block on transistors follow, started in lock. They must count 32 ck16 edges in every drive period, give a bit count within 2 of the target density times ten, and give more ones when the ring is stepped about 12% fast. The lock figure is printed only when they do.
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
+
+![Ring tuning curves at tt](doc/img/tuning_tt.png)
+
+The tuning curves come from benches/ring.sp at tt (schematic), drawn by plots/tuning.py. The lock transient below is the settling run of `make loop` at tt, drawn by plots/lock.py.
+
+![Lock transient at tt](doc/img/lock_tt.png)
 
 ## Commands
 
@@ -52,7 +60,7 @@ The test command builds the logic, runs the pytest suite and runs `signoff run` 
 
     make test
 
-`make loop CORNER=slow` runs another corner, and `make bench B=ring CORNER=tt` runs one block bench.
+`make loop CORNER=slow` runs another corner, and `make bench B=ring CORNER=tt` runs one block bench. Longer runs are kept out of CI: `make closing` repeats the record of closing the loop block by block, `make modulator` sweeps the modulator open loop from 14 to 18 MHz, and `make plots` redraws the plots.
 
 ## Tools
 
