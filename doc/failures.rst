@@ -71,7 +71,7 @@ In the first settling run with the transistor modulator, the integrator was enab
 Transistor run started with the bias disabled
 ---------------------------------------------
 
-At ngspice's operating point the logic's outputs are still low, so the first transistor runs started with the bias disabled. The fine DAC's reference (1.14 µA into about 90 pF of unit gates) then took over 10 µs to recover, and the ring ran 4% below its bench frequency in the reference cycles. The transistor runs now start every analog node from an operating point of the top computed with the logic's preset levels held at the kit buffers (benches/loop_op.sp), and the ten reference cycles begin 5 µs after the start, when the code step from the reset values has settled. Over the ten cycles the ring then runs 473 ppm below the fit of its bench at tt (loop_fit_error_ppm of bench loop), which is about two fine LSB and is taken up by the loop.
+At ngspice's operating point the logic's outputs are still low, so the first transistor runs started with the bias disabled. The fine DAC's reference (1.14 µA into about 90 pF of unit gates) then took over 10 µs to recover, and the ring ran 10% below its bench frequency 2 to 3 µs after the start (13.95 against 15.53 MHz at band 13, code 456). The transistor runs now start every analog node from an operating point of the top computed with the logic's preset levels held at the kit buffers (benches/loop_op.sp), and the ten reference cycles begin 5 µs after the start, when the code step from the reset values has settled. Over the ten cycles the ring then runs 473 ppm below the fit of its bench at tt (loop_fit_error_ppm of bench loop), which is about two fine LSB and is taken up by the loop.
 
 Modulator preset and bridge charge in the transistor run
 --------------------------------------------------------
@@ -81,7 +81,7 @@ Two transistor runs in lock gave no ones and nine ones in ten reference cycles a
 Open-loop target taken before the modulator settled
 ---------------------------------------------------
 
-At the slow and fast corners the settling runs locked 1502 ppm and 1901 ppm above their targets, while their transistor reference cycles agreed. The open-loop runs that set the target started saturated from the mid-supply presets and then drifted over about ten updates (17383 down to 17040 counts at slow, 15257 down to 14710 at fast), so the mean of their counts was taken before the density settled. At tt the same run settles within two updates. The open-loop run now lasts 24 updates and averages the last ten, and bench loop prints the drift between the two halves of those ten (loop_open_drift_ppm). Why the modulator takes this long to leave saturation at the process corners is not yet known, and its recovery comes with the crossing runs of the corners.
+At the slow and fast corners the settling runs locked 1502 ppm and 1901 ppm above their targets, while their transistor reference cycles agreed. The open-loop runs that set the target started saturated from the mid-supply presets and then drifted over about ten updates (17383 down to 17040 counts at slow, 15257 down to 14710 at fast), so the mean of their counts was taken before the density settled. At tt the same run settles within two updates. The open-loop run now lasts 24 updates and averages the last ten, and bench loop prints the drift between the two halves of those ten (loop_open_drift_ppm, 68 ppm at slow and -32 ppm at fast). The settling runs then locked at -9 ppm at slow and +125 ppm at fast (``make loop`` at those corners, schematic). Why the modulator takes this long to leave saturation at the process corners is not yet known, and its recovery comes with the crossing runs of the corners.
 
 Behavioural oscillator stopped at power-up
 ------------------------------------------

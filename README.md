@@ -26,12 +26,13 @@ Every figure below comes from the schematic (transistor-level blocks on the kit'
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock error, closed loop at tt | 128 ppm | 200 ppm | `make loop` (bench loop, tt): settling run, with the ten transistor reference cycles agreeing (32 edges in every cycle, 5 ones against 5.1 expected, 8 ones when 11.9% fast) |
+| Lock error, closed loop at tt | 127 ppm | 200 ppm | bench loop at tt in the CI run of `signoff run` (the same as `make loop`): settling run, with the ten transistor reference cycles agreeing (32 edges in every cycle, 5 ones against 5.1 expected, 8 ones when 11.9% fast) |
 | Lock error, closed loop at slow / fast | 9 / 125 ppm | 200 ppm | `make loop CORNER=slow` and `CORNER=fast`, each with its transistor reference cycles agreeing |
 | Power at tt into 2 pF, logic excluded | 0.32 mW | 0.8 mW | `make loop`, transistor reference cycles in lock |
 | Slowest band at code 0, tt / slow / fast | 9.49 / 6.64 / 14.03 MHz | ≤ 14.7 MHz | `make model CORNER=...` (benches/ring.sp) |
 | Fastest band at code 1023, tt / slow / fast | 26.17 / 18.59 / 38.02 MHz | ≥ 17.3 MHz | same |
 | Least band overlap, tt / slow / fast | 20.1 / 18.6 / 22.0 % | ≥ 1 % | same |
+| Least band overlap over five mismatch samples at tt | 18.7 to 21.0 % | ≥ 1 % | bench model, samples 1 to 5 of the CI run |
 | Fine LSB (K_DCO) at 16 MHz, tt | 218 ppm | about 180 ppm planned | `make loop`, fine sweep of the lock band |
 | Ring drift at a fixed band and code, −40 to 85 °C, tt | 1.8 % | ±4 % | `make bench B=ring_drift` |
 | Modulator gain Kµ at 16 MHz, tt | 1.88 | 1.7 planned | `make modulator` |
@@ -42,7 +43,7 @@ Every figure below comes from the schematic (transistor-level blocks on the kit'
 
 The closed loop is judged by the two-run arrangement, because the deck with every block on transistors costs about 13 ms of CPU a time step (about 170 steps a ck16 cycle), and a settled run of about 2 ms would take more than 5 hours a corner. The settling run keeps the bias, Wien bridge and modulator on transistors, with the logic in d_cosim, and replaces the ring, fine DAC, divider and retiming flops by behavioural models. The oscillator is fitted to the transistor ring bench at the same corner (frequency against fine code in the lock band). The divider and retiming flops are ideal flops with fixed delays that drive the bridge through 300 Ω. The settling run's lock figure is the mean frequency over the last four updates against the frequency at which the same bridge and modulator, held open loop at exactly 16 MHz, give the target density. Ten reference cycles (drive periods) with every block on transistors follow, started in lock. They must count 32 ck16 edges in every drive period, give a bit count within 2 of the target density times ten, and give more ones when the ring is stepped about 12% fast. The lock figure is printed only when they do.
 
-Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
+Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints. The CI run (`.ci/run` on a clean clone, 8 cores) took about 39 minutes, 2328 s of it in signoff's spec check, and ended SIGNOFF OPEN with lock_typical, lock_corners, power, the three oscillator rows and logic_reset met.
 
 ![Ring tuning curves at tt](doc/img/tuning_tt.png)
 
