@@ -54,7 +54,7 @@ The settled frequency sits up to half a fine LSB from the target. The integrator
 Full transistor loop too slow for a settled run
 -----------------------------------------------
 
-The plan assumed 1 to 2 ms of CPU a time step for the whole transistor deck. A 5 µs run of the deck with every block on transistors and the logic in d_cosim took 13.8 k steps and 182 s of CPU at tt (13 ms a step, about 170 steps a ck16 cycle), because every one of its 412 kit MOSFETs costs about 11 µs a step. A settled run of about 2 ms would take more than 5 hours a corner.
+The plan assumed 1 to 2 ms of CPU a time step for the whole transistor deck. A 5 µs run of the deck with every block on transistors and the logic in d_cosim (benches/loop.sp at tt, schematic) took 13.8 k steps and 182 s of CPU at tt (13 ms a step, about 170 steps a ck16 cycle), because every one of its 412 kit MOSFETs costs about 11 µs a step. A settled run of about 2 ms would take more than 5 hours a corner.
 
 The loop bench therefore uses the two-run arrangement. The settling run keeps the bias, Wien bridge and modulator on transistors, with the logic in d_cosim, and replaces the ring, fine DAC, divider and retiming flops by behavioural models. The oscillator is fitted to the transistor ring bench at the same corner, and the divider and retiming flops are ideal flops with fixed delays. Ten reference cycles (drive periods) on transistors alone follow, started in lock from the open-loop run's end state. They show a count of 32 ck16 edges in every drive period, a bit count that matches the target density, and more ones when the ring is stepped about 12% fast, which is the correction sign.
 
@@ -71,7 +71,7 @@ In the first settling run with the transistor modulator, the integrator was enab
 Transistor run started with the bias disabled
 ---------------------------------------------
 
-At ngspice's operating point the logic's outputs are still low, so the first transistor runs started with the bias disabled. The fine DAC's reference (1.14 µA into about 90 pF of unit gates) then took over 10 µs to recover, and the ring ran 10% below its bench frequency 2 to 3 µs after the start (13.95 against 15.53 MHz at band 13, code 456). The transistor runs now start every analog node from an operating point of the top computed with the logic's preset levels held at the kit buffers (benches/loop_op.sp), and the ten reference cycles begin 5 µs after the start, when the code step from the reset values has settled. Over the ten cycles the ring then runs 473 ppm below the fit of its bench at tt (loop_fit_error_ppm of bench loop), which is about two fine LSB and is taken up by the loop.
+At ngspice's operating point the logic's outputs are still low, so the first transistor runs started with the bias disabled. The fine DAC's reference (1.14 µA into about 90 pF of unit gates) then took over 10 µs to recover, and the ring ran 10% below its bench frequency 2 to 3 µs after the start (13.95 against 15.53 MHz at band 13, code 456, from 3 µs runs of benches/loop.sp and benches/ring.sp at tt, schematic). The transistor runs now start every analog node from an operating point of the top computed with the logic's preset levels held at the kit buffers (benches/loop_op.sp), and the ten reference cycles begin 5 µs after the start, when the code step from the reset values has settled. Over the ten cycles the ring then runs 473 ppm below the fit of its bench at tt (loop_fit_error_ppm of bench loop), which is about two fine LSB and is taken up by the loop.
 
 Modulator preset and bridge charge in the transistor run
 --------------------------------------------------------
@@ -82,6 +82,11 @@ Open-loop target taken before the modulator settled
 ---------------------------------------------------
 
 At the slow and fast corners the settling runs locked 1502 ppm and 1901 ppm above their targets, while their transistor reference cycles agreed. The open-loop runs that set the target started saturated from the mid-supply presets and then drifted over about ten updates (17383 down to 17040 counts at slow, 15257 down to 14710 at fast), so the mean of their counts was taken before the density settled. At tt the same run settles within two updates. The open-loop run now lasts 24 updates and averages the last ten, and bench loop prints the drift between the two halves of those ten (loop_open_drift_ppm, 68 ppm at slow and -32 ppm at fast). The settling runs then locked at -9 ppm at slow and +125 ppm at fast (``make loop`` at those corners, schematic). Why the modulator takes this long to leave saturation at the process corners is not yet known, and its recovery comes with the crossing runs of the corners.
+
+Demodulation phase searched the wrong way
+-----------------------------------------
+
+The first loop runs at slow and fast found no phase_sel with a density inside 0.3 to 0.7. Both started from phase_sel 7, the tt value. The slow corner gave a density of 1 and the fast corner 0, and the search then stepped phase_sel the wrong way. A lower bridge phase moves the quadrature point later, so a density that is too high needs the later window pair (phase_sel up). The search now steps that way, and each corner starts from the phase_sel that its bridge phase gives: -10.8° at slow and +11.0° at fast (benches/wien.sp), against -0.5° at tt. Slow then found phase_sel 8 (density 0.52) and fast phase_sel 6 (0.45) at the first try.
 
 Behavioural oscillator stopped at power-up
 ------------------------------------------

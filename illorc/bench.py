@@ -327,7 +327,7 @@ def loop(settle_only=False):
     say("loop_target_density", target / SINC_FULL)
     say("loop_open_drift_ppm", 1e6 * drift / KMU)
 
-    # settling run beside ten reference cycles on transistors, in lock and one step fast
+    # settling run beside ten reference cycles on transistors, in lock and about 12% fast
     fast_band, fast_code = fast_point(coarse, band, codes, freqs, code_lock)
     t_stop = SETTLE_UPDATES * UPDATE + 5e-6
     decks = {"loop_settle": settle_deck("loop_settle", band, codes, freqs, code_preset,

@@ -36,7 +36,7 @@ Every figure below comes from the schematic (transistor-level blocks on the kit'
 | Fine LSB (K_DCO) at 16 MHz, tt | 218 ppm | about 180 ppm planned | `make loop`, fine sweep of the lock band |
 | Ring drift at a fixed band and code, −40 to 85 °C, tt | 1.8 % | ±4 % | `make bench B=ring_drift` |
 | Modulator gain Kµ at 16 MHz, tt | 1.88 | 1.7 planned | `make modulator` |
-| Modulator density at 14 / 16 / 18 MHz, tt | 0.260 / 0.510 / 0.730 | 0.25 to 0.75 in use | `make modulator` |
+| Modulator density at 14 / 16 / 18 MHz, tt | 0.258 / 0.510 / 0.730 | 0.25 to 0.75 in use | `make modulator` |
 | Temperature sensor density at −40 / 27 / 85 °C, tt | 0.109 / 0.383 / 0.574 | monotonic | `make bench B=tsense` |
 | CPU of the transistor deck, tt | 14 ms a step, 71 k steps, 995 s a run | | `make loop` |
 | CPU of the settling run, tt | 1.2 ms a step, 244 k steps, 291 s | | `make loop` |
