@@ -20,7 +20,7 @@ COMBINED = PDK / "libs.tech" / "combined"
 KIT_CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 LIMITS = ROOT / "signoff" / "illorc.limits.toml"
 
-LEAF_BLOCKS = ["bias", "ring", "fine_dac", "div32", "phasegen", "wien", "pdsm",
+LEAF_BLOCKS = ["bias", "ring", "fine_dac", "div32", "phasegen", "frontend", "pdsm",
                "tsense", "outbuf"]
 
 SPICEINIT = """set ngbehavior=hsa

@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from illorc import bench, measure, spice  # noqa: E402
+from illorc import loop as bench, measure, spice  # noqa: E402
 
 RUN = spice.ROOT / "build" / "run" / "loop_settle"
 OUT = spice.ROOT / "doc" / "img" / "lock_tt.png"

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from illorc import bench, spice  # noqa: E402
+from illorc import fits as bench, spice  # noqa: E402
 
 CODES = [0, 256, 512, 768, 1023]
 OUT = spice.ROOT / "doc" / "img" / "tuning_tt.png"

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from illorc import bench, spice
+from illorc import loop as bench, spice, fits
 
 VDD = 1.8
 
@@ -30,29 +30,29 @@ def test_read_trace_missing(tmp_path):
 def test_code_for_interpolates():
     codes = np.array([0, 512, 1023.0])
     freqs = np.array([14e6, 16e6, 18e6])
-    assert bench.code_for(codes, freqs, 15e6) == pytest.approx(256)
-    assert bench.code_for(codes, freqs, 17e6) == pytest.approx(767.5)
+    assert fits.code_for(codes, freqs, 15e6) == pytest.approx(256)
+    assert fits.code_for(codes, freqs, 17e6) == pytest.approx(767.5)
 
 
 @pytest.mark.parametrize("freqs", [[14e6, 16e6, 15e6], [14e6, 15e6, 15.5e6]])
 def test_code_for_rejects_falling_or_out_of_range(freqs):
     with pytest.raises(spice.SimulationError):
-        bench.code_for(np.array([0, 512, 1023.0]), np.array(freqs), 16e6)
+        fits.code_for(np.array([0, 512, 1023.0]), np.array(freqs), 16e6)
 
 
 @pytest.mark.parametrize("near", [3, 28])
 def test_band_for_picks_nearest_in_either_half(near):
-    table = {(b, bench.MID_CODE): 16e6 * (1.2 if b < near else 0.8) for b in range(32)}
-    table[(near, bench.MID_CODE)] = 16.1e6
-    assert bench.band_for(table, 16e6) == near
+    table = {(b, fits.MID_CODE): 16e6 * (1.2 if b < near else 0.8) for b in range(32)}
+    table[(near, fits.MID_CODE)] = 16.1e6
+    assert fits.band_for(table, 16e6) == near
 
 
 def test_set_list_replaces_and_needs_marker():
     deck = "* band list\nset bands = ( 0 1 2 )\n* code list\nset codes = ( 0 512 1023 )\n"
-    out = bench.set_list(bench.set_list(deck, "band", [7]), "code", [100, 200])
+    out = fits.set_list(fits.set_list(deck, "band", [7]), "code", [100, 200])
     assert "set bands = ( 7 )" in out and "set codes = ( 100 200 )" in out
     with pytest.raises(spice.SimulationError):
-        bench.set_list("set bands = ( 0 )\n", "band", [1])
+        fits.set_list("set bands = ( 0 )\n", "band", [1])
 
 
 def square(t, period, start=0.0, duty=0.5):
