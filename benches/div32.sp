@@ -24,15 +24,36 @@ xl_d16 d16 vss vss vdd vdd l_d16 sky130_fd_sc_hd__inv_1
 xl_d32 d32 vss vss vdd vdd l_d32 sky130_fd_sc_hd__inv_1
 c_tsense d32 vss 10f
 xpg ck16 d32 vss drive_p drive_n demod demod_n vdd vss phasegen
-c_dp drive_p vss 200f
-c_dn drive_n vss 200f
-c_dm demod vss 50f
-c_dmn demod_n vss 50f
+c_dp drive_p vss 21f
+c_dn drive_n vss 21f
+c_dm demod vss 42f
+c_dmn demod_n vss 40f
+
+* fit=1 measures only the corner's own delays at 16 MHz for the settling run
+.param fit=0
+.csparam fit={fit}
 
 .options method=trap
 .control
 set wr_singlescale
 set wr_vecnames
+if fit = 1
+  let tc = 1/16e6
+  let tstop = 40*tc
+  let tstep = tc/50
+  tran $&tstep $&tstop
+  meas tran vsup avg v(vdd) from=0 to=$&tstop
+  let vh = vsup/2
+  meas tran t32r when v(d32)=$&vh rise=1
+  meas tran t32f when v(d32)=$&vh fall=1
+  let td_r = t32r - tc/2
+  let td_f = t32f - tc/2
+  meas tran ck_r when v(ck16)=$&vh rise=1 td=$&td_r
+  meas tran ck_f when v(ck16)=$&vh rise=1 td=$&td_f
+  let fit_d32_rise_ps = (t32r - ck_r)*1e12
+  let fit_d32_fall_ps = (t32f - ck_f)*1e12
+  print fit_d32_rise_ps fit_d32_fall_ps
+else
 foreach f 16e6 30e6 12e6 32e6
   alterparam fck=$f
   reset
@@ -83,5 +104,7 @@ foreach f 16e6 30e6 12e6 32e6
 end
 let div32_ok = $ok16 * $ok30
 print div32_ok
+end
+rusage all
 .endc
 .end

@@ -2,8 +2,8 @@
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
 
-xtop band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ demod_pre cmp_ck bias_en out_en div_rst_n ck16 d32 bit_wb bit_t clk_out vdd 0 illorc
+xtop band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dither
++ demod_pre cmp_ck int_rst bias_en out_en div_rst_n ck16 d32 bit_wb bit_t clk_out vdd 0 illorc
 cload clk_out 0 2p
 
 * analog outputs into the logic
@@ -28,8 +28,10 @@ vfine3 fine3_l 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vfine2 fine2_l 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vfine1 fine1_l 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vfine0 fine0_l 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vdither dither_l 0 0
 vdemod_pre demod_pre_l 0 0
 vcmp_ck cmp_ck_l 0 0
+vint_rst int_rst_l 0 0
 vbias_en bias_en_l 0 {vdd}
 vout_en out_en_l 0 {vdd}
 vdiv_rst_n div_rst_n_l 0 0
@@ -48,8 +50,10 @@ xbuf_fine3 fine3_l 0 0 vdig vdig fine3 sky130_fd_sc_hd__buf_2
 xbuf_fine2 fine2_l 0 0 vdig vdig fine2 sky130_fd_sc_hd__buf_2
 xbuf_fine1 fine1_l 0 0 vdig vdig fine1 sky130_fd_sc_hd__buf_2
 xbuf_fine0 fine0_l 0 0 vdig vdig fine0 sky130_fd_sc_hd__buf_2
+xbuf_dither dither_l 0 0 vdig vdig dither sky130_fd_sc_hd__buf_2
 xbuf_demod_pre demod_pre_l 0 0 vdig vdig demod_pre sky130_fd_sc_hd__buf_2
 xbuf_cmp_ck cmp_ck_l 0 0 vdig vdig cmp_ck sky130_fd_sc_hd__buf_2
+xbuf_int_rst int_rst_l 0 0 vdig vdig int_rst sky130_fd_sc_hd__buf_2
 xbuf_bias_en bias_en_l 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
 xbuf_out_en out_en_l 0 0 vdig vdig out_en sky130_fd_sc_hd__buf_2
 xbuf_div_rst_n div_rst_n_l 0 0 vdig vdig div_rst_n sky130_fd_sc_hd__buf_2

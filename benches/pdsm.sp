@@ -1,168 +1,173 @@
-* pdsm with wien, div32 and phasegen, phase_select in d_cosim, ck16 stepped through five frequencies
+* pdsm and frontend at a fixed drive frequency and phase, windows (psel, psel+2) chosen by bit_wb
+.param f_ck=16e6
 .param psel=7
-.param nbits=200
-.param nsettle=12
-.param f_mid=16.0e6
-.param f_up=16.4e6
-.param f_down=15.6e6
-.param f_hi=18.1e6
-.param f_lo=14.0e6
-.param t_start=1u
-.param s1={t_start + 10*32/f_mid}
-.param e1={s1 + (nsettle + nbits)*32/f_mid}
-.param e2={e1 + (nsettle + nbits)*32/f_up}
-.param e3={e2 + (nsettle + nbits)*32/f_hi}
-.param e4={e3 + (nsettle + nbits)*32/f_down}
-.param e5={e4 + (nsettle + nbits)*32/f_lo}
+.param drive_delay=0
+.param nskip=8
+.param nbits=48
+.param n_reset=4
+.param cvg=0
+.param force=0
+.param vlogic={vdd}
+.param pattern_phase=0
+.param t_step=5n
+.param tck={1/f_ck}
+.param tdrive={32*tck}
+.param t_count={(nskip*32 + psel - 4)*tck + 20n}
+.param t_stop={t_count + nbits*tdrive}
 
 vdd vdd 0 {vdd}
-vdda vdda 0 {vdd}
-vdig vdig 0 {vdd}
+vpdsm vdd_pdsm 0 {vdd}
+vdig vdig 0 {vlogic}
 
-* ck16, one pulse source a segment, selected in turn and buffered by a kit cell
-vck1 ck1 0 pulse(0 {vdd} 0 100p 100p {0.5/f_mid-100p} {1/f_mid})
-vck2 ck2 0 pulse(0 {vdd} 0 100p 100p {0.5/f_up-100p} {1/f_up})
-vck3 ck3 0 pulse(0 {vdd} 0 100p 100p {0.5/f_hi-100p} {1/f_hi})
-vck4 ck4 0 pulse(0 {vdd} 0 100p 100p {0.5/f_down-100p} {1/f_down})
-vck5 ck5 0 pulse(0 {vdd} 0 100p 100p {0.5/f_lo-100p} {1/f_lo})
-bsel ck_src 0 v = time < {e1} ? v(ck1) : time < {e2} ? v(ck2) : time < {e3} ? v(ck3) : time < {e4} ? v(ck4) : v(ck5)
-xbuf_ck ck_src 0 0 vdig vdig ck16 sky130_fd_sc_hd__buf_2
+* bias, with the other outputs loaded as in the product
+vbias_en bias_en_src 0 {vdd}
+xbuf_bias_en bias_en_src 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
+xbias bias_en istarve idac ipdsm_src itsense vdd 0 bias
+vmeas_ipdsm ipdsm_src ipdsm 0
+xstarve istarve istarve 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xidac idac idac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xitsense itsense itsense 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reset for the divider and the logic
-vrst rst_src 0 pwl(0 0 200n 0 200.2n {vdd})
-xbuf_rst rst_src 0 0 vdig vdig rst_n sky130_fd_sc_hd__buf_2
+* drive at f_ck/32, four kit buffers in parallel a side for about the phasegen output resistance
+vdrive_p drive_p_src 0 pulse(0 {vdd} {drive_delay} 100p 100p {16*tck - 100p} {tdrive})
+vdrive_n drive_n_src 0 pulse({vdd} 0 {drive_delay} 100p 100p {16*tck - 100p} {tdrive})
+xdrp1 drive_p_src 0 0 vdig vdig drive_p_buf sky130_fd_sc_hd__buf_2
+xdrp2 drive_p_src 0 0 vdig vdig drive_p_buf sky130_fd_sc_hd__buf_2
+xdrp3 drive_p_src 0 0 vdig vdig drive_p_buf sky130_fd_sc_hd__buf_2
+xdrp4 drive_p_src 0 0 vdig vdig drive_p_buf sky130_fd_sc_hd__buf_2
+xdrn1 drive_n_src 0 0 vdig vdig drive_n_buf sky130_fd_sc_hd__buf_2
+xdrn2 drive_n_src 0 0 vdig vdig drive_n_buf sky130_fd_sc_hd__buf_2
+xdrn3 drive_n_src 0 0 vdig vdig drive_n_buf sky130_fd_sc_hd__buf_2
+xdrn4 drive_n_src 0 0 vdig vdig drive_n_buf sky130_fd_sc_hd__buf_2
+vmeas_drive_p drive_p_buf drive_p 0
+vmeas_drive_n drive_n_buf drive_n 0
 
-* phase_sel as static levels
-vps4 ps4_a 0 {vdd*(floor(psel/16) - 2*floor(psel/32))}
-vps3 ps3_a 0 {vdd*(floor(psel/8) - 2*floor(psel/16))}
-vps2 ps2_a 0 {vdd*(floor(psel/4) - 2*floor(psel/8))}
-vps1 ps1_a 0 {vdd*(floor(psel/2) - 2*floor(psel/4))}
-vps0 ps0_a 0 {vdd*(psel - 2*floor(psel/2))}
+* demodulation windows psel and psel + 2, picked by the decision of the frame, driven like
+* the drive so that both see the phasegen output resistance
+* With force=1 the pick alternates from frame to frame instead, which opens the loop and
+* leaves the integrator's charge a frame to be read.
+vpattern pattern 0 pulse(0 {vdd} {(psel - 4 + 32 + 32*pattern_phase)*tck + 10n} 100p 100p {tdrive - 100p} {2*tdrive})
+bsel sel 0 v = {force} > 0.5 ? v(pattern) : v(bit_wb)
+* Both candidates are low while the pick changes, so it never glitches.
+vearly early 0 pulse(0 {vdd} {psel*tck} 100p 100p {16*tck - 100p} {tdrive})
+vlate late 0 pulse(0 {vdd} {(psel + 2)*tck} 100p 100p {16*tck - 100p} {tdrive})
+vearly_n early_n 0 pulse({vdd} 0 {psel*tck} 100p 100p {16*tck - 100p} {tdrive})
+vlate_n late_n 0 pulse({vdd} 0 {(psel + 2)*tck} 100p 100p {16*tck - 100p} {tdrive})
+bdemod demod_src 0 v = v(sel) > {0.5*vdd} ? v(late) : v(early)
+bdemod_n demod_n_src 0 v = v(sel) > {0.5*vdd} ? v(late_n) : v(early_n)
+xdm1 demod_src 0 0 vdig vdig demod sky130_fd_sc_hd__buf_2
+xdm2 demod_src 0 0 vdig vdig demod sky130_fd_sc_hd__buf_2
+xdm3 demod_src 0 0 vdig vdig demod sky130_fd_sc_hd__buf_2
+xdm4 demod_src 0 0 vdig vdig demod sky130_fd_sc_hd__buf_2
+xdmn1 demod_n_src 0 0 vdig vdig demod_n sky130_fd_sc_hd__buf_2
+xdmn2 demod_n_src 0 0 vdig vdig demod_n sky130_fd_sc_hd__buf_2
+xdmn3 demod_n_src 0 0 vdig vdig demod_n sky130_fd_sc_hd__buf_2
+xdmn4 demod_n_src 0 0 vdig vdig demod_n sky130_fd_sc_hd__buf_2
 
-* product path
-xdiv ck16 rst_n d2 d4 d8 d16 d32 vdd 0 div32
-xphase ck16 d32 demod_pre drive_p drive_n demod demod_n vdd 0 phasegen
-xwien drive_p drive_n out_p out_n vdd 0 wien
-xpdsm out_p out_n demod demod_n cmp_ck ipdsm bit_wb vdda 0 pdsm
-iref vdda ipdsm 5u
+* comparator clock from edge psel - 4 to psel - 2, reset over the first n_reset cycles
+vcmp cmp_src 0 pulse(0 {vdd} {(psel - 4 + 32)*tck} 100p 100p {2*tck - 100p} {tdrive})
+xbuf_cmp cmp_src 0 0 vdig vdig cmp_ck sky130_fd_sc_hd__buf_2
+vrst rst_src 0 pwl(0 {vdd} {n_reset*tck} {vdd} {n_reset*tck + 100p} 0)
+xbuf_rst rst_src 0 0 vdig vdig int_rst sky130_fd_sc_hd__buf_2
 
-* analog outputs into the logic
-xload_ck16 ck16 0 0 vdig vdig load_ck16 sky130_fd_sc_hd__inv_1
-xload_d32 d32 0 0 vdig vdig load_d32 sky130_fd_sc_hd__inv_1
+* blocks
+xfe drive_p drive_n demod demod_n vg_p vg_n ota_p ota_n int1p int1n vdd 0 frontend
+xpdsm vg_p vg_n ota_p ota_n int1p int1n demod demod_n cmp_ck int_rst ipdsm bit_wb vdd_pdsm 0 pdsm
+cvg_p vg_p 0 {cvg + 1e-18}
+cvg_n vg_n 0 {cvg + 1e-18}
 xload_bit_wb bit_wb 0 0 vdig vdig load_bit_wb sky130_fd_sc_hd__inv_1
-ain [ck16 rst_n d32 bit_wb ps4_a ps3_a ps2_a ps1_a ps0_a] [ck16_d rst_d d32_d bit_wb_d ps4_d ps3_d ps2_d ps1_d ps0_d] bridge_in
-.model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
-
-* logic
-alogic [ck16_d rst_d d32_d bit_wb_d ps4_d ps3_d ps2_d ps1_d ps0_d] [demod_pre_d cmp_ck_d bit_valid_d bit_q_d] logic
-.model logic d_cosim simulation="ivlng" sim_args=["pdsm_logic.vvp"]
-
-* logic outputs into the analog
-aout [demod_pre_d cmp_ck_d bit_valid_d bit_q_d] [demod_pre_l cmp_ck_l bit_valid_l bit_q_l] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
-xbuf_demod_pre demod_pre_l 0 0 vdig vdig demod_pre sky130_fd_sc_hd__buf_2
-xbuf_cmp_ck cmp_ck_l 0 0 vdig vdig cmp_ck sky130_fd_sc_hd__buf_2
-xbuf_bit_q bit_q_l 0 0 vdig vdig bit_q sky130_fd_sc_hd__buf_2
-
-* integrators preset at their lock level
-.ic v(xpdsm.int1p)={0.5*vdd} v(xpdsm.int1n)={0.5*vdd} v(xpdsm.int2p)={0.5*vdd} v(xpdsm.int2n)={0.5*vdd}
 
 .options method=trap
-.save v(bit_q) v(bit_wb) v(cmp_ck) v(demod) v(drive_p) v(xpdsm.int1p) v(xpdsm.int1n)
-+ v(xpdsm.int2p) v(xpdsm.int2n) v(xpdsm.a) v(xpdsm.b) v(xpdsm.qn) v(xpdsm.qp) i(vdda) v(vdda)
+.save v(sel) v(bit_wb) v(demod) v(cmp_ck) v(int_rst) v(drive_p) v(drive_n) v(int1p) v(int1n)
++ v(ota_p) v(ota_n) v(vg_p) v(vg_n) v(xpdsm.int2p) v(xpdsm.int2n) v(xpdsm.hp) v(xpdsm.hn)
++ v(xpdsm.vcm) i(vpdsm) i(vmeas_ipdsm) i(vmeas_drive_p) i(vmeas_drive_n)
 .csparam vsup={vdd}
-.csparam t_max={1/(50*f_hi)}
-.csparam t_stop={e5}
-.csparam psel={psel}
-.csparam f_1={f_mid}
-.csparam f_2={f_up}
-.csparam f_3={f_hi}
-.csparam f_4={f_down}
-.csparam f_5={f_lo}
-.csparam ws_1={s1 + nsettle*32/f_mid}
-.csparam ws_2={e1 + nsettle*32/f_up}
-.csparam ws_3={e2 + nsettle*32/f_hi}
-.csparam ws_4={e3 + nsettle*32/f_down}
-.csparam ws_5={e4 + nsettle*32/f_lo}
-.csparam we_1={e1}
-.csparam we_2={e2}
-.csparam we_3={e3}
-.csparam we_4={e4}
-.csparam we_5={e5}
+.csparam t_step={t_step}
+.csparam t_stop={t_stop}
+.csparam t_count={t_count}
+.csparam n_bits={nbits}
+.csparam n_skip={nskip}
 .control
-set root = `git rev-parse --show-toplevel`
-shell iverilog -g2012 -o pdsm_logic.vvp $root/rtl/phase_select.sv $root/benches/cosim/pdsm_logic.sv
 set wr_singlescale
 set wr_vecnames
+option numdgt=8
 
-tran $&t_max $&t_stop 0 $&t_max
-
-* sinc2 (triangular) weight over each segment's bits
-let f_list = vector(5)
-let w_start = vector(5)
-let w_stop = vector(5)
-let f_list[0] = f_1
-let f_list[1] = f_2
-let f_list[2] = f_3
-let f_list[3] = f_4
-let f_list[4] = f_5
-let w_start[0] = ws_1
-let w_start[1] = ws_2
-let w_start[2] = ws_3
-let w_start[3] = ws_4
-let w_start[4] = ws_5
-let w_stop[0] = we_1
-let w_stop[1] = we_2
-let w_stop[2] = we_3
-let w_stop[3] = we_4
-let w_stop[4] = we_5
-let density = vector(5)
-let last = length(time) - 1
-let n = 0
-while n < 5
-  let t_a = w_start[n]
-  let t_b = w_stop[n]
-  let inside = (time ge t_a) and (time le t_b)
-  let tri = inside*(1 - abs(time - (t_a + t_b)/2)/((t_b - t_a)/2))
-  let num = integ(tri*v(bit_q))
-  let den = integ(tri)
-  let density[n] = num[last]/(den[last]*vsup)
-  let n = n + 1
+tran $&t_step $&t_stop 0 $&t_step
+if length(time) < 10
+  echo "pdsm_error: transient did not run"
+  quit 1
 end
 
-let pdsm_density_1 = density[3]
-let pdsm_density_2 = density[0]
-let pdsm_density_3 = density[1]
-let pdsm_f_1_mhz = f_list[3]/1e6
-let pdsm_f_2_mhz = f_list[0]/1e6
-let pdsm_f_3_mhz = f_list[1]/1e6
-let pdsm_kmu = (density[1] - density[3])/((f_list[1] - f_list[3])/f_list[0])
-let pdsm_density_hi = density[2]
-let pdsm_density_lo = density[4]
-let pdsm_f_hi_mhz = f_list[2]/1e6
-let pdsm_f_lo_mhz = f_list[4]/1e6
-let pdsm_phase_sel = psel
-print pdsm_phase_sel
-print pdsm_f_1_mhz pdsm_density_1 pdsm_f_2_mhz pdsm_density_2 pdsm_f_3_mhz pdsm_density_3
-let pdsm_kmu_wide = (density[2] - density[4])/((f_list[2] - f_list[4])/f_list[0])
-print pdsm_kmu pdsm_kmu_wide
-print pdsm_f_lo_mhz pdsm_density_lo pdsm_f_hi_mhz pdsm_density_hi
+* ones over the counted frames, the pick held from cmp_ck to the next cmp_ck
+let last = length(time) - 1
+let inside = time ge t_count
+let ones = integ(inside*v(sel))
+let pdsm_density = ones[last]/(vsup*(t_stop - t_count))
+let pdsm_bits = n_bits
+print pdsm_density pdsm_bits
 
-* comparator decision, one of qn and qp falls after the fourth ck rise
+* int1 a few ns before each counted demod edge
 let half = 0.5*vsup
-let three_half = 1.5*vsup
-let latch_sum = v(xpdsm.qn) + v(xpdsm.qp)
-meas tran t_ck when v(cmp_ck)=$&half rise=4
-meas tran t_bit when latch_sum=$&three_half fall=4
-let pdsm_decision_ns = 1e9*(t_bit - t_ck)
-print pdsm_decision_ns
+let rise_d = vector(n_bits)
+let fall_d = vector(n_bits)
+let rise_p = vector(n_bits)
+let rise_n = vector(n_bits)
+let n = 0
+while n < n_bits
+  let k = n + n_skip + 1
+  meas tran t_rise when v(demod)=$&half rise=$&k
+  meas tran t_fall when v(demod)=$&half fall=$&k
+  if t_rise < 0 or t_fall < t_rise
+    echo "pdsm_error: demod edge $&k not found"
+    quit 1
+  end
+  let t_a = t_rise - 2n
+  let t_b = t_fall - 2n
+  meas tran v_rp find v(int1p) at=$&t_a
+  meas tran v_rn find v(int1n) at=$&t_a
+  meas tran v_cm find v(xpdsm.vcm) at=$&t_a
+  meas tran v_fp find v(int1p) at=$&t_b
+  meas tran v_fn find v(int1n) at=$&t_b
+  let rise_d[n] = v_rp - v_rn
+  let fall_d[n] = v_fp - v_fn
+  let rise_p[n] = v_rp - v_cm
+  let rise_n[n] = v_rn - v_cm
+  let t_rise = -1
+  let t_fall = -1
+  let n = n + 1
+end
+let pdsm_int1_rise_mean_mv = 1e3*mean(rise_d)
+let pdsm_int1_rise_rms_mv = 1e3*sqrt(mean(rise_d*rise_d))
+let pdsm_int1_fall_mean_mv = 1e3*mean(fall_d)
+let pdsm_int1_fall_rms_mv = 1e3*sqrt(mean(fall_d*fall_d))
+let pdsm_int1_flip_max_mv = 1e3*max(vecmax(abs(rise_d)), vecmax(abs(fall_d)))
+let pdsm_int1p_rise_mean_mv = 1e3*mean(rise_p)
+let pdsm_int1n_rise_mean_mv = 1e3*mean(rise_n)
+let pdsm_int1p_rise_max_mv = 1e3*vecmax(abs(rise_p))
+let pdsm_int1n_rise_max_mv = 1e3*vecmax(abs(rise_n))
+print pdsm_int1_rise_mean_mv pdsm_int1_rise_rms_mv pdsm_int1_fall_mean_mv pdsm_int1_fall_rms_mv
+print pdsm_int1_flip_max_mv pdsm_int1p_rise_mean_mv pdsm_int1n_rise_mean_mv
+print pdsm_int1p_rise_max_mv pdsm_int1n_rise_max_mv
 
-* supply power over the 16 MHz segment, ipdsm included
-let inside = (time ge w_start[0]) and (time le w_stop[0])
-let supply = integ(inside*i(vdda))
-let pdsm_power_uw = -1e6*vsup*supply[last]/(w_stop[0] - w_start[0])
-print pdsm_power_uw
+* supply power over the counted frames
+let e_pdsm = integ(inside*(i(vpdsm) + i(vmeas_ipdsm)))
+let pdsm_power_uw = -1e6*vsup*e_pdsm[last]/(t_stop - t_count)
+let e_drive = integ(inside*(v(drive_p)*i(vmeas_drive_p) + v(drive_n)*i(vmeas_drive_n)))
+let frontend_drive_power_uw = 1e6*e_drive[last]/(t_stop - t_count)
+print pdsm_power_uw frontend_drive_power_uw
 
-wrdata pdsm_tran.dat v(bit_q) v(cmp_ck) v(demod) v(drive_p) v(xpdsm.int1p) v(xpdsm.int1n) v(xpdsm.int2p) v(xpdsm.int2n) v(bit_wb) v(xpdsm.a) v(xpdsm.b)
+* common-mode levels over the counted frames
+let span = t_stop - t_count
+let s_vg = integ(inside*(v(vg_p) + v(vg_n)))
+let s_ota = integ(inside*(v(ota_p) + v(ota_n)))
+let s_int2 = integ(inside*(v(xpdsm.int2p) + v(xpdsm.int2n)))
+let pdsm_vg_cm_v = 0.5*s_vg[last]/span
+let pdsm_ota_cm_v = 0.5*s_ota[last]/span
+let pdsm_int2_cm_v = 0.5*s_int2[last]/span
+print pdsm_vg_cm_v pdsm_ota_cm_v pdsm_int2_cm_v
+
+wrdata pdsm_tran.dat v(sel) v(bit_wb) v(demod) v(cmp_ck) v(int1p) v(int1n) v(xpdsm.int2p) v(xpdsm.int2n)
++ v(xpdsm.hp) v(xpdsm.hn) v(ota_p) v(ota_n) v(vg_p) v(vg_n) v(xpdsm.vcm)
+rusage all
 .endc
 .end

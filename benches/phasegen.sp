@@ -1,6 +1,7 @@
 phasegen testbench
 .param fck=16e6
 .param tck={1/fck}
+.csparam tck={tck}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -19,29 +20,86 @@ xdm_buf dm_src vss vss vdd vdd demod_pre sky130_fd_sc_hd__buf_2
 
 xdut ck16 d32 demod_pre drive_p drive_n demod demod_n vdd_pg vss phasegen
 
-* wien bridge arms, with wire and resistor-body capacitance at the drive pins
+* wien bridge arms, with the res_high_po end at each drive pin (half of 42 fF poly to substrate)
 r_sp drive_p mid_p 64k
 c_sp mid_p out_p 5p
 r_gp out_p vss 64k
 c_gp out_p vss 5p
-c_wp drive_p vss 200f
+c_wp drive_p vss 21f
 r_sn drive_n mid_n 64k
 c_sn mid_n out_n 5p
 r_gn out_n vss 64k
 c_gn out_n vss 5p
-c_wn drive_n vss 200f
+c_wn drive_n vss 21f
 
-* pdsm chopper gates
-c_dm demod vss 50f
-c_dmn demod_n vss 50f
+* front end chopper and modulator sampling gates, as their switching charge gives at tt
+c_dm demod vss 42f
+c_dmn demod_n vss 40f
 
 * start both slaves in the state that d32 low gives, to avoid a metastable operating point
 .ic v(xdut.s_dr)={vdd} v(xdut.s_dm)={vdd}
+
+* fit=1 measures only the corner's own delays, edges and drive resistance for the settling run
+.param fit=0
+.csparam fit={fit}
 
 .options method=trap
 .control
 set wr_singlescale
 set wr_vecnames
+if fit = 1
+  tran 1n 1.7u 0 50p
+  meas tran vsup avg v(vdd) from=0 to=1.7u
+  let vh = vsup/2
+  let vlo = 0.1*vsup
+  let vhi = 0.9*vsup
+  meas tran t_dp_r when v(drive_p)=$&vh rise=1 td=0.3u
+  meas tran t_dp_f when v(drive_p)=$&vh fall=1 td=0.3u
+  meas tran t_dn_f when v(drive_n)=$&vh fall=1 td=0.3u
+  meas tran t_dn_r when v(drive_n)=$&vh rise=1 td=0.3u
+  meas tran t_dm_r when v(demod)=$&vh rise=1 td=0.3u
+  meas tran t_dm_f when v(demod)=$&vh fall=1 td=0.3u
+  meas tran t_dmn_f when v(demod_n)=$&vh fall=1 td=0.3u
+  meas tran t_dmn_r when v(demod_n)=$&vh rise=1 td=0.3u
+
+  * the clocking ck16 edge is the last rise less than half a period before each output edge
+  let half = 0.5*tck
+  let td_r = t_dp_r - half
+  let td_f = t_dp_f - half
+  meas tran ck_r when v(ck16)=$&vh rise=1 td=$&td_r
+  meas tran ck_f when v(ck16)=$&vh rise=1 td=$&td_f
+  let fit_drive_p_rise_ps = (t_dp_r - ck_r)*1e12
+  let fit_drive_p_fall_ps = (t_dp_f - ck_f)*1e12
+  let fit_drive_n_fall_ps = (t_dn_f - ck_r)*1e12
+  let fit_drive_n_rise_ps = (t_dn_r - ck_f)*1e12
+  let fit_demod_rise_ps = (t_dm_r - ck_r)*1e12
+  let fit_demod_fall_ps = (t_dm_f - ck_f)*1e12
+  let fit_demod_n_fall_ps = (t_dmn_f - ck_r)*1e12
+  let fit_demod_n_rise_ps = (t_dmn_r - ck_f)*1e12
+  print fit_drive_p_rise_ps fit_drive_p_fall_ps fit_drive_n_rise_ps fit_drive_n_fall_ps
+  print fit_demod_rise_ps fit_demod_fall_ps fit_demod_n_rise_ps fit_demod_n_fall_ps
+
+  meas tran dp_rise trig v(drive_p) val=$&vlo td=0.3u rise=1 targ v(drive_p) val=$&vhi rise=1 td=0.3u
+  meas tran dp_fall trig v(drive_p) val=$&vhi td=0.3u fall=1 targ v(drive_p) val=$&vlo fall=1 td=0.3u
+  meas tran dm_rise trig v(demod) val=$&vlo td=0.3u rise=1 targ v(demod) val=$&vhi rise=1 td=0.3u
+  meas tran dm_fall trig v(demod) val=$&vhi td=0.3u fall=1 targ v(demod) val=$&vlo fall=1 td=0.3u
+  let fit_drive_rise_ps = dp_rise*1e12
+  let fit_drive_fall_ps = dp_fall*1e12
+  let fit_demod_edge_rise_ps = dm_rise*1e12
+  let fit_demod_edge_fall_ps = dm_fall*1e12
+  print fit_drive_rise_ps fit_drive_fall_ps fit_demod_edge_rise_ps fit_demod_edge_fall_ps
+
+  * output resistance 5 ns after each drive edge, from the current into the arm
+  let t_hi = t_dp_r + 5n
+  let t_lo = t_dp_f + 5n
+  meas tran v_hi find v(drive_p) at=$&t_hi
+  meas tran m_hi find v(mid_p) at=$&t_hi
+  meas tran v_lo find v(drive_p) at=$&t_lo
+  meas tran m_lo find v(mid_p) at=$&t_lo
+  let fit_rout_high_ohm = (vsup - v_hi)/((v_hi - m_hi)/64k)
+  let fit_rout_low_ohm = -v_lo/((v_lo - m_lo)/64k)
+  print fit_rout_high_ohm fit_rout_low_ohm
+else
 set smax = -1e9
 set smin = 1e9
 set fmax = -1e9
@@ -143,5 +201,7 @@ let phasegen_bridge_uw = (q1-q0)/(t1-t0)*vsup*1e6
 let phasegen_core_uw = phasegen_power_uw - phasegen_bridge_uw
 print phasegen_power_uw phasegen_bridge_uw phasegen_core_uw
 wrdata phasegen_tt.txt v(ck16) v(d32) v(demod_pre) v(drive_p) v(drive_n) v(demod) v(demod_n) v(out_p) v(out_n)
+end
+rusage all
 .endc
 .end

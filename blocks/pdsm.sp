@@ -1,77 +1,104 @@
-.subckt pdsm out_p out_n demod demod_n ck ipdsm bit_wb vdd vss
+.subckt pdsm vg_p vg_n ota_p ota_n int1p int1n demod demod_n ck int_rst ipdsm bit_wb vdd vss
 
 * bias
-xmb ipdsm ipdsm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA diode, 0.13 V overdrive leaves the tails in saturation
-xmt1 tail1 ipdsm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x unit, 20 uA covers the 8 uA peak bridge current per side
-xmt2 tail2 ipdsm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x unit, second integrator carries under 1 uA
-xmtc1a tc1a ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 2.5 uA per cmfb pair
-xmtc1b tc1b ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit, 2.5 uA per cmfb pair
-xmtc2a tc2a ipdsm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit, 1.25 uA per cmfb pair
-xmtc2b tc2b ipdsm vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit, 1.25 uA per cmfb pair
+xmb ipdsm ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA diode, two 2.5 uA units
+xmt1 tail1 ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 uA, the first pair's gm sets the virtual-ground impedance
+xmtf tailf ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, +-25% authority over the output stage
+xmt2 tail2 ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA, second integrator settles in a half period
+xmsa ota_p ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA sink, above the 8 uA peak bridge current
+xmsb ota_n ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmsa
 
-* common-mode reference near vdd/2
-xmr1 vcm vcm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long diode, well under 1 uA
-xmr2 vss vss vcm vcm sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same device, own well, so vcm sits at vdd/2
-xcr vcm vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF keeps chopper kicks off the reference
+* vdd/2 reference
+* A divider rather than a diode stack, because the vg and x2 nodes feed it nA of chopper
+* charge and a subthreshold stack moved it by 0.1 V.
+xrr1 vdd vcm vss sky130_fd_pr__res_high_po w=0.35 l=490 $ 450k, 2 uA through the pair
+xrr2 vcm vss vss sky130_fd_pr__res_high_po w=0.35 l=490 $ 450k, matched
+xcr vcm vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF holds vcm against chopper kicks
 
-* input dc path
-* The bridge is ac coupled, so these set the dc level of the virtual ground. Being at the virtual
-* ground they carry almost no signal current.
-xrcm_p out_p vcm vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 500k, leak under 1% of the 64k bridge current
-xrcm_n out_n vcm vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 500k, matched to the p side
+* virtual-ground dc level
+* The bridge is ac coupled, so these set the dc level of vg_p and vg_n. They sit on the virtual
+* ground and carry only the chopped offset.
+xrvg_p vg_p vcm vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 500k, leaks under 1% of the 64k bridge current
+xrvg_n vg_n vcm vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 500k, matched
 
-* demodulator
-* demod high routes out_p to a
-xsw_ap_n out_p demod a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 400 ohm with the pmos, 0.6% of the 64k arm
-xsw_ap_p out_p demod_n a vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 400 ohm with the nmos
-xsw_bn_n out_n demod b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to the a path
-xsw_bn_p out_n demod_n b vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to the a path
-xsw_bp_n out_p demod_n b vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to the a path
-xsw_bp_p out_p demod b vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to the a path
-xsw_an_n out_n demod_n a vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to the a path
-xsw_an_p out_n demod a vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to the a path
+* first integrator amplifier, input stage
+* ota_p is the inverting output for vg_p.
+xm1a o1a vg_p tail1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ near weak inversion, gm about 160 uS at 7.5 uA
+xm1b o1b vg_n tail1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched pair
+xml1a o1a pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8.75 uA load near weak inversion, keeps o1 above 0.5 V at the slow corner
+xml1b o1b pg1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xml1a
+xrl1a o1a pg1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200k, first-stage gain near 20 below the Miller pole
+xrl1b o1b pg1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ matched
 
-* first integrator
-xm1a int1n a tail1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/id near 20 at 10 uA, 1/gm adds to the bridge arm
-xm1b int1p b tail1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched pair, large area for offset
-xm1la int1n pc1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 10 uA, 4x the cmfb diode
-xm1lb int1p pc1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 10 uA, 4x the cmfb diode
-xci1a a int1n sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85 $ 20 pF, keeps the per-period swing near 0.1 V a side
-xci1b b int1p sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85 $ 20 pF, matched
+* first integrator amplifier, output stage
+xm2a ota_n o1a vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 1.14x the load, 10 uA against the sink at mid authority
+xm2b ota_p o1b vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matched to xm2a
+xcca o1a zca sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, virtual ground near 540 ohm at 500 kHz, mild peaking near 25 MHz
+xccb o1b zcb sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ matched
+xrza zca ota_n vss sky130_fd_pr__res_high_po w=0.35 l=8 $ near 1/gm of the output stage, moves the zero out of the rhp
+xrzb zcb ota_p vss sky130_fd_pr__res_high_po w=0.35 l=8 $ matched
 
-* first integrator common mode
-xmc1a x1 int1n tc1a vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 V overdrive, linear over the 0.1 V swing a side
-xmc1b pc1 vcm tc1a vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference side of the same pair
-xmc1c x1 int1p tc1b vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 V overdrive, linear over the 0.1 V swing a side
-xmc1d pc1 vcm tc1b vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference side of the same pair
-xmc1x x1 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ dummy diode, balances the pairs
-xmc1y pc1 pc1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drive for the loads, 2.5 uA
+* output common mode
+* The sense acts on the first-stage loads, so it sees a single high-impedance node.
+xrcm_p ota_p cms vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 500k, under 0.5 uA of the output current
+xrcm_n ota_n cms vss sky130_fd_pr__res_high_po w=0.35 l=500 $ matched
+xmfa o1a vcm tailf vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the reference side, one to each load
+xmfb o1b vcm tailf vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xmfa
+xmfc vdd cms tailf vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sense side, equal to xmfa and xmfb together
 
-* second integrator, active rc
-xr2a int1p c vss sky130_fd_pr__res_high_po w=0.35 l=960 $ 1M, r2 c2 = 4 us for a second-stage gain near 0.5 a period
-xr2b int1n d vss sky130_fd_pr__res_high_po w=0.35 l=960 $ 1M, matched
-xm2a int2n c tail2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/id near 20 at 2.5 uA
-xm2b int2p d tail2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched pair
-xm2la int2n pc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=1 m=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 2.5 uA, 2x the cmfb diode
-xm2lb int2p pc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=1 m=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ 2.5 uA, 2x the cmfb diode
-xci2a c int2n sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF
-xci2b d int2p sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF, matched
+* first integrator reset
+* Shorting both virtual grounds and both outputs leaves equal charge on the two integrating
+* capacitors in either chopper state. A short from each vg to its own output would also
+* admit a dc state with the input pair off and both outputs at vss.
+xri_p int_rst_n int_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter for the pmos halves
+xri_n int_rst_n int_rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ local inverter
+xrs1a_n vg_p int_rst vg_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes the bridge current while reset
+xrs1a_p vg_p int_rst_n vg_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 3k with the nmos at the slow corner
+xrs1b_n ota_p int_rst ota_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equalises the capacitors within 100 ns
+xrs1b_p ota_p int_rst_n ota_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched
 
-* second integrator common mode
-xmc2a x2 int2n tc2a vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 V overdrive, linear over the 0.1 V swing a side
-xmc2b pc2 vcm tc2a vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference side of the same pair
-xmc2c x2 int2p tc2b vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.1 V overdrive, linear over the 0.1 V swing a side
-xmc2d pc2 vcm tc2b vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference side of the same pair
-xmc2x x2 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ dummy diode, balances the pairs
-xmc2y pc2 pc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ drive for the loads, 1.25 uA
+* int1 sampled at the rising demod edge
+* The track gates open on the edge before the transfer switches close, because both sit near
+* vdd/2 and the edges are complementary.
+xtsa_n int1p demod_n sa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracks while demod is low
+xtsa_p int1p demod sa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracks while demod is low
+xtsb_n int1n demod_n sb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched
+xtsb_p int1n demod sb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched
+xcsa sa sb sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ 73 fF, with its twin a gain of 0.3 a period into 1 pF
+xcsb sb sa sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9 $ reversed twin, balances the bottom plates
+xxsa sa demod x2p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transfer while demod is high
+xxsb sb demod x2n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched
+
+* second integrator
+xm3a int2n x2p tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm near 40 uS at 1.25 uA
+xm3b int2p x2n tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched pair
+xml2a int2n pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA load, diode for common mode only
+xml2b int2p pg2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched
+xrl2a int2n pg2 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 500k, gain near 20, so the integrator leaks about 6% a period
+xrl2b int2p pg2 vss sky130_fd_pr__res_high_po w=0.35 l=500 $ matched
+xc2a x2p int2n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF
+xc2b x2n int2p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, matched
+xrx2p x2p vcm vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 500k, dc level of the floating input, no differential current
+xrx2n x2n vcm vss sky130_fd_pr__res_high_po w=0.35 l=500 $ matched
+xrs2a x2p int_rst x2n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ differential reset, so vcm never carries the output level
+xrs2b int2p int_rst int2n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 pF in a few ns
+
+* int1 held from the falling demod edge
+xthp_n int1p demod hp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracks while demod is high
+xthp_p int1p demod_n hp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracks while demod is high
+xthn_n int1n demod hn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched
+xthn_p int1n demod_n hn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched
+xchp hp vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF, comparator kickback near 10 mV
+xchn hn vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ matched
 
 * comparator, strongarm with two input pairs
-* latch input int1 + 0.5 int2
+* bit_wb is high when (int1p - int1n) + (int2p - int2n) is negative, which selects the later
+* window and pulls int1 up.
 xmct tl ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ evaluate switch, settles in a few ns
-xmi1a dn int1p tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weight 1, 2x min length for offset
-xmi1b dp int1n tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weight 1
-xmi2a dn int2p tl vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weight 0.5, feed-forward stability
-xmi2b dp int2n tl vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weight 0.5
+xmi1a dn hn tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ held int1, weight 1, 2x min length for offset
+xmi1b dp hp tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ held int1, weight 1
+xmi2a dn int2n tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ int2, weight 1
+xmi2b dp int2p tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ int2, weight 1
 xmla qn qp dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled, regeneration well under 1 ns
 xmlb qp qn dp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled
 xmlc qn qp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled
@@ -84,26 +111,33 @@ xmpd dp ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 * set-reset latch holds the decision through precharge
 xsa1 sq qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min nand2
 xsa2 sq sqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min nand2
-xsa3 sq qn sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the stack
-xsa4 sa sqb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the stack
+xsa3 sq qn sa3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the stack
+xsa4 sa3 sqb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the stack
 xsb1 sqb qp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min nand2
 xsb2 sqb sq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min nand2
-xsb3 sqb qp sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the stack
-xsb4 sb sq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the stack
+xsb3 sqb qp sb3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the stack
+xsb4 sb3 sq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x for the stack
 
 * output buffer
 xob1 bit_wb sqb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives wire and one logic input in 1 ns
 xob2 bit_wb sqb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives wire and one logic input in 1 ns
 
 * wire estimates
-cw_a a vss 20f
-cw_b b vss 20f
-cw_int1p int1p vss 10f
-cw_int1n int1n vss 10f
-cw_int2p int2p vss 5f
-cw_int2n int2n vss 5f
-cw_ck ck vss 5f
-cw_demod demod vss 10f
-cw_demod_n demod_n vss 10f
-cw_bit_wb bit_wb vss 5f
+cw_vg_p vg_p vss 10f $ run from the front end, two gates, two drains
+cw_vg_n vg_n vss 10f $ matched
+cw_o1a o1a vss 5f $ local
+cw_o1b o1b vss 5f $ local
+cw_ota_p ota_p vss 10f $ run to the front end
+cw_ota_n ota_n vss 10f $ matched
+cw_int1p int1p vss 10f $ four gates and the run from the front end
+cw_int1n int1n vss 10f $ matched
+cw_x2p x2p vss 5f $ local
+cw_x2n x2n vss 5f $ local
+cw_int2p int2p vss 5f $ local
+cw_int2n int2n vss 5f $ local
+cw_ck ck vss 5f $ five gates
+cw_demod demod vss 10f $ eight gates
+cw_demod_n demod_n vss 10f $ eight gates
+cw_int_rst int_rst vss 5f $ seven gates
+cw_bit_wb bit_wb vss 5f $ run to the logic
 .ends pdsm

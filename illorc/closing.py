@@ -15,10 +15,10 @@ from . import spice
 
 STEPS = [
     ("behavioural", "all"),
-    ("bias", "ring,fine_dac,div32,phasegen,wien,pdsm,tsense,outbuf"),
-    ("bias, wien", "ring,fine_dac,div32,phasegen,pdsm,tsense,outbuf"),
-    ("bias, wien, pdsm", "ring,fine_dac,div32,phasegen,tsense,outbuf"),
-    ("bias, wien, pdsm, ring, fine_dac", "div32,phasegen,tsense,outbuf"),
+    ("bias", "ring,fine_dac,div32,phasegen,frontend,pdsm,tsense,outbuf"),
+    ("bias, frontend", "ring,fine_dac,div32,phasegen,pdsm,tsense,outbuf"),
+    ("bias, frontend, pdsm", "ring,fine_dac,div32,phasegen,tsense,outbuf"),
+    ("bias, frontend, pdsm, ring, fine_dac", "div32,phasegen,tsense,outbuf"),
 ]
 
 

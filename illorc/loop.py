@@ -1,27 +1,191 @@
 """Bench loop: the settling run beside the transistor reference cycles, and the modulator sweep."""
 
+import os
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import measure, spice
-from .fits import (ALL_BANDS, KIT, MID_CODE, band_for, code_for, note, say, tuning)
+from .fits import KIT, code_for, note, say, tuning
 
 ROOT = spice.ROOT
-FIT_CODES = [0, 128, 256, 384, 448, 512, 576, 640, 768, 896, 1023]
 
 F_OUT = 16e6
 SINC_FULL = 32768
 # density per unit of ln f, from the modulator bench at tt (schematic)
 KMU = 1.88
 LOOP_GAIN = 0.12
-PRESET_OFFSET = -0.002
 UPDATE = 64e-6
+DRIVE = 32 / F_OUT
+
+# oscillator fit
+COARSE_BANDS = [0, 8, 16, 24, 31]
+FINE_GRID = [0, 256, 512, 768, 1023]
+PRESET_STEP = 40
+NEAR_LOCK = 6
+PATH_STRIDE = 8
+
+# the bridge phase at 500 kHz is about -0.5, -10.8 and +11.0 degrees at tt, slow and fast,
+# about one 11.25 degree step apart
+PHASE_SEL = {"tt": 7, "slow": 8, "fast": 6}
+OPEN_UPDATES = 8
+OPEN_AVERAGED = 5
+SETTLE_UPDATES = 44
+LOCK_UPDATES = 4
+
+# transistor reference cycles: a code step after the seventh, judged against a settling twin
+LEAD_CYCLES = 1
+REFERENCE_CYCLES = 10
+STEP_AFTER = 7
+STEP_CODES = 16
+CHARGE_TOLERANCE_PPM = 100
+BRIDGE_INNER = ["ns_p", "ns_n", "mid_p", "mid_n"]
+SETTLE_NETS = ["drive_p", "drive_n", "demod", "demod_n", "vg_p", "vg_n", "ota_p", "ota_n",
+               "int1p", "int1n", "istarve", "idac", "ipdsm", "itsense", "bias_en", "cmp_ck",
+               "int_rst", "bit_wb"]
+SETTLE_BLOCKS = ["xbias", "xfe", "xpdsm"]
+
+# logic presets: manual mode, divider, output and bias on
+CONTROL = 0b01110
 
 
-# closed loop
+# runs
+
+def cpu_of(function, *args, **kwargs):
+    """Result of function and the cpu seconds that its child processes used."""
+    before = os.times()
+    result = function(*args, **kwargs)
+    after = os.times()
+    return result, (after.children_user - before.children_user
+                    + after.children_system - before.children_system)
+
+
+def simulate(path, folder):
+    (figures, log, _), cpu = cpu_of(spice.run, path, folder)
+    return figures, log, cpu
+
+
+def figures_of(figures, names, deck):
+    missing = [n for n in names if n not in figures]
+    if missing:
+        raise spice.SimulationError(f"{deck} printed no {', '.join(missing)}")
+    return {n: figures[n] for n in names}
+
+
+# clock path fit
+
+DIV_FIGURES = ["fit_d32_rise_ps", "fit_d32_fall_ps"]
+PHASE_FIGURES = ["fit_drive_p_rise_ps", "fit_drive_p_fall_ps", "fit_drive_n_rise_ps",
+                 "fit_drive_n_fall_ps", "fit_demod_rise_ps", "fit_demod_fall_ps",
+                 "fit_demod_n_rise_ps", "fit_demod_n_fall_ps", "fit_drive_rise_ps",
+                 "fit_drive_fall_ps", "fit_demod_edge_rise_ps", "fit_demod_edge_fall_ps",
+                 "fit_rout_high_ohm", "fit_rout_low_ohm"]
+
+
+def clock_path_params(div, phase):
+    """Settling-run parameters from the div32 and phasegen bench figures (ps and ohm).
+
+    The retiming delays are set so that each output crosses mid-supply when the
+    bench's did: a dac_bridge ramp crosses half-way through its full-swing time,
+    which is the bench's 10-90% time over 0.8.
+    """
+    ramp = {key: phase[f"fit_{key}_ps"] / 0.8
+            for key in ["drive_rise", "drive_fall", "demod_edge_rise", "demod_edge_fall"]}
+    delays = {
+        "dp_rise": phase["fit_drive_p_rise_ps"] - ramp["drive_rise"] / 2,
+        "dp_fall": phase["fit_drive_p_fall_ps"] - ramp["drive_fall"] / 2,
+        "dn_rise": phase["fit_drive_n_rise_ps"] - ramp["drive_rise"] / 2,
+        "dn_fall": phase["fit_drive_n_fall_ps"] - ramp["drive_fall"] / 2,
+        "dm_rise": phase["fit_demod_rise_ps"] - ramp["demod_edge_rise"] / 2,
+        "dm_fall": phase["fit_demod_fall_ps"] - ramp["demod_edge_fall"] / 2,
+        "dmn_rise": phase["fit_demod_n_rise_ps"] - ramp["demod_edge_rise"] / 2,
+        "dmn_fall": phase["fit_demod_n_fall_ps"] - ramp["demod_edge_fall"] / 2,
+        "div_delay": (div["fit_d32_rise_ps"] + div["fit_d32_fall_ps"]) / 2 / 5,
+    }
+    bad = {k: v for k, v in delays.items() if not v > 0}
+    if bad:
+        raise spice.SimulationError(f"the clock path fit gave delays that are not positive: {bad}")
+    if not (phase["fit_rout_high_ohm"] > 0 and phase["fit_rout_low_ohm"] > 0):
+        raise spice.SimulationError("the phasegen bench gave a drive resistance that is not positive")
+    params = {k: f"{v:.2f}p" for k, v in delays.items()}
+    params.update(drive_rise=f"{ramp['drive_rise']:.2f}p", drive_fall=f"{ramp['drive_fall']:.2f}p",
+                  demod_rise=f"{ramp['demod_edge_rise']:.2f}p",
+                  demod_fall=f"{ramp['demod_edge_fall']:.2f}p",
+                  r_high=f"{phase['fit_rout_high_ohm']:.2f}", r_low=f"{phase['fit_rout_low_ohm']:.2f}")
+    return params
+
+
+def clock_path():
+    results = {}
+    cpu = 0.0
+    for deck, names in (("div32", DIV_FIGURES), ("phasegen", PHASE_FIGURES)):
+        folder = spice.run_folder(f"loop_{deck}")
+        path = spice.assemble(ROOT / "benches" / f"{deck}.sp", folder, kit=KIT,
+                              params=dict(fit=1))
+        figures, _, seconds = simulate(path, folder)
+        results[deck] = figures_of(figures, names, f"benches/{deck}.sp")
+        cpu += seconds
+    return results["div32"], results["phasegen"], cpu
+
+
+# oscillator fit
+
+def lock_band(coarse, f_target):
+    """Band whose mid-code frequency, interpolated in ln f over the coarse bands, lies at f_target."""
+    bands = sorted(coarse)
+    lnf = np.log([coarse[b] for b in bands])
+    if np.any(np.diff(lnf) >= 0):
+        raise spice.SimulationError("the coarse bands do not fall in frequency from band 0 up")
+    if not lnf[-1] < np.log(f_target) < lnf[0]:
+        raise spice.SimulationError(f"no band reaches {f_target / 1e6:g} MHz at mid code")
+    return int(round(np.interp(-np.log(f_target), -lnf, bands)))
+
+
+def path_codes(code_lock, code_preset):
+    """Codes a settling run from code_preset visits: every code near lock, a stride elsewhere."""
+    low = int(np.floor(min(code_lock, code_preset))) - 2
+    high = int(np.ceil(max(code_lock, code_preset))) + NEAR_LOCK
+    near = set(range(int(round(code_lock)) - NEAR_LOCK, int(round(code_lock)) + NEAR_LOCK + 2))
+    codes = set(range(low, high + 1, PATH_STRIDE)) | near | {high}
+    return sorted(c for c in codes if 0 <= c <= 1023)
+
+
+def oscillator_fit():
+    cpu = {}
+    coarse_table, cpu["coarse"] = tuning(COARSE_BANDS, [512], "loop_coarse")
+    coarse = {b: coarse_table[(b, 512)] for b in COARSE_BANDS}
+    band = lock_band(coarse, F_OUT)
+    for _ in range(3):
+        grid, seconds = tuning([band], FINE_GRID, f"loop_grid_{band}")
+        cpu["grid"] = cpu.get("grid", 0.0) + seconds
+        freqs = np.array([grid[(band, c)] for c in FINE_GRID])
+        if freqs[0] < F_OUT < freqs[-1]:
+            break
+        band += 1 if freqs[0] > F_OUT else -1
+    else:
+        raise spice.SimulationError("no band holds 16 MHz inside its fine range")
+    codes = np.array(FINE_GRID, float)
+    code_lock = code_for(codes, freqs, F_OUT)
+    kdco = measure.kdco_ppm(grid, band) * 1e-6
+    code_preset = int(round(code_lock)) - PRESET_STEP
+    if code_preset < 0:
+        raise spice.SimulationError(f"the preset {PRESET_STEP} codes below lock leaves the range")
+
+    visited = [c for c in path_codes(code_lock, code_preset) if c not in FINE_GRID]
+    dense, cpu["path"] = tuning([band], visited, "loop_path")
+    table = {c: grid[(band, c)] for c in FINE_GRID}
+    table.update({c: dense[(band, c)] for c in visited})
+    fit_codes = np.array(sorted(table), float)
+    fit_freqs = np.array([table[int(c)] for c in fit_codes])
+    if np.any(np.diff(fit_freqs) <= 0):
+        worst = int(fit_codes[np.argmin(np.diff(fit_freqs))])
+        note(f"the fine curve is not monotonic after code {worst}")
+    return dict(band=band, code_lock=code_lock, code_preset=code_preset, kdco=kdco,
+                codes=fit_codes, freqs=fit_freqs), cpu
+
+
+# decks
 
 def compile_logic(folder):
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
@@ -31,14 +195,18 @@ def compile_logic(folder):
                        check=True, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
-def write_presets(folder, band, code, phase_sel, target, k_i):
-    """Register presets for the logic wrapper; it sets loop_en after writing them.
+def write_presets(folder, band, code, phase_sel, target, k_i, step_after=0, step_code=0,
+                  step_band=None):
+    """Register presets for the logic wrapper, and an optional step.
 
     An open-loop run passes k_i = 0, which holds the code where it was preset.
+    The step writes a new code (or a new band) step_after drive periods after the
+    loop is enabled, and disables the loop; step_after = 0 means no step.
     """
-    control = 0b1110
+    value, address = (step_code, 2) if step_band is None else (step_band, 1)
     (folder / "preset.txt").write_text(
-        f"{band}\n{int(round(code))}\n{phase_sel}\n{target}\n{k_i}\n{control}\n")
+        f"{band}\n{int(round(code))}\n{phase_sel}\n{target}\n{k_i}\n{CONTROL}\n"
+        f"{step_after}\n{int(value)}\n{address}\n")
 
 
 def read_trace(folder):
@@ -59,79 +227,63 @@ def read_trace(folder):
     return np.array(rows)
 
 
-def fit_include(folder, codes, freqs):
+def read_events(folder):
+    """Times in s of the wrapper's named events (enable, step)."""
+    path = folder / "logic_events.txt"
+    if not path.exists():
+        raise spice.SimulationError(f"the logic wrote no events in {folder}")
+    events = {}
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        try:
+            name, stamp = parts[0], float(parts[1])
+        except (IndexError, ValueError):
+            raise spice.SimulationError(f"unparsed event line in {path}: {line!r}") from None
+        if len(parts) != 2:
+            raise spice.SimulationError(f"unparsed event line in {path}: {line!r}")
+        events[name] = stamp * 1e-9
+    return events
+
+
+def dco_include(folder, codes, freqs):
     points = ", ".join(f"{c:g}, {f / 1e6:.7f}" for c, f in zip(codes, freqs))
     (folder / "dco.spice").write_text(f"bctl ctl 0 v=pwl(v(code), {points})\n")
 
 
-def initial_conditions(folder, pdsm, f_start):
-    """PDSM integrators near their lock voltages, and the oscillator already running."""
-    lines = [f".ic v(xpdsm.{node})={value:.6g}" for node, value in pdsm.items()]
-    lines.append(f".ic v(ctl)={f_start / 1e6:.6f}")
-    (folder / "ic.spice").write_text("\n".join(lines) + "\n")
+def settle_ic(start, f_start):
+    """Initial conditions of a settling deck from the analog top's operating point."""
+    lines = [f".ic v(ctl)={f_start / 1e6:.7f}"]
+    for node, value in sorted(start.items()):
+        parts = node.split(".")
+        if len(parts) == 2 and parts[1] in SETTLE_NETS:
+            lines.append(f".ic v({parts[1]})={value:.6g}")
+        elif len(parts) == 3 and parts[1] in SETTLE_BLOCKS:
+            lines.append(f".ic v({parts[1]}.{parts[2]})={value:.6g}")
+    return lines
 
 
-def settle_deck(tag, band, codes, freqs, code, phase_sel, target, k_i, f_open, t_stop, pdsm):
-    """Settling deck: behavioural oscillator fitted at the corner, or held at f_open."""
+def bridge_mean(vdd, prefix):
+    """The bridge's capacitors at their running mean, with no dc across the series arm.
+
+    The static drive of the operating point would charge them to one rail, and that
+    charge would drain into the modulator over the first microseconds.
+    """
+    return [f".ic v({prefix}xfe.{node})={vdd / 2:.6g}" for node in BRIDGE_INNER]
+
+
+def settle_deck(tag, clock, dco, start, presets, t_stop, vdd, t_reset="0.5u", dither=True):
+    """Settling deck with the oscillator given as (codes, freqs) and the logic's presets."""
     folder = spice.run_folder(tag)
     compile_logic(folder)
-    write_presets(folder, band, code, phase_sel, target, k_i)
-    if f_open:
-        (folder / "dco.spice").write_text(f"bctl ctl 0 v={f_open / 1e6:.9f}\n")
-    else:
-        fit_include(folder, codes, freqs)
-    f_start = f_open or float(np.interp(code, codes, freqs))
-    initial_conditions(folder, pdsm, f_start)
-    params = dict(t_stop=f"{t_stop:.6g}", t_max="20n", t_reset="0.5u",
-                  div_delay="0.3n", retime_delay="0.25n", edge="0.3n", r_drive="300")
-    path = spice.assemble(ROOT / "benches" / "settle.sp", folder, kit=KIT, params=params)
-    return folder, path
-
-
-def settle_results(folder):
-    return read_trace(folder), measure.read_wrdata(folder / "settle.dat")
-
-
-PDSM_STATE = ["int1p", "int1n", "int2p", "int2n"]
-BRIDGE_INNER = ["ns_p", "ns_n", "mid_p", "mid_n"]
-# the bridge phase at 500 kHz is -0.5, -10.8 and +11.0 degrees at tt, slow and fast
-# (benches/wien.sp), about one 11.25 degree step apart
-PHASE_SEL = {"tt": 7, "slow": 8, "fast": 6}
-OPEN_UPDATES = 24
-OPEN_AVERAGED = 10
-SETTLE_UPDATES = 30
-REFERENCE_CYCLES = 10
-DRIVE = 32 / F_OUT
-FAST_STEP = 1.12
-
-
-def pdsm_start(vdd):
-    return {node: vdd / 2 for node in PDSM_STATE}
-
-
-def open_loop(band, code, phase_sel, vdd):
-    """Density at exactly 16 MHz, with the loop held (K_I = 0)."""
-    t_stop = OPEN_UPDATES * UPDATE + 5e-6
-    folder, path = settle_deck("loop_open", band, None, None, code, phase_sel, SINC_FULL // 2,
-                               0, F_OUT, t_stop, pdsm_start(vdd))
-    _, _, cpu = spice.run(path, folder)
-    trace, wave = settle_results(folder)
-    if trace.shape[0] < OPEN_UPDATES - 1:
-        raise spice.SimulationError(f"the open-loop run gave {trace.shape[0]} counts")
-    # the modulator starts from mid-supply presets and can take ten updates to settle
-    counts = trace[-OPEN_AVERAGED:, 1]
-    half = OPEN_AVERAGED // 2
-    drift = (counts[half:].mean() - counts[:half].mean()) / SINC_FULL
-    state = {node: float(wave[f"v(xpdsm.{node})"][-1]) for node in PDSM_STATE}
-    return counts.mean() / SINC_FULL, drift, cpu, state
-
-
-def settled(wave, trace, vdd):
-    """Mean frequency over the last four updates, from the drive's period."""
-    t = wave["time"]
-    t_stop = trace[-1, 0] * 1e-9
-    f_drive = measure.settled_frequency(t, wave["v(drive_p)"], vdd / 2, t_stop, 4 * UPDATE)
-    return 32 * f_drive
+    write_presets(folder, **presets)
+    codes, freqs = dco
+    dco_include(folder, codes, freqs)
+    f_start = float(np.interp(presets["code"], codes, freqs))
+    lines = settle_ic(start, f_start) + bridge_mean(vdd, "")
+    (folder / "ic.spice").write_text("\n".join(lines) + "\n")
+    params = dict(clock, t_stop=f"{t_stop:.6g}", t_max="20n", t_reset=t_reset,
+                  dither_on=int(dither))
+    return folder, spice.assemble(ROOT / "benches" / "settle.sp", folder, kit=KIT, params=params)
 
 
 def operating_point(band, code, tag):
@@ -140,7 +292,7 @@ def operating_point(band, code, tag):
     path = spice.assemble(ROOT / "benches" / "loop_op.sp", folder, kit=KIT,
                           params=dict(band=band, code=int(round(code))),
                           includes=[ROOT / "blocks" / "illorc.sp"])
-    _, log, _ = spice.run(path, folder)
+    _, log, cpu = simulate(path, folder)
     nodes = {}
     for line in log.splitlines():
         m = re.match(r"^(xtop\.[\w.#]+)\s*=\s*([-+0-9.eE]+)$", line.strip())
@@ -148,98 +300,207 @@ def operating_point(band, code, tag):
             nodes[m.group(1)] = float(m.group(2))
     if len(nodes) < 50:
         raise spice.SimulationError(f"the operating point in {folder} gave {len(nodes)} nodes")
-    return nodes
+    return nodes, cpu
 
 
-def transistor_deck(tag, band, code, phase_sel, target, k_i, pdsm, start, vdd):
-    """Every block on transistors, started in lock, for ten reference cycles.
+def transistor_deck(tag, presets, start, t_stop, vdd):
+    """Every block on transistors from the operating point with the logic's preset levels.
 
-    At ngspice's operating point the logic's outputs are still low, so the bias
-    would start disabled and the fine DAC's reference (about 1 uA into its unit
-    gates) would take over 10 us to recover.  Every analog node therefore starts
-    from the operating point with the logic's preset levels, but for the modulator's
-    integrators, which start from the lock state of the open-loop run.
+    At ngspice's own operating point the logic's outputs are still low, so the bias
+    would start disabled and the fine DAC's reference would take over 10 us to recover.
     """
     folder = spice.run_folder(tag)
     compile_logic(folder)
-    write_presets(folder, band, code, phase_sel, target, k_i)
-    # The modulator's other nodes are left to the operating point, which then puts on
-    # the integrating capacitors the charge of the preset outputs.  The bridge's
-    # capacitors start at their running mean (no dc across the series arm), because
-    # the static drive of the operating point would charge them to half the supply
-    # and that charge would drain into the modulator over the first microseconds.
-    preset = {node: value for node, value in start.items()
-              if not node.startswith(("xtop.xpdsm.", "xtop.xwien."))}
-    preset.update({f"xtop.xpdsm.{node}": value for node, value in pdsm.items()})
-    preset.update({f"xtop.xwien.{node}": vdd / 2 for node in BRIDGE_INNER})
+    write_presets(folder, **presets)
+    preset = {node: value for node, value in start.items() if not node.startswith("xtop.xfe.")}
     lines = [f".ic v({node})={value:.6g}" for node, value in sorted(preset.items())]
+    lines += [f".ic v({node})={value:.6g}" for node, value in sorted(start.items())
+              if node.startswith("xtop.xfe.") and node.split(".")[-1] not in BRIDGE_INNER]
+    lines += bridge_mean(vdd, "xtop.")
     (folder / "ic.spice").write_text("\n".join(lines) + "\n")
-    t_start = 5e-6
-    params = dict(t_stop=f"{t_start + (REFERENCE_CYCLES + 1) * DRIVE:.6g}", t_step="0.5n",
-                  t_max="1.25n", t_reset="0.2u")
-    path = spice.assemble(ROOT / "benches" / "loop.sp", folder, kit=KIT, params=params,
-                          includes=[ROOT / "blocks" / "illorc.sp"])
-    return folder, path
+    params = dict(t_stop=f"{t_stop:.6g}", t_step="0.5n", t_max="1.25n", t_reset="0.2u")
+    return folder, spice.assemble(ROOT / "benches" / "loop.sp", folder, kit=KIT, params=params,
+                                  includes=[ROOT / "blocks" / "illorc.sp"])
 
 
-def run_parallel(decks):
-    """Run prepared decks side by side, one ngspice thread each."""
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        futures = {tag: pool.submit(spice.run, path, folder) for tag, (folder, path) in decks.items()}
-        return {tag: future.result() for tag, future in futures.items()}
+# analysis
+
+def open_density(trace):
+    """Mean density of the last counts of an open-loop run, and the drift between their halves."""
+    if trace.shape[0] < OPEN_UPDATES - 1:
+        raise spice.SimulationError(f"the open-loop run gave {trace.shape[0]} counts")
+    counts = trace[-OPEN_AVERAGED:, 1] / SINC_FULL
+    half = OPEN_AVERAGED // 2
+    return float(counts.mean()), float(counts[-half:].mean() - counts[:half].mean())
 
 
-def reference_cycles(wave, vdd):
-    """Counts, bits and frequency over the last ten whole drive periods."""
+def settled(wave, trace, vdd):
+    """Mean frequency over the last four updates, from the drive's period."""
+    t_stop = trace[-1, 0] * 1e-9
+    f_drive = measure.settled_frequency(wave["time"], wave["v(drive_p)"], vdd / 2, t_stop,
+                                        LOCK_UPDATES * UPDATE)
+    return 32 * f_drive
+
+
+def cycles(wave, vdd, after, count, int1=("v(int1p)", "v(int1n)")):
+    """Reference cycles from the first cmp_ck rise after the time given.
+
+    Each cycle runs from one rising cmp_ck edge to the next. Its window is the
+    bit sampled at the falling cmp_ck edge inside it, which picks the pair of
+    demodulation edges that follow.
+    """
     t = wave["time"]
     level = vdd / 2
-    counts = measure.edges_per_period(t, wave["v(ck16)"], wave["v(d32)"], level)
-    counts = counts[-REFERENCE_CYCLES:]
+    diff = wave[int1[0]] - wave[int1[1]]
+    rises, values = measure.values_at_edges(t, wave["v(cmp_ck)"], diff, level, "rise")
+    first = np.searchsorted(rises, after)
+    if first + count >= rises.size:
+        raise spice.SimulationError(f"the run holds {rises.size - first - 1} whole cycles "
+                                    f"after {after * 1e6:.3f} us, {count} are needed")
+    rises, values = rises[first:first + count + 1], values[first:first + count + 1]
+    falls = measure.crossings(t, wave["v(cmp_ck)"], level, "fall")
     bits = measure.sample_at_edges(t, wave["v(cmp_ck)"], wave["v(bit_wb)"], level, "fall")
-    bits = bits[-REFERENCE_CYCLES:]
-    d32_rises = measure.crossings(t, wave["v(d32)"], level, "rise")
-    t0, t1 = d32_rises[-REFERENCE_CYCLES - 1], d32_rises[-1]
-    f_ck16 = measure.frequency(t, wave["v(ck16)"], level, t0, t1)
-    power = measure.mean_power(t, wave["i(vdd)"], vdd, t0, t1)
-    return counts, bits, f_ck16, power
+    inside = [np.flatnonzero((falls > rises[k]) & (falls < rises[k + 1])) for k in range(count)]
+    if any(i.size != 1 for i in inside):
+        raise spice.SimulationError("a reference cycle does not hold exactly one cmp_ck fall")
+    windows = np.array([bits[i[0]] for i in inside])
+    return rises, np.diff(values), windows
 
 
-def fast_point(coarse, band, codes, freqs, code_lock):
-    """Band and code about FAST_STEP above the lock frequency, from the sweep and the fit.
+def first_after(t, signal, level, after, edge="fall"):
+    times = measure.crossings(t, signal, level, edge)
+    times = times[times > after]
+    if times.size == 0:
+        raise spice.SimulationError(f"no {edge} after {after * 1e6:.3f} us")
+    return float(times[0])
 
-    Every band is taken to share the fitted band's shape in code.
+
+def step_shift(steps, windows, window, rises, t_step):
+    """Mean step of the cycles after t_step less that before it, with the window part removed."""
+    plain = steps - window * windows
+    before = rises[1:] <= t_step
+    after = rises[:-1] >= t_step + DRIVE / 4
+    if not before.any() or not after.any():
+        raise spice.SimulationError("the code step does not fall inside the reference cycles")
+    return float(plain[after].mean() - plain[before].mean())
+
+
+# model agreement
+
+def model_params(name, vdd, temp, osc, dens, phase_sel, r_drive):
+    """The loop model's plant from this bench's own measurements at the corner.
+
+    The oscillator is the fitted lock band and the bridge comes from its .ac fit.
+    The modulator's gain is KMU over the bridge's slope at 500 kHz, and its offset
+    puts the model's density at 16 MHz on the open-loop run's.
     """
-    shape = lambda code: np.interp(code, codes, freqs) / np.interp(MID_CODE, codes, freqs)
-    f_lock = np.interp(code_lock, codes, freqs)
-    choices = [(b, c) for b in range(band + 1) for c in (round(code_lock), max(FIT_CODES))]
-    ratio = lambda bc: coarse[(bc[0], MID_CODE)] * shape(bc[1]) / f_lock
-    return min(choices, key=lambda bc: abs(ratio(bc) - FAST_STEP))
+    from . import fits
+    from .params import CornerParams
+    from .plant import Plant
+
+    freqs, phases, cpu = fits.bridge([temp], [r_drive], "loop_bridge")
+    codes, fitted = osc["codes"], osc["freqs"]
+    params = CornerParams(corner=name, vdd=vdd, temp=temp)
+    params.bands = [osc["band"]] * codes.size
+    params.codes = [int(c) for c in codes]
+    params.freq_hz = [float(f) for f in fitted]
+    params.lock_band = osc["band"]
+    params.fine_codes = list(params.codes)
+    params.fine_freq_hz = list(params.freq_hz)
+    params.bridge_freqs_hz = [float(f) for f in freqs]
+    params.bridge_temps = [temp]
+    params.bridge_phase_rad = np.asarray(phases, float).tolist()
+    slope = np.gradient(np.asarray(phases, float)[0], np.log(freqs))
+    slope = float(np.interp(np.log(F_OUT / 32), np.log(freqs), slope))
+    params.mod_gain_per_rad = KMU / abs(slope)
+    params.mod_offset = 0.0
+    params.mod_offset = dens - Plant(params).density(F_OUT, phase_sel)
+
+    # The step keeps the modulator inside its window and the model starts it without
+    # a reset, so its recovery figures never enter; zero stands for "not used".
+    params.mod_recovery_bits = 0.0
+    params.mod_reset_recovery_bits = 0.0
+    plant = Plant(params)
+    for code in (osc["code_preset"], osc["code_lock"]):
+        f = float(np.interp(code, codes, fitted))
+        if not 0.05 < plant.density(f, phase_sel) < 0.95:
+            raise spice.SimulationError(f"the model's modulator leaves its window at "
+                                        f"{f / 1e6:.4f} MHz, so its recovery would enter")
+    return params, cpu
 
 
-def loop(settle_only=False):
+def step_mismatch(params, k_i, target, code_start, band, phase_sel, codes):
+    """Largest difference, update by update, of the normalised code responses (in %).
+
+    Each response is normalised as (code - final) / (initial - final), with final
+    the mean of its last LOCK_UPDATES codes.
+    """
+    from . import model
+
+    codes = np.asarray(codes, float)
+    response = model.step_response(params, k_i, target, code_start, codes.size, band=band,
+                                   phase_sel=phase_sel, output="code")
+    curves = []
+    for values in (codes, np.asarray(response, float)):
+        final = values[-LOCK_UPDATES:].mean()
+        if abs(code_start - final) < 40:
+            raise spice.SimulationError(f"the step from {code_start} to {final:.1f} is "
+                                        f"under 40 codes")
+        curves.append((values - final) / (code_start - final))
+    return float(100 * np.max(np.abs(curves[0] - curves[1]))), response
+
+
+# bench loop
+
+def loop(settle_only=False, dither=True, mid_step=False):
+    """Bench loop at the corner; the options serve the records of the LSB dither.
+
+    dither=False runs the settling run with the oscillator deaf to the dither cell,
+    and mid_step=True scales the oscillator fit so that 16 MHz falls in the middle
+    of a code step.
+    """
     name, vdd, temp = spice.corner_settings()
+    cpu = {}
 
-    # tuning and the oscillator fit
-    coarse, _ = tuning(ALL_BANDS, [MID_CODE], "loop_tuning")
-    band = band_for(coarse, F_OUT)
-    fine_table, _ = tuning([band], FIT_CODES, "loop_fit")
-    codes = np.array(FIT_CODES, float)
-    freqs = np.array([fine_table[(band, c)] for c in FIT_CODES])
-    code_lock = code_for(codes, freqs, F_OUT)
-    code_preset = code_for(codes, freqs, F_OUT * (1 + PRESET_OFFSET))
-    kdco = measure.kdco_ppm(fine_table, band) * 1e-6
+    div, phase, cpu["clock_path"] = clock_path()
+    clock = clock_path_params(div, phase)
+    note(f"{name}: d32 {div['fit_d32_rise_ps']:.0f}/{div['fit_d32_fall_ps']:.0f} ps, drive_p "
+         f"{phase['fit_drive_p_rise_ps']:.0f}/{phase['fit_drive_p_fall_ps']:.0f} ps, demod "
+         f"{phase['fit_demod_rise_ps']:.0f}/{phase['fit_demod_fall_ps']:.0f} ps after ck16, "
+         f"drive {phase['fit_rout_high_ohm']:.0f}/{phase['fit_rout_low_ohm']:.0f} ohm")
+    say("loop_skew_ps", phase["fit_drive_p_rise_ps"] - phase["fit_demod_rise_ps"])
+
+    osc, tuning_cpu = oscillator_fit()
+    for part, seconds in tuning_cpu.items():
+        cpu[f"tuning_{part}"] = seconds
+    if mid_step:
+        middle = np.floor(osc["code_lock"]) + 0.5
+        osc["freqs"] = osc["freqs"] * F_OUT / np.interp(middle, osc["codes"], osc["freqs"])
+        osc["code_lock"] = middle
+        note(f"oscillator fit scaled so that 16 MHz falls at code {middle}")
+    band, code_lock, kdco = osc["band"], osc["code_lock"], osc["kdco"]
+    dco = (osc["codes"], osc["freqs"])
     k_i = int(round(64 * LOOP_GAIN / (kdco * 32 * KMU)))
-    note(f"{name}: band {band}, code {code_lock:.1f} gives 16 MHz, preset {code_preset:.1f}, "
-         f"K_DCO {kdco * 1e6:.1f} ppm/LSB, K_I {k_i / 64:.2f}")
+    note(f"{name}: band {band}, code {code_lock:.1f} gives 16 MHz, preset {osc['code_preset']}, "
+         f"K_DCO {kdco * 1e6:.1f} ppm/LSB, K_I {k_i / 64:.2f}, {osc['codes'].size} fitted codes")
     say("loop_band", band)
     say("loop_kdco_ppm", kdco * 1e6)
 
-    # target density at 16 MHz, the open-loop end state being the lock state
+    start, cpu["operating_point"] = operating_point(band, code_lock, "loop_op")
+
+    # target density at exactly 16 MHz, loop held
     phase_sel = PHASE_SEL[name]
+    t_open = OPEN_UPDATES * UPDATE + 5e-6
     for _ in range(4):
-        dens, drift, cpu_o, state = open_loop(band, round(code_lock), phase_sel, vdd)
+        presets = dict(band=band, code=round(code_lock), phase_sel=phase_sel,
+                       target=SINC_FULL // 2, k_i=0)
+        folder, path = settle_deck("loop_open", clock, ([0, 1023], [F_OUT, F_OUT]), start,
+                                   presets, t_open, vdd)
+        _, _, seconds = simulate(path, folder)
+        cpu["open_loop"] = cpu.get("open_loop", 0.0) + seconds
+        dens, drift = open_density(read_trace(folder))
         note(f"open loop at 16 MHz, phase_sel {phase_sel}: density {dens:.4f}, "
-             f"drift over the last {OPEN_AVERAGED} counts {drift:+.5f}, cpu {cpu_o:.0f} s")
+             f"drift over the last {OPEN_AVERAGED} counts {drift:+.5f}, cpu {seconds:.0f} s")
         if 0.3 <= dens <= 0.7:
             break
         # a later window pair lowers the density
@@ -252,59 +513,187 @@ def loop(settle_only=False):
     say("loop_target_density", target / SINC_FULL)
     say("loop_open_drift_ppm", 1e6 * drift / KMU)
 
-    # settling run beside ten reference cycles on transistors, in lock and about 12% fast
-    fast_band, fast_code = fast_point(coarse, band, codes, freqs, code_lock)
-    t_stop = SETTLE_UPDATES * UPDATE + 5e-6
-    decks = {"loop_settle": settle_deck("loop_settle", band, codes, freqs, code_preset,
-                                        phase_sel, target, k_i, None, t_stop, state)}
-    if not settle_only:
-        start = operating_point(band, code_lock, "loop_op")
-        start_fast = operating_point(fast_band, fast_code, "loop_op_fast")
-        decks["loop_transistor"] = transistor_deck(
-            "loop_transistor", band, round(code_lock), phase_sel, target, k_i, state, start, vdd)
-        decks["loop_transistor_fast"] = transistor_deck(
-            "loop_transistor_fast", fast_band, fast_code, phase_sel, target, k_i, state,
-            start_fast, vdd)
-    results = run_parallel(decks)
-    for tag, (figures, _, cpu) in results.items():
-        steps = figures.get("steps", float("nan"))
-        note(f"{tag}: cpu {cpu:.0f} s, {steps:.0f} steps, {1e3 * cpu / steps:.2f} ms a step")
-        say(f"{tag}_cpu_s", cpu)
-        say(f"{tag}_ms_per_step", 1e3 * cpu / steps)
-
-    trace, wave = settle_results(decks["loop_settle"][0])
+    # settling run from the preset, PRESET_STEP codes slow
+    presets = dict(band=band, code=osc["code_preset"], phase_sel=phase_sel, target=target, k_i=k_i)
+    folder, path = settle_deck("loop_settle", clock, dco, start, presets,
+                               SETTLE_UPDATES * UPDATE + 5e-6, vdd, dither=dither)
+    figures, _, cpu["settle"] = simulate(path, folder)
+    trace = read_trace(folder)
+    wave = measure.read_wrdata(folder / "settle.dat")
     f_settled = settled(wave, trace, vdd)
     lock_ppm = measure.lock_error_ppm(f_settled, f_target)
     codes_seen = trace[:, 3].astype(int)
     note(f"settling run: {len(trace)} updates, code {codes_seen[0]} to {codes_seen[-1]}, "
-         f"{f_settled / 1e6:.6f} MHz against {f_target / 1e6:.6f} MHz ({lock_ppm:+.0f} ppm)")
+         f"{f_settled / 1e6:.6f} MHz against {f_target / 1e6:.6f} MHz ({lock_ppm:+.0f} ppm), "
+         f"{figures.get('steps', 0):.0f} steps")
     say("loop_settle_ppm", lock_ppm)
+    note("settling codes " + " ".join(str(c) for c in codes_seen))
+    settle_state = dict(name=name, vdd=vdd, temp=temp, osc=osc, dens=dens, phase_sel=phase_sel,
+                        k_i=k_i, target=target, codes=codes_seen,
+                        r_drive=(phase["fit_rout_high_ohm"] + phase["fit_rout_low_ohm"]) / 2)
     if settle_only:
+        report_cpu(cpu)
+        model_agreement(settle_state, cpu)
         return
 
-    counts, bits, f_lock_tr, power = reference_cycles(
-        measure.read_wrdata(decks["loop_transistor"][0] / "loop.dat"), vdd)
-    _, bits_fast, f_fast_tr, _ = reference_cycles(
-        measure.read_wrdata(decks["loop_transistor_fast"][0] / "loop.dat"), vdd)
-    count_errors = int(np.sum(counts != 32))
-    f_fit = float(np.interp(round(code_lock), codes, freqs))
-    ones, ones_fast = int(bits.sum()), int(bits_fast.sum())
-    note(f"transistors in lock: counts {[int(c) for c in counts]}, bits {''.join(map(str, bits))}, "
-         f"{f_lock_tr / 1e6:.5f} MHz against the fit's {f_fit / 1e6:.5f} MHz")
-    note(f"transistors {100 * (f_fast_tr / f_lock_tr - 1):.1f}% fast: "
-         f"bits {''.join(map(str, bits_fast))}")
+    # ten reference cycles on transistors and their settling twin
+    code = int(round(code_lock))
+    step_code = code + STEP_CODES
+    step_presets = dict(band=band, code=code, phase_sel=phase_sel, target=target, k_i=k_i,
+                        step_after=LEAD_CYCLES + STEP_AFTER + 1, step_code=step_code)
+    t_stop = 3e-6 + (LEAD_CYCLES + REFERENCE_CYCLES + 1) * DRIVE
+    folder, path = transistor_deck("loop_transistor", step_presets, start, t_stop, vdd)
+    figures, _, cpu["transistor"] = simulate(path, folder)
+    steps_tr = figures.get("steps", float("nan"))
+    note(f"transistor deck: {steps_tr:.0f} steps, {1e3 * cpu['transistor'] / steps_tr:.1f} ms a step")
+    wave_tr = measure.read_wrdata(folder / "loop.dat")
+    events_tr = read_events(folder)
+    t = wave_tr["time"]
+    reset_end = first_after(t, wave_tr["v(int_rst)"], vdd / 2, 0.0)
+    rises_tr, _, _ = cycles(wave_tr, vdd, reset_end, LEAD_CYCLES + REFERENCE_CYCLES,
+                            ("v(xtop.int1p)", "v(xtop.int1n)"))
+    rises_tr, steps_int, windows_tr = cycles(wave_tr, vdd, rises_tr[LEAD_CYCLES] - 1e-9,
+                                             REFERENCE_CYCLES, ("v(xtop.int1p)", "v(xtop.int1n)"))
+    t_step = events_tr["step"]
+    counts = measure.edges_per_period(t, wave_tr["v(ck16)"], wave_tr["v(d32)"], vdd / 2)
+    d32_rises = measure.crossings(t, wave_tr["v(d32)"], vdd / 2, "rise")
+    inside = (d32_rises[:-1] >= rises_tr[0] - DRIVE) & (d32_rises[1:] <= rises_tr[-1] + DRIVE)
+    counts = counts[inside]
+    lock_span = (rises_tr[0], rises_tr[0] + np.floor((t_step - rises_tr[0]) / DRIVE) * DRIVE)
+    f_lock_tr = measure.frequency(t, wave_tr["v(ck16)"], vdd / 2, *lock_span)
+    f_step_tr = measure.frequency(t, wave_tr["v(ck16)"], vdd / 2, t_step + DRIVE / 2, rises_tr[-1])
+    power = measure.mean_power(t, wave_tr["i(vdd)"], vdd, *lock_span)
+
+    twin_dco = ([code, step_code], [f_lock_tr, f_step_tr])
+    folder, path = settle_deck("loop_twin", clock, twin_dco, start, step_presets,
+                               t_stop + 2 * DRIVE, vdd, t_reset="0.2u")
+    _, _, cpu["twin"] = simulate(path, folder)
+    wave_tw = measure.read_wrdata(folder / "settle.dat")
+    events_tw = read_events(folder)
+    reset_tw = first_after(wave_tw["time"], wave_tw["v(int_rst)"], vdd / 2, 0.0)
+    rises_tw, _, _ = cycles(wave_tw, vdd, reset_tw, LEAD_CYCLES + REFERENCE_CYCLES)
+    rises_tw, steps_tw, windows_tw = cycles(wave_tw, vdd, rises_tw[LEAD_CYCLES] - 1e-9,
+                                            REFERENCE_CYCLES)
+
+    window = measure.window_step(steps_tw, windows_tw)
+    difference = measure.charge_difference(steps_int, windows_tr, steps_tw, windows_tw, window)
+    charge_ppm = measure.charge_ppm(difference, REFERENCE_CYCLES, window, KMU)
+    shift_tr = step_shift(steps_int, windows_tr, window, rises_tr, t_step)
+    shift_tw = step_shift(steps_tw, windows_tw, window, rises_tw, events_tw["step"])
+    ones_tr, ones_tw = int(windows_tr.sum()), int(windows_tw.sum())
+    count_errors = int(np.sum(counts != 32)) + max(0, REFERENCE_CYCLES - counts.size)
+    f_fit = float(np.interp(code, *dco))
+    note(f"transistors: counts {[int(c) for c in counts]}, bits {''.join(map(str, windows_tr))} "
+         f"against the twin's {''.join(map(str, windows_tw))}")
+    note(f"transistors at code {code}: {f_lock_tr / 1e6:.5f} MHz against the fit's "
+         f"{f_fit / 1e6:.5f} MHz, {f_step_tr / f_lock_tr - 1:+.4%} after the step to {step_code}")
+    note(f"int1 over ten cycles: {1e3 * steps_int.sum():+.3f} mV on transistors, "
+         f"{1e3 * steps_tw.sum():+.3f} mV in the twin, window step {1e3 * window:+.2f} mV, "
+         f"difference {1e3 * difference:+.3f} mV ({charge_ppm:+.0f} ppm)")
+    note(f"int1 shift a cycle after the step: {1e3 * shift_tr:+.3f} mV on transistors, "
+         f"{1e3 * shift_tw:+.3f} mV in the twin")
     say("loop_count_errors", count_errors)
     say("loop_fit_error_ppm", measure.lock_error_ppm(f_lock_tr, f_fit))
-    say("loop_ones_lock", ones)
-    say("loop_ones_fast", ones_fast)
+    say("loop_ones", ones_tr)
+    say("loop_twin_ones", ones_tw)
+    say("loop_charge_ppm", charge_ppm)
+    say("loop_charge_tolerance_ppm", CHARGE_TOLERANCE_PPM)
+    say("loop_step_shift_mv", 1e3 * shift_tr)
+    say("loop_twin_step_shift_mv", 1e3 * shift_tw)
     say("power_mw", power * 1e3)
+    report_cpu(cpu)
 
-    # lock stands only where the transistor runs agree with the settling run
-    expected = target / SINC_FULL * REFERENCE_CYCLES
-    if count_errors or abs(ones - expected) > 2 or ones_fast <= ones:
-        note("the transistor runs disagree with the settling run, so lock_ppm is withheld")
-        return
-    say("lock_ppm", abs(lock_ppm))
+    # lock stands only where the transistor cycles agree with the settling twin
+    # A faster ring must move int1 against the window step, so that the comparator
+    # picks the later window more often.
+    right_sign = shift_tr * window < 0 and shift_tw * window < 0
+    agree = (count_errors == 0 and abs(ones_tr - ones_tw) <= 2
+             and abs(charge_ppm) <= CHARGE_TOLERANCE_PPM and right_sign
+             and 0.5 <= shift_tr / shift_tw <= 2)
+    if agree:
+        say("lock_ppm", abs(lock_ppm))
+    else:
+        note("the transistor cycles disagree with the settling twin, so lock_ppm is withheld")
+    model_agreement(settle_state, cpu)
+
+
+def model_agreement(state, cpu):
+    """The model's step response against the settling run's, from the same preset."""
+    osc = state["osc"]
+    params, cpu["model_bridge"] = model_params(state["name"], state["vdd"], state["temp"], osc,
+                                               state["dens"], state["phase_sel"],
+                                               state["r_drive"])
+    mismatch, response = step_mismatch(params, state["k_i"], state["target"],
+                                       osc["code_preset"], osc["band"], state["phase_sel"],
+                                       state["codes"])
+    note("model codes " + " ".join(str(int(c)) for c in response))
+    say("loop_cpu_model_bridge_s", cpu["model_bridge"])
+    say("step_mismatch_pct", mismatch)
+
+
+def report_cpu(cpu):
+    for part, seconds in cpu.items():
+        say(f"loop_cpu_{part}_s", seconds)
+    say("loop_cpu_total_s", sum(cpu.values()))
+
+
+SATURATE_UPDATES = 5
+SEARCH_SETTLE_BITS = 32
+SEARCH_COUNT_BITS = 32
+AFTER_WINDOWS = 6
+
+
+def plain_counts(bits, start, settle=SEARCH_SETTLE_BITS, length=SEARCH_COUNT_BITS):
+    """Ones in successive windows of length bits, the first after settle bits from start."""
+    bits = np.asarray(bits)
+    first = start + settle
+    windows = (bits.size - first) // length
+    if windows < 2:
+        raise spice.SimulationError(f"{bits.size - first} bits after the settling, "
+                                    f"two windows of {length} are needed")
+    return bits[first:first + windows * length].reshape(windows, length).sum(axis=1)
+
+
+def band_change():
+    """A band change in the settling arrangement, with the logic pulsing int_rst.
+
+    The modulator is first saturated in the fastest band, then the band steps to
+    the lock band. The band search's plain count, taken after its settling, must
+    lie within 2 of the count that the modulator settles to.
+    """
+    name, vdd, temp = spice.corner_settings()
+    div, phase, _ = clock_path()
+    clock = clock_path_params(div, phase)
+    coarse_table, _ = tuning(COARSE_BANDS, [512], "band_coarse")
+    coarse = {b: coarse_table[(b, 512)] for b in COARSE_BANDS}
+    band = lock_band(coarse, F_OUT)
+    lock_table, _ = tuning([band], [512], "band_lock")
+    start, _ = operating_point(0, 512, "band_op")
+    phase_sel = PHASE_SEL[name]
+    f_fast, f_lock = coarse[0], lock_table[(band, 512)]
+    presets = dict(band=0, code=512, phase_sel=phase_sel, target=SINC_FULL // 2, k_i=0,
+                   step_after=SATURATE_UPDATES * 32, step_band=band)
+    t_stop = (SATURATE_UPDATES * 32 + SEARCH_SETTLE_BITS
+              + (AFTER_WINDOWS + 1) * SEARCH_COUNT_BITS) * DRIVE * F_OUT / f_lock + 5e-6
+    folder, path = settle_deck("band_change", clock, ([0, 1023], [f_fast, f_fast]), start,
+                               presets, t_stop, vdd)
+    (folder / "dco.spice").write_text(
+        f"bctl ctl 0 v=pwl(v(band), 0, {f_fast / 1e6:.7f}, {band}, {f_lock / 1e6:.7f})\n")
+    _, _, cpu = simulate(path, folder)
+    wave = measure.read_wrdata(folder / "settle.dat")
+    t = wave["time"]
+    reset_end = first_after(t, wave["v(int_rst)"], vdd / 2, read_events(folder)["step"])
+    falls = measure.crossings(t, wave["v(cmp_ck)"], vdd / 2, "fall")
+    bits = measure.sample_at_edges(t, wave["v(cmp_ck)"], wave["v(bit_wb)"], vdd / 2, "fall")
+    before = bits[falls < reset_end]
+    counts = plain_counts(bits, int(np.searchsorted(falls, reset_end)))
+    settled_count = counts[1:].mean()
+    note(f"{name}: band 0 at {f_fast / 1e6:.3f} MHz, then band {band} at {f_lock / 1e6:.3f} MHz; "
+         f"{before[-32:].sum()} ones in the last 32 bits before the change, counts after it "
+         f"{' '.join(str(int(c)) for c in counts)}, cpu {cpu:.0f} s")
+    say("band_change_count_error", counts[0] - settled_count)
+    say("band_change_cpu_s", cpu)
+    return 0 if abs(counts[0] - settled_count) <= 2 else 1
 
 
 MODULATOR_MHZ = [14.0, 15.0, 16.0, 17.0, 18.0]
@@ -313,24 +702,95 @@ MODULATOR_MHZ = [14.0, 15.0, 16.0, 17.0, 18.0]
 def modulator():
     """Open-loop density against frequency, ending near densities 0.25 and 0.75."""
     name, vdd, temp = spice.corner_settings()
+    div, phase, _ = clock_path()
+    clock = clock_path_params(div, phase)
+    start, _ = operating_point(16, 512, "modulator_op")
     phase_sel = PHASE_SEL[name]
     t_stop = OPEN_UPDATES * UPDATE + 5e-6
-    decks = {f"modulator_{f:g}": settle_deck(f"modulator_{f:g}", 0, None, None, 512, phase_sel,
-                                             SINC_FULL // 2, 0, f * 1e6, t_stop, pdsm_start(vdd))
-             for f in MODULATOR_MHZ}
-    run_parallel(decks)
     density = {}
     for f in MODULATOR_MHZ:
-        trace, _ = settle_results(decks[f"modulator_{f:g}"][0])
-        counts = trace[-OPEN_AVERAGED:, 1] / SINC_FULL
+        presets = dict(band=16, code=512, phase_sel=phase_sel, target=SINC_FULL // 2, k_i=0)
+        folder, path = settle_deck(f"modulator_{f:g}", clock, ([0, 1023], [f * 1e6, f * 1e6]),
+                                   start, presets, t_stop, vdd)
+        _, _, seconds = simulate(path, folder)
+        counts = read_trace(folder)[-OPEN_AVERAGED:, 1] / SINC_FULL
         density[f] = counts.mean()
         note(f"{f:g} MHz: density {counts.mean():.4f}, spread {counts.std():.4f}, "
-             f"{counts.size} counts")
+             f"{counts.size} counts, cpu {seconds:.0f} s")
         say(f"modulator_density_{f:g}".replace(".", "p"), counts.mean())
     lnf = np.log(MODULATOR_MHZ)
     d = np.array([density[f] for f in MODULATOR_MHZ])
     mid = MODULATOR_MHZ.index(16.0)
     say("modulator_kmu", (d[mid + 1] - d[mid - 1]) / (lnf[mid + 1] - lnf[mid - 1]))
     say("modulator_kmu_wide", np.polyfit(lnf, d, 1)[0])
-    monotonic = int(np.all(np.diff(d) > 0))
-    say("modulator_monotonic", monotonic)
+    say("modulator_monotonic", int(np.all(np.diff(d) > 0)))
+
+
+# planted bugs
+
+def planted(patch, corner="tt"):
+    """Bench loop on a copy of the tree with a deliberate test bug applied.
+
+    Returns 0 when the transistor check catches the bug: the bench runs to its end,
+    prints the charge figure outside its tolerance and withholds lock_ppm.
+    """
+    patch = (ROOT / patch).resolve()
+    if not patch.is_file():
+        raise spice.SimulationError(f"no patch {patch}")
+    copy = ROOT / "build" / "planted" / patch.stem
+    if copy.exists():
+        subprocess.run(["rm", "-rf", str(copy)], check=True)
+    copy.mkdir(parents=True)
+    files = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=ROOT,
+                           check=True, capture_output=True).stdout.split(b"\0")
+    for name in filter(None, (f.decode() for f in files)):
+        source = ROOT / name
+        if source.is_file() and not name.startswith("build/"):
+            target = copy / name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_bytes(source.read_bytes())
+    with open(patch) as text:
+        subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, stdin=text, check=True)
+
+    env = dict(os.environ, ILLORC_CORNER=corner, ILLORC_RUN_DIR=str(copy / "build" / "run"))
+    env.pop("SIGNOFF_DIR", None)
+    with open(copy / "bench.log", "w") as log:
+        proc = subprocess.run(["python3", "-m", "illorc.bench", "loop"], cwd=copy, env=env,
+                              stdout=log, stderr=subprocess.STDOUT)
+    figures = spice.parse_figures((copy / "bench.log").read_text())
+    if proc.returncode or "loop_charge_ppm" not in figures:
+        raise spice.SimulationError(f"bench loop on the planted copy did not finish (exit "
+                                    f"{proc.returncode}), see {copy / 'bench.log'}")
+    charge = figures["loop_charge_ppm"]
+    caught = "lock_ppm" not in figures and abs(charge) > CHARGE_TOLERANCE_PPM
+    note(f"{patch.name} at {corner}: charge {charge:+.0f} ppm against {CHARGE_TOLERANCE_PPM} ppm, "
+         f"lock_ppm {'withheld' if 'lock_ppm' not in figures else 'printed'}")
+    say("planted_caught", int(caught))
+    return 0 if caught else 1
+
+
+if __name__ == "__main__":
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(description="loop runs kept out of CI")
+    parser.add_argument("action", choices=["planted", "band-change", "no-dither", "mid-step"])
+    parser.add_argument("patch", nargs="?")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    try:
+        if args.action != "planted":
+            os.environ["ILLORC_CORNER"] = args.corner
+        if args.action == "band-change":
+            sys.exit(band_change())
+        if args.action == "no-dither":
+            loop(settle_only=True, dither=False)
+            sys.exit(0)
+        if args.action == "mid-step":
+            loop(settle_only=True, mid_step=True)
+            sys.exit(0)
+        if not args.patch:
+            parser.error("planted needs a patch")
+        sys.exit(planted(args.patch, args.corner))
+    except (spice.SimulationError, subprocess.CalledProcessError) as error:
+        print(f"planted run failed: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -369,3 +369,68 @@ def parse_tune_lines(text):
     if not table:
         raise ValueError("the log holds no tune lines")
     return table
+
+
+# first integrator charge over reference cycles
+
+def values_at_edges(t, clock, signal, level, edge="rise"):
+    """Signal at each crossing of the clock, interpolated between samples."""
+    t, clock = _waveform(t, clock, "clock")
+    _, signal = _waveform(t, signal, "signal")
+    times = crossings(t, clock, level, edge)
+    if times.size == 0:
+        raise ValueError(f"the clock never crosses {level} on a {edge} edge")
+    return times, np.interp(times, t, signal)
+
+
+def window_step(steps, windows):
+    """Mean change of a per-cycle step between the two demodulation windows (1 less 0)."""
+    steps = _array(steps, "steps")
+    windows = _array(windows, "windows")
+    if steps.size != windows.size:
+        raise ValueError(f"{steps.size} steps but {windows.size} windows")
+    if not np.all((windows == 0) | (windows == 1)):
+        raise ValueError("windows must be 0 or 1")
+    if windows.min() == windows.max():
+        raise ValueError("every cycle used the same window, so the window step is unknown")
+    return float(steps[windows == 1].mean() - steps[windows == 0].mean())
+
+
+def charge_difference(steps, windows, twin_steps, twin_windows, step=None):
+    """Net integrator change of a run less that of its twin over the same cycles.
+
+    Cycles in which the two runs chose different windows are corrected by the
+    window step, taken from the twin unless given.
+    """
+    steps = _array(steps, "steps")
+    twin_steps = _array(twin_steps, "twin steps")
+    windows = _array(windows, "windows")
+    twin_windows = _array(twin_windows, "twin windows")
+    sizes = {steps.size, twin_steps.size, windows.size, twin_windows.size}
+    if len(sizes) != 1:
+        raise ValueError(f"the runs cover unequal cycles ({sorted(sizes)})")
+    for name, w in (("windows", windows), ("twin windows", twin_windows)):
+        if not np.all((w == 0) | (w == 1)):
+            raise ValueError(f"{name} must be 0 or 1")
+    extra = windows.sum() - twin_windows.sum()
+    if extra and step is None:
+        step = window_step(twin_steps, twin_windows)
+    correction = extra * step if extra else 0.0
+    return float(steps.sum() - twin_steps.sum() - correction)
+
+
+def charge_ppm(difference, cycles, step, kmu):
+    """Integrator charge difference as the relative frequency error, in ppm, that
+    would move it as much over the cycles.
+
+    A relative frequency error x shifts the mean step of a cycle by step * kmu * x,
+    because the modulator must change its density by kmu * x to null it.
+    """
+    difference = _number(difference, "difference")
+    cycles = _integer(cycles, "cycles")
+    step = _number(step, "window step")
+    kmu = _number(kmu, "modulator gain")
+    if cycles == 0 or step == 0 or kmu <= 0:
+        raise ValueError(f"cycles ({cycles}), window step ({step}) and modulator gain "
+                         f"({kmu}) must be non-zero and the gain positive")
+    return float(1e6 * difference / (cycles * abs(step) * kmu))

@@ -1,5 +1,6 @@
 """Lock transient of the settling run at tt, read from the last 'make loop' run."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -12,12 +13,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from illorc import loop as bench, measure, spice  # noqa: E402
 
-RUN = spice.ROOT / "build" / "run" / "loop_settle"
+RUN = Path(os.environ.get("ILLORC_RUN_DIR", spice.ROOT / "build" / "run")) / "loop_settle"
 OUT = spice.ROOT / "doc" / "img" / "lock_tt.png"
 
 
 def main():
-    trace, wave = bench.settle_results(RUN)
+    trace = bench.read_trace(RUN)
+    wave = measure.read_wrdata(RUN / "settle.dat")
     t = wave["time"]
     rises = measure.crossings(t, wave["v(drive_p)"], 0.9, "rise")
     f_ck16 = 32 / np.diff(rises)
@@ -25,7 +27,7 @@ def main():
     top.plot(rises[1:] * 1e3, f_ck16 / 1e6, lw=0.6)
     top.axhline(16, color="k", lw=0.6, ls="--")
     top.set_ylabel("ck16 (MHz)")
-    top.set_title("Settling run at tt: transistor bias, bridge and modulator, "
+    top.set_title("Settling run at tt: transistor bias, front end and modulator, "
                   "behavioural oscillator", fontsize=9)
     top.grid(alpha=0.3)
     bottom.step(trace[:, 0] * 1e-6, trace[:, 3], where="post")

@@ -13,8 +13,10 @@ module illorc_logic (
   input  logic [15:0] bus_wdata,
   output logic [4:0]  band,
   output logic [9:0]  fine,
+  output logic        dither,
   output logic        demod_pre,
   output logic        cmp_ck,
+  output logic        int_rst,
   output logic        bias_en,
   output logic        out_en,
   output logic        div_rst_n,
@@ -25,22 +27,76 @@ module illorc_logic (
 );
 
   // reset into band 0 at the top of the fine range, the fastest setting
-  localparam logic [9:0] FINE_RESET = 10'd1023;
+  localparam logic [9:0]  FINE_RESET  = 10'd1023;
+  localparam logic [15:0] SEARCH_CODE = 16'(512 * 64);
 
   logic               reset_n;
   logic [1:0]         reset_sync;
+
+  // registers
+  logic               auto_mode;
+  logic               manual_loop_en;
+  logic               out_enable;
+  logic [4:0]         manual_band;
   logic [9:0]         fine_preset;
+  logic [4:0]         phase_sel_reg;
+  logic [15:0]        manual_target;
+  logic [15:0]        k_i;
+  logic [15:0]        a0;
+  logic [15:0]        a1;
+  logic [15:0]        mu_t0;
+  logic               band_write;
+  logic               trim_start_first;
+  logic               trim_start_second;
+  logic               trim_loaded;
+  logic               trim_load;
+
+  // loop
   logic [4:0]         phase_sel;
   logic [15:0]        target;
-  logic [15:0]        k_i;
+  logic [15:0]        tcomp_target;
+  logic [15:0]        preset;
   logic               loop_en;
   logic               band_change;
+  logic [4:0]         band_next;
+  logic               change_next;
   logic               bit_valid;
   logic               bit_q;
   logic [15:0]        cnt;
   logic               update;
   logic               full;
   logic signed [16:0] error;
+  logic [2:0]         int_rst_count;
+
+  // sequencer, search and holdover
+  logic               seq_loop_en;
+  logic               search_code;
+  logic [2:0]         state_code;
+  logic               search_start;
+  logic [4:0]         search_band;
+  logic               search_change;
+  logic               search_done;
+  logic               search_stuck;
+  logic               retry;
+  logic               freeze;
+  logic               restore;
+
+  // temperature and trim
+  logic [15:0]        mu_t;
+  logic               mu_valid;
+  logic               trim_busy;
+  logic [4:0]         trim_band;
+  logic [15:0]        trim_acc;
+  logic [4:0]         trim_phase_sel;
+  logic               trim_clear;
+  logic               trim_write;
+  logic [4:0]         trim_phase_sel_result;
+  logic [15:0]        trim_k_i;
+  logic [15:0]        trim_a0;
+  logic [15:0]        trim_a1;
+  logic [15:0]        trim_mu_t0;
+  logic [15:0]        kdco_delta;
+  logic               trim_fail;
 
   // reset synchroniser
   always_ff @(posedge ck16 or negedge rst_n) begin
@@ -55,27 +111,104 @@ module illorc_logic (
   regs #(
     .FINE_RESET (FINE_RESET)
   ) regs_0 (
-    .ck16        (ck16),
-    .rst_n       (reset_n),
-    .bus_sel     (bus_sel),
-    .bus_we      (bus_we),
-    .bus_addr    (bus_addr),
-    .bus_wdata   (bus_wdata),
-    .bus_rdata   (bus_rdata),
-    .fine_live   (fine),
-    .cnt_last    (cnt),
-    .full        (full),
-    .band        (band),
-    .fine_preset (fine_preset),
-    .phase_sel   (phase_sel),
-    .target      (target),
-    .k_i         (k_i),
-    .loop_en     (loop_en),
-    .bias_en     (bias_en),
-    .out_en      (out_en),
-    .div_rst_n   (div_rst_n),
-    .band_change (band_change)
+    .ck16              (ck16),
+    .rst_n             (reset_n),
+    .bus_sel           (bus_sel),
+    .bus_we            (bus_we),
+    .bus_addr          (bus_addr),
+    .bus_wdata         (bus_wdata),
+    .bus_rdata         (bus_rdata),
+    .fine_live         (fine),
+    .cnt_last          (cnt),
+    .mu_t              (mu_t),
+    .target_live       (target),
+    .kdco_delta        (kdco_delta),
+    .state_code        (state_code),
+    .full              (full),
+    .locked            (locked),
+    .holdover          (holdover),
+    .freeze            (freeze),
+    .trim_busy         (trim_busy),
+    .trim_fail         (trim_fail),
+    .trim_write        (trim_write),
+    .trim_phase_sel    (trim_phase_sel_result),
+    .trim_k_i          (trim_k_i),
+    .trim_a0           (trim_a0),
+    .trim_a1           (trim_a1),
+    .trim_mu_t0        (trim_mu_t0),
+    .auto_mode         (auto_mode),
+    .loop_en           (manual_loop_en),
+    .bias_en           (bias_en),
+    .out_enable        (out_enable),
+    .div_rst_n         (div_rst_n),
+    .band              (manual_band),
+    .fine_preset       (fine_preset),
+    .phase_sel         (phase_sel_reg),
+    .target            (manual_target),
+    .k_i               (k_i),
+    .a0                (a0),
+    .a1                (a1),
+    .mu_t0             (mu_t0),
+    .band_write        (band_write),
+    .trim_start_first  (trim_start_first),
+    .trim_start_second (trim_start_second),
+    .trim_loaded       (trim_loaded),
+    .trim_load         (trim_load),
+    .cal_fail          (cal_fail)
   );
+
+  sequencer sequencer_0 (
+    .ck16         (ck16),
+    .rst_n        (reset_n),
+    .auto_mode    (auto_mode),
+    .mu_valid     (mu_valid),
+    .trim_loaded  (trim_loaded),
+    .trim_load    (trim_load),
+    .trim_busy    (trim_busy),
+    .search_done  (search_done),
+    .search_stuck (search_stuck),
+    .search_start (search_start),
+    .retry        (retry),
+    .loop_en      (seq_loop_en),
+    .search_code  (search_code),
+    .state_code   (state_code)
+  );
+
+  // the trim engine, the sequencer or the registers own band, code and loop
+  always_comb begin
+    if (trim_busy) begin
+      band_next   = trim_band;
+      change_next = trim_clear;
+      preset      = trim_acc;
+      loop_en     = 1'b0;
+      phase_sel   = trim_phase_sel;
+      target      = tcomp_target;
+    end else if (auto_mode) begin
+      band_next   = search_band;
+      change_next = search_change;
+      preset      = search_code ? SEARCH_CODE : {FINE_RESET, 6'd0};
+      loop_en     = seq_loop_en;
+      phase_sel   = phase_sel_reg;
+      target      = tcomp_target;
+    end else begin
+      band_next   = manual_band;
+      change_next = band_write;
+      preset      = {fine_preset, 6'd0};
+      loop_en     = manual_loop_en;
+      phase_sel   = phase_sel_reg;
+      target      = manual_target;
+    end
+  end
+
+  always_ff @(posedge ck16 or negedge reset_n) begin
+    if (!reset_n) begin
+      band        <= '0;
+      band_change <= 1'b0;
+    end else begin
+      band        <= band_next;
+      band_change <= change_next;
+    end
+  end
 
   phase_select phase_select_0 (
     .ck16      (ck16),
@@ -100,26 +233,129 @@ module illorc_logic (
     .full      (full)
   );
 
+  band_search band_search_0 (
+    .ck16      (ck16),
+    .rst_n     (reset_n),
+    .start     (search_start),
+    .bit_valid (bit_valid),
+    .bit_q     (bit_q),
+    .target    (target),
+    .band      (search_band),
+    .change    (search_change),
+    .done      (search_done),
+    .stuck     (search_stuck)
+  );
+
+  holdover holdover_0 (
+    .ck16         (ck16),
+    .rst_n        (reset_n),
+    .active       (loop_en),
+    .clear        (band_change),
+    .bit_valid    (bit_valid),
+    .bit_q        (bit_q),
+    .update       (update),
+    .stuck_search (search_stuck),
+    .retry        (retry),
+    .freeze       (freeze),
+    .restore      (restore),
+    .holdover     (holdover)
+  );
+
   loop_filter #(
     .FINE_RESET (FINE_RESET)
   ) loop_filter_0 (
-    .ck16    (ck16),
-    .rst_n   (reset_n),
-    .enable  (loop_en),
-    .update  (update),
-    .full    (full),
-    .cnt     (cnt),
-    .target  (target),
-    .k_i     (k_i),
-    .preset  (fine_preset),
-    .spread  (10'sd0),
-    .error   (error),
-    .fine    (fine)
+    .ck16       (ck16),
+    .rst_n      (reset_n),
+    .enable     (loop_en),
+    .update     (update),
+    .full       (full),
+    .bit_strobe (bit_valid),
+    .freeze     (freeze),
+    .restore    (restore),
+    .cnt        (cnt),
+    .target     (target),
+    .k_i        (k_i),
+    .preset     (preset),
+    .spread     (10'sd0),
+    .error      (error),
+    .fine       (fine),
+    .dither     (dither)
   );
 
-  // sequencer, lock detection, holdover and trim are not in this logic yet
-  assign locked   = 1'b0;
-  assign holdover = 1'b0;
-  assign cal_fail = 1'b0;
+  lock_detect lock_detect_0 (
+    .ck16   (ck16),
+    .rst_n  (reset_n),
+    .active (loop_en && full && !freeze),
+    .update (update),
+    .cnt    (cnt),
+    .target (target),
+    .locked (locked)
+  );
+
+  tsense_decim tsense_decim_0 (
+    .ck16      (ck16),
+    .rst_n     (reset_n),
+    .bit_valid (bit_valid),
+    .bit_t     (bit_t),
+    .mu_t      (mu_t),
+    .mu_valid  (mu_valid)
+  );
+
+  tcomp tcomp_0 (
+    .ck16   (ck16),
+    .rst_n  (reset_n),
+    .a0     (a0),
+    .a1     (a1),
+    .mu_t0  (mu_t0),
+    .mu_t   (mu_t),
+    .offset (16'sd0),
+    .target (tcomp_target)
+  );
+
+  trim trim_0 (
+    .ck16             (ck16),
+    .rst_n            (reset_n),
+    .ref_clk          (ref_clk),
+    .start_first      (trim_start_first),
+    .start_second     (trim_start_second),
+    .update           (update),
+    .full             (full),
+    .cnt              (cnt),
+    .mu_t             (mu_t),
+    .busy             (trim_busy),
+    .band             (trim_band),
+    .acc              (trim_acc),
+    .phase_sel        (trim_phase_sel),
+    .clear            (trim_clear),
+    .write            (trim_write),
+    .phase_sel_result (trim_phase_sel_result),
+    .k_i              (trim_k_i),
+    .a0               (trim_a0),
+    .a1               (trim_a1),
+    .mu_t0            (trim_mu_t0),
+    .kdco_delta       (kdco_delta),
+    .fail             (trim_fail)
+  );
+
+  clkgate clkgate_0 (
+    .ck16   (ck16),
+    .rst_n  (reset_n),
+    .enable (out_enable),
+    .out_en (out_en)
+  );
+
+  // modulator integrator reset, eight cycles at each band change
+  always_ff @(posedge ck16 or negedge reset_n) begin
+    if (!reset_n) begin
+      int_rst_count <= '0;
+      int_rst       <= 1'b0;
+    end else begin
+      if (band_change)
+        int_rst_count <= 3'd7;
+      else if (int_rst_count != 3'd0)
+        int_rst_count <= int_rst_count - 3'd1;
+      int_rst <= band_change || int_rst_count != 3'd0;
+    end
+  end
 
 endmodule

@@ -8,19 +8,25 @@ module loop_filter #(
   input  logic               enable,
   input  logic               update,
   input  logic               full,
+  input  logic               bit_strobe,
+  input  logic               freeze,
+  input  logic               restore,
   input  logic        [15:0] cnt,
   input  logic        [15:0] target,
   input  logic        [15:0] k_i,
-  input  logic        [9:0]  preset,
+  input  logic        [15:0] preset,
   input  logic signed [9:0]  spread,
   output logic signed [16:0] error,
-  output logic        [9:0]  fine
+  output logic        [9:0]  fine,
+  output logic               dither
 );
 
   localparam logic [15:0] ACC_MAX = 16'(1023 * 64);
 
   logic        [15:0] acc;
   logic        [15:0] acc_next;
+  logic        [15:0] acc_last;
+  logic        [15:0] acc_before;
   logic signed [16:0] difference;
   logic signed [33:0] product;
   logic signed [17:0] partial;
@@ -29,6 +35,7 @@ module loop_filter #(
   logic signed [24:0] sum;
   logic signed [11:0] code;
   logic        [9:0]  code_clamped;
+  logic        [6:0]  sigma;
 
   // a density above target means the ring is fast, so a positive count error lowers the code
   assign difference = $signed({1'b0, target}) - $signed({1'b0, cnt});
@@ -62,12 +69,16 @@ module loop_filter #(
 
   always_ff @(posedge ck16 or negedge rst_n) begin
     if (!rst_n) begin
-      error   <= '0;
-      product <= '0;
-      steps   <= '0;
-      apply   <= 1'b0;
-      acc     <= {FINE_RESET, 6'd0};
-      fine    <= FINE_RESET;
+      error      <= '0;
+      product    <= '0;
+      steps      <= '0;
+      apply      <= 1'b0;
+      acc        <= {FINE_RESET, 6'd0};
+      acc_last   <= {FINE_RESET, 6'd0};
+      acc_before <= {FINE_RESET, 6'd0};
+      fine       <= FINE_RESET;
+      sigma      <= '0;
+      dither     <= 1'b0;
     end else begin
       apply <= 1'b0;
 
@@ -83,12 +94,27 @@ module loop_filter #(
         apply   <= (steps == 5'd1);
       end
 
-      if (!enable)
-        acc <= {preset, 6'd0};
-      else if (apply)
-        acc <= acc_next;
+      // the two values before the last two steps are kept for holdover
+      if (!enable) begin
+        acc        <= preset;
+        acc_last   <= preset;
+        acc_before <= preset;
+      end else if (restore) begin
+        acc      <= acc_before;
+        acc_last <= acc_before;
+      end else if (apply && !freeze) begin
+        acc        <= acc_next;
+        acc_last   <= acc;
+        acc_before <= acc_last;
+      end
 
       fine <= code_clamped;
+
+      // first-order modulator on the fraction, one step a bit
+      if (bit_strobe) begin
+        sigma  <= {1'b0, sigma[5:0]} + {1'b0, acc[5:0]};
+        dither <= sigma[6];
+      end
     end
   end
 

@@ -4,6 +4,7 @@ import pytest
 from illorc import loop as bench, spice, fits
 
 VDD = 1.8
+DRIVE = 2e-6
 
 
 def test_read_trace(tmp_path):
@@ -27,6 +28,23 @@ def test_read_trace_missing(tmp_path):
         bench.read_trace(tmp_path)
 
 
+def test_read_events(tmp_path):
+    (tmp_path / "logic_events.txt").write_text("enable 1593.749\nstep 17906.250\n")
+    events = bench.read_events(tmp_path)
+    assert events["enable"] == pytest.approx(1.593749e-6)
+    assert events["step"] == pytest.approx(17.90625e-6)
+
+
+@pytest.mark.parametrize("text", ["enable\n", "enable 1.0 2.0\n", "step x\n"])
+def test_read_events_rejects(tmp_path, text):
+    (tmp_path / "logic_events.txt").write_text(text)
+    with pytest.raises(spice.SimulationError):
+        bench.read_events(tmp_path)
+    (tmp_path / "logic_events.txt").unlink()
+    with pytest.raises(spice.SimulationError):
+        bench.read_events(tmp_path)
+
+
 def test_code_for_interpolates():
     codes = np.array([0, 512, 1023.0])
     freqs = np.array([14e6, 16e6, 18e6])
@@ -40,43 +58,203 @@ def test_code_for_rejects_falling_or_out_of_range(freqs):
         fits.code_for(np.array([0, 512, 1023.0]), np.array(freqs), 16e6)
 
 
-@pytest.mark.parametrize("near", [3, 28])
-def test_band_for_picks_nearest_in_either_half(near):
-    table = {(b, fits.MID_CODE): 16e6 * (1.2 if b < near else 0.8) for b in range(32)}
-    table[(near, fits.MID_CODE)] = 16.1e6
-    assert fits.band_for(table, 16e6) == near
+def coarse_bands(f_band0=26e6, step=0.045):
+    return {b: f_band0 / (1 + step) ** b for b in bench.COARSE_BANDS}
 
 
-def test_set_list_replaces_and_needs_marker():
-    deck = "* band list\nset bands = ( 0 1 2 )\n* code list\nset codes = ( 0 512 1023 )\n"
-    out = fits.set_list(fits.set_list(deck, "band", [7]), "code", [100, 200])
-    assert "set bands = ( 7 )" in out and "set codes = ( 100 200 )" in out
+def test_lock_band_interpolates_between_coarse_bands():
+    coarse = coarse_bands()
+    exact = np.log(26e6 / 16e6) / np.log(1.045)
+    assert bench.lock_band(coarse, 16e6) == int(round(exact))
+    assert bench.lock_band(coarse, 26e6 / 1.045 ** 5) == 5
+    assert bench.lock_band(coarse, 26e6 / 1.045 ** 29.4) == 29
+
+
+@pytest.mark.parametrize("coarse", [
+    {b: 14e6 + 0.1e6 * b for b in bench.COARSE_BANDS},
+    {b: 26e6 / 1.01 ** b for b in bench.COARSE_BANDS},
+    {b: 15e6 / 1.045 ** b for b in bench.COARSE_BANDS},
+])
+def test_lock_band_rejects_rising_or_out_of_reach(coarse):
     with pytest.raises(spice.SimulationError):
-        fits.set_list("set bands = ( 0 )\n", "band", [1])
+        bench.lock_band(coarse, 16e6)
 
 
-def square(t, period, start=0.0, duty=0.5):
-    phase = ((t - start) % period) / period
-    return np.where(phase < duty, VDD, 0.0)
+@pytest.mark.parametrize("lock, preset", [(500.4, 452), (452.0, 500)])
+def test_path_codes_cover_the_run(lock, preset):
+    codes = bench.path_codes(lock, preset)
+    assert codes == sorted(set(codes))
+    assert set(range(int(round(lock)) - bench.NEAR_LOCK, int(round(lock)) + bench.NEAR_LOCK + 2)) \
+        <= set(codes)
+    assert min(codes) <= min(lock, preset) - 2 + bench.PATH_STRIDE
+    assert max(codes) >= max(lock, preset) + bench.NEAR_LOCK
+    assert max(np.diff(codes)) <= bench.PATH_STRIDE
 
 
-def test_reference_cycles_counts_bits_and_power():
-    period = 1 / 16e6
-    drive = 32 * period
-    t = np.arange(0, 12.5 * drive, period / 40)
-    ck16 = square(t, period)
-    d32 = square(t, drive, start=2e-9)
-    cmp_ck = square(t, drive, start=drive / 2, duty=0.05)
-    pattern = np.array([1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 0, 1])
-    index = np.clip(((t - drive / 2 - 0.03 * drive) // drive).astype(int), 0, pattern.size - 1)
-    bit_wb = pattern[index] * VDD
-    current = -np.full_like(t, 100e-6)
-    wave = {"time": t, "v(ck16)": ck16, "v(d32)": d32, "v(cmp_ck)": cmp_ck, "v(bit_wb)": bit_wb,
-            "i(vdd)": current}
-    counts, bits, f_ck16, power = bench.reference_cycles(wave, VDD)
-    assert list(counts) == [32] * bench.REFERENCE_CYCLES
-    assert bits.size == bench.REFERENCE_CYCLES
-    # sampled on the falling edge of cmp_ck; the rising edge would give pattern[1:11]
-    assert list(bits) == list(pattern[2:12])
-    assert f_ck16 == pytest.approx(16e6, rel=1e-4)
-    assert power == pytest.approx(180e-6, rel=1e-6)
+def test_path_codes_stay_in_range():
+    codes = bench.path_codes(1020.0, 972)
+    assert max(codes) == 1023 and min(codes) >= 0
+
+
+PHASE = {"fit_drive_p_rise_ps": 342.3, "fit_drive_p_fall_ps": 415.0, "fit_drive_n_rise_ps": 429.0,
+         "fit_drive_n_fall_ps": 367.0, "fit_demod_rise_ps": 312.3, "fit_demod_fall_ps": 388.0,
+         "fit_demod_n_rise_ps": 400.0, "fit_demod_n_fall_ps": 338.6, "fit_drive_rise_ps": 100.0,
+         "fit_drive_fall_ps": 80.0, "fit_demod_edge_rise_ps": 70.0, "fit_demod_edge_fall_ps": 60.0,
+         "fit_rout_high_ohm": 81.1, "fit_rout_low_ohm": 47.2}
+DIV = {"fit_d32_rise_ps": 1050.0, "fit_d32_fall_ps": 950.0}
+
+
+def test_clock_path_params_known_answer():
+    params = bench.clock_path_params(DIV, PHASE)
+    # ramps of 125 and 100 ps for the drive, each crossing mid-supply half-way
+    assert params["drive_rise"] == "125.00p" and params["drive_fall"] == "100.00p"
+    assert params["dp_rise"] == "279.80p" and params["dp_fall"] == "365.00p"
+    assert params["dn_rise"] == "366.50p" and params["dn_fall"] == "317.00p"
+    assert params["dm_rise"] == "268.55p" and params["dm_fall"] == "350.50p"
+    assert params["div_delay"] == "200.00p"
+    assert params["r_high"] == "81.10" and params["r_low"] == "47.20"
+
+
+@pytest.mark.parametrize("change", [{"fit_demod_rise_ps": 20.0}, {"fit_rout_low_ohm": -5.0}])
+def test_clock_path_params_rejects(change):
+    with pytest.raises(spice.SimulationError):
+        bench.clock_path_params(DIV, dict(PHASE, **change))
+
+
+def test_open_density_and_drift():
+    counts = [10000, 12000, 16000, 16100, 16300, 16400, 16500, 16600]
+    trace = np.array([[64000.0 * (k + 1), c, 0, 500] for k, c in enumerate(counts)])
+    density, drift = bench.open_density(trace)
+    assert density == pytest.approx(np.mean(counts[-5:]) / 32768)
+    assert drift == pytest.approx((np.mean(counts[-2:]) - np.mean(counts[-5:-3])) / 32768)
+    with pytest.raises(spice.SimulationError):
+        bench.open_density(trace[:4])
+
+
+def test_settle_ic_maps_top_nodes():
+    start = {"xtop.int1p": 0.8, "xtop.xpdsm.int2p": 0.7, "xtop.xfe.top_p": 0.9,
+             "xtop.xring.n1": 0.0, "xtop.ck16": 1.8, "xtop.xpdsm.xm1a.x": 0.1}
+    lines = bench.settle_ic(start, 16e6)
+    assert lines[0] == ".ic v(ctl)=16.0000000"
+    assert ".ic v(int1p)=0.8" in lines and ".ic v(xpdsm.int2p)=0.7" in lines
+    assert ".ic v(xfe.top_p)=0.9" in lines
+    assert len(lines) == 4
+
+
+def modulator_wave(windows, steps, count_start=0.5e-6, offset=0.0):
+    """cmp_ck high for 125 ns from count_start every drive period, bit_wb settled before its
+    falling edge, and int1p moving by the cycle's step just after each cmp_ck fall."""
+    n = len(windows)
+    t = np.arange(0, count_start + (n + 1.5) * DRIVE, 5e-9)
+    phase = t - count_start
+    cmp_ck = np.where((phase >= 0) & (phase % DRIVE < 125e-9), VDD, 0.0)
+    index = np.clip(np.floor((phase - 60e-9) / DRIVE).astype(int), 0, n - 1)
+    bit_wb = np.where(phase >= 60e-9, np.asarray(windows)[index] * VDD, 0.0)
+    moved = np.floor((phase - 500e-9) / DRIVE).astype(int)
+    level = np.concatenate(([0.0], np.cumsum(steps)))
+    int1p = 0.9 + offset + np.where(moved >= 0, level[np.clip(moved + 1, 0, n)], 0.0)
+    return {"time": t, "v(cmp_ck)": cmp_ck, "v(bit_wb)": bit_wb, "v(int1p)": int1p,
+            "v(int1n)": np.full_like(t, 0.9)}
+
+
+def test_cycles_pairs_steps_with_windows():
+    windows = [1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 0, 0]
+    steps = [0.13 if w else -0.12 for w in windows]
+    wave = modulator_wave(windows, steps)
+    rises, found_steps, found_windows = bench.cycles(wave, VDD, 0.0, 10)
+    assert rises.size == 11
+    assert rises[0] == pytest.approx(0.5e-6, abs=5e-9)
+    assert list(found_windows) == windows[:10]
+    np.testing.assert_allclose(found_steps, steps[:10], atol=1e-12)
+    later, _, later_windows = bench.cycles(wave, VDD, 0.5e-6 + 1.5 * DRIVE, 10 - 2)
+    assert list(later_windows) == windows[2:10]
+
+
+def test_cycles_needs_enough_cycles():
+    windows = [1, 0, 1, 0]
+    wave = modulator_wave(windows, [0.1, -0.1, 0.1, -0.1])
+    with pytest.raises(spice.SimulationError):
+        bench.cycles(wave, VDD, 0.0, 10)
+
+
+def test_step_shift_known_answer():
+    windows = np.array([1, 0, 1, 0, 1, 0, 1, 1, 0, 1])
+    rises = 1e-6 + DRIVE * np.arange(11)
+    steps = np.where(windows == 1, 0.13, -0.12)
+    steps[7:] -= 0.004
+    t_step = rises[7] - 0.1e-6
+    assert bench.step_shift(steps, windows, 0.25, rises, t_step) == pytest.approx(-0.004)
+    assert bench.step_shift(-steps, windows, -0.25, rises, t_step) == pytest.approx(0.004)
+    with pytest.raises(spice.SimulationError):
+        bench.step_shift(steps, windows, 0.25, rises, rises[-1] + 1e-6)
+
+
+def test_plain_counts_windows_after_settling():
+    bits = np.array([1] * 40 + [0, 1, 1, 0] * 8 + [1, 0] * 16 + [1, 1, 1, 0] * 8 + [0] * 5)
+    counts = bench.plain_counts(bits, 8)
+    assert list(counts) == [16, 16, 24]
+    assert list(bench.plain_counts(bits, 8, settle=0)) == [32, 16, 16, 24]
+    with pytest.raises(spice.SimulationError):
+        bench.plain_counts(bits, 80)
+
+
+def fake_response(codes):
+    def step_response(params, k_i, target, code_start, updates, **kwargs):
+        assert updates == len(codes)
+        return np.array(codes, float)
+    return step_response
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_mismatch_known_answer(monkeypatch, sign):
+    from illorc import model
+    start, final = 500, 500 + sign * 48
+    settle = [start] * 3 + [final - sign * 24, final - sign * 12] + [final] * 6
+    modelled = [start] * 3 + [final - sign * 30, final - sign * 12] + [final] * 6
+    monkeypatch.setattr(model, "step_response", fake_response(modelled))
+    pct, _ = bench.step_mismatch(None, 600, 16384, start, 10, 7, settle)
+    assert pct == pytest.approx(100 * 6 / 48)
+    monkeypatch.setattr(model, "step_response", fake_response(settle))
+    pct, _ = bench.step_mismatch(None, 600, 16384, start, 10, 7, modelled)
+    assert pct == pytest.approx(100 * 6 / 48)
+
+
+def test_step_mismatch_needs_a_large_step(monkeypatch):
+    from illorc import model
+    codes = [500] * 3 + [510] * 8
+    monkeypatch.setattr(model, "step_response", fake_response(codes))
+    with pytest.raises(spice.SimulationError):
+        bench.step_mismatch(None, 600, 16384, 500, 10, 7, codes)
+
+
+def fake_bridge(slope=-2 / 3):
+    freqs = np.linspace(380e3, 660e3, 12)
+
+    def bridge(temps, drives, tag):
+        return freqs, np.array([slope * np.log(freqs / 5e5)]), 0.5
+    return bridge
+
+
+def lock_band_fit(kdco=218e-6, code_lock=496.0):
+    codes = np.array([0, 256, 456, 496, 512, 768, 1023], float)
+    freqs = 16e6 * np.exp(kdco * (codes - code_lock))
+    return dict(band=13, codes=codes, freqs=freqs, code_preset=456, code_lock=code_lock)
+
+
+def test_model_params_gain_and_offset(monkeypatch):
+    from illorc.plant import Plant
+    monkeypatch.setattr(fits, "bridge", fake_bridge())
+    params, cpu = bench.model_params("tt", 1.8, 27.0, lock_band_fit(), 0.4485, 7, 66.0)
+    assert params.mod_gain_per_rad == pytest.approx(bench.KMU / (2 / 3), rel=1e-6)
+    plant = Plant(params)
+    assert plant.density(16e6, 7) == pytest.approx(0.4485, abs=1e-9)
+    # one percent fast raises the density by KMU percent
+    assert plant.density(16.16e6, 7) - plant.density(16e6, 7) == \
+        pytest.approx(bench.KMU * np.log(1.01), rel=1e-3)
+    assert cpu == 0.5
+
+
+def test_model_params_rejects_a_saturated_modulator(monkeypatch):
+    monkeypatch.setattr(fits, "bridge", fake_bridge())
+    with pytest.raises(spice.SimulationError):
+        bench.model_params("tt", 1.8, 27.0, lock_band_fit(kdco=1e-2), 0.4485, 7, 66.0)

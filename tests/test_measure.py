@@ -527,3 +527,81 @@ def test_edges_per_period_needs_two_slow_edges():
     t, fast, _, _ = clock(np.full(20, 1 / F_CK16), duty=0.5)
     with pytest.raises(ValueError):
         measure.edges_per_period(t, fast, np.zeros_like(t), VDD / 2)
+
+
+# first integrator charge
+
+def test_values_at_edges_reads_ramp_at_rising_clock():
+    t = np.linspace(0, 1e-6, 10001)
+    clock = np.where((t % 200e-9) < 100e-9, 0.0, VDD)
+    ramp = 1e3 * t
+    times, values = measure.values_at_edges(t, clock, ramp, 0.9, "rise")
+    np.testing.assert_allclose(times, [100e-9, 300e-9, 500e-9, 700e-9, 900e-9], atol=1e-10)
+    np.testing.assert_allclose(values, 1e3 * times, rtol=1e-9)
+    falls, _ = measure.values_at_edges(t, clock, ramp, 0.9, "fall")
+    assert falls[0] == pytest.approx(200e-9, abs=1e-10)
+
+
+def test_values_at_edges_rejects():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        measure.values_at_edges(t, np.zeros(11), t, 0.9)
+    with pytest.raises(ValueError):
+        measure.values_at_edges(t, np.zeros(11), t[:5], 0.9)
+
+
+def test_window_step_sign_and_size():
+    windows = np.array([1, 0, 1, 1, 0, 0, 1, 0])
+    steps = np.where(windows == 1, 0.13, -0.12)
+    assert measure.window_step(steps, windows) == pytest.approx(0.25)
+    assert measure.window_step(-steps, windows) == pytest.approx(-0.25)
+
+
+@pytest.mark.parametrize("steps, windows", [([0.1, 0.2], [1, 1]), ([0.1, 0.2], [0, 2]),
+                                            ([0.1], [0, 1]), ([0.1, np.nan], [0, 1])])
+def test_window_step_rejects(steps, windows):
+    with pytest.raises(ValueError):
+        measure.window_step(steps, windows)
+
+
+def test_charge_difference_same_windows():
+    windows = np.array([1, 0, 1, 0, 1])
+    twin = np.where(windows == 1, 0.13, -0.12)
+    run = twin + 0.001
+    assert measure.charge_difference(run, windows, twin, windows) == pytest.approx(0.005)
+    assert measure.charge_difference(twin, windows, run, windows) == pytest.approx(-0.005)
+
+
+def test_charge_difference_corrects_a_changed_window():
+    twin_windows = np.array([1, 0, 1, 0, 1, 0])
+    run_windows = np.array([1, 1, 1, 0, 1, 0])
+    twin = np.where(twin_windows == 1, 0.13, -0.12)
+    run = np.where(run_windows == 1, 0.13, -0.12) + 0.002
+    assert measure.charge_difference(run, run_windows, twin, twin_windows) == pytest.approx(0.012)
+    assert measure.charge_difference(run, run_windows, twin, twin_windows, step=0.5) == \
+        pytest.approx(run.sum() - twin.sum() - 0.5)
+
+
+@pytest.mark.parametrize("run, run_windows, twin, twin_windows", [
+    ([0.1, 0.2, 0.3], [1, 0, 1], [0.1, 0.2], [1, 0]),
+    ([0.1, 0.2], [1, 3], [0.1, 0.2], [1, 0]),
+    ([0.1, 0.2], [1, 1], [0.1, 0.2], [0, 0]),
+    ([], [], [], []),
+])
+def test_charge_difference_rejects(run, run_windows, twin, twin_windows):
+    with pytest.raises(ValueError):
+        measure.charge_difference(run, run_windows, twin, twin_windows)
+
+
+def test_charge_ppm_known_answer():
+    # 0.25 V a window on 10 cycles at a gain of 2: 100 ppm moves the sum by 0.5 mV
+    assert measure.charge_ppm(0.5e-3, 10, 0.25, 2.0) == pytest.approx(100.0)
+    assert measure.charge_ppm(-0.5e-3, 10, -0.25, 2.0) == pytest.approx(-100.0)
+    assert measure.charge_ppm(0.5e-3, 5, 0.25, 2.0) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("args", [(1e-3, 0, 0.25, 2.0), (1e-3, 10, 0.0, 2.0), (1e-3, 10, 0.25, -1.0),
+                                  ("x", 10, 0.25, 2.0), (1e-3, 2.5, 0.25, 2.0)])
+def test_charge_ppm_rejects(args):
+    with pytest.raises(ValueError):
+        measure.charge_ppm(*args)

@@ -2,7 +2,7 @@
 
 module loop_logic (
   input  logic [4:0]  in_vec,
-  output logic [21:0] out_vec
+  output logic [23:0] out_vec
 );
 
   logic        ck16, d32, bit_wb, bit_t, rst_n;
@@ -12,12 +12,12 @@ module loop_logic (
   logic [15:0] bus_rdata;
   logic [4:0]  band;
   logic [9:0]  fine;
-  logic        demod_pre, cmp_ck, bias_en, out_en, div_rst_n;
+  logic        dither, demod_pre, cmp_ck, int_rst, bias_en, out_en, div_rst_n;
   logic        locked, holdover, cal_fail;
 
   assign {ck16, d32, bit_wb, bit_t, rst_n} = in_vec;
 
-  assign out_vec = {band, fine, demod_pre, cmp_ck, bias_en, out_en, div_rst_n,
+  assign out_vec = {band, fine, dither, demod_pre, cmp_ck, int_rst, bias_en, out_en, div_rst_n,
                     dut.full, dut.update};
 
   illorc_logic dut (
@@ -33,8 +33,10 @@ module loop_logic (
     .bus_wdata (bus_wdata),
     .band      (band),
     .fine      (fine),
+    .dither    (dither),
     .demod_pre (demod_pre),
     .cmp_ck    (cmp_ck),
+    .int_rst   (int_rst),
     .bias_en   (bias_en),
     .out_en    (out_en),
     .div_rst_n (div_rst_n),
@@ -55,10 +57,10 @@ module loop_logic (
     bus_we    <= 1'b0;
   endtask
 
-  // preset writes
+  // preset writes, then an optional step of one register after a count of drive periods
   initial begin : preset
-    integer file, count, value;
-    integer presets [0:5];
+    integer file, events, count, value;
+    integer presets [0:8];
 
     bus_sel   = 1'b0;
     bus_we    = 1'b0;
@@ -68,10 +70,10 @@ module loop_logic (
     file = $fopen("preset.txt", "r");
     if (file == 0)
       $fatal(1, "loop_logic: preset.txt not found");
-    for (int i = 0; i < 6; i++) begin
+    for (int i = 0; i < 9; i++) begin
       count = $fscanf(file, "%d", value);
       if (count != 1)
-        $fatal(1, "loop_logic: preset.txt holds fewer than six values");
+        $fatal(1, "loop_logic: preset.txt holds fewer than nine values");
       presets[i] = value;
     end
     $fclose(file);
@@ -80,13 +82,27 @@ module loop_logic (
     @(posedge rst_n);
     repeat (4) @(posedge ck16);
 
-    bus_write(4'h1, 16'(presets[0]));
+    events = $fopen("logic_events.txt", "w");
+
+    // the code goes first, so that manual mode starts at the preset code
     bus_write(4'h2, 16'(presets[1]));
     bus_write(4'h3, 16'(presets[2]));
     bus_write(4'h4, 16'(presets[3]));
     bus_write(4'h5, 16'(presets[4]));
     bus_write(4'h0, 16'(presets[5]));
+    bus_write(4'h1, 16'(presets[0]));
     bus_write(4'h0, 16'(presets[5]) | 16'h0001);
+    $fdisplay(events, "enable %0.3f", $realtime);
+    $fflush(events);
+
+    // the loop is disabled with the step, so a code step holds at its new preset
+    if (presets[6] > 0) begin
+      repeat (presets[6]) @(posedge d32);
+      bus_write(4'(presets[8]), 16'(presets[7]));
+      bus_write(4'h0, 16'(presets[5]));
+      $fdisplay(events, "step %0.3f", $realtime);
+      $fflush(events);
+    end
   end
 
   // update trace

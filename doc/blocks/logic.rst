@@ -1,31 +1,31 @@
 Loop logic
 ==========
 
-The loop logic closes the frequency-locked loop in the digital domain. It runs entirely on ck16. The phase selector (``phase_select``) samples bit_wb once per drive period and gives the bit with a one-cycle strobe at 500 kHz. A sinc³ decimator turns 32 of these bits into a count at 15.625 kHz, and the loop filter integrates the count error into the 10-bit fine code. A register block on a synchronous bus presets the band, the fine code, the phase pair, the target and the gain, and reads back the live code and the last count.
+The loop logic closes the frequency-locked loop in the digital domain and runs the oscillator from reset to lock. Everything runs on ck16, with enables at the bit rate (500 kHz at 16 MHz) and the update rate (15.625 kHz). ref_clk is used only by the trim and is synchronised by two flops.
 
-The sequencer, band search, lock detection, holdover, temperature path, trim and spread generator are not part of this logic yet. Their outputs (locked, holdover, cal_fail) are held low, ref_clk and bit_t are unused, and the spread input of the loop filter is tied to zero.
+The phase selector (``phase_select``) samples bit_wb and bit_t once a drive period and gives a one-cycle strobe, bit_valid. A sinc³ decimator turns 32 bits into a count at each update, and the loop filter integrates the count error into the 10-bit fine code with 6 fractional bits. A first-order delta-sigma modulator on those fractional bits drives the DAC's dither cell at the bit rate, so the mean code carries the fraction. The sequencer starts the ring in band 0 at code 1023, waits for the first temperature reading and for a loaded trim, runs the band search and enables the loop. Lock detection, holdover, the temperature decimator, the target computation (``tcomp``), the two-point trim, the register block and the output clock gate complete the logic. The spread generator is not built yet, and its inputs to the loop filter and to tcomp are tied to zero.
 
-The top is ``rtl/illorc_logic.sv``. It contains ``regs``, ``phase_select``, ``decimator`` and ``loop_filter``, one module a file in ``rtl/``.
+The top is ``rtl/illorc_logic.sv``. It contains ``regs``, ``sequencer``, ``phase_select``, ``decimator``, ``band_search``, ``holdover``, ``loop_filter``, ``lock_detect``, ``tsense_decim``, ``tcomp``, ``trim`` (with ``divider``) and ``clkgate``, one module a file in ``rtl/``. The logic passes ``read_slang rtl/*.sv; synth -top illorc_logic; check -assert`` in Yosys and compiles in Icarus with ``-g2012``.
 
 Ports
 -----
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 70
+   :widths: 22 10 68
 
    * - Port
      - Direction
      - Description
    * - ck16
      - input
-     - ring output, the only clock
+     - ring output, the only clock of the logic
    * - rst_n
      - input
      - active-low reset, asserted asynchronously, released on the second ck16 rising edge after it goes high
    * - ref_clk
      - input
-     - trim reference, unused
+     - trim reference, 1 MHz, synchronised
    * - d32
      - input
      - divider output (500 kHz), read by the phase selector
@@ -34,7 +34,7 @@ Ports
      - modulator bit
    * - bit_t
      - input
-     - temperature sensor bit, unused
+     - temperature sensor bit
    * - bus_sel, bus_we, bus_addr[3:0], bus_wdata[15:0]
      - input
      - register bus
@@ -46,33 +46,192 @@ Ports
      - ring capacitor band, 0 is the fastest
    * - fine[9:0]
      - output
-     - fine DAC code, registered
+     - fine DAC code
+   * - dither
+     - output
+     - DAC dither cell, one LSB, changes once a bit period
    * - demod_pre
      - output
      - demodulator phase, retimed in phasegen
    * - cmp_ck
      - output
      - modulator comparator clock
+   * - int_rst
+     - output
+     - high for 8 ck16 cycles at every band change and decimator clear, resets both modulator integrators
    * - bias_en, out_en
      - output
-     - bias and output buffer enables
+     - bias and output buffer enables. out_en changes only on the falling edge of ck16.
    * - div_rst_n
      - output
      - divider reset, low during reset and while div_run is low
    * - locked, holdover, cal_fail
      - output
-     - status, held low
+     - status
 
-Every output is driven from a flop or a constant, and every flop is cleared by the synchronised reset, so no output is unknown once rst_n has been asserted. The reset values start the oscillator in band 0 at fine code 1023 with the bias, the output buffer and the divider running. That is the fastest setting, which the ring's range goal puts at 17.3 MHz or more at every corner.
+Every output comes from a flop, and every flop is cleared by the synchronised reset, so no output is unknown once rst_n has been asserted. The reset state runs the oscillator in band 0 at fine code 1023 with the bias, the output buffer and the divider on. That is the fastest setting, which the ring's range puts at 17.3 MHz or more at every corner, so every timer below ends no later than it would at 16 MHz.
+
+Start-up and normal operation
+-----------------------------
+
+The sequencer has two modes. In automatic mode (control bit 4 high, the reset value) it owns the band, the code and the loop enable. In manual mode the band, fine preset, target and loop enable come from the registers, which is how the settling run of the loop bench presets the logic. The trim engine takes over band, code and phase_sel while it runs, in either mode.
+
+.. list-table:: Sequencer in automatic mode
+   :header-rows: 1
+   :widths: 16 20 64
+
+   * - State
+     - Band and code
+     - Leaves when
+   * - START
+     - band 0, code 1023
+     - 2048 ck16 cycles have passed (the bias starts in under 20 µs)
+   * - TEMPERATURE
+     - band 0, code 1023
+     - the first temperature reading is ready (1024 bits)
+   * - WAIT_TRIM
+     - band 0, code 1023
+     - the trim-loaded bit is set
+   * - SEARCH
+     - searched band, code 512
+     - the band search ends
+   * - LOOP
+     - found band, integrator
+     - a trim-loaded command or a trim start
+   * - TRIM
+     - trim engine
+     - the trim engine ends a point
+
+A trim-loaded command (command bit 2, or the end of a successful trim) restarts the search from band 16 in WAIT_TRIM, SEARCH or LOOP, so trim values restored by firmware after power-up take effect and the band is never left on reset values. In the loop the accumulator starts at code 512 and integrates only once the decimator holds a full window, three updates after the last band change.
+
+Lock time
+~~~~~~~~~
+
+Timers in bits run at the drive rate. In band 0 the ring is at 16 MHz or faster, so the figures below, taken at 16 MHz, are upper bounds until the search starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Step
+     - Count
+     - Time at 16 MHz
+   * - bias and ring start
+     - 2048 ck16 cycles
+     - 0.13 ms (0.1 ms planned)
+   * - first temperature reading
+     - 1024 bits
+     - 2.05 ms
+   * - band search, 5 steps of 32 settling and 32 counted bits
+     - 320 bits
+     - 0.64 ms
+   * - decimator fill after the last band change
+     - 3 updates
+     - 0.2 ms
+   * - integrator from one band step to 200 ppm at 300 Hz
+     -
+     - 2.9 ms
+   * - total
+     -
+     - 5.9 ms against 8 ms
+
+Band search
+~~~~~~~~~~~
+
+The search is a successive approximation over the five band bits, starting with band 16 from the reset band 0. At each step the band changes, the decimator is cleared and int_rst resets both modulator integrators. The first 32 bits after the change are ignored and the next 32 are counted plainly. A count above the target's upper five bits (``32 × ones > target / 1024``) means the ring is fast at that band and code 512, so the band bit is kept and the search moves to slower bands. The result is the slowest band that is still fast at code 512, which puts the lock code between 512 and about one band step below it.
+
+The 32 settling bits cover the modulator's recovery after a reset, which the plant of the logic bench takes from the fitted modulator. They would not cover a recovery from saturation without the reset, which took 64 to 320 bits in the first closed loop.
+
+A search whose last count is 0 or 32 ends with a stuck bitstream. holdover is then set at once with the code held at 512, and the search is repeated every 16384 ck16 cycles (about 1 ms) until one ends with a count inside the range. holdover stays set through these repeats.
+
+Loop filter and dither
+~~~~~~~~~~~~~~~~~~~~~~
+
+At each update the loop filter forms ``e = target − cnt`` as a 17-bit signed number. When the loop is enabled, the decimator is full and holdover has not frozen the integrator, the 16-bit accumulator ``acc`` (the code with 6 fractional bits) is stepped and clamped:
+
+.. math::
+
+   \mathrm{acc} \leftarrow \min\left(\max\left(\mathrm{acc} + \left\lfloor \frac{K_I\, e}{1024} \right\rfloor,\ 0\right),\ 1023 \cdot 64\right)
+
+The division is an arithmetic shift. K_I carries 6 fractional bits and a count unit is 1024 in cnt, so ``K_I e / 1024`` is the step in 1/64 of a fine LSB. The product comes from a shift-and-add multiplier started by the update strobe. The accumulator takes the new value 17 ck16 cycles after the strobe and fine follows one cycle later. While the loop is disabled the accumulator holds the preset, so the loop starts without a step. The driven code is ``fine = acc / 64`` (truncated) plus the spread, clamped to 0 to 1023.
+
+The dither modulator adds the 6 fractional bits of acc into a 6-bit phase at every bit strobe and drives the carry to dither, one bit later. The mean of dither is the fraction over 64, so the mean frequency sits on the integrator's value and not up to one LSB below it. The dither cell adds one unit on top of the segmented code, so at code 1023 it still has effect.
+
+Lock detection
+~~~~~~~~~~~~~~
+
+lock_detect watches ``|target − cnt|`` at each update while the loop integrates. locked is set after 8 updates in a row under 32 (about 540 ppm with Kµ = 1.8), and cleared after 4 updates in a row at or over it. It is cleared while the integrator is frozen and whenever the loop is disabled.
+
+Temperature and target
+~~~~~~~~~~~~~~~~~~~~~~
+
+tsense_decim is a sinc² filter of bit_t. The first reading is decimated by 512 and is ready after 1024 bits (1023 bits of window). The filter is then cleared and decimates by 2048, giving a reading every 2048 bits from 4096 bits after the restart. The reading µT is the density of ones times 65536, clipped to 65535.
+
+tcomp forms
+
+.. math::
+
+   \mathrm{target} = a_0 + \frac{a_1\,(\mu_T - \mu_{T0})}{4096} + \mathrm{offset}
+
+with a1 signed and 12 fractional bits, the quotient truncated towards zero and the sum clamped to 0 to 32768. The product comes from a serial multiplier that runs without end and gives a new target every 18 cycles. The offset is the spread's and is zero for now.
+
+Holdover
+--------
+
+holdover runs a run-length counter on the bits taken at each bit strobe. The counter is held at zero for the first 32 bits after every band change, the same bits that the search ignores, because the modulator holds its last bit for a while after a reset. Its thresholds act whenever the loop is enabled, before lock as well as in lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Event
+     - Action
+   * - 24 equal bits
+     - the integrator freezes, and acc returns to its value before the last two integrator steps
+   * - 64 equal bits (128 µs at 16 MHz)
+     - holdover is set, and the sticky stuck bit in the status register with it
+   * - 8 updates in a row without a run of 24
+     - freeze and holdover clear, and the loop continues from the restored code
+   * - search ends on a count of 0 or 32
+     - freeze and holdover are set at once
+
+The sinc³ window spans 94 bits, so a count saturates only three updates after the bitstream sticks. 24 equal bits take 48 µs, less than one update, so at most one step of partly stuck counts reaches the accumulator before the freeze, and the restored value predates it. In normal lock, runs stay under 10 bits. The dither keeps running from the restored fraction, so holdover keeps the mean frequency, and the output never stops.
+
+Trim
+----
+
+The two-point trim runs on command, once at each trim temperature. Firmware holds the die at the first temperature and writes command bit 0, then at the second temperature writes command bit 1. A second point without a first one sets cal_fail.
+
+At each point the engine:
+
+1. finds the band by successive approximation with the code at 512, counting ck16 over 256 ref_clk periods against 4096,
+2. finds the code to a quarter LSB by successive approximation over acc bits 15 to 4, counting over 256 periods for the integer bits and 1024 for the two fractional bits, and sets acc bit 3,
+3. counts over 4096 periods and keeps the offset from 65536, or sets cal_fail when it exceeds 64 (about 1000 ppm),
+4. counts over 1024 periods at two codes 64 apart around the found code (moved inward near the ends) and keeps the difference, K_DCO in counts, or sets cal_fail when it is not positive,
+5. steps phase_sel over all 32 windows with the ring held at the found code. Each step clears the decimator and pulses int_rst, and skips the first full count, which still holds bits from the reset. Two counts give the density, and a window whose density lies within 0.3125 of 0.5 is measured again over sixteen counts. Each density is referred to exactly 16 MHz by subtracting 0.9 times the offset of step 3 (Kµ = 1.8),
+6. records µT at the end.
+
+Every count window starts two ref_clk edges after a change. At the first point the 32 densities are kept. At the second point each window is scored by the larger distance of its two densities from 0.5, and the window with the lowest score is taken for both points. cal_fail is set when that score exceeds 0.3125 (the legal 0.25 to 0.75 widened by 0.0625 for the temperature swing between the points) or when the two readings of µT lie less than 2048 apart. Otherwise the engine writes
+
+.. math::
+
+   a_0 = d_1,\quad \mu_{T0} = \mu_{T1},\quad a_1 = \frac{4096\,(d_2 - d_1)}{\mu_{T2} - \mu_{T1}},\quad k_i = \frac{139810}{\bar{\Delta}}
+
+with d the two densities of the chosen window times 32768, Δ̄ the mean of the two K_DCO counts, the quotients truncated and a1 clipped to ±32767. The constant gives a loop gain G = K_I · K_DCO · 32 · Kµ of 0.12 for Kµ = 1.8. The write sets the trim-loaded bit, which restarts the search. A point takes about 20 ms, of which the window scan takes 8 ms and step 3 4 ms. Step 3 and the sixteen counts are there because the code found by counting lies up to a quarter LSB and one count (about 110 ppm) below 16 MHz, and two counts scatter by about 85 ppm.
+
+Output clock gate
+-----------------
+
+clkgate registers the output enable on the falling edge of ck16. The output buffer gates ck16 with out_en, so out_en only changes while ck16 is low and clk_out has no runt pulse. The asynchronous reset sets out_en high. A reset asserted while the output is disabled and ck16 is high gives one short pulse, which is the only exception.
 
 Registers
 ---------
 
-A write takes place at the ck16 rising edge where bus_sel and bus_we are both high. A read is taken at the rising edge where bus_sel is high and bus_we is low, and its data appear on bus_rdata after that edge and are held until the next read. Writes to read-only or unlisted addresses are ignored, and unlisted addresses read as zero.
+A write takes place at the ck16 rising edge where bus_sel and bus_we are both high. A read is taken at the rising edge where bus_sel is high and bus_we is low, and its data appear on bus_rdata after that edge. Writes to read-only or unlisted addresses are ignored. A write to a trim value clears the trim-loaded bit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 12 12 8 12 48
+   :widths: 8 12 8 8 10 54
 
    * - Address
      - Name
@@ -82,46 +241,82 @@ A write takes place at the ck16 rising edge where bus_sel and bus_we are both hi
      - Function
    * - 0x0
      - control
-     - [3:0]
+     - [4:0]
      - rw
-     - 0x000E
-     - bit 0 loop_en, bit 1 bias_en, bit 2 out_en, bit 3 div_run (releases the divider reset)
+     - 0x1E
+     - bit 0 loop_en (manual mode), bit 1 bias_en, bit 2 out_en, bit 3 div_run (releases the divider reset), bit 4 automatic mode
    * - 0x1
      - band
      - [4:0]
      - rw
      - 0
-     - ring band. Every write is a band change and clears the decimator, whether or not the value changes.
+     - band in manual mode. Every write clears the decimator and pulses int_rst.
    * - 0x2
      - fine
      - [9:0]
      - rw
      - 1023
-     - preset fine code, followed by the integrator while loop_en is low
+     - preset code in manual mode, held by the integrator while loop_en is low
    * - 0x3
      - phase_sel
      - [4:0]
      - rw
-     - 0
-     - demodulation pair (k, k+2)
+     - 7
+     - trim value, demodulation pair (k, k+2)
    * - 0x4
      - target
      - [15:0]
      - rw
      - 16384
-     - target count, density × 32768
+     - target count in manual mode, density × 32768
    * - 0x5
      - k_i
      - [15:0]
      - rw
      - 768
-     - integrator gain in fine LSB per count unit, 6 fractional bits (768 is 12.0)
+     - trim value, integrator gain in fine LSB per count unit with 6 fractional bits (768 is 12.0)
+   * - 0x6
+     - a0
+     - [15:0]
+     - rw
+     - 16384
+     - trim value, target at µT0
+   * - 0x7
+     - a1
+     - [15:0]
+     - rw
+     - 0
+     - trim value, signed slope with 12 fractional bits
+   * - 0x8
+     - mu_t0
+     - [15:0]
+     - rw
+     - 0
+     - trim value, sensor reading at the first trim point
+   * - 0x9
+     - command
+     - [3:0]
+     - w
+     -
+     - bit 0 trim at the first point, bit 1 trim at the second point, bit 2 trim loaded (restarts the search), bit 3 clears the stuck bit
+   * - 0xA
+     - mu_t
+     - [15:0]
+     - r
+     - 0
+     - latest sensor reading
+   * - 0xB
+     - target_live
+     - [15:0]
+     - r
+     - 16384
+     - target in use
    * - 0xC
      - fine_live
      - [9:0]
      - r
      - 1023
-     - fine code driven to the DAC
+     - code driven to the DAC
    * - 0xD
      - cnt
      - [15:0]
@@ -130,145 +325,56 @@ A write takes place at the ck16 rising edge where bus_sel and bus_we are both hi
      - last decimator count
    * - 0xE
      - status
-     - [0]
+     - [10:0]
      - r
      - 0
-     - bit 0 full (the decimator holds a whole window)
+     - bit 0 full, 1 locked, 2 holdover, 3 cal_fail, 4 stuck (sticky), 5 trim loaded, 6 freeze, 7 trim busy, bits 10:8 sequencer state (START 0, TEMPERATURE 1, WAIT_TRIM 2, SEARCH 3, LOOP 4, TRIM 5, MANUAL 6)
+   * - 0xF
+     - kdco
+     - [15:0]
+     - r
+     - 0
+     - K_DCO count of the last trim point
 
-A write to phase_sel does not clear the decimator. Software that changes the pair while the loop runs should follow it with a band write.
-
-Loop arithmetic
----------------
-
-The decimator is a sinc³ filter of the bits taken at each bit_valid strobe, with three integrators and three combs of 16 bits and decimation by 32. Its count ``cnt`` is the weighted sum of the last 94 bits, whose weights add up to 32768, so the count is the density of ones times 32768 and lies in 0 to 32768. The wrap-around arithmetic is exact because that range fits in 16 bits. An output and its one-cycle ``update`` strobe come every 32 bits (64 µs at 16 MHz). A clear (a band write) empties the filter and restarts the 32-bit phase. The ``full`` flag is asserted with the third output after a clear, the first whose whole window lies after it, and stays asserted until the next clear.
-
-At each update the loop filter forms
-
-.. math::
-
-   e = \mathrm{target} - \mathrm{cnt}
-
-as a 17-bit signed number. When loop_en is high and the decimator is full, the 16-bit accumulator ``acc`` (the fine code with 6 fractional bits) is stepped and clamped:
-
-.. math::
-
-   \mathrm{acc} \leftarrow \min\left(\max\left(\mathrm{acc} + \left\lfloor \frac{K_I\, e}{1024} \right\rfloor,\ 0\right),\ 1023 \cdot 64\right)
-
-The division is an arithmetic shift, so it rounds towards minus infinity. A count unit is 1/32 of density (1024 in cnt), and K_I carries 6 fractional bits, so K_I e / 1024 is the step in 1/64 of a fine LSB. The driven code is
-
-.. math::
-
-   \mathrm{fine} = \min\left(\max\left(\left\lfloor \mathrm{acc} / 64 \right\rfloor + \mathrm{spread},\ 0\right),\ 1023\right)
-
-with the fraction truncated and the spread (signed, in fine LSB, held at zero) added after the integrator. The truncation offsets the code by half an LSB on average, which the integrator removes.
-
-The modulator's density of ones rises with the drive frequency and a higher code raises the frequency. A count above the target therefore gives a negative error and lowers the code, which is negative feedback.
-
-The product K_I e is formed by a shift-and-add multiplier, one bit of K_I a cycle, started by the update strobe. The accumulator takes the new value 17 ck16 cycles after the strobe and fine follows one cycle later. This is 1 µs against a 64 µs update period and adds nothing of note to the loop delay. While loop_en is low the accumulator holds the fine preset times 64, so the loop starts from the preset without a step when it is enabled. Before the decimator is full the accumulator holds its value whether the loop is enabled or not.
-
-With K_I = 12 LSB per count unit, a fine LSB of 180 ppm and a modulator gain of 1.7, the loop gain K_I · K_DCO · 32 · Kµ is about 0.12.
+cal_fail stays set until the next trim start. A write to phase_sel does not clear the decimator. Software that changes the pair while the loop runs should follow it with a trim-loaded command.
 
 Co-simulation wrapper
 ---------------------
 
-``benches/cosim/loop_logic.sv`` wraps the top for d_cosim with Icarus (``simulation="ivlng"``). It is compiled with ``iverilog -g2012 -o loop_logic.vvp benches/cosim/loop_logic.sv rtl/*.sv``. It has one input vector and one output vector, and d_cosim maps each to its node list most significant bit first. The node lists are therefore written in the order of the tables below.
-
-.. list-table:: Input vector ``in_vec[4:0]``
-   :header-rows: 1
-   :widths: 15 20 65
-
-   * - Bit
-     - Signal
-     - Note
-   * - 4
-     - ck16
-     -
-   * - 3
-     - d32
-     -
-   * - 2
-     - bit_wb
-     -
-   * - 1
-     - bit_t
-     - unused
-   * - 0
-     - rst_n
-     - must be pulled low once at the start
-
-.. list-table:: Output vector ``out_vec[21:0]``
-   :header-rows: 1
-   :widths: 15 20 65
-
-   * - Bits
-     - Signal
-     - Note
-   * - 21 to 17
-     - band[4:0]
-     - band4 first
-   * - 16 to 7
-     - fine[9:0]
-     - fine9 first
-   * - 6
-     - demod_pre
-     -
-   * - 5
-     - cmp_ck
-     -
-   * - 4
-     - bias_en
-     -
-   * - 3
-     - out_en
-     -
-   * - 2
-     - div_rst_n
-     -
-   * - 1
-     - full
-     - monitor
-   * - 0
-     - update
-     - monitor, one ck16 cycle per update
-
-An instance line reads ``alogic [ck16 d32 bit_wb bit_t rst_n] [band4 band3 band2 band1 band0 fine9 ... fine0 demod_pre cmp_ck bias_en out_en div_rst_n full update] vlog``.
-
-The wrapper reads six decimal values, one a line, from ``preset.txt`` in the run folder: band, fine, phase_sel, target, k_i and the control word. It stops the simulation with an error if the file is missing or short. Four ck16 cycles after rst_n rises it writes them in that order (the band write clears the decimator) and then writes the control word again with loop_en set. Because of the full flag the integrator first acts at the third update after the band write.
-
-For each update the wrapper appends one line to ``logic_trace.txt``, with the values separated by spaces:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 80
-
-   * - Column
-     - Content
-   * - 1
-     - time of the update strobe in ns
-   * - 2
-     - cnt
-   * - 3
-     - error (target − cnt)
-   * - 4
-     - fine code after the update has been applied
+``benches/cosim/loop_logic.sv`` wraps the top for d_cosim. It writes the control word with bit 4 low, so the settling run uses manual mode. Note that holdover also acts in manual mode while loop_en is high, so a modulator that starts saturated for 24 bits or more freezes the integrator until 8 quiet updates have passed.
 
 Tests
 -----
 
-Both tests run in Icarus and take the sources from ``rtl/``.
+``tests/logic/run_logic_bench.sh`` runs all of the logic's tests and prints ``reset_unknowns``, ``stuck_flag_us``, ``holdover_code_steps``, ``runt_pulses`` and ``failures``, with one ``miss:`` line for each failed check. It exits non-zero when a test cannot run, a plant file is missing or a figure is not printed.
+
+The reset test (``tests/logic/reset_tb.sv``) runs in Icarus. It holds reset with unknown inputs, releases it and drives random inputs and random bus traffic for 4000 cycles, and counts the output bits ever seen X or Z. The loop check (``tests/logic/loop_tb.sv``) runs in Icarus in manual mode with a first-order modulator as bit source. It checks the count, every integrator step against a reference, the clamps, the hold before full and the read-back, and its failures count in ``failures``.
+
+The closed-loop bench (``tests/logic/run_bench.py``, with ``bench_top.sv``, ``logic_bench.py`` and ``logic_checks.py``) drives the RTL from the model's plant (``illorc.plant``) under cocotb, with the parameter files ``tests/cases/plant_tt.json``, ``plant_slow.json`` and ``plant_fast.json``. At every comparator clock the plant reads band, fine, dither and phase_sel, sets the ck16 period for the next bit, and gives bit_wb from the fitted second-order modulator with its recovery (a reset when int_rst has pulsed) and bit_t from the sensor. The bench's divider gives d32 and the gated output is ``ck16 & out_en``, as in outbuf. The bench runs on Verilator where it is installed and on Icarus otherwise (``LOGIC_SIM`` chooses). The two give the same figures, and Verilator needs about 40% of the CPU time of Icarus, build included.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 20 55
+   :widths: 30 70
 
-   * - Script
-     - Figure
+   * - Case
      - Check
-   * - tests/logic/run_tb.sh reset_tb reset_unknowns
-     - reset_unknowns
-     - output bits of illorc_logic seen X or Z during reset with unknown inputs and over 4000 cycles after release with random inputs and random bus traffic
-   * - tests/logic/run_tb.sh loop_tb loop_check_failures
-     - loop_check_failures
-     - count accuracy, integrator arithmetic and direction, hold before full, clamps, preset tracking, reset values and read-back
+   * - cold start at tt, slow and fast
+     - trim words from the plant restored after reset, locked by 8 ms, mean frequency over the last 128 bits within 200 ppm of the frequency at which the plant gives the target density, no freeze
+   * - lock loss
+     - a 3% step of the ring in lock clears locked, which is set again within 6 ms, and the error is back within 200 ppm. out_en is then toggled three times.
+   * - trim written after power-up
+     - no search before the trim is loaded, lock after it, and a rewrite restarts the search and locks to the new target within 200 ppm
+   * - band sweep at tt, slow and fast
+     - the target placed in each of the 32 bands (at code 400) at densities 0.25, 0.5 and 0.75: the search ends within one band of it, in a band whose code range reaches it
+   * - stuck bitstream
+     - stuck at 0 and at 1 at densities 0.25, 0.5 and 0.75, applied from reset, in lock, during the search and before lock: flagged, code frozen within one LSB of the code at the onset, lock again after the bitstream recovers
+   * - calibration out of reach
+     - a ring scaled by 0.5 cannot reach 16 MHz, and the trim sets cal_fail
+   * - trim at slow and fast
+     - two points at 25 and 85 °C, no cal_fail, lock within 300 ppm of 16 MHz at 85 °C and again at 25 °C after the sensor has settled
+   * - trim across a window edge
+     - the tt plant with a phase offset for which each point alone would choose another window: the common window is chosen, and the lock lies within 300 ppm of 16 MHz at both temperatures
 
-Both scripts exit non-zero when compilation or simulation fails. The loop test drives bit_wb from a first-order delta-sigma modulator of a constant density and compares every full count with the density. The tolerance is one count unit (1024). For a first-order modulator the count error is bounded by the peak sinc³ weight (768). The test checks every integrator step exactly against a reference with K_I = 768 at densities 0.55 and 0.45 around a target of 0.5, drives the code into both clamps with K_I = 65535, checks that the code does not move during the first two updates after a band write, and checks the count at densities 0.1 and 0.9.
+stuck_flag_us is the longest time from the fault to holdover over the stuck cases, counted from the loop enable when the fault came earlier. A case that is never flagged counts with its whole wait. holdover_code_steps counts changes of the code while holdover is set. runt_pulses counts high or low phases of the gated output shorter than 40% of the period, and ck16 edges without an output edge while the output is expected.
+
+The logic fault ``tests/faults/holdover_in_lock.patch`` lets the run-length counter act only in lock, the failing case of the design review's finding S4. The bench then misses every stuck case before lock and in lock.

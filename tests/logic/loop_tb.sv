@@ -186,7 +186,8 @@ module loop_tb;
     bus_read(4'h4, value);
     check(value == 16384, "reset target");
 
-    // preset tracking with the loop off
+    // preset tracking with the loop off, sequencer stopped
+    bus_write(4'h0, 4'b1110);
     bus_write(4'h2, 300);
     repeat (3) @(posedge ck16);
     check(fine == 10'd300, "code does not follow the preset");

@@ -13,11 +13,12 @@ module reset_tb;
   logic [15:0] bus_rdata;
   logic [4:0]  band;
   logic [9:0]  fine;
+  logic        dither, int_rst;
   logic        demod_pre, cmp_ck, bias_en, out_en, div_rst_n;
   logic        locked, holdover, cal_fail;
 
-  logic [39:0] outputs;
-  logic [39:0] unknown = '0;
+  logic [41:0] outputs;
+  logic [41:0] unknown = '0;
   int          divider;
   int          seed = 7;
 
@@ -34,8 +35,10 @@ module reset_tb;
     .bus_wdata (bus_wdata),
     .band      (band),
     .fine      (fine),
+    .dither    (dither),
     .demod_pre (demod_pre),
     .cmp_ck    (cmp_ck),
+    .int_rst   (int_rst),
     .bias_en   (bias_en),
     .out_en    (out_en),
     .div_rst_n (div_rst_n),
@@ -45,7 +48,7 @@ module reset_tb;
     .bus_rdata (bus_rdata)
   );
 
-  assign outputs = {band, fine, demod_pre, cmp_ck, bias_en, out_en, div_rst_n,
+  assign outputs = {band, fine, dither, demod_pre, cmp_ck, int_rst, bias_en, out_en, div_rst_n,
                     locked, holdover, cal_fail, bus_rdata};
 
   always #31.25 ck16 = ~ck16;

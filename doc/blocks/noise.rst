@@ -1,0 +1,226 @@
+Random jitter and phase noise
+=============================
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+random period jitter of ck16 is an estimate. It is built from two simulations of the
+ring with its real bias and fine DAC, and combined as in Hajimiri and Lee, "A General
+Theory of Phase Noise in Electrical Oscillators" (IEEE JSSC, 1998).
+The impulse sensitivity function (ISF) of the ring comes from small charge kicks in one
+transient (``benches/noise_isf.sp``). The noise of every device comes from ``.noise``
+with the seven stage nodes held at points of the cycle (``benches/noise_frozen.sp``).
+``illorc/noise.py`` weights each device by its effective ISF and applies the loop's
+high-pass, then prints the jitter by source and the phase noise. Every figure on this
+page is such an estimate from the schematic.
+
+Operating point
+---------------
+
+The estimate runs at the lock band and fine code when the caller gives them
+(``--band`` and ``--code``). Otherwise the ISF deck looks for the band nearest 16 MHz at
+code 512 (bands 0 and 31, a guess linear in period, and its neighbour, each 0.8 µs at a
+2 ns step) and sets the fine code for 16 MHz from the slope to code 768 (or 256). It
+then measures the period at that band and code with the step of the kicked run, since
+the kick phases rest on it. The
+band and code bits are static. Each comes from one of two kit buffers (one a level),
+through 1 Ω to its level and 1 TΩ to the other, so that one session can change them.
+A kit buffer on every bit, as the ring bench has, made a step cost 2.3 ms of CPU
+instead of 1.3 ms.
+
+Impulse sensitivity
+-------------------
+
+Current sources in series with zero-volt sense sources kick each stage node with
+2 fC (8 µA for 0.25 ns, 50 ps edges), one kick every 17/7 cycles and five kicks a node.
+A node's own rising edges run 4/7 of a cycle behind those of the node before it, so
+the kicks land at own phases 6/7 of a cycle apart from node to node, and each round of
+seven kicks adds 1/35 of a cycle. The 35 kicks therefore sample the ISF of a stage,
+taken from the node's own rising edge at 0.9 V, in steps of about 1/35 of a cycle. The
+run uses trap integration at 200 steps a cycle and lasts 89 cycles.
+
+The shift of a kick is the time that every node's rising edges lose between the last
+edge before the kick and the last edge before the next kick, less the unkicked
+period times the number of cycles, averaged over the seven nodes. The charge of each
+kick is the integral of its sense current. Rising edges are counted with hysteresis
+(below 0.45 V, then above 1.35 V), because a kick on a falling node can lift it back
+over 0.9 V for a moment.
+
+The bias settles for several microseconds after the ring starts from its metastable
+dc point, and the period still drifts by a few picoseconds a cycle during the run.
+The unkicked period is therefore interpolated over time from settled periods: the
+period before the first kick and the last period of every window that starts at least
+one cycle after its kick. An unkicked twin of the same run at tt gave an ISF rms of
+19.41 ps/fC against 19.40 ps/fC from the interpolation, and a mean of −0.51 against
+−0.62 ps/fC. The kicks are small enough to be linear: 1 fC kicks at tt gave an ISF rms
+within 0.2% and peaks within 1.5% of those from 2 fC.
+
+Device noise
+------------
+
+The frozen deck holds the stage nodes n1 to n7 with voltage sources at 28 points spread
+over one seventh of a cycle near the end of the kicked run. Because the nodes' own
+phases are 4/7 of a cycle apart, the seven nodes over one seventh of a cycle visit
+every phase once. The other nodes of the ring, the mirror, the bias and the DAC solve
+their own operating point at each point. The output is the sum of the held currents
+weighted by the ISF of their nodes at that point, formed by current-controlled voltage
+sources in series, so that a source shared by all stages adds coherently. ``.noise``
+runs from 10 Hz to 1 GHz at 4 points a decade with the default solver, because KLU
+breaks ``.noise``. It reports each device's generators. The flicker generator
+(``1overf``) is kept apart from the others, which are taken as white.
+
+Effective ISF
+-------------
+
+For a device of stage k, the weighted output at a point is the ISF of node k times the
+device's noise current into that node, and that current keeps one sign over the cycle.
+Its effective ISF at the point is therefore the square root of its output density with
+the sign of node k's ISF. The seven copies of a stage device (xni1 to xni7, for
+example) sample one cycle between them, and the seven together count seven times that
+of one copy.
+
+A device of the mirror, the bias or the DAC reaches every stage through istarve, ifine
+or vbp. More current always speeds the ring, so the sign of its effective ISF is taken
+as constant, and the effective ISF repeats every seventh of a cycle. This was checked
+at tt: 50 nA into istarve moved the ring from 16.107 to 16.217 MHz (0.684%), which is
+1.37e5 s/C, and the frozen points give a mean effective ISF of 1.39e5 s/C for a current
+into istarve. Device roles are read from the ring's netlist. A device belongs to stage
+k when its drain or source reaches nk through nodes other than supplies, ports and the
+diode-connected starving gates.
+
+For each source, the effective ISF sets the Fourier coefficients c_n (s/C) at a
+reference frequency (1 MHz for white noise, 1 kHz for flicker noise), and the density
+S(f) (1/Hz), averaged over the points and normalised there, carries the spectral
+shape. The loop passes the oscillator's own noise through a first-order high-pass, as
+in "A 16 MHz CMOS RC Frequency Reference With ±90 ppm Inaccuracy From −45 °C to
+85 °C", section II.C, here with its corner at the loop's bandwidth of 500 Hz
+(|H(f)|² = f²/(f² + f_L²), f_L = 500 Hz). The period variance and the single-sideband
+phase noise are then::
+
+    var(T)  = ∫ S(f) · T² · Σ_n |c_n|² · sinc²((f + n·f0)·T) · |H(f + n·f0)|² df
+    L(Δf)   = (f0/Δf)² · Σ_n |c_n|² · S(|Δf − n·f0|) · |H(Δf)|² / 2
+
+with n over all integers and sinc(x) = sin(πx)/(πx). For white noise and no loop, the
+first is S/2 times the integral of the ISF squared over a cycle, and the second is
+Hajimiri's result with Γ_rms/q_max = 2π·f0·c_rms. Flicker noise reaches the period
+through c_0 and only above the loop's bandwidth. The jitter is the root of the sum of
+the variances of all sources. The integral is taken to 1 GHz (62 harmonics).
+
+The whole chain was checked at tt against transients with a seeded white current (a
+piecewise-linear source with a new normal value every 1/20 of a cycle), where the
+estimate for that source is known exactly. Over 200 cycles, 0.1 µA rms into istarve
+gave 179 ps of period jitter against 180 ps from the estimate, and 0.57 µA rms into
+n1 gave 148 and 139 ps (two seeds) against 140 ps. The spread expected from 200
+cycles is about 5%.
+
+Results
+-------
+
+The figures below come from ``python3 -m illorc.noise`` at each corner, with
+``ILLORC_RUN_DIR=/work/runs/noise``, on the ring, DAC and bias of the schematic as they
+stood at 14:00 on 2026-12-20.
+
+.. list-table:: Random period jitter estimate (schematic), ps rms unless stated
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - band, code
+     - 13, 524
+     - 3, 525
+     - 30, 497
+   * - ck16 (MHz)
+     - 16.12
+     - 16.12
+     - 16.10
+   * - ISF rms (ps/fC)
+     - 19.4
+     - 21.6
+     - 17.9
+   * - starving mirror
+     - 83.0
+     - 76.0
+     - 87.5
+   * - bias
+     - 67.7
+     - 66.1
+     - 64.2
+   * - stage current sources
+     - 14.6
+     - 14.6
+     - 13.8
+   * - fine DAC
+     - 10.2
+     - 10.0
+     - 9.3
+   * - ring inverters
+     - 7.1
+     - 7.7
+     - 6.2
+   * - band switches and level restore
+     - 0.2
+     - 0.2
+     - 0.1
+   * - white sources
+     - 74.0
+     - 73.9
+     - 68.3
+   * - flicker sources
+     - 79.8
+     - 71.2
+     - 86.1
+   * - total (jitter_ps, max 100 at slow)
+     - 108.8
+     - 102.6
+     - 109.9
+   * - phase noise at 100 kHz (dBc/Hz)
+     - −75.8
+     - −76.6
+     - −75.4
+   * - phase noise at 1 MHz (dBc/Hz)
+     - −101.9
+     - −102.2
+     - −101.9
+   * - CPU, kicked run and search (s)
+     - 85
+     - 82
+     - 103
+   * - CPU, frozen points (s)
+     - 9.1
+     - 9.3
+     - 9.7
+   * - CPU in all (s)
+     - 100
+     - 99
+     - 120
+
+The row is missed at every corner. At tt the largest sources are the flicker noise
+of the ring's diode xdiode (64 ps), the flicker noise of xcopy (36 ps), the white
+noise of the bias's xm4 (32 ps) and of xdiode (31 ps), and the white and flicker noise
+of the bias's xm1 (25 and 22 ps). Both the mirror and the bias reach all seven stages
+at once through the starving gates, which carry the bias's white noise with no filter.
+
+The CPU figures were taken while the machine ran at a load of about 5.5 on 8 cores.
+The kicked run cost 1.3 to 1.45 ms a step on a quiet machine and about twice that
+under this load.
+
+.. image:: ../img/phase_noise_tt.png
+
+The plot is drawn by ``plots/noise.py`` from a fresh estimate at tt.
+
+What is not counted
+-------------------
+
+The level restore's and the clock loads' own noise moves ck16's edges directly,
+not through the ring's ISF, and is not counted, nor is the divider's or the output
+buffer's. The estimate holds the ring's internal nodes at their quasi-static values
+at each point, takes the stages as identical (stage 7 also drives the level restore),
+and models the loop as a first-order high-pass at 500 Hz. It runs at the corners
+only, not at mismatch samples.
+
+Commands
+--------
+
+``python3 -m illorc.noise`` (optionally with ``--band`` and ``--code``) runs both decks
+at the corner that ``ILLORC_CORNER`` (or signoff) names and prints the figures, ``python3 plots/noise.py`` redraws the plot, and
+``python3 -m pytest tests/test_noise.py`` runs the routine tests.

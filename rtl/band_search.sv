@@ -1,0 +1,99 @@
+`timescale 1ns/1ps
+
+module band_search #(
+  parameter logic [5:0] SETTLE_BITS = 6'd32
+) (
+  input  logic        ck16,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        bit_valid,
+  input  logic        bit_q,
+  input  logic [15:0] target,
+  output logic [4:0]  band,
+  output logic        change,
+  output logic        done,
+  output logic        stuck
+);
+
+  localparam logic [5:0] COUNT_BITS = 6'd32;
+
+  typedef enum logic [1:0] {IDLE, SETTLE, COUNT} state_t;
+
+  state_t     state;
+  logic [4:0] result;
+  logic [2:0] step;
+  logic [4:0] weight;
+  logic [5:0] bits;
+  logic [5:0] ones;
+  logic [5:0] ones_next;
+  logic       fast;
+
+  assign weight    = 5'd1 << step;
+  assign ones_next = ones + {5'd0, bit_q};
+
+  // the count is taken against the target's five upper bits, density times 32
+  assign fast = {ones_next, 10'd0} > target;
+
+  always_ff @(posedge ck16 or negedge rst_n) begin
+    if (!rst_n) begin
+      state  <= IDLE;
+      result <= '0;
+      step   <= '0;
+      bits   <= '0;
+      ones   <= '0;
+      band   <= '0;
+      change <= 1'b0;
+      done   <= 1'b0;
+      stuck  <= 1'b0;
+    end else begin
+      change <= 1'b0;
+      done   <= 1'b0;
+      stuck  <= 1'b0;
+
+      if (start) begin
+        state  <= SETTLE;
+        result <= '0;
+        step   <= 3'd4;
+        bits   <= '0;
+        band   <= 5'd16;
+        change <= 1'b1;
+      end else if (bit_valid) begin
+        case (state)
+          SETTLE: begin
+            bits <= bits + 6'd1;
+            if (bits == SETTLE_BITS - 6'd1) begin
+              state <= COUNT;
+              bits  <= '0;
+              ones  <= '0;
+            end
+          end
+
+          COUNT: begin
+            bits <= bits + 6'd1;
+            ones <= ones_next;
+            if (bits == COUNT_BITS - 6'd1) begin
+              // a fast ring keeps this band's bit, so the search moves to slower bands
+              if (step == 3'd0) begin
+                state  <= IDLE;
+                band   <= fast ? band : result;
+                change <= 1'b1;
+                done   <= 1'b1;
+                stuck  <= ones_next == 6'd0 || ones_next == COUNT_BITS;
+              end else begin
+                state  <= SETTLE;
+                result <= fast ? band : result;
+                band   <= (fast ? band : result) | (weight >> 1);
+                step   <= step - 3'd1;
+                bits   <= '0;
+                change <= 1'b1;
+              end
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,64 @@
+`timescale 1ns/1ps
+
+module tcomp (
+  input  logic               ck16,
+  input  logic               rst_n,
+  input  logic        [15:0] a0,
+  input  logic signed [15:0] a1,
+  input  logic        [15:0] mu_t0,
+  input  logic        [15:0] mu_t,
+  input  logic signed [15:0] offset,
+  output logic        [15:0] target
+);
+
+  localparam int FULL_SCALE = 32768;
+
+  logic signed [16:0] delta;
+  logic        [16:0] delta_abs;
+  logic        [15:0] a1_abs;
+  logic        [16:0] multiplicand;
+  logic               negative;
+  logic        [32:0] product;
+  logic        [17:0] partial;
+  logic        [4:0]  steps;
+  logic signed [22:0] slope_term;
+  logic signed [23:0] sum;
+
+  assign delta     = $signed({1'b0, mu_t}) - $signed({1'b0, mu_t0});
+  assign delta_abs = delta[16] ? 17'(-delta) : 17'(delta);
+  assign a1_abs    = a1[15] ? 16'(-a1) : 16'(a1);
+
+  // shift-and-add multiply, low half preloaded with |a1|
+  assign partial = {1'b0, product[32:16]} + (product[0] ? {1'b0, multiplicand} : 18'd0);
+
+  // a1 carries 12 fractional bits, and the product is below 2^33
+  assign slope_term = negative ? -$signed({1'b0, product[32:12]}) : $signed({1'b0, product[32:12]});
+  assign sum = $signed({8'd0, a0}) + slope_term + offset;
+
+  // repeated without end, one result every 18 cycles
+  always_ff @(posedge ck16 or negedge rst_n) begin
+    if (!rst_n) begin
+      multiplicand <= '0;
+      negative     <= 1'b0;
+      product      <= '0;
+      steps        <= '0;
+      target       <= 16'(FULL_SCALE / 2);
+    end else if (steps == 5'd0) begin
+      multiplicand <= delta_abs;
+      negative     <= delta[16] ^ a1[15];
+      product      <= {17'd0, a1_abs};
+      steps        <= 5'd17;
+    end else begin
+      steps <= steps - 5'd1;
+      if (steps != 5'd1)
+        product <= {partial, product[15:1]};
+      else if (sum < 0)
+        target <= '0;
+      else if (sum > FULL_SCALE)
+        target <= 16'(FULL_SCALE);
+      else
+        target <= sum[15:0];
+    end
+  end
+
+endmodule

@@ -1,0 +1,448 @@
+import json
+import math
+import os
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[2])]
+
+import logic_checks as checks  # noqa: E402
+from illorc.plant import Plant  # noqa: E402
+
+CONTROL, BAND, FINE, PHASE_SEL, TARGET, K_I, A0, A1, MU_T0, COMMAND = range(10)
+MU_T, TARGET_LIVE, FINE_LIVE, CNT, STATUS, KDCO = range(10, 16)
+TRIM_FIRST, TRIM_SECOND, TRIM_LOAD = 1, 2, 4
+CONTROL_AUTO = 0x1e
+
+TRIM_TEMPS = (25.0, 85.0)
+LOCK_BY_US = 8000.0
+LOCK_PPM = 200.0
+TRIM_PPM = 300.0
+WINDOW_BITS = 128
+RECOVERY_US = 8000.0
+SENSOR_SETTLE_US = 16000.0
+
+
+class Harness:
+    def __init__(self, dut, plant):
+        self.dut = dut
+        self.records = []
+        self.misses = []
+        self.latencies = []
+        self.code_steps = 0
+        self.stuck = None
+        self.pending = None
+        self.resets = 0
+        self.reset_us = 0.0
+        self.use(plant)
+
+    def use(self, plant, temp_c=None, scale=1.0):
+        self.plant = plant
+        self.modulator = plant.modulator()
+        self.temp = plant.temp_c if temp_c is None else temp_c
+        self.scale = scale
+        self.freqs = {}
+
+    def move(self, temp_c=None, scale=None):
+        self.temp = self.temp if temp_c is None else temp_c
+        self.scale = self.scale if scale is None else scale
+        self.freqs = {}
+
+    def miss(self, case, text):
+        self.misses.append(f"{case}: {text}")
+
+    def frequency(self, band, fine, dither):
+        key = (band, fine, dither)
+        if key not in self.freqs:
+            self.freqs[key] = self.scale * self.plant.ck16_hz(band, fine, float(dither), self.temp)
+        return self.freqs[key]
+
+    # plant, one bit each comparator clock
+    async def driver(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.cmp_ck)
+            word = int(dut.monitor.value)
+            phase_sel, band = word >> 27, (word >> 22) & 31
+            fine, dither = (word >> 12) & 1023, (word >> 11) & 1
+            if word & 15 != self.resets:
+                self.resets = word & 15
+                self.modulator.reset()
+
+            freq = self.frequency(band, fine, dither)
+            bit = self.modulator.bit(freq, phase_sel, self.temp)
+            dut.bit_wb.value = bit if self.stuck is None else self.stuck
+            dut.bit_t.value = self.plant.sensor_bit(self.temp)
+            dut.half_period_fs.value = int(round(0.5e15 / freq))
+
+            record = {
+                "time_us": get_sim_time("us"), "phase_sel": phase_sel, "band": band,
+                "fine": fine, "dither": dither, "freq_hz": freq,
+                "locked": (word >> 10) & 1, "holdover": (word >> 9) & 1,
+                "cal_fail": (word >> 8) & 1, "freeze": (word >> 7) & 1,
+                "loop_en": (word >> 6) & 1, "trim_busy": (word >> 5) & 1,
+            }
+            self.records.append(record)
+
+            if self.pending is not None:
+                limit, stop, event = self.pending
+                if record["time_us"] >= limit or (stop is not None and stop(record)):
+                    self.pending = None
+                    event.set()
+
+    async def run_for(self, duration_us, stop=None):
+        """Run until stop(record) holds or the time passes; returns the last record."""
+        event = Event()
+        self.pending = (get_sim_time("us") + duration_us, stop, event)
+        await event.wait()
+        return self.records[-1]
+
+    async def reset(self):
+        dut = self.dut
+        self.records = []
+        dut.rst_n.value = 0
+        dut.half_period_fs.value = int(round(0.5e15 / self.frequency(0, 1023, 0)))
+        await Timer(300, "ns")
+        dut.rst_n.value = 1
+        self.reset_us = get_sim_time("us")
+        await Timer(300, "ns")
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.ck16)
+        dut.bus_sel.value = 1
+        dut.bus_we.value = 1
+        dut.bus_addr.value = address
+        dut.bus_wdata.value = data & 0xffff
+        await FallingEdge(dut.ck16)
+        dut.bus_sel.value = 0
+        dut.bus_we.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.ck16)
+        dut.bus_sel.value = 1
+        dut.bus_we.value = 0
+        dut.bus_addr.value = address
+        await FallingEdge(dut.ck16)
+        dut.bus_sel.value = 0
+        await FallingEdge(dut.ck16)
+        return int(dut.bus_rdata.value)
+
+    async def load_trim(self, words):
+        for address, name in [(PHASE_SEL, "phase_sel"), (K_I, "k_i"), (A0, "a0"), (A1, "a1"),
+                              (MU_T0, "mu_t0")]:
+            await self.write(address, words[name])
+        await self.write(COMMAND, TRIM_LOAD)
+
+    async def target_hz(self):
+        """Frequency at which the plant gives the density that the logic targets now."""
+        target = await self.read(TARGET_LIVE)
+        phase_sel = self.records[-1]["phase_sel"]
+        return checks.frequency_for(lambda f: self.plant.density(f, phase_sel, self.temp),
+                                    target / checks.TARGET_SCALE)
+
+    async def lock_error(self, case, limit_ppm):
+        error = checks.mean_error_ppm(self.records[-WINDOW_BITS:], await self.target_hz())
+        cocotb.log.info("%s: mean error %+.1f ppm", case, error)
+        if abs(error) > limit_ppm:
+            self.miss(case, f"mean frequency {error:+.0f} ppm from the target, limit {limit_ppm:.0f} ppm")
+        return error
+
+    async def restart_search(self):
+        await self.write(COMMAND, TRIM_LOAD)
+        await self.run_for(40)
+        return await self.run_for(2000, lambda r: r["loop_en"])
+
+
+def sweep_words(plant, density):
+    """Trim words with a flat target at a density, in the window that the trim would choose."""
+    words = checks.trim_words(plant, TRIM_TEMPS)
+    words.update(a0=int(round(density * checks.TARGET_SCALE)), a1=0)
+    return words
+
+
+def sweep_target_hz(plant, density):
+    phase_sel = checks.trim_words(plant, TRIM_TEMPS)["phase_sel"]
+    return checks.frequency_for(lambda f: plant.density(f, phase_sel), density)
+
+
+# cases
+
+async def cold_start(h, name, plant):
+    h.use(plant)
+    await h.reset()
+    await h.load_trim(checks.trim_words(plant, TRIM_TEMPS))
+    await h.run_for(h.reset_us + LOCK_BY_US - get_sim_time("us"))
+    locks = [r["time_us"] for r in h.records if r["locked"]]
+    if not locks:
+        h.miss(name, "no lock by 8 ms")
+    else:
+        cocotb.log.info("%s: locked at %.0f us after reset", name, locks[0] - h.reset_us)
+    await h.lock_error(name, LOCK_PPM)
+    if any(r["holdover"] or r["freeze"] for r in h.records):
+        h.miss(name, "holdover or freeze during a clean start")
+
+
+async def band_sweep(h, corner, plant):
+    h.use(plant)
+    await h.reset()
+    first = True
+    for density in (0.25, 0.5, 0.75):
+        f_target = sweep_target_hz(plant, density)
+        for band in range(32):
+            case = f"band sweep at {corner}, band {band} at density {density}"
+            scale = f_target / plant.ck16_hz(band, 400)
+            h.move(scale=scale)
+            words = sweep_words(plant, density)
+            if first:
+                await h.load_trim(words)
+                await h.run_for(4000, lambda r: r["loop_en"])
+                first = False
+            else:
+                await h.write(A0, words["a0"])
+                await h.restart_search()
+            found = h.records[-1]["band"]
+            reach = scale * plant.ck16_hz(found, 0) <= f_target <= scale * plant.ck16_hz(found, 1023)
+            if not h.records[-1]["loop_en"]:
+                h.miss(case, "the search did not end")
+            elif not (checks.within_one_band(found, band) and reach):
+                h.miss(case, f"search ended on band {found}")
+
+
+ONSET_STATES = {
+    "from reset": lambda r: not r["loop_en"],
+    "in lock": lambda r: r["locked"],
+    "during the search": lambda r: not r["loop_en"],
+    "before lock": lambda r: r["loop_en"] and not r["locked"],
+}
+
+
+async def stuck_case(h, name, state, level, before_us=0.0, flag_us=300.0, hold_us=300.0):
+    """Stick bit_wb, measure the flag, hold, release and wait for lock again."""
+    case = f"{name}, {state}"
+    start = len(h.records)
+    if before_us or not h.records:
+        await h.run_for(before_us)
+    onset = get_sim_time("us")
+    onset_fine = h.records[-1]["fine"]
+    if not ONSET_STATES[state](h.records[-1]):
+        h.miss(case, "the fault did not start in that state")
+    h.stuck = level
+    await h.run_for(flag_us, lambda r: r["holdover"])
+    await h.run_for(hold_us)
+    h.stuck = None
+
+    during = h.records[start:]
+    enabled = [r["time_us"] for r in during if r["loop_en"]]
+    latency = checks.flag_latency_us(during, onset)
+    if math.isinf(latency):
+        # the wait stands in as a lower bound, so the figure fails too
+        h.miss(case, "never flagged")
+        h.latencies.append(flag_us)
+    else:
+        h.latencies.append(latency - max(enabled[0] - onset, 0.0) if enabled else latency)
+    steps = checks.code_steps(during)
+    h.code_steps += steps
+    frozen = [r["fine"] for r in during if r["holdover"]]
+    if frozen and h.records[start]["loop_en"] and abs(frozen[0] - onset_fine) > 1:
+        h.miss(case, f"code frozen at {frozen[0]} against {onset_fine} before the fault")
+
+    last = await h.run_for(RECOVERY_US, lambda r: r["locked"] and not r["holdover"])
+    if not last["locked"] or last["holdover"]:
+        h.miss(case, "no lock after the bitstream recovered")
+
+
+async def stuck_sweep(h, plant):
+    h.use(plant)
+    for density in (0.25, 0.5, 0.75):
+        f_target = sweep_target_hz(plant, density)
+        for level in (0, 1):
+            name = f"stuck at {level}, density {density}"
+            h.move(scale=f_target / plant.ck16_hz(plant.lock_band, 400))
+            await h.reset()
+            h.dut.expect_output.value = 1
+            await h.load_trim(sweep_words(plant, density))
+            await stuck_case(h, name, "from reset", level, flag_us=3500.0)
+            await stuck_case(h, name, "in lock", level)
+
+            await h.write(COMMAND, TRIM_LOAD)
+            await h.run_for(40)
+            await stuck_case(h, name, "during the search", level, before_us=150.0, flag_us=800.0)
+
+            await h.restart_search()
+            await stuck_case(h, name, "before lock", level, before_us=80.0)
+    h.dut.expect_output.value = 0
+
+
+async def out_enable_toggle(h):
+    for gap in (3, 7, 11):
+        await h.write(CONTROL, CONTROL_AUTO & ~0x04)
+        await h.run_for(gap)
+        await h.write(CONTROL, CONTROL_AUTO)
+        await h.run_for(gap)
+
+
+async def lock_loss(h, plant):
+    case = "lock loss"
+    h.use(plant)
+    await h.reset()
+    await h.load_trim(checks.trim_words(plant, TRIM_TEMPS))
+    last = await h.run_for(LOCK_BY_US, lambda r: r["locked"])
+    if not last["locked"]:
+        h.miss(case, "no lock before the step")
+        return
+    await h.run_for(500)
+    h.move(scale=1.03)
+    last = await h.run_for(1000, lambda r: not r["locked"])
+    if last["locked"]:
+        h.miss(case, "lock kept after a 3% step")
+    last = await h.run_for(6000, lambda r: r["locked"])
+    if not last["locked"]:
+        h.miss(case, "no lock again within 6 ms of the step")
+    await h.run_for(1000)
+    await h.lock_error(case, LOCK_PPM)
+    await out_enable_toggle(h)
+
+
+async def trim_case(h, case, plant, expected_phase_sel=None):
+    h.use(plant, temp_c=TRIM_TEMPS[0])
+    await h.reset()
+    h.dut.ref_run.value = 1
+    await h.run_for(100)
+    for command, temp_c in [(TRIM_FIRST, TRIM_TEMPS[0]), (TRIM_SECOND, TRIM_TEMPS[1])]:
+        h.move(temp_c=temp_c)
+        await h.write(COMMAND, command)
+        await h.run_for(40)
+        last = await h.run_for(60000, lambda r: not r["trim_busy"])
+        if last["trim_busy"] or last["cal_fail"]:
+            h.miss(case, f"trim point at {temp_c} C failed")
+            h.dut.ref_run.value = 0
+            return
+    h.dut.ref_run.value = 0
+
+    phase_sel = await h.read(PHASE_SEL)
+    if expected_phase_sel is not None and phase_sel != expected_phase_sel:
+        h.miss(case, f"phase_sel {phase_sel}, expected {expected_phase_sel}")
+    last = await h.run_for(LOCK_BY_US, lambda r: r["locked"])
+    if not last["locked"]:
+        h.miss(case, f"no lock at {TRIM_TEMPS[1]} C after the trim")
+        return
+    await h.run_for(1000)
+    error = checks.mean_error_ppm(h.records[-WINDOW_BITS:], checks.F_OUT)
+    cocotb.log.info("%s: %+.1f ppm from 16 MHz at %.0f C, phase_sel %d", case, error, TRIM_TEMPS[1], phase_sel)
+    if abs(error) > TRIM_PPM:
+        h.miss(case, f"{error:+.0f} ppm from 16 MHz at {TRIM_TEMPS[1]} C")
+
+    # two readings of 2048 bits span the sensor's window, and the loop then follows the target
+    h.move(temp_c=TRIM_TEMPS[0])
+    await h.run_for(SENSOR_SETTLE_US)
+    error = checks.mean_error_ppm(h.records[-WINDOW_BITS:], checks.F_OUT)
+    cocotb.log.info("%s: %+.1f ppm from 16 MHz at %.0f C", case, error, TRIM_TEMPS[0])
+    if abs(error) > TRIM_PPM:
+        h.miss(case, f"{error:+.0f} ppm from 16 MHz at {TRIM_TEMPS[0]} C")
+
+
+def straddle_plant(plant):
+    """The plant with a phase offset that puts the two trim points on either side of a window edge."""
+    for step in range(-400, 401):
+        trial = Plant(replace(plant.params, mod_offset=plant.params.mod_offset + step * 1e-3))
+        first = [[trial.density(checks.F_OUT, k, t) for k in range(32)] for t in TRIM_TEMPS]
+        alone = [checks.best_window(d, d) for d in first]
+        common = checks.best_window(*first)
+        score = max(abs(first[0][common] - 0.5), abs(first[1][common] - 0.5))
+        if alone[0] != alone[1] and score < 0.30:
+            return trial, common
+    raise ValueError("logic bench: no offset puts the trim points across a window edge")
+
+
+async def trim_after_power_up(h, plant):
+    case = "trim written after power-up"
+    h.use(plant)
+    await h.reset()
+    await h.run_for(3000)
+    if any(r["band"] != 0 or r["loop_en"] for r in h.records):
+        h.miss(case, "search or loop before the trim was loaded")
+    await h.load_trim(checks.trim_words(plant, TRIM_TEMPS))
+    last = await h.run_for(5000, lambda r: r["locked"])
+    if not last["locked"]:
+        h.miss(case, "no lock after the trim was loaded")
+        return
+
+    words = checks.trim_words(plant, TRIM_TEMPS)
+    words["a0"] += 1600
+    mark = len(h.records)
+    await h.load_trim(words)
+    last = await h.run_for(6000, lambda r: r["locked"] and r["time_us"] > h.records[mark]["time_us"] + 700)
+    if not any(r["band"] == 16 for r in h.records[mark:]):
+        h.miss(case, "rewriting the trim did not restart the search")
+    if not last["locked"]:
+        h.miss(case, "no lock after the trim was rewritten")
+    await h.run_for(1000)
+    await h.lock_error(case, LOCK_PPM)
+
+
+async def cal_fail_case(h, plant):
+    case = "calibration out of reach"
+    h.use(plant, scale=0.5)
+    await h.reset()
+    h.dut.ref_run.value = 1
+    await h.write(COMMAND, TRIM_FIRST)
+    await h.run_for(40)
+    last = await h.run_for(30000, lambda r: not r["trim_busy"])
+    h.dut.ref_run.value = 0
+    if last["trim_busy"] or not last["cal_fail"]:
+        h.miss(case, "cal_fail not set")
+
+
+async def cold_starts(h, plants):
+    for corner, plant in plants.items():
+        await cold_start(h, f"cold start at {corner}", plant)
+
+
+async def band_sweeps(h, plants):
+    for corner, plant in plants.items():
+        await band_sweep(h, corner, plant)
+
+
+async def trims(h, plants):
+    for corner in ("slow", "fast"):
+        await trim_case(h, f"trim at {corner}", plants[corner])
+    straddle, common = straddle_plant(plants["tt"])
+    await trim_case(h, "trim across a window edge", straddle, expected_phase_sel=common)
+
+
+@cocotb.test()
+async def logic_bench(dut):
+    folder = Path(os.environ["LOGIC_PLANT_DIR"])
+    plants = {corner: Plant.from_json(folder / f"plant_{corner}.json")
+              for corner in ("tt", "slow", "fast")}
+    h = Harness(dut, plants["tt"])
+    cocotb.start_soon(h.driver())
+
+    only = set(filter(None, os.environ.get("LOGIC_BENCH_ONLY", "").split(",")))
+    groups = [
+        ("cold", lambda: cold_starts(h, plants)),
+        ("loss", lambda: lock_loss(h, plants["tt"])),
+        ("power_up", lambda: trim_after_power_up(h, plants["tt"])),
+        ("sweep", lambda: band_sweeps(h, plants)),
+        ("stuck", lambda: stuck_sweep(h, plants["tt"])),
+        ("cal_fail", lambda: cal_fail_case(h, plants["tt"])),
+        ("trim", lambda: trims(h, plants)),
+    ]
+    for name, group in groups:
+        if not only or name in only:
+            await group()
+
+    result = {
+        "misses": h.misses,
+        "stuck_flag_us": max(h.latencies) if h.latencies else math.inf,
+        "holdover_code_steps": h.code_steps,
+        "runt_pulses": int(dut.runt_pulses.value) + int(dut.missing_edges.value),
+    }
+    Path(os.environ["LOGIC_BENCH_RESULT"]).write_text(json.dumps(result))

@@ -1,0 +1,728 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from illorc import logic_model as logic
+from illorc import model
+from illorc.plant import Plant, nominal_params
+
+
+@pytest.fixture(scope="module")
+def plant():
+    return Plant(nominal_params())
+
+
+@pytest.fixture(scope="module")
+def trimmed(plant):
+    return model.trim(plant)
+
+
+# decimator
+
+def test_decimator_matches_a_plain_sinc3():
+    rng = np.random.default_rng(3)
+    bits = (rng.random(32 * 12) < 0.37).astype(int)
+    decimator = logic.Decimator()
+    counts = [c for c in (decimator.push(int(b)) for b in bits) if c is not None]
+    reference = np.convolve(bits, model.sinc3_weights())[31:bits.size:32]
+    assert counts[2:] == [int(r) for r in reference[2:]]
+
+
+def test_decimator_full_scale_and_clear():
+    decimator = logic.Decimator()
+    counts = [c for c in (decimator.push(1) for _ in range(32 * 4)) if c is not None]
+    assert counts[2:] == [32768, 32768] and decimator.full
+    decimator.clear()
+    assert not decimator.full and decimator.push(1) is None
+
+
+# loop filter
+
+def test_loop_filter_product_sign_and_floor():
+    loop = logic.LoopFilter(500 << 6)
+    loop.update(16384 - 100, 16384, 768)
+    assert loop.acc == (500 << 6) + 75
+    loop = logic.LoopFilter(500 << 6)
+    loop.update(16385, 16384, 1)
+    # -1/1024 floors to -1 in the RTL's arithmetic shift
+    assert loop.acc == (500 << 6) - 1 and loop.code() == 499
+
+
+def test_loop_filter_waits_for_full_and_clamps():
+    loop = logic.LoopFilter(1 << 6)
+    loop.update(32768, 0, 65535, full=False)
+    assert loop.acc == 1 << 6
+    loop.update(32768, 0, 65535)
+    assert loop.acc == 0 and loop.code() == 0
+    loop = logic.LoopFilter(1020 << 6)
+    loop.update(0, 32768, 65535)
+    assert loop.acc == logic.ACC_MAX
+
+
+def test_loop_filter_restore_takes_the_value_two_steps_back():
+    loop = logic.LoopFilter(400 << 6)
+    loop.update(16384 - 1024, 16384, 1024)
+    loop.update(16384 - 1024, 16384, 1024)
+    assert loop.acc == (400 << 6) + 2048
+    loop.restore()
+    assert loop.acc == 400 << 6
+
+
+@pytest.mark.parametrize("fraction", [1, 16, 45])
+def test_dither_mean_is_the_fraction(fraction):
+    loop = logic.LoopFilter((300 << 6) + fraction)
+    bits = [loop.strobe() for _ in range(64 * 4 + 1)]
+    assert bits[0] == 0
+    assert sum(bits[1:]) == 4 * fraction
+
+
+# sensor decimator and tcomp
+
+@pytest.mark.parametrize("density", [0.2, 0.7])
+def test_tsense_readings_and_timing(density):
+    decimator = logic.TsenseDecim()
+    state, readings = 0.5, []
+    for k in range(1024 + 4096):
+        state += density
+        bit = int(state >= 1)
+        state -= bit
+        if decimator.push(bit) is not None:
+            readings.append((k + 1, decimator.mu_t))
+    assert [k for k, _ in readings] == [1024, 1024 + 4096]
+    assert readings[0][1] == pytest.approx(density * 65536, abs=64)
+    assert readings[1][1] == pytest.approx(density * 65536, abs=4)
+
+
+def test_tsense_clips_full_scale():
+    decimator = logic.TsenseDecim()
+    readings = [decimator.push(1) for _ in range(1024)]
+    assert readings[-1] == 0xFFFF
+
+
+def test_tcomp_known_answers():
+    assert logic.tcomp(16000, 410, 20000, 30000) == 16000 + 410 * 10000 // 4096
+    # the product is made on magnitudes, so a negative term rounds towards zero
+    assert logic.tcomp(16000, 410, 30000, 20000) == 16000 - 410 * 10000 // 4096
+    assert logic.tcomp(16000, (-410) & 0xFFFF, 20000, 30000) == 16000 - 410 * 10000 // 4096
+    assert logic.tcomp(16000, 1, 0, 1) == 16000
+    assert logic.tcomp(16000, (-1) & 0xFFFF, 0, 1) == 16000
+    assert logic.tcomp(30000, 32767, 0, 60000) == 32768
+    assert logic.tcomp(100, (-32767) & 0xFFFF, 0, 60000) == 0
+
+
+# band search and sequencer
+
+def band_search_on(frequencies, target_density):
+    search = logic.BandSearch()
+    search.start()
+    target = int(target_density * 32768)
+    state = 0.0
+    for _ in range(5 * 64):
+        density = min(max(0.5 + 1.8 * math.log(frequencies[search.band] / 16e6), 0), 1)
+        state += density
+        bit = int(state >= 1)
+        state -= bit
+        search.push(bit, target)
+    assert search.done
+    return search.band
+
+
+@pytest.mark.parametrize("lock", [3, 14, 29])
+def test_band_search_ends_on_the_slowest_fast_band(lock):
+    frequencies = [16e6 * 1.04 ** (lock - b + 0.5) for b in range(32)]
+    assert band_search_on(frequencies, 0.5) == lock
+
+
+def test_band_search_flags_a_stuck_count():
+    search = logic.BandSearch()
+    search.start()
+    for _ in range(5 * 64):
+        search.push(1, 16384)
+    assert search.done and search.stuck and search.band == 31
+
+
+def test_holdover_freeze_restore_and_release():
+    holdover = logic.Holdover()
+    restores = [holdover.push(1, True, False) for _ in range(30)]
+    assert restores.index(True) == 23 and restores.count(True) == 1
+    assert holdover.freeze and not holdover.holdover
+    for _ in range(34):
+        holdover.push(1, True, False)
+    assert holdover.holdover
+    for k in range(9 * 32):
+        holdover.push(k % 2, True, k % 32 == 31)
+    assert not holdover.freeze and not holdover.holdover
+
+
+def test_lock_detect_counts():
+    lock = logic.LockDetect()
+    states = [lock.update(16384 + 31, 16384, True) for _ in range(8)]
+    assert states == [False] * 7 + [True]
+    states = [lock.update(16384 - 32, 16384, True) for _ in range(4)]
+    assert states == [True] * 3 + [False]
+    assert not lock.update(16384, 16384, False)
+
+
+def test_sequencer_timing(plant, trimmed):
+    trace = model.cold_start(plant, trimmed, bits=1600)
+    loop_start = int(np.argmax(trace[:, 4]))
+    # the first reading after 1024 bits, then five search steps of 64 bits
+    assert 1024 + 5 * 64 - 1 <= loop_start <= 1024 + 5 * 64 + 1
+    bands = trace[:loop_start + 1, 2]
+    assert list(np.unique(bands[:1024])) == [0]
+    assert np.count_nonzero(np.diff(bands)) <= 6
+
+
+def test_cold_start_ends_in_lock_near_the_bridge_frequency(plant, trimmed):
+    trace = model.cold_start(plant, trimmed)
+    ends, means = model.update_means(trace)
+    f_lock = model.lock_frequency(plant, trimmed["phase_sel"],
+                                  model.target_for(trimmed, model.sensor_reading_fast(plant, 27.0)),
+                                  27.0, plant.vdd)
+    assert means[-1] == pytest.approx(f_lock, rel=100e-6)
+    assert 1.5e-3 < model.lock_time(ends, means) < 8e-3
+    # reading at band 0, code 1023, then the search, then the loop
+    assert trace[0, 2] == 0 and trace[0, 3] == 1023
+    assert trace[-1, 4] == 1 and trace[-1, 2] == 12
+
+
+# trim
+
+def point(densities, mu_t, kdco_delta=220):
+    return dict(densities=densities, mu_t=mu_t, kdco_delta=kdco_delta)
+
+
+def test_trim_result_known_answer_and_sign():
+    first = point([0] * 7 + [15000] + [32768] * 24, 10000)
+    second = point([0] * 7 + [18000] + [32768] * 24, 40000)
+    result = logic.trim_result(first, second)
+    assert result["phase_sel"] == 7 and result["a0"] == 15000 and result["mu_t0"] == 10000
+    assert result["a1"] == 3000 * 4096 // 30000
+    assert result["k_i"] == 139810 // 220
+    swapped = logic.trim_result(point(first["densities"], 40000), point(second["densities"], 10000))
+    assert logic.signed16(swapped["a1"]) == -(3000 * 4096 // 30000)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_picks_the_window_best_at_both_points(order):
+    d1 = [0] * 5 + [16384 + order * 500, 16384 + order * 4000] + [32768] * 25
+    d2 = [0] * 5 + [16384 - order * 3000, 16384 + order * 100] + [32768] * 25
+    # window 5 is worst by 3000 and window 6 by 4000, so window 5 wins either way round
+    assert logic.trim_result(point(d1, 10000), point(d2, 40000))["phase_sel"] == 5
+    assert logic.trim_result(point(d2, 10000), point(d1, 40000))["phase_sel"] == 5
+
+
+@pytest.mark.parametrize("first, second", [
+    (point([0] * 16 + [5000] * 16, 10000), point([0] * 16 + [6000] * 16, 40000)),
+    (point([16384] * 32, 10000), point([16500] * 32, 11000))])
+def test_trim_result_fails_like_cal_fail(first, second):
+    with pytest.raises(ValueError):
+        logic.trim_result(first, second)
+
+
+def test_trim_counting_reaches_16_mhz_and_fails_out_of_range():
+    def cycles_at(f_of):
+        return lambda band, acc, window: int(f_of(band, acc) * window / 1e6)
+    f_of = lambda band, acc: 20e6 * 0.96 ** band * (1 + 0.2 * (acc / 65536 - 0.5))
+    band, acc, offset = logic.trim_band_and_code(cycles_at(f_of))
+    assert abs(offset) <= 64
+    assert f_of(band, acc) == pytest.approx(16e6, rel=1e-3)
+    with pytest.raises(ValueError):
+        logic.trim_band_and_code(cycles_at(lambda band, acc: 1.3 * f_of(31, acc)))
+
+
+def test_trim_window_density_legal_and_not():
+    # an illegal window is judged on two counts after the skipped one
+    assert logic.trim_window_density([0, 5000, 5003], 0) == (5001, 3)
+    counts = [0] + [16000 + k for k in range(16)] + [99999]
+    assert logic.trim_window_density(counts, 0) == ((16 * 16000 + 120) >> 4, 17)
+    # a fast check count lowers the density, a slow one raises it
+    assert logic.trim_window_density(counts, 10)[0] == 16007 - ((10 * 29491) >> 15)
+    assert logic.trim_window_density(counts, -10)[0] == 16007 + 9
+    assert logic.trim_window_density(counts, 10)[0] == 16007 - 8
+
+
+@pytest.mark.parametrize("counts", [[0, 16000], [0] + [16000] * 10])
+def test_trim_window_density_needs_its_counts(counts):
+    with pytest.raises(ValueError):
+        logic.trim_window_density(counts, 0)
+
+
+# figures
+
+@pytest.mark.parametrize("errors, worst", [((300, -500), 500), ((-500, 300), 500), ((-200, 700), 700)])
+def test_ferr_picks_the_largest_error_either_sign(errors, worst):
+    sweep = np.array([[0, 0, 0, 16e6 * (1 + e * 1e-6)] for e in errors])
+    assert model.ferr_ppm(sweep) == pytest.approx(worst, rel=1e-6)
+
+
+def test_ferr_rejects_empty_or_broken_sweeps():
+    with pytest.raises(ValueError):
+        model.ferr_ppm(np.zeros((0, 4)))
+    with pytest.raises(ValueError):
+        model.ferr_ppm(np.array([[0, 0, 0, float("nan")]]))
+
+
+@pytest.mark.parametrize("bottom, top, expected", [([100, 300], [200, 900], 100), ([300, 100], [900, 200], 100),
+                                                    ([400], [1000], 23)])
+def test_headroom_takes_the_nearer_end(bottom, top, expected):
+    assert model.headroom_pct(bottom, top) == pytest.approx(expected / 1023 * 100)
+
+
+def test_headroom_rejects_bad_ranges():
+    with pytest.raises(ValueError):
+        model.headroom_pct([500], [400])
+    with pytest.raises(ValueError):
+        model.headroom_pct([], [])
+
+
+def test_ferr_known_answer_with_a_linear_sensor():
+    # a sensor linear in temperature leaves only the curvature of ln R(T) against a line
+    params = nominal_params()
+    temps = list(np.linspace(-40, 85, 6))
+    params.sensor_temps, params.sensor_density = temps, [0.3 + 0.003 * (t - 27) for t in temps]
+    plant = Plant(params)
+    sweep = model.temperature_sweep(plant, model.trim(plant))
+    t = sweep[:, 0]
+    log_r = np.log(1 + 0.514e-3 * (t - 30) + 1.22e-6 * (t - 30) ** 2)
+    t1, t2 = model.TRIM_TEMPS
+    at = lambda x: np.interp(x, t, log_r) if x in t else math.log(1 + 0.514e-3 * (x - 30) + 1.22e-6 * (x - 30) ** 2)
+    line = at(t1) + (at(t2) - at(t1)) * (t - t1) / (t2 - t1)
+    expected = np.max(np.abs(log_r - line)) * 1e6
+    assert model.ferr_ppm(sweep) == pytest.approx(expected, rel=0.1, abs=30)
+
+
+def lock_trace(tau, n=120, start=0.01):
+    ends = np.arange(1, n + 1) * 64e-6
+    return ends, 16e6 * (1 + start * np.exp(-ends / tau))
+
+
+def test_lock_time_known_answer():
+    ends, means = lock_trace(0.5e-3)
+    expected = 0.5e-3 * math.log(0.01 / 200e-6)
+    assert model.lock_time(ends, means) == pytest.approx(expected, abs=64e-6)
+
+
+def test_lock_time_needs_a_settled_run():
+    with pytest.raises(ValueError):
+        model.lock_time(*lock_trace(5e-3))
+    with pytest.raises(ValueError):
+        model.lock_time(np.arange(5.0), np.full(5, 16e6))
+
+
+def test_update_weights_share_of_each_code():
+    weights = model.update_weights(0)
+    h = model.sinc3_weights()
+    assert weights.sum() == pytest.approx(1)
+    assert weights[1] == pytest.approx(h[:32].sum() / 32768)
+    assert weights[3] == pytest.approx(h[64:].sum() / 32768)
+    assert weights[2] == pytest.approx(h[32:64].sum() / 32768)
+    # 32 bits more delay ages every code by one update
+    assert list(model.update_weights(32)) == pytest.approx([0.0] + list(weights))
+
+
+@pytest.mark.parametrize("gain", [0.05, 0.12, 0.3])
+def test_bandwidth_of_a_first_order_loop(gain):
+    # code[n] = code[n-1] - g (code[n-1] - target) has |H|^2 = g^2 / (1 - 2 a cos w + a^2), a = 1 - g
+    a = 1 - gain
+    cos_w = (1 + a * a - 2 * gain * gain) / (2 * a)
+    expected = math.acos(cos_w) / (2 * math.pi) * 15625
+    assert model.bandwidth(gain, [0, 1], 15625) == pytest.approx(expected, rel=1e-3)
+
+
+def test_bandwidth_rises_with_delay_and_rejects_unstable_loops():
+    assert model.bandwidth(0.12, [0, 0, 1], 15625) > model.bandwidth(0.12, [0, 1], 15625)
+    with pytest.raises(ValueError):
+        model.bandwidth(1.5, [0, 0, 0, 1], 15625)
+    with pytest.raises(ValueError):
+        model.bandwidth(0.0, [0, 1], 15625)
+
+
+def test_step_response_agrees_with_the_linear_loop(plant):
+    k_i, preset = 640, 400
+    codes = model.step_response(plant, k_i, 16384, preset, 40, band=12, phase_sel=7,
+                                output="acc")
+    final = np.mean(codes[-8:])
+    assert final > preset + 40
+    gain = k_i / 2 * model.kmu(plant, 16e6, 7) * plant.kdco(12, int(final))
+    weights = model.update_weights()
+    code = lambda m: linear[m] if m >= 0 else float(preset)
+    linear = []
+    for m in range(40):
+        count = sum(w * code(m - i) for i, w in enumerate(weights) if i > 0)
+        linear.append(code(m - 1) - (gain * (count - final) if m >= 2 else 0.0))
+    linear = model.normalise(linear, preset, final)
+    ours = model.normalise(codes, preset, final)
+    assert np.max(np.abs(ours - linear)) < 0.03
+
+
+def test_step_response_outputs(plant):
+    codes = model.step_response(plant, 640, 16384, 400, 12, band=12, phase_sel=7)
+    freqs = model.step_response(plant, 640, 16384, 400, 12, band=12, phase_sel=7,
+                                output="frequency")
+    assert list(codes[:2]) == [400, 400] and codes[-1] > 420
+    assert freqs[0] == pytest.approx(plant.ck16_hz(12, 400), rel=1e-6)
+    with pytest.raises(ValueError):
+        model.step_response(plant, 640, 16384, 400, 12, output="phase")
+
+
+def test_normalise_needs_a_step():
+    assert list(model.normalise([1, 2, 3], 1, 3)) == [0, 0.5, 1]
+    with pytest.raises(ValueError):
+        model.normalise([1, 2], 2, 2)
+
+
+def test_report_prints_the_rows(plant, tmp_path, capsys):
+    batch = tmp_path / "batch.json"
+    batch.write_text(json.dumps({"generated_by": "test", "coefficients":
+                                 [float(c) for c in model.fit_batch(plant)]}))
+    model.report(plant, batch)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line and not line.startswith("#"))
+    for name in ["ferr_ppm", "ferr_batch_ppm", "lock_ms", "bw_hz", "fine_headroom_pct",
+                 "target_density_min", "target_density_max", "kdco_ppm"]:
+        assert math.isfinite(float(printed[name]))
+    assert float(printed["ferr_batch_ppm"]) < float(printed["ferr_ppm"])
+
+
+def test_sample_prints_only_the_trim_rows(tmp_path, capsys):
+    # a sample carries no drift, skew or recovery figures
+    params = nominal_params()
+    params.seed = 3
+    params.drift, params.skew_s = [], []
+    params.mod_recovery_bits = params.mod_reset_recovery_bits = float("nan")
+    batch = tmp_path / "batch.json"
+    batch.write_text(json.dumps({"coefficients": [0.0, 0.0]}))
+    model.report(params, batch)
+    lines = capsys.readouterr().out.splitlines()
+    names = {line.split(" = ")[0] for line in lines if " = " in line}
+    assert {"ferr_ppm", "ferr_batch_ppm"} <= names and "lock_ms" not in names
+    assert sum(line.startswith("# no ") for line in lines) == 3
+
+
+def test_report_needs_the_batch_file(plant, tmp_path):
+    with pytest.raises(ValueError):
+        model.report(plant, tmp_path / "none.json")
+    (tmp_path / "empty.json").write_text("{}")
+    with pytest.raises(ValueError):
+        model.report(plant, tmp_path / "empty.json")
+
+
+def test_tt_plant_file_runs_every_row(capsys):
+    plant = Plant.from_json(model.ROOT / "tests" / "cases" / "plant_tt.json")
+    model.report(plant)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line and not line.startswith("#"))
+    assert all(math.isfinite(float(v)) for v in printed.values())
+    assert 0.25 <= float(printed["target_density_min"]) <= float(printed["target_density_max"]) <= 0.75
+
+
+REPLICA_TB = """`timescale 1ns/1ps
+module replica_tb;
+  localparam int N = {n};
+  logic ck16 = 1'b0, rst_n = 1'b0, enable = 1'b0;
+  logic bit_valid = 1'b0, bit_q = 1'b0, bit_t = 1'b0;
+  logic [15:0] cnt, mu_t, target;
+  logic update, full, mu_valid, dither;
+  logic signed [16:0] error;
+  logic [9:0] fine;
+  logic bits [0:N-1];
+  logic tbits [0:N-1];
+  integer out;
+
+  decimator dec (.ck16, .rst_n, .clear(1'b0), .bit_valid, .bit_q, .cnt, .update, .full);
+  loop_filter lf (.ck16, .rst_n, .enable, .update, .full, .bit_strobe(bit_valid),
+                  .freeze(1'b0), .restore(1'b0), .cnt, .target(16'd{target}), .k_i(16'd{k_i}),
+                  .preset(16'd{preset}), .spread(10'sd0), .error, .fine, .dither);
+  tsense_decim ts (.ck16, .rst_n, .bit_valid, .bit_t, .mu_t, .mu_valid);
+  tcomp tc (.ck16, .rst_n, .a0(16'd{a0}), .a1(16'd{a1}), .mu_t0(16'd{mu_t0}), .mu_t,
+            .offset(16'sd0), .target);
+
+  always #31.25 ck16 = ~ck16;
+
+  initial begin
+    $readmemb("bits.mem", bits);
+    $readmemb("tbits.mem", tbits);
+    out = $fopen("replica.txt", "w");
+    repeat (3) @(posedge ck16);
+    rst_n <= 1'b1;
+    repeat (3) @(posedge ck16);
+    enable <= 1'b1;
+    for (int k = 0; k < N; k++) begin
+      repeat (31) @(posedge ck16);
+      bit_valid <= 1'b1;
+      bit_q <= bits[k];
+      bit_t <= tbits[k];
+      @(posedge ck16);
+      bit_valid <= 1'b0;
+      #1 $fdisplay(out, "d %0d", dither);
+    end
+    repeat (64) @(posedge ck16);
+    $fclose(out);
+    $finish;
+  end
+
+  always @(posedge ck16) begin
+    if (update) begin
+      repeat (20) @(posedge ck16);
+      $fdisplay(out, "u %0d %0d", cnt, lf.acc);
+    end
+  end
+
+  always @(posedge ck16) begin
+    if (bit_valid && ts.dump && ts.second) begin
+      repeat (40) @(posedge ck16);
+      $fdisplay(out, "m %0d %0d", mu_t, target);
+    end
+  end
+endmodule
+"""
+
+
+def test_replica_matches_the_rtl(tmp_path):
+    import subprocess
+    rng = np.random.default_rng(11)
+    n = 1024 + 4096 + 64
+    density = 0.5 + 0.3 * np.sin(np.arange(n) / 400)
+    bits = (rng.random(n) < density).astype(int)
+    tbits = (rng.random(n) < 0.37).astype(int)
+    setting = dict(n=n, target=15000, k_i=3000, preset=600 * 64 + 17, a0=15000,
+                   a1=(-517) & 0xFFFF, mu_t0=30000)
+    (tmp_path / "bits.mem").write_text("\n".join(map(str, bits)) + "\n")
+    (tmp_path / "tbits.mem").write_text("\n".join(map(str, tbits)) + "\n")
+    (tmp_path / "replica_tb.sv").write_text(REPLICA_TB.format(**setting))
+    rtl = [str(model.ROOT / "rtl" / f"{name}.sv")
+           for name in ["decimator", "loop_filter", "tsense_decim", "tcomp"]]
+    subprocess.run(["iverilog", "-g2012", "-o", "replica.vvp", "replica_tb.sv"] + rtl,
+                   cwd=tmp_path, check=True)
+    subprocess.run(["vvp", "-n", "replica.vvp"], cwd=tmp_path, check=True, capture_output=True)
+    lines = [line.split() for line in (tmp_path / "replica.txt").read_text().splitlines()]
+    rtl_dither = [int(x[1]) for x in lines if x[0] == "d"]
+    rtl_updates = [(int(x[1]), int(x[2])) for x in lines if x[0] == "u"]
+    rtl_readings = [(int(x[1]), int(x[2])) for x in lines if x[0] == "m"]
+
+    decimator, loop, tsense = logic.Decimator(), logic.LoopFilter(setting["preset"]), logic.TsenseDecim()
+    dither, updates, readings = [], [], []
+    for bit, tbit in zip(bits, tbits):
+        dither.append(loop.strobe())
+        cnt = decimator.push(int(bit))
+        if cnt is not None:
+            loop.update(cnt, setting["target"], setting["k_i"], decimator.full)
+            updates.append((cnt, loop.acc))
+        reading = tsense.push(int(tbit))
+        if reading is not None:
+            readings.append((reading, logic.tcomp(setting["a0"], setting["a1"],
+                                                  setting["mu_t0"], reading)))
+    assert len(rtl_updates) == n // 32 and len(rtl_readings) == 2
+    assert rtl_dither == dither
+    assert rtl_updates == updates
+    assert rtl_readings == readings
+    # the run must reach the clamps and both signs of the error to mean anything
+    accs = [acc for _, acc in updates]
+    assert min(accs) == 0 and max(accs) == logic.ACC_MAX or len(set(accs)) > 50
+
+
+SEARCH_TB = """`timescale 1ns/1ps
+module search_tb;
+  localparam int N = {n};
+  logic ck16 = 1'b0, rst_n = 1'b0, start = 1'b0, active = 1'b0, clear = 1'b0;
+  logic bit_valid = 1'b0, bit_q = 1'b0;
+  logic [4:0] band;
+  logic change, done, stuck, freeze, restore, holdover, update, full;
+  logic [15:0] cnt;
+  logic bits [0:N-1];
+  int restores, dones, stucks, out;
+
+  decimator dec (.ck16, .rst_n, .clear, .bit_valid, .bit_q, .cnt, .update, .full);
+  band_search search (.ck16, .rst_n, .start, .bit_valid, .bit_q, .target(16'd{target}),
+                      .band, .change, .done, .stuck);
+  holdover hold (.ck16, .rst_n, .active, .clear, .bit_valid, .bit_q, .update,
+                 .stuck_search(stuck), .retry(1'b0), .freeze, .restore, .holdover);
+
+  always #31.25 ck16 = ~ck16;
+
+  always @(posedge ck16) begin
+    clear <= change;
+    if (restore) restores <= restores + 1;
+    if (done) dones <= dones + 1;
+    if (stuck) stucks <= stucks + 1;
+  end
+
+  initial begin
+    $readmemb("bits.mem", bits);
+    out = $fopen("search.txt", "w");
+    restores = 0; dones = 0; stucks = 0;
+    repeat (3) @(posedge ck16);
+    rst_n <= 1'b1;
+    for (int k = 0; k < N; k++) begin
+      repeat (20) @(posedge ck16);
+      if (k == {start}) start <= 1'b1;
+      if (k == {active}) active <= 1'b1;
+      @(posedge ck16);
+      start <= 1'b0;
+      repeat (10) @(posedge ck16);
+      bit_valid <= 1'b1;
+      bit_q <= bits[k];
+      @(posedge ck16);
+      bit_valid <= 1'b0;
+      repeat (25) @(posedge ck16);
+      $fdisplay(out, "%0d %0d %0d %0d %0d %0d %0d", band, freeze, holdover, restores, dones,
+                stucks, hold.run);
+    end
+    $fclose(out);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_search_and_holdover_match_the_rtl(tmp_path):
+    import subprocess
+    rng = np.random.default_rng(5)
+    n, start, active = 1600, 10, 400
+    density = np.where(np.arange(n) < 90, 0.2, 0.62)
+    bits = (rng.random(n) < density).astype(int)
+    bits[700:790] = 1
+    bits[1000:1030] = 0
+    setting = dict(n=n, target=15000, start=start, active=active)
+    (tmp_path / "bits.mem").write_text("\n".join(map(str, bits)) + "\n")
+    (tmp_path / "search_tb.sv").write_text(SEARCH_TB.format(**setting))
+    rtl = [str(model.ROOT / "rtl" / f"{name}.sv") for name in ["decimator", "band_search", "holdover"]]
+    subprocess.run(["iverilog", "-g2012", "-o", "search.vvp", "search_tb.sv"] + rtl,
+                   cwd=tmp_path, check=True)
+    subprocess.run(["vvp", "-n", "search.vvp"], cwd=tmp_path, check=True, capture_output=True)
+    rtl_rows = [[int(x) for x in line.split()]
+                for line in (tmp_path / "search.txt").read_text().splitlines()]
+
+    decimator, search, holdover = logic.Decimator(), logic.BandSearch(), logic.Holdover()
+    rows, restores, dones, stucks = [], 0, 0, 0
+    for k, bit in enumerate(bits):
+        if k == start:
+            search.start()
+            decimator.clear()
+            holdover.clear()
+        changed = search.push(int(bit), setting["target"])
+        update = decimator.push(int(bit)) is not None
+        restores += holdover.push(int(bit), k >= active, update, search.stuck)
+        dones += search.done
+        stucks += search.stuck
+        if changed:
+            decimator.clear()
+            holdover.clear()
+        rows.append([search.band, int(holdover.freeze), int(holdover.holdover), restores, dones,
+                     stucks, holdover.run])
+    assert len(rtl_rows) == n
+    assert rtl_rows == rows
+    # the case must pass through a finished search, a freeze, a holdover and a release
+    assert rows[-1][4] == 1 and rows[-1][3] >= 1 and any(r[2] for r in rows) and not rows[-1][1]
+
+
+TOP_TB = """`timescale 1ns/1ps
+module top_tb;
+  localparam int N = {n};
+  logic ck16 = 1'b0, rst_n = 1'b0, d32 = 1'b0, bit_wb = 1'b0, bit_t = 1'b0;
+  logic bus_sel = 1'b0, bus_we = 1'b0;
+  logic [3:0] bus_addr = 4'h0;
+  logic [15:0] bus_wdata = 16'h0, bus_rdata;
+  logic [4:0] band;
+  logic [9:0] fine;
+  logic dither, demod_pre, cmp_ck, int_rst, bias_en, out_en, div_rst_n, locked, holdover, cal_fail;
+  logic bits [0:N-1];
+  logic tbits [0:N-1];
+  logic [4:0] divider = 5'd0;
+  logic ready = 1'b0;
+  int k = 0, resets = 0, strobes = 0, out;
+
+  illorc_logic dut (.ck16, .rst_n, .ref_clk(1'b0), .d32, .bit_wb, .bit_t, .bus_sel, .bus_we,
+                    .bus_addr, .bus_wdata, .band, .fine, .dither, .demod_pre, .cmp_ck, .int_rst,
+                    .bias_en, .out_en, .div_rst_n, .locked, .holdover, .cal_fail, .bus_rdata);
+
+  always #31.25 ck16 = ~ck16;
+
+  always @(posedge ck16) begin
+    divider <= divider + 5'd1;
+    d32 <= divider >= 5'd16;
+    if (int_rst && !dut.int_rst_count) resets <= resets + 1;
+    if (dut.bit_valid) strobes <= strobes + 1;
+  end
+
+  task automatic write(input logic [3:0] addr, input logic [15:0] data);
+    @(posedge ck16);
+    bus_sel <= 1'b1; bus_we <= 1'b1; bus_addr <= addr; bus_wdata <= data;
+    @(posedge ck16);
+    bus_sel <= 1'b0; bus_we <= 1'b0;
+  endtask
+
+  initial begin
+    $readmemb("bits.mem", bits);
+    $readmemb("tbits.mem", tbits);
+    out = $fopen("top.txt", "w");
+    repeat (3) @(posedge ck16);
+    rst_n <= 1'b1;
+    repeat (4) @(posedge ck16);
+    write(4'h3, 16'd{phase_sel});
+    write(4'h5, 16'd{k_i});
+    write(4'h6, 16'd{a0});
+    write(4'h7, 16'd{a1});
+    write(4'h8, 16'd{mu_t0});
+    write(4'h9, 16'h0004);
+    // the strobes settle to one in 32 cycles once d32 has been seen to rise
+    repeat (100) @(posedge ck16);
+    ready <= 1'b1;
+  end
+
+  // new input bits well away from the sampling edge, one line after each bit strobe
+  always @(posedge ck16) begin
+    if (ready && dut.bit_valid && k < N) begin
+      repeat (24) @(posedge ck16);
+      $fdisplay(out, "%0d %0d %0d %0d %0d", strobes - 1, band, fine, dut.loop_filter_0.dither,
+                resets);
+      bit_wb <= bits[k];
+      bit_t <= tbits[k];
+      k = k + 1;
+      if (k == N) begin
+        $fclose(out);
+        $finish;
+      end
+    end
+  end
+endmodule
+"""
+
+
+def test_logic_replica_matches_the_rtl_top(tmp_path):
+    import subprocess
+    rng = np.random.default_rng(17)
+    n = 1024 + 5 * 64 + 32 * 24
+    density = np.where(np.arange(n) < 1024 + 100, 0.2, 0.55)
+    bits = (rng.random(n) < density).astype(int)
+    tbits = (rng.random(n) < 0.4).astype(int)
+    setting = dict(n=n, phase_sel=7, k_i=700, a0=16000, a1=300, mu_t0=20000)
+    (tmp_path / "bits.mem").write_text("\n".join(map(str, bits)) + "\n")
+    (tmp_path / "tbits.mem").write_text("\n".join(map(str, tbits)) + "\n")
+    (tmp_path / "top_tb.sv").write_text(TOP_TB.format(**setting))
+    rtl = sorted(str(path) for path in (model.ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", "top.vvp", "top_tb.sv"] + rtl,
+                   cwd=tmp_path, check=True, capture_output=True)
+    subprocess.run(["vvp", "-n", "top.vvp"], cwd=tmp_path, check=True, capture_output=True)
+    rtl_rows = [[int(x) for x in line.split()]
+                for line in (tmp_path / "top.txt").read_text().splitlines()]
+    assert len(rtl_rows) == n and rtl_rows[0][0] < 8
+    assert [r[0] for r in rtl_rows] == list(range(rtl_rows[0][0], rtl_rows[0][0] + n))
+
+    chip = logic.Logic(setting["phase_sel"], setting["k_i"], setting["a0"], setting["a1"],
+                       setting["mu_t0"])
+    rows, resets = {}, 0
+    # strobes up to the first logged one sample the level held from reset
+    skipped = rtl_rows[0][0] + 1
+    inputs = [(0, 0)] * skipped + list(zip(bits, tbits))[:n - 1]
+    for index, (bit, tbit) in enumerate(inputs):
+        dither = chip.step(int(bit), int(tbit))
+        resets += chip.int_rst
+        rows[index] = [index, chip.band, chip.fine, dither, resets]
+    mismatch = [(r, rows[r[0]]) for r in rtl_rows if r != rows[r[0]]]
+    assert not mismatch, f"first mismatch, rtl against replica: {mismatch[0]}"
+    rows = list(rows.values())
+    assert rows[-1][4] == 6 and len({r[2] for r in rows}) > 3
