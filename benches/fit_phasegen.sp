@@ -1,16 +1,16 @@
 phasegen drive-to-demodulation skew and drive resistance over temperature and supply
 .param tck=62.5n
 
-* ck16, d32 and demod_pre through kit buffers; d32 and demod_pre are high for edges 3 and 4
+* ck16, d32 and demod_pre through kit buffers; d32 and demod_pre are high for edges 2 and 3
 vdd vdd 0 {vdd}
 vdd_pg vdd_pg 0 {vdd}
 vck ck_src 0 pulse(0 {vdd} {0.5*tck} 150p 150p {0.5*tck-150p} {tck})
 xck ck_src 0 0 vdd vdd ck16 sky130_fd_sc_hd__buf_2
 cw_ck16_other ck16 0 25f
-vd32 d32_src 0 pwl(0 0 {2.75*tck} 0 {2.75*tck+150p} {vdd} {4.75*tck} {vdd} {4.75*tck+150p} 0)
+vd32 d32_src 0 pwl(0 0 {1.75*tck} 0 {1.75*tck+150p} {vdd} {3.75*tck} {vdd} {3.75*tck+150p} 0)
 xd32 d32_src 0 0 vdd vdd d32 sky130_fd_sc_hd__buf_2
 c_d32_other d32 0 15f
-vdm dm_src 0 pwl(0 0 {2.75*tck} 0 {2.75*tck+150p} {vdd} {4.75*tck} {vdd} {4.75*tck+150p} 0)
+vdm dm_src 0 pwl(0 0 {1.75*tck} 0 {1.75*tck+150p} {vdd} {3.75*tck} {vdd} {3.75*tck+150p} 0)
 xdm dm_src 0 0 vdd vdd demod_pre sky130_fd_sc_hd__buf_2
 
 xdut ck16 d32 demod_pre drive_p drive_n demod demod_n vdd_pg 0 phasegen
@@ -56,9 +56,9 @@ while k < count
   alter vdd_pg dc = $&supply
   let half = supply / 2
   alter vcm dc = $&half
-  let tstop = 6 * 62.5n
+  let tstop = 5 * 62.5n
   tran 50p $&tstop 0 200p
-  let t_from = 2.5 * 62.5n
+  let t_from = 1.5 * 62.5n
   meas tran dp_rise when v(drive_p)=$&half rise=1 td=$&t_from
   meas tran dn_fall when v(drive_n)=$&half fall=1 td=$&t_from
   meas tran dm_rise when v(demod)=$&half rise=1 td=$&t_from

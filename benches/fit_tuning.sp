@@ -67,10 +67,11 @@ compose bands values 0 31 16
 compose codes values 1023 0 512
 
 * Sources are altered rather than the circuit reset, because a reset costs as much as a
-* short point. A point runs for 3.5 periods of its guess at 40 steps a period and is
-* measured over its last two, which start-up leaves within 0.1%. It is repeated when the
-* guess was more than 8% off, because the step and the period count then no longer hold,
-* and run longer when its last period differs from the one before by more than 0.3%.
+* short point. A point runs for 3 periods of its guess at 40 steps a period and is
+* measured over its last two whole periods, which start-up leaves within 0.1%. It is
+* repeated when the guess was more than 8% off, because the step and the period count
+* then no longer hold, and run longer when its last period differs from the one before by
+* more than 0.3%.
 let k = 0
 while k < count
   let celsius = temps[k]
@@ -113,7 +114,7 @@ while k < count
   alter vf1 dc = $&level
   let level = supply * (1 - c + 2 * floor(c / 2))
   alter vf0 dc = $&level
-  let length_factor = 3.5
+  let length_factor = 3
   let tries = 0
   let done = 0
   while done = 0

@@ -109,6 +109,7 @@ let noise_code = 0
 let noise_f_mhz = 0
 
 * band search: both ends, a guess linear in period, then its neighbour
+* an end band that misses 16 MHz at mid code is kept, and the fine code reaches for it
 let probe = 4
 if preset = 0
   let probe = 0
@@ -129,6 +130,12 @@ while probe < 4
     else
       let band = bsel - 1
     end
+    if band < 0
+      break
+    end
+    if band > 31
+      break
+    end
   end
   alterparam band = $&band
   alterparam code = 512
@@ -147,16 +154,18 @@ while probe < 4
   echo probe band $&band freq $&freq
   if probe = 0
     let flow = freq
+    let bsel = 0
+    let fsel = freq
+    if flow < ftarget
+      break
+    end
   end
   if probe = 1
     let fhigh = freq
-    if flow < ftarget
-      echo error: band 0 at mid code is below 16 MHz
-      quit 1
-    end
+    let bsel = 31
+    let fsel = freq
     if fhigh > ftarget
-      echo error: band 31 at mid code is above 16 MHz
-      quit 1
+      break
     end
   end
   if probe = 2
@@ -218,6 +227,10 @@ if tlast < 0
 end
 let tper = (tlast - tfirst) / 3
 let noise_f_mhz = 1e-6 / tper
+if abs(ln(tper * ftarget)) > 0.03
+  echo error: 16 MHz is out of the oscillator's reach at this corner
+  quit 1
+end
 print noise_band noise_code noise_f_mhz
 
 * kicked run, 200 steps a cycle

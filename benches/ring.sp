@@ -83,11 +83,12 @@ set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
 * code list
 set codes = ( 0 512 1023 )
 
-* A point runs 5.5 periods of its guess at 60 steps a guessed period and is measured from
-* the second rise over an even number of periods, because band 0 alternates its period by
-* up to 0.1% at ss. The guess is the same code one band up, else the previous
-* point. A point is rerun with its own period when it gave fewer than five rises or when
-* the guess was over 20% long, which would leave fewer than 50 steps a cycle.
+* A point runs 5 periods of its guess at 55 steps a guessed period and is measured on the
+* stage node n1 from its second rise to the one before its last. ck16's 0.2 ns edges fall
+* between time points, which scattered single periods there by up to 0.8%. The guess is
+* the same code one band up, else the previous point. A point is rerun with its own period
+* when it gave fewer than five rises or when the guess was over 10% long, which would leave
+* fewer than 50 steps a cycle.
 foreach b $bands
   let j = 0
   foreach c $codes
@@ -103,22 +104,22 @@ foreach b $bands
     let tries = 0
     let done = 0
     while done = 0
-      let tstop = 5.5 * tguess
-      let tmax = tguess / 60
+      let tstop = 5 * tguess
+      let tmax = tguess / 55
       reset
       tran $&tmax $&tstop 0 $&tmax
-      let high = v(ck16) gt 0.9
+      let high = v(xring.n1) gt 0.9
       let last = length(high) - 1
       let before = last - 1
       let rises = mean((high[1,$&last] - high[0,$&before]) gt 0) * last
       let tries = tries + 1
       if rises > 4.5
-        let lastrise = 2 + 2 * floor((rises - 3) / 2)
-        meas tran tfirst when v(ck16)=0.9 rise=2
-        meas tran tlast when v(ck16)=0.9 rise=$&lastrise
+        let lastrise = rises - 1
+        meas tran tfirst when v(xring.n1)=0.9 rise=2
+        meas tran tlast when v(xring.n1)=0.9 rise=$&lastrise
         let tper = (tlast - tfirst) / (lastrise - 2)
         let done = 1
-        if tguess > 1.2 * tper
+        if tguess > 1.1 * tper
           let done = 0
           let tguess = 1.02 * tper
         end
@@ -191,7 +192,8 @@ if span < 1e9
   print dco_span_min_pct
 end
 
-* fine lsb and supply currents at codes 448 and 576 in the band nearest 16 MHz
+* fine lsb and supply currents at codes 448 and 576 in the band nearest 16 MHz, each over
+* about 20 periods
 if vecmax(f512) > 0
   let b16 = 0
   let best = 1e9
@@ -213,27 +215,27 @@ if vecmax(f512) > 0
     let tries = 0
     let done = 0
     while done = 0
-      let tstop = 5.5 * tguess
-      let tmax = tguess / 60
+      let tstop = 21.5 * tguess
+      let tmax = tguess / 55
       reset
       tran $&tmax $&tstop 0 $&tmax
-      let high = v(ck16) gt 0.9
+      let high = v(xring.n1) gt 0.9
       let last = length(high) - 1
       let before = last - 1
       let rises = mean((high[1,$&last] - high[0,$&before]) gt 0) * last
       let tries = tries + 1
-      if rises > 4.5
-        let lastrise = 2 + 2 * floor((rises - 3) / 2)
-        meas tran tfirst when v(ck16)=0.9 rise=2
-        meas tran tlast when v(ck16)=0.9 rise=$&lastrise
+      if rises > 20.5
+        let lastrise = rises - 1
+        meas tran tfirst when v(xring.n1)=0.9 rise=2
+        meas tran tlast when v(xring.n1)=0.9 rise=$&lastrise
         let tper = (tlast - tfirst) / (lastrise - 2)
         let done = 1
-        if tguess > 1.2 * tper
+        if tguess > 1.1 * tper
           let done = 0
           let tguess = 1.02 * tper
         end
       else
-        let tguess = tguess * 6 / (rises + 0.5)
+        let tguess = tguess * 22 / (rises + 0.5)
       end
       if tries > 4 and done = 0
         echo error: no steady oscillation at band $bandmid code $c

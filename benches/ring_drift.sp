@@ -71,15 +71,16 @@ xckinv ck16 0 0 vdd vdd cknot sky130_fd_sc_hd__inv_1
 
 .options method=trap klu
 .control
-* 50 steps a cycle at 23 MHz, above the band at the fast corner
+* 50 steps a cycle at 23 MHz, above the band at the fast corner, and crossings on the
+* stage node n1 because ck16's edges are shorter than a step
 set temps = ( -40 27 85 )
 foreach t $temps
   reset
   option temp = $t
   tran 0.85n 0.6u 0 0.85n
-  meas tran tfirst when v(ck16)=0.9 rise=2
-  meas tran tsecond when v(ck16)=0.9 rise=3
-  meas tran tlast when v(ck16)=0.9 rise=last
+  meas tran tfirst when v(xring.n1)=0.9 rise=2
+  meas tran tsecond when v(xring.n1)=0.9 rise=3
+  meas tran tlast when v(xring.n1)=0.9 rise=last
   let periods = floor((tlast - tfirst) / (tsecond - tfirst) + 0.5)
   let freq = periods / (tlast - tfirst)
   if $t = -40

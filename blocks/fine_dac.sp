@@ -46,7 +46,7 @@ xsd sum dither dd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xtd dum dither_n dd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * 2-bit thermometer predecode, h from fine9 and fine8, l from fine7 and fine6
-xh1p1 h1x fine9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xh1p1 h1x fine9 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ min size: static between code updates
 xh1p2 h1_n fine8 h1x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xh1n1 h1_n fine9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xh1n2 h1_n fine8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -78,7 +78,7 @@ xl3in l3 l3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * segments of 64 units, segment 4q + r on when fine[9:6] >= 4q + r
 * each steering network is the segment's decode, so the segments need no gates of their own
 xg1 g1 idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 64 units in one device, mismatch scaled by mult
-xg1s1 sum h1 g1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xg1s1 sum h1 g1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min switch, 1.3 ua at most
 xg1s2 sum l1 g1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xg1t1 g1x h1_n g1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xg1t2 dum l1_n g1x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -171,6 +171,9 @@ def main(argv=None):
         figures = dac_report(folder, figures)
     elif args.bench == "dither":
         figures = dither_report(folder, figures)
+    else:
+        figures = {name: value for name, value in figures.items()
+                   if name.startswith(("dco_", "ring_"))}
     if not figures:
         raise spice.SimulationError(f"the {args.bench} bench printed no figures")
     for name, value in figures.items():

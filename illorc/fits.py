@@ -380,11 +380,11 @@ def window_error(bridge_phase, phase_sel):
     return -bridge_phase - ((phase_sel + 1) * WINDOW_RAD - np.pi / 2)
 
 
-def frame_samples(t, cmp_ck, bit, int1, int2, vdd, lead):
+def frame_samples(t, cmp_ck, bit, int1, int2, vdd, delay):
     """Decision, int1 and int2 of every frame, from the cmp_ck rises.
 
     The bit is read half a ck16 cycle after cmp_ck rises, and the states just before the
-    earliest window edge, lead seconds after cmp_ck, so a frame's state change follows
+    earliest window edge, delay seconds after cmp_ck, so a frame's state change follows
     from that frame's decision alone.
     """
     t, cmp_ck = waves._waveform(t, cmp_ck, "cmp_ck")
@@ -394,7 +394,7 @@ def frame_samples(t, cmp_ck, bit, int1, int2, vdd, lead):
     if rises.size < 4:
         raise spice.SimulationError(f"{rises.size} cmp_ck rises, at least 4 are needed")
     cycle = float(np.median(np.diff(rises))) / 32
-    state_at = rises + lead - 2e-9
+    state_at = rises + delay - 2e-9
     keep = state_at <= t[-1]
     bits = (np.interp(rises[keep] + 0.5 * cycle, t, bit) >= 0.5 * vdd).astype(int)
     return (rises[keep], bits, np.interp(state_at[keep], t, int1),
@@ -436,6 +436,17 @@ def recovery_frames(state, settled=ENVELOPE_FRAMES):
     return int(outside[-1] + 1) if outside.size else 0
 
 
+def saturation_hold(bits, saturated):
+    """Frames after the input returns until the first bit that differs from the saturated one."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)) or saturated not in (0, 1):
+        raise spice.SimulationError("the bits after the saturation are garbled")
+    differ = np.flatnonzero(bits != saturated)
+    if differ.size == 0:
+        raise spice.SimulationError(f"the modulator never left saturation in {bits.size} frames")
+    return int(differ[0])
+
+
 def modulator_fit(frames, n_a, n_s, step_rad, error_mid, n_pre=1):
     """Gain, offset and recoveries from the frames of the reset, saturation and step run.
 
@@ -446,8 +457,11 @@ def modulator_fit(frames, n_a, n_s, step_rad, error_mid, n_pre=1):
     bits, int1, int2 = (np.asarray(x, dtype=float) for x in frames)
     if bits.size < n_a + n_s + 2 * ENVELOPE_FRAMES:
         raise spice.SimulationError(f"the modulator run gave {bits.size} frames")
+    saturated = bits[n_a + 2:n_a + n_s]
+    if saturated.size == 0 or saturated.min() != saturated.max():
+        raise spice.SimulationError(f"the modulator did not saturate: {saturated}")
     reset_recovery = recovery_frames(int2[n_pre - 1:n_a])
-    recovery = recovery_frames(int2[n_a + n_s:])
+    recovery = saturation_hold(bits[n_a + n_s:], int(saturated[-1]))
     start_a = n_pre - 1 + max(reset_recovery, SETTLE_FRAMES)
     start_b = n_a + n_s + max(recovery, SETTLE_FRAMES)
     early = balance_density(bits[start_a:n_a], int1[start_a:n_a])
@@ -546,7 +560,7 @@ def measure(settings, seed=None):
         band = lock_band(table, F_OUT)
         span = [table[(band, c)] for c in RANGE_CODES]
         code_lock = code_for(np.array(RANGE_CODES, float), np.array(span), F_OUT)
-        # the ends are run again so that the curve comes from one session
+        # the ends are run again so that the whole curve comes from one ngspice run
         codes = fine_codes(code_lock)
         code = min(codes, key=lambda c: abs(c - code_lock))
         points = [(temp, vdd, band, c) for c in codes]
@@ -588,7 +602,10 @@ def model():
     figures = range_figures(params)
     note(f"block analyses at {settings[0]}, {settings[1]} V, {settings[2]} C"
          + (f", mismatch seed {params.seed}" if params.seed is not None else ""))
-    for key in ["dco_fmin_mhz", "dco_fmax_mhz", "dco_overlap_pct", "dco_step_max_pct"]:
+    # a mismatch sample judges the overlap alone, so the other range rows stay at the corners
+    keys = ["dco_overlap_pct"] if params.seed is not None else [
+        "dco_fmin_mhz", "dco_fmax_mhz", "dco_overlap_pct", "dco_step_max_pct"]
+    for key in keys:
         say(key, figures[key])
     for part, seconds in params.cpu_s.items():
         say(f"fit_{part}_cpu_s", seconds, "{:.1f}")

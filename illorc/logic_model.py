@@ -240,6 +240,7 @@ class Holdover:
         self.holdover = False
         self.long_run = False
         self.quiet = 0
+        self.freeze_seen = False
 
     def clear(self):
         self.run = 0
@@ -273,9 +274,12 @@ class Holdover:
                 quiet_reset = self.long_run or self.run >= FREEZE_RUN or not self.freeze
                 self.long_run = self.run >= FREEZE_RUN
                 self.quiet = 0 if quiet_reset else self.quiet + 1
-            if self.freeze and self.quiet == QUIET_UPDATES:
-                self.freeze = self.holdover = False
-                self.quiet = 0
+
+        # the release lands one cycle after the eighth quiet update, which lock_detect sees frozen
+        self.freeze_seen = self.freeze
+        if active and not stuck_search and self.freeze and self.quiet == QUIET_UPDATES:
+            self.freeze = self.holdover = False
+            self.quiet = 0
         return restore
 
 
@@ -287,9 +291,12 @@ class LockDetect:
         self.locked = False
 
     def update(self, cnt, target, active):
+        """One bit; cnt is None where the bit ends no window.  Inactive clears at once."""
         if not active:
             self.under = self.over = 0
             self.locked = False
+            return self.locked
+        if cnt is None:
             return self.locked
         if abs(int(cnt) - int(target)) < LOCK_THRESHOLD:
             self.over = 0
@@ -381,7 +388,7 @@ class Logic:
 
         # band search, decimator, holdover and loop filter on this bit
         searching = self.state == "search"
-        changed = searching and self.search.push(bit_wb, self.target)
+        changed = self.search.push(bit_wb, self.target)
         cnt = self.decimator.push(bit_wb)
         update = cnt is not None
         restore = self.holdover.push(bit_wb, self.loop_en, update, self.search.stuck, self.retry)
@@ -392,9 +399,8 @@ class Logic:
         elif update:
             self.filter.update(cnt, self.target, self.k_i, self.decimator.full,
                                self.holdover.freeze)
-        if update:
-            self.lock.update(cnt, self.target,
-                             self.loop_en and self.decimator.full and not self.holdover.freeze)
+        self.lock.update(cnt, self.target,
+                         self.loop_en and self.decimator.full and not self.holdover.freeze_seen)
         if changed:
             self._change_band(self.search.band)
             if self.search.done:

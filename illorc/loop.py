@@ -29,16 +29,15 @@ PATH_STRIDE = 8
 # the bridge phase at 500 kHz is about -0.5, -10.8 and +11.0 degrees at tt, slow and fast,
 # about one 11.25 degree step apart
 PHASE_SEL = {"tt": 7, "slow": 8, "fast": 6}
-OPEN_UPDATES = 8
-OPEN_AVERAGED = 5
+OPEN_UPDATES = 12
+OPEN_AVERAGED = 9
 SETTLE_UPDATES = 44
 LOCK_UPDATES = 4
 
-# transistor reference cycles: a code step after the seventh, judged against a settling twin
-LEAD_CYCLES = 1
+# transistor reference cycles judged against a settling twin, then a code step for the sign
 REFERENCE_CYCLES = 10
-STEP_AFTER = 7
-STEP_CODES = 16
+STEP_CYCLES = 2
+STEP_CODES = 320
 CHARGE_TOLERANCE_PPM = 100
 BRIDGE_INNER = ["ns_p", "ns_n", "mid_p", "mid_n"]
 SETTLE_NETS = ["drive_p", "drive_n", "demod", "demod_n", "vg_p", "vg_n", "ota_p", "ota_n",
@@ -375,14 +374,13 @@ def first_after(t, signal, level, after, edge="fall"):
     return float(times[0])
 
 
-def step_shift(steps, windows, window, rises, t_step):
-    """Mean step of the cycles after t_step less that before it, with the window part removed."""
-    plain = steps - window * windows
-    before = rises[1:] <= t_step
-    after = rises[:-1] >= t_step + DRIVE / 4
-    if not before.any() or not after.any():
-        raise spice.SimulationError("the code step does not fall inside the reference cycles")
-    return float(plain[after].mean() - plain[before].mean())
+def step_shift(steps, windows, window, before):
+    """Mean step of the cycles after the first `before` less that of those, with the window part removed."""
+    steps = np.asarray(steps, float)
+    if not 0 < before < steps.size:
+        raise spice.SimulationError(f"{steps.size} cycles cannot be split after {before}")
+    plain = steps - window * np.asarray(windows, float)
+    return float(plain[before:].mean() - plain[:before].mean())
 
 
 # model agreement
@@ -452,12 +450,12 @@ def step_mismatch(params, k_i, target, code_start, band, phase_sel, codes):
 
 # bench loop
 
-def loop(settle_only=False, dither=True, mid_step=False):
-    """Bench loop at the corner; the options serve the records of the LSB dither.
+def loop(settle_only=False, dither=True, mid_step=False, check_only=False):
+    """Bench loop at the corner; the options serve runs kept out of CI.
 
     dither=False runs the settling run with the oscillator deaf to the dither cell,
-    and mid_step=True scales the oscillator fit so that 16 MHz falls in the middle
-    of a code step.
+    mid_step=True scales the oscillator fit so that 16 MHz falls in the middle of a
+    code step, and check_only=True runs the transistor check without the settling run.
     """
     name, vdd, temp = spice.corner_settings()
     cpu = {}
@@ -513,6 +511,11 @@ def loop(settle_only=False, dither=True, mid_step=False):
     say("loop_target_density", target / SINC_FULL)
     say("loop_open_drift_ppm", 1e6 * drift / KMU)
 
+    if check_only:
+        agree = reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu)
+        say("loop_check_agrees", int(agree))
+        return
+
     # settling run from the preset, PRESET_STEP codes slow
     presets = dict(band=band, code=osc["code_preset"], phase_sel=phase_sel, target=target, k_i=k_i)
     folder, path = settle_deck("loop_settle", clock, dco, start, presets,
@@ -536,60 +539,77 @@ def loop(settle_only=False, dither=True, mid_step=False):
         model_agreement(settle_state, cpu)
         return
 
-    # ten reference cycles on transistors and their settling twin
-    code = int(round(code_lock))
-    step_code = code + STEP_CODES
-    step_presets = dict(band=band, code=code, phase_sel=phase_sel, target=target, k_i=k_i,
-                        step_after=LEAD_CYCLES + STEP_AFTER + 1, step_code=step_code)
-    t_stop = 3e-6 + (LEAD_CYCLES + REFERENCE_CYCLES + 1) * DRIVE
-    folder, path = transistor_deck("loop_transistor", step_presets, start, t_stop, vdd)
+    agree = reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu)
+    say("loop_check_agrees", int(agree))
+    if agree:
+        say("lock_ppm", abs(lock_ppm))
+    else:
+        note("the transistor cycles disagree with the settling twin, so lock_ppm is withheld")
+    model_agreement(settle_state, cpu)
+
+
+def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
+    """Ten reference cycles on transistors against their settling twin, then a code step.
+
+    Both decks start from the same operating point and reset the modulator at the
+    same point of the drive period. The twin's oscillator runs at the frequencies
+    that the transistor ring gave before and after the step, so the two differ only
+    in the divider, retiming and ring. Returns whether they agree.
+    """
+    band, dco = osc["band"], (osc["codes"], osc["freqs"])
+    code = int(round(osc["code_lock"]))
+    step = STEP_CODES if code + STEP_CODES <= 1023 else -STEP_CODES
+    presets = dict(band=band, code=code, phase_sel=phase_sel, target=target, k_i=k_i,
+                   step_after=REFERENCE_CYCLES + 1, step_code=code + step)
+    cycles_all = REFERENCE_CYCLES + STEP_CYCLES
+    t_stop = 2.5e-6 + (cycles_all + 1) * DRIVE
+    folder, path = transistor_deck("loop_transistor", presets, start, t_stop, vdd)
     figures, _, cpu["transistor"] = simulate(path, folder)
     steps_tr = figures.get("steps", float("nan"))
     note(f"transistor deck: {steps_tr:.0f} steps, {1e3 * cpu['transistor'] / steps_tr:.1f} ms a step")
     wave_tr = measure.read_wrdata(folder / "loop.dat")
-    events_tr = read_events(folder)
     t = wave_tr["time"]
     reset_end = first_after(t, wave_tr["v(int_rst)"], vdd / 2, 0.0)
-    rises_tr, _, _ = cycles(wave_tr, vdd, reset_end, LEAD_CYCLES + REFERENCE_CYCLES,
-                            ("v(xtop.int1p)", "v(xtop.int1n)"))
-    rises_tr, steps_int, windows_tr = cycles(wave_tr, vdd, rises_tr[LEAD_CYCLES] - 1e-9,
-                                             REFERENCE_CYCLES, ("v(xtop.int1p)", "v(xtop.int1n)"))
-    t_step = events_tr["step"]
+    rises_tr, steps_int, windows_tr = cycles(wave_tr, vdd, reset_end, cycles_all,
+                                             ("v(xtop.int1p)", "v(xtop.int1n)"))
+    lock_span = (rises_tr[0], rises_tr[REFERENCE_CYCLES])
+    step_span = (rises_tr[REFERENCE_CYCLES] + DRIVE / 4, rises_tr[-1])
     counts = measure.edges_per_period(t, wave_tr["v(ck16)"], wave_tr["v(d32)"], vdd / 2)
     d32_rises = measure.crossings(t, wave_tr["v(d32)"], vdd / 2, "rise")
-    inside = (d32_rises[:-1] >= rises_tr[0] - DRIVE) & (d32_rises[1:] <= rises_tr[-1] + DRIVE)
+    inside = (d32_rises[:-1] >= lock_span[0] - DRIVE) & (d32_rises[1:] <= lock_span[1] + DRIVE)
     counts = counts[inside]
-    lock_span = (rises_tr[0], rises_tr[0] + np.floor((t_step - rises_tr[0]) / DRIVE) * DRIVE)
     f_lock_tr = measure.frequency(t, wave_tr["v(ck16)"], vdd / 2, *lock_span)
-    f_step_tr = measure.frequency(t, wave_tr["v(ck16)"], vdd / 2, t_step + DRIVE / 2, rises_tr[-1])
+    f_step_tr = measure.frequency(t, wave_tr["v(ck16)"], vdd / 2, *step_span)
     power = measure.mean_power(t, wave_tr["i(vdd)"], vdd, *lock_span)
 
-    twin_dco = ([code, step_code], [f_lock_tr, f_step_tr])
-    folder, path = settle_deck("loop_twin", clock, twin_dco, start, step_presets,
+    twin_dco = ([code, code + step], [f_lock_tr, f_step_tr]) if step > 0 else \
+        ([code + step, code], [f_step_tr, f_lock_tr])
+    folder, path = settle_deck("loop_twin", clock, twin_dco, start, presets,
                                t_stop + 2 * DRIVE, vdd, t_reset="0.2u")
     _, _, cpu["twin"] = simulate(path, folder)
     wave_tw = measure.read_wrdata(folder / "settle.dat")
-    events_tw = read_events(folder)
     reset_tw = first_after(wave_tw["time"], wave_tw["v(int_rst)"], vdd / 2, 0.0)
-    rises_tw, _, _ = cycles(wave_tw, vdd, reset_tw, LEAD_CYCLES + REFERENCE_CYCLES)
-    rises_tw, steps_tw, windows_tw = cycles(wave_tw, vdd, rises_tw[LEAD_CYCLES] - 1e-9,
-                                            REFERENCE_CYCLES)
+    _, steps_tw, windows_tw = cycles(wave_tw, vdd, reset_tw, cycles_all)
 
-    window = measure.window_step(steps_tw, windows_tw)
-    difference = measure.charge_difference(steps_int, windows_tr, steps_tw, windows_tw, window)
+    lock = slice(0, REFERENCE_CYCLES)
+    window = measure.window_step(steps_tw[lock], windows_tw[lock])
+    difference = measure.charge_difference(steps_int[lock], windows_tr[lock], steps_tw[lock],
+                                           windows_tw[lock], window)
     charge_ppm = measure.charge_ppm(difference, REFERENCE_CYCLES, window, KMU)
-    shift_tr = step_shift(steps_int, windows_tr, window, rises_tr, t_step)
-    shift_tw = step_shift(steps_tw, windows_tw, window, rises_tw, events_tw["step"])
-    ones_tr, ones_tw = int(windows_tr.sum()), int(windows_tw.sum())
+    shift_tr = step_shift(steps_int, windows_tr, window, REFERENCE_CYCLES)
+    shift_tw = step_shift(steps_tw, windows_tw, window, REFERENCE_CYCLES)
+    ones_tr, ones_tw = int(windows_tr[lock].sum()), int(windows_tw[lock].sum())
     count_errors = int(np.sum(counts != 32)) + max(0, REFERENCE_CYCLES - counts.size)
     f_fit = float(np.interp(code, *dco))
-    note(f"transistors: counts {[int(c) for c in counts]}, bits {''.join(map(str, windows_tr))} "
-         f"against the twin's {''.join(map(str, windows_tw))}")
+    note(f"transistors: counts {[int(c) for c in counts]}, bits "
+         f"{''.join(map(str, windows_tr))} against the twin's {''.join(map(str, windows_tw))}")
     note(f"transistors at code {code}: {f_lock_tr / 1e6:.5f} MHz against the fit's "
-         f"{f_fit / 1e6:.5f} MHz, {f_step_tr / f_lock_tr - 1:+.4%} after the step to {step_code}")
-    note(f"int1 over ten cycles: {1e3 * steps_int.sum():+.3f} mV on transistors, "
-         f"{1e3 * steps_tw.sum():+.3f} mV in the twin, window step {1e3 * window:+.2f} mV, "
+         f"{f_fit / 1e6:.5f} MHz, {f_step_tr / f_lock_tr - 1:+.4%} after the step to {code + step}")
+    note(f"int1 over ten cycles: {1e3 * steps_int[lock].sum():+.3f} mV on transistors, "
+         f"{1e3 * steps_tw[lock].sum():+.3f} mV in the twin, window step {1e3 * window:+.2f} mV, "
          f"difference {1e3 * difference:+.3f} mV ({charge_ppm:+.0f} ppm)")
+    note("int1 steps on transistors " + " ".join(f"{1e3 * v:+.1f}" for v in steps_int))
+    note("int1 steps in the twin     " + " ".join(f"{1e3 * v:+.1f}" for v in steps_tw))
     note(f"int1 shift a cycle after the step: {1e3 * shift_tr:+.3f} mV on transistors, "
          f"{1e3 * shift_tw:+.3f} mV in the twin")
     say("loop_count_errors", count_errors)
@@ -603,18 +623,12 @@ def loop(settle_only=False, dither=True, mid_step=False):
     say("power_mw", power * 1e3)
     report_cpu(cpu)
 
-    # lock stands only where the transistor cycles agree with the settling twin
     # A faster ring must move int1 against the window step, so that the comparator
     # picks the later window more often.
-    right_sign = shift_tr * window < 0 and shift_tw * window < 0
-    agree = (count_errors == 0 and abs(ones_tr - ones_tw) <= 2
-             and abs(charge_ppm) <= CHARGE_TOLERANCE_PPM and right_sign
-             and 0.5 <= shift_tr / shift_tw <= 2)
-    if agree:
-        say("lock_ppm", abs(lock_ppm))
-    else:
-        note("the transistor cycles disagree with the settling twin, so lock_ppm is withheld")
-    model_agreement(settle_state, cpu)
+    right_sign = shift_tr * window * step < 0 and shift_tw * window * step < 0
+    return (count_errors == 0 and abs(ones_tr - ones_tw) <= 2
+            and abs(charge_ppm) <= CHARGE_TOLERANCE_PPM and right_sign
+            and 0.5 <= shift_tr / shift_tw <= 2)
 
 
 def model_agreement(state, cpu):
@@ -729,10 +743,11 @@ def modulator():
 # planted bugs
 
 def planted(patch, corner="tt"):
-    """Bench loop on a copy of the tree with a deliberate test bug applied.
+    """The loop bench's transistor check on a copy of the tree with a deliberate test bug.
 
-    Returns 0 when the transistor check catches the bug: the bench runs to its end,
-    prints the charge figure outside its tolerance and withholds lock_ppm.
+    The check runs without the settling run, which the bug does not reach. Returns 0
+    when the check catches the bug: the charge figure lies outside its tolerance and
+    the transistor cycles disagree with their twin.
     """
     patch = (ROOT / patch).resolve()
     if not patch.is_file():
@@ -755,16 +770,16 @@ def planted(patch, corner="tt"):
     env = dict(os.environ, ILLORC_CORNER=corner, ILLORC_RUN_DIR=str(copy / "build" / "run"))
     env.pop("SIGNOFF_DIR", None)
     with open(copy / "bench.log", "w") as log:
-        proc = subprocess.run(["python3", "-m", "illorc.bench", "loop"], cwd=copy, env=env,
-                              stdout=log, stderr=subprocess.STDOUT)
+        proc = subprocess.run(["python3", "-m", "illorc.loop", "check", "--corner", corner],
+                              cwd=copy, env=env, stdout=log, stderr=subprocess.STDOUT)
     figures = spice.parse_figures((copy / "bench.log").read_text())
-    if proc.returncode or "loop_charge_ppm" not in figures:
-        raise spice.SimulationError(f"bench loop on the planted copy did not finish (exit "
+    if proc.returncode or "loop_check_agrees" not in figures:
+        raise spice.SimulationError(f"the check on the planted copy did not finish (exit "
                                     f"{proc.returncode}), see {copy / 'bench.log'}")
     charge = figures["loop_charge_ppm"]
-    caught = "lock_ppm" not in figures and abs(charge) > CHARGE_TOLERANCE_PPM
+    caught = figures["loop_check_agrees"] == 0 and abs(charge) > CHARGE_TOLERANCE_PPM
     note(f"{patch.name} at {corner}: charge {charge:+.0f} ppm against {CHARGE_TOLERANCE_PPM} ppm, "
-         f"lock_ppm {'withheld' if 'lock_ppm' not in figures else 'printed'}")
+         f"the check {'fails' if not figures['loop_check_agrees'] else 'passes'}")
     say("planted_caught", int(caught))
     return 0 if caught else 1
 
@@ -773,7 +788,7 @@ if __name__ == "__main__":
     import argparse
     import sys
     parser = argparse.ArgumentParser(description="loop runs kept out of CI")
-    parser.add_argument("action", choices=["planted", "band-change", "no-dither", "mid-step"])
+    parser.add_argument("action", choices=["planted", "band-change", "no-dither", "mid-step", "check"])
     parser.add_argument("patch", nargs="?")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
@@ -788,9 +803,12 @@ if __name__ == "__main__":
         if args.action == "mid-step":
             loop(settle_only=True, mid_step=True)
             sys.exit(0)
+        if args.action == "check":
+            loop(check_only=True)
+            sys.exit(0)
         if not args.patch:
             parser.error("planted needs a patch")
         sys.exit(planted(args.patch, args.corner))
-    except (spice.SimulationError, subprocess.CalledProcessError) as error:
-        print(f"planted run failed: {error}", file=sys.stderr)
+    except (spice.SimulationError, ValueError, subprocess.CalledProcessError) as error:
+        print(f"{args.action} failed: {error}", file=sys.stderr)
         sys.exit(2)

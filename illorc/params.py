@@ -36,8 +36,9 @@ class CornerParams:
     bridge_phase_rad: list = field(default_factory=list)
 
     # modulator: density = 0.5 + gain * (phase error in rad) + offset, with the corner's own
-    # skew in the offset. mod_recovery_bits counts the frames after a saturation, and
-    # mod_reset_recovery_bits those after int_rst, until int2 stays in its settled range.
+    # skew in the offset. mod_recovery_bits counts the frames after a saturation until the
+    # first bit that differs from the saturated one, and mod_reset_recovery_bits the frames
+    # after int_rst until int2 stays in its settled range.
     mod_gain_per_rad: float = float("nan")
     mod_offset: float = float("nan")
     mod_recovery_bits: float = float("nan")

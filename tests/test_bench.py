@@ -122,11 +122,15 @@ def test_clock_path_params_rejects(change):
 
 
 def test_open_density_and_drift():
-    counts = [10000, 12000, 16000, 16100, 16300, 16400, 16500, 16600]
+    counts = [10000, 12000, 16000, 16100, 16300, 16400, 16500, 16600, 16650, 16700, 16750, 16800]
     trace = np.array([[64000.0 * (k + 1), c, 0, 500] for k, c in enumerate(counts)])
     density, drift = bench.open_density(trace)
-    assert density == pytest.approx(np.mean(counts[-5:]) / 32768)
-    assert drift == pytest.approx((np.mean(counts[-2:]) - np.mean(counts[-5:-3])) / 32768)
+    last = counts[-bench.OPEN_AVERAGED:]
+    half = bench.OPEN_AVERAGED // 2
+    assert density == pytest.approx(np.mean(last) / 32768)
+    assert drift == pytest.approx((np.mean(last[-half:]) - np.mean(last[:half])) / 32768)
+    assert drift > 0
+    assert bench.open_density(trace[:, ::1][::-1])[1] < 0
     with pytest.raises(spice.SimulationError):
         bench.open_density(trace[:4])
 
@@ -178,15 +182,15 @@ def test_cycles_needs_enough_cycles():
 
 
 def test_step_shift_known_answer():
-    windows = np.array([1, 0, 1, 0, 1, 0, 1, 1, 0, 1])
-    rises = 1e-6 + DRIVE * np.arange(11)
+    windows = np.array([1, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 1])
     steps = np.where(windows == 1, 0.13, -0.12)
-    steps[7:] -= 0.004
-    t_step = rises[7] - 0.1e-6
-    assert bench.step_shift(steps, windows, 0.25, rises, t_step) == pytest.approx(-0.004)
-    assert bench.step_shift(-steps, windows, -0.25, rises, t_step) == pytest.approx(0.004)
-    with pytest.raises(spice.SimulationError):
-        bench.step_shift(steps, windows, 0.25, rises, rises[-1] + 1e-6)
+    steps[10:] -= 0.004
+    assert bench.step_shift(steps, windows, 0.25, 10) == pytest.approx(-0.004)
+    assert bench.step_shift(-steps, windows, -0.25, 10) == pytest.approx(0.004)
+    assert bench.step_shift(steps, windows, 0.25, 11) == pytest.approx(-0.004 + 0.0004, abs=1e-4)
+    for before in (0, 12):
+        with pytest.raises(spice.SimulationError):
+            bench.step_shift(steps, windows, 0.25, before)
 
 
 def test_plain_counts_windows_after_settling():

@@ -320,3 +320,24 @@ def test_modulator_fit_skips_frames_before_the_reset():
     shifted = fits.modulator_fit(early, n_a + 2, n_s, step, 0.0, n_pre=3)
     assert shifted["gain"] == pytest.approx(plain["gain"])
     assert shifted["reset_recovery"] == plain["reset_recovery"] == 2
+
+
+def test_saturation_hold_counts_to_the_first_other_bit():
+    assert fits.saturation_hold([0, 0, 0, 1, 0, 1], 0) == 3
+    assert fits.saturation_hold([1, 1, 0, 1], 1) == 2
+    assert fits.saturation_hold([1, 0], 0) == 0
+    for bits, saturated in (([0, 0, 0], 0), ([0, 2, 1], 0), ([0, 1], 3)):
+        with pytest.raises(Error):
+            fits.saturation_hold(bits, saturated)
+
+
+def test_modulator_fit_needs_a_saturation():
+    n_a, n_s, n_b = 20, 8, 22
+    bits_a, int1_a = modulator_frames(0.40, n_a)
+    bits_b, int1_b = modulator_frames(0.65, n_b)
+    toggling = np.tile([0, 1], n_s // 2)
+    frames = (np.concatenate([bits_a, toggling, bits_b]),
+              np.concatenate([int1_a, np.zeros(n_s), int1_b]),
+              np.concatenate([np.tile([0.1, -0.1], 10), np.zeros(n_s), np.tile([0.1, -0.1], 11)]))
+    with pytest.raises(Error):
+        fits.modulator_fit(frames, n_a, n_s, 0.2, 0.0)

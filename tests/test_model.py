@@ -677,8 +677,8 @@ module top_tb;
   always @(posedge ck16) begin
     if (ready && dut.bit_valid && k < N) begin
       repeat (24) @(posedge ck16);
-      $fdisplay(out, "%0d %0d %0d %0d %0d", strobes - 1, band, fine, dut.loop_filter_0.dither,
-                resets);
+      $fdisplay(out, "%0d %0d %0d %0d %0d %0d %0d %0d", strobes - 1, band, fine,
+                dut.loop_filter_0.dither, resets, locked, holdover, dut.freeze);
       bit_wb <= bits[k];
       bit_t <= tbits[k];
       k = k + 1;
@@ -691,38 +691,247 @@ module top_tb;
 endmodule
 """
 
+TOP_SETTING = dict(phase_sel=7, k_i=700, a0=16000, a1=300, mu_t0=20000)
 
-def test_logic_replica_matches_the_rtl_top(tmp_path):
-    import subprocess
+
+def delta_sigma(densities):
+    """Bits of a second-order modulator following a density given bit by bit."""
+    v1 = v2 = 0.0
+    bits = []
+    for density in densities:
+        bits.append(int(v1 + 0.5 * v2 > 0))
+        v1 += density - bits[-1]
+        v2 += v1
+    return np.array(bits)
+
+
+def first_target(tbits, setting=TOP_SETTING):
+    """tcomp's target from the first sensor reading of tbits."""
+    tsense = logic.TsenseDecim()
+    for tbit in tbits:
+        if tsense.push(int(tbit)) is not None:
+            return logic.tcomp(setting["a0"], setting["a1"], setting["mu_t0"], tsense.mu_t)
+    raise ValueError("no sensor reading in the case")
+
+
+def top_case(name):
+    """Input bits of one case of the top comparison, with the figures it must pass through."""
     rng = np.random.default_rng(17)
-    n = 1024 + 5 * 64 + 32 * 24
-    density = np.where(np.arange(n) < 1024 + 100, 0.2, 0.55)
-    bits = (rng.random(n) < density).astype(int)
-    tbits = (rng.random(n) < 0.4).astype(int)
-    setting = dict(n=n, phase_sel=7, k_i=700, a0=16000, a1=300, mu_t0=20000)
+    if name == "random":
+        n = 1024 + 5 * 64 + 32 * 24
+        density = np.where(np.arange(n) < 1024 + 100, 0.2, 0.55)
+        return (rng.random(n) < density).astype(int), (rng.random(n) < 0.4).astype(int)
+    tbits = delta_sigma(np.full(3800, 0.4))
+    density = np.full(tbits.size, first_target(tbits) / 32768)
+    density[:1124] = 0.2
+    if name == "lock":
+        # lock, lose it on a far density, lock again, then a freeze and a holdover
+        density[1900:2100] = 0.62
+        bits = delta_sigma(density)
+        bits[2600:2630] = 1
+        bits[3000:3080] = 0
+    else:
+        # stuck through the first search and its first repeat, clean before the second
+        bits = delta_sigma(density)
+        bits[1024:2200] = 1
+    return bits, tbits
+
+
+def run_top(tmp_path, bits, tbits, setting=TOP_SETTING):
+    import subprocess
+    n = bits.size
     (tmp_path / "bits.mem").write_text("\n".join(map(str, bits)) + "\n")
     (tmp_path / "tbits.mem").write_text("\n".join(map(str, tbits)) + "\n")
-    (tmp_path / "top_tb.sv").write_text(TOP_TB.format(**setting))
+    (tmp_path / "top_tb.sv").write_text(TOP_TB.format(n=n, **setting))
     rtl = sorted(str(path) for path in (model.ROOT / "rtl").glob("*.sv"))
     subprocess.run(["iverilog", "-g2012", "-o", "top.vvp", "top_tb.sv"] + rtl,
                    cwd=tmp_path, check=True, capture_output=True)
     subprocess.run(["vvp", "-n", "top.vvp"], cwd=tmp_path, check=True, capture_output=True)
-    rtl_rows = [[int(x) for x in line.split()]
-                for line in (tmp_path / "top.txt").read_text().splitlines()]
-    assert len(rtl_rows) == n and rtl_rows[0][0] < 8
-    assert [r[0] for r in rtl_rows] == list(range(rtl_rows[0][0], rtl_rows[0][0] + n))
+    rows = [[int(x) for x in line.split()]
+            for line in (tmp_path / "top.txt").read_text().splitlines()]
+    assert len(rows) == n and rows[0][0] < 8
+    assert [r[0] for r in rows] == list(range(rows[0][0], rows[0][0] + n))
+    return rows
 
+
+def replay_top(rtl_rows, bits, tbits, setting=TOP_SETTING):
+    """The replica's rows for the strobes that the RTL logged."""
     chip = logic.Logic(setting["phase_sel"], setting["k_i"], setting["a0"], setting["a1"],
                        setting["mu_t0"])
     rows, resets = {}, 0
     # strobes up to the first logged one sample the level held from reset
     skipped = rtl_rows[0][0] + 1
-    inputs = [(0, 0)] * skipped + list(zip(bits, tbits))[:n - 1]
+    inputs = [(0, 0)] * skipped + list(zip(bits, tbits))[:bits.size - 1]
     for index, (bit, tbit) in enumerate(inputs):
         dither = chip.step(int(bit), int(tbit))
         resets += chip.int_rst
-        rows[index] = [index, chip.band, chip.fine, dither, resets]
+        rows[index] = [index, chip.band, chip.fine, dither, resets, int(chip.lock.locked),
+                       int(chip.holdover.holdover), int(chip.holdover.freeze)]
+    return rows
+
+
+@pytest.mark.parametrize("case", ["random", "lock", "stuck"])
+def test_logic_replica_matches_the_rtl_top(tmp_path, case):
+    bits, tbits = top_case(case)
+    rtl_rows = run_top(tmp_path, bits, tbits)
+    rows = replay_top(rtl_rows, bits, tbits)
     mismatch = [(r, rows[r[0]]) for r in rtl_rows if r != rows[r[0]]]
     assert not mismatch, f"first mismatch, rtl against replica: {mismatch[0]}"
-    rows = list(rows.values())
-    assert rows[-1][4] == 6 and len({r[2] for r in rows}) > 3
+
+    # each case must pass through the events that it is there for
+    rows = np.array(list(rows.values()))
+    band, fine, resets, locked, holdover, freeze = rows[:, [1, 2, 4, 5, 6, 7]].T
+    rises = lambda x: int(np.count_nonzero(np.diff(x) == 1))
+    if case == "random":
+        assert resets[-1] == 6 and len(set(fine)) > 3
+    elif case == "lock":
+        assert resets[-1] == 6 and rises(locked) == 3 and rises(holdover) == 1
+        assert rises(freeze) == 2 and not freeze[-1] and not holdover[-1]
+    else:
+        assert resets[-1] == 18 and band[1700] == 31 and holdover[1700]
+        assert rises(holdover) >= 1 and not holdover[-1] and band[-1] != 31
+
+
+TRIM_TB = """`timescale 1ns/1ps
+module trim_tb;
+  logic ck16 = 1'b0, ref_clk = 1'b0, rst_n = 1'b0, start_first = 1'b0, start_second = 1'b0;
+  logic bit_valid = 1'b0, bit_q = 1'b0, clear = 1'b0;
+  logic [15:0] cnt, mu_t = 16'd{mu_first};
+  logic update, full, busy, trim_clear, write, fail;
+  logic [4:0] band, phase_sel, phase_sel_result;
+  logic [15:0] acc, k_i, a0, a1, mu_t0, kdco_delta;
+  int first_ppm [0:31] = '{{{first}}};
+  int second_ppm [0:31] = '{{{second}}};
+  logic second = 1'b0;
+  int cycle = 0, out;
+  real half_ns = 31.25, v1 = 0.0, v2 = 0.0, density;
+
+  trim dut (.ck16, .rst_n, .ref_clk, .start_first, .start_second, .update, .full, .cnt, .mu_t,
+            .busy, .band, .acc, .phase_sel, .clear(trim_clear), .write, .phase_sel_result, .k_i,
+            .a0, .a1, .mu_t0, .kdco_delta, .fail);
+  decimator dec (.ck16, .rst_n, .clear, .bit_valid, .bit_q, .cnt, .update, .full);
+
+  // ring law of the replica's counting test, and a ref_clk that never lines up with it
+  always @(band, acc) begin
+    if (^{{band, acc}} === 1'bx)
+      half_ns = 31.25;
+    else
+      half_ns = 0.5e9 / (20.0e6 * $pow(0.96, band) * (1.0 + 0.2 * (acc / 65536.0 - 0.5)));
+  end
+  always #(half_ns) ck16 = ~ck16;
+  always #500.0173 ref_clk = ~ref_clk;
+
+  // a second-order modulator at the window's density, reset with the decimator
+  always @(posedge ck16) begin
+    clear <= trim_clear;
+    cycle <= cycle == 31 ? 0 : cycle + 1;
+    bit_valid <= cycle == 31;
+    if (trim_clear) begin
+      v1 = 0.0;
+      v2 = 0.0;
+    end else if (cycle == 31) begin
+      density = (second ? second_ppm[phase_sel] : first_ppm[phase_sel]) / 1.0e6;
+      bit_q <= v1 + 0.5 * v2 > 0.0;
+      v1 = v1 + density - (v1 + 0.5 * v2 > 0.0 ? 1.0 : 0.0);
+      v2 = v2 + v1;
+    end
+  end
+
+  always @(posedge ck16) begin
+    if (dut.measured)
+      $fdisplay(out, "m %0d %0d %0d %0d", band, acc, dut.window, dut.cycles);
+    if (dut.state == 4'd6 && update && full) begin
+      $fdisplay(out, "c %0d %0d", phase_sel, cnt);
+      if (dut.window_done)
+        $fdisplay(out, "d %0d %0d %0d", phase_sel, dut.density, dut.counts);
+    end
+    if (fail)
+      $fdisplay(out, "f");
+  end
+
+  initial begin
+    out = $fopen("trim.txt", "w");
+    #100 rst_n = 1'b1;
+    @(posedge ck16) start_first <= 1'b1;
+    @(posedge ck16) start_first <= 1'b0;
+    @(posedge ck16);
+    wait (!busy);
+    $fdisplay(out, "p");
+    second <= 1'b1;
+    mu_t <= 16'd{mu_second};
+    @(posedge ck16) start_second <= 1'b1;
+    @(posedge ck16) start_second <= 1'b0;
+    @(posedge ck16);
+    wait (!busy);
+    repeat (4) @(posedge ck16);
+    $fdisplay(out, "r %0d %0d %0d %0d %0d %0d", phase_sel_result, k_i, a0, a1, mu_t0, kdco_delta);
+    $fclose(out);
+    $finish;
+  end
+endmodule
+"""
+
+
+def run_trim(tmp_path, setting):
+    import subprocess
+    fields = {name: ", ".join(str(int(round(d * 1e6))) for d in setting[name])
+              for name in ("first", "second")}
+    (tmp_path / "trim_tb.sv").write_text(TRIM_TB.format(mu_first=setting["mu_t"][0],
+                                                        mu_second=setting["mu_t"][1], **fields))
+    rtl = [str(model.ROOT / "rtl" / f"{name}.sv") for name in ["trim", "divider", "decimator"]]
+    subprocess.run(["iverilog", "-g2012", "-o", "trim.vvp", "trim_tb.sv"] + rtl,
+                   cwd=tmp_path, check=True, capture_output=True)
+    subprocess.run(["vvp", "-n", "trim.vvp"], cwd=tmp_path, check=True, capture_output=True)
+    lines = [line.split() for line in (tmp_path / "trim.txt").read_text().splitlines()]
+    split = lines.index(["p"])
+    return lines[:split], lines[split + 1:]
+
+
+def replay_point(lines):
+    """The replica's trim point fed with the counts that the RTL took, in order."""
+    measures = [[int(x) for x in line[1:]] for line in lines if line[0] == "m"]
+    windows = {0: logic.SHORT_WINDOW, 1: logic.LONG_WINDOW, 2: logic.CHECK_WINDOW}
+    asked = []
+
+    def cycles_at(band, acc, window):
+        asked.append([band, acc, window])
+        return measures[len(asked) - 1][3]
+
+    band, acc, offset = logic.trim_band_and_code(cycles_at)
+    kdco_delta = logic.trim_kdco(cycles_at, band, acc)
+    assert asked == [[b, a, windows[w]] for b, a, w, _ in measures]
+
+    counts, densities = {}, {}
+    for line in lines:
+        if line[0] == "c":
+            counts.setdefault(int(line[1]), []).append(int(line[2]))
+        elif line[0] == "d":
+            phase_sel, density, used = map(int, line[1:])
+            densities[phase_sel] = logic.trim_window_density(counts[phase_sel], offset)[0]
+            assert (densities[phase_sel], len(counts[phase_sel])) == (density, used + 1)
+    assert sorted(densities) == list(range(32))
+    return dict(band=band, acc=acc, offset=offset, kdco_delta=kdco_delta,
+                densities=[densities[k] for k in range(32)],
+                long_windows=sum(len(c) == logic.WINDOW_COUNTS + 1 for c in counts.values()))
+
+
+def test_trim_replica_matches_the_rtl(tmp_path):
+    # about 0.55 in density a window, so one or two windows are legal at each point
+    first = [min(max(0.5 + 0.55 * (6.6 - k), 0.0), 1.0) for k in range(32)]
+    second = [min(max(0.5 + 0.55 * (6.9 - k), 0.0), 1.0) for k in range(32)]
+    setting = dict(first=first, second=second, mu_t=(20000, 45000))
+    first_lines, second_lines = run_trim(tmp_path, setting)
+    assert not any(line[0] == "f" for line in first_lines + second_lines)
+    points = [replay_point(first_lines), replay_point(second_lines)]
+    for point, mu_t in zip(points, setting["mu_t"]):
+        point["mu_t"] = mu_t
+        assert point["band"] == 5 and abs(point["offset"]) <= logic.FREQ_TOLERANCE
+    result = logic.trim_result(*points)
+    registers = [int(x) for x in second_lines[-1][1:]]
+    assert second_lines[-1][0] == "r"
+    assert registers == [result["phase_sel"], result["k_i"], result["a0"], result["a1"],
+                         result["mu_t0"], points[1]["kdco_delta"]]
+    # the case must measure a legal window over sixteen counts at each point, refer the
+    # densities to 16 MHz by a non-zero offset and reach a slope
+    assert all(point["long_windows"] == 1 for point in points)
+    assert any(point["offset"] for point in points) and logic.signed16(result["a1"]) > 0

@@ -17,8 +17,14 @@ module loop_logic (
 
   assign {ck16, d32, bit_wb, bit_t, rst_n} = in_vec;
 
-  assign out_vec = {band, fine, dither, demod_pre, cmp_ck, int_rst, bias_en, out_en, div_rst_n,
-                    dut.full, dut.update};
+  // The preset band and code stand in for the logic's reset values until the presets are
+  // written, so the analog blocks keep the operating point that they start from.
+  logic        loaded;
+  logic [4:0]  band_preset;
+  logic [9:0]  fine_preset;
+
+  assign out_vec = {loaded ? band : band_preset, loaded ? fine : fine_preset, dither, demod_pre,
+                    cmp_ck, int_rst, bias_en, out_en, div_rst_n, dut.full, dut.update};
 
   illorc_logic dut (
     .ck16      (ck16),
@@ -66,6 +72,7 @@ module loop_logic (
     bus_we    = 1'b0;
     bus_addr  = 4'h0;
     bus_wdata = 16'h0000;
+    loaded    = 1'b0;
 
     file = $fopen("preset.txt", "r");
     if (file == 0)
@@ -77,6 +84,8 @@ module loop_logic (
       presets[i] = value;
     end
     $fclose(file);
+    band_preset = 5'(presets[0]);
+    fine_preset = 10'(presets[1]);
 
     // a bench that never pulls rst_n low leaves every flop unknown
     @(posedge rst_n);
@@ -90,8 +99,12 @@ module loop_logic (
     bus_write(4'h4, 16'(presets[3]));
     bus_write(4'h5, 16'(presets[4]));
     bus_write(4'h0, 16'(presets[5]));
+
+    // the band write resets the modulator, always at the same point of the drive period
+    @(posedge d32);
     bus_write(4'h1, 16'(presets[0]));
     bus_write(4'h0, 16'(presets[5]) | 16'h0001);
+    loaded = 1'b1;
     $fdisplay(events, "enable %0.3f", $realtime);
     $fflush(events);
 

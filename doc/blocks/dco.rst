@@ -62,17 +62,17 @@ The ring has 70 MOSFETs: 35 band switches, four devices a stage, three in the in
 Fine DAC
 --------
 
-The DAC unit is an nfet_01v8 of W = 2 µm and L = 20 µm. The reference diode xref is 57 units, so a unit carries idac/57 (about 20 nA at tt) and the full scale is 1023/57 of idac (20.5 µA at tt). At this current and area the unit's mismatch sigma is about 1.2%, measured on 60 instances at one mismatch seed. Every DAC device carries the kit's ``mult`` parameter equal to its ``m``, because ngspice's ``m=`` copies the device with a single mismatch draw and the kit scales the mismatch by ``mult``.
+The DAC unit is an nfet_01v8 of W = 2 µm and L = 20 µm. The reference diode xref is 57 units, so a unit carries idac/57 (about 20 nA at tt) and the full scale is 1023/57 of idac (20.5 µA at tt). At this current and area the unit's mismatch sigma is about 1.2%, estimated from 60 instances at one mismatch seed (1.17% at 40 nA, and 1.68% for W = 1 µm at 20 nA). Every DAC device carries the kit's ``mult`` parameter equal to its ``m``, because ngspice's ``m=`` copies the device with a single mismatch draw and the kit scales the mismatch by ``mult``.
 
 Bits 0 to 5 drive binary cells of 1 to 32 units. Bits 6 to 9 select fifteen segments of 64 units, so every code step is one unit nominally. The worst transition (a segment against the 63 binary units below it) has a sigma of about sqrt(127) unit sigmas, about 0.14 LSB. fine9 and fine8 are predecoded into a 2-bit thermometer h1 to h3, and fine7 and fine6 into l1 to l3, each with its complement. Segment 4q + r is on when h(q+1) is high, or h(q) and l(r) are both high, with h0 always high and h4 always low. Each segment's switches form that function directly, in series and in parallel, and its complement on the dummy side, so the segments need no gates of their own.
 
-Every cell steers its current either to the sum node or to a dummy node, through NMOS switches driven by a bit and its complement. An off unit therefore never lets its drain fall to 0 V, which would share charge with the sum node when it turned on. The dummy (xdum) is a PMOS diode equal to the sum diode (xsum), so the two nodes are at the same voltage at mid code and differ by some tens of millivolts near the ends. xsum is 13 fingers and the output xout one finger, so ifine is 1/13 of the sum (1.57 µA full scale at tt, about 31% of istarve).
+Every cell steers its current either to the sum node or to a dummy node, through NMOS switches driven by a bit and its complement. An off unit therefore never lets its drain fall to 0 V, which would share charge with the sum node when it turned on. The dummy (xdum) is a PMOS diode equal to the sum diode (xsum), so the two nodes are at the same voltage at mid code. Near the ends of the code range one of them carries little current and they move apart. xsum is 13 fingers and the output xout one finger, so ifine is 1/13 of the sum (1.57 µA full scale at tt, about 31% of istarve).
 
 The dither cell is one more unit, steered by dither with its own inverter. It adds one LSB while dither is high and never toggles a segmented bit, so a first-order modulation of dither moves the mean output by a fraction of an LSB without touching a segment boundary.
 
 All 1,081 units share the gate line idac, which carries a large gate capacitance against the small conductance of the reference diode. A code step that moves many cells between sum and dummy kicks this line through the drains' overlap capacitance, and it settles over microseconds. After a step from code 1023 to 511 the output drifted by about 0.2 LSB a microsecond 2 to 4 µs later. The dither cell alone moves too little charge to matter (see the dither results).
 
-The DAC has 148 MOSFETs: 23 current sources, 82 steering switches, 14 inverters for the binary and dither complements, 28 in the two predecoders and three in the mirror and dummy.
+The DAC has 148 MOSFETs: 23 current sources, 80 steering switches, 14 inverters for the binary and dither complements, 28 in the two predecoders and three in the mirror and dummy.
 
 Testbenches
 -----------
@@ -86,7 +86,7 @@ Every bench drives the codes through kit cells (sky130_fd_sc_hd__buf_2, or sky13
    * - Deck
      - Set-up and figures
    * - benches/ring.sp
-     - Bias, DAC and ring with ck16 loaded by 30 fF and a kit inverter. The band and code lists follow the markers ``* band list`` and ``* code list``, and every point prints ``tune band code freq``. A point runs 5.5 periods of a guess taken from the same code one band up, with a maximum step of 1/60 of the guess, and is rerun with its own period when the guess was more than 20% long. The frequency is taken over an even number of periods from the second rise. The deck prints the range, the least overlap, the largest band step and the least span over the points measured, and with code 512 in the list also K_DCO between codes 448 and 576 in the band nearest 16 MHz, with the ring and DAC supply current there.
+     - Bias, DAC and ring with ck16 loaded by 30 fF and a kit inverter. The band and code lists follow the markers ``* band list`` and ``* code list``, and every point prints ``tune band code freq``. A point runs 5 periods of a guess taken from the same code one band up, with a maximum step of 1/55 of the guess, and is rerun with its own period when the guess was more than 10% long. The frequency is taken on the stage node n1 from its second rise to the one before its last. The deck prints the range, the least overlap, the largest band step and the least span over the points measured, and with code 512 in the list also K_DCO between codes 448 and 576 in the band nearest 16 MHz, with the ring and DAC supply current there.
    * - benches/ring_drift.sp
      - The same set-up at band 13 and code 512 (16 MHz at tt), at −40, 27 and 85 °C. ring_drift_pct is the larger deviation from 27 °C.
    * - benches/fine_dac.sp
@@ -94,19 +94,221 @@ Every bench drives the codes through kit cells (sky130_fd_sc_hd__buf_2, or sky13
    * - benches/fine_dac_dither.sp
      - The LSB from operating points at codes 0 and 1023, then one transient at each of the codes 511 and 63 (a segment boundary and a binary carry). The dither runs at 2 µs a bit through a kit buffer: low, high, then high in 1 of 4, 2 of 4 and 3 of 4 bits, 16 µs each. dac_dither_error_lsb is the largest difference between a dithered mean and the static interpolation between dither low and high.
 
-A ring point measured this way lies within about 0.05% of a 30-period measurement at tt. At ss and −40 °C band 0 alternates its period by up to 0.1%, which the even period count cancels, and single points still scatter by up to 0.2%.
+Single periods on n1 vary by about ±0.03%, and the first period after the start is already settled, so a point lies within about 0.05% of a 40-period measurement. Crossings on ck16 are not used, because its 0.2 ns edges fall between time points and single periods there scattered by up to 0.8%.
 
 Results
 -------
 
-Runs are ``python3 -m illorc.spice DECK --corner CORNER --kit ...`` at the locked corners, and at the crossings with the corner's header and an edited temperature and supply (ss, 1.71 V, −40 °C and ff, 1.71 V, 85 °C, both with the corner's res and cap).
+The decks were run through illorc.spice with its development header at the locked corners, and at two crossings with the corner's header and an edited temperature and supply (ss, 1.71 V, −40 °C and ff, 1.71 V, 85 °C, both with the corner's res and cap). Shorter band and code lists were set at the list markers.
 
-RESULTS_TABLES
+.. list-table:: benches/ring.sp, all 32 bands at codes 0, 512 and 1023, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - band 31, code 0 (MHz, max 14.7)
+     - 9.74
+     - 6.93
+     - 14.09
+   * - band 0, code 1023 (MHz, min 17.3)
+     - 26.68
+     - 19.67
+     - 36.63
+   * - least band overlap (%, min 1)
+     - 19.7
+     - 18.1
+     - 21.5
+   * - largest band step (%, max 4.5)
+     - 3.94
+     - 4.26
+     - 3.37
+   * - least fine span (%, min 18)
+     - 21.4
+     - 20.3
+     - 22.2
+   * - band and frequency at code 512 nearest 16 MHz
+     - 13, 16.11 MHz
+     - 3, 15.95 MHz
+     - 31, 16.08 MHz
+   * - K_DCO at that band (ppm per LSB)
+     - 215
+     - 202
+     - 220
+   * - ring and DAC supply (µA, µW)
+     - 47.9, 86
+     - 42.5, 73
+     - 54.9, 104
+   * - bias supply, all outputs included (µA)
+     - 24.7
+     - 23.5
+     - 26.3
+   * - CPU time of the bench (s)
+     - 235
+     - 227
+     - 282
+
+.. list-table:: benches/ring.sp at the crossings, bands 0, 1, 30 and 31 at codes 0, 512 and 1023, schematic
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.71 V, −40 °C
+     - ff, 1.71 V, 85 °C
+   * - band 0, code 1023 (MHz)
+     - 18.74
+     - 36.51
+   * - band 31, code 0 (MHz, max 14.7)
+     - 6.48
+     - 14.38
+   * - band step 0 to 1 (%, max 4.5)
+     - 4.06
+     - 3.12
+   * - least fine span (%, min 18)
+     - 21.1
+     - 21.0
+   * - K_DCO near 16 MHz (ppm per LSB)
+     - 207 (band 1)
+     - 205 (band 31)
+
+.. list-table:: benches/ring.sp at tt with mismatch, all 32 bands at codes 0 and 1023, schematic
+   :header-rows: 1
+
+   * - ILLORC_SEED
+     - band 31, code 0 (MHz)
+     - band 0, code 1023 (MHz)
+     - least overlap (%)
+     - CPU (s)
+   * - none
+     - 9.74
+     - 26.64
+     - 19.9
+     - 148
+   * - 1
+     - 8.68
+     - 24.04
+     - 21.0
+     - 158
+   * - 2
+     - 10.17
+     - 27.69
+     - 19.1
+     - 139
+   * - 3
+     - 10.65
+     - 28.40
+     - 16.9
+     - 141
+   * - 4
+     - 9.55
+     - 26.90
+     - 23.1
+     - 126
+   * - 5
+     - 8.15
+     - 22.30
+     - 19.4
+     - 154
+
+.. list-table:: benches/ring_drift.sp, band 13, code 512, schematic
+   :header-rows: 1
+
+   * - Process and supply
+     - −40 °C (MHz)
+     - 27 °C (MHz)
+     - 85 °C (MHz)
+     - drift (%, max ±4)
+   * - tt, 1.80 V
+     - 15.80
+     - 16.15
+     - 16.36
+     - 2.19
+   * - tt, 1.71 V
+     - 15.35
+     - 15.82
+     - 16.11
+     - 2.96
+   * - tt, 1.89 V
+     - 16.13
+     - 16.38
+     - 16.50
+     - 1.55
+   * - slow corner (ss, 1.71 V)
+     - 10.96
+     - 11.45
+     - 11.62
+     - 4.28
+   * - fast corner (ff, 1.89 V)
+     - 22.96
+     - 23.34
+     - 23.53
+     - 1.64
+
+.. list-table:: benches/fine_dac.sp, schematic
+   :header-rows: 1
+
+   * - Run
+     - least DNL (LSB)
+     - largest DNL (LSB)
+     - monotonic
+     - full scale (µA, % of istarve)
+   * - tt
+     - −0.04
+     - 0.04
+     - yes
+     - 1.57, 30.9
+   * - slow
+     - −0.12
+     - 0.04
+     - yes
+     - 1.44, 31.2
+   * - fast
+     - −0.03
+     - 0.04
+     - yes
+     - 1.76, 30.5
+   * - tt, ILLORC_SEED 1 to 5
+     - −0.22, −0.27, −0.29, −0.15, −0.34
+     - 0.13, 0.19, 0.11, 0.23, 0.05
+     - yes, all five
+     - 27.9 to 33.5
+
+.. list-table:: benches/fine_dac_dither.sp, largest error of the three fractions (LSB, max 0.25), schematic
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - slow
+     - fast
+   * - 511 (segment boundary)
+     - 0.002
+     - 0.001
+     - 0.002
+   * - 63 (binary carry)
+     - 0.007
+     - 0.009
+     - 0.005
+
+At tt in band 13, the fine steps at the major transitions are 203 ppm (255 to 256), 149 ppm (511 to 512) and 200 ppm (767 to 768), each from two points of 38 periods at 100 steps a period, against a mean of 215 ppm per LSB.
+
+The bench CPU times are 25 to 41 s for benches/fine_dac.sp, 19 to 21 s for benches/fine_dac_dither.sp and 11 to 14 s for benches/ring_drift.sp. K_DCO comes from two points of 20 periods each. The power at tt is 86 µW for the ring and DAC against their 150 µW, of which the DAC's steered full scale takes about 37 µW. The bias figure includes istarve and idac, which are spent in the ring and the DAC.
+
+With 60 steps a guessed period, frequencies read about 0.25% below the value that the step converges to (benches/ring.sp set-up at band 13, code 512, tt: 16.134 MHz at 60 steps a period, 16.174 MHz at 200, and 16.113 MHz at 50). Ratios such as the step, the overlap and K_DCO are hardly affected. The margins above are stated on the bench's own readings.
 
 Shortfalls
 ----------
 
-SHORTFALLS
+The edge sweep (32 bands at codes 0 and 1023) costs 126 to 158 s of CPU at tt and the mismatch samples, against an aim of about 120 s. The fixed cost is the time step of a deck that holds 148 DAC devices, 70 ring devices and the bias, and the points already run 5.5 periods from a running start.
+
+The DAC has 148 MOSFETs against 25 before, and the ring 70 against 79, so the analog top grows by 112 devices. At about 11 µs a device and time step this adds roughly 27% to every transistor run of the loop. A three-bit thermometer with 93 devices was tried and missed the DNL (see the design failures).
+
+Band 0 runs at 36.6 MHz at code 1023 at the fast corner, above the 30 MHz for which the logic is timed before lock.
+
+At the slow corner the ring falls 4.28% from 27 °C to −40 °C, over the ±4% budget, while the whole range from −40 to 85 °C (6.1%) stays well inside the fine span of 20.3% there. The drift is set mostly by the bias's PTAT and CTAT mix, which is not part of this block.
+
+K_DCO is 202 to 220 ppm per LSB against the plan's 180 ppm, because the span is kept above 18% at every band and corner with about 2% of margin.
+
+After a band change that opens a group, the frequency creeps up by as much as 1.4% over a few microseconds at band 0 (see the ring). A large code step disturbs the unit gate line for microseconds. Neither effect is in the loop's behavioural oscillator.
 
 Design failures
 ---------------
@@ -119,11 +321,13 @@ With the floorplan wire loads on the previous ring (18 base units, 1 fF a node b
 
 The previous DAC was binary with extra units on bits 6 to 9, so its upper steps were 2 to 4 units, and its switches were series switches, so an off unit's drain fell to 0 V. It is replaced by the segmented, steered DAC above.
 
-The ring bench at first started the ring from two preset stages with the bottom plates at 0 V. Band 0 then read 0.1% to 0.14% low against the settled ring, from the clamped bottom plates described above.
+The ring bench at first started the ring from two preset stages with the bottom plates at 0 V. Band 0 then read 0.1% to 1.4% low against the settled ring, from the clamped bottom plates described above.
+
+The ring bench first took its crossings on ck16, whose edges are shorter than the time step. The same point then read up to 0.6% apart in two sweeps, and K_DCO from two 5-period points varied by 10%. The crossings are now taken on n1.
 
 The first dither bench stepped the code from 1023 to 511 in the same transient, 2 µs before the windows. The gate line was still settling, and the bench read a dither unit of 0.37 LSB and an error of 1.24 LSB. Each boundary code now starts from its own operating point.
 
 Testbench hazards
 -----------------
 
-``option temp`` must follow ``reset``, because reset restores the header's .temp. A vector created while a transient plot is current disappears with the next analysis, so the ring benches keep per-point results in vectors made before the first analysis or in shell variables. The ring's operating point is metastable, so the ring benches start it with an initial condition on all seven stages and on the bottom plates. ``.options bypass=1`` cut the ring bench's CPU by 23% but moved frequencies by up to 0.18%, so it is not used. KLU is used in the ring benches (12% less CPU, identical results) and must not be used for .noise.
+``option temp`` must follow ``reset``, because reset restores the header's .temp. A vector created while a transient plot is current disappears with the next analysis, so the ring benches keep per-point results in vectors made before the first analysis or in shell variables. The ring's operating point is metastable, so the ring benches start it with an initial condition on all seven stages and on the bottom plates. Frequencies are taken on a stage node, never on ck16, whose edges are shorter than the time step. ``.options bypass=1`` cut the ring bench's CPU by 23% but moved frequencies by up to 0.18%, so it is not used. KLU is used in the ring benches (12% less CPU, identical results) and must not be used for .noise.

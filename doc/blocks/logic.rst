@@ -140,7 +140,7 @@ Band search
 
 The search is a successive approximation over the five band bits, starting with band 16 from the reset band 0. At each step the band changes, the decimator is cleared and int_rst resets both modulator integrators. The first 32 bits after the change are ignored and the next 32 are counted plainly. A count above the target's upper five bits (``32 × ones > target / 1024``) means the ring is fast at that band and code 512, so the band bit is kept and the search moves to slower bands. The result is the slowest band that is still fast at code 512, which puts the lock code between 512 and about one band step below it.
 
-The 32 settling bits cover the modulator's recovery after a reset, which the plant of the logic bench takes from the fitted modulator. They would not cover a recovery from saturation without the reset, which took 64 to 320 bits in the first closed loop.
+The 32 settling bits cover the modulator's recovery after a reset, which the fitted plants put at 1, 5 and 5 bits at tt, slow and fast. They would not cover a recovery from saturation without the reset, which took 64 to 320 bits in the first closed loop.
 
 A search whose last count is 0 or 32 ends with a stuck bitstream. holdover is then set at once with the code held at 512, and the search is repeated every 16384 ck16 cycles (about 1 ms) until one ends with a count inside the range. holdover stays set through these repeats.
 
@@ -378,3 +378,51 @@ The closed-loop bench (``tests/logic/run_bench.py``, with ``bench_top.sv``, ``lo
 stuck_flag_us is the longest time from the fault to holdover over the stuck cases, counted from the loop enable when the fault came earlier. A case that is never flagged counts with its whole wait. holdover_code_steps counts changes of the code while holdover is set. runt_pulses counts high or low phases of the gated output shorter than 40% of the period, and ck16 edges without an output edge while the output is expected.
 
 The logic fault ``tests/faults/holdover_in_lock.patch`` lets the run-length counter act only in lock, the failing case of the design review's finding S4. The bench then misses every stuck case before lock and in lock.
+
+Results
+-------
+
+The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator with the committed plant files, fitted to simulations of the schematic blocks at each corner. Lock times and errors are the RTL's own behaviour around that plant. The specification's lock-time row is judged by the model's cold start, not by this bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - failures
+     - 0
+     - 0
+   * - stuck_flag_us
+     - 143.5 µs
+     - 256 µs
+   * - holdover_code_steps
+     - 0
+     - 0
+   * - runt_pulses
+     - 0
+     - 0
+   * - reset_unknowns
+     - 0
+     - 0
+   * - locked after reset, tt / slow / fast
+     - 3.47 / 5.21 / 3.82 ms
+     - 8 ms
+   * - mean error over 4 updates at 8 ms, tt / slow / fast
+     - −10.5 / −10.4 / −16.1 ppm
+     - 200 ppm
+   * - error after trim at 85 / 25 °C, slow plant
+     - −31 / −14 ppm
+     - 300 ppm
+   * - error after trim at 85 / 25 °C, fast plant
+     - −26 / −14 ppm
+     - 300 ppm
+   * - error after trim across a window edge at 85 / 25 °C
+     - −52 / −12 ppm
+     - 300 ppm
+   * - CPU of the whole bench, Verilator build included
+     - 109 s
+     -
+
+The errors are means over four updates in lock, so they carry the loop's own wander as well as the trim's error. With the fault applied to a copy, the bench gives failures = 12 and stuck_flag_us = 300 (the wait, as the cases before lock and in lock are never flagged).
