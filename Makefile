@@ -3,7 +3,9 @@ CORNER ?= tt
 export TMPDIR := /tmp
 export TERM ?= xterm
 
-.PHONY: all loop model test pytest signoff logic synth plots bench closing modulator clean
+.PHONY: all loop model test pytest signoff logic synth plots bench closing modulator clean \
+	dco frontend modulator-offset modulator-supply modulator-recovery noise \
+	model-batch model-report model-plots plant
 
 all: logic synth
 
@@ -37,6 +39,8 @@ test: all pytest signoff
 plots:
 	$(PYTHON) plots/tuning.py
 	$(PYTHON) plots/lock.py
+	$(PYTHON) plots/noise.py
+	$(PYTHON) plots/model_cold_start.py tests/cases/plant_tt.json doc/img/model_tt.png
 
 clean:
 	rm -rf build
@@ -46,3 +50,39 @@ closing:
 
 modulator:
 	ILLORC_CORNER=$(CORNER) $(PYTHON) -m illorc.bench modulator
+
+# oscillator: DAC linearity and dither, drift and range at every corner, DAC at five samples
+dco:
+	for c in tt slow fast; do \
+	  $(PYTHON) -m illorc.dco dac --corner $$c && $(PYTHON) -m illorc.dco dither --corner $$c && \
+	  $(PYTHON) -m illorc.dco drift --corner $$c && $(PYTHON) -m illorc.dco ring --corner $$c || exit 1; \
+	done
+	for s in 1 2 3 4 5; do $(PYTHON) -m illorc.dco dac --corner tt --seed $$s || exit 1; done
+
+frontend:
+	$(PYTHON) -m illorc.spice benches/frontend.sp --corner $(CORNER) --kit sky130_fd_sc_hd__buf_2
+
+modulator-offset:
+	$(PYTHON) -m illorc.modulator offset --corner $(CORNER)
+
+modulator-supply:
+	$(PYTHON) -m illorc.modulator supply --corner $(CORNER)
+
+modulator-recovery:
+	$(PYTHON) -m illorc.modulator recovery --corner $(CORNER)
+
+noise:
+	ILLORC_CORNER=$(CORNER) $(PYTHON) -m illorc.noise
+
+# plant files of the logic bench, from block simulations at each corner
+plant:
+	for c in tt slow fast; do $(PYTHON) -m illorc.fits --write-plant $$c || exit 1; done
+
+model-batch:
+	$(PYTHON) -m illorc.model batch tests/cases/plant_tt.json illorc/batch_poly.json
+
+model-report:
+	$(PYTHON) -m illorc.model report tests/cases/plant_$(CORNER).json
+
+model-plots:
+	$(PYTHON) plots/model_cold_start.py tests/cases/plant_$(CORNER).json doc/img/model_$(CORNER).png

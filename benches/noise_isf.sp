@@ -91,6 +91,8 @@ let ftarget = 16e6
 
 * operating point: band and code preset by the caller, or the band nearest 16 MHz at mid code
 let preset = 0
+let preset_band = 0
+let preset_code = 512
 let flow = 0
 let fhigh = 0
 let fguess = 0
@@ -208,6 +210,10 @@ if preset = 0
   if csel > 1023
     let csel = 1023
   end
+end
+if preset = 1
+  let bsel = preset_band
+  let csel = preset_code
 end
 let noise_band = bsel
 let noise_code = csel

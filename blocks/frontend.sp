@@ -58,5 +58,5 @@ cw_int1n int1n vss 150f $ matched
 cw_ota_p ota_p vss 10f $ four drains and the run to the modulator
 cw_ota_n ota_n vss 10f $ matched
 cw_demod demod vss 25f $ eight wide gates across the block
-cw_demod_n demod_n vss 15f $ matched
+cw_demod_n demod_n vss 25f $ matched
 .ends frontend

@@ -13,7 +13,7 @@ xps1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 p
 xpi1 n1 n7 p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x min length: flicker
 xni1 n1 n7 s1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2x min length: flicker
 xns1 s1 istarve vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x xdiode
-xcb1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14 $ base load for a 4.3% band-0 step at ss and cap high, same cell as the band units
+xcb1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14 $ base load for a 4.1% band-0 step at ss and cap high, same cell as the band units
 xc10 n1 b10 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ min capm unit
 xs10 b10 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min switch per unit cap
 cw_b10 b10 vss 0.23f $ met3 bottom plate of the group to substrate, 12.4 af/um2 and 41 af/um

@@ -9,11 +9,18 @@ import argparse
 import subprocess
 import sys
 
-from . import fits, loop, spice
+import numpy as np
+
+from . import fits, loop, model as loop_model, noise, spice
 
 
 def model():
-    fits.model()
+    """Block analyses, then the model's rows; the jitter estimate at the corners only."""
+    params = fits.model()
+    loop_model.report(params)
+    if params.seed is None:
+        code = int(round(np.interp(fits.F_OUT, params.fine_freq_hz, params.fine_codes)))
+        noise.report(params.lock_band, code)
 
 
 def main(argv=None):

@@ -2,7 +2,10 @@
 
 Arithmetic follows the RTL exactly.  Timing is kept to the bit: events that
 the RTL spreads over a few ck16 cycles inside one bit period happen together
-here, and the trim's ref_clk counts are taken from the mean frequency.
+here, and the trim's ref_clk counts are taken from the mean frequency.  One
+case is not kept: a search step decided in the bit right after a sensor
+reading sees the new target here, and in the RTL the old or the new one,
+depending on where tcomp's 18-cycle product stands.
 """
 
 DECIMATION = 32
@@ -362,8 +365,10 @@ class Logic:
         self.int_rst = False
         # the strobe sees the integrator before this bit's update lands
         dither = self.filter.strobe()
-        self.tsense.push(bit_t)
+
+        # tcomp's serial product takes 18 to 36 cycles, so a new reading acts from the next bit
         self.target = self._target(self.tsense.mu_t)
+        self.tsense.push(bit_t)
 
         # sequencer
         if self.state == "start":
@@ -384,6 +389,7 @@ class Logic:
                 self.search.start()
                 self._change_band(self.search.band)
                 self.filter.preset(SEARCH_ACC)
+                self.lock.update(None, self.target, False)
                 return dither
 
         # band search, decimator, holdover and loop filter on this bit

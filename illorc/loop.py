@@ -176,12 +176,28 @@ def oscillator_fit():
     table = {c: grid[(band, c)] for c in FINE_GRID}
     table.update({c: dense[(band, c)] for c in visited})
     fit_codes = np.array(sorted(table), float)
-    fit_freqs = np.array([table[int(c)] for c in fit_codes])
-    if np.any(np.diff(fit_freqs) <= 0):
-        worst = int(fit_codes[np.argmin(np.diff(fit_freqs))])
-        note(f"the fine curve is not monotonic after code {worst}")
+    measured = np.array([table[int(c)] for c in fit_codes])
+
+    # The tuning points scatter by about 0.1%, several times the DAC's step, so the
+    # oscillator is a cubic through them rather than the points themselves.
+    fit_freqs = smooth_curve(fit_codes, measured)
+    scatter = 1e6 * np.std(measured / fit_freqs - 1)
+    note(f"fine curve: {fit_codes.size} codes, rms scatter about the cubic {scatter:.0f} ppm")
+    code_lock = code_for(fit_codes, fit_freqs, F_OUT)
+    code_preset = int(round(code_lock)) - PRESET_STEP
     return dict(band=band, code_lock=code_lock, code_preset=code_preset, kdco=kdco,
-                codes=fit_codes, freqs=fit_freqs), cpu
+                codes=fit_codes, freqs=fit_freqs, scatter_ppm=scatter), cpu
+
+
+def smooth_curve(codes, freqs):
+    """Least-squares cubic of ln f in code, which must rise over the codes given."""
+    codes = np.asarray(codes, float)
+    lnf = np.log(np.asarray(freqs, float))
+    scale = codes.max() if codes.max() > 0 else 1.0
+    fitted = np.exp(np.polyval(np.polyfit(codes / scale, lnf, 3), codes / scale))
+    if np.any(np.diff(fitted) <= 0):
+        raise spice.SimulationError("the cubic through the fine curve does not rise with code")
+    return fitted
 
 
 # decks
@@ -256,7 +272,8 @@ def settle_ic(start, f_start):
         parts = node.split(".")
         if len(parts) == 2 and parts[1] in SETTLE_NETS:
             lines.append(f".ic v({parts[1]})={value:.6g}")
-        elif len(parts) == 3 and parts[1] in SETTLE_BLOCKS:
+        elif len(parts) == 3 and parts[1] in SETTLE_BLOCKS and not (
+                parts[1] == "xfe" and parts[2] in BRIDGE_INNER):
             lines.append(f".ic v({parts[1]}.{parts[2]})={value:.6g}")
     return lines
 

@@ -1,9 +1,8 @@
-"""Front-end and modulator runs: python3 -m illorc.modulator point|kmu|offset|supply|supply-core|recovery."""
+"""Front-end and modulator runs at one corner."""
 
 import argparse
 import contextlib
 import os
-import re
 import sys
 from pathlib import Path
 

@@ -585,8 +585,8 @@ def preset(text, band, code):
     band, code = measure._integer(band, "band"), measure._integer(code, "code")
     if band > 31 or code > 1023:
         raise ValueError(f"band {band} or code {code} is out of range")
-    lines = {"let preset = 0": "let preset = 1", "let bsel = 0": f"let bsel = {band}",
-             "let csel = 512": f"let csel = {code}"}
+    lines = {"let preset = 0": "let preset = 1", "let preset_band = 0": f"let preset_band = {band}",
+             "let preset_code = 512": f"let preset_code = {code}"}
     rows = text.splitlines()
     for old, new in lines.items():
         found = [i for i, r in enumerate(rows) if r.strip() == old]

@@ -11,6 +11,7 @@ locked corner table so that a designer gets the same models.
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -154,31 +155,37 @@ def assemble(deck, folder, includes=(), params=None, kit=()):
     return out
 
 
-CPU_LINE = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
-
-
 def run(deck_path, folder, timeout=None):
     """Run ngspice in batch mode; return printed figures, the log and CPU seconds.
 
-    The CPU time is ngspice's own analysis time (rusage all in the deck) where
-    it printed one, so that runs side by side each report their own.
+    The CPU time is the child's own rusage, so runs side by side each report their own
+    and a deck that loops with reset counts every analysis, not only its last.
     """
     folder = Path(folder)
     log = folder / (Path(deck_path).stem + ".log")
-    t0 = os.times()
     with open(log, "w") as f:
-        proc = subprocess.run(["ngspice", "-b", str(Path(deck_path).name)],
-                              cwd=folder, stdout=f, stderr=subprocess.STDOUT,
-                              timeout=timeout)
-    t1 = os.times()
+        proc = subprocess.Popen(["ngspice", "-b", str(Path(deck_path).name)],
+                                cwd=folder, stdout=f, stderr=subprocess.STDOUT)
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            proc.kill()
+
+        timer = threading.Timer(timeout, stop) if timeout else None
+        if timer:
+            timer.start()
+        try:
+            _, status, usage = os.wait4(proc.pid, 0)
+        finally:
+            if timer:
+                timer.cancel()
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise SimulationError(f"ngspice passed its {timeout} s limit in {folder}")
     text = log.read_text(errors="replace")
     check_log(text, log, proc.returncode)
-    own = CPU_LINE.findall(text)
-    if own:
-        cpu = float(own[-1])
-    else:
-        cpu = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
-    return parse_figures(text), text, cpu
+    return parse_figures(text), text, usage.ru_utime + usage.ru_stime
 
 
 # The Icarus shim of d_cosim prints these when ngspice rejects an analog step

@@ -262,3 +262,21 @@ def test_model_params_rejects_a_saturated_modulator(monkeypatch):
     monkeypatch.setattr(fits, "bridge", fake_bridge())
     with pytest.raises(spice.SimulationError):
         bench.model_params("tt", 1.8, 27.0, lock_band_fit(kdco=1e-2), 0.4485, 7, 66.0)
+
+
+def test_smooth_curve_keeps_a_cubic_and_smooths_scatter():
+    codes = np.array([0, 256, 440, 448, 456, 464, 472, 480, 488, 496, 512, 768, 1023], float)
+    exact = 14e6 * np.exp(2.2e-4 * codes - 1e-8 * codes ** 2)
+    np.testing.assert_allclose(bench.smooth_curve(codes, exact), exact, rtol=1e-9)
+    noisy = exact * (1 + 1e-3 * np.where(np.arange(codes.size) % 2, 1, -1))
+    fitted = bench.smooth_curve(codes, noisy)
+    assert np.all(np.diff(fitted) > 0)
+    assert np.max(np.abs(fitted / exact - 1)) < 1e-3
+    with pytest.raises(spice.SimulationError):
+        bench.smooth_curve(codes, exact[::-1])
+
+
+def test_settle_ic_leaves_the_bridge_to_its_mean():
+    start = {"xtop.xfe.ns_p": 1.8, "xtop.xfe.mid_n": 0.9, "xtop.xfe.top_p": 0.9}
+    lines = bench.settle_ic(start, 16e6)
+    assert lines == [".ic v(ctl)=16.0000000", ".ic v(xfe.top_p)=0.9"]

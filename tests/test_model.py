@@ -165,6 +165,29 @@ def test_lock_detect_counts():
     assert not lock.update(16384, 16384, False)
 
 
+def test_lock_detect_clears_between_updates():
+    lock = logic.LockDetect()
+    for _ in range(8):
+        lock.update(16384, 16384, True)
+    assert lock.update(None, 16384, True)
+    assert not lock.update(None, 16384, False) and lock.under == 0
+
+
+def test_holdover_release_is_seen_frozen_at_its_update():
+    holdover = logic.Holdover()
+    for _ in range(24):
+        holdover.push(1, True, False)
+    assert holdover.freeze
+    seen = []
+    for k in range(9 * 32):
+        holdover.push(k % 2, True, k % 32 == 31)
+        seen.append((holdover.freeze, holdover.freeze_seen))
+    # the first update still carries the run, and the eighth quiet one after it releases the
+    # freeze, which lock_detect sees frozen
+    assert seen[-1] == (False, True) and seen[-2] == (True, True)
+    assert all(s == (True, True) for s in seen[:-1])
+
+
 def test_sequencer_timing(plant, trimmed):
     trace = model.cold_start(plant, trimmed, bits=1600)
     loop_start = int(np.argmax(trace[:, 4]))
@@ -715,17 +738,21 @@ def first_target(tbits, setting=TOP_SETTING):
 
 
 def top_case(name):
-    """Input bits of one case of the top comparison, with the figures it must pass through."""
+    """bit_wb and bit_t of one case of the top comparison."""
     rng = np.random.default_rng(17)
     if name == "random":
         n = 1024 + 5 * 64 + 32 * 24
         density = np.where(np.arange(n) < 1024 + 100, 0.2, 0.55)
         return (rng.random(n) < density).astype(int), (rng.random(n) < 0.4).astype(int)
-    tbits = delta_sigma(np.full(3800, 0.4))
+    if name == "lock":
+        # lock, lose it on a far density, lock again, then a freeze, a holdover and a second
+        # sensor reading that moves the target at an update
+        tbits = delta_sigma(np.where(np.arange(5300) < 2000, 0.4, 0.45))
+    else:
+        tbits = delta_sigma(np.full(3800, 0.4))
     density = np.full(tbits.size, first_target(tbits) / 32768)
     density[:1124] = 0.2
     if name == "lock":
-        # lock, lose it on a far density, lock again, then a freeze and a holdover
         density[1900:2100] = 0.62
         bits = delta_sigma(density)
         bits[2600:2630] = 1
@@ -785,8 +812,9 @@ def test_logic_replica_matches_the_rtl_top(tmp_path, case):
     if case == "random":
         assert resets[-1] == 6 and len(set(fine)) > 3
     elif case == "lock":
-        assert resets[-1] == 6 and rises(locked) == 3 and rises(holdover) == 1
+        assert resets[-1] == 6 and rises(locked[:5100]) == 3 and rises(holdover) == 1
         assert rises(freeze) == 2 and not freeze[-1] and not holdover[-1]
+        assert len(set(fine[5150:])) > 3
     else:
         assert resets[-1] == 18 and band[1700] == 31 and holdover[1700]
         assert rises(holdover) >= 1 and not holdover[-1] and band[-1] != 31
@@ -811,7 +839,8 @@ module trim_tb;
             .a0, .a1, .mu_t0, .kdco_delta, .fail);
   decimator dec (.ck16, .rst_n, .clear, .bit_valid, .bit_q, .cnt, .update, .full);
 
-  // ring law of the replica's counting test, and a ref_clk that never lines up with it
+  // ring law of the replica's counting test, and a ref_clk that never lines up with it.
+  // band and acc are unknown until the first edge applies the reset.
   always @(band, acc) begin
     if (^{{band, acc}} === 1'bx)
       half_ns = 31.25;

@@ -386,9 +386,10 @@ def test_estimate_white_sources_against_closed_form():
 
 
 def test_preset_replaces_the_search_lines():
-    text = "t\nlet preset = 0\nlet bsel = 0\nlet csel = 512\n.end\n"
+    text = "t\nlet preset = 0\nlet preset_band = 0\nlet preset_code = 512\n.end\n"
     out = noise.preset(text, 13, 524)
-    assert "let preset = 1" in out and "let bsel = 13" in out and "let csel = 524" in out
+    assert "let preset = 1" in out and "let preset_band = 13" in out
+    assert "let preset_code = 524" in out
     with pytest.raises(ValueError):
         noise.preset(text, 32, 524)
     with pytest.raises(ValueError):
@@ -396,6 +397,8 @@ def test_preset_replaces_the_search_lines():
     with pytest.raises(ValueError):
         noise.preset(text, 13.5, 10)
     with pytest.raises(ValueError):
-        noise.preset(text.replace("let csel = 512", ""), 13, 524)
+        noise.preset(text.replace("let preset_code = 512", ""), 13, 524)
+    with pytest.raises(ValueError):
+        noise.preset(text + "let preset = 0\n", 13, 524)
     deck = (noise.ROOT / "benches" / "noise_isf.sp").read_text()
     assert "let preset = 1" in noise.preset(deck, 3, 600)

@@ -55,7 +55,7 @@ The base of 14 units keeps the band-0 step at about 4% at ss and cap high, where
 
 An open group's bottom plate is a floating node that follows its stage node with a swing of about 1.5 V. Where it starts near 0 V, as after a band change that opens the group, its lowest point reaches −0.28 V and is clamped by the switch's junction and channel. The plate is then pumped up over a few microseconds, and while it is clamped the group loads the stage. At band 0 and tt this makes the period 1.4% longer right after the change, and most of it has gone after 8 µs. The ring benches therefore start the plates at the running levels (1.65 V or 0.15 V, following the stage node).
 
-The ring's frequency rises with its supply. With a fixed starving current the stage delay is roughly C·V/I, but the channel-length modulation of the starving mirrors and of the bias outputs outweighs this, so the frequency rises by about 3.6% from 1.71 to 1.89 V instead of falling.
+The ring's frequency rises with its supply. With a fixed starving current the stage delay is roughly C·V/I, but the channel-length modulation of the starving mirrors and of the bias outputs outweighs this, so the frequency rises by about 3.5% from 1.71 to 1.89 V instead of falling.
 
 The ring has 70 MOSFETs: 35 band switches, four devices a stage, three in the input mirror and four in the level restore.
 
@@ -110,44 +110,44 @@ The decks were run through illorc.spice with its development header at the locke
      - fast
    * - band 31, code 0 (MHz, max 14.7)
      - 9.74
-     - 6.93
-     - 14.09
+     - 6.90
+     - 14.17
    * - band 0, code 1023 (MHz, min 17.3)
      - 26.68
-     - 19.67
-     - 36.63
+     - 19.68
+     - 36.69
    * - least band overlap (%, min 1)
-     - 19.7
-     - 18.1
+     - 20.1
+     - 18.2
      - 21.5
    * - largest band step (%, max 4.5)
-     - 3.94
-     - 4.26
-     - 3.37
+     - 3.72
+     - 4.09
+     - 3.27
    * - least fine span (%, min 18)
-     - 21.4
-     - 20.3
-     - 22.2
+     - 21.8
+     - 20.5
+     - 22.5
    * - band and frequency at code 512 nearest 16 MHz
-     - 13, 16.11 MHz
-     - 3, 15.95 MHz
-     - 31, 16.08 MHz
+     - 13, 16.13 MHz
+     - 3, 15.96 MHz
+     - 31, 16.03 MHz
    * - K_DCO at that band (ppm per LSB)
      - 215
      - 202
-     - 220
+     - 221
    * - ring and DAC supply (µA, µW)
-     - 47.9, 86
-     - 42.5, 73
-     - 54.9, 104
+     - 48.0, 86
+     - 42.6, 73
+     - 55.0, 104
    * - bias supply, all outputs included (µA)
      - 24.7
      - 23.5
      - 26.3
    * - CPU time of the bench (s)
-     - 235
-     - 227
-     - 282
+     - 250
+     - 216
+     - 239
 
 .. list-table:: benches/ring.sp at the crossings, bands 0, 1, 30 and 31 at codes 0, 512 and 1023, schematic
    :header-rows: 1
@@ -156,20 +156,23 @@ The decks were run through illorc.spice with its development header at the locke
      - ss, 1.71 V, −40 °C
      - ff, 1.71 V, 85 °C
    * - band 0, code 1023 (MHz)
-     - 18.74
-     - 36.51
+     - 18.69
+     - 36.42
    * - band 31, code 0 (MHz, max 14.7)
      - 6.48
-     - 14.38
+     - 14.40
    * - band step 0 to 1 (%, max 4.5)
-     - 4.06
-     - 3.12
+     - 4.14
+     - 3.26
    * - least fine span (%, min 18)
-     - 21.1
-     - 21.0
+     - 21.3
+     - 20.8
    * - K_DCO near 16 MHz (ppm per LSB)
-     - 207 (band 1)
-     - 205 (band 31)
+     - 209 (band 1)
+     - 208 (band 31)
+   * - CPU time (s)
+     - 47
+     - 47
 
 .. list-table:: benches/ring.sp at tt with mismatch, all 32 bands at codes 0 and 1023, schematic
    :header-rows: 1
@@ -181,34 +184,34 @@ The decks were run through illorc.spice with its development header at the locke
      - CPU (s)
    * - none
      - 9.74
-     - 26.64
-     - 19.9
-     - 148
+     - 26.68
+     - 20.1
+     - 118
    * - 1
-     - 8.68
-     - 24.04
+     - 8.67
+     - 23.97
      - 21.0
-     - 158
+     - 119
    * - 2
-     - 10.17
-     - 27.69
-     - 19.1
-     - 139
+     - 10.16
+     - 27.67
+     - 19.7
+     - 138
    * - 3
-     - 10.65
-     - 28.40
-     - 16.9
-     - 141
+     - 10.67
+     - 28.47
+     - 17.3
+     - 140
    * - 4
-     - 9.55
-     - 26.90
-     - 23.1
-     - 126
+     - 9.60
+     - 26.95
+     - 23.3
+     - 120
    * - 5
      - 8.15
-     - 22.30
-     - 19.4
-     - 154
+     - 22.36
+     - 19.8
+     - 112
 
 .. list-table:: benches/ring_drift.sp, band 13, code 512, schematic
    :header-rows: 1
@@ -219,30 +222,30 @@ The decks were run through illorc.spice with its development header at the locke
      - 85 °C (MHz)
      - drift (%, max ±4)
    * - tt, 1.80 V
-     - 15.80
+     - 15.81
      - 16.15
-     - 16.36
-     - 2.19
+     - 16.35
+     - 2.12
    * - tt, 1.71 V
-     - 15.35
+     - 15.36
      - 15.82
-     - 16.11
-     - 2.96
+     - 16.10
+     - 2.93
    * - tt, 1.89 V
      - 16.13
      - 16.38
-     - 16.50
-     - 1.55
+     - 16.49
+     - 1.51
    * - slow corner (ss, 1.71 V)
      - 10.96
      - 11.45
-     - 11.62
-     - 4.28
+     - 11.63
+     - 4.26
    * - fast corner (ff, 1.89 V)
-     - 22.96
-     - 23.34
-     - 23.53
-     - 1.64
+     - 22.95
+     - 23.35
+     - 23.54
+     - 1.71
 
 .. list-table:: benches/fine_dac.sp, schematic
    :header-rows: 1
@@ -291,22 +294,22 @@ The decks were run through illorc.spice with its development header at the locke
 
 At tt in band 13, the fine steps at the major transitions are 203 ppm (255 to 256), 149 ppm (511 to 512) and 200 ppm (767 to 768), each from two points of 38 periods at 100 steps a period, against a mean of 215 ppm per LSB.
 
-The bench CPU times are 25 to 41 s for benches/fine_dac.sp, 19 to 21 s for benches/fine_dac_dither.sp and 11 to 14 s for benches/ring_drift.sp. K_DCO comes from two points of 20 periods each. The power at tt is 86 µW for the ring and DAC against their 150 µW, of which the DAC's steered full scale takes about 37 µW. The bias figure includes istarve and idac, which are spent in the ring and the DAC.
+The bench CPU times are 25 to 41 s for benches/fine_dac.sp, 19 to 21 s for benches/fine_dac_dither.sp and 8 to 13 s for benches/ring_drift.sp. K_DCO comes from two points of about 20 periods each. The power at tt is 86 µW for the ring and DAC against their 150 µW, of which the DAC's steered full scale takes about 37 µW. The bias figure includes istarve and idac, which are spent in the ring and the DAC.
 
-With 60 steps a guessed period, frequencies read about 0.25% below the value that the step converges to (benches/ring.sp set-up at band 13, code 512, tt: 16.134 MHz at 60 steps a period, 16.174 MHz at 200, and 16.113 MHz at 50). Ratios such as the step, the overlap and K_DCO are hardly affected. The margins above are stated on the bench's own readings.
+With 55 steps a guessed period, frequencies read about 0.3% below the value that the step converges to (band 13, code 512, tt, over 14 periods on n1: 16.115 MHz at 50 steps a period, 16.136 MHz at 60 and 16.174 MHz at 200). Ratios such as the step, the overlap and K_DCO are hardly affected. The margins above are stated on the bench's own readings.
 
 Shortfalls
 ----------
 
-The edge sweep (32 bands at codes 0 and 1023) costs 126 to 158 s of CPU at tt and the mismatch samples, against an aim of about 120 s. The fixed cost is the time step of a deck that holds 148 DAC devices, 70 ring devices and the bias, and the points already run 5.5 periods from a running start.
+The edge sweep (32 bands at codes 0 and 1023) costs 112 to 140 s of CPU at tt and the mismatch samples, around the aim of about 120 s. The cost is the time step of a deck that holds 148 DAC devices, 70 ring devices and the bias, and the points already run 5 periods from a running start.
 
-The DAC has 148 MOSFETs against 25 before, and the ring 70 against 79, so the analog top grows by 112 devices. At about 11 µs a device and time step this adds roughly 27% to every transistor run of the loop. A three-bit thermometer with 93 devices was tried and missed the DNL (see the design failures).
+The DAC has 148 MOSFETs against 23 before, and the ring 70 against 79, so the analog top grows by 116 devices. At about 11 µs a device and time step this adds roughly 28% to every transistor run of the loop. A three-bit thermometer with 93 devices was tried and missed the DNL (see the design failures).
 
-Band 0 runs at 36.6 MHz at code 1023 at the fast corner, above the 30 MHz for which the logic is timed before lock.
+Band 0 runs at 36.7 MHz at code 1023 at the fast corner, above the 30 MHz for which the logic is timed before lock.
 
-At the slow corner the ring falls 4.28% from 27 °C to −40 °C, over the ±4% budget, while the whole range from −40 to 85 °C (6.1%) stays well inside the fine span of 20.3% there. The drift is set mostly by the bias's PTAT and CTAT mix, which is not part of this block.
+At the slow corner the ring falls 4.26% from 27 °C to −40 °C, over the ±4% budget, while the whole range from −40 to 85 °C (6.1%) stays well inside the fine span of 20.5% there. The drift is set mostly by the bias's PTAT and CTAT mix, which is not part of this block.
 
-K_DCO is 202 to 220 ppm per LSB against the plan's 180 ppm, because the span is kept above 18% at every band and corner with about 2% of margin.
+K_DCO is 202 to 221 ppm per LSB against the plan's 180 ppm, because the span is kept above 18% at every band and corner with about 2% of margin.
 
 After a band change that opens a group, the frequency creeps up by as much as 1.4% over a few microseconds at band 0 (see the ring). A large code step disturbs the unit gate line for microseconds. Neither effect is in the loop's behavioural oscillator.
 
@@ -330,4 +333,4 @@ The first dither bench stepped the code from 1023 to 511 in the same transient, 
 Testbench hazards
 -----------------
 
-``option temp`` must follow ``reset``, because reset restores the header's .temp. A vector created while a transient plot is current disappears with the next analysis, so the ring benches keep per-point results in vectors made before the first analysis or in shell variables. The ring's operating point is metastable, so the ring benches start it with an initial condition on all seven stages and on the bottom plates. Frequencies are taken on a stage node, never on ck16, whose edges are shorter than the time step. ``.options bypass=1`` cut the ring bench's CPU by 23% but moved frequencies by up to 0.18%, so it is not used. KLU is used in the ring benches (12% less CPU, identical results) and must not be used for .noise.
+``option temp`` must follow ``reset``, because reset restores the header's .temp. A vector created while a transient plot is current disappears with the next analysis, so the ring benches keep per-point results in vectors made before the first analysis or in shell variables. The ring's operating point is metastable, so the ring benches start it with an initial condition on all seven stages and on the bottom plates. Frequencies are taken on a stage node, never on ck16, whose edges are shorter than the time step. KLU is used in the ring benches (12% less CPU, identical results) and must not be used for .noise.

@@ -121,13 +121,15 @@ One point of 8 + 48 frames costs 50 to 65 s of CPU.
 are high, and runs ``n_after`` more frames, with ``int_rst`` pulsed at the step when
 ``reset_step`` is 1.
 
-``python3 -m illorc.modulator point|kmu|offset|supply|recovery --corner C`` runs these decks
+``python3 -m illorc.modulator point|kmu|offset|supply|supply-core|recovery --corner C`` runs these decks
 and turns their waveforms into figures. A closed-loop density over tens of frames is only
 good to about ±0.002, far coarser than the offset and supply rows need. The ``kmu``, offset
 and supply figures are therefore open-loop: two runs with the pick alternating in opposite
 phase, and a fit of each frame's int1 step (taken just before the earliest window edge) on
 the pick and the state. The density that leaves no charge at zero state is the figure. The
 offset run patches a copy of the netlist with a source in series with the gate of ``xm1a``.
+``supply-core`` moves the supply of the analog blocks alone and holds the kit buffers at the
+corner's supply (parameter ``vlogic``).
 Densities turn into ppm through the measured modulator gain. The recovery is counted in bits
 from the step until every later 32-bit count stays within 2 of 32 times the open-loop
 density.
@@ -167,20 +169,50 @@ converts densities into ppm.
    * - bits to recover after 320 saturated bits, no reset
      - 5
      - 10
-     - FAST_FREE
+     - 3
      - ``python3 -m illorc.modulator recovery``
    * - bits to recover after 64 saturated bits and int_rst
      - 0
      - 4
-     - FAST_RESET
+     - 0
      - ``python3 -m illorc.modulator recovery``
 
 The offset row holds at every corner, against 100 ppm per mV. The offset was 2 mV in series
-with the gate of ``xm1a``. The gain is 18% to 45% above the 1.7 of the plan, because the
-square drive and square demodulation also sum the third and fifth harmonics of the bridge
-current. One full window (density 0 to 1) spans about 18° of bridge phase at tt, against
+with the gate of ``xm1a``. The gain is 18% to 45% above the 1.7 of the plan. The square drive
+and square demodulation also sum the odd harmonics of the bridge current, which is the likely
+cause; no run has separated it. One full window (density 0 to 1) spans about 18° of bridge phase at tt, against
 22.5° for the fundamental alone. The recovery counts bits after the drive steps back,
 until every later 32-bit count lies within 2 of 32 times the open-loop density.
+
+The bridge alone (``python3 -m illorc.spice benches/frontend.sp --kit sky130_fd_sc_hd__buf_2``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - f0 (kHz)
+     - 489.6
+     - 374.9
+     - 661.1
+   * - phase of the output current at 500 kHz (°)
+     - −0.81
+     - −11.10
+     - +10.78
+   * - fall of the phase per unit of ln f at 500 kHz (rad)
+     - 0.673
+     - 0.675
+     - 0.675
+   * - peak output current, square drive (µA)
+     - 5.6
+     - 4.2
+     - 7.8
+   * - power delivered into the bridge (µW)
+     - 10.8
+     - 9.6
+     - 12.1
 
 Supply and virtual-ground capacitance, at tt (``python3 -m illorc.modulator supply``, with
 the drive and logic buffers on the same supply):
@@ -226,7 +258,10 @@ the drive and logic buffers on the same supply):
 
 int1 is int1p − int1n 2 ns before each demod edge, over 48 closed-loop frames. Each side
 stays within about 30 mV of vcm on average (rms 31 to 42 mV). The supply row (50 ppm) is not
-met. The switch resistance of the two choppers and the first amplifier's gain at 500 kHz set
+met. With the drive and logic buffers held at 1.80 V and only the bias, ``frontend`` and
+``pdsm`` moved, the shift is +472 ppm at 1.71 V and −394 ppm at 1.89 V
+(``python3 -m illorc.modulator supply-core``, tt), so it lies in the analog blocks and the
+drive's own resistance partly offsets it. The switch resistance of the two choppers and the first amplifier's gain at 500 kHz set
 the virtual-ground impedance (about 540 Ω differential at 500 kHz, tt) and both move with the
 supply. The four kit buffers of the drive add their own supply-dependent resistance to the
 bridge arm.
@@ -255,8 +290,8 @@ Power and cost at tt:
 Limitations
 -----------
 
-The supply row is not met (293 ppm against 50 ppm at tt). No supply or 0.2 pF run was made
-at the slow and fast corners, and no mismatch sample was run. The offset runs force a fixed
+The supply row is not met (293 ppm against 50 ppm at tt, 472 ppm with the drive held). No
+supply or 0.2 pF run was made at the slow and fast corners, and no mismatch sample was run. The offset runs force a fixed
 offset, so they do not show the drift of a real one.
 
 The choppers present about 0.4 pF on each of ``demod`` and ``demod_n`` (222 µm of gate

@@ -20,20 +20,19 @@ The estimate runs at the lock band and fine code when the caller gives them
 code 512 (bands 0 and 31, a guess linear in period, and its neighbour, each 0.8 µs at a
 2 ns step) and sets the fine code for 16 MHz from the slope to code 768 (or 256). It
 then measures the period at that band and code with the step of the kicked run, since
-the kick phases rest on it. The
-band and code bits are static. Each comes from one of two kit buffers (one a level),
-through 1 Ω to its level and 1 TΩ to the other, so that one session can change them.
-A kit buffer on every bit, as the ring bench has, made a step cost 2.3 ms of CPU
-instead of 1.3 ms.
+the kick phases rest on it. The band and code bits are static. Each comes from one of
+two kit buffers (one a level), through 1 Ω to its level and 1 TΩ to the other, so that
+one session can change them. A kit buffer on every bit, as the ring bench has, made a
+step cost 2.3 ms of CPU instead of 1.3 ms.
 
 Impulse sensitivity
 -------------------
 
-Current sources in series with zero-volt sense sources kick each stage node with
-2 fC (8 µA for 0.25 ns, 50 ps edges), one kick every 17/7 cycles and five kicks a node.
-A node's own rising edges run 4/7 of a cycle behind those of the node before it, so
-the kicks land at own phases 6/7 of a cycle apart from node to node, and each round of
-seven kicks adds 1/35 of a cycle. The 35 kicks therefore sample the ISF of a stage,
+Current sources in series with zero-volt sense sources kick each stage node with 2 fC
+(10 µA, flat for 150 ps between 50 ps edges), one kick every 17/7 cycles and five kicks
+a node. A node's own rising edges run 4/7 of a cycle behind those of the node before it,
+so the kicks land at own phases 6/7 of a cycle apart from node to node, and each round
+of seven kicks adds 1/35 of a cycle. The 35 kicks therefore sample the ISF of a stage,
 taken from the node's own rising edge at 0.9 V, in steps of about 1/35 of a cycle. The
 run uses trap integration at 200 steps a cycle and lasts 89 cycles.
 
@@ -44,13 +43,13 @@ kick is the integral of its sense current. Rising edges are counted with hystere
 (below 0.45 V, then above 1.35 V), because a kick on a falling node can lift it back
 over 0.9 V for a moment.
 
-The bias settles for several microseconds after the ring starts from its metastable
-dc point, and the period still drifts by a few picoseconds a cycle during the run.
-The unkicked period is therefore interpolated over time from settled periods: the
-period before the first kick and the last period of every window that starts at least
-one cycle after its kick. An unkicked twin of the same run at tt gave an ISF rms of
-19.41 ps/fC against 19.40 ps/fC from the interpolation, and a mean of −0.51 against
-−0.62 ps/fC. The kicks are small enough to be linear: 1 fC kicks at tt gave an ISF rms
+The bias settles for several microseconds after the ring starts from its metastable dc
+point, and the period still drifts by a few picoseconds a cycle during the run. The
+unkicked period is therefore interpolated over time from settled periods: the period
+before the first kick and the last period of every window that starts at least one cycle
+after its kick. An unkicked twin of the same run at tt (ring of 13:42) gave an ISF rms
+of 19.41 ps/fC against 19.40 ps/fC from the interpolation, and a mean of −0.51 against
+−0.62 ps/fC. The kicks are small enough to be linear, since 1 fC kicks at tt gave an ISF rms
 within 0.2% and peaks within 1.5% of those from 2 fC.
 
 Device noise
@@ -74,17 +73,17 @@ For a device of stage k, the weighted output at a point is the ISF of node k tim
 device's noise current into that node, and that current keeps one sign over the cycle.
 Its effective ISF at the point is therefore the square root of its output density with
 the sign of node k's ISF. The seven copies of a stage device (xni1 to xni7, for
-example) sample one cycle between them, and the seven together count seven times that
+example) sample one cycle between them, and together they add seven times the variance
 of one copy.
 
 A device of the mirror, the bias or the DAC reaches every stage through istarve, ifine
 or vbp. More current always speeds the ring, so the sign of its effective ISF is taken
-as constant, and the effective ISF repeats every seventh of a cycle. This was checked
-at tt: 50 nA into istarve moved the ring from 16.107 to 16.217 MHz (0.684%), which is
-1.37e5 s/C, and the frozen points give a mean effective ISF of 1.39e5 s/C for a current
-into istarve. Device roles are read from the ring's netlist. A device belongs to stage
-k when its drain or source reaches nk through nodes other than supplies, ports and the
-diode-connected starving gates.
+as constant, and the effective ISF repeats every seventh of a cycle. This was checked at
+tt on the ring as it stood at 13:39, where 50 nA into istarve moved the ring from 16.107 to
+16.217 MHz (0.684%), which is 1.37e5 s/C, and the frozen points give a mean effective
+ISF of 1.39e5 s/C for a current into istarve. Device roles are read from the ring's
+netlist. A device belongs to stage k when its drain or source reaches nk through nodes
+other than supplies, ports and the diode-connected starving gates.
 
 For each source, the effective ISF sets the Fourier coefficients c_n (s/C) at a
 reference frequency (1 MHz for white noise, 1 kHz for flicker noise), and the density
@@ -104,19 +103,20 @@ Hajimiri's result with Γ_rms/q_max = 2π·f0·c_rms. Flicker noise reaches the 
 through c_0 and only above the loop's bandwidth. The jitter is the root of the sum of
 the variances of all sources. The integral is taken to 1 GHz (62 harmonics).
 
-The whole chain was checked at tt against transients with a seeded white current (a
-piecewise-linear source with a new normal value every 1/20 of a cycle), where the
-estimate for that source is known exactly. Over 200 cycles, 0.1 µA rms into istarve
-gave 179 ps of period jitter against 180 ps from the estimate, and 0.57 µA rms into
-n1 gave 148 and 139 ps (two seeds) against 140 ps. The spread expected from 200
+The whole chain was checked at tt on the ring of 14:17 against transients with a seeded
+white current (a piecewise-linear source with a new normal value every 1/20 of a cycle),
+where the estimate for that source is known exactly. Over 200 cycles, 0.1 µA rms into
+istarve gave 179 ps of period jitter against 180 ps from the estimate, and 0.57 µA rms
+into n1 gave 148 and 139 ps (two seeds) against 140 ps. The spread expected from 200
 cycles is about 5%.
 
 Results
 -------
 
 The figures below come from ``python3 -m illorc.noise`` at each corner, with
-``ILLORC_RUN_DIR=/work/runs/noise``, on the ring, DAC and bias of the schematic as they
-stood at 14:00 on 2026-12-20.
+``ILLORC_RUN_DIR=/work/runs/noise``, on the schematic of the ring as it stood at 15:40
+(its circuit unchanged since 14:17), the fine DAC at 15:07 and the bias at 13:18 on
+2026-12-20.
 
 .. list-table:: Random period jitter estimate (schematic), ps rms unless stated
    :header-rows: 1
@@ -126,87 +126,90 @@ stood at 14:00 on 2026-12-20.
      - slow
      - fast
    * - band, code
-     - 13, 524
-     - 3, 525
-     - 30, 497
+     - 13, 506
+     - 3, 588
+     - 31, 509
    * - ck16 (MHz)
-     - 16.12
-     - 16.12
      - 16.10
+     - 16.15
+     - 16.08
    * - ISF rms (ps/fC)
-     - 19.4
-     - 21.6
-     - 17.9
+     - 18.9
+     - 20.7
+     - 17.0
    * - starving mirror
-     - 83.0
-     - 76.0
-     - 87.5
+     - 83.1
+     - 74.3
+     - 86.3
    * - bias
      - 67.7
-     - 66.1
-     - 64.2
+     - 63.7
+     - 63.2
    * - stage current sources
-     - 14.6
-     - 14.6
+     - 14.3
      - 13.8
+     - 13.4
    * - fine DAC
-     - 10.2
      - 10.0
-     - 9.3
+     - 10.1
+     - 9.2
    * - ring inverters
-     - 7.1
+     - 7.0
      - 7.7
-     - 6.2
+     - 6.1
    * - band switches and level restore
      - 0.2
      - 0.2
      - 0.1
    * - white sources
-     - 74.0
      - 73.9
-     - 68.3
+     - 71.4
+     - 67.2
    * - flicker sources
-     - 79.8
-     - 71.2
-     - 86.1
-   * - total (jitter_ps, max 100 at slow)
+     - 79.9
+     - 69.6
+     - 85.0
+   * - total (jitter_ps, max 100)
      - 108.8
-     - 102.6
-     - 109.9
+     - 99.7
+     - 108.4
    * - phase noise at 100 kHz (dBc/Hz)
      - −75.8
-     - −76.6
-     - −75.4
+     - −76.8
+     - −75.5
    * - phase noise at 1 MHz (dBc/Hz)
      - −101.9
-     - −102.2
-     - −101.9
-   * - CPU, kicked run and search (s)
-     - 85
-     - 82
-     - 103
+     - −102.4
+     - −102.1
+   * - CPU, band search and kicked run (s)
+     - 71
+     - 64
+     - 55
    * - CPU, frozen points (s)
-     - 9.1
-     - 9.3
-     - 9.7
+     - 9.2
+     - 7.4
+     - 6.1
    * - CPU in all (s)
-     - 100
-     - 99
-     - 120
+     - 86
+     - 76
+     - 65
 
-The row is missed at every corner. At tt the largest sources are the flicker noise
-of the ring's diode xdiode (64 ps), the flicker noise of xcopy (36 ps), the white
-noise of the bias's xm4 (32 ps) and of xdiode (31 ps), and the white and flicker noise
-of the bias's xm1 (25 and 22 ps). Both the mirror and the bias reach all seven stages
-at once through the starving gates, which carry the bias's white noise with no filter.
+The slow corner meets the 100 ps row with 0.3 ps to spare, and tt and fast miss it. At
+every corner the largest sources are the flicker noise of the ring's diode xdiode (55 to
+70 ps) and of xcopy (33 to 38 ps), both 1 µm by 1 µm, then the white noise of the bias's
+xm4 and of xdiode (28 to 32 ps each). The mirror and the bias reach all seven stages at
+once through the starving gates, which carry the bias's white noise with no filter, and
+the mirror's gain of four into each stage scales all of it.
 
-The CPU figures were taken while the machine ran at a load of about 5.5 on 8 cores.
-The kicked run cost 1.3 to 1.45 ms a step on a quiet machine and about twice that
-under this load.
+The CPU figures were taken while the machine ran at a load of about 2 to 3 on 8 cores.
+A step of the kicked run cost about 2.4 ms of CPU, against 1.45 ms with the ring and
+fine DAC of 13:18, which had fewer devices. Given the lock band and code, the search is
+skipped, which brought the CPU at tt down from 73 s to 64 s in all (at a load of about
+4).
 
 .. image:: ../img/phase_noise_tt.png
 
-The plot is drawn by ``plots/noise.py`` from a fresh estimate at tt.
+The plot is drawn by ``plots/noise.py`` from the estimate at tt in the table.
 
 What is not counted
 -------------------
@@ -222,5 +225,7 @@ Commands
 --------
 
 ``python3 -m illorc.noise`` (optionally with ``--band`` and ``--code``) runs both decks
-at the corner that ``ILLORC_CORNER`` (or signoff) names and prints the figures, ``python3 plots/noise.py`` redraws the plot, and
-``python3 -m pytest tests/test_noise.py`` runs the routine tests.
+at the corner that ``ILLORC_CORNER`` (or signoff) names and prints the figures,
+``python3 plots/noise.py`` redraws the plot (from a fresh estimate, or from the
+``noise_results_tt.json`` that an estimate leaves in its run folder), and ``python3 -m pytest
+tests/test_noise.py`` runs the routine tests.
