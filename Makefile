@@ -5,7 +5,7 @@ export TERM ?= xterm
 
 .PHONY: all loop model test pytest signoff logic synth plots bench closing modulator clean \
 	dco frontend modulator-offset modulator-supply modulator-recovery noise \
-	model-batch model-report model-plots plant
+	model-batch model-report model-plots plant loop-fault band-change loop-dither
 
 all: logic synth
 
@@ -86,3 +86,14 @@ model-report:
 
 model-plots:
 	$(PYTHON) plots/model_cold_start.py tests/cases/plant_$(CORNER).json doc/img/model_$(CORNER).png
+
+# loop runs kept out of CI
+loop-fault:
+	$(PYTHON) -m illorc.loop planted tests/faults/demod_delay.patch --corner tt
+
+band-change:
+	$(PYTHON) -m illorc.loop band-change --corner $(CORNER)
+
+loop-dither:
+	$(PYTHON) -m illorc.loop no-dither --corner $(CORNER)
+	$(PYTHON) -m illorc.loop mid-step --corner $(CORNER)

@@ -2,17 +2,27 @@
 
 * starving current, istarve plus ifine, 4x into every stage
 xjoin ifine istarve sky130_fd_pr__res_generic_po w=1 l=1 $ short poly link: two ports can't share a node
-xdiode istarve istarve vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long l: mirror match
+xdiode istarve istarve vss vss sky130_fd_pr__nfet_01v8 w=0.99 l=1 ad=0.287 as=0.287 pd=2.56 ps=2.56 $ long l: mirror match. 0.99 um: the filtered gates slow the ring by 1%
 xcopy vbp istarve vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 copy for the pmos side
 xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x nmos width: hole mobility
+
+* gate line filters
+* the mirror's, bias's and dac's noise would reach all seven stages at once, so both
+* starving gate lines are low-passed near 150 khz, far above the loop's 500 hz
+xrgn istarve vgn vss sky130_fd_pr__res_high_po w=0.35 l=230 $ 230 kohm: pole 160 khz at tt, 127 khz at the slow corner
+xcgn vgn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 $ 4 pf keeps the line's kt/c noise small
+xrgp vbp vgp vss sky130_fd_pr__res_high_po w=0.35 l=230 $ as xrgn
+xcgp vgp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=5 $ as xcgn, to vdd like the pmos gates
+cw_vgn vgn vss 10f $ about 100 um of met1 past seven stages
+cw_vgp vgp vss 10f $ about 100 um of met1 past seven stages
 
 * stage 1
 * band switches sit on the vss side of their capacitors, so an open group leaves its
 * bottom plate and switch junction in series with the group
-xps1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x xpdiode: band 0 at code 1023 3% above 18.17 mhz at ss, 1.71 v, -40 c
+xps1 p1 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x xpdiode: band 0 at code 1023 1.4% above 18.17 mhz at ss, 1.71 v, -40 c
 xpi1 n1 n7 p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x min length: flicker
 xni1 n1 n7 s1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2x min length: flicker
-xns1 s1 istarve vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x xdiode
+xns1 s1 vgn vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x xdiode
 xcb1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14 $ base load for a 4.1% band-0 step at ss and cap high, same cell as the band units
 xc10 n1 b10 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1 $ min capm unit
 xs10 b10 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min switch per unit cap
@@ -32,10 +42,10 @@ cw_b14 b14 vss 1.69f
 cw_n1 n1 vss 7.5f $ met4 straps over a 13.6 um array and met1 to two inverters
 
 * stage 2, sized as stage 1
-xps2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xps2 p2 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi2 n2 n1 p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xni2 n2 n1 s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xns2 s2 istarve vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns2 s2 vgn vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcb2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14
 xc20 n2 b20 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
 xs20 b20 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -55,10 +65,10 @@ cw_b24 b24 vss 1.69f
 cw_n2 n2 vss 7.5f
 
 * stage 3, sized as stage 1
-xps3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xps3 p3 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi3 n3 n2 p3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xni3 n3 n2 s3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xns3 s3 istarve vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns3 s3 vgn vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcb3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14
 xc30 n3 b30 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
 xs30 b30 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -78,10 +88,10 @@ cw_b34 b34 vss 1.69f
 cw_n3 n3 vss 7.5f
 
 * stage 4, sized as stage 1
-xps4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xps4 p4 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi4 n4 n3 p4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xni4 n4 n3 s4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xns4 s4 istarve vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns4 s4 vgn vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcb4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14
 xc40 n4 b40 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
 xs40 b40 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -101,10 +111,10 @@ cw_b44 b44 vss 1.69f
 cw_n4 n4 vss 7.5f
 
 * stage 5, sized as stage 1
-xps5 p5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xps5 p5 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi5 n5 n4 p5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xni5 n5 n4 s5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xns5 s5 istarve vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns5 s5 vgn vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcb5 n5 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14
 xc50 n5 b50 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
 xs50 b50 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -124,10 +134,10 @@ cw_b54 b54 vss 1.69f
 cw_n5 n5 vss 7.5f
 
 * stage 6, sized as stage 1
-xps6 p6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xps6 p6 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi6 n6 n5 p6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xni6 n6 n5 s6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xns6 s6 istarve vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns6 s6 vgn vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcb6 n6 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14
 xc60 n6 b60 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
 xs60 b60 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -147,10 +157,10 @@ cw_b64 b64 vss 1.69f
 cw_n6 n6 vss 7.5f
 
 * stage 7, sized as stage 1
-xps7 p7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xps7 p7 vgp vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpi7 n7 n6 p7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xni7 n7 n6 s7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xns7 s7 istarve vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns7 s7 vgn vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcb7 n7 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=14
 xc70 n7 b70 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
 xs70 b70 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -108,3 +108,78 @@ Findings of the second reading
      - serious
      - The run-length counter and the freeze act whenever the loop is enabled, and a bitstream still stuck at the end of the band search is flagged.
      - Comes with the holdover logic, whose bench applies the fault in every state.
+
+Findings on the first closed loop
+---------------------------------
+
+The landed loop was read as a designer would, with hand and NumPy calculation and short simulations in a scratch copy. L9 to L12 come from a second reading of the revised plan, which found faults in the fixes of L1, L5, L6 and L8. The figures in the last column are schematic simulations or the model, as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The demodulator switches sat ahead of a plain OTA, so its offset reached the bridge as a square wave. A 2 mV step at the input pair moved the open-loop density by 2,880 ppm per mV.
+     - serious
+     - The first OTA senses the bridge outputs directly, and the demodulator is a pair of choppers inside its feedback loop (one between the virtual grounds and the integrating capacitors, one at the OTA output), split out as the leaf block frontend.
+     - The offset run (``make modulator-offset CORNER=...``): 2 mV at the input pair moves the density by −75.5, −46.9 and +95.3 ppm per mV at tt, slow and fast.
+   * - L2
+     - The ring's top end rested on 1 fF of wiring a stage node. With a floorplan estimate band 0 at code 1023 fell to 16.2 MHz at slow and 15.4 MHz at ss, 1.71 V, −40 °C.
+     - serious
+     - 7.5 fF a stage node and each open group's met3 bottom plate as wire loads, base load cut to 14 units, 4:1 stage mirror. The ring bench uses 50 steps a cycle at the fastest band.
+     - Ring bench: band 0 at code 1023 gives 19.68 MHz at slow and 18.69 MHz at ss, 1.71 V, −40 °C; band 31 at code 0 gives 14.40 MHz at ff, 1.71 V, 85 °C. Bench model prints the range rows at every corner.
+   * - L3
+     - The DAC's upper bits carried 65 to 523 units, so the steps at 255/256, 511/512 and 767/768 were 3 to 4 units and the loop limit-cycled by up to 428 ppm around them.
+     - serious
+     - Six binary bits and 15 thermometer segments of 64 units. The settling run's oscillator is fitted through every code that the run visits.
+     - ``make dco``: DNL within −0.12 and +0.04 LSB at tt, slow and fast, −0.34 LSB at worst over seeds 1 to 5 at tt, monotonic everywhere, with every segment boundary in the sweep.
+   * - L4
+     - The ten transistor cycles were judged on a bit count that resolves about 10% in frequency, and the settling run drove the bridge through a fixed 300 Ω with zero skew.
+     - moderate
+     - Divider and retiming delays, edges and drive resistance fitted from their benches at the corner. The transistor cycles are judged on the first integrator's net charge against a settling-run twin.
+     - LOOP_L4
+   * - L5
+     - The old second integrator pinned int2n near 0.92 to 1.0 V, and at slow and fast the modulator needed about ten updates to leave saturation.
+     - serious
+     - The common-mode sense of the old second integrator was linear over only 0.1 V a side while int2 held about 0.3 V of offset, and at slow and fast its common-mode loop collapsed toward vss from a mid-supply start. The rebuilt second integrator is switched-capacitor with a resistive common-mode sense, and both integrators are reset at each band change.
+     - Recovery run (``make modulator-recovery``): after 320 saturated bits the bits recover in 5, 10 and 3 bits at tt, slow and fast without a reset, and in 0, 4 and 0 bits after int_rst. The model and the logic bench carry the fitted recovery.
+   * - L6
+     - Only the integer code reached the DAC, so the four-update lock figure could sit 0.5 LSB (110 to 120 ppm) off.
+     - moderate
+     - A first-order ΔΣ on the integrator's six fractional bits drives a steered dither cell of the DAC at the bit rate.
+     - LOOP_L6
+   * - L7
+     - The jitter budget gave the starving mirror, which is common to all seven stages, 40 ps, while by hand it alone gives about 60 ps.
+     - moderate
+     - The estimate counts every device of the ring, the starving mirror, the bias and the DAC, each weighted by the impulse sensitivity of the node it drives.
+     - JITTER_L7
+   * - L8
+     - The landed CI took 42 minutes on 8 cores with benches model and loop alone, and timed out on a loaded machine.
+     - serious
+     - Model parameters from the cheapest analysis that gives each, one transistor deck a corner, faults aimed at short benches, and each bench's time limit at least three times its unloaded time.
+     - CI_L8
+   * - L9
+     - With the demodulator inside the loop, a continuous second integrator left int1 at about ±61 mV a side at the chopper flips, and the OTA slewed there.
+     - serious
+     - The second integrator samples int1 at the rising demodulation edge, and the comparator decides on int1 held from the falling edge plus int2, so the loop holds int1 near zero at the flips.
+     - Fixed-phase run at tt (``make modulator-supply``): int1p − int1n at the flips has a mean of +5.5 mV and an rms of 61 mV differential (31 to 33 mV a side). The supply moves the density by +293 and −225 ppm at 1.71 and 1.89 V, and 0.2 pF on each virtual ground by +424 ppm, against the plan's 50 ppm. That part is unmet and stands in ``signoff/pending`` (pdsm_supply).
+   * - L10
+     - Series switches let an off unit's drain fall to 0 V, so toggling 63/64 read 2,300 ppm high.
+     - serious
+     - Every unit steers its current to the sum node or to a dummy diode of the same size, and the dither drives one dedicated steered unit.
+     - ``make dco``: dithered at 500 kHz across a segment boundary at fractions 0.25, 0.5 and 0.75, the mean lies within 0.009 LSB of the static value at tt, slow and fast.
+   * - L11
+     - Settling 320 bits a search step would push the cold start to 8.77 ms.
+     - serious
+     - int_rst resets both integrators for 8 ck16 cycles at every band change, and the search counts 32 bits after 32 bits of settling.
+     - Row lock_time (model): 2.89, 4.84 and 3.41 ms at tt, slow and fast. LOOP_L11
+   * - L12
+     - One coarse model bench would cost 100 to 247 core-minutes over its eight runs.
+     - serious
+     - Bench model runs each analysis as its own short simulation and prints its CPU, and at a mismatch sample runs only the range sweep, the front end, the modulator and the sensor.
+     - CI_L12

@@ -97,3 +97,1180 @@ Logic events lag a rejected analog step
 ---------------------------------------
 
 The Icarus shim of d_cosim reports a time reversal whenever ngspice rejects a time step after the logic has already advanced to the step's end. The shim then waits until the analog time catches up, so logic events can lag by up to one analog step. The settling run bounds the step to 20 ns, against 62.5 ns between the logic's output edge and the retiming edge that uses it, and the runner accepts these two shim messages and no other error.
+
+The notes below come from the repairs of the first closed loop. Run names are the run folders under ILLORC_RUN_DIR of the runs that showed each failure. Those folders are scratch and are not kept in the repository.
+
+Oscillator: ring and fine DAC
+-----------------------------
+Ring top end with the floorplan wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: with 7.5 fF on every stage node and the open band groups' met3 bottom plates
+(0.23 to 1.69 fF a group, on the switch nodes), the old sizing (18 base units, 4x mirror)
+gave band 0 at code 1023 16.15 MHz at slow and 15.26 MHz at ss, 1.71 V, -40 C, against
+19.03 and 18.17 MHz. Band 31 at code 0 was 13.14 MHz at fast and 13.38 MHz at ff, 1.71 V,
+85 C.
+Cause: the fixed wiring lowered the top end and narrowed the coarse range (the band-0
+step fell to about 3.2%).
+Fix: base load cut from 18 to 13 units, which brings the band-0 step back to 4.15% at
+the slow corner and widens the range, and the stage mirror set to 3.85x (was 4x) to
+centre the range.
+Runs: scratch probes ex_base_{slow,sscold,fast,ffhot,tt} (4 points each,
+schematic, development header with temp and vdd edited).
+
+Band step over 4.5% with a smaller base
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: 10 base units gave a band-0 step of 4.79% at slow (4.43% at tt); 12 units
+with a 3.75x mirror gave 4.42% at slow and 4.38% at ss, 1.71 V, -40 C, too close to the
+4.5% budget.
+Cause: the capacitor corner scales the MIM units but not the wire estimate, so the step
+grows at cap high.
+Fix: 13 units (4.15% at slow in the probes).
+Runs: st_10_slow, st_12_slow, st_12r_slow, st_12r_sscold (bands 0 and 1 at
+code 512).
+
+Ring bench read 0.1% to 1.4% low at band 0 after start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: started from .ic on n1 and n2 only, band 0 ran 1,000 to 1,300 ppm long in
+periods 2 to 6 and still crept by 500 ppm over 150 periods (8 us).
+Cause: an open band group's bottom plate is a floating node that swings about 1.5 V with
+its stage node. Started at 0 V it dips below -0.28 V, where the band switch's junction and
+channel clamp it, and it is pumped up over microseconds. While clamped, the group loads the
+stage, so the period at band 0 falls from 46.67 to 46.04 ns (1.4%) as the plates rise.
+With the plates started at 1.65 V or 0.15 V (stage node high or low), no clamping happens
+and the period is steady from the second cycle.
+Fix: .ic on all seven stage nodes (a running pattern) and on all 35 bottom-plate nodes in
+benches/ring.sp and benches/ring_drift.sp. In the loop the same creep follows a start or a
+band change (hazard, not fixed in the circuit).
+Runs: acc3, acc3b, acc3c, acc3d, acc4, acc5 (tt, band 0 and 31, code 0).
+
+bypass option
+~~~~~~~~~~~~~
+What failed: .options bypass=1 cut the ring bench CPU by 23% but moved frequencies by up to
+0.18% (band 31, code 1023).
+Fix: not used. .options klu cut 12% with identical results and is used.
+Runs: byp_plain, byp_bypass, rb1o.
+
+Dither bench read 1.24 LSB error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: the first dither deck stepped the code 0 -> 1023 -> 511 in one transient and
+measured the static and dithered windows 2 to 56 us later. It read a dither unit of 0.37 LSB
+and an error of 1.24 LSB at 511.
+Cause: the code step moved half the cells' drains between the dummy (near 1.6 V at code
+1023) and sum, which kicked the unit gate line through the overlap capacitance. The gate line
+(1,080 units of 2 x 20 um) settles slowly, so the windows saw a drift of about 0.2 LSB a
+microsecond.
+Fix: each boundary code gets its own operating point (alterparam, reset, tran), and the LSB
+comes from two operating points at codes 0 and 1023. Errors are now 0.002 to 0.007 LSB at tt.
+Runs: dith_tt (first version overwritten, figures from its log as quoted).
+
+ngspice control language
+~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: the ring bench lost the band nearest 16 MHz (b16) before its K_DCO points.
+Cause: a vector made while a transient plot is current disappears with the next analysis.
+Fix: kept in a shell variable (set bandmid).
+
+Band step of 4.53% at ss, 1.71 V, -40 C with 13 base units
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: with the bottom plates started at their running levels, 13 base units and a
+3.85x mirror gave a band-0 step of 4.53% at ss, 1.71 V, -40 C (over the 4.5% budget).
+The earlier probes of 4.15% had been made with the plates clamped, which slows band 0.
+Cause: the unclamped band 0 is faster, so the step to band 1 is larger.
+Fix: 14 base units and a 4x mirror: 4.03% at ss, 1.71 V, -40 C and 4.26% at slow.
+Single points at ss and -40 C scatter by up to 0.2% in the 5.5-period measurement (band 0
+alternates its period by about 0.1%); the ring bench now measures an even number of periods.
+Runs: c_cross_sscold (bands 0, 1, 30, 31 at codes 0, 512, 1023), acc6
+(30-period reference at ss, -40 C: step 4.14% with 14 units and 3.95x).
+
+Ring bench division by zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: the ring bench at slow stopped with "argument out of range for divide".
+Cause: a point with four rises gave an even period count of zero before the rerun test.
+Fix: a point is measured only with five rises or more, and a short guess is scaled by the
+rises it gave.
+Run: c_ring_slow (first attempt).
+
+Three-bit segmentation tried to save devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: seven segments of 128 units over seven binary bits (93 MOSFETs instead of 148),
+units W = 4 um, L = 20 um at the same 20 nA, gave DNL -0.21 LSB at tt and down to -0.65 LSB
+at ILLORC_SEED=2 (-0.34, -0.50, -0.19, -0.43 at seeds 1, 3, 4, 5). All were monotonic.
+Cause: the larger unit does not lower the unit sigma enough for a 128-unit boundary, and the
+segment edges carry a systematic -0.2 LSB.
+Fix: kept the four-bit thermometer (fifteen segments of 64 units, W = 2 um), whose worst DNL
+is -0.34 LSB over seeds 1 to 5.
+Runs: d3_None, d3_1 ... d3_5 (benches/fine_dac.sp with the trial netlist).
+
+Ring drift over the budget at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: benches/ring_drift.sp at slow (ss, 1.71 V, res and cap high), band 13, code 512:
+10.96, 11.45 and 11.62 MHz at -40, 27 and 85 C, so 4.28% below 27 C at -40 C (budget +-4%).
+tt gives 2.19% (1.8 V), 2.96% (1.71 V), 1.55% (1.89 V), and fast 1.64%.
+Cause: the cold slowdown at ss and low supply; the starving current's PTAT and CTAT mix is set
+in the bias, which is not part of this block.
+Fix: none yet. The whole swing (6.1%) is inside the slow corner's 20.3% fine span with a band
+step and the spread.
+Runs: python3 -m illorc.dco drift --corner slow (drift_slow), --corner fast.
+
+K_DCO scattered by 10% with 5-period points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: K_DCO from codes 448 and 576 at ss, 1.71 V, -40 C read 212 and then 164 ppm per
+LSB in two runs of the same design.
+Cause: a 5-period point scatters by 0.1% to 0.2%, about 10% of the 2.7% between the codes.
+Fix: the two K_DCO points run 20 periods: 215 (tt), 202 (slow), 220 (fast), 207 (ss, 1.71 V,
+-40 C) and 205 ppm per LSB (ff, 1.71 V, 85 C).
+Runs: c_cross_sscold (both), kdco_tt, kdco_slow, kdco_fast, kdco_sscold,
+kdco_ffhot.
+
+Frequency bias of the maximum step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Not a failure of the design, a limit of the bench: at band 13, code 512, tt, the frequency over
+14 periods is 16.113 MHz at 50 steps a period, 16.134 at 60, 16.164 at 100 and 16.174 at 200.
+The ring bench (60 steps) therefore reads about 0.25% low in absolute frequency.
+Run: steps.
+
+Ring bench points scattered by up to 0.8% (crossings on ck16)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: the same tuning point read differently in two sweeps of the same design (up to
+0.6% at code 1023, tt), single periods on ck16 varied by +-0.5% (band 19, code 1023, tt,
+maximum step 1/60 of a period), and K_DCO and the band-0 step at ss, -40 C looked noisy.
+Cause: ck16's edges (about 0.2 ns) are far shorter than the maximum step (about 1 ns), so the
+interpolated crossing moves by up to half a step. The earlier "period alternation at band 0"
+was this artefact, and so was part of the 4.53% step at ss, -40 C.
+Fix: crossings are taken on the stage node n1, whose edges span several steps. Single periods
+there vary by +-0.03% and the first period is already settled. With that, a point runs 5
+guessed periods at 55 steps each (64 edge points at tt: 118 s CPU).
+Runs: acc7 (ck16) and acc8 (n1), same point; c_edge_tt before and after.
+The figures of campaign2 (campaign2_ck16.out) were made with ck16 crossings
+and are superseded by campaign3.
+
+Note on the bypass check above: it was made with crossings on ck16, whose scatter (up to
+0.8% a period) is larger than the 0.18% it showed, so it neither shows nor rules out an error
+from bypass. bypass stays off.
+
+Front end and modulator
+-----------------------
+All runs below are schematic simulations with ILLORC_RUN_DIR set, with the kit cells sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__inv_1.
+
+Old second integrator held int2n still (cause of the L5 asymmetry)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Found by reading the old blocks/pdsm.sp, no run. The old comparator added int1 + 0.5 int2 and
+sampled int1 itself at cmp_ck, four ck16 cycles before the window edge. Between flips int1
+carries the full-wave ripple of the demodulated bridge current, (I/(w C)) abs(sin a) a side,
+which is about 0.7 I/(w C) at that instant and always of one sign. The continuous second
+integrator forces the time mean of int1 to zero, not its value at cmp_ck, so the comparator
+saw that ripple as a fixed offset and int2 had to hold twice it, about 0.3 V differential.
+The old second amplifier sensed its common mode with two small pairs (w = l = 1 um,
+1.25 uA tails), linear over about 0.1 V a side. With int2p 0.1 to 0.4 V below vcm its pair
+was fully steered, so the common-mode loop regulated on the int2n pair alone and pinned
+int2n (0.92 to 1.0 V) while int2p carried all of the differential swing and the idle tone.
+The new modulator never shows int1's ripple to the comparator (int1 is held from the falling
+demod edge) and its second integrator sees int1 only at the rising demod edge, so int2 has no
+offset to hold. The second amplifier's common mode is set by resistors on its loads, which
+have no linear-range limit.
+
+Reset shorted each virtual ground to its own output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the first transient of the new pdsm (run pdsm_try1, benches/pdsm.sp at tt)
+started with ota_p = ota_n = 0.06 V, vg at 0.65 V and vcm pulled to 0.36 V, and the
+modulator gave density 1.0. Cause: int_rst closed vg_p to ota_p and vg_n to ota_n, which
+admits a dc solution with the input pair off and both outputs at vss; the operating point
+(int_rst high at t = 0) found it. Fix: the reset shorts vg_p to vg_n and ota_p to ota_n,
+which equalises the two integrating capacitors in either chopper state and leaves the common
+mode to the vcm resistors and the output common-mode loop.
+
+Second integrator's reset pulled vcm down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: with int_rst high the operating point (scratch op deck at tt) had vcm at 0.65 V
+instead of 0.90 V. Cause: the second integrator's reset closed each input to its output, so
+the 500k resistors from x2p and x2n to vcm carried the amplifier's output level (0.62 V) into
+the weak vcm node. Fix: differential reset (x2p to x2n, int2p to int2n).
+
+PMOS loads needed 1.25 V of source-gate voltage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the first operating point put o1a at 0.56 V and int2 at 0.47 V (tt). Cause: the
+kit's pfet_01v8 has a threshold near 1 V, so 5 uA in w = 2, l = 1 took 1.25 V. Fix: loads and
+output devices widened (w = 16 to 18 at l = 1, w = 4 at l = 2) to work near weak inversion.
+
+vcm drifted with a diode-stack reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: vcm rose from 0.90 to 0.95 V at tt and to 1.01 V at fast within a few
+microseconds (runs pdsm_try1, pdsm_try_fast). Cause: the two long pmos diodes carried nA, so
+vcm had an impedance near 100 Mohm and the chopper charge reaching it through the 500k
+resistors on vg and x2 moved it. Fix: a 450k/450k res_high_po divider (2 uA). The mean vg
+common mode is now 0.921 V at tt (run pdsm_tt).
+
+Virtual ground too soft
+~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the differential input impedance of the first integrator was 1.49 kohm at
+500 kHz (ac run of a scratch deck, tt), with 3.75 uA a side in the first pair. A 1% change of
+it moves the lock by about 110 ppm, so the supply row could not be met. Cause: the integrating
+capacitor is the output stage's load, so the second stage gives little gain at 500 kHz and the
+gain-bandwidth sets the impedance, roughly Cc/(gm1 Cf). Fix: first stage to 15 uA (w = 32,
+l = 1 pair): 728 ohm.
+
+Closed-loop density too noisy for ppm figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the first offset run (closed loop, 48 bits, tt) gave -871 ppm/mV, but the fit
+of the per-frame int1 step on the decision left 3.4 mV rms against a 245 mV window step, so
+the density was known to about +-0.002 (+-1000 ppm). Fix: the offset, supply and gain runs
+force the window pick to alternate (force=1 in benches/pdsm.sp), two runs of opposite phase,
+and fit the per-frame charge on the pick and the state; the density at zero state follows
+from the two steps without quantization noise.
+
+NMOS-only chopper at the virtual ground
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: open-loop offset sensitivity -4593 ppm/mV at tt (runs offset_tt_0,
+offset_tt_2mv with the forced pick). A probe run (probe_flip, tt) showed top_p 140 mV away
+from the virtual ground it was switched to. Cause: at vdd/2 the nmos switch has 0.95 V of
+source-bulk bias; its on-resistance was 4.9k at tt and 27k at the slow corner for w = 4
+(scratch switch deck), and the pmos alone 11k to 36k. The integrating capacitors were not
+tied to the virtual ground, so charge moved at every flip. Fix: transmission gates (nmos 8,
+pmos 16 um) at the virtual ground and wider output-chopper gates (4 and 8 um), reset switches
+as transmission gates: -156 ppm/mV at tt with the planned gain of 1.7, -125 ppm/mV with the
+measured 2.11.
+
+Supply shift far over 50 ppm (first two attempts)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the open-loop density moved by +869 ppm at 1.71 V and -636 ppm at 1.89 V
+against 1.8 V (tt, runs supply_tt_*_open with 2 x 0.8k transmission gates at the virtual
+ground, 1 pF Miller capacitors, gain 2.114). Cause, from scratch runs that changed one thing
+at a time at 1.71 and 1.89 V (folders under diag): the span of 1492 ppm
+fell to 600 ppm with the chopper and track gates ten times wider, and to 292 ppm when the
+drive was also sixteen kit buffers a side instead of four; 100x smaller sampling and hold
+capacitors and four times stronger demod buffers changed nothing. The switch resistance adds
+to the integrator's feedback path, so it enters the virtual-ground impedance (about 540 ohm
+at 500 kHz in all), and at vdd/2 it moves by tens of percent with the supply. The drive
+resistance adds to the bridge arm at about 7 ppm per ohm. Second attempt: both choppers three
+times wider (span 684 ppm) and the Miller capacitors 0.6 pF (span 522 ppm, about 540 ohm of
+virtual ground). The figures of that design are in the results below; the row stays unmet.
+
+The modulator gain is 2.11, not 1.7
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What was assumed: Kmu = 1.7 per unit relative frequency (22.5 degree windows on a
+2/3 rad bridge slope). Measured: 2.107 at tt (kmu runs, +-2% of 16 MHz, open-loop charge
+fit), 2.014 at slow and 2.461 at fast, as the old design's 1.98 to 2.29 also suggested.
+The square drive and square demodulation also sum the odd harmonics of the bridge current,
+which is the likely cause; no run has separated it. The loop gain G = K_I K_DCO 32 Kmu is therefore
+about 24% above plan unless K_I is scaled by the measured Kmu.
+
+Supply shift, third look: the analog blocks alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the kit buffers of drive, demod and logic held at 1.8 V and only bias, frontend and
+pdsm moved (python3 -m illorc.modulator supply-core --corner tt --kmu 2.10735), the shift is
++472 ppm at 1.71 V and -394 ppm at 1.89 V, larger than the +293 and -225 ppm with everything
+on one supply. The bit steps barely move, so the drive amplitude is not involved; the
+virtual-ground impedance (chopper resistance at a vdd/2 common mode, first-amplifier bias)
+carries it. Not mended: a much lower virtual-ground impedance needs either several times the
+first amplifier's power or switches whose resistance does not follow the supply. Three
+designs were measured (1492, 684 and 522 ppm span from 1.71 to 1.89 V); the row is proposed
+for signoff/pending with the best figure, 293 ppm at tt.
+
+Recovery from saturation (L5, L11)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+New modulator, drive 4 ck16 cycles (45 degrees) late for 320 frames, then stepped back,
+counted until every later 32-bit count stays within 2 of 32 times the open-loop density
+(python3 -m illorc.modulator recovery --corner C --settled D --n-after 160): 5, 10 and 3 bits
+at tt, slow and fast without a reset, and 0, 4 and 0 bits when int_rst is pulsed for four
+ck16 cycles at the step (after 64 saturated frames). At slow the first bits after the step
+are fifteen ones and five zeros without reset, and a ring of seven ones and five zeros after
+a reset, so the slow corner is the least damped. No case approaches the 64 to 320 bits of
+the old design. This fits a second integrator designed to leak about 6% a frame, with no
+common-mode loop, and a comparator that never sees int1's ripple.
+
+The old design's slow start at slow and fast was looked at in one short run a corner: the
+old wien and pdsm (from commit fc5bef3) in a scratch copy of benches/pdsm.sp, integrators
+preset to vdd/2 as the loop's open-loop runs did, 120 frames, psel 7 at tt and 8 at slow
+and 6 at fast (scratch deck old_start.sp, runs old_start_tt, old_start_slow and
+old_start_fast, 97, 94 and 122 s of CPU). At
+tt the bits toggled from the first frame and int2's common mode stayed at 0.85 to 0.95 V. At
+slow the bits stuck for 58 frames (15 ones, then 43 zeros) while int2's common mode fell to
+0.14 V by frame 9 (int2p 0.04 V, int2n 0.23 V) and climbed back at about 20 mV a frame. The
+cause is therefore the old second integrator's common-mode loop: kicked from the preset, it
+collapsed towards vss, where the comparator's int2 pair is cut off and the small sense pairs
+recover slowly. At fast the bits stuck at zero for 24 frames while int2's common mode fell
+to 0.10 V by frame 9 (int2p -0.11 V) and then overshot to 1.39 V, the same mechanism. The
+runs cover 120 frames (under four updates), so they show the mechanism but not the whole ten
+updates of the loop runs. The new second integrator has no common-mode
+loop to collapse (its loads are diodes for the common mode through 500k), and int_rst clears
+both integrators at each band change.
+
+Loop bench
+----------
+Every run below is the schematic (transistor-level blocks on the kit's models), with the
+runner's development header at the named corner. Run folders are under its own run folder.
+
+Fixed 300 ohm drive in the settling run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the settling run drove the bridge through a fixed 300 ohm with equal, fixed
+retiming delays at every corner (pending row settle_drive), while the phasegen bench
+measures 47 ohm low and 82 to 86 ohm high.
+
+Fix: benches/div32.sp and benches/phasegen.sp gained a fit mode (parameter fit=1) that runs
+only the corner's own point and prints the ck16-to-output delays of d32, drive_p, drive_n,
+demod and demod_n (rise and fall separately), the 10-90% edges and the drive's output
+resistance high and low. The settling run now takes all of them at the corner: a d_buffer
+per output with the bench's delay less half the dac_bridge ramp, the ramp set from the
+bench's edge, and a drive resistance that moves from r_low to r_high with the output level.
+Run: fit mode at tt (div32 7.8 s, phasegen 22 s of CPU): d32 1049/925 ps, drive_p 307/381
+ps, demod 310/386 ps after ck16, drive 86/47 ohm, drive-to-demod skew -3 ps.
+
+phasegen bench loads
+~~~~~~~~~~~~~~~~~~~~
+
+What failed: benches/phasegen.sp loaded demod and demod_n with 50 fF and each drive pin with
+200 fF. The rebuilt front end and modulator present 41.5 fF on demod and 39.9 fF on
+demod_n (switching charge of their gates over a 100 ps edge, tt, a scratch deck with
+frontend and pdsm and ideal edges), and a drive pin carries only the res_high_po end
+(half of 42 fF poly to substrate for the 64k arm, from the kit's model).
+
+Fix: the phasegen and div32 benches load demod with 42 fF, demod_n with 40 fF and each drive
+pin with 21 fF. The drive's rising delay fell from 342 to 307 ps and its edge from 102 to
+65 ps at tt.
+
+A planted skew inside phasegen is invisible to the two-run check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the first planted demodulation delay sat inside a copy of blocks/phasegen.sp
+(6 kohm and 100 fF after the demod flop: demod 1381/2015 ps after ck16 against 310/386 ps,
+phasegen fit at tt). Bench loop measures the clock path with the same patched block, so
+the settling twin carries the same delay and the charge check cannot see it. The check
+compares the transistor deck with a model of its blocks, so only a delay that the block
+benches do not measure can reach it.
+
+Fix: tests/faults/demod_delay.patch puts about 1 ns (10 kohm into 100 fF) on the
+demodulation route in the top netlist, between phasegen and the front end.
+
+Transistor deck cost
+~~~~~~~~~~~~~~~~~~~~
+
+What failed: with the rebuilt blocks (fine DAC with its decoder 148 MOSFETs, 538 block
+MOSFETs and 26 kit cells in all) the transistor deck costs 27.7 ms of CPU a time step and
+takes about 178 steps a ck16 cycle, about 95 s of CPU per microsecond of loop time (1.5 us
+run at tt, band 13, code 456, machine load about 5). The plan assumed 14 ms a step.
+
+Options tried on the same 1.5 us run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Steps
+     - CPU (s)
+     - ck16 (MHz)
+   * - trap, t_max 1.25 ns
+     - 5146
+     - 142.5
+     - 19.2973
+   * - t_max 2.5 ns
+     - 5151
+     - 162.4
+     - 19.3051
+   * - trtol 15
+     - 5159
+     - 160.7
+     - 19.2954
+   * - reltol 3e-3
+     - 2673
+     - 115.7
+     - 19.2620
+   * - KLU
+     - 5153
+     - 117.0
+     - 19.2985
+
+The step count is set by the circuit's edges, not by t_max or the truncation error. A
+relaxed reltol halves the steps but moves the ring by 0.18%. KLU saves 18% with the same
+result, so the transistor deck uses it. KLU makes the smaller settling deck slower (19.4
+against 15.9 s for 60 us), so that deck keeps the default solver.
+
+Settling run too short for a 40-code step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the first settling run at tt started 48 codes slow (code 448 against a lock
+code of 496.0) and ran 40 updates. The loop decays by about 0.87 an update (loop gain near
+0.13, as planned), so after 39 updates the code stood at 495 with the dither and the lock
+figure read -114 ppm, most of it the step's remainder (0.5 LSB is 109 ppm at 218.6 ppm an
+LSB). Run: bench loop at tt, tt1 (codes 448 448 453 459 464 468 472 476
+478 481 483 485 486 487 489 490 491 491 492 492 493 493 494 494 494 495 ... 495 496 496).
+
+Fix: the preset starts 40 codes from lock, the least the model comparison allows, and the
+run lasts 44 updates, which leaves about 0.13 LSB (30 ppm) of the step.
+
+Open-loop target noise
+~~~~~~~~~~~~~~~~~~~~~~
+
+The open-loop run at 16 MHz gives sinc3 counts that scatter by about 15 counts (0.00046 in
+density, about 240 ppm through the modulator gain) from one update to the next: 14719
+14695 14688 14688 14714 14700 at tt. The target is the mean of the last five counts, and
+the difference between the means of their halves (loop_open_drift_ppm, 252 ppm at tt) is
+this scatter, not a drift of the modulator, which settles within the first full count after
+its reset.
+
+Transistor cycles and twin started out of step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: in the first transistor run at tt (tt1, band 13, code 496,
+ten cycles with a 16-code step after the seventh) the transistors gave bits 1001010011
+against the twin's 0100110010, and the first integrator's net change over ten cycles
+differed by 52.9 mV (+11,147 ppm against a 100 ppm tolerance). The count of 32 edges held
+in every cycle (loop_count_errors 0). Three causes were found in the waveforms:
+
+- The modulator reset (the band write) fell 0.88 us before the next cmp_ck edge on
+  transistors and 1.81 us before it in the twin, so the two integrators started from
+  different points of the drive period and never took the same decisions. The logic's
+  reset values (band 0, code 1023) drove the transistor ring at 24 to 26 MHz for the first
+  0.9 us, while the twin's oscillator ignores the band, so the divider reached the band
+  write at another phase.
+- The same reset values pulled the fine DAC away from the operating point, and the ring
+  then crept from 16.0032 to 16.0157 MHz over 16 us (about 780 ppm), which the twin's
+  constant frequency cannot follow.
+- The per-cycle steps of int1 on transistors were irregular (-80 and -78 mV in some
+  window-0 cycles against -114 mV in the rest), while the twin's stayed within 3 mV of
+  +140 and -113 mV. The step of a cycle depends on the integrator's level at the
+  chopper flips, so two runs that start in different states part for good.
+
+Fix: the logic wrapper now holds the preset band and code on the analog inputs until the
+presets are written (the logic's own reset values never reach the blocks), and waits for
+a d32 edge before the band write, so the modulator reset falls at the same point of the
+drive period in both runs. The reference cycles begin at the first cmp_ck edge after the
+reset, and the code step follows the ten cycles instead of falling among them, so the
+charge check covers cycles in lock only.
+
+Run cost of that run: clock path fit 35 s, tuning 128 s (coarse 33, grid 22, path 72),
+operating point 4 s, open loop 138 s, settling run 729 s (400,394 steps, 40 updates),
+transistor deck 1,661 s (71,009 steps, 23.4 ms a step, 27 us), twin 9 s: 2,704 s in all.
+Power in lock 0.378 mW. The transistor ring ran 766 ppm above the fit of its bench at
+code 496 (loop_fit_error_ppm).
+
+Settling run limit-cycling on a noisy fine curve
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the second settling run at tt (tt2, 40 codes from lock, 44
+updates) held codes 488 and 489 with the dither for 16 updates and read -264 ppm against
+the 200 ppm row. Its oscillator took a tuning point at every code near lock, and those
+points read 15.9830 MHz at code 488 and 16.0103 MHz at code 489, a step of 1,700 ppm
+against the DAC's 217 ppm. Around lock the loop therefore saw about eight times its
+planned gain and dithered between two codes far apart in frequency, and the mean over
+four updates fell 264 ppm low. The open-loop target was not the cause: the five-count
+mean (density 0.443726) and a later nine-count mean (0.443665, tt3) lie
+32 ppm apart, although the rebuilt modulator's counts scatter by up to 86 counts (14481
+to 14565) from one update to the next.
+
+Fix: the oscillator is a least-squares cubic of ln f through all the fitted codes (next
+section), and the open-loop run lasts 12 updates with the target the mean of the last
+nine counts (drift between the halves +16 ppm at tt). Not yet confirmed by a settling run.
+
+Tuning points too noisy for a per-code fit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tuning deck (benches/fit_tuning.sp through illorc.fits.tuning) scatters by about
+0.1% between neighbouring codes, against a fine step of 0.022%: at tt, band 13, codes 486
+to 489 read 15.9955, 15.9928, 15.9830 and 16.0103 MHz. The settling run's oscillator, which
+takes a point at every code near lock, therefore carries that scatter rather than the
+DAC's steps. The loop servoes the frequency to the target density, so the scatter moves
+the loop's dynamics and not the lock figure, but the DAC's own steps cannot be seen
+until the tuning points are about ten times more accurate.
+
+Second transistor run: still apart from the twin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: with the preset band and code held from the start and the reset aligned to
+d32 (tt2), the reset fell 1.502 us before the first reference cycle in
+both decks, but the transistors gave int1 steps of -76.9 +141.8 -77.5 -76.6 +141.8 -111.3
+-110.6 +172.7 +170.8 -149.8 (mV) against the twin's -113.6 -111.4 +141.6 +140.5 -112.7
+-111.6 +141.1 -111.8 -110.9 +141.8, a net difference of 131 mV (+27,603 ppm). Both gave
+four ones and every period held 32 edges. The ring still crept from 15.9639 to 15.9855
+MHz over 22 us (+1,350 ppm) from the operating point with the preset levels, which the
+twin's constant frequency does not follow (loop_fit_error_ppm -675).
+
+Cause found so far: the twin's initial conditions named the bridge's inner nodes twice,
+first at the static operating point (series capacitors charged to the rails, ns_p 1.8 V
+and ns_n 0 V) and then at mid-supply. The transistor deck named them once, at
+mid-supply. A series capacitor charged to the rail relaxes through the 500 kohm
+virtual-ground resistors over several microseconds, so the two bridges started apart.
+
+Fix: the twin's initial conditions leave the bridge's inner nodes to the mid-supply
+lines alone. Rerun as the check alone at tt (tt3).
+
+Model agreement crashed on the fine curve
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: after the tt2 run the model's plant rejected the fitted lock band ("band 13
+is not rising over at least two codes") because of the tuning scatter, so
+step_mismatch_pct was not printed and bench loop exited 1.
+
+Fix: the settling run and the model now take a least-squares cubic of ln f through every
+fitted code (the grid and the codes on the settling path), and bench loop prints the rms
+scatter of the points about it.
+
+Third transistor run: the transistors' own steps wander
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: with the twin's bridge fixed, the check alone at tt (tt3,
+python3 -m illorc.loop check --corner tt) still disagreed: charge +26,323 ppm (125.3 mV
+over ten cycles), four ones in both, 32 edges in every period, step shift -32.8 mV on
+transistors against -27.1 mV in the twin for a 320-code (+6.87%) step. The twin's int1
+steps hold within 3 mV of +141 and -112 mV; the transistors' vary by about 35 mV from
+cycle to cycle from the first cycle after the reset (-77.9 -113.2 -109.2 +172.4 +170.8
+-114.6 -76.6 -147.7 +141.6 +170.7). The cmp_ck edges stay 251.5 to 252.0 ns after the d32
+edges in every cycle, so the sampling instant and the logic's timing do not move. The
+remaining differences between the decks are the ring, the fine DAC, the tsense block, the
+transistor divider and retiming, and the bias shared by all of them (in the settling deck
+the bias's other outputs feed static diodes). The cause is not found. Candidates to test
+next: the pdsm bias current kicked through the shared bias by the ring and tsense (the
+settling deck with the transistor tsense and ring on the same bias), and the demodulation
+edges on transistors (save v(xtop.demod) and v(xtop.drive_p) in the transistor deck).
+
+Model agreement at tt
+~~~~~~~~~~~~~~~~~~~~~
+
+The model's step response (illorc.model.step_response with a plant built from the bench's
+own fits: the lock band's cubic, the bridge from benches/fit_bridge.sp by .ac, the
+modulator gain KMU over the bridge slope, offset from the open-loop density) against the
+codes of the settling run of tt2 (447 to 488): step_mismatch_pct 4.9.
+Computed after the run from its files (the bench's own model step had crashed in that run,
+see above), not yet printed by a bench loop run.
+
+Block analyses of the model
+---------------------------
+Tuning deck read wrong temperatures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first tuning deck passed its point list through ngspice's ``compose``, which reads
+``27 27 -40`` as ``27`` and ``27 - 40``. The check in ``fits.parse_points`` caught it: the
+point printed as -13 C where -40 C was asked for (run ``exp5``, tt, schematic). Negative
+numbers are now written in parentheses, and every printed point is compared with the one
+asked for.
+
+Failed measurements when the period guess was short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A point guessed from a band 2.8 times faster gave a transient with a single ck16 rise after
+the settling time, so ``meas ... rise=2`` failed and the next lines used stale values (run
+``exp4``, tt, band 31 code 0 after band 0 code 1023). The deck now counts the rises with
+vector operations before any ``meas`` and lengthens the run when there are too few.
+
+Runner's cpu figure under-reports looped decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``illorc.spice.run`` reads the last "Total analysis time" of the log, which covers only
+the last analysis of a loop: 1.6 s against 11.7 s of wall time for six tuning points (run
+``exp1``, tt). ``fits.run_deck`` counts the child process's own user and system time
+instead.
+
+Tuning accuracy and cost
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the default ``reltol`` of 1e-3 and 50 to 64 steps a period, the ring read 0.3% to 0.5%
+low against a 200-step reference of 34 periods, and repeated points scattered by about
+0.15%, which made a settling check on the last periods fail and repeat points (runs ``g``,
+``d1``, tt on a frozen copy of the blocks: band 0 code 1023 26.69 to 26.75 MHz against
+26.846 MHz). With ``reltol=1e-4`` the same point reads 26.793 MHz (-0.20%) and repeats to
+0.01%, and band 31 code 0 reads 9.632 MHz against 9.642 MHz (-0.10%). Start-up from the
+preset operating point leaves the first period 0.1% off, decaying over about four
+periods, so 4.5 periods with the last three measured suffice. Resetting the circuit for
+every point cost about 0.5 s of parsing a point, so the deck alters its sources instead.
+
+The thermometer-coded DAC (148 MOSFETs) doubled the cost of a point, to 2.3 to 3.2 s on
+the loaded machine, so the 64 range points cost 150 to 200 s at tt.
+
+Phasegen drive resistance from the transient was erratic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Reading the drive resistance from the bridge current 5 ns after a drive edge, as the
+phasegen bench does, gave -1,695 to +260 ohm with sign flips (run ``try_phasegen``, tt,
+nine temperature and supply points), because the bridge had not reached a periodic state
+in the short run and its current at the edge was a few microamperes. The deck now holds
+the flops in a known state at dc and pushes 10 uA into the high output and pulls 10 uA
+from the low one: 74 to 87 ohm high and 36 to 57 ohm low over -40 to 85 C and 1.71 to
+1.89 V.
+
+Cost of the first complete fits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ``--write-plant`` runs cost 406 s at tt, 434 s at slow and 442 s at fast
+(range 209 to 252 s, fine curve and drift 60 to 89 s, phasegen 45 to 57 s, modulator 47
+to 55 s, sensor 13 to 22 s, bridge under 1 s), against the 5 CPU-minutes that bench model
+has for every analysis and the model together. Three changes brought the cost down
+without moving the figures, each checked on a frozen copy of the blocks:
+
+- Tuning points with ``trtol=1`` at the default ``reltol``, 3.5 periods and the last two
+  measured: band 0 code 1023 read 26.806 and 26.816 MHz, band 31 code 0 9.627 and 9.629
+  MHz (-0.15% and -0.13% against the reference), at about 1.5 s a point against 2.5 to
+  3 s (run ``speed1``).
+- Phasegen with a 200 ps maximum step instead of 50 ps: the skew moved by 2 to 4 ps, which
+  is 10 to 20 ppm of frequency, at a quarter of the cost (run ``pg_speed``).
+- Modulator with a 10 ns maximum step instead of 5 ns: gain 2.5417 against 2.5406 per
+  rad, offset -0.09237 against -0.09239, at 27 s against 41.5 s (runs ``pdsm_5n`` and
+  ``pdsm_10n``).
+
+The fine curve went from every 64 codes to every 128 codes and the drift grid reuses the
+lock code's point of the fine curve, so that part runs 16 points instead of 26.
+
+Fine curve mixed two versions of the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first slow and fast plant files took the lock band's codes 0 and 1023 from the range
+sweep and the codes between from a later ngspice run. The ring and DAC were edited between
+the two, so the slow curve fell from 14.277 MHz at code 0 to 14.206 MHz at code 64 and
+jumped 2.5% from code 960 to 1023, and the model's plant refused it (``plant_slow.json``
+of 14:16). The fine curve now runs its own ends in its own run and must rise at every
+code, or the run fails.
+
+Modulator fit near saturation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the drive stepped 5.6 degrees either side of the window centre, the modulator's own
+offset (-0.09 at tt, -0.16 at fast in density) put the early segment at a density of 0.19
+at tt, with two ones in 16 frames, so one more degree of offset would have left the fit
+without a toggle (run ``tt_pdsm`` of bench model, tt). The drive is now delayed so that
+the bridge current sits at the window centre and stepped 2.8 degrees either side: 0.215
+and 0.469 at fast, gain 2.588 against 2.576 per rad with the larger step (run
+``fast_pdsm_centred``, fast).
+
+Tuning accuracy at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Against a 200-step reference with ``reltol=1e-4`` the tuning deck reads band 0 code 1023
+at 19.529 MHz against 19.574 MHz (-0.23%) and band 31 code 0 at 6.909 MHz against 6.919
+MHz (-0.14%) at the slow corner (runs ``acc_slow``, ``ref_slow0``, ``ref_slow31``). The
+range rows therefore read up to 0.25% low: conservative for the top end and for the
+overlap's sign, optimistic by that much for the low end.
+
+Ring drift near the R5 limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the slow corner the lock band at its lock code runs 4.1% slower at -40 C than at 27 C
+at 1.71 V, against the plan's +-4% at a fixed band and code, and at tt a 5% lower supply
+costs 2.1% (``plant_slow.json`` and ``plant_tt.json`` of 14:25, drift grid). The drift
+grid goes to the model as measured. This is recorded in the oscillator's notes.
+
+The sensor transient with a 50 ns maximum step gives the same density as with 20 ns
+(0.39064 against 0.39059 over 64 bits at tt) at 12 s against 15.7 s (run ``sens_speed``).
+A tuning point's cost hardly depends on the step count: 24, 30 and 40 steps a period cost
+21 to 26 s for eight points, because the truncation-error control sets the steps (runs
+``steps24`` to ``steps40``, tt).
+
+Reset recovery counted the bridge's start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first modulator fit pulsed int_rst at the start of the run, before the bridge had been
+driven, so its reset recovery (6 frames at tt and slow, 4 at fast) counted the bridge's
+own start. With the reset pulsed after two driven periods, as at a band change, the
+recovery is 1 frame at tt (run ``tt_pdsm_pre``). The same run showed that int2, wound up
+to 0.6 V by six saturated frames, was still unwinding 18 frames later, so an envelope
+measure of the saturation recovery depended on the run's length. That recovery is now the
+number of frames until the first bit that differs from the saturated one (10 at tt),
+which is what the model's modulator holds. The density fit uses only int1's step per
+frame and is not disturbed by int2's unwinding.
+
+Fast corner over the budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every change above, bench model's block analyses cost 240 s at tt, 221 s at slow and
+262 s at fast, of which the range took 127 to 169 s (model runs of 14:41 to 14:53). With
+the jitter estimate's 60 s the fast corner passes 5 CPU-minutes. The tuning points now
+run 3 periods instead of 3.5: the two measured periods start after the first rise in
+either case, the frequencies agree within 0.16%, and 32 points cost 51.7 s against
+67.6 s (runs ``len3`` and ``len3.5``, tt, frozen blocks).
+
+After the shorter points the fast corner still costs most: 272 s of block analyses against
+186 s at tt and 194 s at slow (``--write-plant`` runs of 14:56 to 15:08), because a point
+at ff and -40 C takes about 1.7 times the time steps and Newton iterations of one at tt
+(1,222 against 756 time points and 4,997 against 2,980 iterations for two points, runs
+``tp_fast`` and ``tp_tt``). Gear integration cost 15% less but read 0.2% to 0.3% higher,
+and ``trtol=3`` left a point unsettled (run ``opt_fast``), so neither was taken. With the
+jitter estimate the fast corner's bench model stays about 10% over 5 CPU-minutes.
+
+A range point measured over one period instead of two (2.6 periods run) saved only 11% to
+13% (56 s against 64 s for 22 points at fast, 44 s against 50 s at tt) and moved the
+frequencies by up to 0.18%, so the range keeps two measured periods (runs ``per_fast``
+and ``per_tt``, frozen blocks).
+
+Final plant files
+~~~~~~~~~~~~~~~~~
+
+``tests/cases/plant_{tt,slow,fast}.json`` were written from 15:51 to 16:04 by
+``python3 -m illorc.fits --write-plant CORNER`` on one snapshot of blocks/ (checked
+unchanged by md5 after the runs), at 173 s, 200 s and 231 s of CPU. The model's report
+runs on all three.
+
+Loop model
+----------
+Every figure here comes from the loop model (illorc/model.py around
+illorc/plant.py), not from a circuit simulation. Its parameters come from the
+plant files that ``python3 -m illorc.fits --write-plant CORNER`` wrote from
+block simulations (schematic) into tests/cases/plant_CORNER.json. The slow
+file needed the repair described below, so its figures come from
+plant_slow_fine_only.json. "Nominal plant" means
+illorc.plant.nominal_params(), built from the documented tt bench figures with
+an ideal Wien bridge on the kit's res_high_po TC1 and TC2. Each row figure was
+printed by ``python3 -m illorc.model report PLANT.json``.
+
+Frequency error after the two-point trim (row freq_error, out of reach)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row cannot be met with a linear fit in the sensor reading, as R12 of the
+design review predicts. Three attempts were made, each replaying the RTL's
+own trim engine (trim.sv counts and arithmetic, tcomp.sv rounding). Scripts:
+attempts_tt.py (tt plant), forms.py and pairs.py (nominal
+plant).
+
+1. Built sensor, trim at -20 and 65 C: 4200 ppm at tt, 4211 ppm at slow and
+   4207 ppm at fast. The reading mu = (r + 9 (r - 1/r)) / (1 + r),
+   r = R_gp/R_hp, carries the curvature of the res_generic_po/res_high_po
+   ratio on top of the bridge's ln R_hp curvature, and a line follows neither.
+2. Trim temperatures: every pair from -40..20 C against 40..85 C in 5 K
+   steps on the tt plant. -20/65 C is the best pair (4200 ppm), the next are
+   -25/65 C (4320 ppm) and -20/70 C (4433 ppm). The pair is not the limit.
+3. Sensor forms on the tt plant's bridge, sensor table replaced by the ideal
+   form from the kit's TCs: built form 4248 ppm, difference form
+   0.4 + 9 (r - 1) 3909 ppm, plain ratio r/(1 + r) cal_fail (its reading moves
+   under the trim's 2048-LSB minimum between -20 and 65 C), perfect
+   thermometer 2389 ppm. The bridge alone (TC2 - TC1^2/2 = 1.09e-6/K^2)
+   allows no better than about +-2125 ppm with the best line.
+
+Kept: the built form, which blocks/tsense.sp implements. The difference form
+would save about 300 ppm and still miss. The batch polynomial (row
+freq_error_batch) removes the systematic curvature: 77 ppm at tt, 78 ppm at
+slow and 175 ppm at fast, with the polynomial fitted at tt.
+
+Batch polynomial in the raw reading failed at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first batch term was a degree-4 polynomial in the raw sensor density,
+fitted at tt. At tt it left 81 ppm (nominal plant), but at slow it gave
+4713 ppm, worse than no term at all. The sensor's density at slow sits about
+0.28 above tt (mu_t0 31797 against 13520 at -20 C), so the polynomial was
+evaluated far from where it was fitted. The term is now x (x - 1) p(x), with
+x = (mu_t - mu_t0)/(mu_t1 - mu_t0) running from 0 to 1 between the two trim
+readings, and p of degree 2. The trim takes the sensor's offset and gain out
+of x, and the term vanishes at both trim points, so the trim itself is
+unchanged. Slow then gave 88 ppm with the polynomial fitted at tt (78 ppm
+with the current trim.sv). The logic must hold mu_t at the second trim point
+as well to evaluate x.
+
+Trim landed up to 184 ppm above 16 MHz (first trim.sv)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+trim.sv as first written decided the fine code's upper bits on counts over
+256 ref_clk periods (4096 ck16 cycles, 244 ppm a count), kept a bit whenever
+the count was not above 4096, and recorded the densities at the code it
+found. A decision up to one count above 16 MHz therefore kept the bit, and the
+later and longer counts could only add to the code. With ck16's phase at each
+ref_clk edge drawn from a fixed seed, the tt plant's trim landed +15 to
++184 ppm above 16 MHz at 26 temperatures from -40 to 85 C, never below, and
+the batch polynomial left 132 ppm at tt. The current trim.sv measures the
+found code over 4096 ref_clk periods and refers each density to exactly
+16 MHz (0.9 density counts a ck16 count), and the batch figure at tt fell to
+77 ppm. The replica follows the current trim.sv.
+
+Bandwidth at G = 0.12 is lower than the plan states
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan gives 460 to 520 Hz at G = 0.12 with 2 to 2.5 updates of delay. With
+the RTL's timing, the count of update n weighs the codes after updates n-1,
+n-2 and n-3 by 0.167, 0.667 and 0.167 (the sinc3 window over the code steps),
+and the closed-loop -3 dB point at G = 0.12 is 374 Hz (model.bandwidth with
+model.update_weights). A pure delay of three updates would be needed for
+461 Hz. The bit-true step response agrees with this linear model within 0.6%
+of the step, update by update (tests/test_model.py). The trim's K_I puts
+G at 0.117 (tt), 0.114 (slow) and 0.114 (fast), so bw_hz is 363, 351 and
+349 Hz: inside 300 to 800 Hz, with 15 to 20% of margin rather than the
+planned 35%.
+
+Slow plant file: inconsistent fine curve
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/cases/plant_slow.json failed to load ("the fine curve must rise at every
+listed code"). Its fine curve of lock band 3 takes codes 0 and 1023 from the
+band-range run and the rest from the fine run, and the two runs disagree by
+about 2% at the slow corner: code 0 reads 14.277 MHz against 14.206 MHz at
+code 64, and code 1023 reads 17.627 MHz, a step of 571 kHz after 960 against
+about 190 kHz for every other 64 codes. At tt the two runs agree. The plant
+now takes the fine curve as the shape in code and each band's range row only
+as its ratio to the lock band's row, but it still refuses a fine curve that
+does not rise. The slow figures here come from a copy without codes 0 and 1023
+in the fine curve.
+
+Model mistakes found by its tests
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The nominal plant first spaced the bands by a fixed 4% a band, which put band
+31 at code 0 at 6.9 MHz against the 9.49 MHz of the ring bench. The bands are
+now spaced as 1/(C0 + band) with C0 from the ring bench's three figures.
+
+The linear extrapolation of the plant's tables took the wrong sign below the
+first point of an axis (test_table_extrapolates_linearly_and_checks_shape).
+
+The linear loop first took two bits of delay between a code and the bit it
+drives, one more than the bit-true model.
+
+The replica of the whole logic first strobed the dither after the
+integrator's update in the same bit, while loop_filter.sv strobes it about 18
+ck16 cycles before the update lands. This was found on reading the RTL and
+moved. The comparison of decimator, loop_filter, tsense_decim and tcomp with
+the RTL in Icarus (5184 bits) now covers it.
+
+The replica of the whole logic (auto mode, trim loaded by the bus) against
+rtl/illorc_logic.sv in Icarus, 2112 bits: the first run disagreed at bit
+1023, where the search starts. The replica kept the fine code at 1023 for the
+first bit of the search, while the RTL presets 512 as soon as the sequencer
+enters SEARCH. With that fixed, band, fine code, dither and the count of
+int_rst pulses agree at every bit (tests/test_model.py).
+
+Loop model against the logic
+----------------------------
+Every figure here comes from the loop model (illorc/model.py around
+illorc/plant.py with the replica illorc/logic_model.py), not from a circuit
+simulation. Row figures were printed by
+``python3 -m illorc.model report tests/cases/plant_CORNER.json`` on the plant
+files of 14:59 (tt), 15:02 (slow) and 15:07 (fast), which commit be5b7c2
+carries. The replica was compared with ``rtl/*.sv`` in Icarus 13 by
+``python3 -m pytest tests/test_model.py``.
+
+State of the replica at the start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The replica already had the trim's density limit of 10240 (0.3125 from 0.5),
+the 32 blanked bits of the run-length counter after each band change, the
+repeated search after a stuck search, the count over 4096 ref_clk periods
+that refers each density to 16 MHz, and the sixteen counts of a legal window.
+The RTL comparisons that it passed did not reach lock, a stuck search, a freeze
+in lock or a second sensor reading. New comparisons of the whole logic (cases
+"lock" over 5300 bits and "stuck" over 3800 bits) and of trim.sv found the four
+differences below. The replica now agrees with the RTL at every bit of those
+cases.
+
+Search flags held after the search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: in case "stuck" the RTL released the freeze after eight quiet
+updates during the wait for the repeated search, and the replica never did.
+The first mismatch was at bit 2463 (RTL fine 511 and freeze 0, replica 512
+and 1).
+
+Cause: the replica called BandSearch.push only while searching, so the
+one-bit pulses done and stuck stayed set after the search. The run-length
+counter then saw a stuck search at every bit and held its quiet count at 0.
+
+Fix: BandSearch.push runs at every bit, as band_search.sv does in IDLE, and
+clears both pulses.
+
+Lock kept through a freeze
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: in case "lock" the RTL cleared locked in the bit where 24 equal
+bits froze the integrator, and the replica kept it until the next update
+(first mismatch at bit 2628).
+
+Cause: lock_detect.sv clears its counters and locked at every cycle while it
+is inactive, and the replica looked at it only at updates.
+
+Fix: LockDetect.update runs at every bit, with no count where the bit ends no
+window. The repeated search clears it in its first bit as well.
+
+Lock one update early after a release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: in case "lock" the replica locked at bit 3583, one update before
+the RTL.
+
+Cause: holdover.sv releases the freeze one cycle after the eighth quiet
+update, so lock_detect sees that update frozen and does not count it. The
+replica released the freeze first and counted it. The loop filter's step of
+that update lands about 17 cycles later, after the release, so it does
+integrate in both.
+
+Fix: Holdover keeps freeze_seen, the freeze as lock_detect sees it at the
+update, and the lock detection uses it.
+
+Update at a sensor reading used the new target
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: in case "lock", with bit_t moved from density 0.40 to 0.45, the
+replica's code stepped at bit 5119 to 255 and the RTL's to 252.
+
+Cause: tcomp.sv forms the target by a serial product every 18 cycles, so a
+new reading reaches the target 18 to 36 cycles after its bit strobe, after the
+error of an update in the same bit has been taken. The replica took the new
+target at once. In every cold start this happens at the second reading,
+because 1023 + 4096 = 5119 = 1343 + 118 × 32 puts it on an update, and every
+later reading is 2048 bits (64 updates) further on.
+
+Fix: a new reading acts from the next bit. A search step decided in the bit
+right after a reading can still differ, since the RTL gives the old or the new
+target there depending on where tcomp's product stands. The replica's
+docstring says so.
+
+The rows were unchanged by these four fixes at the printed precision (same
+runs before and after), because lock_ms is taken from the frequency, and the
+cold start has locked before bit 5119.
+
+Trim testbench in Icarus
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the first run of the trim comparison ran out of memory in vvp
+(std::bad_alloc, about 4 minutes and 3 CPU-minutes, killed).
+
+Cause: the bench's ring took its half period from band and acc, which are
+unknown before the first clock edge applies the reset, so the clock ran at a
+zero delay for ever. A guard with ``$isunknown({band, acc})`` then held the
+ring at 16 MHz whatever the band (every count 4096) in Icarus 13.
+
+Fix: the half period starts at 31.25 ns, and the guard is
+``^{band, acc} === 1'bx``. The comparison then costs about 7 s of CPU.
+
+Rows
+~~~~
+
+Before: the committed code on the same plant files. After: with the replica
+fixes and illorc/batch_poly.json refitted by
+``python3 -m illorc.model batch tests/cases/plant_tt.json`` on the tt file of
+14:59. The earlier polynomial had been fitted on the tt file of the first
+commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - ferr_ppm (out of reach)
+     - 4205
+     - 4205
+     - 4221
+     - 4221
+     - 4188
+     - 4188
+   * - ferr_batch_ppm
+     - 82.2
+     - 64.4
+     - 71.5
+     - 53.6
+     - 135.6
+     - 118.1
+   * - lock_ms
+     - 2.89
+     - 2.89
+     - 4.84
+     - 4.84
+     - 3.41
+     - 3.41
+   * - bw_hz
+     - 343
+     - 343
+     - 365
+     - 365
+     - 358
+     - 358
+   * - fine_headroom_pct
+     - 6.89
+     - 6.89
+     - 1.59
+     - 1.59
+     - 29.4
+     - 29.4
+   * - model_cpu_s
+     - 0.99
+     - 0.83
+     - 0.87
+     - 0.45
+     - 0.90
+     - 0.48
+
+Each report took 2.1 to 2.9 s of CPU with Python's start. On the plant files
+of the first commit the same code gave fine_headroom_pct 30.4 at tt (the slow
+file of that commit does not load), so the fall to 6.9 at tt and 1.6 at slow
+comes with the new plant files. At slow the least headroom is at code 16 of
+band 1: a cold start at −40 °C and 1.71 V finds band 1, and at 1.89 V and
+85 °C the lock needs codes 16 to 57. The drift table moves the lock code of
+band 1 by about 310 codes (about 6.5%) from 1.71 to 1.89 V at −40 °C, so the
+ring's supply sensitivity sets this row.
+
+Logic
+-----
+Search-end stuck flag left the loop stranded
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: in the closed-loop logic bench, every stuck case applied from reset or during the band search was flagged, but the loop never locked again after the bitstream recovered (12 of 60 checks missed, nominal tt plant).
+
+Cause: a stuck bitstream drives the search to band 0 or 31. Once the fault clears, that band is far from the target, the modulator saturates for real, the run-length counter keeps holdover set, and nothing ever searches again.
+
+Fix: the sequencer repeats the search every 16384 ck16 cycles (about 1 ms) while the last search ended on a count of 0 or 32, and holdover stays set through the repeats. The first clean search releases it after 8 quiet updates.
+
+Run: ``LOGIC_PLANT_DIR=<nominal plants> python3 tests/logic/run_bench.py`` (Verilator, plant from ``illorc.plant.nominal_params()`` at tt): failures 16 before, 0 after, stuck_flag_us 146.7.
+
+Trim density limit of 0.25 to 0.75 rejects good dice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the trim case across a window edge set cal_fail at the second point.
+
+Cause: adjacent windows differ by about 0.55 in density (2.82 per rad over 11.25°), so the best single window can sit 0.275 from 0.5, and the common window of two trim points adds the temperature swing (about 0.06 from 25 to 85 °C). A limit of 0.25 on the distance from 0.5 therefore fails dice whose lock phase lies near a window edge, the failing case of R7 by another route.
+
+Fix: the limit is 0.3125 (0.25 to 0.75 widened by 0.0625 for the temperature swing between the points, as the fix of S1 asks). The modulator must then work from about 0.13 to 0.87 over temperature.
+
+Run: the same bench, case "trim across a window edge": cal_fail at 85 °C before, phase_sel 7 chosen and lock within 300 ppm at both points after.
+
+Bench artefacts counted as runt pulses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: runt_pulses read 3 in the first cold-start runs.
+
+Cause: the bench compared each phase of the gated output with the period in force at its end, so a reset that moved ck16 from 16 to 26 MHz made the last long phase look short, and one missing edge was counted at time zero, before the first reset had set out_en.
+
+Fix: each phase is held against the half period in force when it began, and the output is expected only after the case's own reset.
+
+Run: the same bench: runt_pulses 0 after.
+
+Cost of the closed-loop bench in Icarus
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the first cold-start cases ran at about 35,000 ck16 cycles a second in Icarus (three cold starts of 8 ms, 19 s), which puts the whole bench near 200 CPU-seconds.
+
+Fix: the bench runs on Verilator where it is installed (build about 30 CPU-seconds, then about a quarter of Icarus's time), with Icarus as the other choice. The reset test stays in Icarus.
+
+Run: whole bench, nominal plants, Verilator: 65 CPU-seconds (62 s user, 2 s system).
+
+False freeze after the last band change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the cold start at a development plant with a 24-bit modulator recovery after reset froze the integrator right after the search ("holdover or freeze during a clean start"), and locked at 4977 us instead of about 4540 us.
+
+Cause: the modulator holds its last bit through its reset recovery, and that run plus a natural run reached the 24-bit freeze threshold as soon as the loop was enabled.
+
+Fix: the run-length counter is held at zero for the first 32 bits after every band change, the same bits that the search ignores.
+
+Run: ``LOGIC_PLANT_DIR=<development plants> sh tests/logic/run_logic_bench.sh`` (Verilator, nominal tt plant with the ring scaled by 0.71 and 1.45, the bridge by 0.79 and 1.3 and reset recoveries of 24 and 8 bits): failures 1 before, 0 after, 75 CPU-seconds.
+
+Trim left up to 180 ppm from its own quantization
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the trim at a development fast plant locked 174 ppm from 16 MHz at the first trim temperature (limit 300 ppm in the bench, but the error budget after trim has no entry for it).
+
+Cause: the density of each window was measured at the code found by counting, which lies up to a quarter LSB plus one count (about 110 ppm) below 16 MHz, and from two sinc3 counts, whose mean scatters by about 5 counts of 32768 (about 85 ppm) with the plant's second-order modulator.
+
+Fix: a last count over 4096 ref_clk periods gives the offset from 16 MHz to about 15 ppm, and each density is referred to 16 MHz by 0.9 times that offset (Kµ = 1.8). A window that is legal after two counts is measured over sixteen.
+
+Run: ``LOGIC_PLANT_DIR=<development plants> LOGIC_BENCH_ONLY=trim,cal_fail python3 tests/logic/run_bench.py``: errors at 85 and 25 C of -27/-14, +34/+174 and +76/-3 ppm before (slow, fast, across a window edge), -42/+16, +14/+14 and -24/-4 ppm after (means over four updates in lock, so they carry the loop's own wander).
+
+Bench runs on the committed plant files
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first slow plant file (14:16) was refused by ``illorc.plant`` because its fine curve fell from 14.277 MHz at code 0 to 14.206 MHz at code 64, so the logic bench could not run on it and exited non-zero. With the files of 14:59 to 15:07 (``sh tests/logic/run_logic_bench.sh``, Verilator, 109 CPU-seconds): failures 0, stuck_flag_us 143.5, holdover_code_steps 0, runt_pulses 0, reset_unknowns 0. The logic fault (``tests/faults/holdover_in_lock.patch`` in a copy) gave failures 12 and stuck_flag_us 300.0. On Icarus the whole bench took about 280 CPU-seconds and gave the same figures (development slow plant, 14:23).
+
+Random jitter estimate
+----------------------
+Every run below is in its own run folder and was started with
+``ILLORC_RUN_DIR set``. Figures are estimates from the schematic.
+
+Kick phases clustered
+~~~~~~~~~~~~~~~~~~~~~
+
+The first kicked run (isf_tt_try2, tt) placed the 35 kicks from a period measured with
+a 2 ns step (16.00 MHz), while the run at 200 steps a cycle ran at 16.12 MHz. The kick
+spacing of three estimated cycles then slipped by 0.75% a window, and the own phases
+of the kicks fell into seven clusters with gaps of up to 0.09 of a cycle. The deck now
+measures the period at the kicked run's own step before the run, and spaces the kicks
+by 17/7 cycles, so each node's kicks land 6/7 of a cycle from the previous node's and
+the 35 phases tile the cycle in steps of about 1/35 (isf_tt_ref2).
+
+Period drift after start
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias settles for several microseconds after the ring starts from its metastable
+dc point. The period still changed by 30 ps a cycle at 0.4 us and by 2 ps a cycle at
+5 us (isf_tt_try2, tt), against kick shifts of 20 to 110 ps, so a fixed reference
+period gave wrong shifts. The unkicked period is now interpolated from the periods
+before the first kick and from the last period of every window. Against an unkicked
+twin of the same run (isf_tt_ref2, tt), the ISF rms agrees within 0.1% (19.40 against
+19.41 ps/fC) and the mean within 0.11 ps/fC.
+
+A joint least-squares fit of a degree-5 drift polynomial per node and one step per
+kick was tried instead, to allow shorter windows. It gave an ISF rms of 52.6 ps/fC
+against 19.1 ps/fC (isf_tt_ref, tt), because the early drift is close to exponential
+and the polynomial leaks it into the steps. It was dropped.
+
+Kit buffers per bit
+~~~~~~~~~~~~~~~~~~~
+
+With a kit buffer on each of the 16 static band, code and dither bits, as
+benches/ring.sp has them, a step of the ring bench cost 2.3 ms of CPU against 1.3 ms
+without them (isf_tt_try1 against scratch/out3, tt), so the kicked run cost 55 s. The
+noise benches now drive every bit from one of two kit buffers (one a level), through
+1 ohm to its level and 1 Tohm to the other. The bits stay static in both benches.
+
+CPU of decks that loop with reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``illorc.spice.run`` takes a deck's CPU from the last "Total analysis time" that
+ngspice prints. That figure restarts at every ``reset``, so a deck that loops with
+``alterparam`` and ``reset`` reports only its last analysis (isf_tt_ref, tt: 37.8 s
+reported for 82.7 s elapsed). illorc/noise.py measures the children's CPU itself.
+
+ngspice control details
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``compose x values -1 -2`` is read as one subtraction, so x became a scalar and the
+frozen deck failed with "indexing a scalar" (noise_frozen, tt). Every value is now
+written in parentheses. ``noise`` gives per-device contributions only with a
+pts_per_summary argument, and a second ``noise`` in one ngspice run names its plots
+noise3 and noise4 unless the plots are destroyed.
+
+Jitter row missed at tt and fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ring of 14:17, the fine DAC of 15:07 and the bias of 13:18, the estimate is
+108.8 ps at tt, 99.7 ps at slow and 108.4 ps at fast against the specification's
+100 ps (``python3 -m illorc.noise`` at each corner, report_tt_6, report_slow_6,
+report_fast_6, and the same figures again on the ring of 15:40 in report_*_7). The earlier blocks of 13:39 to 13:57 gave 103 to 110 ps. The starving
+mirror gives 74 to 86 ps and the bias 63 to 68 ps. The largest single source is the
+flicker noise of the ring's diode xdiode (1 um by 1 um), 55 to 70 ps, then the
+flicker noise of xcopy (33 to 38 ps) and the white noise of the bias's xm4 and of
+xdiode (28 to 32 ps each). The istarve gate carries the bias's white noise to every
+stage with no filter. The dc sensitivity behind these figures was checked on the ring
+of 13:39: 50 nA into istarve moved the ring from 16.107 to 16.217 MHz (0.684%,
+scratch/dcinj.sp, tt), which is 1.37e5 s/C, and the frozen points give 1.39e5 s/C for
+a current into istarve. The fix lies in the ring and bias, which are not part of this
+block. Applied to the estimate at fast (not simulated as circuits), a first-order
+low-pass on the shared sources' noise at 1 MHz gives 78 ps, at 100 kHz 56 ps, and a
+quarter of the mirror's flicker noise (four times the area of xdiode and xcopy) 84 ps
+(scratch/whatif.py).
+
+Band search at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the ring of 14:17, band 31 at code 512 runs at 16.01 MHz at the fast corner, so
+16 MHz is no longer bracketed by the bands at mid code, and the deck stopped with
+"band 31 at mid code is above 16 MHz" (report_fast_5, fast). The search now keeps an
+end band that misses 16 MHz at mid code and lets the fine code reach for it (band 31,
+code 509, 16.08 MHz), and fails only if the period at the chosen code is more than 3%
+from 16 MHz. Note for the oscillator that band 31 at code 512 is this close to 16 MHz
+at the fast corner.
+
+Checks that passed
+~~~~~~~~~~~~~~~~~~
+
+Not failures, but the runs that back the method (scratch/inject.py, tt, ISF from the ring
+of 14:14, frozen points and transients on the ring of 14:17):
+a seeded white current of 0.1 uA rms into istarve gave 178.7 ps of period jitter over
+200 cycles against 180.2 ps from the estimate, and 0.57 uA rms into n1 gave 148.2 and
+139.3 ps (seeds 7 and 8) against 139.7 ps. Each transient cost 145 to 180 s of CPU.
+Kicks of 1 fC gave an ISF rms within 0.2% of 2 fC (isf_tt_1f against isf_tt_ref2).

@@ -21,6 +21,8 @@ DRIVE = 32 / F_OUT
 
 # oscillator fit
 COARSE_BANDS = [0, 8, 16, 24, 31]
+# ln f within which an end band's fine range is taken to hold the target
+END_BAND_REACH = 0.05
 FINE_GRID = [0, 256, 512, 768, 1023]
 PRESET_STEP = 40
 NEAR_LOCK = 6
@@ -136,7 +138,13 @@ def lock_band(coarse, f_target):
     lnf = np.log([coarse[b] for b in bands])
     if np.any(np.diff(lnf) >= 0):
         raise spice.SimulationError("the coarse bands do not fall in frequency from band 0 up")
-    if not lnf[-1] < np.log(f_target) < lnf[0]:
+    # an end band can still hold the target below its mid code, as band 31 does at fast
+    target = np.log(f_target)
+    if lnf[-1] - END_BAND_REACH <= target <= lnf[-1]:
+        return bands[-1]
+    if lnf[0] <= target <= lnf[0] + END_BAND_REACH:
+        return bands[0]
+    if not lnf[-1] < target < lnf[0]:
         raise spice.SimulationError(f"no band reaches {f_target / 1e6:g} MHz at mid code")
     return int(round(np.interp(-np.log(f_target), -lnf, bands)))
 
@@ -162,6 +170,8 @@ def oscillator_fit():
         if freqs[0] < F_OUT < freqs[-1]:
             break
         band += 1 if freqs[0] > F_OUT else -1
+        if not 0 <= band <= 31:
+            raise spice.SimulationError("no band holds 16 MHz inside its fine range")
     else:
         raise spice.SimulationError("no band holds 16 MHz inside its fine range")
     codes = np.array(FINE_GRID, float)

@@ -356,7 +356,7 @@ def ring_roles(text, subckt="ring"):
     A device belongs to stage k when its drain or source reaches node nk through
     nodes other than supplies, ports and the starving gates (through capacitors too).
     Its role follows its gate: a stage node (inverter), a starving gate, which is a
-    diode-connected node (stage current source), or anything else (band switch, which
+    diode-connected node or a gate fed from one through resistors (stage current source), or anything else (band switch, which
     also takes a stage's resistors). Devices that reach no stage node share the
     starving gates (mirror) or only drive the level restore (restore).
     """
@@ -377,6 +377,17 @@ def ring_roles(text, subckt="ring"):
     gates = {nodes[1] for _, nodes in fets}
     diodes = {nodes[0] for _, nodes in fets if nodes[0] == nodes[1]}
     starving = {g for g in gates if g in diodes and g not in stage_nodes and g not in SUPPLIES}
+
+    # gates fed from a starving diode through resistors are starving gates too
+    links = [nodes[:2] for _, nodes, model in devices if "res" in model]
+    grown = True
+    while grown:
+        grown = False
+        for a, b in links:
+            for x, y in ((a, b), (b, a)):
+                if x in starving and y in gates and y not in starving and y not in SUPPLIES:
+                    starving.add(y)
+                    grown = True
     cut = SUPPLIES | set(p.lower() for p in ports) | starving
 
     parent = {}

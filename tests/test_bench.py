@@ -70,6 +70,13 @@ def test_lock_band_interpolates_between_coarse_bands():
     assert bench.lock_band(coarse, 26e6 / 1.045 ** 29.4) == 29
 
 
+@pytest.mark.parametrize("ratio, band", [(0.999, 31), (1.001, 0)])
+def test_lock_band_takes_an_end_band_just_past_its_mid_code(ratio, band):
+    coarse = coarse_bands()
+    edge = coarse[31] if band == 31 else coarse[0]
+    assert bench.lock_band(coarse, edge * ratio) == band
+
+
 @pytest.mark.parametrize("coarse", [
     {b: 14e6 + 0.1e6 * b for b in bench.COARSE_BANDS},
     {b: 26e6 / 1.01 ** b for b in bench.COARSE_BANDS},

@@ -47,11 +47,66 @@ Ring
 
 The stages use L = 0.3 µm inverters (twice the minimum, for flicker noise) between a PMOS and an NMOS starving device with L = 1 µm. istarve and ifine meet at one diode (xdiode), joined inside the block by a short res_generic_po link because two ports cannot share a node. The starving devices copy that diode 4:1, so each stage runs on four times the sum of istarve and ifine, and both currents see the same mirror. The stage devices are nfet_01v8 and pfet_01v8. No low-threshold device is needed.
 
+The starving gates are low-passed between the mirror and the stages. The NMOS stage devices take their gates from vgn, which xrgn (230 kΩ of res_high_po) feeds from the diode and xcgn (4 pF of MIM) holds to vss. The PMOS stage devices take theirs from vgp, fed from xpdiode through xrgp and held to vdd by xcgp. Unfiltered, the noise of the mirror, the bias and the DAC moved all seven stages at once and set the random jitter (see Random jitter and phase noise). The poles, from an ac current into istarve at band 13 and code 512, are at 162 kHz (vgn) and 155 kHz (vgp) at tt and at 127 kHz and 122 kHz at the slow corner. That is far above the loop's bandwidth of 500 Hz and its 64 µs update, so a code step still reaches the stages within a few microseconds. The 4 pF keeps the kT/C noise of the resistors themselves small.
+
+With the filters alone the ring ran 0.9% to 1.0% slower at every band at tt, so xdiode is 0.99 µm wide instead of 1 µm, which raises the stage currents by 1%. The filters' effect depends on the corner, so the net change does too. The table compares the ring with and without the filters on a shortened copy of benches/ring.sp (40 periods a point, measured over the last 10).
+
+.. list-table:: Tuning with and without the gate line filters, schematic
+   :header-rows: 1
+
+   * - Run
+     - Point
+     - without (MHz)
+     - with (MHz)
+     - change (%)
+   * - tt
+     - band 0, code 1023
+     - 26.676
+     - 26.644
+     - −0.12
+   * - tt
+     - band 31, code 0
+     - 9.745
+     - 9.733
+     - −0.12
+   * - tt
+     - band 13, code 512
+     - 16.130
+     - 16.105
+     - −0.16
+   * - fast
+     - band 0, code 1023
+     - 36.695
+     - 36.992
+     - +0.81
+   * - fast
+     - band 31, code 0
+     - 14.187
+     - 14.330
+     - +1.01
+   * - slow
+     - band 0, code 1023
+     - 19.682
+     - 19.627
+     - −0.28
+   * - ss, 1.71 V, −40 °C
+     - band 0, code 1023
+     - 18.695
+     - 18.416
+     - −1.49
+   * - ff, 1.71 V, 85 °C
+     - band 31, code 0
+     - 14.408
+     - 14.450
+     - +0.29
+
+At tt, benches/ring.sp itself (all 32 bands, 5-period points) gives a range of 9.738 to 26.654 MHz, a least overlap of 20.1%, a largest band step of 3.73%, a least fine span of 21.8% and K_DCO of 215 ppm per LSB at band 13 (16.11 MHz), against 9.74 to 26.68 MHz, 20.1%, 3.72%, 21.8% and 215 ppm per LSB without the filters. After bias_en rises at the slow corner, band 13 and code 512, the period is within 1% of its final value after 8.9 µs and within 0.1% after 12.4 µs, against the bias's 20 µs. The tables under Results were taken before the filters.
+
 Each stage node carries a base of 14 MIM units and band groups of 1, 2, 4, 8 and 16 units, all of the same 1 µm by 1 µm cell. Each group is switched at its vss side by a minimum NMOS with the same multiplicity. Band 0 (no group switched in) is the fastest.
 
 The wire loads are floorplan estimates. Each stage node reaches about 50 capacitor units in an array about 13.6 µm square (capm 1.0 µm wide at 0.84 µm spacing), strapped in met4 and routed in met1 to two inverters, which gives 7.5 fF on every stage node (cw_n1 to cw_n7). The kit's MIM model has no bottom-plate parasitic, so each group's met3 bottom plate is a capacitor on its switch node (cw_b*), from 12.4 aF/µm² and 41 aF/µm to substrate. It runs from 0.23 fF for one unit to 1.69 fF for sixteen. An open group therefore loads its stage with its bottom plate and switch junction in series with the group.
 
-The base of 14 units keeps the band-0 step at about 4% at ss and cap high, where the MIM units are largest against the fixed wire load. The 4:1 stage mirror then places band 0 at code 1023 about 3% above 18.17 MHz at ss, 1.71 V and −40 °C, and band 31 at code 0 about 2% below 14.7 MHz at ff, 1.71 V and 85 °C.
+The base of 14 units keeps the band-0 step at about 4% at ss and cap high, where the MIM units are largest against the fixed wire load. The 4:1 stage mirror then places band 0 at code 1023 about 1.4% above 18.17 MHz at ss, 1.71 V and −40 °C, and band 31 at code 0 about 1.7% below 14.7 MHz at ff, 1.71 V and 85 °C.
 
 An open group's bottom plate is a floating node that follows its stage node with a swing of about 1.5 V. Where it starts near 0 V, as after a band change that opens the group, its lowest point reaches −0.28 V and is clamped by the switch's junction and channel. The plate is then pumped up over a few microseconds, and while it is clamped the group loads the stage. At band 0 and tt this makes the period 1.4% longer right after the change, and most of it has gone after 8 µs. The ring benches therefore start the plates at the running levels (1.65 V or 0.15 V, following the stage node).
 

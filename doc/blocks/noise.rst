@@ -79,11 +79,12 @@ of one copy.
 A device of the mirror, the bias or the DAC reaches every stage through istarve, ifine
 or vbp. More current always speeds the ring, so the sign of its effective ISF is taken
 as constant, and the effective ISF repeats every seventh of a cycle. This was checked at
-tt on the ring as it stood at 13:39, where 50 nA into istarve moved the ring from 16.107 to
+tt on an earlier version of the ring, without the starving-gate filters, where 50 nA into istarve moved the ring from 16.107 to
 16.217 MHz (0.684%), which is 1.37e5 s/C, and the frozen points give a mean effective
 ISF of 1.39e5 s/C for a current into istarve. Device roles are read from the ring's
 netlist. A device belongs to stage k when its drain or source reaches nk through nodes
-other than supplies, ports and the diode-connected starving gates.
+other than supplies, ports and the starving gates, which are the diode-connected nodes
+and the filtered lines vgn and vgp fed from them through resistors.
 
 For each source, the effective ISF sets the Fourier coefficients c_n (s/C) at a
 reference frequency (1 MHz for white noise, 1 kHz for flicker noise), and the density
@@ -114,9 +115,8 @@ Results
 -------
 
 The figures below come from ``python3 -m illorc.noise`` at each corner, with
-``ILLORC_RUN_DIR=/work/runs/noise``, on the schematic of the ring as it stood at 15:40
-(its circuit unchanged since 14:17), the fine DAC at 15:07 and the bias at 13:18 on
-2026-12-20.
+``ILLORC_RUN_DIR=/work/runs/jitter``, on the schematic of the ring with its gate line
+filters, the fine DAC at 15:07 and the bias at 13:18 on 2026-12-20.
 
 .. list-table:: Random period jitter estimate (schematic), ps rms unless stated
    :header-rows: 1
@@ -126,86 +126,86 @@ The figures below come from ``python3 -m illorc.noise`` at each corner, with
      - slow
      - fast
    * - band, code
-     - 13, 506
-     - 3, 588
-     - 31, 509
+     - 13, 511
+     - 3, 600
+     - 31, 472
    * - ck16 (MHz)
      - 16.10
-     - 16.15
-     - 16.08
+     - 16.13
+     - 16.12
    * - ISF rms (ps/fC)
-     - 18.9
-     - 20.7
-     - 17.0
-   * - starving mirror
-     - 83.1
-     - 74.3
-     - 86.3
+     - 18.8
+     - 21.6
+     - 17.7
+   * - starving mirror and gate filters
+     - 49.1
+     - 42.7
+     - 54.5
    * - bias
-     - 67.7
-     - 63.7
-     - 63.2
-   * - stage current sources
+     - 24.4
+     - 21.9
+     - 25.3
+   * - stage current sources and band switches
+     - 14.5
      - 14.3
-     - 13.8
-     - 13.4
-   * - fine DAC
-     - 10.0
-     - 10.1
-     - 9.2
+     - 13.7
    * - ring inverters
      - 7.0
-     - 7.7
-     - 6.1
-   * - band switches and level restore
-     - 0.2
-     - 0.2
-     - 0.1
+     - 7.8
+     - 5.6
+   * - fine DAC
+     - 2.4
+     - 2.3
+     - 2.4
+   * - level restore
+     - 0.05
+     - 0.08
+     - 0.00
    * - white sources
-     - 73.9
-     - 71.4
-     - 67.2
+     - 21.6
+     - 20.7
+     - 20.9
    * - flicker sources
-     - 79.9
-     - 69.6
-     - 85.0
+     - 53.0
+     - 46.4
+     - 58.3
    * - total (jitter_ps, max 100)
-     - 108.8
-     - 99.7
-     - 108.4
+     - 57.2
+     - 50.8
+     - 61.9
    * - phase noise at 100 kHz (dBc/Hz)
-     - −75.8
-     - −76.8
-     - −75.5
+     - −77.5
+     - −79.0
+     - −76.4
    * - phase noise at 1 MHz (dBc/Hz)
-     - −101.9
-     - −102.4
-     - −102.1
+     - −116.0
+     - −117.1
+     - −114.9
    * - CPU, band search and kicked run (s)
-     - 71
-     - 64
-     - 55
+     - 67
+     - 72
+     - 87
    * - CPU, frozen points (s)
-     - 9.2
-     - 7.4
-     - 6.1
+     - 7.9
+     - 9.6
+     - 8.8
    * - CPU in all (s)
-     - 86
-     - 76
-     - 65
+     - 80
+     - 88
+     - 102
 
-The slow corner meets the 100 ps row with 0.3 ps to spare, and tt and fast miss it. At
-every corner the largest sources are the flicker noise of the ring's diode xdiode (55 to
-70 ps) and of xcopy (33 to 38 ps), both 1 µm by 1 µm, then the white noise of the bias's
-xm4 and of xdiode (28 to 32 ps each). The mirror and the bias reach all seven stages at
-once through the starving gates, which carry the bias's white noise with no filter, and
-the mirror's gain of four into each stage scales all of it.
+Every corner meets the 100 ps row, with 38 ps to spare at the fast corner. Without the
+gate line filters the same estimate gave 108.8 ps at tt, 99.7 ps at slow and 108.4 ps at
+fast, with 74 to 86 ps from the starving mirror and 63 to 68 ps from the bias, about half of it
+white noise carried to every stage at once. The filters remove the shared sources' noise
+above about 150 kHz, which leaves their flicker noise between the loop's 500 Hz and the
+filter's pole. At every corner the largest sources are now the flicker noise of the
+ring's diode xdiode (36 to 47 ps) and of xcopy (21 to 25 ps), both about 1 µm by 1 µm,
+then the flicker noise of the bias's xm1 (14 to 17 ps). The white noise of the stage
+current sources (xns 9 to 10 ps, xps 7 to 9 ps) follows, and the white noise of the
+bias's xm4 has fallen from about 30 ps to 6 to 7 ps.
 
-The CPU figures were taken while the machine ran at a load of about 2 to 3 on 8 cores.
-A step of the kicked run cost about 2.4 ms of CPU, against 1.45 ms with the ring and
-fine DAC of 13:18, which had fewer devices. Given the lock band and code, the search is
-skipped, which brought the CPU at tt down from 73 s to 64 s in all (at a load of about
-4).
+The CPU figures were taken while the machine ran at a load of about 2 on 8 cores.
 
 .. image:: ../img/phase_noise_tt.png
 

@@ -1,0 +1,94 @@
+Loop model
+==========
+
+The loop model predicts what the closed loop does over milliseconds, temperature and supply, where a transistor simulation would take hours. It is a bit-true replica of the logic (``illorc/logic_model.py``) around the analog blocks fitted at one corner (``illorc/plant.py``). Bench model measures the blocks at the corner and runs the model in the same command, so every model figure rests on block simulations of the same run.
+
+Plant
+-----
+
+``Plant`` holds the analog blocks as tables taken from ``CornerParams`` (``illorc/params.py``), which ``illorc/fits.py`` fills from short simulations of the blocks at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Part
+     - Table
+     - Analysis
+   * - Oscillator
+     - ck16 over band and fine code, the lock band's fine curve through every code the loop visits, and the relative drift over −40, 27 and 85 °C and 1.71, 1.8 and 1.89 V
+     - ``benches/fit_tuning.sp``, one ngspice run looped over bands and codes with the sources altered
+   * - Bridge
+     - phase of the front end's output current over 380 to 660 kHz at −40, 27 and 85 °C
+     - ``benches/fit_bridge.sp``, ``.ac``
+   * - Modulator
+     - density against the window error (gain per rad and offset), the bits to recover from saturation and after ``int_rst``
+     - ``benches/fit_pdsm.sp``, one transient with a reset, a saturation and two drive phases
+   * - Sensor
+     - bit_t density over temperature
+     - ``benches/fit_tsense_ratio.sp`` by ``.dc`` and ``benches/fit_tsense.sp``, one transient at the corner for the offset
+   * - Phasegen
+     - drive-to-demodulation skew and drive resistance over temperature and supply
+     - ``benches/fit_phasegen.sp``
+
+The modulator is modelled in the phase domain. Its density is 0.5 plus the gain times the window error, the angle between the bridge output and the centre of the window that phase_sel picks, plus the fitted offset. The bitstream comes from a second-order error-feedback loop on that density, so its noise shape and its recovery follow the transistor modulator.
+
+Logic replica
+-------------
+
+The replica follows ``rtl/`` module by module: the sinc³ decimator with its clear, the loop filter with its serial multiply, six fractional bits, clamp, dither modulator, freeze and restore, the band search with its 32 bits of settling and its repeat after a stuck search, holdover with its blanking after a band change, lock detection, the sensor decimator, tcomp and the trim engine. ``tests/test_model.py`` runs the RTL in Icarus next to the replica and compares band, fine code, dither, int_rst, locked, holdover and freeze at every bit of a cold start with lock loss, a stuck search and a trim. One case is not bit-true: a search step decided in the bit right after a sensor reading can see the old or the new target in the RTL, depending on where tcomp's 18-cycle product stands.
+
+Rows
+----
+
+``model.report(params)`` prints the model's rows. At a mismatch sample only the trim accuracy rows are printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - ferr_ppm
+     - worst error from −40 to 85 °C after the two-point trim at −20 and 65 °C, spread off
+   * - ferr_batch_ppm
+     - the same with the batch polynomial in the normalised sensor reading (``illorc/batch_poly.json``, fitted once at tt by ``make model-batch``)
+   * - lock_ms
+     - cold start from reset in band 0 at the corner's temperature to within 200 ppm of the final frequency, band search included (cold starts at −40 and 85 °C are printed as notes)
+   * - bw_hz
+     - closed-loop −3 dB frequency of the discrete loop with the decimator's weights and the replica's delays, at the loop gain that the trim's K_I and the fitted K_DCO and modulator gain give
+   * - fine_headroom_pct
+     - least distance of the required fine code to either end of its range, in % of the range, after a cold start at either end of the temperature and supply range, with the temperature swept from −40 to 85 °C, the supply moved from 1.71 to 1.89 V after lock and a 1% downspread in codes
+   * - kdco_ppm, loop_gain
+     - fine LSB near 16 MHz and the loop gain that the trim sets
+
+``step_response`` gives the model's fine codes after a preset step for bench loop's ``step_mismatch_pct``, from the same preset, band, phase_sel and logic state as the settling run.
+
+Frequency error
+---------------
+
+The ±2000 ppm row cannot be met with a linear fit in the sensor reading. The bridge resistor's curvature (TC2 − TC1²/2 = 1.09e-6/K² for res_high_po) leaves about ±2125 ppm even against a perfect thermometer. Three attempts were made, each with the logic's own trim arithmetic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - Result (model, tt)
+     - Run
+   * - the built sensor form, trim at −20 and 65 °C
+     - 4200 ppm
+     - ``make model-report CORNER=tt``
+   * - every trim pair from −40..20 °C against 40..85 °C in 5 K steps
+     - best pair −25/65 °C at 4273 ppm on the ideal form, so −20/65 °C is kept
+     - a scratch sweep of ``model.trim`` over the pairs
+   * - other sensor forms: a difference form, a plain ratio, a perfect thermometer
+     - 3802 to 3909 ppm, untrimmable (reading span 0.02), 2313 to 2389 ppm
+     - a scratch sweep of ``model.trim`` over the forms
+
+The built form is kept because the tsense block implements it, and the batch polynomial removes the systematic curvature (row freq_error_batch).
+
+Commands
+--------
+
+``make model-report CORNER=tt`` prints the rows from the committed plant file of the corner (``tests/cases/plant_tt.json``, written by ``make plant``). ``make model-batch`` refits the batch polynomial at tt, and ``make model-plots`` draws a cold start.

@@ -1,81 +1,85 @@
 # Illorc
 
-Illorc is a crystal-less 16 MHz clock generator for SKY130 microcontroller-class systems on chip. It is a frequency-locked loop around an on-chip Wien bridge. A current-starved ring oscillator with a 5-bit capacitor band and a 10-bit fine current DAC gives ck16. A TSPC divide-by-32 drives a differential Wien bridge of res_high_po and cap_mim_m3_1 at 500 kHz, and a chopped second-order phase-domain delta-sigma modulator compares the bridge output with two demodulation phases 22.5° apart. The logic decimates the bitstream by 32 (sinc³, 15.625 kHz) and integrates the count error into the fine code. Every analog block is a hand-written transistor-level SPICE subcircuit on the kit's devices, and the logic is synthesisable SystemVerilog.
+Illorc is a crystal-less 16 MHz clock generator for SKY130 microcontroller-class systems on chip. It is a frequency-locked loop around an on-chip Wien bridge. A current-starved ring oscillator with a 5-bit capacitor band and a 10-bit segmented current DAC gives ck16. A TSPC divide-by-32 drives a differential Wien bridge of res_high_po and cap_mim_m3_1 at 500 kHz. The bridge's output current is integrated by a chopped first integrator whose demodulator sits inside its feedback loop, followed by a switched-capacitor second integrator and a comparator, which together form a second-order phase-domain delta-sigma modulator. The logic decimates the bitstream by 32 (sinc³, 15.625 kHz), integrates the count error into the fine code and dithers the code's LSB with a first-order delta-sigma on the integrator's fractional bits. It also contains the start-up sequencer, the band search, lock detection, holdover, the temperature sensor's decimator and compensation, and the two-point trim. Every analog block is a hand-written transistor-level SPICE subcircuit on the kit's devices, and the logic is synthesisable SystemVerilog.
 
 ```
           band[4:0]            ck16                     drive_p/n
-  +------+  +-----------------+  +-------+  +----------+  +-------------+
-  | bias |->| ring + 5b band  |->| div32 |->| phasegen |->| Wien bridge |
-  +------+  +-----------------+  +-------+  +----------+  +-------------+
-     |           ^  ^ ifine          |            | demod        | out_p/n
-     |   +----------+                |            v              v
-     +-->| fine DAC |<- fine[9:0]    |        +---------------------+
-     |   +----------+       ^        |        | PDSM (2nd order,    |
-     |                      |        |        | chopped)            |
-     +-> tsense (Wheatstone, 1st-order ΔΣ) -> bit_t  +------+-------+
-                            |        |                      | bit_wb
-                      +-----+--------v----------------------v-------+
-     ck16 -> outbuf   | logic: phase select, sinc³/32 decimator,    |
-     -> clk_out 2 pF  | loop filter, registers                      |
-                      +---------------------------------------------+
+  +------+  +-----------------+  +-------+  +----------+  +---------------------+
+  | bias |->| ring + 5b band  |->| div32 |->| phasegen |->| frontend: Wien      |
+  +------+  +-----------------+  +-------+  +----------+  | bridge, choppers,   |
+     |           ^  ^ ifine          |            | demod | integrating caps    |
+     |   +----------+                |            +------>+---------------------+
+     +-->| fine DAC |<- fine[9:0],   |                       | vg, ota, int1
+     |   +----------+   dither       |                 +---------------------+
+     |                      ^        |                 | pdsm: OTA, SC second|
+     +-> tsense (Wheatstone, 1st-order ΔΣ) -> bit_t    | integrator, latch   |
+                            |        |                 +----------+----------+
+                      +-----+--------v----------------------------v bit_wb -+
+     ck16 -> outbuf   | logic: sinc³/32, loop filter with dither, band      |
+     -> clk_out 2 pF  | search, sequencer, lock, holdover, tsense decimator,|
+                      | tcomp, trim, registers, clock gate                  |
+                      +-----------------------------------------------------+
 ```
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level blocks on the kit's models); no block is drawn yet, and the noise model does not exist yet. The run named beside each figure made it. The CI run of `signoff run` repeats the rows at every corner and prints them.
+Each figure names its source (schematic: transistor-level blocks on the kit's models with estimated wire loads; model: the loop model with its parameters from block simulations of the schematic at the same corner) and the run that made it. No block is drawn yet. Random jitter and phase noise are estimates from simulated sensitivities and device noise. The CI run of `signoff run` repeats the rows at every corner and prints them.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Lock error, closed loop at tt | 127 ppm | 200 ppm | bench loop at tt in the CI run of `signoff run` (the same as `make loop`): settling run, with the ten transistor reference cycles agreeing (32 edges in every cycle, 5 ones against 5.1 expected, 8 ones when 11.9% fast) |
-| Lock error, closed loop at slow / fast | 9 / 125 ppm | 200 ppm | `make loop CORNER=slow` and `CORNER=fast`, each with its transistor reference cycles agreeing |
-| Power at tt into 2 pF, logic excluded | 0.32 mW | 0.8 mW | `make loop`, transistor reference cycles in lock |
-| Slowest band at code 0, tt / slow / fast | 9.49 / 6.64 / 14.03 MHz | ≤ 14.7 MHz | `make model CORNER=...` (benches/ring.sp) |
-| Fastest band at code 1023, tt / slow / fast | 26.17 / 18.59 / 38.02 MHz | ≥ 17.3 MHz | same |
-| Least band overlap, tt / slow / fast | 20.1 / 18.6 / 22.0 % | ≥ 1 % | same |
-| Least band overlap over five mismatch samples at tt | 18.7 to 21.0 % | ≥ 1 % | bench model, samples 1 to 5 of the CI run |
-| Fine LSB (K_DCO) at 16 MHz, tt | 218 ppm | about 180 ppm planned | `make loop`, fine sweep of the lock band |
-| Ring drift at a fixed band and code, −40 to 85 °C, tt | 1.8 % | ±4 % | `make bench B=ring_drift` |
-| Modulator gain Kµ at 16 MHz, tt | 1.88 | 1.7 planned | `make modulator` |
-| Modulator density at 14 / 16 / 18 MHz, tt | 0.258 / 0.510 / 0.730 | 0.25 to 0.75 in use | `make modulator` |
-| Temperature sensor density at −40 / 27 / 85 °C, tt | 0.109 / 0.383 / 0.574 | monotonic | `make bench B=tsense` |
-| CPU of the transistor deck, tt | 14 ms a step, 71 k steps, 995 s a run | | `make loop` |
-| CPU of the settling run, tt | 1.2 ms a step, 244 k steps, 291 s | | `make loop` |
+RESULTS_TABLE
 
-The closed loop is judged by the two-run arrangement, because the deck with every block on transistors costs about 13 ms of CPU a time step (about 170 steps a ck16 cycle), and a settled run of about 2 ms would take more than 5 hours a corner. The settling run keeps the bias, Wien bridge and modulator on transistors, with the logic in d_cosim, and replaces the ring, fine DAC, divider and retiming flops by behavioural models. The oscillator is fitted to the transistor ring bench at the same corner (frequency against fine code in the lock band). The divider and retiming flops are ideal flops with fixed delays that drive the bridge through 300 Ω. The settling run's lock figure is the mean frequency over the last four updates against the frequency at which the same bridge and modulator, held open loop at exactly 16 MHz, give the target density. Ten reference cycles (drive periods) with every block on transistors follow, started in lock. They must count 32 ck16 edges in every drive period, give a bit count within 2 of the target density times ten, and give more ones when the ring is stepped about 12% fast. The lock figure is printed only when they do.
+Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints with the reason and the best figure of each.
 
-Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints. The CI run (`.ci/run` on a clean clone, 8 cores) took about 39 minutes, 2328 s of it in signoff's spec check, and ended SIGNOFF OPEN with lock_typical, lock_corners, power, the three oscillator rows and logic_reset met.
+CI_TIMES
 
 ![Ring tuning curves at tt](doc/img/tuning_tt.png)
 
-The tuning curves come from benches/ring.sp at tt (schematic), drawn by plots/tuning.py. The lock transient below is the settling run of `make loop` at tt, drawn by plots/lock.py.
+The tuning curves come from `benches/fit_tuning.sp` at tt (schematic), drawn by `plots/tuning.py`. The lock transient is the settling run of bench loop at tt, drawn by `plots/lock.py`, and the phase noise by source comes from the jitter estimate at tt, drawn by `plots/noise.py`.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
+![Phase noise by source at tt](doc/img/phase_noise_tt.png)
+
+## Verification
+
+Bench model measures the blocks at the corner through the short analyses of `illorc/fits.py` (tuning looped in one ngspice session, the bridge by `.ac`, the sensor by `.dc` and one transient, the modulator and phasegen by one short transient each), runs the loop model (`illorc/model.py`, a bit-true replica of the logic around the fitted blocks) and, at the corners, the jitter estimate (`illorc/noise.py`). At a mismatch sample it runs only the range sweep, the front end, the modulator and the sensor, which the sampled rows need. Each part prints its CPU time.
+
+Bench loop uses the two-run arrangement, because the deck with every block on transistors costs about 20 ms of CPU a time step. The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches. The settling run starts 40 codes from lock and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors then start in lock, followed by a step of the code, and are compared with a settling-run twin started from the same state. They must count 32 ck16 edges a period, and the first integrator's net charge over the ten periods must agree with the twin within 100 ppm (about 0.48 mV at tt: half of the lock row, at 4.8 µV per ppm over ten periods). lock_ppm is printed only when they agree.
+
+The logic bench (`tests/logic/run_logic_bench.sh`) drives the RTL in Verilator through cocotb from the model's plant, fitted at tt, slow and fast (`tests/cases/plant_*.json`, written by `make plant`), and counts failed checks. The reset test runs in Icarus and fails on any unknown output.
+
 ## Commands
-
-The main job runs the closed loop at the typical corner and prints its figures:
-
-    make loop
 
 The test command builds the logic, runs the pytest suite and runs `signoff run` on every configuration in `signoff/`:
 
     make test
 
-`make loop CORNER=slow` runs another corner, and `make bench B=ring CORNER=tt` runs one block bench. Longer runs are kept out of CI: `make closing` repeats the record of closing the loop block by block, `make modulator` sweeps the modulator open loop from 14 to 18 MHz, and `make plots` redraws the plots.
+`make loop CORNER=slow` runs bench loop at a corner, `make model CORNER=tt` bench model, and `make bench B=ring CORNER=tt` one block bench. Longer runs are kept out of CI and their results are recorded in `doc/`:
+
+| Target | Run |
+|---|---|
+| `make dco` | DAC linearity, dithered mean, ring drift and range at tt, slow and fast, DAC at five mismatch samples |
+| `make frontend`, `make modulator-offset`, `make modulator-supply`, `make modulator-recovery` | bridge phase, modulator offset, supply and recovery runs at `CORNER` |
+| `make noise` | jitter estimate at `CORNER` |
+| `make plant` | plant files of the logic bench, from block simulations at tt, slow and fast |
+| `make model-report`, `make model-batch`, `make model-plots` | model rows from a committed plant file, the batch polynomial, a cold-start plot |
+| `make loop-fault` | bench loop at tt on a copy with 1 ns added to the demodulation route (`tests/faults/demod_delay.patch`) |
+| `make band-change`, `make loop-dither` | a settling run from a band change with the integrator reset, and the settling run without dither and with the target in the middle of a code step |
+| `make closing` | the record of closing the loop block by block |
+| `make plots` | redraws the plots in `doc/img` |
 
 ## Tools
 
-The project needs ngspice 45 (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Yosys with read_slang, Python 3.11 with NumPy, SciPy, Matplotlib and pytest, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine: `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed is on the pending list). It also needs ngspice 45 (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Verilator, Yosys with read_slang, Python 3.11 with NumPy, SciPy, Matplotlib, pytest and cocotb, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | blocks/ | one subcircuit a block, and the analog top `illorc.sp` |
-| benches/ | one ngspice deck a block, the settling and transistor loop decks, the bench-only behavioural library and the logic's d_cosim wrapper |
+| benches/ | one ngspice deck a block, the fit decks of bench model, the settling and transistor loop decks, the bench-only behavioural library and the logic's d_cosim wrapper |
 | rtl/ | the logic, one module a file, under `illorc_logic` |
-| illorc/ | the deck runner, the measurement routines and the bench script that signoff runs |
-| tests/ | pytest suite, logic tests, and their inputs in tests/cases |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, design failures, block notes |
+| illorc/ | the deck runner, the block analyses, the loop model, the jitter estimate, the loop bench and their measurement routines |
+| tests/ | pytest suite, logic tests and bench, planted faults, and their inputs in tests/cases |
+| signoff/ | the configurations, the copies of the locked limits, and the pending list |
+| doc/ | design review, design failures, the loop model, block notes |
 | plots/ | the scripts that draw the plots in doc/img |
