@@ -142,7 +142,7 @@ The landed loop was read as a designer would, with hand and NumPy calculation an
      - The ten transistor cycles were judged on a bit count that resolves about 10% in frequency, and the settling run drove the bridge through a fixed 300 Ω with zero skew.
      - moderate
      - Divider and retiming delays, edges and drive resistance fitted from their benches at the corner. The transistor cycles are judged on the first integrator's net charge against a settling-run twin.
-     - LOOP_L4
+     - Bench loop fits the clock path at every corner (tt: drive 307/381 ps and demod 310/386 ps after ck16, drive 86/47 Ω). The charge check is unmet: the transistor cycles disagree with their twin by +26,323 ppm at tt against a 100 ppm tolerance, so lock_ppm is withheld and the cause is still open (``signoff/pending``, loop_transistor_agreement). The planted 1 ns demodulation delay (``make loop-fault``) has not been run, because the clean design already fails the check.
    * - L5
      - The old second integrator pinned int2n near 0.92 to 1.0 V, and at slow and fast the modulator needed about ten updates to leave saturation.
      - serious
@@ -152,17 +152,17 @@ The landed loop was read as a designer would, with hand and NumPy calculation an
      - Only the integer code reached the DAC, so the four-update lock figure could sit 0.5 LSB (110 to 120 ppm) off.
      - moderate
      - A first-order ΔΣ on the integrator's six fractional bits drives a steered dither cell of the DAC at the bit rate.
-     - LOOP_L6
+     - The settling runs with dither lock at −6 ppm at tt and +32 ppm at slow (bench loop, schematic). The run without dither (``make loop-dither``) has not been made yet, so the figure before the change is the landed loop's 127 ppm at tt.
    * - L7
      - The jitter budget gave the starving mirror, which is common to all seven stages, 40 ps, while by hand it alone gives about 60 ps.
      - moderate
      - The estimate counts every device of the ring, the starving mirror, the bias and the DAC, each weighted by the impulse sensitivity of the node it drives.
-     - JITTER_L7
+     - Row jitter (model, estimate from .noise and the impulse sensitivity): 57.2, 50.8 and 61.9 ps at tt, slow and fast, after low-pass filters on the shared starving-gate lines. Without them the starving mirror and bias gave 108.8 ps at tt. ``doc/img/phase_noise_tt.png`` shows the sources.
    * - L8
      - The landed CI took 42 minutes on 8 cores with benches model and loop alone, and timed out on a loaded machine.
      - serious
      - Model parameters from the cheapest analysis that gives each, one transistor deck a corner, faults aimed at short benches, and each bench's time limit at least three times its unloaded time.
-     - CI_L8
+     - Unmet (``signoff/pending``, ci_budget): bench loop still costs about 2,750 s of CPU a corner, most of it the transistor deck at about 20 ms a step. The README records the CPU and wall time of each CI run.
    * - L9
      - With the demodulator inside the loop, a continuous second integrator left int1 at about ±61 mV a side at the chopper flips, and the OTA slewed there.
      - serious
@@ -177,9 +177,9 @@ The landed loop was read as a designer would, with hand and NumPy calculation an
      - Settling 320 bits a search step would push the cold start to 8.77 ms.
      - serious
      - int_rst resets both integrators for 8 ck16 cycles at every band change, and the search counts 32 bits after 32 bits of settling.
-     - Row lock_time (model): 2.89, 4.84 and 3.41 ms at tt, slow and fast. LOOP_L11
+     - Row lock_time (model): 2.89, 4.84 and 3.41 ms at tt, slow and fast. The transistor run from a band change (``make band-change``) has not been run yet.
    * - L12
      - One coarse model bench would cost 100 to 247 core-minutes over its eight runs.
      - serious
      - Bench model runs each analysis as its own short simulation and prints its CPU, and at a mismatch sample runs only the range sweep, the front end, the modulator and the sensor.
-     - CI_L12
+     - Bench model prints each part's CPU: at tt the block analyses take about 175 s and the jitter estimate about 60 s, at a mismatch sample about 170 s. At fast the whole bench passes 5 CPU-minutes (``signoff/pending``, model_cpu).

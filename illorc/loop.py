@@ -566,13 +566,13 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False):
         model_agreement(settle_state, cpu)
         return
 
+    model_agreement(settle_state, cpu)
     agree = reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu)
     say("loop_check_agrees", int(agree))
     if agree:
         say("lock_ppm", abs(lock_ppm))
     else:
         note("the transistor cycles disagree with the settling twin, so lock_ppm is withheld")
-    model_agreement(settle_state, cpu)
 
 
 def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):

@@ -64,12 +64,8 @@ def ones_density(bits):
     return float(bits.mean())
 
 
-def balance_density(bits, state):
-    """Density at which the first integrator's net charge a frame is zero.
-
-    The change of int1 over frame n is fitted as c + a*b[n], and the balance is -c/a. It
-    resolves far finer than the ones count of a short run.
-    """
+def checked_frames(bits, state):
+    """Bits and int1 states frame by frame, checked."""
     bits = measure._array(bits, "bits")
     state = measure._array(state, "int1 state")
     if bits.size != state.size:
@@ -78,6 +74,16 @@ def balance_density(bits, state):
         raise ValueError(f"{bits.size} frames, at least 4 are needed")
     if not np.all((bits == 0) | (bits == 1)):
         raise ValueError("bits must be 0 or 1")
+    return bits, state
+
+
+def balance_density(bits, state):
+    """Density at which the first integrator's net charge a frame is zero.
+
+    The change of int1 over frame n is fitted as c + a*b[n], and the balance is -c/a. It
+    resolves far finer than the ones count of a short run.
+    """
+    bits, state = checked_frames(bits, state)
     step = np.diff(state)
     used = bits[:-1]
     if used.min() == used.max():
@@ -101,14 +107,7 @@ def charge_fit(runs):
     """
     rows, steps = [], []
     for bits, state in runs:
-        bits = measure._array(bits, "bits")
-        state = measure._array(state, "int1 state")
-        if bits.size != state.size:
-            raise ValueError(f"{bits.size} bits against {state.size} int1 states")
-        if bits.size < 4:
-            raise ValueError(f"{bits.size} frames, at least 4 are needed")
-        if not np.all((bits == 0) | (bits == 1)):
-            raise ValueError("bits must be 0 or 1")
+        bits, state = checked_frames(bits, state)
         steps.append(np.diff(state))
         rows.append(np.column_stack([np.ones(bits.size - 1), bits[:-1], state[:-1]]))
     if not rows:

@@ -33,7 +33,7 @@ def main():
     fig.tight_layout()
     OUT.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(OUT)
-    print(f"{OUT} from benches/ring.sp at tt, cpu {cpu:.0f} s")
+    print(f"{OUT} from benches/fit_tuning.sp at tt, cpu {cpu:.0f} s")
 
 
 if __name__ == "__main__":
