@@ -1274,3 +1274,69 @@ a seeded white current of 0.1 uA rms into istarve gave 178.7 ps of period jitter
 200 cycles against 180.2 ps from the estimate, and 0.57 uA rms into n1 gave 148.2 and
 139.3 ps (seeds 7 and 8) against 139.7 ps. Each transient cost 145 to 180 s of CPU.
 Kicks of 1 fC gave an ISF rms within 0.2% of 2 fC (isf_tt_1f against isf_tt_ref2).
+
+Starving-gate filters for jitter
+--------------------------------
+Every run below is in its own run folder and was started with
+``ILLORC_RUN_DIR set`` on a scratch copy of the tree. Frequencies are
+from the schematic, jitter figures are estimates from the schematic.
+
+Gate line filters slowed the ring at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first candidate low-passed both starving gate lines (230 kOhm res_high_po and 4 pF
+MIM on each, xdiode unchanged at 1 um). The noise estimate at tt fell from 108.8 to
+56.9 ps (noise_isf and noise_frozen, tt, report in noise_tt_c1.txt), but the lock code
+moved from 506 to 549. A shortened copy of benches/ring.sp (bands 0, 13 and 31 at codes
+0, 512 and 1023, 40 periods a point, measured over the last 10) then gave band 0 at
+code 1023 26.434 MHz against 26.676 MHz and band 31 at code 0 9.649 MHz against
+9.745 MHz (tune_c1_tt against tune_base_tt, tt), 0.9% and 1.0% low, against the 0.5%
+allowed. The slowdown is the same at every band. The likely cause is that the stiff
+gate lines no longer ripple with the stage edges, which on the unfiltered line raised
+the mean stage current. It was not examined further. xdiode was narrowed to 0.99 um,
+which raises every stage current by 1%, and the same bench then gave 26.644 and
+9.733 MHz (tune_c2_tt, tt), 0.12% low.
+
+Tuning moves the other way at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the fast corner the filters hardly slow the ring, so the narrower xdiode leaves it
+fast: band 0 at code 1023 36.992 MHz against 36.695 MHz (+0.81%) and band 31 at code 0
+14.330 MHz against 14.187 MHz (+1.01%) (tune_c2_fast against tune_base_fast, fast).
+Not a failure against the tt rule, but the low end at ff, 1.71 V, 85 C moves up by
+about the same amount (see cross_tree against cross_base).
+
+Shortened tuning bench stopped at its first point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 40-period copy of the ring bench first kept the retry guess of the 5-period bench
+(tguess * 6 / (rises + 0.5)), so a short first guess shrank further and the run ended
+with "no steady oscillation at band 0 code 0" (tune_base_tt, first attempt). The guess
+now scales by 41.
+
+Start-up bench against the old ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up deck writes v(xring.vgn), which the ring without filters does not have,
+so its run on the old ring (start_slow_base) wrote no waveform and cost 70 s of CPU for
+nothing.
+
+Stage sources counted as band switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+illorc/noise.py takes a gate as a starving gate only where it is diode-connected. The
+stage current sources now take their gates from vgn and vgp, so the estimate counts
+them in the group "switch" (14.5 ps at tt) and the filter resistors in "mirror". The
+total is not affected. Fix: a gate fed from a starving diode through resistors now
+counts as a starving gate, and the estimate at tt gives the stage sources 14.5 ps and
+the band switches 0.19 ps.
+
+Crossings after the repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Not failures. The filters slow the ring most where it is cold and slow: band 0 at code
+1023 at ss, 1.71 V, -40 C fell from 18.695 to 18.416 MHz (crossc_base against
+crossc_tree), 1.4% above the 18.17 MHz that the ring aims at, and band 31 at code 0 at
+ff, 1.71 V, 85 C rose from 14.408 to 14.450 MHz (cross_base against cross_tree), 1.7%
+below 14.7 MHz. The full benches/ring.sp at tt (ring_tt_c2, 207 s of CPU) gives 9.738 to
+26.654 MHz, overlap 20.07%, step 3.73%, span 21.75%, K_DCO 215.2 ppm per LSB.
