@@ -589,7 +589,8 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
     presets = dict(band=band, code=code, phase_sel=phase_sel, target=target, k_i=k_i,
                    step_after=REFERENCE_CYCLES + 1, step_code=code + step)
     cycles_all = REFERENCE_CYCLES + STEP_CYCLES
-    t_stop = 2.5e-6 + (cycles_all + 1) * DRIVE
+    # the reset can end a drive period late at slow, so one more period is run
+    t_stop = 2.5e-6 + (cycles_all + 2) * DRIVE
     folder, path = transistor_deck("loop_transistor", presets, start, t_stop, vdd)
     figures, _, cpu["transistor"] = simulate(path, folder)
     steps_tr = figures.get("steps", float("nan"))

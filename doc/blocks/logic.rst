@@ -173,7 +173,7 @@ tcomp forms
 
    \mathrm{target} = a_0 + \frac{a_1\,(\mu_T - \mu_{T0})}{4096} + \mathrm{offset}
 
-with a1 signed and 12 fractional bits, the quotient truncated towards zero and the sum clamped to 0 to 32768. The product comes from a serial multiplier that runs without end and gives a new target every 18 cycles. The offset is the spread's and is zero for now.
+with a1 signed and 12 fractional bits, the quotient truncated towards zero and the sum clamped to 0 to 32768. The product comes from a serial multiplier that runs without end and gives a new target every 18 cycles, so a new reading reaches the target 18 to 36 cycles after its strobe, and a loop update in the same bit still uses the old target. The offset is the spread's and is zero for now.
 
 Holdover
 --------
