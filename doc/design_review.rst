@@ -142,7 +142,7 @@ The landed loop was read as a designer would, with hand and NumPy calculation an
      - The ten transistor cycles were judged on a bit count that resolves about 10% in frequency, and the settling run drove the bridge through a fixed 300 Ω with zero skew.
      - moderate
      - Divider and retiming delays, edges and drive resistance fitted from their benches at the corner. The transistor cycles are judged on the first integrator's net charge against a settling-run twin.
-     - Bench loop fits the clock path at every corner (tt: drive 307/381 ps and demod 310/386 ps after ck16, drive 86/47 Ω). The charge check is unmet: the transistor cycles disagree with their twin by +26,323 ppm at tt against a 100 ppm tolerance, so lock_ppm is withheld and the cause is still open (``signoff/pending``, loop_transistor_agreement). The planted 1 ns demodulation delay (``make loop-fault``) has not been run, because the clean design already fails the check.
+     - Bench loop fits the clock path at every corner (tt: drive 307/381 ps and demod 310/386 ps after ck16, drive 86/47 Ω). The charge check is unmet: the transistor cycles disagree with their twin by +26,323 ppm at tt against a 100 ppm tolerance, so lock_ppm is withheld (``signoff/pending``, loop_transistor_agreement). Short runs trace it to a time-step artefact of the transistor deck, where a step across a ck16 edge lets phasegen pass a falling edge half a ck16 period early. chgtol = 1e-15 removes it in 6 µs runs, and the full check with it has not been run yet. The planted 1 ns demodulation delay (``make loop-fault``) has not been run, because the clean design already fails the check.
    * - L5
      - The old second integrator pinned int2n near 0.92 to 1.0 V, and at slow and fast the modulator needed about ten updates to leave saturation.
      - serious

@@ -249,7 +249,7 @@ from bypass. bypass stays off.
 
 Front end and modulator
 -----------------------
-All runs below are schematic simulations with ILLORC_RUN_DIR set, with the kit cells sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__inv_1.
+All runs below are schematic simulations with the kit cells sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__inv_1.
 
 Old second integrator held int2n still (cause of the L5 asymmetry)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -409,7 +409,7 @@ both integrators at each band change.
 Loop bench
 ----------
 Every run below is the schematic (transistor-level blocks on the kit's models), with the
-runner's development header at the named corner. Run folders are under its own run folder.
+runner's development header at the named corner. The run folders named are scratch and are not kept.
 
 Fixed 300 ohm drive in the settling run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1178,8 +1178,7 @@ The first slow plant file (14:16) was refused by ``illorc.plant`` because its fi
 
 Random jitter estimate
 ----------------------
-Every run below is in its own run folder and was started with
-``ILLORC_RUN_DIR set``. Figures are estimates from the schematic.
+Every run below is a scratch run folder. Figures are estimates from the schematic.
 
 Kick phases clustered
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1277,8 +1276,7 @@ Kicks of 1 fC gave an ISF rms within 0.2% of 2 fC (isf_tt_1f against isf_tt_ref2
 
 Starving-gate filters for jitter
 --------------------------------
-Every run below is in its own run folder and was started with
-``ILLORC_RUN_DIR set`` on a scratch copy of the tree. Frequencies are
+Every run below is a scratch run folder on a scratch copy of the tree. Frequencies are
 from the schematic, jitter figures are estimates from the schematic.
 
 Gate line filters slowed the ring at tt
@@ -1340,3 +1338,103 @@ crossc_tree), 1.4% above the 18.17 MHz that the ring aims at, and band 31 at cod
 ff, 1.71 V, 85 C rose from 14.408 to 14.450 MHz (cross_base against cross_tree), 1.7%
 below 14.7 MHz. The full benches/ring.sp at tt (ring_tt_c2, 207 s of CPU) gives 9.738 to
 26.654 MHz, overlap 20.07%, step 3.73%, span 21.75%, K_DCO 215.2 ppm per LSB.
+
+Loop bench check
+----------------
+Every run below is the schematic on the kit's models with the runner's development header
+at tt. The run folders named are scratch and are not kept. The transistor decks there are copies of
+the deck of tt3 (python3 -m illorc.loop check --corner tt), cut to fewer
+drive periods and with more nodes saved, so their first cycles repeat that run exactly.
+
+Drive and demodulation edges half a period early on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the transistor reference cycles of tt3 gave int1 steps that
+moved by about 35 mV from cycle to cycle (charge +26,323 ppm against 100 ppm), while the
+twin's held within 3 mV of +141 and -112 mV.
+
+Cause: some falling edges of drive_p and demod come half a ck16 period early. The rising
+edges follow their data by one ck16 period in every cycle, and so do most falling edges,
+but three of five falling d32 edges reached drive_p at the next falling ck16 edge
+instead of the next rising one. Run tr_short (the tt3 deck cut to 11.2 us, 28,829 steps,
+495 s of CPU):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Delay to the output (ns)
+   * - d32 rise to drive_p rise
+     - 62.0 62.0 62.0 62.0 62.0 62.0
+   * - d32 fall to drive_p fall
+     - 62.2 29.4 29.2 62.1 29.2
+   * - demod_pre rise to demod rise
+     - 60.6 in every cycle
+   * - demod_pre fall to demod fall
+     - 60.7 60.7 60.6 60.7 27.9
+
+An early drive fall moves about 31 ns of bridge charge into the other half of the drive
+period, so int1 takes a kick of 25 to 37 mV in that cycle. The int1 waveforms match the
+twin's to 2 mV up to the first early edge and part there.
+
+The early edges are a time-step artefact, not a race in the flop. At the early edge the
+solver stepped 0.39 ns and then 0.16 ns into the ck16 fall, and drive_p fell 0.22 ns after
+ck16 began to fall, faster than the flop's own clock-to-output delay (0.38 ns) although
+the data has to pass the master, the slave and three inverters. Part-way through a ck16
+edge both latches of the flop conduct at dc, so a step that spans the edge lets the data
+through. The flop's internal nodes carry a few fF, well under ngspice's default chgtol
+(1e-14 C), so their truncation error never shortens the step. The edges that came out
+right were crossed in steps of 20 to 110 ps.
+
+Other evidence:
+
+- The bias is not the path. In tr_short ipdsm stays within 701.6 to 702.6 mV (twin 701.4
+  to 702.7 mV) and itsense is flat at 629.4 mV through every cycle.
+- The chopper load does not move the edges. The transistor demod edges take 66 to 81 ps
+  (10 to 90%) with the front end's 0.4 pF, against 69 ps in the twin.
+- The phasegen block alone at tt with the loop's own ck16, d32 and demod_pre waveforms
+  played back from tr_short (replay, t_max 20 ps) gives no early edge.
+  Neither does a sweep of the ck16 fall from 0.19 to 1.25 ns (race).
+- A phasegen copy whose flops take both clock phases from local inverters
+  (tree/blocks/phasegen.sp, run tr_fixed) still gave early falling
+  edges (29.3, 29.2 ns) at the same places, as expected for a time-step artefact. It is
+  not proposed.
+
+Fix: benches/loop.sp sets chgtol=1e-15 (default 1e-14). Run tr_chg15 (the tt3 deck cut to
+6 us with that option): every falling edge follows its data by one ck16 period (d32 fall
+to drive_p fall 62.1 ns at the three edges that came at 29 ns before, demod_pre fall to
+demod fall 60.6 ns), and int1 in the first reference cycle stays within 3 mV of the twin
+through the drive fall, where tr_short parted from it by 15 to 25 mV. The demodulation
+edges themselves still show a short spike of 34 to 48 mV in the difference, because the
+twin's edge is a fitted ramp, and it leaves no lasting step.
+
+A tighter chgtol=1e-16 (tr_chg16, 43,829 steps, 857 s of CPU for 6 us) gives the same edges
+and the same int1 within 0.2 mV away from the demodulation edges, so 1e-15 is enough.
+
+Cost: 25,606 steps and 488 s of CPU for 6 us (81 s a microsecond) against 28,829 steps and
+495 s for 11.2 us (44 s a microsecond) with the default, both at a machine load near 5. The
+check's transistor deck (28.5 us) would rise from about 1,500 s to about 2,300 to 2,800 s.
+
+Not yet shown: the full check (python3 -m illorc.loop check --corner tt) with the option.
+The ten reference cycles and the charge figure against the 100 ppm tolerance remain to be
+run. The remaining known differences between the decks are the ring's period, which
+moves the demodulation edges against the drive by -191 to +416 ps from cycle to cycle on
+transistors (2 ps in the twin, tr_short), and the front end's 0.4 pF on demod against the
+42 fF of the phasegen bench (edges 66 to 81 ps against 69 ps, so not a visible cause).
+
+A check with the local-inverter phasegen copy (python3 -m illorc.loop check --corner tt from
+a copy of the tree, check_fixed) was stopped in its transistor deck once
+tr_fixed had shown that the copy does not remove the early edges. Its clock path fit gave
+drive_p 371/415 ps and demod 374/419 ps after ck16, 64 and 34 ps later than the block's.
+
+
+The bench keeps the default chgtol until the full check has been run with 1e-15, because that option raises the transistor deck's CPU by about 1.8 times. Until then lock_ppm stays withheld and the rows stand in ``signoff/pending``.
+
+Settling step one code short of 40
+----------------------------------
+
+What failed: in the CI run on a clean clone every corner's bench loop stopped after its settling run with "the step from 448 to 487.0 is under 40 codes" (tt, and 531 to 570 at slow, 412 to 451 at fast). The row model_agreement asks for a step of at least 40 LSB, and the preset stood exactly 40 codes below the rounded lock code of the fitted oscillator.
+
+Cause: the settled code lands a code or two from the fitted lock code, because the oscillator is a cubic through scattered tuning points. A step of exactly 40 codes therefore ends at 39 or 40.
+
+Fix: the preset starts 44 codes from lock. Because the command exited non-zero, that run also gave no power figure and no transistor check, so CI ended SIGNOFF FAIL on rows power and model_agreement.

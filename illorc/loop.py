@@ -24,7 +24,9 @@ COARSE_BANDS = [0, 8, 16, 24, 31]
 # ln f within which an end band's fine range is taken to hold the target
 END_BAND_REACH = 0.05
 FINE_GRID = [0, 256, 512, 768, 1023]
-PRESET_STEP = 40
+# four codes over the 40 LSB that the step response needs, because the settled code
+# can land a code or two off the fitted lock code
+PRESET_STEP = 44
 NEAR_LOCK = 6
 PATH_STRIDE = 8
 

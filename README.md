@@ -25,11 +25,41 @@ Illorc is a crystal-less 16 MHz clock generator for SKY130 microcontroller-class
 
 Each figure names its source (schematic: transistor-level blocks on the kit's models with estimated wire loads; model: the loop model with its parameters from block simulations of the schematic at the same corner) and the run that made it. No block is drawn yet. Random jitter and phase noise are estimates from simulated sensitivities and device noise. The CI run of `signoff run` repeats the rows at every corner and prints them.
 
-RESULTS_TABLE
+| Figure | tt | slow | fast | Limit | Source | Run |
+|---|---|---|---|---|---|---|
+| Slowest band at code 0 (MHz) | 9.75 | 6.90 | 14.33 | ≤ 14.7 | schematic | bench model, CI run |
+| Fastest band at code 1023 (MHz) | 26.43 | 19.48 | 36.71 | ≥ 17.3 | schematic | bench model, CI run |
+| Fastest band at code 1023 at ss, 1.71 V, −40 °C; slowest at code 0 at ff, 1.71 V, 85 °C (MHz) | 18.42; 14.45 | | | ≥ 18.17 and ≤ 14.7 planned | schematic | ring bench with the header's temperature and supply edited |
+| Least band overlap (%) | 20.2 | 18.3 | 21.4 | ≥ 1 | schematic | bench model, CI run; 17.0 to 23.2 at the five samples at tt |
+| Largest band step (%) | 3.65 | 4.07 | 3.25 | 4.5 planned | schematic | bench model, CI run |
+| Frequency error after two-point trim (ppm) | 4214 | 4226 | 4188 | ≤ 2000, out of reach | model | bench model, CI run; 4207 to 4250 at the samples |
+| Frequency error with the batch polynomial (ppm) | 73 | 58 | 122 | ≤ 500, stretch | model | bench model, CI run; 44 to 131 at the samples |
+| Lock from cold start (ms) | 4.21 | 4.78 | 3.71 | ≤ 8 | model | bench model, CI run |
+| Closed-loop bandwidth (Hz) | 360 | 361 | 359 | 300 to 800 | model | bench model, CI run |
+| Random period jitter (ps rms, estimate) | 57.7 | 53.1 | 62.5 | ≤ 100 | model (.noise and ISF of the schematic) | bench model, CI run |
+| Fine headroom over temperature and supply (%) | 4.8 | 2.1 | 27.9 | ≥ 0 | model | bench model, CI run |
+| Target density over temperature | 0.389 to 0.495 | 0.350 to 0.455 | 0.356 to 0.464 | 0.25 to 0.75 planned | model | bench model, CI run |
+| Settling-run lock error (ppm) | −0.02 | −38 | −54 | 200 (lock row, withheld) | schematic, two-run arrangement | bench loop, CI run |
+| Closed-loop lock on transistors (lock_ppm) | withheld | withheld | withheld | ≤ 200 | schematic | bench loop: the transistor cycles disagree with their twin (+26,323 ppm at tt, `python3 -m illorc.loop check --corner tt`) |
+| Model against settling run, step response (%) | STEP_TT | STEP_SLOW | STEP_FAST | ≤ 20 | model and schematic | `python3 -m illorc.bench loop --settle-only` |
+| Power at tt into 2 pF, logic excluded (mW) | 0.377 | | | ≤ 0.8 | schematic | `python3 -m illorc.loop check --corner tt` |
+| Logic bench failures | 0 | | | 0 | RTL around the model's plant | bench logic, CI run |
+| Stuck bitstream flagged (µs) | 143.5 | | | ≤ 256 | RTL around the model's plant | bench logic, CI run |
+| Code steps in holdover, runt pulses | 0, 0 | | | 0, 0 | RTL around the model's plant | bench logic, CI run |
+| Unknown outputs after reset | 0 | | | 0 | RTL in Icarus | bench logic, CI run |
+| Modulator offset (ppm per mV at the input pair) | −75.5 | −46.9 | +95.3 | 100 planned | schematic | `make modulator-offset` |
+| Density shift for 1.71 / 1.89 V at a fixed drive phase (ppm) | +293 / −225 | | | 50 planned, unmet | schematic | `make modulator-supply` |
+| Density shift for 0.2 pF on each virtual ground (ppm) | +424 | | | | schematic | `make modulator-supply` |
+| int1p − int1n at the chopper flips, mean and rms (mV) | +5.5 and 61 | | | | schematic | `make modulator-supply` |
+| Modulator gain Kµ (density per unit of relative frequency) | 2.11 | 2.01 | 2.46 | 1.7 planned | schematic | `python3 -m illorc.modulator kmu` |
+| Bits to recover after 320 saturated bits, without and after int_rst | 5, 0 | 10, 4 | 3, 0 | | schematic | `make modulator-recovery` |
+| Fine DAC DNL (LSB) | −0.04 to +0.04 | −0.12 to +0.04 | −0.03 to +0.04 | within ±0.5 | schematic | `make dco`; −0.34 at worst over five samples at tt |
+| Dithered DAC mean against static (LSB) | ≤ 0.009 | ≤ 0.009 | ≤ 0.009 | ≤ 0.25 | schematic | `make dco` |
+| Ring drift at a fixed band and code, −40 to 85 °C (%) | 2.12 | 4.26 | 1.71 | ±4 planned | schematic | `make dco` (before the starving-gate filters) |
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints with the reason and the best figure of each.
 
-CI_TIMES
+The last CI run (`.ci/run` on a clean clone, 8 cores, an empty HOME) took 26 min of wall time and 89.5 CPU-minutes (user 5,224 s, system 147 s) and ended SIGNOFF FAIL, because bench loop stopped at every corner on its own check that the settling run's step spans 40 codes (it spanned 39). The preset now starts 44 codes from lock. That run never reached the three transistor decks, which cost about 1,500 to 1,750 s of CPU each, so a complete CI run is estimated at about 55 min on 8 cores and 170 CPU-minutes, over the budget of 30 min and 150 CPU-minutes (`signoff/pending`, ci_budget). On a 2-core machine that is about 85 min, inside CI's 120-minute limit.
 
 ![Ring tuning curves at tt](doc/img/tuning_tt.png)
 
@@ -43,7 +73,7 @@ The tuning curves come from `benches/fit_tuning.sp` at tt (schematic), drawn by 
 
 Bench model measures the blocks at the corner through the short analyses of `illorc/fits.py` (tuning looped in one ngspice session, the bridge by `.ac`, the sensor by `.dc` and one transient, the modulator and phasegen by one short transient each), runs the loop model (`illorc/model.py`, a bit-true replica of the logic around the fitted blocks) and, at the corners, the jitter estimate (`illorc/noise.py`). At a mismatch sample it runs only the range sweep, the front end, the modulator and the sensor, which the sampled rows need. Each part prints its CPU time.
 
-Bench loop uses the two-run arrangement, because the deck with every block on transistors costs about 20 ms of CPU a time step. The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches. The settling run starts 40 codes from lock and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors then start in lock, followed by a step of the code, and are compared with a settling-run twin started from the same state. They must count 32 ck16 edges a period, and the first integrator's net charge over the ten periods must agree with the twin within 100 ppm (about 0.48 mV at tt: half of the lock row, at 4.8 µV per ppm over ten periods). lock_ppm is printed only when they agree.
+Bench loop uses the two-run arrangement, because the deck with every block on transistors costs about 20 ms of CPU a time step. The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches. The settling run starts 44 codes from lock and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors then start in lock, followed by a step of the code, and are compared with a settling-run twin started from the same state. They must count 32 ck16 edges a period, and the first integrator's net charge over the ten periods must agree with the twin within 100 ppm (about 0.48 mV at tt: half of the lock row, at 4.8 µV per ppm over ten periods). lock_ppm is printed only when they agree.
 
 The logic bench (`tests/logic/run_logic_bench.sh`) drives the RTL in Verilator through cocotb from the model's plant, fitted at tt, slow and fast (`tests/cases/plant_*.json`, written by `make plant`), and counts failed checks. The reset test runs in Icarus and fails on any unknown output.
 
