@@ -39,9 +39,9 @@ Each figure names its source (schematic: transistor-level blocks on the kit's mo
 | Random period jitter (ps rms, estimate) | 57.7 | 53.1 | 62.5 | ≤ 100 | model (.noise and ISF of the schematic) | bench model, CI run |
 | Fine headroom over temperature and supply (%) | 4.8 | 2.1 | 27.9 | ≥ 0 | model | bench model, CI run |
 | Target density over temperature | 0.389 to 0.495 | 0.350 to 0.455 | 0.356 to 0.464 | 0.25 to 0.75 planned | model | bench model, CI run |
-| Settling-run lock error (ppm) | −0.02 | −38 | −54 | 200 (lock row, withheld) | schematic, two-run arrangement | bench loop, CI run |
+| Settling-run lock error (ppm) | −17.9 | −11.3 | −38.8 | 200 (lock row, withheld) | schematic, two-run arrangement | `python3 -m illorc.bench loop --settle-only` |
 | Closed-loop lock on transistors (lock_ppm) | withheld | withheld | withheld | ≤ 200 | schematic | bench loop: the transistor cycles disagree with their twin (+26,323 ppm at tt, `python3 -m illorc.loop check --corner tt`) |
-| Model against settling run, step response (%) | STEP_TT | STEP_SLOW | STEP_FAST | ≤ 20 | model and schematic | `python3 -m illorc.bench loop --settle-only` |
+| Model against settling run, step response (%) | 2.5 | 2.1 | 4.5 | ≤ 20 | model and schematic | `python3 -m illorc.bench loop --settle-only` |
 | Power at tt into 2 pF, logic excluded (mW) | 0.377 | | | ≤ 0.8 | schematic | `python3 -m illorc.loop check --corner tt` |
 | Logic bench failures | 0 | | | 0 | RTL around the model's plant | bench logic, CI run |
 | Stuck bitstream flagged (µs) | 143.5 | | | ≤ 256 | RTL around the model's plant | bench logic, CI run |
