@@ -152,7 +152,7 @@ The landed loop was read as a designer would, with hand and NumPy calculation an
      - Only the integer code reached the DAC, so the four-update lock figure could sit 0.5 LSB (110 to 120 ppm) off.
      - moderate
      - A first-order ΔΣ on the integrator's six fractional bits drives a steered dither cell of the DAC at the bit rate.
-     - The settling runs with dither lock at −6 ppm at tt and +32 ppm at slow (bench loop, schematic). The run without dither (``make loop-dither``) has not been made yet, so the figure before the change is the landed loop's 127 ppm at tt.
+     - The settling runs with dither lock at −17.9, −11.3 and −38.8 ppm at tt, slow and fast (``python3 -m illorc.bench loop --settle-only``, schematic). The run without dither (``make loop-dither``) has not been made yet, so the figure before the change is the landed loop's 127 ppm at tt.
    * - L7
      - The jitter budget gave the starving mirror, which is common to all seven stages, 40 ps, while by hand it alone gives about 60 ps.
      - moderate
