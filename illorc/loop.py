@@ -55,18 +55,9 @@ CONTROL = 0b01110
 
 # runs
 
-def cpu_of(function, *args, **kwargs):
-    """Result of function and the cpu seconds that its child processes used."""
-    before = os.times()
-    result = function(*args, **kwargs)
-    after = os.times()
-    return result, (after.children_user - before.children_user
-                    + after.children_system - before.children_system)
-
-
 def simulate(path, folder):
-    (figures, log, _), cpu = cpu_of(spice.run, path, folder)
-    return figures, log, cpu
+    """Figures, log and the run's own CPU seconds, from its rusage."""
+    return spice.run(path, folder)
 
 
 def figures_of(figures, names, deck):

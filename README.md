@@ -59,7 +59,7 @@ Each figure names its source (schematic: transistor-level blocks on the kit's mo
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints with the reason and the best figure of each.
 
-The last CI run (`.ci/run` on a clean clone, 8 cores, an empty HOME) took 26 min of wall time and 89.5 CPU-minutes (user 5,224 s, system 147 s) and ended SIGNOFF FAIL, because bench loop stopped at every corner on its own check that the settling run's step spans 40 codes (it spanned 39). The preset now starts 44 codes from lock. That run never reached the three transistor decks, which cost about 1,500 to 1,750 s of CPU each, so a complete CI run is estimated at about 55 min on 8 cores and 170 CPU-minutes, over the budget of 30 min and 150 CPU-minutes (`signoff/pending`, ci_budget). On a 2-core machine that is about 85 min, inside CI's 120-minute limit.
+The last CI run (`.ci/run` on a clean clone, 8 cores, an empty HOME) took 26 min of wall time and 89.5 core-minutes of CPU (user 5,224 s plus system 147 s) and ended SIGNOFF FAIL, because bench loop stopped at every corner on its own check that the settling run's step spans 40 codes (it spanned 39). The preset now starts 44 codes from lock. That run never reached the three transistor decks, which cost about 1,500 to 1,750 s of CPU each, so a complete CI run is estimated at about 55 min on 8 cores and 170 core-minutes, over the budget of 30 min and 150 core-minutes. No complete CI run of this state has passed yet (`signoff/pending`, ci_budget). On a 2-core machine that is about 85 min, inside CI's 120-minute limit.
 
 ![Ring tuning curves at tt](doc/img/tuning_tt.png)
 
