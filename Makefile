@@ -5,9 +5,10 @@ export TERM ?= xterm
 
 .PHONY: all loop model test pytest signoff logic synth plots bench closing modulator clean \
 	dco frontend modulator-offset modulator-supply modulator-recovery noise \
-	model-batch model-report model-plots plant loop-fault band-change loop-dither
+	model-batch model-report model-plots plant loop-fault band-change loop-dither \
+	gds extract layout-plot frontend-slope loop-check crossings flow
 
-all: logic synth
+all: logic synth extract
 
 loop:
 	ILLORC_CORNER=$(CORNER) $(PYTHON) -m illorc.bench loop
@@ -17,6 +18,20 @@ model:
 
 bench:
 	$(PYTHON) -m illorc.spice benches/$(B).sp --corner $(CORNER) --kit sky130_fd_sc_hd__buf_2 --kit sky130_fd_sc_hd__inv_1
+
+gds: build/gds/frontend.gds
+
+build/gds/frontend.gds: layout/frontend.py
+	$(PYTHON) layout/frontend.py build/gds/frontend.gds
+
+extract: gds
+	signoff extract signoff/frontend.toml frontend
+
+layout-plot: gds
+	$(PYTHON) layout/plot.py build/gds/frontend.gds doc/img/layout_frontend.png
+
+frontend-slope: extract
+	$(PYTHON) -m illorc.frontend_slope --corner $(CORNER) --netlist build/extracted/frontend.spice
 
 logic:
 	bash tests/logic/run_logic_bench.sh
@@ -88,6 +103,12 @@ model-plots:
 	$(PYTHON) plots/model_cold_start.py tests/cases/plant_$(CORNER).json doc/img/model_$(CORNER).png
 
 # loop runs kept out of CI
+crossings: extract
+	$(PYTHON) -m illorc.crossings
+
+loop-check:
+	for c in tt slow fast; do $(PYTHON) -m illorc.loop check --corner $$c || exit 1; done
+
 loop-fault:
 	$(PYTHON) -m illorc.loop planted tests/faults/demod_delay.patch --corner tt
 

@@ -43,20 +43,4 @@ xsb_pn_p int1p demod ota_n vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.
 xsb_np_n int1n demod_n ota_p vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xsb_pp
 xsb_np_p int1n demod ota_p vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched to xsb_pp
 
-* wire estimates
-* The MIM bottom plates are met3 over field, about 13 aF per um2 before the block is drawn.
-cw_ns_p ns_p vss 40f $ 50 um bottom plate and the resistor head
-cw_ns_n ns_n vss 40f $ matched
-cw_mid_p mid_p vss 10f $ top plates and a short strap
-cw_mid_n mid_n vss 10f $ matched
-cw_vg_p vg_p vss 20f $ resistor head, two drains and the run to the modulator
-cw_vg_n vg_n vss 20f $ matched
-cw_top_p top_p vss 10f $ strap from the chopper to the top plate
-cw_top_n top_n vss 10f $ matched
-cw_int1p int1p vss 150f $ 100 um bottom plate and the run to the modulator
-cw_int1n int1n vss 150f $ matched
-cw_ota_p ota_p vss 10f $ four drains and the run to the modulator
-cw_ota_n ota_n vss 10f $ matched
-cw_demod demod vss 25f $ eight wide gates across the block
-cw_demod_n demod_n vss 25f $ matched
 .ends frontend

@@ -54,7 +54,7 @@ Findings on the plan
      - The edge lines of triangular FM stand 2.8 dB above the flat level, so at 0.75% depth the 7th-harmonic drop is only 8.0 dB.
      - serious
      - The spread depth is scaled by the measured K_DCO.
-     - Row spread_h7 (comes with the spread generator and the model).
+     - Row spread_h7 at every corner: 8.99, 9.30 and 9.17 dB at tt, slow and fast (model, ``python3 -m illorc.model report tests/cases/plant_*.json``), and the spectrum routine's test against the Bessel lines of a sinusoidal FM tone.
    * - R9
      - A closed-loop run started with an empty decimator kicks the code by about 3% and takes 19 to 54 minutes a corner.
      - serious
@@ -64,7 +64,7 @@ Findings on the plan
      - The target offset is half the nominal spread depth while the depth varies by 25%, so the top of the spread lands 1250 ppm off 16 MHz.
      - minor
      - K_DCO scaling as in R8.
-     - Comes with the spread generator and the model.
+     - The model prints spread_top_ppm at every corner (-41, +251 and +104 ppm against the lock without spread, model), and the logic bench's spread cases hold the top within 300 ppm.
    * - R11
      - CI would take 230 to 340 core-minutes.
      - minor

@@ -1428,7 +1428,7 @@ tr_fixed had shown that the copy does not remove the early edges. Its clock path
 drive_p 371/415 ps and demod 374/419 ps after ck16, 64 and 34 ps later than the block's.
 
 
-The bench keeps the default chgtol until the full check has been run with 1e-15, because that option raises the transistor deck's CPU by about 1.8 times. Until then lock_ppm stays withheld and the rows stand in ``signoff/pending``.
+The full check was then run with 1e-15 (see Transistor cycles against the twin, below), and the bench now sets chgtol=2e-15, the cheapest setting with a margin that removes the early edges (see Cost of bench loop).
 
 Settling step one code short of 40
 ----------------------------------
@@ -1438,3 +1438,75 @@ What failed: in the CI run on a clean clone every corner's bench loop stopped af
 Cause: the settled code lands a code or two from the fitted lock code, because the oscillator is a cubic through scattered tuning points. A step of exactly 40 codes therefore ends at 39 or 40.
 
 Fix: the preset starts 44 codes from lock. Because the command exited non-zero, that run also gave no power figure and no transistor check, so CI ended SIGNOFF FAIL on rows power and model_agreement.
+
+Transistor cycles against the twin
+----------------------------------
+
+What failed: with the early edges gone, the check still disagrees with its twin. ``python3 -m illorc.loop check`` with chgtol=1e-15 (ten cycles in lock, then two after a code step, schematic front end with its wire estimates) gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Charge against the twin (ppm)
+     - int1 over ten cycles, transistors and twin (mV)
+     - Shift a cycle after the step, transistors and twin (mV)
+     - Transistor deck
+   * - tt
+     - +699
+     - −104.2 and −107.5
+     - −20.7 and −21.3
+     - 131,703 steps, 2,447 s
+   * - slow
+     - +1,114
+     - +74.0 and −109.2 (one more window 1)
+     - −13.4 and −17.2
+     - 127,873 steps, 2,274 s
+   * - fast
+     - +1,277
+     - −233.5 and −242.1
+     - −36.1 and −30.9
+     - 141,343 steps, about 2,560 s
+
+Every period counted 32 ck16 edges, and the step moved int1 the right way in both decks. The steps of single cycles now agree to about 1 mV (tt: −111.6 against −112.0 mV in window 0 and +141.4 against +141.2 mV in window 1, averaged over the cycles in each window). What is left is a gain of 0.2 to 0.4 mV a cycle at tt and about 0.8 mV at fast on the transistor side, in both windows alike, so it adds up over the ten cycles to 7 to 13 times the 100 ppm tolerance.
+
+Cause: not found. A charge of 0.3 mV on 20 pF (6 fC a cycle) is what about 200 ps of skew between the drive and demodulation edges, or a small mismatch in the charge that the wide chopper gates inject at each demodulation edge, would give. Ruled out: the early edges (every edge follows its data by one ck16 period), the ring's period inside the drive period (from the tt deck: ±100 ppm from one ck16 period to the next, with no pattern tied to the drive), and a frequency error (the twin runs at the ring's own mean frequency). The fitted edges of the twin come from the phasegen bench with the front end as load but with a buffered ck16, and its demodulation edges are ramps of one fitted width. Still to test: the twin with the transistor deck's own drive and demodulation waveforms played back, which separates the edge timing from the injection.
+
+The tolerance stays at 100 ppm. lock_ppm stays withheld, and lock_typical, lock_corners and loop_transistor_agreement stand in ``signoff/pending`` with these figures.
+
+Cost of bench loop
+------------------
+
+What failed: the budget of 150 core-minutes for all of CI. Bench loop cost about 2,750 s of CPU a corner with the default chgtol, and about 3,000 s with the chgtol that the transistor deck needs (see Drive and demodulation edges half a period early on transistors), of which the transistor deck is about 2,000 s at 18 to 20 ms a step, the settling run about 790 s at 0.3 ms a step, the open-loop run about 210 s and the clock path and oscillator fits about 80 s. With bench model (about 300 s a corner and 170 s a sample), the faults and the flow, CI would need about 210 core-minutes, and on a two-core machine it would reach CI's limit of 120 minutes.
+
+Attempts, each on a short copy of a deck from the runs named, schematic at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Result
+   * - Device bypass (``bypass=1``) on the transistor deck
+     - tr_chg15 (6 µs, chgtol=1e-15) against the same deck with bypass
+     - 384 s against 488 s of CPU for the same 25,6xx steps, but int1 moved by up to 1.3 mV during the reset and by 0.2 to 0.5 mV after it, as much as the check's tolerance over eight cycles (0.38 mV). Not used.
+   * - KLU on the settling deck
+     - the settling deck of tt cut to 200 µs
+     - no gain: factor and solve are under a tenth of its CPU, which goes into device evaluation. Not used.
+   * - Settling deck with a 100 ns step limit instead of 20 ns
+     - the same 200 µs deck
+     - 27,967 points against 32,071, no lower CPU at the load of the moment, and int1 at 200 µs 21 mV off the 20 ns run. Not used.
+   * - ``newtrunc`` (voltage-based truncation) instead of a smaller chgtol
+     - tr_short (11.2 µs, default chgtol)
+     - the same 28,829 steps and the same three early edges. Not used.
+   * - chgtol of 5e-15, 3e-15 and 2e-15
+     - tr_short
+     - 34,579, 37,807 and 40,681 steps against 28,829 with the default. 5e-15 still lets one falling edge through 29.0 ns early, 3e-15 and 2e-15 pass every edge. The bench uses 2e-15, so the setting keeps a margin of 1.5 from the last one that passed.
+   * - Open-loop run of 8 updates averaged over 5 instead of 12 over 9
+     - the no-dither runs of tt, slow and fast
+     - the target density moved by 0.00006 (about 33 ppm) at tt, because the first averaged counts still carry the start. Reverted.
+   * - One transistor deck a corner of ten cycles with the code step in the last two, instead of ten in lock and two more after the step
+     - bench loop
+     - 26.5 µs instead of 30.5 µs of transistor time. The charge is judged over the eight cycles before the step.
+
+Fix: the deck of ten cycles stays, with chgtol=2e-15. Because the charge check is unmet at every corner, bench loop runs the transistor deck at tt alone in CI, where it also gives the power row, and ``make loop-check`` runs it at every corner outside CI. The row ci_budget stays in ``signoff/pending`` with the figures of the last CI run.

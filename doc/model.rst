@@ -64,6 +64,26 @@ Rows
 
 ``step_response`` gives the model's fine codes after a preset step for bench loop's ``step_mismatch_pct``, from the same preset, band, phase_sel and logic state as the settling run.
 
+Spread
+------
+
+The replica carries the spread generator of ``rtl/spread.sv`` (doc/blocks/spread.rst): the triangle stepped once a bit, its depth of 0.075 k_i LSB and the target offset taken through the level's own sinc³. ``report()`` runs a second cold start at the corner's temperature with the spread bit set and takes the last 64 triangle periods (1024 bits) of both runs, all of them in the loop. Each bit period is held at the fitted oscillator's frequency for its band, code and dither bit, which is the clock's frequency trace.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - h7_drop_db
+     - the 7th harmonic's peak with the spread off less its peak with the spread on, in dB. The harmonic's phase is seven times the clock's, whose phase runs linearly through each bit period. Its spectrum is taken with a Hann window over the whole record and read through a Gaussian filter 100 kHz wide at −3 dB, stepped across every bin, and the peak is the highest reading.
+   * - spread_top_ppm
+     - the top of the spread against the frequency that the same loop holds with the spread off, in ppm. The top is the mean over whole periods of the frequency that each bit's code gives without its spread, dither included. The top against 16 MHz itself also carries the trim's error at the corner's temperature and is printed as a note.
+   * - spread_depth_pct
+     - twice the distance of the mean frequency with the spread below the top, in % of the top
+
+The same figures at −40 and 85 °C are printed as a note. The spectrum routine is checked against the Bessel lines of a sinusoidal FM tone and against a smooth 1% triangle, which reads 9.0 dB down in this RBW (8.0 dB at 0.75%), as the design review's finding R8 gives. The spread's figures add about 1 s of CPU a corner.
+
 Frequency error
 ---------------
 

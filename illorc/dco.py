@@ -24,6 +24,7 @@ DITHER_LOW = (2e-6, 4e-6)
 DITHER_HIGH = (6e-6, 8e-6)
 DITHER_WINDOWS = ((0.25, 8e-6, 24e-6), (0.5, 24e-6, 40e-6), (0.75, 40e-6, 56e-6))
 DITHER_CODES = (511, 63)
+DNL_LIMIT = 0.5
 
 
 # static transfer
@@ -122,6 +123,19 @@ def required(figures, names, deck):
         raise spice.SimulationError(f"{deck} printed no {', '.join(missing)}")
 
 
+def dac_verdict(figures):
+    """Where a DAC transfer misses its DNL bound or monotonicity; empty when it meets both."""
+    misses = []
+    for name in ("dac_dnl_abs_lsb", "dac_monotonic"):
+        if name not in figures or not np.isfinite(figures[name]):
+            raise ValueError(f"the transfer has no figure {name}")
+    if figures["dac_dnl_abs_lsb"] >= DNL_LIMIT:
+        misses.append(f"dnl {figures['dac_dnl_abs_lsb']:.3f} lsb, at least {DNL_LIMIT}")
+    if figures["dac_monotonic"] != 1:
+        misses.append("not monotonic")
+    return misses
+
+
 def dac_report(folder, figures):
     data = measure.read_wrdata(folder / "fine_dac_transfer.txt")
     codes = data[next(iter(data))]
@@ -157,7 +171,11 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--name", default=None)
+    parser.add_argument("--check", action="store_true",
+                        help="exit 1 when the static transfer misses its dnl bound or monotonicity")
     args = parser.parse_args(argv)
+    if args.check and args.bench != "dac":
+        parser.error("--check applies to the dac bench")
 
     if args.corner not in spice.corners():
         parser.error(f"unknown corner {args.corner}")
@@ -180,6 +198,12 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     print(f"# {args.bench} at {args.corner}" + (f", seed {args.seed}" if args.seed else "")
           + f": run folder {folder}, cpu {cpu:.1f} s")
+    if args.check:
+        misses = dac_verdict(figures)
+        if misses:
+            print("dac check failed: " + ", ".join(misses))
+            return 1
+        print("dac check passed")
     return 0
 
 

@@ -53,6 +53,15 @@ MU_MIN = 2048
 KDCO_CODES = 64
 WINDOW_COUNTS = 16
 
+# spread
+SPREAD_PERIOD_BITS = 16
+SPREAD_PEAK = 8
+DEPTH_PER_KI = 4915
+DEPTH_MAX = 255 << ACC_FRAC
+MEAN_OFFSET = 279
+LEVEL_MASK = (1 << 19) - 1
+LEVEL_SHIFT = 17
+
 
 def signed16(value):
     value &= MASK16
@@ -60,9 +69,13 @@ def signed16(value):
 
 
 class Decimator:
-    """rtl/decimator.sv: sinc3 by 32, modulo 2^16, cleared at every band change."""
+    """rtl/decimator.sv: sinc3 by 32, modulo 2^16, cleared at every band change.
 
-    def __init__(self):
+    mask widens the modulo for the spread's level decimator, which takes 0 to 8 a bit.
+    """
+
+    def __init__(self, mask=MASK16):
+        self.mask = mask
         self.clear()
 
     def clear(self):
@@ -75,16 +88,17 @@ class Decimator:
 
     def push(self, bit):
         """Take one bit; return the count at the end of a window, else None."""
-        i1 = (self.integ[0] + bit) & MASK16
-        i2 = (self.integ[1] + i1) & MASK16
-        i3 = (self.integ[2] + i2) & MASK16
+        mask = self.mask
+        i1 = (self.integ[0] + bit) & mask
+        i2 = (self.integ[1] + i1) & mask
+        i3 = (self.integ[2] + i2) & mask
         self.integ = [i1, i2, i3]
         self.phase = (self.phase + 1) % DECIMATION
         if self.phase:
             return None
-        comb1 = (i3 - self.delay[0]) & MASK16
-        comb2 = (comb1 - self.delay[1]) & MASK16
-        comb3 = (comb2 - self.delay[2]) & MASK16
+        comb1 = (i3 - self.delay[0]) & mask
+        comb2 = (comb1 - self.delay[1]) & mask
+        comb3 = (comb2 - self.delay[2]) & mask
         self.delay = [i3, comb1, comb2]
         self.cnt = comb3
         if self.outputs != 2:
@@ -182,6 +196,42 @@ def tcomp(a0, a1, mu_t0, mu_t, offset=0):
     magnitude = (abs(a1) * abs(delta)) >> A1_FRAC
     slope = -magnitude if (delta < 0) != (a1 < 0) else magnitude
     return min(max(int(a0) + slope + int(offset), 0), TARGET_FULL)
+
+
+class Spread:
+    """rtl/spread.sv: triangular downspread stepped once a bit, its depth 0.075 k_i LSB.
+
+    step() stands for one bit strobe.  The phase restarts at 0, the top of the
+    triangle, whenever the spread is off.  The target offset is the level's
+    sinc3, 279 counts at its mean, and changes with the bitstream's counts.
+    """
+
+    def __init__(self, k_i):
+        self.depth = min((int(k_i) * DEPTH_PER_KI) >> 10, DEPTH_MAX)
+        self.phase = 0
+        self.decimator = Decimator(LEVEL_MASK)
+        self.offset = 0
+
+    def level(self, phase=None):
+        phase = self.phase if phase is None else phase
+        return SPREAD_PERIOD_BITS - phase if phase > SPREAD_PEAK else phase
+
+    def step(self, enable):
+        total = self.decimator.push(self.level())
+        if total is not None:
+            self.offset = -((total * MEAN_OFFSET) >> LEVEL_SHIFT)
+        self.phase = (self.phase + 1) % SPREAD_PERIOD_BITS if enable else 0
+
+    def clear(self):
+        self.decimator.clear()
+        self.offset = 0
+
+    def value(self, phase=None):
+        """Spread in fine LSB, 0 at the top and -depth at the bottom."""
+        return -((self.level(phase) * self.depth + 256) >> 9)
+
+    def profile(self):
+        return [self.value(phase) for phase in range(SPREAD_PERIOD_BITS)]
 
 
 class BandSearch:
@@ -318,11 +368,14 @@ class Logic:
     """rtl/illorc_logic.sv in auto mode with the trim loaded: the cold start and the loop.
 
     batch, where given, maps mu_t to counts added to tcomp's target.  It stands
-    for a batch polynomial, which the RTL does not have.
+    for a batch polynomial, which the RTL does not have.  spread sets the
+    control register's spread bit, which acts while the loop is enabled.
     """
 
-    def __init__(self, phase_sel, k_i, a0, a1, mu_t0, batch=None):
+    def __init__(self, phase_sel, k_i, a0, a1, mu_t0, batch=None, spread=False):
         self.batch = batch
+        self.spread_on = bool(spread)
+        self.spread = Spread(k_i)
         self.phase_sel = int(phase_sel)
         self.k_i = int(k_i)
         self.trim = (int(a0), int(a1) & MASK16, int(mu_t0))
@@ -345,11 +398,15 @@ class Logic:
         return self.state == "loop"
 
     @property
+    def spreading(self):
+        return self.spread_on and self.loop_en
+
+    @property
     def fine(self):
-        return self.filter.code()
+        return self.filter.code(self.spread.value() if self.spreading else 0)
 
     def _target(self, mu_t):
-        target = tcomp(*self.trim, mu_t)
+        target = tcomp(*self.trim, mu_t, self.spread.offset)
         if self.batch is not None:
             target = min(max(target + self.batch(mu_t), 0), TARGET_FULL)
         return target
@@ -357,6 +414,7 @@ class Logic:
     def _change_band(self, band):
         self.band = band
         self.decimator.clear()
+        self.spread.clear()
         self.holdover.clear()
         self.int_rst = True
 
@@ -365,6 +423,7 @@ class Logic:
         self.int_rst = False
         # the strobe sees the integrator before this bit's update lands
         dither = self.filter.strobe()
+        self.spread.step(self.spreading)
 
         # tcomp's serial product takes 18 to 36 cycles, so a new reading acts from the next bit
         self.target = self._target(self.tsense.mu_t)

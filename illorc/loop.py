@@ -38,11 +38,18 @@ OPEN_AVERAGED = 9
 SETTLE_UPDATES = 44
 LOCK_UPDATES = 4
 
-# transistor reference cycles judged against a settling twin, then a code step for the sign
+# ten transistor reference cycles, the last two after a code step that shows the sign;
+# the cycles before the step are judged against a settling twin
 REFERENCE_CYCLES = 10
 STEP_CYCLES = 2
+LOCK_CYCLES = REFERENCE_CYCLES - STEP_CYCLES
 STEP_CODES = 320
 CHARGE_TOLERANCE_PPM = 100
+# Each transistor deck costs about 2,000 s of CPU, and CI must stay inside 120 minutes on
+# two cores. While the charge check is unmet at every corner (signoff/pending,
+# loop_transistor_agreement), bench loop runs the deck at tt alone, where it also gives
+# the power row.
+CHECK_CORNERS = ("tt",)
 BRIDGE_INNER = ["ns_p", "ns_n", "mid_p", "mid_n"]
 SETTLE_NETS = ["drive_p", "drive_n", "demod", "demod_n", "vg_p", "vg_n", "ota_p", "ota_n",
                "int1p", "int1n", "istarve", "idac", "ipdsm", "itsense", "bias_en", "cmp_ck",
@@ -560,6 +567,12 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False):
         return
 
     model_agreement(settle_state, cpu)
+    if name not in CHECK_CORNERS:
+        report_cpu(cpu)
+        note(f"transistor cycles not run at {name}: they run at {', '.join(CHECK_CORNERS)} while "
+             f"their charge check is unmet, and make loop-check runs them at every corner, so "
+             f"lock_ppm is not printed here")
+        return
     agree = reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu)
     say("loop_check_agrees", int(agree))
     if agree:
@@ -569,9 +582,10 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False):
 
 
 def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
-    """Ten reference cycles on transistors against their settling twin, then a code step.
+    """Ten reference cycles on transistors, the last two after a code step.
 
-    Both decks start from the same operating point and reset the modulator at the
+    The cycles before the step are judged against a settling twin, and the step
+    gives the sign of the correction. Both decks start from the same operating point and reset the modulator at the
     same point of the drive period. The twin's oscillator runs at the frequencies
     that the transistor ring gave before and after the step, so the two differ only
     in the divider, retiming and ring. Returns whether they agree.
@@ -580,8 +594,8 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
     code = int(round(osc["code_lock"]))
     step = STEP_CODES if code + STEP_CODES <= 1023 else -STEP_CODES
     presets = dict(band=band, code=code, phase_sel=phase_sel, target=target, k_i=k_i,
-                   step_after=REFERENCE_CYCLES + 1, step_code=code + step)
-    cycles_all = REFERENCE_CYCLES + STEP_CYCLES
+                   step_after=LOCK_CYCLES + 1, step_code=code + step)
+    cycles_all = REFERENCE_CYCLES
     # the reset can end a drive period late at slow, so one more period is run
     t_stop = 2.5e-6 + (cycles_all + 2) * DRIVE
     folder, path = transistor_deck("loop_transistor", presets, start, t_stop, vdd)
@@ -593,11 +607,11 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
     reset_end = first_after(t, wave_tr["v(int_rst)"], vdd / 2, 0.0)
     rises_tr, steps_int, windows_tr = cycles(wave_tr, vdd, reset_end, cycles_all,
                                              ("v(xtop.int1p)", "v(xtop.int1n)"))
-    lock_span = (rises_tr[0], rises_tr[REFERENCE_CYCLES])
-    step_span = (rises_tr[REFERENCE_CYCLES] + DRIVE / 4, rises_tr[-1])
+    lock_span = (rises_tr[0], rises_tr[LOCK_CYCLES])
+    step_span = (rises_tr[LOCK_CYCLES] + DRIVE / 4, rises_tr[-1])
     counts = measure.edges_per_period(t, wave_tr["v(ck16)"], wave_tr["v(d32)"], vdd / 2)
     d32_rises = measure.crossings(t, wave_tr["v(d32)"], vdd / 2, "rise")
-    inside = (d32_rises[:-1] >= lock_span[0] - DRIVE) & (d32_rises[1:] <= lock_span[1] + DRIVE)
+    inside = (d32_rises[:-1] >= rises_tr[0] - DRIVE) & (d32_rises[1:] <= rises_tr[-1] + DRIVE)
     counts = counts[inside]
     f_lock_tr = measure.frequency(t, wave_tr["v(ck16)"], vdd / 2, *lock_span)
     f_step_tr = measure.frequency(t, wave_tr["v(ck16)"], vdd / 2, *step_span)
@@ -612,13 +626,13 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
     reset_tw = first_after(wave_tw["time"], wave_tw["v(int_rst)"], vdd / 2, 0.0)
     _, steps_tw, windows_tw = cycles(wave_tw, vdd, reset_tw, cycles_all)
 
-    lock = slice(0, REFERENCE_CYCLES)
+    lock = slice(0, LOCK_CYCLES)
     window = measure.window_step(steps_tw[lock], windows_tw[lock])
     difference = measure.charge_difference(steps_int[lock], windows_tr[lock], steps_tw[lock],
                                            windows_tw[lock], window)
-    charge_ppm = measure.charge_ppm(difference, REFERENCE_CYCLES, window, KMU)
-    shift_tr = step_shift(steps_int, windows_tr, window, REFERENCE_CYCLES)
-    shift_tw = step_shift(steps_tw, windows_tw, window, REFERENCE_CYCLES)
+    charge_ppm = measure.charge_ppm(difference, LOCK_CYCLES, window, KMU)
+    shift_tr = step_shift(steps_int, windows_tr, window, LOCK_CYCLES)
+    shift_tw = step_shift(steps_tw, windows_tw, window, LOCK_CYCLES)
     ones_tr, ones_tw = int(windows_tr[lock].sum()), int(windows_tw[lock].sum())
     count_errors = int(np.sum(counts != 32)) + max(0, REFERENCE_CYCLES - counts.size)
     f_fit = float(np.interp(code, *dco))
@@ -626,7 +640,7 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
          f"{''.join(map(str, windows_tr))} against the twin's {''.join(map(str, windows_tw))}")
     note(f"transistors at code {code}: {f_lock_tr / 1e6:.5f} MHz against the fit's "
          f"{f_fit / 1e6:.5f} MHz, {f_step_tr / f_lock_tr - 1:+.4%} after the step to {code + step}")
-    note(f"int1 over ten cycles: {1e3 * steps_int[lock].sum():+.3f} mV on transistors, "
+    note(f"int1 over the {LOCK_CYCLES} cycles before the step: {1e3 * steps_int[lock].sum():+.3f} mV on transistors, "
          f"{1e3 * steps_tw[lock].sum():+.3f} mV in the twin, window step {1e3 * window:+.2f} mV, "
          f"difference {1e3 * difference:+.3f} mV ({charge_ppm:+.0f} ppm)")
     note("int1 steps on transistors " + " ".join(f"{1e3 * v:+.1f}" for v in steps_int))
@@ -776,7 +790,7 @@ def planted(patch, corner="tt"):
     copy = ROOT / "build" / "planted" / patch.stem
     if copy.exists():
         subprocess.run(["rm", "-rf", str(copy)], check=True)
-    copy.mkdir(parents=True)
+    (copy / "build").mkdir(parents=True)
     files = subprocess.run(["git", "ls-files", "-co", "--exclude-standard", "-z"], cwd=ROOT,
                            check=True, capture_output=True).stdout.split(b"\0")
     for name in filter(None, (f.decode() for f in files)):
@@ -785,6 +799,9 @@ def planted(patch, corner="tt"):
             target = copy / name
             target.parent.mkdir(parents=True, exist_ok=True)
             target.write_bytes(source.read_bytes())
+    extracted = ROOT / "build" / "extracted"
+    if extracted.is_dir():
+        subprocess.run(["cp", "-r", str(extracted), str(copy / "build")], check=True)
     with open(patch) as text:
         subprocess.run(["patch", "-p1", "--quiet"], cwd=copy, stdin=text, check=True)
 

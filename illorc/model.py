@@ -12,6 +12,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import logic_model as logic
+from . import spectrum
 from .plant import Plant
 
 F_OUT = 16e6
@@ -27,6 +28,7 @@ SPEC_VDD = (1.71, 1.89)
 TEMP_RANGE = (-40.0, 85.0)
 SWEEP_POINTS = 26
 SPREAD_DEPTH = 0.01
+SPREAD_PERIODS = 64
 
 # cold start
 LOCK_PPM = 200.0
@@ -239,10 +241,13 @@ def ferr_ppm(sweep):
 
 # cold start
 
-def cold_start(plant, trimmed, temp_c=None, vdd=None, bits=COLD_START_BITS, until_loop=False):
-    """Bit by bit from reset; returns time, frequency, band, code and loop_en of every bit period.
+def cold_start(plant, trimmed, temp_c=None, vdd=None, bits=COLD_START_BITS, until_loop=False,
+               spread=False):
+    """Bit by bit from reset; returns time, frequency, band, code, loop_en, the spread in the
+    code and the dither bit of every bit period.
 
-    until_loop stops the run where the search hands over to the loop.
+    until_loop stops the run where the search hands over to the loop.  spread
+    sets the control register's spread bit.
     """
     temp_c = plant.temp_c if temp_c is None else temp_c
     vdd = plant.vdd if vdd is None else vdd
@@ -252,21 +257,23 @@ def cold_start(plant, trimmed, temp_c=None, vdd=None, bits=COLD_START_BITS, unti
     if trimmed["batch"] is not None:
         batch = lambda mu_t: batch_counts(trimmed, mu_t)
     chip = logic.Logic(trimmed["phase_sel"], trimmed["k_i"], trimmed["a0"], trimmed["a1"],
-                       trimmed["mu_t0"], batch)
+                       trimmed["mu_t0"], batch, spread)
     plant.reset_sensor()
     phase_sel = trimmed["phase_sel"]
-    code, dither, band = chip.fine, 0, chip.band
-    trace = np.zeros((bits, 5))
+    code, dither, band, offset = chip.fine, 0, chip.band, 0
+    trace = np.zeros((bits, 7))
     t = 0.0
     for k in range(bits):
         f = osc(band, code, dither)
         bit = modulator.bit(f, phase_sel, temp_c, vdd)
         t += DIVIDE / f
+        trace[k, 5:] = (offset, dither)
         dither = chip.step(bit, plant.sensor_bit(temp_c))
         if chip.int_rst:
             modulator.reset()
-        trace[k] = (t, f, band, code, chip.loop_en)
+        trace[k, :5] = (t, f, band, code, chip.loop_en)
         band, code = chip.band, chip.fine
+        offset = chip.spread.value() if chip.spreading else 0
         if until_loop and chip.loop_en:
             return trace[:k + 1]
     if until_loop:
@@ -292,6 +299,92 @@ def lock_time(ends, means, final_updates=FINAL_UPDATES, ppm=LOCK_PPM):
     if outside.size and outside[-1] >= means.size - final_updates:
         raise ValueError("model: the run had not settled at its end")
     return float(ends[outside[-1]]) if outside.size else 0.0
+
+
+# spread
+
+def cycle_mean(freqs_hz):
+    """Mean frequency of periods of DIVIDE cycles each: cycles over time."""
+    freqs = np.asarray(freqs_hz, float)
+    if freqs.size == 0 or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise ValueError("model: a frequency trace must hold positive numbers")
+    return freqs.size / float(np.sum(1 / freqs))
+
+
+def whole_periods(values, name):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size == 0 or values.size % logic.SPREAD_PERIOD_BITS:
+        raise ValueError(f"model: {name} must span whole triangle periods of "
+                         f"{logic.SPREAD_PERIOD_BITS} bits")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"model: {name} holds a value that is not a finite number")
+    return values
+
+
+def spread_levels(on_hz, top_hz, off_hz):
+    """Top and depth of a downspread from bit-period frequencies over whole triangle periods.
+
+    on_hz is the clock with the spread, top_hz the same bits' codes without
+    their spread, and off_hz the clock with the spread off.  Returns top_ppm
+    (mean top against the mean without spread) and depth_pct (twice the mean's
+    distance below the top).
+    """
+    on, top = whole_periods(on_hz, "the spread trace"), whole_periods(top_hz, "the top trace")
+    if on.shape != top.shape:
+        raise ValueError("model: the spread and top traces differ in length")
+    mean_on, mean_top, mean_off = cycle_mean(on), cycle_mean(top), cycle_mean(off_hz)
+    return dict(top_ppm=(mean_top / mean_off - 1) * 1e6,
+                depth_pct=2 * (1 - mean_on / mean_top) * 100)
+
+
+def code_shift_lsb(codes_on, spreads_on, codes_off):
+    """Mean code with the spread, less its mean spread, against the mean code without.
+
+    Codes carry the dither bit.  Zero when the target offset matches the
+    profile's mean, so the integrator stays where it was.
+    """
+    on = whole_periods(codes_on, "the codes with spread")
+    spreads = whole_periods(spreads_on, "the spreads")
+    if on.shape != spreads.shape:
+        raise ValueError("model: codes and spreads differ in length")
+    off = np.asarray(codes_off, float)
+    if off.size == 0 or not np.all(np.isfinite(off)):
+        raise ValueError("model: no codes without spread")
+    return float(np.mean(on) - np.mean(spreads) - np.mean(off))
+
+
+def spread_tail(trace, periods=SPREAD_PERIODS):
+    """The last whole triangle periods of a cold-start trace, all of them in the loop."""
+    bits = periods * logic.SPREAD_PERIOD_BITS
+    if trace.ndim != 2 or trace.shape[0] < bits or trace.shape[1] < 7:
+        raise ValueError("model: the run is too short for the spread's figures")
+    tail = trace[-bits:]
+    if not np.all(tail[:, 4]):
+        raise ValueError("model: the loop was not running through the spread's periods")
+    return tail
+
+
+def spread_figures(plant, trace_on, trace_off, temp_c=None, vdd=None):
+    """Spread figures from cold-start traces with the spread on and off.
+
+    The top of the spread is the frequency of each bit's code without its
+    spread, dither included.  top_ppm is its mean against the frequency held
+    with the spread off, and top_abs_ppm against 16 MHz, which also carries
+    the trim's error at this temperature.  depth_pct is twice the distance
+    of the mean below the top.
+    """
+    osc = Oscillator(plant, plant.temp_c if temp_c is None else temp_c,
+                     plant.vdd if vdd is None else vdd)
+    on, off = spread_tail(trace_on), spread_tail(trace_off)
+    if np.any(off[:, 5]):
+        raise ValueError("model: the run without spread carries a spread")
+    top = [osc(int(band), int(code - offset), int(dither))
+           for band, code, offset, dither in on[:, [2, 3, 5, 6]]]
+    return dict(spread_levels(on[:, 1], top, off[:, 1]),
+                h7_drop_db=spectrum.h7_drop_db(on[:, 1], off[:, 1], DIVIDE),
+                top_abs_ppm=(cycle_mean(top) / F_OUT - 1) * 1e6,
+                off_abs_ppm=(cycle_mean(off[:, 1]) / F_OUT - 1) * 1e6,
+                code_shift_lsb=code_shift_lsb(on[:, 3] + on[:, 6], on[:, 5], off[:, 3] + off[:, 6]))
 
 
 # loop response
@@ -497,11 +590,26 @@ def report(params, batch_path=BATCH_PATH, out=print):
     band, code = int(trace[-1, 2]), float(np.mean(trace[-UPDATE_BITS * 4:, 3]))
     out(f"# cold start at {plant.temp_c:g} C: band {band}, code {code:.1f}, "
         f"final {means[-1] / 1e6:.6f} MHz")
-    ends_cold = [lock_time(*update_means(cold_start(plant, trimmed, t))) * 1e3 for t in TEMP_RANGE]
+    traces_cold = [cold_start(plant, trimmed, t) for t in TEMP_RANGE]
+    ends_cold = [lock_time(*update_means(trace_cold)) * 1e3 for trace_cold in traces_cold]
     out(f"# cold start at {TEMP_RANGE[0]:g} and {TEMP_RANGE[1]:g} C: lock after "
         f"{ends_cold[0]:.2f} and {ends_cold[1]:.2f} ms")
 
+    spread = spread_figures(plant, cold_start(plant, trimmed, spread=True), trace)
+    say("h7_drop_db", spread["h7_drop_db"])
+    say("spread_top_ppm", spread["top_ppm"])
+    say("spread_depth_pct", spread["depth_pct"])
+    out(f"# spread top {spread['top_abs_ppm']:+.0f} ppm from 16 MHz, spread off "
+        f"{spread['off_abs_ppm']:+.0f} ppm (the trim's error at {plant.temp_c:g} C)")
+    ends = [spread_figures(plant, cold_start(plant, trimmed, t, spread=True), trace_cold, t)
+            for t, trace_cold in zip(TEMP_RANGE, traces_cold)]
+    out(f"# spread at {TEMP_RANGE[0]:g} and {TEMP_RANGE[1]:g} C: depth {ends[0]['depth_pct']:.3f} "
+        f"and {ends[1]['depth_pct']:.3f} %, top {ends[0]['top_ppm']:+.0f} and "
+        f"{ends[1]['top_ppm']:+.0f} ppm, h7 drop {ends[0]['h7_drop_db']:.2f} and "
+        f"{ends[1]['h7_drop_db']:.2f} dB")
+
     gain, kdco = loop_gain(plant, trimmed, band, code)
+    say("kmu", kmu(plant, F_OUT, trimmed["phase_sel"]))
     say("kdco_ppm", kdco * 1e6)
     say("loop_gain", gain)
     say("bw_hz", bandwidth(gain, update_weights(), F_OUT / DIVIDE / UPDATE_BITS))

@@ -24,6 +24,9 @@ LIMITS = ROOT / "signoff" / "illorc.limits.toml"
 LEAF_BLOCKS = ["bias", "ring", "fine_dac", "div32", "phasegen", "frontend", "pdsm",
                "tsense", "outbuf"]
 
+# simulated from their extraction, as signoff does once the layout key is set
+DRAWN_BLOCKS = ["frontend"]
+
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
@@ -53,7 +56,11 @@ def corner_settings():
 
 def dev_header(name, path, seed=None):
     """Model header equal in content to signoff's for the locked corner."""
-    c = corners()[name]
+    return corner_header(corners()[name], name, path, seed)
+
+
+def corner_header(c, name, path, seed=None):
+    """Model header for a corner given as process, vdd, temp and optional res and cap."""
     process = c["process"]
     res = {"high": "high", "low": "low"}.get(c.get("res"), "typical")
     cap = {"high": "high", "low": "low"}.get(c.get("cap"), "typical")
@@ -94,6 +101,10 @@ def dev_netlist(path, blocks=LEAF_BLOCKS):
     for b in blocks:
         folder = ROOT / "benches" / "behav" if b in behav else ROOT / "blocks"
         f = folder / f"{b}.sp"
+        if b in DRAWN_BLOCKS and b not in behav:
+            f = ROOT / "build" / "extracted" / f"{b}.spice"
+            if not f.exists():
+                raise SimulationError(f"{b} is drawn and has no extraction: run make extract")
         if f.exists():
             parts.append(f.read_text())
     Path(path).write_text("* leaf blocks (development netlist)\n" + "\n".join(parts))

@@ -37,6 +37,7 @@ module illorc_logic (
   logic               auto_mode;
   logic               manual_loop_en;
   logic               out_enable;
+  logic               spread_en;
   logic [4:0]         manual_band;
   logic [9:0]         fine_preset;
   logic [4:0]         phase_sel_reg;
@@ -67,6 +68,8 @@ module illorc_logic (
   logic               full;
   logic signed [16:0] error;
   logic [2:0]         int_rst_count;
+  logic signed [9:0]  spread_code;
+  logic signed [15:0] spread_offset;
 
   // sequencer, search and holdover
   logic               seq_loop_en;
@@ -141,6 +144,7 @@ module illorc_logic (
     .bias_en           (bias_en),
     .out_enable        (out_enable),
     .div_rst_n         (div_rst_n),
+    .spread_en         (spread_en),
     .band              (manual_band),
     .fine_preset       (fine_preset),
     .phase_sel         (phase_sel_reg),
@@ -276,10 +280,22 @@ module illorc_logic (
     .target     (target),
     .k_i        (k_i),
     .preset     (preset),
-    .spread     (10'sd0),
+    .spread     (spread_code),
     .error      (error),
     .fine       (fine),
     .dither     (dither)
+  );
+
+  // the spread runs only with the loop, so the search and the trim never see it
+  spread spread_0 (
+    .ck16       (ck16),
+    .rst_n      (reset_n),
+    .enable     (spread_en && loop_en),
+    .clear      (band_change),
+    .bit_strobe (bit_valid),
+    .k_i        (k_i),
+    .spread     (spread_code),
+    .offset     (spread_offset)
   );
 
   lock_detect lock_detect_0 (
@@ -308,7 +324,7 @@ module illorc_logic (
     .a1     (a1),
     .mu_t0  (mu_t0),
     .mu_t   (mu_t),
-    .offset (16'sd0),
+    .offset (spread_offset),
     .target (tcomp_target)
   );
 

@@ -33,6 +33,7 @@ module regs #(
   output logic        bias_en,
   output logic        out_enable,
   output logic        div_rst_n,
+  output logic        spread_en,
   output logic [4:0]  band,
   output logic [9:0]  fine_preset,
   output logic [4:0]  phase_sel,
@@ -91,6 +92,7 @@ module regs #(
       bias_en     <= 1'b1;
       out_enable  <= 1'b1;
       div_run     <= 1'b1;
+      spread_en   <= 1'b0;
       band        <= 5'd0;
       fine_preset <= FINE_RESET;
       phase_sel   <= 5'd7;
@@ -111,7 +113,7 @@ module regs #(
         mu_t0     <= trim_mu_t0;
       end else if (write) begin
         case (bus_addr)
-          ADDR_CONTROL:   {auto_mode, div_run, out_enable, bias_en, loop_en} <= bus_wdata[4:0];
+          ADDR_CONTROL:   {spread_en, auto_mode, div_run, out_enable, bias_en, loop_en} <= bus_wdata[5:0];
           ADDR_BAND:      band        <= bus_wdata[4:0];
           ADDR_FINE:      fine_preset <= bus_wdata[9:0];
           ADDR_PHASE_SEL: phase_sel   <= bus_wdata[4:0];
@@ -173,7 +175,7 @@ module regs #(
   // read-back
   always_comb begin
     case (bus_addr)
-      ADDR_CONTROL:   read_mux = {11'd0, auto_mode, div_run, out_enable, bias_en, loop_en};
+      ADDR_CONTROL:   read_mux = {10'd0, spread_en, auto_mode, div_run, out_enable, bias_en, loop_en};
       ADDR_BAND:      read_mux = {11'd0, band};
       ADDR_FINE:      read_mux = {6'd0, fine_preset};
       ADDR_PHASE_SEL: read_mux = {11'd0, phase_sel};

@@ -22,6 +22,7 @@ module tcomp (
   logic        [17:0] partial;
   logic        [4:0]  steps;
   logic signed [22:0] slope_term;
+  logic signed [23:0] base;
   logic signed [23:0] sum;
 
   assign delta     = $signed({1'b0, mu_t}) - $signed({1'b0, mu_t0});
@@ -33,7 +34,18 @@ module tcomp (
 
   // a1 carries 12 fractional bits, and the product is below 2^33
   assign slope_term = negative ? -$signed({1'b0, product[32:12]}) : $signed({1'b0, product[32:12]});
-  assign sum = $signed({8'd0, a0}) + slope_term + offset;
+
+  // the spread's offset is added after the register, so it acts in the cycle it changes
+  assign sum = base + offset;
+
+  always_comb begin
+    if (sum < 0)
+      target = '0;
+    else if (sum > FULL_SCALE)
+      target = 16'(FULL_SCALE);
+    else
+      target = sum[15:0];
+  end
 
   // repeated without end, one result every 18 cycles
   always_ff @(posedge ck16 or negedge rst_n) begin
@@ -42,7 +54,7 @@ module tcomp (
       negative     <= 1'b0;
       product      <= '0;
       steps        <= '0;
-      target       <= 16'(FULL_SCALE / 2);
+      base         <= 24'(FULL_SCALE / 2);
     end else if (steps == 5'd0) begin
       multiplicand <= delta_abs;
       negative     <= delta[16] ^ a1[15];
@@ -52,12 +64,8 @@ module tcomp (
       steps <= steps - 5'd1;
       if (steps != 5'd1)
         product <= {partial, product[15:1]};
-      else if (sum < 0)
-        target <= '0;
-      else if (sum > FULL_SCALE)
-        target <= 16'(FULL_SCALE);
       else
-        target <= sum[15:0];
+        base <= $signed({8'd0, a0}) + slope_term;
     end
   end
 

@@ -182,3 +182,24 @@ def test_missing_figure_raises(tmp_path):
 def test_unknown_corner_is_refused():
     with pytest.raises(SystemExit):
         dco.main(["dac", "--corner", "nokit"])
+
+
+def test_dac_verdict_passes_a_clean_transfer():
+    codes = np.arange(64.0)
+    assert dco.dac_verdict(dco.dac_figures(codes, 2.0 * codes)) == []
+
+
+def test_dac_verdict_names_a_wide_step_and_a_reversal():
+    codes = np.arange(64.0)
+    wide = 2.0 * codes
+    wide[32:] += 1.2
+    assert "dnl" in dco.dac_verdict(dco.dac_figures(codes, wide))[0]
+    reversed_step = 2.0 * codes
+    reversed_step[32:] -= 5.0
+    misses = dco.dac_verdict(dco.dac_figures(codes, reversed_step))
+    assert any("monotonic" in m for m in misses)
+
+
+def test_dac_verdict_refuses_a_missing_figure():
+    with pytest.raises(ValueError):
+        dco.dac_verdict({"dac_dnl_abs_lsb": 0.1})

@@ -78,6 +78,132 @@ def test_dither_mean_is_the_fraction(fraction):
     assert sum(bits[1:]) == 4 * fraction
 
 
+# spread
+
+def test_spread_profile_known_answer():
+    spread = logic.Spread(768)
+    # 0.075 * 768 = 57.6 LSB deep, in 1/64 LSB truncated
+    assert spread.depth == 3686
+    assert spread.profile() == [0, -7, -14, -22, -29, -36, -43, -50, -58,
+                                -50, -43, -36, -29, -22, -14, -7]
+    assert np.mean(spread.profile()) == pytest.approx(-0.075 * 768 / 2, abs=0.1)
+
+
+@pytest.mark.parametrize("k_i", [450, 900])
+def test_spread_depth_follows_k_i(k_i):
+    profile = logic.Spread(k_i).profile()
+    assert min(profile) == profile[8] and abs(profile[8] + 0.075 * k_i) <= 0.5
+    assert profile[1:8] == profile[15:8:-1] and max(profile) == profile[0] == 0
+
+
+def test_spread_clamps_and_restarts():
+    assert min(logic.Spread(0xFFFF).profile()) == -255
+    spread = logic.Spread(768)
+    for _ in range(19):
+        spread.step(True)
+    assert spread.phase == 3
+    spread.step(False)
+    assert spread.phase == 0 and spread.value() == 0
+
+
+def test_spread_runs_only_with_the_loop():
+    chip = logic.Logic(7, 768, 16000, 0, 0, spread=True)
+    assert not chip.spreading
+    chip.state = "loop"
+    chip.step(0, 0)
+    assert chip.spreading and chip.spread.phase == 1
+    assert chip.fine == chip.filter.code() - 7
+
+
+def test_spread_offset_follows_the_level_through_sinc3():
+    spread = logic.Spread(768)
+    enabled = np.arange(32 * 10) >= 40
+    offsets, levels = [], []
+    for k, enable in enumerate(enabled):
+        levels.append(spread.level())
+        spread.step(bool(enable))
+        if k % 32 == 31:
+            offsets.append(spread.offset)
+    reference = np.convolve(levels, model.sinc3_weights())[31:enabled.size:32]
+    assert offsets == [-((int(r) * 279) >> 17) for r in reference]
+    # half the depth in counts once the window is full of triangles, and nothing before
+    assert offsets[0] == 0 and offsets[-1] == -279 and 0 > offsets[2] > -279
+    for _ in range(32 * 3):
+        spread.step(False)
+    assert spread.offset == 0 and spread.phase == 0
+    spread.offset = -5
+    spread.clear()
+    assert spread.offset == 0
+
+
+def test_cycle_mean_is_cycles_over_time():
+    assert model.cycle_mean([1.0, 2.0]) == pytest.approx(4 / 3)
+    assert model.cycle_mean([2.0, 1.0]) == pytest.approx(4 / 3)
+    for bad in ([], [1.0, 0.0], [1.0, float("nan")]):
+        with pytest.raises(ValueError):
+            model.cycle_mean(bad)
+
+
+def test_spread_levels_known_answer():
+    top = np.full(32, 16e6)
+    on = np.tile(16e6 * (1 - 0.01 * np.array([0, 1, 2, 3, 4, 5, 6, 7, 8, 7, 6, 5, 4, 3, 2, 1]) / 8), 2)
+    levels = model.spread_levels(on, top, top / (1 + 300e-6))
+    assert levels["top_ppm"] == pytest.approx(300, abs=0.01)
+    assert levels["depth_pct"] == pytest.approx(1.0, abs=0.003)
+    # a top below the spread is a negative depth, and the order of on and top matters
+    assert model.spread_levels(top, on, top)["depth_pct"] == pytest.approx(-1.0, abs=0.01)
+    assert model.spread_levels(on, top, top * (1 + 300e-6))["top_ppm"] == pytest.approx(-300, abs=0.1)
+
+
+def test_spread_levels_need_whole_periods():
+    for on, top, off in [(np.ones(24), np.ones(24), np.ones(16)), (np.ones(32), np.ones(16), np.ones(16)),
+                         (np.full(16, np.nan), np.ones(16), np.ones(16)), (np.ones(16), np.ones(16), [])]:
+        with pytest.raises(ValueError):
+            model.spread_levels(on, top, off)
+
+
+def test_code_shift_known_answer():
+    spreads = np.array([0, -1, -2, -3, -4, -5, -6, -7, -8, -7, -6, -5, -4, -3, -2, -1])
+    assert model.code_shift_lsb(500 + spreads, spreads, [500, 501]) == pytest.approx(-0.5)
+    assert model.code_shift_lsb(500 + 2 * spreads, spreads, [500]) == pytest.approx(-4)
+    with pytest.raises(ValueError):
+        model.code_shift_lsb(spreads[:10], spreads[:10], [500])
+    with pytest.raises(ValueError):
+        model.code_shift_lsb(spreads, spreads, [])
+
+
+def test_spread_tail_needs_whole_periods_in_the_loop():
+    trace = np.ones((2000, 7))
+    assert model.spread_tail(trace, periods=4).shape == (64, 7)
+    with pytest.raises(ValueError):
+        model.spread_tail(trace[:60], periods=4)
+    trace[-10, 4] = 0
+    with pytest.raises(ValueError):
+        model.spread_tail(trace, periods=4)
+    with pytest.raises(ValueError):
+        model.spread_tail(np.ones((2000, 5)), periods=4)
+
+
+def test_spread_keeps_its_top_and_depth(plant, trimmed):
+    off = model.cold_start(plant, trimmed)
+    on = model.cold_start(plant, trimmed, spread=True)
+    figures = model.spread_figures(plant, on, off)
+    assert figures["depth_pct"] == pytest.approx(1.0, abs=0.05)
+    assert 8.5 < figures["h7_drop_db"] < 9.6
+    # the mean sits the offset below the spread-off lock at this plant's Kmu (1.88, not the
+    # 1.7 that the offset assumes), and the top half the depth above the mean
+    kmu = model.kmu(plant, model.F_OUT, trimmed["phase_sel"])
+    top = figures["depth_pct"] / 200 - logic.MEAN_OFFSET / 32768 / kmu
+    assert figures["top_ppm"] == pytest.approx(top * 1e6, abs=60)
+    kdco = plant.kdco()
+    assert figures["code_shift_lsb"] == pytest.approx(figures["top_ppm"] * 1e-6 / kdco, abs=0.5)
+    # the mean sits half the depth below the top
+    mean_on = model.cycle_mean(on[-1024:, 1])
+    assert (1 - mean_on / model.cycle_mean(off[-1024:, 1])) * 1e2 == pytest.approx(0.5, abs=0.06)
+    with pytest.raises(ValueError):
+        model.spread_figures(plant, on, on)
+
+
 # sensor decimator and tcomp
 
 @pytest.mark.parametrize("density", [0.2, 0.7])
@@ -405,7 +531,8 @@ def test_report_prints_the_rows(plant, tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                    if " = " in line and not line.startswith("#"))
     for name in ["ferr_ppm", "ferr_batch_ppm", "lock_ms", "bw_hz", "fine_headroom_pct",
-                 "target_density_min", "target_density_max", "kdco_ppm"]:
+                 "target_density_min", "target_density_max", "kdco_ppm", "h7_drop_db",
+                 "spread_top_ppm", "spread_depth_pct"]:
         assert math.isfinite(float(printed[name]))
     assert float(printed["ferr_batch_ppm"]) < float(printed["ferr_ppm"])
 
@@ -691,6 +818,7 @@ module top_tb;
     write(4'h7, 16'd{a1});
     write(4'h8, 16'd{mu_t0});
     write(4'h9, 16'h0004);
+    write(4'h0, 16'h{control:04x});
     // the strobes settle to one in 32 cycles once d32 has been seen to rise
     repeat (100) @(posedge ck16);
     ready <= 1'b1;
@@ -700,8 +828,8 @@ module top_tb;
   always @(posedge ck16) begin
     if (ready && dut.bit_valid && k < N) begin
       repeat (24) @(posedge ck16);
-      $fdisplay(out, "%0d %0d %0d %0d %0d %0d %0d %0d", strobes - 1, band, fine,
-                dut.loop_filter_0.dither, resets, locked, holdover, dut.freeze);
+      $fdisplay(out, "%0d %0d %0d %0d %0d %0d %0d %0d %0d", strobes - 1, band, fine,
+                dut.loop_filter_0.dither, resets, locked, holdover, dut.freeze, dut.spread_offset);
       bit_wb <= bits[k];
       bit_t <= tbits[k];
       k = k + 1;
@@ -714,7 +842,8 @@ module top_tb;
 endmodule
 """
 
-TOP_SETTING = dict(phase_sel=7, k_i=700, a0=16000, a1=300, mu_t0=20000)
+TOP_SETTING = dict(phase_sel=7, k_i=700, a0=16000, a1=300, mu_t0=20000, control=0x1e)
+CONTROL_SPREAD = 0x20
 
 
 def delta_sigma(densities):
@@ -744,15 +873,17 @@ def top_case(name):
         n = 1024 + 5 * 64 + 32 * 24
         density = np.where(np.arange(n) < 1024 + 100, 0.2, 0.55)
         return (rng.random(n) < density).astype(int), (rng.random(n) < 0.4).astype(int)
-    if name == "lock":
+    if name in ("lock", "spread"):
         # lock, lose it on a far density, lock again, then a freeze, a holdover and a second
         # sensor reading that moves the target at an update
         tbits = delta_sigma(np.where(np.arange(5300) < 2000, 0.4, 0.45))
     else:
         tbits = delta_sigma(np.full(3800, 0.4))
-    density = np.full(tbits.size, first_target(tbits) / 32768)
+    # with the spread on, the loop's target carries the offset of the profile's mean
+    offset = -logic.MEAN_OFFSET if name == "spread" else 0
+    density = np.full(tbits.size, (first_target(tbits) + offset) / 32768)
     density[:1124] = 0.2
-    if name == "lock":
+    if name in ("lock", "spread"):
         density[1900:2100] = 0.62
         bits = delta_sigma(density)
         bits[2600:2630] = 1
@@ -784,7 +915,7 @@ def run_top(tmp_path, bits, tbits, setting=TOP_SETTING):
 def replay_top(rtl_rows, bits, tbits, setting=TOP_SETTING):
     """The replica's rows for the strobes that the RTL logged."""
     chip = logic.Logic(setting["phase_sel"], setting["k_i"], setting["a0"], setting["a1"],
-                       setting["mu_t0"])
+                       setting["mu_t0"], spread=bool(setting["control"] & CONTROL_SPREAD))
     rows, resets = {}, 0
     # strobes up to the first logged one sample the level held from reset
     skipped = rtl_rows[0][0] + 1
@@ -793,15 +924,16 @@ def replay_top(rtl_rows, bits, tbits, setting=TOP_SETTING):
         dither = chip.step(int(bit), int(tbit))
         resets += chip.int_rst
         rows[index] = [index, chip.band, chip.fine, dither, resets, int(chip.lock.locked),
-                       int(chip.holdover.holdover), int(chip.holdover.freeze)]
+                       int(chip.holdover.holdover), int(chip.holdover.freeze), chip.spread.offset]
     return rows
 
 
-@pytest.mark.parametrize("case", ["random", "lock", "stuck"])
+@pytest.mark.parametrize("case", ["random", "lock", "stuck", "spread"])
 def test_logic_replica_matches_the_rtl_top(tmp_path, case):
     bits, tbits = top_case(case)
-    rtl_rows = run_top(tmp_path, bits, tbits)
-    rows = replay_top(rtl_rows, bits, tbits)
+    setting = dict(TOP_SETTING, control=TOP_SETTING["control"] | CONTROL_SPREAD * (case == "spread"))
+    rtl_rows = run_top(tmp_path, bits, tbits, setting)
+    rows = replay_top(rtl_rows, bits, tbits, setting)
     mismatch = [(r, rows[r[0]]) for r in rtl_rows if r != rows[r[0]]]
     assert not mismatch, f"first mismatch, rtl against replica: {mismatch[0]}"
 
@@ -811,10 +943,15 @@ def test_logic_replica_matches_the_rtl_top(tmp_path, case):
     rises = lambda x: int(np.count_nonzero(np.diff(x) == 1))
     if case == "random":
         assert resets[-1] == 6 and len(set(fine)) > 3
-    elif case == "lock":
+    elif case in ("lock", "spread"):
         assert resets[-1] == 6 and rises(locked[:5100]) == 3 and rises(holdover) == 1
         assert rises(freeze) == 2 and not freeze[-1] and not holdover[-1]
         assert len(set(fine[5150:])) > 3
+        # the spread's code walks its triangle, 16 bits a period, whenever the loop runs
+        steps = np.count_nonzero(np.diff(fine[4000:4096]))
+        assert steps > 60 if case == "spread" else steps < 10
+        offsets = rows[:, 8]
+        assert (offsets[-1], len(set(offsets))) == ((-279, 4) if case == "spread" else (0, 1))
     else:
         assert resets[-1] == 18 and band[1700] == 31 and holdover[1700]
         assert rises(holdover) >= 1 and not holdover[-1] and band[-1] != 31

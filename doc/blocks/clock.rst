@@ -6,11 +6,11 @@ The clock path takes ck16 from the ring to three places: the divider chain that 
 Divider
 -------
 
-``div32`` is a ripple chain of five true single-phase clock (TSPC) divide-by-2 stages. Each stage is the nine-transistor positive-edge flop with its inverted output fed back as data, so it toggles on every rising edge of its clock. The dynamic output node drives a small inverter and then an output inverter, and the output clocks the next stage. d32 therefore rises on the first ck16 rising edge after reset and has a 50% duty cycle.
+``div32`` is a ripple chain of five static divide-by-2 stages. Each stage is a positive-edge master-slave flop of transmission gates with clocked keepers and its own clock inverters, and its inverted output is fed back as data, so it toggles on every rising edge of its clock. The output inverter clocks the next stage. d32 therefore rises on the first ck16 rising edge after reset and has a 50% duty cycle.
 
-The reset acts on all three dynamic nodes of every stage. While rst_n is low, the first node is held low with its pull-up stack cut, the second node is held high and the output node is held low, so every output is low and the later stages see no clock. None of these devices fights a clocked device. After rst_n rises, the first node can only charge while the stage clock is low, so a release during a high clock phase waits for the next rising edge and no partial toggle is possible. A local inverter makes the active-high reset for all 15 reset gates.
+The master's inverter is a NAND with rst_n and the slave's a NOR with rst, so while rst_n is low the master holds high and the output low, and the slave holds its input high. The first rising edge after the release then sets every output, whichever clock phase the release falls in. A local inverter makes the active-high reset for the ten reset gates.
 
-The evaluate stacks use 0.84 µm devices. The output node of the last stage holds its level for up to 670 ns at 12 MHz, which the junction leakage at 85 °C allows. d32 rises 1.06 ns after its ck16 edge at tt (1.35 ns slow), well inside the 33 ns period at 30 MHz, so phasegen and the logic sample it one edge later with ample setup and hold.
+The chain was first built from true single-phase clock (TSPC) stages. Each of them holds a dynamic node for half of its own clock period, up to 500 ns in the last stage at 16 MHz. The crossing run at ff, 1.71 V and 85 °C (``python3 -m illorc.crossings``) showed leakage flipping those nodes: the last stage failed at 16 MHz, and the second one toggled 74 ns after its clock edge at 12 MHz. The static stages divide correctly at 12, 16, 30 and 32 MHz there. d32 rises 1.26 ns after its ck16 edge at tt (2.10 ns at ss, 1.71 V, −40 °C), well inside the 33 ns period at 30 MHz, so phasegen and the logic sample it one edge later with ample setup and hold. The row div32_hot_fast_low of ``signoff/illorc.toml`` keeps that crossing in CI.
 
 Retiming flops
 --------------
@@ -47,7 +47,7 @@ Each bench feeds ck16 from a pulse source with 150 ps edges through sky130_fd_sc
 Results
 -------
 
-All figures are from schematic simulation with junction areas and the cw wire estimates.
+All figures are from schematic simulation with junction areas and the cw wire estimates. The divider's rows come from ``python3 -m illorc.spice benches/div32.sp --corner C`` with the static stages.
 
 .. list-table::
    :header-rows: 1
@@ -66,13 +66,13 @@ All figures are from schematic simulation with junction areas and the cw wire es
      - yes
      - yes
    * - div32_power_uw at 16 MHz
-     - 1.62
-     - 1.57
-     - 1.71
+     - 2.66
+     - 2.53
+     - 3.00
    * - d32 delay from ck16 at 16 MHz (ps)
-     - 1058
-     - 1354
-     - 828
+     - 1257
+     - 1968
+     - 897
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@ Loop logic
 
 The loop logic closes the frequency-locked loop in the digital domain and runs the oscillator from reset to lock. Everything runs on ck16, with enables at the bit rate (500 kHz at 16 MHz) and the update rate (15.625 kHz). ref_clk is used only by the trim and is synchronised by two flops.
 
-The phase selector (``phase_select``) samples bit_wb and bit_t once a drive period and gives a one-cycle strobe, bit_valid. A sinc³ decimator turns 32 bits into a count at each update, and the loop filter integrates the count error into the 10-bit fine code with 6 fractional bits. A first-order delta-sigma modulator on those fractional bits drives the DAC's dither cell at the bit rate, so the mean code carries the fraction. The sequencer starts the ring in band 0 at code 1023, waits for the first temperature reading and for a loaded trim, runs the band search and enables the loop. Lock detection, holdover, the temperature decimator, the target computation (``tcomp``), the two-point trim, the register block and the output clock gate complete the logic. The spread generator is not built yet, and its inputs to the loop filter and to tcomp are tied to zero.
+The phase selector (``phase_select``) samples bit_wb and bit_t once a drive period and gives a one-cycle strobe, bit_valid. A sinc³ decimator turns 32 bits into a count at each update, and the loop filter integrates the count error into the 10-bit fine code with 6 fractional bits. A first-order delta-sigma modulator on those fractional bits drives the DAC's dither cell at the bit rate, so the mean code carries the fraction. The sequencer starts the ring in band 0 at code 1023, waits for the first temperature reading and for a loaded trim, runs the band search and enables the loop. Lock detection, holdover, the temperature decimator, the target computation (``tcomp``), the two-point trim, the register block and the output clock gate complete the logic. The spread generator (doc/blocks/spread.rst) adds a 1% triangular downspread after the integrator and lowers the target by the profile's mean.
 
 The top is ``rtl/illorc_logic.sv``. It contains ``regs``, ``sequencer``, ``phase_select``, ``decimator``, ``band_search``, ``holdover``, ``loop_filter``, ``lock_detect``, ``tsense_decim``, ``tcomp``, ``trim`` (with ``divider``) and ``clkgate``, one module a file in ``rtl/``. The logic passes ``read_slang rtl/*.sv; synth -top illorc_logic; check -assert`` in Yosys and compiles in Icarus with ``-g2012``.
 
@@ -173,7 +173,7 @@ tcomp forms
 
    \mathrm{target} = a_0 + \frac{a_1\,(\mu_T - \mu_{T0})}{4096} + \mathrm{offset}
 
-with a1 signed and 12 fractional bits, the quotient truncated towards zero and the sum clamped to 0 to 32768. The product comes from a serial multiplier that runs without end and gives a new target every 18 cycles, so a new reading reaches the target 18 to 36 cycles after its strobe, and a loop update in the same bit still uses the old target. The offset is the spread's and is zero for now.
+with a1 signed and 12 fractional bits, the quotient truncated towards zero and the sum clamped to 0 to 32768. The product comes from a serial multiplier that runs without end and gives a new target every 18 cycles, so a new reading reaches the target 18 to 36 cycles after its strobe, and a loop update in the same bit still uses the old target. The offset is the spread's. It is added after the register, so it acts in the same update as the count.
 
 Holdover
 --------
@@ -241,10 +241,10 @@ A write takes place at the ck16 rising edge where bus_sel and bus_we are both hi
      - Function
    * - 0x0
      - control
-     - [4:0]
+     - [5:0]
      - rw
      - 0x1E
-     - bit 0 loop_en (manual mode), bit 1 bias_en, bit 2 out_en, bit 3 div_run (releases the divider reset), bit 4 automatic mode
+     - bit 0 loop_en (manual mode), bit 1 bias_en, bit 2 out_en, bit 3 div_run (releases the divider reset), bit 4 automatic mode, bit 5 spread_en (1% downspread while the loop runs)
    * - 0x1
      - band
      - [4:0]
@@ -374,6 +374,10 @@ The closed-loop bench (``tests/logic/run_bench.py``, with ``bench_top.sv``, ``lo
      - two points at 25 and 85 °C, no cal_fail, lock within 300 ppm of 16 MHz at 85 °C and again at 25 °C after the sensor has settled
    * - trim across a window edge
      - the tt plant with a phase offset for which each point alone would choose another window: the common window is chosen, and the lock lies within 300 ppm of 16 MHz at both temperatures
+   * - cold start with the spread on
+     - locked by 8 ms with spread_en set before the search
+   * - spread with K_DCO × 1, 0.75 and 1.25
+     - depth 0.95 to 1.05% of frequency, top of the spread within 300 ppm of the lock without spread, mean code shift within 1.5 LSB, lock kept with no freeze (doc/blocks/spread.rst)
 
 stuck_flag_us is the longest time from the fault to holdover over the stuck cases, counted from the loop enable when the fault came earlier. A case that is never flagged counts with its whole wait. holdover_code_steps counts changes of the code while holdover is set. runt_pulses counts high or low phases of the gated output shorter than 40% of the period, and ck16 edges without an output edge while the output is expected.
 

@@ -34,6 +34,7 @@ module bench_top;
   int          missing_edges = 0;
 
   logic [31:0] monitor;
+  logic [9:0]  spread_code;
 
   illorc_logic dut (
     .ck16      (ck16),
@@ -102,6 +103,8 @@ module bench_top;
 
   always @(posedge int_rst)
     int_rst_count <= int_rst_count + 4'd1;
+
+  assign spread_code = dut.spread_code;
 
   assign monitor = {dut.phase_sel, band, fine, dither, locked, holdover, cal_fail,
                     dut.freeze, dut.loop_en, dut.trim_busy, 1'b0, int_rst_count};

@@ -12,12 +12,14 @@ from cocotb.utils import get_sim_time
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[2])]
 
 import logic_checks as checks  # noqa: E402
+from illorc import model  # noqa: E402
 from illorc.plant import Plant  # noqa: E402
 
 CONTROL, BAND, FINE, PHASE_SEL, TARGET, K_I, A0, A1, MU_T0, COMMAND = range(10)
 MU_T, TARGET_LIVE, FINE_LIVE, CNT, STATUS, KDCO = range(10, 16)
 TRIM_FIRST, TRIM_SECOND, TRIM_LOAD = 1, 2, 4
 CONTROL_AUTO = 0x1e
+CONTROL_SPREAD = 0x20
 
 TRIM_TEMPS = (25.0, 85.0)
 LOCK_BY_US = 8000.0
@@ -26,6 +28,15 @@ TRIM_PPM = 300.0
 WINDOW_BITS = 128
 RECOVERY_US = 8000.0
 SENSOR_SETTLE_US = 16000.0
+
+# The top may stray by half the depth's 5% (250 ppm) and 50 ppm more for the plant's Kmu
+# against the 1.7 that the target offset assumes. A window is sixteen triangle periods.
+SPREAD_BITS = 256
+SPREAD_SETTLE_US = 2000.0
+SPREAD_TOP_PPM = 300.0
+SPREAD_DEPTH_PCT = (0.95, 1.05)
+SPREAD_CODE_LSB = 1.5
+KDCO_FACTORS = (1.0, 0.75, 1.25)
 
 
 class Harness:
@@ -39,6 +50,8 @@ class Harness:
         self.pending = None
         self.resets = 0
         self.reset_us = 0.0
+        self.watch_spread = False
+        self.spread_figures = []
         self.use(plant)
 
     def use(self, plant, temp_c=None, scale=1.0):
@@ -87,6 +100,9 @@ class Harness:
                 "cal_fail": (word >> 8) & 1, "freeze": (word >> 7) & 1,
                 "loop_en": (word >> 6) & 1, "trim_busy": (word >> 5) & 1,
             }
+            if self.watch_spread:
+                spread = int(dut.spread_code.value)
+                record["spread"] = spread - 1024 if spread & 512 else spread
             self.records.append(record)
 
             if self.pending is not None:
@@ -348,6 +364,93 @@ async def trim_case(h, case, plant, expected_phase_sel=None):
         h.miss(case, f"{error:+.0f} ppm from 16 MHz at {TRIM_TEMPS[0]} C")
 
 
+class KdcoScaled:
+    """A plant whose fine-code slope is scaled about code 512, every other part kept."""
+
+    def __init__(self, plant, factor):
+        self.plant, self.factor = plant, factor
+
+    def __getattr__(self, name):
+        return getattr(self.plant, name)
+
+    def ck16_hz(self, band, code, dither_mean=0.0, temp_c=None, vdd=None):
+        centre = self.plant.ck16_hz(band, 512, 0.0, temp_c, vdd)
+        return centre * (self.plant.ck16_hz(band, code, dither_mean, temp_c, vdd) / centre) ** self.factor
+
+    def kdco(self, band=None, code=512):
+        return self.factor * self.plant.kdco(band, code)
+
+
+async def spread_case(h, case, plant):
+    """Lock without spread, switch it on, and compare whole triangle periods with and without."""
+    h.use(plant)
+    await h.reset()
+    await h.load_trim(checks.trim_words(plant, TRIM_TEMPS))
+    last = await h.run_for(LOCK_BY_US, lambda r: r["locked"])
+    if not last["locked"]:
+        h.miss(case, "no lock before the spread")
+        return
+    await h.run_for(1000)
+    off = h.records[-SPREAD_BITS:]
+
+    h.watch_spread = True
+    await h.write(CONTROL, CONTROL_AUTO | CONTROL_SPREAD)
+    mark = len(h.records)
+    await h.run_for(SPREAD_SETTLE_US)
+    on = h.records[-SPREAD_BITS:]
+    h.watch_spread = False
+    await h.write(CONTROL, CONTROL_AUTO)
+
+    switched = h.records[mark]["time_us"]
+    for r in h.records[mark:]:
+        if r["freeze"] or not r["locked"]:
+            state = "loop frozen" if r["freeze"] else "lock lost"
+            h.miss(case, f"{state} {r['time_us'] - switched:.0f} us after the spread was switched on")
+            break
+    if not any(r["spread"] for r in on) or any(r["spread"] > 0 for r in on):
+        h.miss(case, "the code carries no downspread")
+        return
+    top = [h.frequency(r["band"], r["fine"] - r["spread"], r["dither"]) for r in on]
+    levels = model.spread_levels([r["freq_hz"] for r in on], top, [r["freq_hz"] for r in off])
+    shift = model.code_shift_lsb([r["fine"] + r["dither"] for r in on], [r["spread"] for r in on],
+                                 [r["fine"] + r["dither"] for r in off])
+    top_abs = (model.cycle_mean(top) / checks.F_OUT - 1) * 1e6
+    cocotb.log.info("%s: top %+.0f ppm from the lock without spread and %+.0f ppm from 16 MHz, "
+                    "depth %.3f%%, code shift %+.2f LSB", case, levels["top_ppm"], top_abs,
+                    levels["depth_pct"], shift)
+    h.spread_figures.append(dict(levels, code_shift_lsb=shift))
+    if abs(levels["top_ppm"]) > SPREAD_TOP_PPM:
+        h.miss(case, f"top of the spread {levels['top_ppm']:+.0f} ppm from the lock without spread")
+    if not SPREAD_DEPTH_PCT[0] <= levels["depth_pct"] <= SPREAD_DEPTH_PCT[1]:
+        h.miss(case, f"depth {levels['depth_pct']:.3f}%")
+    if abs(shift) > SPREAD_CODE_LSB:
+        h.miss(case, f"mean code {shift:+.2f} LSB off the code without spread plus the offset")
+
+
+async def spread_cold_start(h, plant):
+    case = "cold start with the spread on"
+    h.use(plant)
+    await h.reset()
+    await h.write(CONTROL, CONTROL_AUTO | CONTROL_SPREAD)
+    await h.load_trim(checks.trim_words(plant, TRIM_TEMPS))
+    h.watch_spread = True
+    last = await h.run_for(h.reset_us + LOCK_BY_US - get_sim_time("us"), lambda r: r["locked"])
+    h.watch_spread = False
+    await h.write(CONTROL, CONTROL_AUTO)
+    if not last["locked"]:
+        h.miss(case, "no lock by 8 ms")
+    if not any(r.get("spread") for r in h.records if r["loop_en"]):
+        h.miss(case, "no spread once the loop ran")
+    if any(r["holdover"] or r["freeze"] for r in h.records):
+        h.miss(case, "holdover or freeze during the start")
+
+
+async def spreads(h, plant):
+    await spread_cold_start(h, plant)
+    for factor in KDCO_FACTORS:
+        await spread_case(h, f"spread with K_DCO x{factor:g}", KdcoScaled(plant, factor))
+
+
 def straddle_plant(plant):
     """The plant with a phase offset that puts the two trim points on either side of a window edge."""
     for step in range(-400, 401):
@@ -434,6 +537,7 @@ async def logic_bench(dut):
         ("stuck", lambda: stuck_sweep(h, plants["tt"])),
         ("cal_fail", lambda: cal_fail_case(h, plants["tt"])),
         ("trim", lambda: trims(h, plants)),
+        ("spread", lambda: spreads(h, plants["tt"])),
     ]
     for name, group in groups:
         if not only or name in only:
@@ -444,5 +548,6 @@ async def logic_bench(dut):
         "stuck_flag_us": max(h.latencies) if h.latencies else math.inf,
         "holdover_code_steps": h.code_steps,
         "runt_pulses": int(dut.runt_pulses.value) + int(dut.missing_edges.value),
+        "spread": h.spread_figures,
     }
     Path(os.environ["LOGIC_BENCH_RESULT"]).write_text(json.dumps(result))

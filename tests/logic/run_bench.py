@@ -56,6 +56,17 @@ def main():
     print(f"holdover_code_steps = {figures['holdover_code_steps']}")
     print(f"runt_pulses = {figures['runt_pulses']}")
 
+    only = set(filter(None, os.environ.get("LOGIC_BENCH_ONLY", "").split(",")))
+    spreads = figures["spread"]
+    if not spreads:
+        if not only or "spread" in only:
+            sys.exit("logic bench: no spread case gave its figures")
+        return
+    worst = max((s["top_ppm"] for s in spreads), key=abs)
+    print(f"spread_top_ppm = {worst:.1f}")
+    print(f"spread_depth_pct_min = {min(s['depth_pct'] for s in spreads):.4f}")
+    print(f"spread_depth_pct_max = {max(s['depth_pct'] for s in spreads):.4f}")
+
 
 if __name__ == "__main__":
     main()

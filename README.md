@@ -1,6 +1,6 @@
 # Illorc
 
-Illorc is a crystal-less 16 MHz clock generator for SKY130 microcontroller-class systems on chip. It is a frequency-locked loop around an on-chip Wien bridge. A current-starved ring oscillator with a 5-bit capacitor band and a 10-bit segmented current DAC gives ck16. A TSPC divide-by-32 drives a differential Wien bridge of res_high_po and cap_mim_m3_1 at 500 kHz. The bridge's output current is integrated by a chopped first integrator whose demodulator sits inside its feedback loop, followed by a switched-capacitor second integrator and a comparator, which together form a second-order phase-domain delta-sigma modulator. The logic decimates the bitstream by 32 (sinc³, 15.625 kHz), integrates the count error into the fine code and dithers the code's LSB with a first-order delta-sigma on the integrator's fractional bits. It also contains the start-up sequencer, the band search, lock detection, holdover, the temperature sensor's decimator and compensation, and the two-point trim. Every analog block is a hand-written transistor-level SPICE subcircuit on the kit's devices, and the logic is synthesisable SystemVerilog.
+Illorc is a crystal-less 16 MHz clock generator for SKY130 microcontroller-class systems on chip. It is a frequency-locked loop around an on-chip Wien bridge. A current-starved ring oscillator with a 5-bit capacitor band and a 10-bit segmented current DAC gives ck16. A static divide-by-32 drives a differential Wien bridge of res_high_po and cap_mim_m3_1 at 500 kHz. The bridge's output current is integrated by a chopped first integrator whose demodulator sits inside its feedback loop, followed by a switched-capacitor second integrator and a comparator, which together form a second-order phase-domain delta-sigma modulator. The logic decimates the bitstream by 32 (sinc³, 15.625 kHz), integrates the count error into the fine code and dithers the code's LSB with a first-order delta-sigma on the integrator's fractional bits. It also contains the start-up sequencer, the band search, lock detection, holdover, the temperature sensor's decimator and compensation, and the two-point trim. Every analog block is a hand-written transistor-level SPICE subcircuit on the kit's devices, and the logic is synthesisable SystemVerilog.
 
 ```
           band[4:0]            ck16                     drive_p/n
