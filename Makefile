@@ -51,11 +51,13 @@ signoff:
 
 test: all pytest signoff
 
-plots:
+plots: gds
 	$(PYTHON) plots/tuning.py
 	$(PYTHON) plots/lock.py
 	$(PYTHON) plots/noise.py
 	$(PYTHON) plots/model_cold_start.py tests/cases/plant_tt.json doc/img/model_tt.png
+	$(PYTHON) plots/spread.py tests/cases/plant_tt.json doc/img/spread_tt.png
+	$(PYTHON) layout/plot.py build/gds/frontend.gds doc/img/layout_frontend.png
 
 clean:
 	rm -rf build

@@ -135,8 +135,7 @@ Each block is judged against its own design bounds.
 Results
 -------
 
-All figures come from one run of ``ILLORC_RUN_DIR=/work/runs/crossings/final python3 -m
-illorc.crossings`` on the schematic with the cw wire estimates, except the front end, which is
+All figures come from one run of ``python3 -m illorc.crossings`` with the TSPC divider, on the schematic with the cw wire estimates, except the front end, which is
 its extraction (``build/extracted/frontend.spice``, md5 693336db0495f9ac467864b707c27419).
 The tt column is the phasegen reference run at the locked tt corner. The 37 runs took
 1,607 s of CPU, one ngspice process at a time (user 1,591 s and system 17 s for the whole
@@ -228,8 +227,7 @@ div32 stops dividing at the hot_fast_low crossing. At 16 MHz the first four stag
 correctly, but d32 repeats every 2.6 ck16 periods, and at 12 MHz the fourth stage fails too.
 At 30 and 32 MHz every stage divides. Each TSPC stage holds a dynamic node for half of its own
 clock period, which is 500 ns for the fifth stage at ck16 = 16 MHz and 333 ns for the fourth
-at 12 MHz. The waveforms of the fifth stage at 16 MHz (run folder
-``/work/runs/crossings/diag_div32``) show node y5, precharged high, falling to about 0.87 V
+at 12 MHz. The waveforms of the fifth stage at 16 MHz (a diagnostic run of the deck) show node y5, precharged high, falling to about 0.87 V
 during an evaluate phase in which it must stay high, while x5 rests near 0.3 V instead of
 0 V, so the evaluate stack leaks. q5 then rises part way and the stage toggles on the wrong
 edges. The delay and power in the table at this crossing (44,791 ps and 63.3 µW) come from
@@ -239,10 +237,12 @@ demodulation come from d32.
 
 A first mend was tried on a copy of the block: weak PMOS keepers (0.42/1 µm) on y and q of
 the third to fifth stages, gated by q and by qb. It made the divider fail at 30 and 32 MHz as
-well (``/work/runs/crossings/mend_div32/hot_fast_low``), so it was dropped. The block has not
-been changed. The divider needs stages that hold their state statically below a few MHz, for
-example the static transmission-gate flops of phasegen for the last two or three stages.
-Until then the case is kept in ``signoff/pending`` as crossing_div32_hot.
+well, so it was dropped. Every stage of the divider is now a static master-slave toggle
+(Clock path). Static stages 3 to 5 alone were not enough, because the second TSPC stage
+toggled 74 ns after its clock edge at 12 MHz at this crossing. With five static stages the
+divider passes at 12, 16, 30 and 32 MHz at hot_fast_low (d32 1,160 ps after ck16, 3.9 µW)
+and at cold_slow (2,102 ps, 2.3 µW), from ``python3 -m illorc.crossings --only div32``. The
+row div32_hot_fast_low of ``signoff/illorc.toml`` keeps this crossing in CI.
 
 Ring low end at tt with res and cap low
 ---------------------------------------
@@ -255,7 +255,7 @@ seven NMOS starving devices at 3.9 µm instead of 4.0 µm and the seven PMOS at 
 of 8.0 µm (junction areas and perimeters scaled with them), benches/ring.sp with the same
 band and code lists gave:
 
-.. list-table:: Ring with 2.5% narrower starving devices (``/work/runs/crossings/mend_ring``, schematic)
+.. list-table:: Ring with 2.5% narrower starving devices (a copy of the block, schematic)
    :header-rows: 1
 
    * - Figure

@@ -142,7 +142,7 @@ The landed loop was read as a designer would, with hand and NumPy calculation an
      - The ten transistor cycles were judged on a bit count that resolves about 10% in frequency, and the settling run drove the bridge through a fixed 300 Ω with zero skew.
      - moderate
      - Divider and retiming delays, edges and drive resistance fitted from their benches at the corner. The transistor cycles are judged on the first integrator's net charge against a settling-run twin.
-     - Bench loop fits the clock path at every corner (tt: drive 307/381 ps and demod 310/386 ps after ck16, drive 86/47 Ω). The charge check is unmet: the transistor cycles disagree with their twin by +26,323 ppm at tt against a 100 ppm tolerance, so lock_ppm is withheld (``signoff/pending``, loop_transistor_agreement). Short runs trace it to a time-step artefact of the transistor deck, where a step across a ck16 edge lets phasegen pass a falling edge half a ck16 period early. chgtol = 1e-15 removes it in 6 µs runs, and the full check with it has not been run yet. The planted 1 ns demodulation delay (``make loop-fault``) has not been run, because the clean design already fails the check.
+     - Bench loop fits the clock path at every corner (tt: drive 307/381 ps and demod 310/386 ps after ck16, drive 86/47 Ω). The charge check is unmet at every corner, so lock_ppm is withheld (``signoff/pending``, loop_transistor_agreement). The first cause, a time-step artefact that let phasegen pass falling edges half a ck16 period early, is removed by chgtol = 2e-15 in the transistor deck. With it the transistor cycles still gain 0.2 to 0.8 mV a cycle on the twin in both windows: +699, +1,114 and +1,277 ppm at tt, slow and fast against 100 ppm (``python3 -m illorc.loop check``, chgtol = 1e-15, doc/failures.rst, Transistor cycles against the twin). The planted 1 ns demodulation delay (``make loop-fault``) moves the figure to +1,965 ppm at tt and the check fails, so the check resolves 1 ns of skew as about 1,270 ppm.
    * - L5
      - The old second integrator pinned int2n near 0.92 to 1.0 V, and at slow and fast the modulator needed about ten updates to leave saturation.
      - serious
@@ -152,7 +152,7 @@ The landed loop was read as a designer would, with hand and NumPy calculation an
      - Only the integer code reached the DAC, so the four-update lock figure could sit 0.5 LSB (110 to 120 ppm) off.
      - moderate
      - A first-order ΔΣ on the integrator's six fractional bits drives a steered dither cell of the DAC at the bit rate.
-     - The settling runs with dither lock at −17.9, −11.3 and −38.8 ppm at tt, slow and fast (``python3 -m illorc.bench loop --settle-only``, schematic). The run without dither (``make loop-dither``) has not been made yet, so the figure before the change is the landed loop's 127 ppm at tt.
+     - The settling runs lock at −17.9, −11.3 and −38.8 ppm at tt, slow and fast with the dither, and at +49, −121 and −77 ppm without it (``make loop-dither``, schematic with the front end's wire estimates; the runs without dither took their target from an open-loop run of 8 updates, whose density lies about 33 ppm from that of the 12-update run). The run with 16 MHz in the middle of a code step locks at +20 ppm at tt with the dither.
    * - L7
      - The jitter budget gave the starving mirror, which is common to all seven stages, 40 ps, while by hand it alone gives about 60 ps.
      - moderate
@@ -162,7 +162,7 @@ The landed loop was read as a designer would, with hand and NumPy calculation an
      - The landed CI took 42 minutes on 8 cores with benches model and loop alone, and timed out on a loaded machine.
      - serious
      - Model parameters from the cheapest analysis that gives each, one transistor deck a corner, faults aimed at short benches, and each bench's time limit at least three times its unloaded time.
-     - Unmet (``signoff/pending``, ci_budget): bench loop still costs about 2,750 s of CPU a corner, most of it the transistor deck at about 20 ms a step. The README records the CPU and wall time of each CI run.
+     - Unmet (``signoff/pending``, ci_budget): the settling run costs about 790 s of CPU a corner and the transistor deck about 2,000 s. The deck now holds ten cycles with the code step in the last two, and runs at tt alone in CI while its charge check is unmet. The attempts are in doc/failures.rst, Cost of bench loop, and the README records the CPU and wall time of each CI run.
    * - L9
      - With the demodulator inside the loop, a continuous second integrator left int1 at about ±61 mV a side at the chopper flips, and the OTA slewed there.
      - serious
@@ -177,9 +177,49 @@ The landed loop was read as a designer would, with hand and NumPy calculation an
      - Settling 320 bits a search step would push the cold start to 8.77 ms.
      - serious
      - int_rst resets both integrators for 8 ck16 cycles at every band change, and the search counts 32 bits after 32 bits of settling.
-     - Row lock_time (model): 2.89, 4.84 and 3.41 ms at tt, slow and fast. The transistor run from a band change (``make band-change``) has not been run yet.
+     - Row lock_time (model): 2.89, 4.84 and 3.41 ms at tt, slow and fast. The run from a band change on the transistor front end and modulator (``make band-change``, settling arrangement, schematic) gives the search's first count after int_rst within 0.57, 0 and 0.5 of the settled count at tt, slow and fast.
    * - L12
      - One coarse model bench would cost 100 to 247 core-minutes over its eight runs.
      - serious
      - Bench model runs each analysis as its own short simulation and prints its CPU, and at a mismatch sample runs only the range sweep, the front end, the modulator and the sensor.
      - Bench model prints each part's CPU: at tt the block analyses take about 175 s and the jitter estimate about 60 s, at a mismatch sample about 170 s. At fast the whole bench passes 5 CPU-minutes (``signoff/pending``, model_cpu).
+
+Findings on the drawn front end
+-------------------------------
+
+The front end was drawn, checked in Magic and netgen and extracted (doc/blocks/frontend_layout.rst), and its extraction replaced the schematic in benches model and loop. The crossing runs (doc/crossings.rst) were read at the same time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A full met4 sheet over each MIM plate was counted by Magic as met4-to-met3 wiring, 842 fF on each 20 pF capacitor and 213 to 226 fF on the 5 pF ones.
+     - moderate
+     - Each plate is contacted by one row of via3 under a met4 bar.
+     - ``signoff run signoff/frontend.toml``: 15.9 fF of such wiring remains.
+   * - D2
+     - Each arm is four drawn segments, each with its own heads, so the extracted arm carries about 0.66 kΩ more than the schematic's single device, and the bridge reads about 1% slower.
+     - minor
+     - Kept: the trim takes up a shift of the bridge's phase.
+     - The open-loop density at 16 MHz moved from 0.4437, 0.4597 and 0.3609 to 0.4746, 0.4909 and 0.3931 at tt, slow and fast (bench loop, schematic against extracted front end).
+   * - D3
+     - The extracted virtual grounds carry 34 fF and the capacitor top plates 50 fF, against the estimates of 20 and 10 fF, most of it coupling across the choppers.
+     - minor
+     - Kept. 0.2 pF on each virtual ground moves the density by +424 ppm at a fixed drive phase, which the trim takes up, but it adds to the supply dependence listed as pdsm_supply.
+     - The settling runs lock at −69, −107 and −58 ppm at tt, slow and fast with the extracted front end, against −17.9, −11.3 and −38.8 ppm with the schematic (bench loop).
+   * - D4
+     - The divider's TSPC stages held their dynamic nodes for up to 500 ns, and at ff, 1.71 V and 85 °C leakage flipped them: d32 repeated every 2.63 ck16 periods at 16 MHz.
+     - serious
+     - Every divider stage is a static master-slave toggle.
+     - Row div32_hot_fast_low of ``signoff/illorc.toml`` (the divider at that crossing in CI); ``make crossings``.
+   * - D5
+     - At tt with res and cap low, band 31 at code 0 runs at 14.96 MHz, above the 14.7 MHz that the range row asks for at the corners.
+     - minor
+     - Not mended: starving devices 2.5% narrower give 14.64 MHz there, but band 0 at code 1023 then falls to 18.08 MHz at ss, 1.71 V, −40 °C, under the 18.17 MHz that L2 asks for.
+     - ``make crossings``; ``signoff/pending``, crossing_ring_low_end.

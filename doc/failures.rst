@@ -1510,3 +1510,137 @@ Attempts, each on a short copy of a deck from the runs named, schematic at tt:
      - 26.5 µs instead of 30.5 µs of transistor time. The charge is judged over the eight cycles before the step.
 
 Fix: the deck of ten cycles stays, with chgtol=2e-15. Because the charge check is unmet at every corner, bench loop runs the transistor deck at tt alone in CI, where it also gives the power row, and ``make loop-check`` runs it at every corner outside CI. The row ci_budget stays in ``signoff/pending`` with the figures of the last CI run.
+
+Front end layout
+----------------
+
+MIM top plates reached by a full met4 sheet
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing covered each MIM plate with a met4 sheet over a via3 array on a 4 µm grid.
+Magic's extraction counts met4 over the plate as met4-to-met3 overlap wiring (84 aF/µm² plus
+sidewall), although the plate sits at the met4 potential and shields it, so the capacitance
+was counted twice: 842 fF between top_p and int1p (4.2% of 20 pF), 213 fF between mid_p and
+ns_p and 226 fF between mid_p and vss (4.3% and 4.5% of 5 pF), 3188 fF of wiring in all. Straps
+of met4 0.6 µm wide over every via column still left 446 fF on the 20 pF plates, mostly
+sidewall. Fix: one row of via3 under a single met4 bar along one edge of each plate. After
+the fix, 15.9 fF between top_p and int1p and 687 fF of wiring in all. Shown by
+`signoff extract` on a configuration equal to signoff/frontend.toml, netlist
+build/extracted/frontend.spice, summed per net pair.
+
+LVS refuses the schematic's wire estimates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`signoff run signoff/frontend.toml --only lvs,pex` failed with "the schematic holds ideal
+elements, which can't be drawn: cw_ns_p, cw_ns_n, cw_mid_p, cw_mid_n, cw_vg_p and 9 more".
+blocks/frontend.sp still carries its fourteen cw_* wire estimates, which must go once the
+block is drawn. A copy of blocks/frontend.sp without the fourteen lines (scratch, outside the
+project) matched uniquely, and a whole `signoff run` on a configuration pointing at that copy
+passed (DRC, LVS, extraction, slope at three corners, fault caught). The committed
+configuration still fails lvs, and with it faults, until the lines are removed.
+
+Two contacts instead of three on each resistor head
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cut_positions() counted the cuts that fit with a floor division, and for the resistor heads
+(three 0.19 µm slots at 0.34 µm spacing in 1.25 µm, an exact fit) floating-point rounding gave
+1.9999, so every head had two slots. The kit's model expects three on a 1.41 µm head
+(num_con_row). DRC, LVS and extraction passed with two, and the geometry test
+(tests/test_layout.py, six slots a segment) caught it. Fix: a 1e-6 tolerance in the count.
+DRC, LVS and extraction pass with three.
+
+Crossing runs
+-------------
+
+div32 loses count at ff, 1.71 V, 85 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: benches/div32.sp at the hot_fast_low crossing (ff, 1.71 V, 85 C, res and cap
+low, schematic) gave div32_ok = 0. At 16 MHz the d2, d4 and d16 periods were right
+(ratio16 = 16.00) but d32 ran at 2.63 ck16 periods. At 12 MHz d16 already failed (ratio16
+= 3.11). At 30 and 32 MHz every stage divided correctly. div32_delay_ps read 44,791 and
+div32_power_uw 63.3 (1.62 at tt) because the fifth stage toggled at the wrong edges.
+Cause: a TSPC stage holds a dynamic node for half of its own clock period. The fifth stage
+is clocked at 1 MHz at ck16 = 16 MHz (500 ns of hold), the fourth at 1.5 MHz at 12 MHz
+(333 ns). Leakage at ff and 85 C discharges the held node within that time. The block's
+own note checked the hold at 85 C only on the slow corner's models.
+Fix: after the keeper attempt below failed, every divider stage became a static master-slave
+toggle. The TSPC second stage had also toggled 74 ns after its clock edge at 12 MHz there, so
+static stages 3 to 5 alone still failed at 12 MHz. With five static stages
+``python3 -m illorc.crossings --only div32`` passes at 12, 16, 30 and 32 MHz at hot_fast_low
+and cold_slow, and the divider bench passes at tt, slow and fast. Row div32_hot_fast_low of
+signoff/illorc.toml keeps the crossing in CI.
+Run: python3 -m illorc.crossings (100.1 s CPU for the failing run).
+
+Ring low end above 14.7 MHz at tt, res and cap low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: benches/ring.sp (bands 0 and 31 at codes 0 and 1023) at the tt_rc_low crossing
+(tt, 1.8 V, 27 C, res and cap low, schematic) gave band 31 at code 0 at 14.959 MHz against
+14.7 MHz. The ff crossing at 1.71 V and 85 C gave 14.493 MHz and the fast corner 14.17 MHz.
+Cause: cap low shrinks every MIM unit of the band and base load, and res low raises the
+constant-gm current, while the tt devices are not slowed by heat or low supply as at the
+hot ff crossing.
+Fix: none. The mend tried below costs the top end at cold_slow, so the case stands in
+signoff/pending (crossing_ring_low_end).
+Run: python3 -m illorc.crossings (14.1 s CPU).
+
+Keepers on the slow TSPC stages break the divider
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What failed: a copy of div32 with weak PMOS keepers (0.42/1 um) on y (gated by q) and on q
+(gated by qb) of stages 3 to 5 failed at every frequency at hot_fast_low: ratio32 = 8.03 at
+16 MHz, 16.0 at 30 MHz, 9.13 at 12 MHz and 15.9 at 32 MHz (div32_ok = 0, 103.6 s CPU).
+Cause: not traced (the keepers fight the stage's own transitions, or the q keeper holds a
+level the stage must leave); the attempt was dropped.
+Fix: static stages instead (above).
+Run: a scratch copy of the block, hand-run through illorc.spice.run.
+
+Ring mend trial: starving devices 2.5% narrower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Not a failure but the trial behind the proposed ring mend: nmos starving devices 4.0 to 3.9 um
+and pmos 8.0 to 7.8 um gave band 31 at code 0 14.638 MHz at tt_rc_low, band 0 at code 1023
+18.081 MHz at cold_slow and 35.81 / 14.17 MHz at hot_fast_low (schematic, 12.7, 14.4 and
+8.8 s CPU). Both specification ends are met at the three crossings, with 0.4% to spare at the
+low end, and the top end at cold_slow falls below the ring's own 18.17 MHz aim.
+Run: a scratch copy of the block at tt_rc_low, cold_slow and hot_fast_low.
+
+Phasegen reference
+~~~~~~~~~~~~~~~~~~
+The first whole run judged the phasegen skew against 30.0 ps, the tt figure recorded for the
+deck's default branch. The deck's fit branch at tt gives -3.1 ps, so the command now runs that
+branch at the locked tt corner as its reference. Verdicts were unchanged (-5.9 to -3.1 ps at
+the crossings). Runs: two whole runs of python3 -m illorc.crossings.
+
+Spread generator
+----------------
+
+Target offset switched as a step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: with the spread switched on in lock, the logic bench lost lock in every
+spread case, 406, 213 and 406 us after the switch (tt plant with K_DCO x1, x0.75 and
+x1.25; `LOGIC_BENCH_ONLY=spread python3 tests/logic/run_bench.py`, Verilator, RTL
+around the model's plant).
+
+Cause: the first rtl/spread.sv switched tcomp's offset from 0 to -279 counts within a
+bit of the switch, while the sinc3/32 counts take three updates (94 bits) to show the
+lower mean frequency. The count error ramped to about 279 counts against lock
+detection's threshold of 32, for four updates or more, and the integrator took a kick
+of the same size.
+
+Fix: the offset follows the triangle's level through a twin of the bitstream's sinc3
+(same clear, same strobes), -279 * S / 131072, and tcomp adds it after its register so
+that it acts at the same update as the count. The same cases then kept lock with the
+top +15, +47 and +45 ppm from the lock without spread and the depth 1.002, 1.011 and
+1.008% (same command).
+
+Kmu assumed by the offset
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Not a failure of a run, but a caveat found on the way: the offset assumes Kmu = 1.7,
+the plan's figure and within 3% of the fitted plants (1.71 to 1.75 by model.kmu on
+tests/cases/plant_*.json). The nominal parameters of illorc.plant.nominal_params have
+Kmu = 1.88, and there the model puts the top +397 ppm above the lock without spread
+(tests/test_model.py, test_spread_keeps_its_top_and_depth, which checks the figure
+against 0.5% (1 - 1.7/Kmu) plus half the depth error). The README's schematic Kmu of
+2.01 to 2.46 would put it +770 to +1545 ppm high. A Kmu measured at trim (the density
+step between adjacent windows, 11.25 degrees apart, times the bridge slope) would
+remove it, but the trim engine has no such step yet.

@@ -32,12 +32,8 @@ module spread (
   logic [17:0] magnitude;
 
   // level decimator, a twin of the bitstream's
-  logic [18:0] integ1, integ2, integ3;
-  logic [18:0] sum1, sum2, sum3;
-  logic [18:0] delay1, delay2, delay3;
-  logic [18:0] comb1, comb2, comb3;
+  logic [18:0] level_count;
   logic [27:0] offset_product;
-  logic [4:0]  count;
   logic        dump;
 
   assign level = phase > PEAK ? 4'(5'(PERIOD_BITS) - 5'(phase)) : phase;
@@ -64,55 +60,25 @@ module spread (
 
   // The offset follows the level through the same sinc3 and lands with the same count, so
   // switching the spread on or off never shows as a count error. tcomp adds it unregistered.
-  assign sum1 = integ1 + 19'(level);
-  assign sum2 = integ2 + sum1;
-  assign sum3 = integ3 + sum2;
+  sinc3 #(.WIDTH(19), .IN_WIDTH(4)) level_filter (
+    .ck16   (ck16),
+    .rst_n  (rst_n),
+    .clear  (clear),
+    .strobe (bit_strobe),
+    .sample (level),
+    .result (level_count),
+    .dump   (dump)
+  );
 
-  assign comb1 = integ3 - delay1;
-  assign comb2 = comb1 - delay2;
-  assign comb3 = comb2 - delay3;
-
-  assign offset_product = comb3 * MEAN_OFFSET;
+  assign offset_product = level_count * MEAN_OFFSET;
 
   always_ff @(posedge ck16 or negedge rst_n) begin
-    if (!rst_n) begin
-      integ1 <= '0;
-      integ2 <= '0;
-      integ3 <= '0;
-      delay1 <= '0;
-      delay2 <= '0;
-      delay3 <= '0;
-      count  <= '0;
-      dump   <= 1'b0;
+    if (!rst_n)
       offset <= '0;
-    end else if (clear) begin
-      integ1 <= '0;
-      integ2 <= '0;
-      integ3 <= '0;
-      delay1 <= '0;
-      delay2 <= '0;
-      delay3 <= '0;
-      count  <= '0;
-      dump   <= 1'b0;
+    else if (clear)
       offset <= '0;
-    end else begin
-      dump <= 1'b0;
-
-      if (bit_strobe) begin
-        integ1 <= sum1;
-        integ2 <= sum2;
-        integ3 <= sum3;
-        count  <= count + 5'd1;
-        dump   <= (count == 5'd31);
-      end
-
-      if (dump) begin
-        delay1 <= integ3;
-        delay2 <= comb1;
-        delay3 <= comb2;
-        offset <= -16'(offset_product >> 17);
-      end
-    end
+    else if (dump)
+      offset <= -16'(offset_product >> 17);
   end
 
 endmodule

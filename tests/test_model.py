@@ -644,7 +644,7 @@ def test_replica_matches_the_rtl(tmp_path):
     (tmp_path / "tbits.mem").write_text("\n".join(map(str, tbits)) + "\n")
     (tmp_path / "replica_tb.sv").write_text(REPLICA_TB.format(**setting))
     rtl = [str(model.ROOT / "rtl" / f"{name}.sv")
-           for name in ["decimator", "loop_filter", "tsense_decim", "tcomp"]]
+           for name in ["sinc3", "decimator", "loop_filter", "tsense_decim", "tcomp"]]
     subprocess.run(["iverilog", "-g2012", "-o", "replica.vvp", "replica_tb.sv"] + rtl,
                    cwd=tmp_path, check=True)
     subprocess.run(["vvp", "-n", "replica.vvp"], cwd=tmp_path, check=True, capture_output=True)
@@ -739,7 +739,7 @@ def test_search_and_holdover_match_the_rtl(tmp_path):
     setting = dict(n=n, target=15000, start=start, active=active)
     (tmp_path / "bits.mem").write_text("\n".join(map(str, bits)) + "\n")
     (tmp_path / "search_tb.sv").write_text(SEARCH_TB.format(**setting))
-    rtl = [str(model.ROOT / "rtl" / f"{name}.sv") for name in ["decimator", "band_search", "holdover"]]
+    rtl = [str(model.ROOT / "rtl" / f"{name}.sv") for name in ["sinc3", "decimator", "band_search", "holdover"]]
     subprocess.run(["iverilog", "-g2012", "-o", "search.vvp", "search_tb.sv"] + rtl,
                    cwd=tmp_path, check=True)
     subprocess.run(["vvp", "-n", "search.vvp"], cwd=tmp_path, check=True, capture_output=True)
@@ -1044,7 +1044,7 @@ def run_trim(tmp_path, setting):
               for name in ("first", "second")}
     (tmp_path / "trim_tb.sv").write_text(TRIM_TB.format(mu_first=setting["mu_t"][0],
                                                         mu_second=setting["mu_t"][1], **fields))
-    rtl = [str(model.ROOT / "rtl" / f"{name}.sv") for name in ["trim", "divider", "decimator"]]
+    rtl = [str(model.ROOT / "rtl" / f"{name}.sv") for name in ["trim", "divider", "sinc3", "decimator"]]
     subprocess.run(["iverilog", "-g2012", "-o", "trim.vvp", "trim_tb.sv"] + rtl,
                    cwd=tmp_path, check=True, capture_output=True)
     subprocess.run(["vvp", "-n", "trim.vvp"], cwd=tmp_path, check=True, capture_output=True)
