@@ -6,9 +6,9 @@ export TERM ?= xterm
 .PHONY: all loop model test pytest signoff logic synth plots bench closing modulator clean \
 	dco frontend modulator-offset modulator-supply modulator-recovery noise \
 	model-batch model-report model-plots plant loop-fault band-change loop-dither \
-	gds extract layout-plot frontend-slope loop-check crossings flow
+	gds extract layout-plot frontend-slope loop-check crossings flow flow-figures
 
-all: logic synth extract
+all: synth extract
 
 loop:
 	ILLORC_CORNER=$(CORNER) $(PYTHON) -m illorc.bench loop
@@ -105,6 +105,23 @@ model-plots:
 	$(PYTHON) plots/model_cold_start.py tests/cases/plant_$(CORNER).json doc/img/model_$(CORNER).png
 
 # loop runs kept out of CI
+FLOW_SOURCES = rtl/*.sv flow/config.mk flow/constraint.sdc flow/run.sh
+
+flow:
+	mkdir -p build/flow
+	rm -f build/flow/sources.sha256
+	sha256sum $(FLOW_SOURCES) > build/flow/sources.next
+	bash flow/run.sh > build/flow/flow.log 2>&1 || { tail -40 build/flow/flow.log >&2; exit 1; }
+	mv build/flow/sources.next build/flow/sources.sha256
+	$(PYTHON) -m illorc.flow_report build/flow
+
+# The routed flow costs about 73 core-minutes, so CI reads the figures of a make flow run
+# outside it, and fails where there is none or where the sources have changed since.
+flow-figures:
+	@sha256sum --check --quiet build/flow/sources.sha256 > /dev/null 2>&1 || \
+	  { echo "build/flow holds no flow of the present sources: run make flow" >&2; exit 1; }
+	$(PYTHON) -m illorc.flow_report build/flow
+
 crossings: extract
 	$(PYTHON) -m illorc.crossings
 

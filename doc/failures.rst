@@ -1644,3 +1644,72 @@ against 0.5% (1 - 1.7/Kmu) plus half the depth error). The README's schematic Km
 2.01 to 2.46 would put it +770 to +1545 ppm high. A Kmu measured at trim (the density
 step between adjacent windows, 11.25 degrees apart, times the bridge slope) would
 remove it, but the trim engine has no such step yet.
+
+Logic flow
+----------
+
+Flow run aborted by its own driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first end-to-end run of ``flow/run.sh`` (old RTL, before spread.sv)
+finished every stage of the flow (6_final.gds written, 0 routing violations,
+0 antenna violations after the router's repair) but the driver exited with
+status 2 ("unexpected EOF while looking for matching quote"). The driver
+file was rewritten while bash was still reading it, so bash read a torn
+script after make returned. Fix: never edit the driver while a run is going.
+Cost of that run: 3,805 s user and 48 s system CPU, 35 min 16 s wall at
+NUM_CORES=2 on a loaded machine (load 14 on 8 cores), detailed routing
+alone 32 min 25 s of CPU (/usr/bin/time on ``bash flow/run.sh``).
+
+The run had no per-corner slack: with CORNERS = slow fast the flow's metrics
+(logs/*/6_report.json) carry only the worst slack over both corners, and its
+report files only the single worst path. Fix: the driver writes a
+POST_FINAL_REPORT_TCL hook into build/flow that runs report_worst_slack
+-corner for each corner on the final parasitics into 6_corners.rpt.
+
+Corner report rejected by OpenSTA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first corner hook called ``report_worst_slack -corner slow``. The
+OpenROAD on this machine (26Q2) has moved corners to scenes, and its
+report_worst_slack takes neither -corner nor -scene: the final report
+stopped with STA-0562 ("-corner is not a known keyword or flag") after the
+whole flow had run (second full run, 4,310 s user CPU, 39 min 55 s wall).
+Fix: the hook prints ``sta::worst_slack -max|-min -scene NAME`` itself.
+
+The failed final report left logs/.../6_report.log behind, and the next
+``make`` counted the stage as done, so the stale 6_corners.rpt holding the
+error message was read again. illorc.flow_report refused it (unparsed line,
+exit 1), as it should. Fix: the driver deletes 6_report.log and
+6_corners.rpt before every run, so the final report (about 55 s of CPU) always
+runs on the layout in build/flow.
+
+RTL changed under the flow
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+rtl/spread.sv and changes to illorc_logic.sv, regs.sv and tcomp.sv arrived
+between the first and second runs; ORFS saw the new sources and ran the whole
+flow again. The spread generator holds the worst setup path of the routed
+layout (spread_0.integ3 to spread_0.offset, 1.33 ns at ss_100C_1v60 against
+27.24 ns), and the design grew from 9,682 to 11,633 cells after synthesis.
+
+Flow cost
+~~~~~~~~~
+
+The second full run cost 4,310 s user and 60 s system CPU (73 core-minutes,
+39 min 55 s wall at NUM_CORES=2, load about 14 on 8 cores): detailed routing
+3,339 s, global routing 641 s, placement 207 s. In global routing, pin access
+alone took 245 s of wall time (about 480 s of CPU) and repair_timing 44 s. The
+detailed router started from about 6,000 violations (mostly met1 shorts) and
+needed six passes, then five more after the antenna repair, each with pin
+access again.
+
+Assumed cause: cells packed to PLACE_DENSITY 0.60 in a 40 % core. A run with
+PLACE_DENSITY 0.50 and SETUP_SLACK_MARGIN 0 (work home a scratch folder lean2,
+stopped after the router's first pass) did not settle it: global routing
+cost the same (628 s user CPU, pin access 240 s wall) and the router's first
+pass still left 5,665 violations against 6,041, but took 5 min 39 s of CPU
+against 9 min 15 s. The machine's load moved between the runs, so the saving
+is not established. The configuration was left at 0.60 and 0.1 ns, the
+settings of the reported run. A full run at PLACE_DENSITY 0.50 is the next
+step to measure it.

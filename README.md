@@ -1,6 +1,6 @@
 # Illorc
 
-Illorc is a crystal-less 16 MHz clock generator for SKY130 microcontroller-class systems on chip. It is a frequency-locked loop around an on-chip Wien bridge. A current-starved ring oscillator with a 5-bit capacitor band and a 10-bit segmented current DAC gives ck16. A static divide-by-32 drives a differential Wien bridge of res_high_po and cap_mim_m3_1 at 500 kHz. The bridge's output current is integrated by a chopped first integrator whose demodulator sits inside its feedback loop, followed by a switched-capacitor second integrator and a comparator, which together form a second-order phase-domain delta-sigma modulator. The logic decimates the bitstream by 32 (sinc³, 15.625 kHz), integrates the count error into the fine code and dithers the code's LSB with a first-order delta-sigma on the integrator's fractional bits. It also contains the start-up sequencer, the band search, lock detection, holdover, the temperature sensor's decimator and compensation, and the two-point trim. Every analog block is a hand-written transistor-level SPICE subcircuit on the kit's devices, and the logic is synthesisable SystemVerilog.
+Illorc is a crystal-less 16 MHz clock generator for SKY130 microcontroller-class systems on chip. It is a frequency-locked loop around an on-chip Wien bridge. A current-starved ring oscillator with a 5-bit capacitor band and a 10-bit segmented current DAC gives ck16. A static divide-by-32 drives a differential Wien bridge of res_high_po and cap_mim_m3_1 at 500 kHz. The bridge's output current is integrated by a chopped first integrator whose demodulator sits inside its feedback loop, followed by a switched-capacitor second integrator and a comparator, which together form a second-order phase-domain delta-sigma modulator. The logic decimates the bitstream by 32 (sinc³, 15.625 kHz), integrates the count error into the fine code and dithers the code's LSB with a first-order delta-sigma on the integrator's fractional bits. It also contains the start-up sequencer, the band search, lock detection, holdover, the temperature sensor's decimator and compensation, the two-point trim and a 1% triangular downspread at 31.25 kHz. Every analog block is a hand-written transistor-level SPICE subcircuit on the kit's devices, the front end (the Wien bridge, the first integrator's choppers and its capacitors) is drawn by a gdstk script and simulated from its extraction, and the logic is synthesisable SystemVerilog. doc/datasheet.rst is the reference manual.
 
 ```
           band[4:0]            ck16                     drive_p/n
@@ -73,7 +73,7 @@ The tuning curves come from `benches/fit_tuning.sp` at tt (schematic), drawn by 
 
 Bench model measures the blocks at the corner through the short analyses of `illorc/fits.py` (tuning looped in one ngspice session, the bridge by `.ac`, the sensor by `.dc` and one transient, the modulator and phasegen by one short transient each), runs the loop model (`illorc/model.py`, a bit-true replica of the logic around the fitted blocks) and, at the corners, the jitter estimate (`illorc/noise.py`). At a mismatch sample it runs only the range sweep, the front end, the modulator and the sensor, which the sampled rows need. Each part prints its CPU time.
 
-Bench loop uses the two-run arrangement, because the deck with every block on transistors costs about 20 ms of CPU a time step. The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches. The settling run starts 44 codes from lock and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors then start in lock, followed by a step of the code, and are compared with a settling-run twin started from the same state. They must count 32 ck16 edges a period, and the first integrator's net charge over the ten periods must agree with the twin within 100 ppm (about 0.48 mV at tt: half of the lock row, at 4.8 µV per ppm over ten periods). lock_ppm is printed only when they agree.
+Bench loop uses the two-run arrangement, because the deck with every block on transistors costs about 20 ms of CPU a time step. The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches. The settling run starts 44 codes from lock and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors then start in lock, the last two after a step of the code, beside a settling-run twin started from the same state. They must count 32 ck16 edges a period, the step must move the first integrator the right way, and its net charge over the eight cycles before the step must agree with the twin within 100 ppm (about 0.38 mV at tt: half of the lock row, at 4.8 µV per ppm over ten periods). lock_ppm is printed only when they agree. The transistor deck runs at tt alone in CI while that check is unmet (`signoff/pending`, loop_transistor_agreement), and `make loop-check` runs it at every corner.
 
 The logic bench (`tests/logic/run_logic_bench.sh`) drives the RTL in Verilator through cocotb from the model's plant, fitted at tt, slow and fast (`tests/cases/plant_*.json`, written by `make plant`), and counts failed checks. The reset test runs in Icarus and fails on any unknown output.
 
@@ -92,14 +92,17 @@ The test command builds the logic, runs the pytest suite and runs `signoff run` 
 | `make noise` | jitter estimate at `CORNER` |
 | `make plant` | plant files of the logic bench, from block simulations at tt, slow and fast |
 | `make model-report`, `make model-batch`, `make model-plots` | model rows from a committed plant file, the batch polynomial, a cold-start plot |
-| `make loop-fault` | bench loop at tt on a copy with 1 ns added to the demodulation route (`tests/faults/demod_delay.patch`) |
+| `make loop-check` | the transistor cycles against their twin at tt, slow and fast |
+| `make loop-fault` | the transistor check at tt on a copy with 1 ns added to the demodulation route (`tests/faults/demod_delay.patch`) |
 | `make band-change`, `make loop-dither` | a settling run from a band change with the integrator reset, and the settling run without dither and with the target in the middle of a code step |
+| `make gds`, `make extract`, `make layout-plot`, `make frontend-slope` | the front end's GDS in build/gds, its extraction in build/extracted, the layout plot, and its phase slope from the extraction |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst) |
 | `make closing` | the record of closing the loop block by block |
 | `make plots` | redraws the plots in `doc/img` |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine: `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed is on the pending list). It also needs ngspice 45 (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Verilator, Yosys with read_slang, Python 3.11 with NumPy, SciPy, Matplotlib, pytest and cocotb, and the SKY130 kit under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off command installed on the machine: `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed is on the pending list). It also needs ngspice 45 (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen and KLayout (which signoff drives for the drawn front end), Python 3.11 with NumPy, SciPy, Matplotlib, pytest, cocotb and gdstk, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -108,6 +111,8 @@ The project needs `signoff`, the sign-off command installed on the machine: `sig
 | blocks/ | one subcircuit a block, and the analog top `illorc.sp` |
 | benches/ | one ngspice deck a block, the fit decks of bench model, the settling and transistor loop decks, the bench-only behavioural library and the logic's d_cosim wrapper |
 | rtl/ | the logic, one module a file, under `illorc_logic` |
+| layout/ | the gdstk script that draws the front end, and its plot |
+| flow/ | the OpenROAD flow's configuration, constraints and driver |
 | illorc/ | the deck runner, the block analyses, the loop model, the jitter estimate, the loop bench and their measurement routines |
 | tests/ | pytest suite, logic tests and bench, planted faults, and their inputs in tests/cases |
 | signoff/ | the configurations, the copies of the locked limits, and the pending list |
