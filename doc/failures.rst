@@ -1713,3 +1713,12 @@ against 9 min 15 s. The machine's load moved between the runs, so the saving
 is not established. The configuration was left at 0.60 and 0.1 ns, the
 settings of the reported run. A full run at PLACE_DENSITY 0.50 is the next
 step to measure it.
+
+Modulator gain misread at tt with the drawn front end
+------------------------------------------------------
+
+What failed: the first CI run with the extracted front end gave bw_hz = 116 at tt against 300 to 800 Hz. Bench model's modulator fit had read a gain of 0.98 per rad (2.53 and 2.58 at slow and fast), so the model's Kµ fell to 0.66, the trim chose phase_sel 6 and the loop gain fell to 0.043.
+
+Cause: the fit takes the density of each section of its run from int1's mean step in each window, and it paired each frame's step with the bit sampled in that frame. At tt with the extracted front end one bit in about ten was sampled next to its decision and paired with the other window's step, so the least-squares fit of the late section (eight frames after the saturation) read 0.384 instead of 0.538. A run of the same deck with the drive 1.5 ps earlier sampled every bit right and gave 2.53 per rad, and a longer late section gave anything from 1.96 to 2.54.
+
+Fix: each frame's step is assigned to its window by its own value, split at the widest gap between the sorted steps, and the bits are kept only to check that the modulator toggles. The same CI data then give 2.55, 2.53 and 2.58 per rad at tt, slow and fast, and the two tt runs agree.

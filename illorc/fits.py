@@ -402,7 +402,12 @@ def frame_samples(t, cmp_ck, bit, int1, int2, vdd, delay):
 
 
 def balance_density(bits, state):
-    """Density at which int1's mean change a frame is zero, fitted as c + a * bit."""
+    """Density at which int1's mean change a frame is zero, from the mean step of each window.
+
+    Each frame's step is assigned to a window by its own value, split at the widest gap
+    between the sorted steps, rather than by the sampled bit: at tt with the drawn front
+    end a bit sampled next to its decision paired one frame in ten with the wrong step.
+    """
     bits = np.asarray(bits, dtype=float)
     state = np.asarray(state, dtype=float)
     if bits.size != state.size or bits.size < 4:
@@ -413,9 +418,13 @@ def balance_density(bits, state):
     used = bits[:-1]
     if used.min() == used.max():
         raise spice.SimulationError("the bits never toggle, so the modulator is saturated")
-    design = np.column_stack([np.ones(used.size), used])
-    (c, a), *_ = np.linalg.lstsq(design, np.diff(state), rcond=None)
-    density = -c / a
+    steps = np.diff(state)
+    ordered = np.sort(steps)
+    split = int(np.argmax(np.diff(ordered)))
+    low, high = ordered[:split + 1], ordered[split + 1:]
+    if high.size == 0 or not (low.mean() < 0 < high.mean()):
+        raise spice.SimulationError("int1's steps do not fall into a falling and a rising window")
+    density = -low.mean() / (high.mean() - low.mean())
     if not 0 < density < 1:
         raise spice.SimulationError(f"balance density {density:.4f} lies outside 0 to 1")
     return float(density)

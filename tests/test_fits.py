@@ -210,6 +210,19 @@ def test_balance_density_known_answer():
     assert fits.balance_density(bits, state) == pytest.approx(0.37, abs=1e-9)
 
 
+def test_balance_density_ignores_a_bit_sampled_next_to_its_decision():
+    bits, state = modulator_frames(0.37, 40)
+    shifted = bits.copy()
+    shifted[17] = 1 - shifted[17]
+    assert fits.balance_density(shifted, state) == pytest.approx(0.37, abs=1e-9)
+
+
+def test_balance_density_rejects_steps_of_one_sign():
+    bits = np.array([0, 1, 0, 1, 0, 1, 0, 1.0])
+    with pytest.raises(Error):
+        fits.balance_density(bits, np.cumsum(np.where(bits > 0, 2.0, 1.0)))
+
+
 @pytest.mark.parametrize("bits, state", [
     (np.zeros(10), np.arange(10.0)),
     (np.array([0, 1, 0]), np.zeros(3)),
