@@ -5,7 +5,6 @@ Illorc generates a 16 MHz system clock on a SKY130 die without a crystal. A curr
 
 The IP consists of the analog top (``blocks/illorc.sp``, transistor-level subcircuits on the kit's devices, with the front end drawn in ``layout/frontend.py``) and the logic (``rtl/illorc_logic.sv``, synthesisable SystemVerilog for sky130_fd_sc_hd).
 
-.. image:: img/tuning_tt.png
 
 Operating conditions
 --------------------
@@ -84,3 +83,241 @@ A register is written at the ck16 rising edge where bus_sel and bus_we are both 
 .. include:: blocks/logic.rst
    :start-after: A write to a trim value clears the trim-loaded bit.
    :end-before: cal_fail stays set until the next trim start.
+
+Performance
+-----------
+
+The table gives every row of the specification and the figures that verification needs, at the three corners. Schematic means transistor-level blocks on the kit's models with estimated wire loads, extracted means the drawn front end from its capacitance-only extraction with the other blocks as schematic, and model means the loop model with its parameters from block simulations at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``signoff run`` recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 12 13 15
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Source
+     - Run
+   * - Slowest band at code 0 (MHz)
+     - 9.75
+     - 6.90
+     - 14.33
+     - ≤ 14.7
+     - schematic
+     - bench model, CI run
+   * - Fastest band at code 1023 (MHz)
+     - 26.43
+     - 19.48
+     - 36.71
+     - ≥ 17.3
+     - schematic
+     - bench model, CI run
+   * - Least band overlap (%)
+     - 20.2
+     - 18.3
+     - 21.4
+     - ≥ 1
+     - schematic
+     - bench model, CI run; 17.0 to 23.2 at the five samples at tt
+   * - Largest band step (%)
+     - 3.65
+     - 4.07
+     - 3.25
+     - 4.5 planned
+     - schematic
+     - bench model, CI run
+   * - Frequency error after two-point trim (ppm)
+     - 4164
+     - 4175
+     - 4138
+     - ≤ 2000, out of reach
+     - model
+     - bench model, CI run; 4177 to 4203 at the samples
+   * - Frequency error with the batch polynomial (ppm)
+     - 66
+     - 61
+     - 102
+     - ≤ 500, stretch
+     - model
+     - bench model, CI run; 48 to 89 at the samples; the polynomial was fitted with the schematic front end
+   * - Lock from cold start (ms)
+     - 4.21
+     - 4.84
+     - 3.64
+     - ≤ 8
+     - model
+     - bench model, CI run
+   * - Closed-loop bandwidth (Hz)
+     - 361
+     - 363
+     - 358
+     - 300 to 800
+     - model
+     - bench model, CI run
+   * - Modulator gain Kµ at the trimmed window
+     - 1.72
+     - 1.71
+     - 1.75
+     - 1.7 planned
+     - model (extracted front end)
+     - bench model, CI run
+   * - Random period jitter (ps rms, estimate)
+     - 57.7
+     - 53.1
+     - 62.5
+     - ≤ 100
+     - model (.noise and ISF of the schematic ring)
+     - bench model, CI run
+   * - Fine headroom over temperature and supply (%)
+     - 4.8
+     - 2.1
+     - 28.0
+     - ≥ 0
+     - model
+     - bench model, CI run
+   * - Target density over temperature
+     - 0.420 to 0.525
+     - 0.381 to 0.486
+     - 0.387 to 0.493
+     - 0.25 to 0.75 planned
+     - model
+     - bench model, CI run
+   * - 7th-harmonic drop with the spread on, 100 kHz Gaussian RBW (dB)
+     - 9.28
+     - 9.42
+     - 9.32
+     - ≥ 8
+     - model
+     - bench model, CI run
+   * - Top of the spread against the lock without it (ppm)
+     - +193
+     - +138
+     - +121
+     - 
+     - model
+     - bench model, CI run
+   * - Open-loop density at 16 MHz
+     - 0.4746
+     - 0.4909
+     - 0.3931
+     - 
+     - extracted
+     - bench loop, CI run (0.4437, 0.4597, 0.3609 with the schematic front end)
+   * - Settling-run lock error (ppm)
+     - -69.0
+     - -85.8
+     - -58.0
+     - 200 (lock row, withheld)
+     - extracted, two-run arrangement
+     - bench loop, CI run (−17.9, −11.3 and −38.8 with the schematic front end)
+   * - Closed-loop lock on transistors (lock_ppm)
+     - withheld
+     - not run in CI
+     - not run in CI
+     - ≤ 200
+     - extracted
+     - bench loop: the transistor cycles disagree with their twin
+   * - Transistor cycles against their twin (ppm of charge)
+     - +1032
+     - +1,398
+     - +555
+     - ≤ 100 (own tolerance)
+     - extracted
+     - tt: bench loop, CI run; slow and fast: ``make loop-check`` with the TSPC divider
+   * - Model against settling run, step response (%)
+     - 2.3
+     - 2.3
+     - 2.3
+     - ≤ 20
+     - model and extracted
+     - bench loop, CI run
+   * - Power at tt into 2 pF, logic excluded (mW)
+     - 0.378
+     - 
+     - 
+     - ≤ 0.8
+     - extracted
+     - bench loop, CI run
+   * - Front end phase slope at 500 kHz (rad)
+     - 0.6765
+     - 0.6801
+     - 0.6772
+     - ≥ 0.6
+     - extracted
+     - signoff/frontend.toml, CI run
+   * - Divider at ff, 1.71 V, 85 °C, res and cap low
+     - div32_ok = 1
+     - 
+     - 
+     - 1
+     - schematic
+     - bench crossing, CI run
+   * - Logic bench failures
+     - 0
+     - 
+     - 
+     - 0
+     - RTL around the model's plant
+     - bench logic, CI run
+   * - Stuck bitstream flagged (µs)
+     - 143.5
+     - 
+     - 
+     - ≤ 256
+     - RTL around the model's plant
+     - bench logic, CI run
+   * - Code steps in holdover, runt pulses
+     - 0, 0
+     - 
+     - 
+     - 0, 0
+     - RTL around the model's plant
+     - bench logic, CI run
+   * - Unknown outputs after reset
+     - 0
+     - 
+     - 
+     - 0
+     - RTL in Icarus
+     - bench logic, CI run
+   * - Setup and hold slack of the routed logic at slow and fast, 5% derate (ns)
+     - 
+     - 1.361, 0.262
+     - 9.233, 0.082
+     - ≥ 0
+     - routed logic
+     - ``make flow`` (outside CI, 65 core-minutes)
+   * - Routing and antenna violations of the routed logic
+     - 0, 0
+     - 
+     - 
+     - 0, 0
+     - routed logic
+     - ``make flow``, as above
+
+The frequency error after the two-point trim is out of reach with the kit's resistor models, because the curvature of res_high_po leaves about 2,100 ppm against a perfect thermometer (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt, meets 500 ppm. The closed-loop lock on transistors is withheld, because the ten transistor cycles disagree with their settling-run twin on the first integrator's charge (doc/failures.rst, Transistor cycles against the twin). Rows not met and parts not built are listed in ``signoff/pending``.
+
+Plots
+-----
+
+Tuning curves of the ring at tt (schematic, ``plots/tuning.py``):
+
+.. image:: img/tuning_tt.png
+
+Lock transient of the settling run at tt with the extracted front end, from the CI run (``plots/lock.py``):
+
+.. image:: img/lock_tt.png
+
+Phase noise by source at tt, an estimate from .noise and the ring's impulse sensitivity (``plots/noise.py``):
+
+.. image:: img/phase_noise_tt.png
+
+The 7th harmonic in a 100 kHz Gaussian RBW with the spread on and off at tt (model, ``plots/spread.py``):
+
+.. image:: img/spread_tt.png
+
+Layout of the front end, 211.7 × 194.1 µm (``layout/plot.py``):
+
+.. image:: img/layout_frontend.png

@@ -212,7 +212,7 @@ The front end was drawn, checked in Magic and netgen and extracted (doc/blocks/f
      - The extracted virtual grounds carry 34 fF and the capacitor top plates 50 fF, against the estimates of 20 and 10 fF, most of it coupling across the choppers.
      - minor
      - Kept. 0.2 pF on each virtual ground moves the density by +424 ppm at a fixed drive phase, which the trim takes up, but it adds to the supply dependence listed as pdsm_supply.
-     - The settling runs lock at −69, −107 and −58 ppm at tt, slow and fast with the extracted front end, against −17.9, −11.3 and −38.8 ppm with the schematic (bench loop).
+     - The settling runs lock at −69, −86 and −58 ppm at tt, slow and fast with the extracted front end (bench loop, CI run), against −17.9, −11.3 and −38.8 ppm with the schematic (bench loop).
    * - D4
      - The divider's TSPC stages held their dynamic nodes for up to 500 ns, and at ff, 1.71 V and 85 °C leakage flipped them: d32 repeated every 2.63 ck16 periods at 16 MHz.
      - serious

@@ -1722,3 +1722,49 @@ What failed: the first CI run with the extracted front end gave bw_hz = 116 at t
 Cause: the fit takes the density of each section of its run from int1's mean step in each window, and it paired each frame's step with the bit sampled in that frame. At tt with the extracted front end one bit in about ten was sampled next to its decision and paired with the other window's step, so the least-squares fit of the late section (eight frames after the saturation) read 0.384 instead of 0.538. A run of the same deck with the drive 1.5 ps earlier sampled every bit right and gave 2.53 per rad, and a longer late section gave anything from 1.96 to 2.54.
 
 Fix: each frame's step is assigned to its window by its own value, split at the widest gap between the sorted steps, and the bits are kept only to check that the modulator toggles. The same CI data then give 2.55, 2.53 and 2.58 per rad at tt, slow and fast, and the two tt runs agree.
+
+Front end extraction in the loop
+--------------------------------
+
+Benches model and loop simulate the front end's extraction since it was drawn. What moved, schematic with its wire estimates against the extraction (bench model and bench loop in CI runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic front end (tt, slow, fast)
+     - Extracted front end (tt, slow, fast)
+   * - Open-loop density at 16 MHz (bench loop)
+     - 0.4437, 0.4597, 0.3609
+     - 0.4746, 0.4909, 0.3931
+   * - Settling-run lock error (ppm, bench loop)
+     - −17.9, −11.3, −38.8
+     - −69, −86, −58
+   * - Modulator gain Kµ at the trimmed window (model)
+     - 1.71 at tt (plant file of tt)
+     - 1.72, 1.71, 1.75
+   * - Frequency error after trim (ppm, model)
+     - 4214, 4226, 4188
+     - 4164, 4175, 4138
+   * - Lock from cold start (ms, model)
+     - 4.21, 4.78, 3.71
+     - 4.21, 4.84, 3.64
+   * - Closed-loop bandwidth (Hz, model)
+     - 360, 361, 359
+     - 361, 363, 358
+   * - Fine headroom (%, model)
+     - 4.8, 2.1, 27.9
+     - 4.8, 2.1, 28.0
+
+The density at 16 MHz rose by about 0.031 at every corner, about 1.8% of frequency at Kµ = 1.7. Two causes were found in the extraction: each arm is four drawn segments with a head each, about 0.66 kΩ more than the single device of the schematic (1%), and the virtual grounds and top plates carry 34 and 50 fF against the 20 and 10 fF that were estimated (doc/design_review.rst, D2 and D3). The trim takes up such a shift of the bridge's phase, and the model's rows moved by less than 2%. The settling runs lock 20 to 75 ppm further below their target than before. That stays inside the lock row, and its cause was not traced: the run's four-update mean carries the dither and the update's own ripple, and the drawn front end's extra virtual-ground load raises the modulator's supply and load sensitivity (pdsm_supply).
+
+Ring fault without a figure
+---------------------------
+
+What failed: in the CI run the planted ring fault (tests/faults/ring_band4_units.patch) was not counted as caught. With the band-4 group of every stage at 6 units instead of 16, the slowest band ran at 17.94 MHz at code 0 at the fast corner, so every band was faster than 16 MHz, bench model stopped at the lock band with "no band reaches 16 MHz", and signoff counts a run that gives no figure as an error, not as the row going from pass to fail.
+
+Cause: the slip was too large for the row that it aims at. A fault must move its row's figure past the limit while the bench still completes.
+
+Fix: the patch writes 12 units instead of 16. The ring tuning deck on the patched copy gives 15.58 MHz for band 31 at code 0 at ff, 1.89 V, −40 °C, past the 14.7 MHz of osc_low_end, while band 31 at higher codes still reaches 16 MHz.
+
+``signoff run signoff/illorc.toml --only faults`` was started on the new patch and stopped after 25 minutes, because it reruns the whole clean configuration first, so signoff's own verdict on the fault was not reached. Its copy with the fault had finished bench model at every corner by then: dco_fmin_mhz = 10.63, 7.53 and 15.58 MHz at tt, slow and fast, against 9.75, 6.90 and 14.33 MHz in the clean CI run, so osc_low_end fails at the fast corner with a figure.

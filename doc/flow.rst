@@ -89,11 +89,11 @@ Figures
 -------
 
 Every slack is OpenSTA's worst after the 5 % derate, on the routed layout with
-OpenRCX parasitics (extracted layout), from ``bash flow/run.sh`` and
-``python3 -m illorc.flow_report build/flow``. The run used the first version of
-``spread``, before the decimator and the spread generator came to share
-``sinc3``. The present RTL synthesises to 11,730 cells (111,408 µm²) in the
-same flow and has not been routed yet.
+OpenRCX parasitics (extracted layout), from ``make flow`` on a clean clone of the
+present sources (11,730 cells after synthesis, 111,408 µm²). The cell counts, die and
+repair figures of the second table come from the run before the decimator and the
+spread generator came to share ``sinc3`` (11,633 cells), whose slacks were 1.326 and
+9.290 ns for setup and 0.231 and 0.110 ns for hold.
 
 .. list-table::
    :header-rows: 1
@@ -103,11 +103,11 @@ same flow and has not been routed yet.
      - slow
      - fast
    * - Worst setup slack (ns)
-     - 1.326
-     - 9.290
+     - 1.361
+     - 9.233
    * - Worst hold slack (ns)
-     - 0.231
-     - 0.110
+     - 0.262
+     - 0.082
    * - Highest ck16 for the worst setup path (MHz)
      - 38.6
      -
@@ -146,7 +146,9 @@ clock's 36.71 MHz. That costs about 0.2 ns, well inside the setup slack.
 Cost
 ----
 
-A run from an empty ``build/flow`` took 4,310 s of user and 60 s of system CPU
+The last run (``make flow`` on a clean clone) took 3,880 s of user and 48 s of system CPU
+in its steps' own logs (65 core-minutes) and 49 minutes of wall time beside a CI run. An
+earlier run from an empty ``build/flow`` took 4,310 s of user and 60 s of system CPU
 (73 core-minutes) and 39 min 55 s of wall time at NUM_CORES = 2, on a shared
 machine with a load of about 14 on 8 cores. Detailed routing took 3,339 s of
 CPU, global routing with its repair 641 s (pin access alone about 480 s), and

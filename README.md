@@ -23,51 +23,63 @@ Illorc is a crystal-less 16 MHz clock generator for SKY130 microcontroller-class
 
 ## Results
 
-Each figure names its source (schematic: transistor-level blocks on the kit's models with estimated wire loads; model: the loop model with its parameters from block simulations of the schematic at the same corner) and the run that made it. No block is drawn yet. Random jitter and phase noise are estimates from simulated sensitivities and device noise. The CI run of `signoff run` repeats the rows at every corner and prints them.
+Each figure names its source and the run that made it. Schematic means transistor-level blocks on the kit's models with estimated wire loads, extracted means the drawn front end from its capacitance-only extraction with the other blocks as schematic, and model means the loop model with its parameters from block simulations at the same corner. Benches model and loop simulate the front end's extraction. Random jitter and phase noise are estimates from simulated sensitivities and device noise. "CI run" is the clean-clone run of `signoff run` recorded below.
 
 | Figure | tt | slow | fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
 | Slowest band at code 0 (MHz) | 9.75 | 6.90 | 14.33 | ≤ 14.7 | schematic | bench model, CI run |
 | Fastest band at code 1023 (MHz) | 26.43 | 19.48 | 36.71 | ≥ 17.3 | schematic | bench model, CI run |
-| Fastest band at code 1023 at ss, 1.71 V, −40 °C; slowest at code 0 at ff, 1.71 V, 85 °C (MHz) | 18.42; 14.45 | | | ≥ 18.17 and ≤ 14.7 planned | schematic | ring bench with the header's temperature and supply edited |
 | Least band overlap (%) | 20.2 | 18.3 | 21.4 | ≥ 1 | schematic | bench model, CI run; 17.0 to 23.2 at the five samples at tt |
 | Largest band step (%) | 3.65 | 4.07 | 3.25 | 4.5 planned | schematic | bench model, CI run |
-| Frequency error after two-point trim (ppm) | 4214 | 4226 | 4188 | ≤ 2000, out of reach | model | bench model, CI run; 4207 to 4250 at the samples |
-| Frequency error with the batch polynomial (ppm) | 73 | 58 | 122 | ≤ 500, stretch | model | bench model, CI run; 44 to 131 at the samples |
-| Lock from cold start (ms) | 4.21 | 4.78 | 3.71 | ≤ 8 | model | bench model, CI run |
-| Closed-loop bandwidth (Hz) | 360 | 361 | 359 | 300 to 800 | model | bench model, CI run |
-| Random period jitter (ps rms, estimate) | 57.7 | 53.1 | 62.5 | ≤ 100 | model (.noise and ISF of the schematic) | bench model, CI run |
-| Fine headroom over temperature and supply (%) | 4.8 | 2.1 | 27.9 | ≥ 0 | model | bench model, CI run |
-| Target density over temperature | 0.389 to 0.495 | 0.350 to 0.455 | 0.356 to 0.464 | 0.25 to 0.75 planned | model | bench model, CI run |
-| Settling-run lock error (ppm) | −17.9 | −11.3 | −38.8 | 200 (lock row, withheld) | schematic, two-run arrangement | `python3 -m illorc.bench loop --settle-only` |
-| Closed-loop lock on transistors (lock_ppm) | withheld | withheld | withheld | ≤ 200 | schematic | bench loop: the transistor cycles disagree with their twin (+26,323 ppm at tt, `python3 -m illorc.loop check --corner tt`) |
-| Model against settling run, step response (%) | 2.5 | 2.1 | 4.5 | ≤ 20 | model and schematic | `python3 -m illorc.bench loop --settle-only` |
-| Power at tt into 2 pF, logic excluded (mW) | 0.377 | | | ≤ 0.8 | schematic | `python3 -m illorc.loop check --corner tt` |
+| Frequency error after two-point trim (ppm) | 4164 | 4175 | 4138 | ≤ 2000, out of reach | model | bench model, CI run; 4177 to 4203 at the samples |
+| Frequency error with the batch polynomial (ppm) | 66 | 61 | 102 | ≤ 500, stretch | model | bench model, CI run; 48 to 89 at the samples; the polynomial was fitted with the schematic front end |
+| Lock from cold start (ms) | 4.21 | 4.84 | 3.64 | ≤ 8 | model | bench model, CI run |
+| Closed-loop bandwidth (Hz) | 361 | 363 | 358 | 300 to 800 | model | bench model, CI run |
+| Modulator gain Kµ at the trimmed window | 1.72 | 1.71 | 1.75 | 1.7 planned | model (extracted front end) | bench model, CI run |
+| Random period jitter (ps rms, estimate) | 57.7 | 53.1 | 62.5 | ≤ 100 | model (.noise and ISF of the schematic ring) | bench model, CI run |
+| Fine headroom over temperature and supply (%) | 4.8 | 2.1 | 28.0 | ≥ 0 | model | bench model, CI run |
+| Target density over temperature | 0.420 to 0.525 | 0.381 to 0.486 | 0.387 to 0.493 | 0.25 to 0.75 planned | model | bench model, CI run |
+| 7th-harmonic drop with the spread on, 100 kHz Gaussian RBW (dB) | 9.28 | 9.42 | 9.32 | ≥ 8 | model | bench model, CI run |
+| Top of the spread against the lock without it (ppm) | +193 | +138 | +121 | | model | bench model, CI run |
+| Open-loop density at 16 MHz | 0.4746 | 0.4909 | 0.3931 | | extracted | bench loop, CI run (0.4437, 0.4597, 0.3609 with the schematic front end) |
+| Settling-run lock error (ppm) | -69.0 | -85.8 | -58.0 | 200 (lock row, withheld) | extracted, two-run arrangement | bench loop, CI run (−17.9, −11.3 and −38.8 with the schematic front end) |
+| Closed-loop lock on transistors (lock_ppm) | withheld | not run in CI | not run in CI | ≤ 200 | extracted | bench loop: the transistor cycles disagree with their twin |
+| Transistor cycles against their twin (ppm of charge) | +1032 | +1,398 | +555 | ≤ 100 (own tolerance) | extracted | tt: bench loop, CI run; slow and fast: `make loop-check` with the TSPC divider |
+| Model against settling run, step response (%) | 2.3 | 2.3 | 2.3 | ≤ 20 | model and extracted | bench loop, CI run |
+| Power at tt into 2 pF, logic excluded (mW) | 0.378 | | | ≤ 0.8 | extracted | bench loop, CI run |
+| Front end phase slope at 500 kHz (rad) | 0.6765 | 0.6801 | 0.6772 | ≥ 0.6 | extracted | signoff/frontend.toml, CI run |
+| Divider at ff, 1.71 V, 85 °C, res and cap low | div32_ok = 1 | | | 1 | schematic | bench crossing, CI run |
 | Logic bench failures | 0 | | | 0 | RTL around the model's plant | bench logic, CI run |
 | Stuck bitstream flagged (µs) | 143.5 | | | ≤ 256 | RTL around the model's plant | bench logic, CI run |
 | Code steps in holdover, runt pulses | 0, 0 | | | 0, 0 | RTL around the model's plant | bench logic, CI run |
 | Unknown outputs after reset | 0 | | | 0 | RTL in Icarus | bench logic, CI run |
-| Modulator offset (ppm per mV at the input pair) | −75.5 | −46.9 | +95.3 | 100 planned | schematic | `make modulator-offset` |
-| Density shift for 1.71 / 1.89 V at a fixed drive phase (ppm) | +293 / −225 | | | 50 planned, unmet | schematic | `make modulator-supply` |
-| Density shift for 0.2 pF on each virtual ground (ppm) | +424 | | | | schematic | `make modulator-supply` |
-| int1p − int1n at the chopper flips, mean and rms (mV) | +5.5 and 61 | | | | schematic | `make modulator-supply` |
-| Modulator gain Kµ (density per unit of relative frequency) | 2.11 | 2.01 | 2.46 | 1.7 planned | schematic | `python3 -m illorc.modulator kmu` |
-| Bits to recover after 320 saturated bits, without and after int_rst | 5, 0 | 10, 4 | 3, 0 | | schematic | `make modulator-recovery` |
+| Setup and hold slack of the routed logic at slow and fast, 5% derate (ns) | | 1.361, 0.262 | 9.233, 0.082 | ≥ 0 | routed logic | `make flow` (outside CI, 65 core-minutes) |
+| Routing and antenna violations of the routed logic | 0, 0 | | | 0, 0 | routed logic | `make flow`, as above |
+| Fastest band at code 1023 at ss, 1.71 V, −40 °C; slowest at code 0 at ff, 1.71 V, 85 °C (MHz) | 18.42; 14.45 | | | ≥ 18.17 and ≤ 14.7 planned | schematic | ring bench with the header's temperature and supply edited |
+| Modulator offset (ppm per mV at the input pair) | −75.5 | −46.9 | +95.3 | 100 planned | schematic, front end with wire estimates | `make modulator-offset` |
+| Density shift for 1.71 / 1.89 V at a fixed drive phase (ppm) | +293 / −225 | | | 50 planned, unmet | schematic, front end with wire estimates | `make modulator-supply` |
+| Density shift for 0.2 pF on each virtual ground (ppm) | +424 | | | | schematic, front end with wire estimates | `make modulator-supply` |
+| int1p − int1n at the chopper flips, mean and rms (mV) | +5.5 and 61 | | | | schematic, front end with wire estimates | `make modulator-supply` |
+| Bits to recover after 320 saturated bits, without and after int_rst | 5, 0 | 10, 4 | 3, 0 | | schematic, front end with wire estimates | `make modulator-recovery` |
 | Fine DAC DNL (LSB) | −0.04 to +0.04 | −0.12 to +0.04 | −0.03 to +0.04 | within ±0.5 | schematic | `make dco`; −0.34 at worst over five samples at tt |
 | Dithered DAC mean against static (LSB) | ≤ 0.009 | ≤ 0.009 | ≤ 0.009 | ≤ 0.25 | schematic | `make dco` |
 | Ring drift at a fixed band and code, −40 to 85 °C (%) | 2.12 | 4.26 | 1.71 | ±4 planned | schematic | `make dco` (before the starving-gate filters) |
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints with the reason and the best figure of each.
 
-The last CI run (`.ci/run` on a clean clone, 8 cores, an empty HOME) took 26 min of wall time and 89.5 core-minutes of CPU (user 5,224 s plus system 147 s) and ended SIGNOFF FAIL, because bench loop stopped at every corner on its own check that the settling run's step spans 40 codes (it spanned 39). The preset now starts 44 codes from lock. That run never reached the three transistor decks, which cost about 1,500 to 1,750 s of CPU each, so a complete CI run is estimated at about 55 min on 8 cores and 170 core-minutes, over the budget of 30 min and 150 core-minutes. No complete CI run of this state has passed yet (`signoff/pending`, ci_budget). On a 2-core machine that is about 85 min, inside CI's 120-minute limit.
+The last CI run (`.ci/run` on a clean clone, 8 cores, an empty HOME) took 72.9 minutes of wall time and 167 core-minutes of CPU (user 9,853 s plus system 165 s), over the budget of 30 minutes and 150 core-minutes (`signoff/pending`, ci_budget). On a 2-core machine that is at least 84 minutes. Its long pole is bench loop at tt, 3,482 s of CPU in one process (transistor deck 1,904 s, settling run 1,159 s, open-loop run 315 s); bench loop at slow and fast took 1,585 and 1,688 s, bench model 328, 328 and 366 s at the corners and about 210 s a sample. The front end's configuration ended SIGNOFF PASS. The models configuration ended SIGNOFF FAIL on one fault: the first version of the ring fault (band-4 groups of 6 units) made every band too fast at the fast corner, so bench model stopped with no figure instead of failing the row. The fault now uses 12 units, for which the slowest band at code 0 runs at 15.58 MHz at the fast corner (ring tuning deck on the patched copy), and a `signoff run signoff/illorc.toml --only faults` on it was stopped after 25 minutes, before its verdict, when its faulted bench model had printed 15.58 MHz at fast against the clean run's 14.33 MHz (doc/failures.rst, Ring fault without a figure). A complete CI run of this commit has not been made. Every other failure of that run stands in `signoff/pending`. The routed flow (65 to 73 core-minutes) runs outside CI with `make flow`.
 
 ![Ring tuning curves at tt](doc/img/tuning_tt.png)
 
-The tuning curves come from `benches/fit_tuning.sp` at tt (schematic), drawn by `plots/tuning.py`. The lock transient is the settling run of bench loop at tt, drawn by `plots/lock.py`, and the phase noise by source comes from the jitter estimate at tt, drawn by `plots/noise.py`.
+The tuning curves come from `benches/fit_tuning.sp` at tt (schematic), drawn by `plots/tuning.py`. The lock transient is the settling run of bench loop at tt, drawn by `plots/lock.py`, and the phase noise by source comes from the jitter estimate at tt, drawn by `plots/noise.py`. The spread spectrum is the model's 7th harmonic at tt (`plots/spread.py`), and the layout plot is drawn from the front end's GDS by `layout/plot.py`.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
 ![Phase noise by source at tt](doc/img/phase_noise_tt.png)
+
+![7th harmonic with the spread on and off at tt](doc/img/spread_tt.png)
+
+![Front end layout](doc/img/layout_frontend.png)
 
 ## Verification
 
