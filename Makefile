@@ -104,7 +104,7 @@ model-report:
 model-plots:
 	$(PYTHON) plots/model_cold_start.py tests/cases/plant_$(CORNER).json doc/img/model_$(CORNER).png
 
-# loop runs kept out of CI
+# runs kept out of CI: the routed flow, the crossings and the loop's own checks
 FLOW_SOURCES = rtl/*.sv flow/config.mk flow/constraint.sdc flow/run.sh
 
 flow:

@@ -585,8 +585,8 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
     """Ten reference cycles on transistors, the last two after a code step.
 
     The cycles before the step are judged against a settling twin, and the step
-    gives the sign of the correction. Both decks start from the same operating point and reset the modulator at the
-    same point of the drive period. The twin's oscillator runs at the frequencies
+    gives the sign of the correction. Both decks start from the same operating point
+    and reset the modulator at the same point of the drive period. The twin's oscillator runs at the frequencies
     that the transistor ring gave before and after the step, so the two differ only
     in the divider, retiming and ring. Returns whether they agree.
     """
@@ -640,7 +640,8 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
          f"{''.join(map(str, windows_tr))} against the twin's {''.join(map(str, windows_tw))}")
     note(f"transistors at code {code}: {f_lock_tr / 1e6:.5f} MHz against the fit's "
          f"{f_fit / 1e6:.5f} MHz, {f_step_tr / f_lock_tr - 1:+.4%} after the step to {code + step}")
-    note(f"int1 over the {LOCK_CYCLES} cycles before the step: {1e3 * steps_int[lock].sum():+.3f} mV on transistors, "
+    note(f"int1 over the {LOCK_CYCLES} cycles before the step: "
+         f"{1e3 * steps_int[lock].sum():+.3f} mV on transistors, "
          f"{1e3 * steps_tw[lock].sum():+.3f} mV in the twin, window step {1e3 * window:+.2f} mV, "
          f"difference {1e3 * difference:+.3f} mV ({charge_ppm:+.0f} ppm)")
     note("int1 steps on transistors " + " ".join(f"{1e3 * v:+.1f}" for v in steps_int))
