@@ -6,7 +6,8 @@ export TERM ?= xterm
 .PHONY: all loop model test pytest signoff logic synth plots bench closing modulator clean \
 	dco frontend modulator-offset modulator-supply modulator-recovery noise \
 	model-batch model-report model-plots plant loop-fault band-change loop-dither \
-	gds extract layout-plot frontend-slope loop-check crossings flow flow-figures
+	gds extract layout-plot frontend-slope loop-check crossings flow flow-figures \
+	loop-spread loop-open
 
 all: synth extract
 
@@ -115,7 +116,7 @@ flow:
 	mv build/flow/sources.next build/flow/sources.sha256
 	$(PYTHON) -m illorc.flow_report build/flow
 
-# The routed flow costs about 73 core-minutes, so CI reads the figures of a make flow run
+# The routed flow costs about 36 core-minutes, so CI reads the figures of a make flow run
 # outside it, and fails where there is none or where the sources have changed since.
 flow-figures:
 	@sha256sum --check --quiet build/flow/sources.sha256 > /dev/null 2>&1 || \
@@ -127,6 +128,12 @@ crossings: extract
 
 loop-check:
 	for c in tt slow fast; do $(PYTHON) -m illorc.loop check --corner $$c || exit 1; done
+
+loop-open:
+	for c in tt slow fast; do $(PYTHON) -m illorc.loop open --corner $$c || exit 1; done
+
+loop-spread:
+	$(PYTHON) -m illorc.loop spread --corner $(CORNER)
 
 loop-fault:
 	$(PYTHON) -m illorc.loop planted tests/faults/demod_delay.patch --corner tt

@@ -57,6 +57,10 @@ xckinv ck16 0 0 vdd vdd cknot sky130_fd_sc_hd__inv_1
 .ic v(xring.n1)=0 v(xring.n2)=1.8
 
 .options method=trap trtol=1 bypass=1
+
+* only ck16 is saved, because every point's transient stays in memory as its own plot
+* and keeping every node cost about a tenth of the run's cpu
+.save v(ck16)
 .control
 * point list
 let tguess = 40n

@@ -20,21 +20,23 @@ xdm_buf dm_src vss vss vdd vdd demod_pre sky130_fd_sc_hd__buf_2
 
 xdut ck16 d32 demod_pre drive_p drive_n demod demod_n vdd_pg vss phasegen
 
-* wien bridge arms, with the res_high_po end at each drive pin (half of 42 fF poly to substrate)
-r_sp drive_p mid_p 64k
-c_sp mid_p out_p 5p
-r_gp out_p vss 64k
-c_gp out_p vss 5p
-c_wp drive_p vss 21f
-r_sn drive_n mid_n 64k
-c_sn mid_n out_n 5p
-r_gn out_n vss 64k
-c_gn out_n vss 5p
-c_wn drive_n vss 21f
+* front end as the load, its virtual grounds and ota outputs held at common mode
+vcm cm 0 {0.5*vdd}
+vsense_p drive_p bridge_p 0
+vsense_n drive_n bridge_n 0
+xfe bridge_p bridge_n demod demod_n vg_p vg_n ota_p ota_n int1p int1n vdd vss frontend
+* The extraction puts 0.4 to 1.9 fF between these four nodes, so they are held through 10 ohm
+* rather than by sources, which would close loops of sources and capacitors and stall the step.
+rvg_p vg_p cm 10
+rvg_n vg_n cm 10
+rota_p ota_p cm 10
+rota_n ota_n cm 10
+rint_p int1p cm 1g
+rint_n int1n cm 1g
 
-* front end chopper and modulator sampling gates, as their switching charge gives at tt
-c_dm demod vss 42f
-c_dmn demod_n vss 40f
+* modulator sampling switches, estimated
+cw_demod demod vss 20f
+cw_demod_n demod_n vss 20f
 
 * start both slaves in the state that d32 low gives, to avoid a metastable operating point
 .ic v(xdut.s_dr)={vdd} v(xdut.s_dm)={vdd}
@@ -89,15 +91,18 @@ if fit = 1
   let fit_demod_edge_fall_ps = dm_fall*1e12
   print fit_drive_rise_ps fit_drive_fall_ps fit_demod_edge_rise_ps fit_demod_edge_fall_ps
 
-  * output resistance 5 ns after each drive edge, from the current into the arm
+  * output resistance 5 to 6 ns after each drive edge, from the current into the bridge
+  * The window averages out the step-to-step ripple that trap leaves on i(vsense).
   let t_hi = t_dp_r + 5n
   let t_lo = t_dp_f + 5n
-  meas tran v_hi find v(drive_p) at=$&t_hi
-  meas tran m_hi find v(mid_p) at=$&t_hi
-  meas tran v_lo find v(drive_p) at=$&t_lo
-  meas tran m_lo find v(mid_p) at=$&t_lo
-  let fit_rout_high_ohm = (vsup - v_hi)/((v_hi - m_hi)/64k)
-  let fit_rout_low_ohm = -v_lo/((v_lo - m_lo)/64k)
+  let t_hi_end = t_hi + 1n
+  let t_lo_end = t_lo + 1n
+  meas tran v_hi avg v(drive_p) from=$&t_hi to=$&t_hi_end
+  meas tran i_hi avg i(vsense_p) from=$&t_hi to=$&t_hi_end
+  meas tran v_lo avg v(drive_p) from=$&t_lo to=$&t_lo_end
+  meas tran i_lo avg i(vsense_p) from=$&t_lo to=$&t_lo_end
+  let fit_rout_high_ohm = (vsup - v_hi)/i_hi
+  let fit_rout_low_ohm = -v_lo/i_lo
   print fit_rout_high_ohm fit_rout_low_ohm
 else
 set smax = -1e9
@@ -178,21 +183,23 @@ meas tran t_hi_edge when v(drive_p)=$&vh rise=3
 meas tran t_lo_edge when v(drive_p)=$&vh fall=3
 let t_hi = t_hi_edge + 5n
 let t_lo = t_lo_edge + 5n
-meas tran v_hi find v(drive_p) at=$&t_hi
-meas tran m_hi find v(mid_p) at=$&t_hi
-let i_hi = (v_hi - m_hi)/64k
-meas tran v_lo find v(drive_p) at=$&t_lo
-meas tran m_lo find v(mid_p) at=$&t_lo
-let i_lo = (v_lo - m_lo)/64k
+
+* This run takes 1 ns steps, so the means run over 5 to 25 ns to average the trap ripple.
+let t_hi_end = t_hi + 20n
+let t_lo_end = t_lo + 20n
+meas tran v_hi avg v(drive_p) from=$&t_hi to=$&t_hi_end
+meas tran i_hi avg i(vsense_p) from=$&t_hi to=$&t_hi_end
+meas tran v_lo avg v(drive_p) from=$&t_lo to=$&t_lo_end
+meas tran i_lo avg i(vsense_p) from=$&t_lo to=$&t_lo_end
 let drive_rout_high_ohm = (vsup - v_hi)/i_hi
 let drive_rout_low_ohm = -v_lo/i_lo
 print drive_rout_high_ohm drive_rout_low_ohm
 meas tran t0 when v(drive_p)=$&vh rise=2
 let t1 = t0 + 32/16e6
 meas tran i_pg avg i(vdd_pg) from=$&t0 to=$&t1
-let i_p = (v(drive_p) - v(mid_p))/64e3
-let i_n = (v(drive_n) - v(mid_n))/64e3
-let i_arm = (i_p + abs(i_p) + i_n + abs(i_n))/2
+* Each arm's current counts while its pin is high instead of being rectified, because trap
+* leaves a step-to-step ripple on i(vsense) that rectifying would add up.
+let i_arm = i(vsense_p)*(v(drive_p) gt vh) + i(vsense_n)*(v(drive_n) gt vh)
 let q_arm = integ(i_arm)
 meas tran q0 find q_arm at=$&t0
 meas tran q1 find q_arm at=$&t1
@@ -200,7 +207,7 @@ let phasegen_power_uw = -i_pg*vsup*1e6
 let phasegen_bridge_uw = (q1-q0)/(t1-t0)*vsup*1e6
 let phasegen_core_uw = phasegen_power_uw - phasegen_bridge_uw
 print phasegen_power_uw phasegen_bridge_uw phasegen_core_uw
-wrdata phasegen_tt.txt v(ck16) v(d32) v(demod_pre) v(drive_p) v(drive_n) v(demod) v(demod_n) v(out_p) v(out_n)
+wrdata phasegen_tt.txt v(ck16) v(d32) v(demod_pre) v(drive_p) v(drive_n) v(demod) v(demod_n) i(vsense_p) i(vsense_n)
 end
 rusage all
 .endc

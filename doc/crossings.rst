@@ -70,7 +70,7 @@ non-zero, as it does for any miss.
      - benches/div32.sp at 16, 30, 12 and 32 MHz
      - the header
    * - phasegen
-     - benches/phasegen.sp with ``fit=1`` (one transient)
+     - benches/phasegen.sp with ``fit=1`` (one transient), loaded by the extracted front end
      - the header. The deck's other branch sets its own temperature and supply and is not run
    * - frontend
      - benches/frontend.sp (ac and one transient)
@@ -135,7 +135,7 @@ Each block is judged against its own design bounds.
 Results
 -------
 
-All figures come from one run of ``python3 -m illorc.crossings`` with the TSPC divider, on the schematic with the cw wire estimates, except the front end, which is
+All figures except the phasegen rows come from one run of ``python3 -m illorc.crossings`` with the TSPC divider, on the schematic with the cw wire estimates, except the front end, which is
 its extraction (``build/extracted/frontend.spice``, md5 693336db0495f9ac467864b707c27419).
 The tt column is the phasegen reference run at the locked tt corner. The 37 runs took
 1,607 s of CPU, one ngspice process at a time (user 1,591 s and system 17 s for the whole
@@ -174,14 +174,14 @@ command, 27 min of wall time).
    div32, ``div32_power_uw``, "", , 1.201, 63.27, 1.621, 1.621
    div32, verdict, "", , pass, miss, pass, pass
    div32, CPU (s), "", , 66.1, 102.7, 83.5, 85.9
-   phasegen, ``phasegen_skew_ps``, "", -3.1, -5.9, -5, -3.1, -3.1
-   phasegen, ``phasegen_skew_fall_ps``, "", -5, -3, -3, -5, -5
-   phasegen, ``phasegen_delay_ps``, "", 307.4, 412.9, 293, 307.4, 307.4
-   phasegen, ``phasegen_rout_high_ohm``, "", 85.87, 93.65, 77.58, 85.87, 85.87
-   phasegen, ``phasegen_rout_low_ohm``, "", 46.89, 41.62, 57.1, 46.89, 46.89
-   phasegen, ``phasegen_skew_shift_ps``, "≤ 50", , 2.8, 2, 0, 0
+   phasegen, ``phasegen_skew_ps``, "", -38, -40.1, -45.4, -37.8, -38.2
+   phasegen, ``phasegen_skew_fall_ps``, "", -42, -38, -37, -42, -43
+   phasegen, ``phasegen_delay_ps``, "", 303.4, 407.2, 285.4, 303.6, 303.2
+   phasegen, ``phasegen_rout_high_ohm``, "", 81.18, 93, 78.88, 81.18, 81.2
+   phasegen, ``phasegen_rout_low_ohm``, "", 47.16, 43.47, 58.24, 47.16, 47.17
+   phasegen, ``phasegen_skew_shift_ps``, "≤ 50", , 4, 7.4, 0.2, 1
    phasegen, verdict, "", , pass, pass, pass, pass
-   phasegen, CPU (s), "", 20.7, 22.7, 23.5, 21.7, 18.2
+   phasegen, CPU (s), "", 45.9, 43.6, 55.6, 54.9, 47.2
    frontend, ``frontend_f0_khz``, "", , 392.3, 611.7, 378.4, 636.8
    frontend, ``frontend_slope_rad``, "≥ 0.6", , 0.6765, 0.6753, 0.677, 0.6757
    frontend, ``frontend_phase_deg``, "", , -9.384, 7.793, -10.79, 9.353
@@ -214,11 +214,19 @@ The bias, the DAC, phasegen, the front end, the modulator, the sensor and the ou
 meet their bounds at every crossing. The front end's slope stays at 0.675 to 0.677 rad while
 its f0 moves from 378 to 637 kHz, and the modulator's density stays between 0.375 and 0.521
 at the phase_sel that the front end's phase gives (8 at res and cap high, 6 at low). The
-phasegen bench loads the drive with plain resistors and capacitors, and outbuf has no
-passives, so the two tt crossings give the same figures for them. The phasegen bench loads
-demod with 42 fF rather than the 0.4 pF of the widened front-end choppers (phasegen_load in
-``signoff/pending``), so its skews hold for the bench's load. The divider bench stops at
-32 MHz, while band 0 at code 1023 reaches 36.6 and 37.0 MHz at hot_fast_low and tt_rc_low.
+output buffer has no passives, so the two tt crossings give the same figures for it. The
+divider bench stops at 32 MHz, while band 0 at code 1023 reaches 36.6 and 37.0 MHz at
+hot_fast_low and tt_rc_low.
+
+The phasegen rows come from a later run of ``python3 -m illorc.crossings --only phasegen``
+(five runs, 247 s of CPU), after the bench's load became the extracted front end itself,
+with 20 fF on each demodulation line for the modulator's sampling switches. The chopper gates
+put about 0.4 pF on each demodulation line, so demod now crosses half supply after the
+drive. The skew at tt is −38.0 ps on rising edges and −42 ps on falling edges, where the
+42 and 40 fF that the bench used before gave −3.1 and −5 ps. The largest shift from tt is
+7.4 ps (hot_fast_low), against 2.8 ps (cold_slow) with the old load, so the 50 ps bound still
+holds. The drive now sees the kit's resistors and capacitors, so tt_rc_high and tt_rc_low no
+longer give identical phasegen figures, although they differ by at most 1 ps.
 
 Divider at ff, 1.71 V, 85 °C
 ----------------------------

@@ -1511,6 +1511,73 @@ Attempts, each on a short copy of a deck from the runs named, schematic at tt:
 
 Fix: the deck of ten cycles stays, with chgtol=2e-15. Because the charge check is unmet at every corner, bench loop runs the transistor deck at tt alone in CI, where it also gives the power row, and ``make loop-check`` runs it at every corner outside CI. The row ci_budget stays in ``signoff/pending`` with the figures of the last CI run.
 
+The CI run with that arrangement and the drawn front end still took 72.9 minutes and 167 core-minutes. Bench loop at tt alone was 3,482 s of CPU in one process (transistor deck 1,904 s, settling run 1,159 s at 2.6 ms a step, open-loop run 315 s), and bench loop at slow and fast about 1,600 s each. Further attempts, on the settling deck of that run (extracted front end, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Result
+   * - Divider delay of 1 ps or 10 ns instead of 254 ps, and trtol=15
+     - the open-loop deck cut to 40 µs
+     - 6,293 steps in every case. The steps come in clusters of 30 to 40 after each analog edge (drive, demodulation, cmp_ck, bit_wb), about 315 a drive period, and the digital events between them cost none. Not used.
+   * - KLU, run side by side with the same deck without it
+     - the open-loop deck cut to 100 µs
+     - 15,668 steps and 37.1 s against 15,642 steps and 37.4 s, int1 at the cmp_ck edges within 0.4 mV. Not used.
+   * - Settling run of 34 updates instead of 44
+     - bench loop at tt (run loop8)
+     - settling lock −148 ppm against −69 ppm. With a 361 Hz bandwidth the loop's time constant is about 7 updates, so 33 updates leave e^−4.8 of the 44-code step, about 0.36 LSB or 80 ppm. Reverted.
+
+Fix: bench loop runs no ten-cycle deck in CI while its check is unmet, and leaves it to ``make loop-check`` at every corner, so lock_ppm stays withheld as before. A deck of two cycles on transistors in lock gives the power row and the ck16 count at tt (647 s in run loop8). It and the open-loop run start beside the settling run in their own ngspice processes. The settling run therefore starts from the target density that the open-loop run gave in the last CI run, and is run again from the new density when the open-loop run moves by more than 0.0003 (about 170 ppm, where a 10% error in the modulator gain costs 17 ppm).
+
+Clock path fitted under a light load
+------------------------------------
+
+What failed: bench loop's settling run takes its drive and demodulation delays, edges and drive resistance from ``benches/phasegen.sp`` with fit=1, and that bench loaded demod and demod_n with 42 and 40 fF and the drive pins with an RC model of the bridge arms. The front end's chopper gates put about 0.4 pF on each demodulation line. The fit of bench model (``benches/fit_phasegen.sp``) had the front end as its load, bench loop's did not.
+
+Fix: the phasegen bench is loaded by the front end itself (its extraction), with its virtual grounds and OTA outputs held at common mode and 20 fF for the modulator's sampling switches on each demodulation line. Two problems on the way, both shown by the fit run at tt:
+
+- Sources on the four held nodes, with the extraction's 0.4 to 1.9 fF between them, stopped the run at 1.7 µs with "Timestep too small". They are held through 10 Ω each.
+- Trap leaves about ±54 µA of step-to-step ripple on the drive current, so a single-point reading gave a drive resistance of −86.6 Ω. The resistance is now a mean over 5 to 6 ns after each edge.
+
+Under the real load demod crosses half supply 31 ps later at tt (341 against 310 ps after ck16), and the drive-to-demodulation skew is −38 ps instead of −3.1 ps (−43 and −36 ps at slow and fast). The drive resistance moved from 86 / 47 to 81 / 47 Ω. In bench loop at tt (run loop9, extracted front end) the open-loop density moved from 0.4746 to 0.4744 and the settling lock from −69 to −35 ppm. The fit costs 36 to 54 s of CPU instead of 18 to 19 s. The crossings of phasegen still hold their bound (doc/crossings.rst).
+
+Cost of the tuning points
+-------------------------
+
+What failed: bench model's budget of 300 s of CPU a run (model_cpu). Its largest part is the range sweep of ``benches/fit_tuning.sp``, 64 points at about 2 s each although a point runs three periods at 40 steps a period.
+
+Cause: the step is set by the truncation error at trtol=1, not by the step limit, so a point takes about 444 time points (31% of them rejected) and 1,770 Newton iterations, of which the operating point is 1.6% at tt. At fast the direct operating point fails at every point and gmin stepping takes 17% of the iterations. The deck also kept every node of every point in memory.
+
+Attempts, each on all 64 range points at tt unless named (schematic, runs in the t9 folder, CPU on a loaded machine, which moved repeats of one deck by up to 30%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU (s)
+     - Largest move of a point
+   * - none
+     - 85 to 98, mean 91
+     -
+   * - ``.save v(ck16)``
+     - 56 to 84, mean 71
+     - none, at tt, at fast and at the 17 fine points of tt
+   * - KLU
+     - 73
+     - 0.062%
+   * - KLU and a ``.nodeset`` of eight bias and DAC nodes
+     - 74 at tt, 95 at fast against 107
+     - 0.048%
+   * - ck16 preset to rise first, 2.5 periods
+     - 170 (127 transients, the drift check rejected the first period)
+     - 0.083%
+
+Any change to the step sequence (solver, operating point, first guess, stop time) moves some points by 0.04 to 0.08%, which is the deck's own scatter, so only the ``.save`` was taken. Bench model stays over its budget (signoff/pending, model_cpu).
+
+Found on the way: against a reference with the step limit at a tenth and six periods (bands 0 to 15 at code 0, tt), the deck reads 0.163% low on average (0.126 to 0.194%), 0.12% from the step and 0.04% from the start-up left in the measured periods. The range rows keep margins of over 2% (slowest band at code 0 at fast 14.33 MHz against 14.7 MHz), so the bias is recorded and not corrected.
+
 Front end layout
 ----------------
 

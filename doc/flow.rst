@@ -35,6 +35,9 @@ Settings
    * - CORE_UTILIZATION, PLACE_DENSITY
      - 40 %, 0.60
      - the utilisation of the platform's sample design and the platform's own density
+   * - CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT
+     - 1 site each
+     - no abutting cells, so pin access checks no pairs (about 130 s instead of 500 s of CPU each time it runs) and met1 has room beside every pin
    * - HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN
      - 0.10 ns each
      - repair aims past zero on estimated parasitics, so the routed slack stays positive after extraction
@@ -89,11 +92,10 @@ Figures
 -------
 
 Every slack is OpenSTA's worst after the 5 % derate, on the routed layout with
-OpenRCX parasitics (extracted layout), from ``make flow`` on a clean clone of the
-present sources (11,730 cells after synthesis, 111,408 µm²). The cell counts, die and
-repair figures of the second table come from the run before the decimator and the
-spread generator came to share ``sinc3`` (11,633 cells), whose slacks were 1.326 and
-9.290 ns for setup and 0.231 and 0.110 ns for hold.
+OpenRCX parasitics (extracted layout). The figures come from a flow run of the present
+sources and settings (``flow/run.sh``'s make line with this configuration, work home outside
+the tree, 2026-12-21). The run before cell padding gave 1.361 and 9.233 ns for setup and
+0.262 and 0.082 ns for hold.
 
 .. list-table::
    :header-rows: 1
@@ -103,13 +105,13 @@ spread generator came to share ``sinc3`` (11,633 cells), whose slacks were 1.326
      - slow
      - fast
    * - Worst setup slack (ns)
-     - 1.361
-     - 9.233
+     - 1.279
+     - 9.274
    * - Worst hold slack (ns)
-     - 0.262
-     - 0.082
+     - 0.292
+     - 0.123
    * - Highest ck16 for the worst setup path (MHz)
-     - 38.6
+     - 38.5
      -
 
 .. list-table::
@@ -119,25 +121,25 @@ spread generator came to share ``sinc3`` (11,633 cells), whose slacks were 1.326
    * - Figure
      - Value
    * - Cells after synthesis
-     - 11,633 (110,705 µm²)
+     - 11,730 (111,408 µm²)
    * - Cells placed, taps and antenna diodes included, fill excluded
-     - 15,680 (123,635 µm²)
+     - 15,976 (126,041 µm²)
    * - Registers
      - 1,780
    * - Die
-     - 528 × 528 µm (core 274,343 µm²)
+     - 529.75 × 529.75 µm (core 276,738 µm²)
    * - Utilisation
      - 45 %
    * - Clock tree (buffers and inverters)
-     - 259 and 101
+     - 260 and 135
    * - Hold and timing-repair buffers
-     - 563
+     - 712
    * - Routing violations after detailed routing
      - 0
-   * - Antenna violations (12 diodes inserted)
+   * - Antenna violations (14 diodes inserted)
      - 0
 
-The worst setup path runs inside the spread generator (``spread_0.integ3`` to
+In the run before cell padding the worst setup path ran inside the spread generator (``spread_0.integ3`` to
 ``spread_0.offset``), followed by paths of lock_detect and trim within 0.1 ns of
 it. The worst hold check is the removal of the synchronised reset at fast. The
 ring bench gives 37.0 MHz for band 0 at code 1023 at fast, 0.8 % above the
@@ -146,19 +148,23 @@ clock's 36.71 MHz. That costs about 0.2 ns, well inside the setup slack.
 Cost
 ----
 
-The last run (``make flow`` on a clean clone) took 3,880 s of user and 48 s of system CPU
-in its steps' own logs (65 core-minutes) and 49 minutes of wall time beside a CI run. An
-earlier run from an empty ``build/flow`` took 4,310 s of user and 60 s of system CPU
-(73 core-minutes) and 39 min 55 s of wall time at NUM_CORES = 2, on a shared
-machine with a load of about 14 on 8 cores. Detailed routing took 3,339 s of
-CPU, global routing with its repair 641 s (pin access alone about 480 s), and
-placement 207 s. The router needs six passes to clear about 6,000 first-pass
-violations (mostly met1 shorts), and five more after the antenna repair, which
-inserts its diodes after routing and routes again. A trial at PLACE_DENSITY
-0.50, stopped after the first pass, still left 5,665 violations. The driver
-reruns the final report every time (about 55 s of CPU), so that its slacks
-always come from the layout in ``build/flow``. The flow alone takes about half
-of CI's budget of 150 core-minutes, so it runs outside CI. ``make flow`` records a digest
+The run above took 2,131 s of user and 56 s of system CPU (36 core-minutes) and 20 min
+50 s of wall time at NUM_CORES = 2, beside other jobs. Detailed routing took 1,642 s,
+global routing with its repair 233 s and placement 149 s. Pin access runs three times
+(before global routing, at the start of detailed routing and after the antenna repair),
+about 130 s each with cell padding against about 500 s without it. The router needs six
+passes to clear about 4,600 first-pass violations and five more after the antenna repair.
+Without padding the flow took 65 to 73 core-minutes (6,041 first-pass violations, mostly
+met1 shorts). Three more settings were tried, each a full run: a core utilisation of 35 %
+(34 core-minutes), an empty FASTROUTE_TCL with ROUTING_LAYER_ADJUSTMENT 0.5 (33
+core-minutes, but it drops the platform's rule that keeps clocks on met3 to met5), and
+both with PLACE_DENSITY 0.52 (42 core-minutes). None reached 20 core-minutes, which the
+router's three rip-up passes alone come close to. The driver reruns the final report
+every time (about 50 s of CPU), so that its slacks always come from the layout in
+``build/flow``.
+
+The flow alone would take about a quarter of CI's budget of 150 core-minutes, which bench
+loop and bench model already fill, so it runs outside CI. ``make flow`` records a digest
 of its sources in ``build/flow/sources.sha256``, and bench flow in CI runs ``make
 flow-figures``, which reads the reports only when that digest matches the present sources.
 A clean clone has none, so the four flow rows stand in ``signoff/pending`` with the figures

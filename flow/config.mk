@@ -18,6 +18,11 @@ export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
+# One site between cells cuts pin access fourfold, because it leaves no abutting pairs to
+# check, and gives met1 room beside every pin, where the router's first pass left its shorts.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # timing repair
 export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.10

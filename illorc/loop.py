@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from . import measure, spice
@@ -37,6 +39,12 @@ OPEN_UPDATES = 12
 OPEN_AVERAGED = 9
 SETTLE_UPDATES = 44
 LOCK_UPDATES = 4
+# The settling run starts beside the open-loop run from the density that the open-loop run
+# gave last (make loop-open, extracted front end), and is run again from the
+# new density if the two differ by more than DENSITY_SLACK (about 170 ppm, where a 10% error
+# in KMU costs 17 ppm).
+EXPECTED_DENSITY = {"tt": 0.4744, "slow": 0.4908, "fast": 0.3929}
+DENSITY_SLACK = 0.0003
 
 # ten transistor reference cycles, the last two after a code step that shows the sign;
 # the cycles before the step are judged against a settling twin
@@ -45,11 +53,22 @@ STEP_CYCLES = 2
 LOCK_CYCLES = REFERENCE_CYCLES - STEP_CYCLES
 STEP_CODES = 320
 CHARGE_TOLERANCE_PPM = 100
-# Each transistor deck costs about 2,000 s of CPU, and CI must stay inside 120 minutes on
-# two cores. While the charge check is unmet at every corner (signoff/pending,
-# loop_transistor_agreement), bench loop runs the deck at tt alone, where it also gives
-# the power row.
-CHECK_CORNERS = ("tt",)
+# The ten-cycle deck costs about 2,000 s of CPU a corner, and its charge check is unmet at
+# every corner (signoff/pending, loop_transistor_agreement), so bench loop leaves it to make
+# loop-check and withholds lock_ppm. A corner listed here runs it again and prints lock_ppm
+# when it agrees.
+CHECK_CORNERS = ()
+
+# two transistor cycles in lock for the power row and the count, beside the settling run
+POWER_CYCLES = 2
+POWER_CORNERS = ("tt",)
+
+# spread run: the preset target carries the offset that the logic adds outside manual mode
+SPREAD_EN = 0b100000
+SPREAD_OFFSET = 279
+SPREAD_UPDATES = 12
+SPREAD_MEASURED = 8
+SPREAD_PERIOD = 16 * DRIVE
 BRIDGE_INNER = ["ns_p", "ns_n", "mid_p", "mid_n"]
 SETTLE_NETS = ["drive_p", "drive_n", "demod", "demod_n", "vg_p", "vg_n", "ota_p", "ota_n",
                "int1p", "int1n", "istarve", "idac", "ipdsm", "itsense", "bias_en", "cmp_ck",
@@ -221,7 +240,7 @@ def compile_logic(folder):
 
 
 def write_presets(folder, band, code, phase_sel, target, k_i, step_after=0, step_code=0,
-                  step_band=None):
+                  step_band=None, control=CONTROL):
     """Register presets for the logic wrapper, and an optional step.
 
     An open-loop run passes k_i = 0, which holds the code where it was preset.
@@ -230,7 +249,7 @@ def write_presets(folder, band, code, phase_sel, target, k_i, step_after=0, step
     """
     value, address = (step_code, 2) if step_band is None else (step_band, 1)
     (folder / "preset.txt").write_text(
-        f"{band}\n{int(round(code))}\n{phase_sel}\n{target}\n{k_i}\n{CONTROL}\n"
+        f"{band}\n{int(round(code))}\n{phase_sel}\n{target}\n{k_i}\n{control}\n"
         f"{step_after}\n{int(value)}\n{address}\n")
 
 
@@ -477,12 +496,15 @@ def step_mismatch(params, k_i, target, code_start, band, phase_sel, codes):
 
 # bench loop
 
-def loop(settle_only=False, dither=True, mid_step=False, check_only=False):
+def loop(settle_only=False, dither=True, mid_step=False, check_only=False, spread=False,
+         open_only=False):
     """Bench loop at the corner; the options serve runs kept out of CI.
 
     dither=False runs the settling run with the oscillator deaf to the dither cell,
     mid_step=True scales the oscillator fit so that 16 MHz falls in the middle of a
-    code step, and check_only=True runs the transistor check without the settling run.
+    code step, check_only=True runs the transistor check without the settling run, and
+    spread=True runs the loop in lock with the spread on instead of the settling run, and
+    open_only=True stops after the open-loop run, whose density EXPECTED_DENSITY records.
     """
     name, vdd, temp = spice.corner_settings()
     cpu = {}
@@ -513,43 +535,56 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False):
 
     start, cpu["operating_point"] = operating_point(band, code_lock, "loop_op")
 
-    # target density at exactly 16 MHz, loop held
-    phase_sel = PHASE_SEL[name]
-    t_open = OPEN_UPDATES * UPDATE + 5e-6
-    for _ in range(4):
-        presets = dict(band=band, code=round(code_lock), phase_sel=phase_sel,
-                       target=SINC_FULL // 2, k_i=0)
-        folder, path = settle_deck("loop_open", clock, ([0, 1023], [F_OUT, F_OUT]), start,
-                                   presets, t_open, vdd)
-        _, _, seconds = simulate(path, folder)
-        cpu["open_loop"] = cpu.get("open_loop", 0.0) + seconds
-        dens, drift = open_density(read_trace(folder))
-        note(f"open loop at 16 MHz, phase_sel {phase_sel}: density {dens:.4f}, "
-             f"drift over the last {OPEN_AVERAGED} counts {drift:+.5f}, cpu {seconds:.0f} s")
-        if 0.3 <= dens <= 0.7:
-            break
-        # a later window pair lowers the density
-        phase_sel += 1 if dens > 0.7 else -1
-    else:
-        raise spice.SimulationError("no phase_sel puts the 16 MHz density inside 0.3 to 0.7")
+    # The power deck needs no loop target, because two cycles never reach an update.
+    power_job = None
+    if name in POWER_CORNERS and name not in CHECK_CORNERS and not (
+            settle_only or check_only or spread or open_only):
+        pool = ThreadPoolExecutor(max_workers=1)
+        power_job = pool.submit(power_cycles, osc, start, PHASE_SEL[name], vdd)
+        pool.shutdown(wait=False)
+
+    # target density at exactly 16 MHz, loop held, beside the settling run where it can be
+    preset_step = dict(band=band, code=osc["code_preset"], k_i=k_i)
+    settle_job = None
+    if not (check_only or spread or open_only):
+        phase_sel = PHASE_SEL[name]
+        target = int(round(EXPECTED_DENSITY[name] * SINC_FULL))
+        pool = ThreadPoolExecutor(max_workers=1)
+        settle_job = pool.submit(settle_run, clock, dco, start, vdd, dither,
+                                 dict(preset_step, phase_sel=phase_sel, target=target))
+        pool.shutdown(wait=False)
+    dens, drift, phase_sel, cpu["open_loop"] = open_loop(name, clock, band, code_lock, start, vdd)
     target = int(round(dens * SINC_FULL))
     f_target = F_OUT * (1 + (target / SINC_FULL - dens) / KMU)
     say("loop_phase_sel", phase_sel)
-    say("loop_target_density", target / SINC_FULL)
+    say("loop_open_density", dens)
     say("loop_open_drift_ppm", 1e6 * drift / KMU)
 
+    if open_only:
+        report_cpu(cpu)
+        return
     if check_only:
         agree = reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu)
         say("loop_check_agrees", int(agree))
         return
+    if spread:
+        spread_run(osc, clock, start, phase_sel, target, k_i, vdd, f_target, cpu)
+        report_cpu(cpu)
+        return
 
     # settling run from the preset, PRESET_STEP codes slow
-    presets = dict(band=band, code=osc["code_preset"], phase_sel=phase_sel, target=target, k_i=k_i)
-    folder, path = settle_deck("loop_settle", clock, dco, start, presets,
-                               SETTLE_UPDATES * UPDATE + 5e-6, vdd, dither=dither)
-    figures, _, cpu["settle"] = simulate(path, folder)
-    trace = read_trace(folder)
-    wave = measure.read_wrdata(folder / "settle.dat")
+    settle = settle_job.result()
+    ran = settle["presets"]
+    if ran["phase_sel"] != phase_sel or abs(ran["target"] / SINC_FULL - dens) > DENSITY_SLACK:
+        note(f"the settling run's target density {ran['target'] / SINC_FULL:.4f} at phase_sel "
+             f"{ran['phase_sel']} is off the open loop's, so it runs again")
+        cpu["settle_first"] = settle["cpu"]
+        settle = settle_run(clock, dco, start, vdd, dither,
+                            dict(preset_step, phase_sel=phase_sel, target=target))
+    target = settle["presets"]["target"]
+    f_target = F_OUT * (1 + (target / SINC_FULL - dens) / KMU)
+    say("loop_target_density", target / SINC_FULL)
+    figures, trace, wave, cpu["settle"] = (settle[k] for k in ("figures", "trace", "wave", "cpu"))
     f_settled = settled(wave, trace, vdd)
     lock_ppm = measure.lock_error_ppm(f_settled, f_target)
     codes_seen = trace[:, 3].astype(int)
@@ -567,11 +602,15 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False):
         return
 
     model_agreement(settle_state, cpu)
+    if power_job is not None:
+        power, counts, cpu["power_deck"] = power_job.result()
+        note(f"power deck: counts {counts}, {power * 1e3:.3f} mW")
+        say("loop_count_errors", int(np.sum(np.asarray(counts) != 32)))
+        say("power_mw", power * 1e3)
     if name not in CHECK_CORNERS:
         report_cpu(cpu)
-        note(f"transistor cycles not run at {name}: they run at {', '.join(CHECK_CORNERS)} while "
-             f"their charge check is unmet, and make loop-check runs them at every corner, so "
-             f"lock_ppm is not printed here")
+        note(f"the ten transistor cycles are not run here while their charge check is unmet "
+             f"(make loop-check runs them at every corner), so lock_ppm is not printed")
         return
     agree = reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu)
     say("loop_check_agrees", int(agree))
@@ -665,6 +704,120 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
     return (count_errors == 0 and abs(ones_tr - ones_tw) <= 2
             and abs(charge_ppm) <= CHARGE_TOLERANCE_PPM and right_sign
             and 0.5 <= shift_tr / shift_tw <= 2)
+
+
+def open_loop(name, clock, band, code_lock, start, vdd):
+    """Density at exactly 16 MHz with the loop held, and the phase_sel that puts it
+    inside 0.3 to 0.7. Returns the density, its drift, phase_sel and the CPU seconds."""
+    phase_sel = PHASE_SEL[name]
+    t_open = OPEN_UPDATES * UPDATE + 5e-6
+    cpu = 0.0
+    for _ in range(4):
+        presets = dict(band=band, code=round(code_lock), phase_sel=phase_sel,
+                       target=SINC_FULL // 2, k_i=0)
+        folder, path = settle_deck("loop_open", clock, ([0, 1023], [F_OUT, F_OUT]), start,
+                                   presets, t_open, vdd)
+        _, _, seconds = simulate(path, folder)
+        cpu += seconds
+        dens, drift = open_density(read_trace(folder))
+        note(f"open loop at 16 MHz, phase_sel {phase_sel}: density {dens:.4f}, "
+             f"drift over the last {OPEN_AVERAGED} counts {drift:+.5f}, cpu {seconds:.0f} s")
+        if 0.3 <= dens <= 0.7:
+            return dens, drift, phase_sel, cpu
+        # a later window pair lowers the density
+        phase_sel += 1 if dens > 0.7 else -1
+    raise spice.SimulationError("no phase_sel puts the 16 MHz density inside 0.3 to 0.7")
+
+
+def settle_run(clock, dco, start, vdd, dither, presets):
+    """The settling run from the preset, SETTLE_UPDATES long."""
+    folder, path = settle_deck("loop_settle", clock, dco, start, presets,
+                               SETTLE_UPDATES * UPDATE + 5e-6, vdd, dither=dither)
+    figures, _, seconds = simulate(path, folder)
+    return dict(presets=presets, figures=figures, trace=read_trace(folder), cpu=seconds,
+                wave=measure.read_wrdata(folder / "settle.dat"))
+
+
+def power_cycles(osc, start, phase_sel, vdd):
+    """Supply power and ck16 counts of POWER_CYCLES drive periods on transistors, in lock.
+
+    Returns the power in W, the counts and the CPU seconds.
+    """
+    presets = dict(band=osc["band"], code=int(round(osc["code_lock"])), phase_sel=phase_sel,
+                   target=SINC_FULL // 2, k_i=0)
+    # the counted cycles start about 4.7 us in at tt, so 1.5 periods more cover a late reset
+    t_stop = 2.5e-6 + (POWER_CYCLES + 1.5) * DRIVE
+    folder, path = transistor_deck("loop_power", presets, start, t_stop, vdd)
+    _, _, seconds = simulate(path, folder)
+    wave = measure.read_wrdata(folder / "loop.dat")
+    t = wave["time"]
+    reset_end = first_after(t, wave["v(int_rst)"], vdd / 2, 0.0)
+    rises = measure.crossings(t, wave["v(cmp_ck)"], vdd / 2, "rise")
+    rises = rises[rises > reset_end]
+    if rises.size < POWER_CYCLES + 1:
+        raise spice.SimulationError(f"the power deck holds {max(rises.size - 1, 0)} whole "
+                                    f"cycles, {POWER_CYCLES} are needed")
+    span = (rises[0], rises[POWER_CYCLES])
+    counts = measure.edges_per_period(t, wave["v(ck16)"], wave["v(d32)"], vdd / 2)
+    d32_rises = measure.crossings(t, wave["v(d32)"], vdd / 2, "rise")
+    inside = (d32_rises[:-1] >= span[0] - DRIVE) & (d32_rises[1:] <= span[1] + DRIVE)
+    counts = [int(c) for c in counts[inside]]
+    if len(counts) < POWER_CYCLES:
+        raise spice.SimulationError(f"the power deck counted {len(counts)} drive periods")
+    power = measure.mean_power(t, wave["i(vdd)"], vdd, *span)
+    return power, counts, seconds
+
+
+def spread_top(t, f, t_end, periods, half_step):
+    """Mean and top frequency of a downspread over whole periods before t_end.
+
+    The top of each SPREAD_PERIOD is the time within half_step (relative) of its
+    highest frequency. Returns the mean, the top and the share of time at the top.
+    """
+    t, f = np.asarray(t, float), np.asarray(f, float)
+    if t.size < 2 or t.shape != f.shape or not np.all(np.isfinite(f)):
+        raise ValueError("the spread trace must hold finite frequencies against time")
+    start = t_end - periods * SPREAD_PERIOD
+    if periods < 1 or start < t[0] or t_end > t[-1]:
+        raise ValueError("the spread trace does not span the periods asked for")
+    per_period = 16 * 512
+    sampled = np.interp(np.linspace(start, t_end, periods * per_period + 1), t, f)[:-1]
+    blocks = sampled.reshape(periods, per_period)
+    tops = blocks[blocks > blocks.max(axis=1, keepdims=True) * (1 - half_step)]
+    return float(sampled.mean()), float(tops.mean()), tops.size / sampled.size
+
+
+def spread_run(osc, clock, start, phase_sel, target, k_i, vdd, f_target, cpu):
+    """The loop in lock with the spread on: mean and top of the spread against f_target.
+
+    The top is the frequency while the triangle's level is 0, taken in every period
+    of 16 drive periods as the time above the period's highest frequency less half a
+    level step.
+    """
+    code = int(round(osc["code_lock"]))
+    presets = dict(band=osc["band"], code=code, phase_sel=phase_sel,
+                   target=target - SPREAD_OFFSET, k_i=k_i, control=CONTROL | SPREAD_EN)
+    folder, path = settle_deck("loop_spread", clock, (osc["codes"], osc["freqs"]), start,
+                               presets, SPREAD_UPDATES * UPDATE + 5e-6, vdd)
+    _, _, cpu["spread"] = simulate(path, folder)
+    trace = read_trace(folder)
+    wave = measure.read_wrdata(folder / "settle.dat")
+    t, f = wave["time"], wave["v(ctl)"] * 1e6
+
+    periods = int(round(SPREAD_MEASURED * UPDATE / SPREAD_PERIOD))
+    depth_lsb = 0.075 * k_i
+    mean_hz, top_hz, top_share = spread_top(t, f, trace[-1, 0] * 1e-9, periods,
+                                            0.5 * depth_lsb / 8 * osc["kdco"])
+
+    codes = trace[:, 3].astype(int)
+    note(f"spread run: {len(trace)} updates, codes {' '.join(str(c) for c in codes)}, "
+         f"depth {depth_lsb:.1f} LSB from K_I {k_i / 64:.2f}")
+    note(f"over the last {periods} periods: mean {mean_hz / 1e6:.6f} MHz, top "
+         f"{top_hz / 1e6:.6f} MHz ({100 * top_share:.1f}% of the time), target "
+         f"{f_target / 1e6:.6f} MHz")
+    say("spread_loop_mean_ppm", (mean_hz / f_target - 1) * 1e6)
+    say("spread_loop_top_ppm", (top_hz / f_target - 1) * 1e6)
+    say("spread_loop_depth_pct", 2 * (1 - mean_hz / top_hz) * 100)
 
 
 def model_agreement(state, cpu):
@@ -827,7 +980,8 @@ if __name__ == "__main__":
     import argparse
     import sys
     parser = argparse.ArgumentParser(description="loop runs kept out of CI")
-    parser.add_argument("action", choices=["planted", "band-change", "no-dither", "mid-step", "check"])
+    parser.add_argument("action", choices=["planted", "band-change", "no-dither", "mid-step", "check",
+                                           "spread", "open"])
     parser.add_argument("patch", nargs="?")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
@@ -844,6 +998,12 @@ if __name__ == "__main__":
             sys.exit(0)
         if args.action == "check":
             loop(check_only=True)
+            sys.exit(0)
+        if args.action == "spread":
+            loop(spread=True)
+            sys.exit(0)
+        if args.action == "open":
+            loop(open_only=True)
             sys.exit(0)
         if not args.patch:
             parser.error("planted needs a patch")

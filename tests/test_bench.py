@@ -287,3 +287,47 @@ def test_settle_ic_leaves_the_bridge_to_its_mean():
     start = {"xtop.xfe.ns_p": 1.8, "xtop.xfe.mid_n": 0.9, "xtop.xfe.top_p": 0.9}
     lines = bench.settle_ic(start, 16e6)
     assert lines == [".ic v(ctl)=16.0000000", ".ic v(xfe.top_p)=0.9"]
+
+
+def stepped_spread(top_hz, depth, periods, dither_hz=0.0, lead=2):
+    """A 16-level downspread of ck16 against time, one level a drive period, with a
+    dither of one extra step in the second half of every drive period."""
+    half = bench.DRIVE / 2
+    times, freqs = [], []
+    levels = [0, 1, 2, 3, 4, 5, 6, 7, 8, 7, 6, 5, 4, 3, 2, 1]
+    for k in range((periods + lead) * 32):
+        f = top_hz * (1 - depth * levels[(k // 2) % 16] / 8) + dither_hz * (k % 2)
+        times += [k * half, (k + 1) * half - 1e-12]
+        freqs += [f, f]
+    return np.array(times), np.array(freqs)
+
+
+def test_spread_top_reads_top_mean_and_share():
+    top, depth = 16e6, 0.0096
+    t, f = stepped_spread(top, depth, 4, dither_hz=16e6 * 217e-6)
+    mean, top_read, share = bench.spread_top(t, f, t[-1] - 1e-9, 4, 0.5 * depth / 8)
+    # the dither adds half a step on average, the triangle's mean level is 4 of 8
+    assert top_read == pytest.approx(top + 16e6 * 217e-6 / 2, rel=2e-5)
+    assert mean == pytest.approx(top * (1 - depth / 2) + 16e6 * 217e-6 / 2, rel=2e-5)
+    assert share == pytest.approx(1 / 16, abs=2e-3)
+
+
+def test_spread_top_depth_sign_and_scale():
+    t, f = stepped_spread(16e6, 0.01, 3)
+    mean, top, _ = bench.spread_top(t, f, t[-1] - 1e-9, 3, 0.5 * 0.01 / 8)
+    assert 2 * (1 - mean / top) == pytest.approx(0.01, rel=1e-3)
+    assert top > mean
+
+
+@pytest.mark.parametrize("periods", [0, 40])
+def test_spread_top_rejects_a_span_outside_the_trace(periods):
+    t, f = stepped_spread(16e6, 0.01, 3)
+    with pytest.raises(ValueError):
+        bench.spread_top(t, f, t[-1] - 1e-9, periods, 0.005 / 8)
+
+
+def test_spread_top_rejects_garbled_trace():
+    t, f = stepped_spread(16e6, 0.01, 3)
+    f[10] = np.nan
+    with pytest.raises(ValueError):
+        bench.spread_top(t, f, t[-1] - 1e-9, 3, 0.005 / 8)

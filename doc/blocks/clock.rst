@@ -17,9 +17,9 @@ Retiming flops
 
 ``phasegen`` holds two identical static master-slave flops built from transmission gates, each with its own clock inverter. Static flops are used instead of TSPC because a TSPC output dips at a clock edge when its data stays high, and such a dip would reach the bridge drive. The keepers are clocked, so they never fight the data path. The slave gives complementary nodes, and each of the four outputs is buffered by the same three-inverter chain (0.6/1.5, 3/7.5 and 16/40 µm n/p widths).
 
-The demodulation outputs use the drive chain unchanged, although they drive only 50 fF. With identical chains, the drive-to-demod skew depends only on the final stage's output resistance times the load difference, which is small and tracks temperature and supply. The final stage has about 82 Ω high and 47 Ω low at tt, so a ±5% supply change moves the bridge's 64 kΩ series arm by under 0.01%.
+The demodulation outputs use the drive chain unchanged. With identical chains, the drive-to-demod skew depends only on the final stage's output resistance times the load difference, and it tracks temperature and supply. Each demod line carries the front end's chopper gates (about 0.4 pF), so demod crosses half supply 38 ps after the drive at tt. The final stage has about 81 Ω high and 47 Ω low at tt, so a ±5% supply change moves the bridge's 64 kΩ series arm by under 0.01%.
 
-drive_n switches about 25 ps after drive_p (benches/phasegen.sp, tt) because it comes from the inverted slave node. The demod pair is built the same way, and the constant offset is removed by the trim.
+drive_n switches about 27 ps after drive_p (benches/phasegen.sp, tt) because it comes from the inverted slave node. The demod pair is built the same way, and the constant offset is removed by the trim.
 
 Output buffer
 -------------
@@ -40,7 +40,7 @@ Each bench feeds ck16 from a pulse source with 150 ps edges through sky130_fd_sc
    * - benches/div32.sp
      - Reset for three ck16 cycles, then four transients at 16, 30, 12 and 32 MHz. d32 is loaded by the phasegen block, 10 fF for the tsense clock input and a kit inverter. div32_ok is 1 when the d32, d16 and d2 periods are 32, 16 and 2 ck16 periods and d32 stayed low during reset, at both 16 and 30 MHz. div32_power_uw is the divider's own supply over two d32 periods at 16 MHz.
    * - benches/phasegen.sp
-     - d32 and demod_pre rise 1 ns and 0.5 ns after the same ck16 edge. Each drive output sees a Wien arm (64 kΩ and 5 pF in series into 64 kΩ parallel with 5 pF) and 200 fF for wire and resistor body, and each demod output sees 50 fF. The skew (drive_p rising minus demod rising at half supply) is taken at -40, 27 and 85 °C and at 1.71, 1.8 and 1.89 V, all nine pairs, and phasegen_skew_drift_ps is its spread. Power is taken over the third drive period at 27 °C and 1.8 V, and phasegen_bridge_uw is the part that flows into the two bridge arms.
+     - d32 and demod_pre rise 1 ns and 0.5 ns after the same ck16 edge. The four outputs are loaded by the extracted front end, whose virtual grounds and OTA outputs are held at half supply through 10 Ω, and each demod output also sees 20 fF for the modulator's sampling switches. The skew (drive_p rising minus demod rising at half supply) is taken at -40, 27 and 85 °C and at 1.71, 1.8 and 1.89 V, all nine pairs, and phasegen_skew_drift_ps is its spread. Power is taken over the third drive period at 27 °C and 1.8 V, and phasegen_bridge_uw is the part that flows into the two bridge arms.
    * - benches/outbuf.sp
      - 16 MHz into 2 pF, with en dropped after 30 cycles to check that clk_out stays low. Rise and fall are 10 to 90%.
 
@@ -76,30 +76,56 @@ All figures are from schematic simulation with junction areas and the cw wire es
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 40 20 20 20
 
-   * - Figure (benches/phasegen.sp, tt)
-     - Value
+   * - Figure (benches/phasegen.sp, front end extracted)
+     - tt
+     - slow
+     - fast
    * - skew at 27 °C, 1.8 V (ps)
-     - 30.0
-   * - skew at -40 °C and 85 °C, 1.8 V (ps)
-     - 26.0 and 30.6
+     - −38.0
+     - −42.9
+     - −36.2
+   * - skew at −40 °C and 85 °C, 1.8 V (ps)
+     - −37.5 and −38.4
+     - −40.9 and −44.3
+     - −33.1 and −37.0
    * - skew at 1.71 V and 1.89 V, 27 °C (ps)
-     - 31.1 and 29.4
+     - −42.1 and −37.9
+     - −41.4 and −41.3
+     - −42.2 and −37.6
    * - phasegen_skew_drift_ps, rising, nine pairs
-     - 6.4
+     - 7.5
+     - 9.5
+     - 12.7
    * - falling-edge skew drift, nine pairs (ps)
-     - 7.0
+     - 13
+     - 12
+     - 11
    * - drive_p rise, 10 to 90% (ps)
-     - 102
+     - 58
+     - 71
+     - 73
+   * - demod rise, 10 to 90% (ps)
+     - 101
+     - 108
+     - 90
    * - drive output resistance, high and low (Ω)
-     - 82 and 47
+     - 81 and 47
+     - 89 and 51
+     - 74 and 43
    * - phasegen_power_uw, total
-     - 12.55
+     - 12.64
+     - 12.58
+     - 12.95
    * - of which into the bridge arms (µW)
-     - 10.80
+     - 10.99
+     - 11.06
+     - 10.97
    * - flops and buffers (µW)
-     - 1.75
+     - 1.66
+     - 1.52
+     - 1.98
 
 .. list-table::
    :header-rows: 1
@@ -130,9 +156,9 @@ All figures are from schematic simulation with junction areas and the cw wire es
      - 642
      - 426
 
-At tt, div32 and the phasegen flops and buffers take 3.4 µW against their 40 µW budget. The 10.8 µW into the bridge arms belongs to the Wien drive budget. outbuf takes 111.8 µW against 125 µW.
+At tt, div32 and the phasegen flops and buffers take 4.3 µW against their 40 µW budget. The 11.0 µW into the bridge arms belongs to the Wien drive budget. outbuf takes 111.8 µW against 125 µW.
 
-The phasegen bench has been run at tt only. Its skew sweep covers temperature and supply on the tt models, and it must still be run at the slow and fast corners.
+The phasegen skew sweep runs on each corner's own models, so it also reaches ss at −40 °C and ff at 85 °C. Over the 27 points of the three corners the rising skew stays between −46.4 and −32.7 ps and the falling skew between −47 and −28 ps, a spread of 14 and 19 ps against the 50 ps drift budget.
 
 Design failures
 ---------------

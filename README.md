@@ -85,7 +85,7 @@ The tuning curves come from `benches/fit_tuning.sp` at tt (schematic), drawn by 
 
 Bench model measures the blocks at the corner through the short analyses of `illorc/fits.py` (tuning looped in one ngspice session, the bridge by `.ac`, the sensor by `.dc` and one transient, the modulator and phasegen by one short transient each), runs the loop model (`illorc/model.py`, a bit-true replica of the logic around the fitted blocks) and, at the corners, the jitter estimate (`illorc/noise.py`). At a mismatch sample it runs only the range sweep, the front end, the modulator and the sensor, which the sampled rows need. Each part prints its CPU time.
 
-Bench loop uses the two-run arrangement, because the deck with every block on transistors costs about 20 ms of CPU a time step. The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches. The settling run starts 44 codes from lock and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors then start in lock, the last two after a step of the code, beside a settling-run twin started from the same state. They must count 32 ck16 edges a period, the step must move the first integrator the right way, and its net charge over the eight cycles before the step must agree with the twin within 100 ppm (about 0.38 mV at tt: half of the lock row, at 4.8 µV per ppm over ten periods). lock_ppm is printed only when they agree. The transistor deck runs at tt alone in CI while that check is unmet (`signoff/pending`, loop_transistor_agreement), and `make loop-check` runs it at every corner.
+Bench loop uses the two-run arrangement, because the deck with every block on transistors costs about 20 ms of CPU a time step. The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches. The settling run starts 44 codes from lock, runs 44 updates, and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors then start in lock, the last two after a step of the code, beside a settling-run twin started from the same state. They must count 32 ck16 edges a period, the step must move the first integrator the right way, and its net charge over the eight cycles before the step must agree with the twin within 100 ppm (about 0.38 mV at tt: half of the lock row, at 4.8 µV per ppm over ten periods). lock_ppm is printed only when they agree. While that check is unmet (`signoff/pending`, loop_transistor_agreement), the ten-cycle deck runs outside CI with `make loop-check` at every corner, and bench loop prints no lock_ppm. In CI, bench loop runs two transistor cycles in lock at tt for the power row and the ck16 count. The open-loop run and the power deck run beside the settling run, which starts from the target density of the last CI run and is run again when the open-loop run moves by more than 0.0003.
 
 The logic bench (`tests/logic/run_logic_bench.sh`) drives the RTL in Verilator through cocotb from the model's plant, fitted at tt, slow and fast (`tests/cases/plant_*.json`, written by `make plant`), and counts failed checks. The reset test runs in Icarus and fails on any unknown output.
 
@@ -106,6 +106,8 @@ The test command builds the logic, runs the pytest suite and runs `signoff run` 
 | `make model-report`, `make model-batch`, `make model-plots` | model rows from a committed plant file, the batch polynomial, a cold-start plot |
 | `make loop-check` | the transistor cycles against their twin at tt, slow and fast |
 | `make loop-fault` | the transistor check at tt on a copy with 1 ns added to the demodulation route (`tests/faults/demod_delay.patch`) |
+| `make loop-open` | the open-loop density at 16 MHz at tt, slow and fast, which bench loop's settling run starts from (`EXPECTED_DENSITY` in `illorc/loop.py`) |
+| `make loop-spread` | a settling run in lock with the spread on at `CORNER` (doc/blocks/spread.rst) |
 | `make band-change`, `make loop-dither` | a settling run from a band change with the integrator reset, and the settling run without dither and with the target in the middle of a code step |
 | `make gds`, `make extract`, `make layout-plot`, `make frontend-slope` | the front end's GDS in build/gds, its extraction in build/extracted, the layout plot, and its phase slope from the extraction |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst) |
