@@ -198,48 +198,55 @@ The table gives every row of the specification and the figures that verification
      - 
      - model
      - bench model, CI run
+   * - Top of the spread against the loop's target, and depth, in the settling run (ppm, %)
+     - +205, 0.969
+     - 
+     - 
+     - 
+     - extracted, settling run
+     - ``make loop-spread`` at tt (doc/blocks/spread.rst)
    * - Open-loop density at 16 MHz
-     - 0.4746
-     - 0.4909
-     - 0.3931
+     - 0.4744
+     - 0.4908
+     - 0.3929
      - 
      - extracted
      - bench loop, CI run (0.4437, 0.4597, 0.3609 with the schematic front end)
    * - Settling-run lock error (ppm)
-     - -69.0
-     - -85.8
-     - -58.0
+     - -30.9
+     - -28.8
+     - -208.0
      - 200 (lock row, withheld)
      - extracted, two-run arrangement
      - bench loop, CI run (−17.9, −11.3 and −38.8 with the schematic front end)
    * - Closed-loop lock on transistors (lock_ppm)
      - withheld
-     - not run in CI
-     - not run in CI
+     - withheld
+     - withheld
      - ≤ 200
      - extracted
-     - bench loop: the transistor cycles disagree with their twin
+     - the ten transistor cycles disagree with their twin, so bench loop leaves them to ``make loop-check``
    * - Transistor cycles against their twin (ppm of charge)
-     - +1032
+     - +1,032
      - +1,398
      - +555
      - ≤ 100 (own tolerance)
      - extracted
-     - tt: bench loop, CI run; slow and fast: ``make loop-check`` with the TSPC divider
+     - tt: bench loop in the CI run before the ten-cycle deck left CI; slow and fast: ``make loop-check`` with the TSPC divider
    * - Model against settling run, step response (%)
      - 2.3
-     - 2.3
-     - 2.3
+     - 2.1
+     - 4.5
      - ≤ 20
      - model and extracted
      - bench loop, CI run
    * - Power at tt into 2 pF, logic excluded (mW)
-     - 0.378
+     - 0.379
      - 
      - 
      - ≤ 0.8
      - extracted
-     - bench loop, CI run
+     - bench loop (two transistor cycles in lock), CI run
    * - Front end phase slope at 500 kHz (rad)
      - 0.6765
      - 0.6801
@@ -284,18 +291,18 @@ The table gives every row of the specification and the figures that verification
      - bench logic, CI run
    * - Setup and hold slack of the routed logic at slow and fast, 5% derate (ns)
      - 
-     - 1.361, 0.262
-     - 9.233, 0.082
+     - 1.279, 0.292
+     - 9.274, 0.123
      - ≥ 0
      - routed logic
-     - ``make flow`` (outside CI, 65 core-minutes)
+     - a flow run of the present sources (``make flow``, outside CI, 36 core-minutes)
    * - Routing and antenna violations of the routed logic
      - 0, 0
      - 
      - 
      - 0, 0
      - routed logic
-     - ``make flow``, as above
+     - the same flow run
 
 The frequency error after the two-point trim is out of reach with the kit's resistor models, because the curvature of res_high_po leaves about 2,100 ppm against a perfect thermometer (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt, meets 500 ppm. The closed-loop lock on transistors is withheld, because the ten transistor cycles disagree with their settling-run twin on the first integrator's charge (doc/failures.rst, Transistor cycles against the twin), and while they do they run outside CI (``make loop-check``). With the spread on, a settling run at tt holds the top of the spread 205 ppm above the loop's target frequency with a depth of 0.969%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
 

@@ -212,7 +212,7 @@ The front end was drawn, checked in Magic and netgen and extracted (doc/blocks/f
      - The extracted virtual grounds carry 34 fF and the capacitor top plates 50 fF, against the estimates of 20 and 10 fF, most of it coupling across the choppers.
      - minor
      - Kept. 0.2 pF on each virtual ground moves the density by +424 ppm at a fixed drive phase, which the trim takes up, but it adds to the supply dependence listed as pdsm_supply.
-     - The settling runs lock at −69, −86 and −58 ppm at tt, slow and fast with the extracted front end (bench loop, CI run), against −17.9, −11.3 and −38.8 ppm with the schematic (bench loop).
+     - The settling runs locked at −69, −86 and −58 ppm at tt, slow and fast with the extracted front end (bench loop, in the CI run before the clock path was fitted under the front end's load), against −17.9, −11.3 and −38.8 ppm with the schematic (bench loop).
    * - D4
      - The divider's TSPC stages held their dynamic nodes for up to 500 ns, and at ff, 1.71 V and 85 °C leakage flipped them: d32 repeated every 2.63 ck16 periods at 16 MHz.
      - serious
@@ -223,3 +223,8 @@ The front end was drawn, checked in Magic and netgen and extracted (doc/blocks/f
      - minor
      - Not mended: starving devices 2.5% narrower give 14.64 MHz there, but band 0 at code 1023 then falls to 18.08 MHz at ss, 1.71 V, −40 °C, under the 18.17 MHz that L2 asks for.
      - ``make crossings``; ``signoff/pending``, crossing_ring_low_end.
+   * - D6
+     - Bench loop fitted its divider and retiming to ``benches/phasegen.sp``, which loaded demod and demod_n with 42 and 40 fF, while the front end's chopper gates put about 0.4 pF on each. Under the real load demod switches 31 ps later at tt, and the drive-to-demodulation skew is −38 ps instead of −3.1 ps.
+     - minor
+     - The phasegen bench is loaded by the extracted front end, as the fit of bench model was.
+     - loop_skew_ps of bench loop at every corner (CI); the phasegen rows of ``make crossings``.

@@ -1531,6 +1531,15 @@ The CI run with that arrangement and the drawn front end still took 72.9 minutes
 
 Fix: bench loop runs no ten-cycle deck in CI while its check is unmet, and leaves it to ``make loop-check`` at every corner, so lock_ppm stays withheld as before. A deck of two cycles on transistors in lock gives the power row and the ck16 count at tt (647 s in run loop8). It and the open-loop run start beside the settling run in their own ngspice processes. The settling run therefore starts from the target density that the open-loop run gave in the last CI run, and is run again from the new density when the open-loop run moves by more than 0.0003 (about 170 ppm, where a 10% error in the modulator gain costs 17 ppm).
 
+The CI run with this arrangement took 34.6 minutes on 8 cores and 133 core-minutes (user 7,863 s, system 141 s). Bench loop took 2,280 s of CPU at tt and about 22 minutes of wall time at each corner, so CI meets its 150 core-minutes but still misses its 30 minutes (ci_budget in ``signoff/pending``).
+
+Settling run at fast one code low
+---------------------------------
+
+What failed: in that CI run the settling run at fast locked at −208 ppm against the frequency at which the open-loop run gives the target density, against −58 ppm in the CI run before. Its code held at 450 for the last 18 of 43 updates, where the model, started from the same preset, reaches 451 at update 32 and the run before reached 451 at update 39. At tt and slow the settling runs locked at −31 and −29 ppm.
+
+Cause: not found. Between the two runs the clock path was fitted under the front end's real load (Clock path fitted under a light load, above), which puts demod 27 ps later at fast, and the settling run now starts from the recorded density, 0.3929 against the measured 0.392853, which the target frequency takes into account (2 counts, about 32 ppm, with under 3 ppm of error from the modulator gain). A code that does not move for 18 updates means that the loop sees no error there, so the closed loop and the open-loop run disagree by about 200 ppm at fast. lock_ppm is withheld at every corner in any case, and lock_corners carries this figure in ``signoff/pending``.
+
 Clock path fitted under a light load
 ------------------------------------
 
@@ -1574,7 +1583,7 @@ Attempts, each on all 64 range points at tt unless named (schematic, runs in the
      - 170 (127 transients, the drift check rejected the first period)
      - 0.083%
 
-Any change to the step sequence (solver, operating point, first guess, stop time) moves some points by 0.04 to 0.08%, which is the deck's own scatter, so only the ``.save`` was taken. Bench model stays over its budget (signoff/pending, model_cpu).
+Any change to the step sequence (solver, operating point, first guess, stop time) moves some points by 0.04 to 0.08%, which is the deck's own scatter, so only the ``.save`` was taken. In the CI run that followed, bench model took 237, 227 and 263 s at tt, slow and fast and 112 to 118 s a sample, inside its budget (the previous CI run gave 328 to 366 s on a more heavily loaded machine).
 
 Found on the way: against a reference with the step limit at a tenth and six periods (bands 0 to 15 at code 0, tt), the deck reads 0.163% low on average (0.126 to 0.194%), 0.12% from the step and 0.04% from the start-up left in the measured periods. The range rows keep margins of over 2% (slowest band at code 0 at fast 14.33 MHz against 14.7 MHz), so the bias is recorded and not corrected.
 

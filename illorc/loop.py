@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -502,7 +501,7 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False, sprea
 
     dither=False runs the settling run with the oscillator deaf to the dither cell,
     mid_step=True scales the oscillator fit so that 16 MHz falls in the middle of a
-    code step, check_only=True runs the transistor check without the settling run, and
+    code step, check_only=True runs the transistor check without the settling run,
     spread=True runs the loop in lock with the spread on instead of the settling run, and
     open_only=True stops after the open-loop run, whose density EXPECTED_DENSITY records.
     """

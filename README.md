@@ -41,20 +41,21 @@ Each figure names its source and the run that made it. Schematic means transisto
 | Target density over temperature | 0.420 to 0.525 | 0.381 to 0.486 | 0.387 to 0.493 | 0.25 to 0.75 planned | model | bench model, CI run |
 | 7th-harmonic drop with the spread on, 100 kHz Gaussian RBW (dB) | 9.28 | 9.42 | 9.32 | ≥ 8 | model | bench model, CI run |
 | Top of the spread against the lock without it (ppm) | +193 | +138 | +121 | | model | bench model, CI run |
-| Open-loop density at 16 MHz | 0.4746 | 0.4909 | 0.3931 | | extracted | bench loop, CI run (0.4437, 0.4597, 0.3609 with the schematic front end) |
-| Settling-run lock error (ppm) | -69.0 | -85.8 | -58.0 | 200 (lock row, withheld) | extracted, two-run arrangement | bench loop, CI run (−17.9, −11.3 and −38.8 with the schematic front end) |
-| Closed-loop lock on transistors (lock_ppm) | withheld | not run in CI | not run in CI | ≤ 200 | extracted | bench loop: the transistor cycles disagree with their twin |
-| Transistor cycles against their twin (ppm of charge) | +1032 | +1,398 | +555 | ≤ 100 (own tolerance) | extracted | tt: bench loop, CI run; slow and fast: `make loop-check` with the TSPC divider |
-| Model against settling run, step response (%) | 2.3 | 2.3 | 2.3 | ≤ 20 | model and extracted | bench loop, CI run |
-| Power at tt into 2 pF, logic excluded (mW) | 0.378 | | | ≤ 0.8 | extracted | bench loop, CI run |
+| Top of the spread against the loop's target, and depth, in the settling run (ppm, %) | +205, 0.969 | | | | extracted, settling run | `make loop-spread` at tt (doc/blocks/spread.rst) |
+| Open-loop density at 16 MHz | 0.4744 | 0.4908 | 0.3929 | | extracted | bench loop, CI run (0.4437, 0.4597, 0.3609 with the schematic front end) |
+| Settling-run lock error (ppm) | -30.9 | -28.8 | -208.0 | 200 (lock row, withheld) | extracted, two-run arrangement | bench loop, CI run (−17.9, −11.3 and −38.8 with the schematic front end) |
+| Closed-loop lock on transistors (lock_ppm) | withheld | withheld | withheld | ≤ 200 | extracted | the ten transistor cycles disagree with their twin, so bench loop leaves them to `make loop-check` |
+| Transistor cycles against their twin (ppm of charge) | +1,032 | +1,398 | +555 | ≤ 100 (own tolerance) | extracted | tt: bench loop in the CI run before the ten-cycle deck left CI; slow and fast: `make loop-check` with the TSPC divider |
+| Model against settling run, step response (%) | 2.3 | 2.1 | 4.5 | ≤ 20 | model and extracted | bench loop, CI run |
+| Power at tt into 2 pF, logic excluded (mW) | 0.379 | | | ≤ 0.8 | extracted | bench loop (two transistor cycles in lock), CI run |
 | Front end phase slope at 500 kHz (rad) | 0.6765 | 0.6801 | 0.6772 | ≥ 0.6 | extracted | signoff/frontend.toml, CI run |
 | Divider at ff, 1.71 V, 85 °C, res and cap low | div32_ok = 1 | | | 1 | schematic | bench crossing, CI run |
 | Logic bench failures | 0 | | | 0 | RTL around the model's plant | bench logic, CI run |
 | Stuck bitstream flagged (µs) | 143.5 | | | ≤ 256 | RTL around the model's plant | bench logic, CI run |
 | Code steps in holdover, runt pulses | 0, 0 | | | 0, 0 | RTL around the model's plant | bench logic, CI run |
 | Unknown outputs after reset | 0 | | | 0 | RTL in Icarus | bench logic, CI run |
-| Setup and hold slack of the routed logic at slow and fast, 5% derate (ns) | | 1.361, 0.262 | 9.233, 0.082 | ≥ 0 | routed logic | `make flow` (outside CI, 65 core-minutes) |
-| Routing and antenna violations of the routed logic | 0, 0 | | | 0, 0 | routed logic | `make flow`, as above |
+| Setup and hold slack of the routed logic at slow and fast, 5% derate (ns) | | 1.279, 0.292 | 9.274, 0.123 | ≥ 0 | routed logic | a flow run of the present sources (`make flow`, outside CI, 36 core-minutes) |
+| Routing and antenna violations of the routed logic | 0, 0 | | | 0, 0 | routed logic | the same flow run |
 | Fastest band at code 1023 at ss, 1.71 V, −40 °C; slowest at code 0 at ff, 1.71 V, 85 °C (MHz) | 18.42; 14.45 | | | ≥ 18.17 and ≤ 14.7 planned | schematic | ring bench with the header's temperature and supply edited |
 | Modulator offset (ppm per mV at the input pair) | −75.5 | −46.9 | +95.3 | 100 planned | schematic, front end with wire estimates | `make modulator-offset` |
 | Density shift for 1.71 / 1.89 V at a fixed drive phase (ppm) | +293 / −225 | | | 50 planned, unmet | schematic, front end with wire estimates | `make modulator-supply` |
@@ -67,7 +68,7 @@ Each figure names its source and the run that made it. Schematic means transisto
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints with the reason and the best figure of each.
 
-The last CI run (`.ci/run` on a clean clone, 8 cores, an empty HOME) took 72.9 minutes of wall time and 167 core-minutes of CPU (user 9,853 s plus system 165 s), over the budget of 30 minutes and 150 core-minutes (`signoff/pending`, ci_budget). On a 2-core machine that is at least 84 minutes. Its long pole is bench loop at tt, 3,482 s of CPU in one process (transistor deck 1,904 s, settling run 1,159 s, open-loop run 315 s); bench loop at slow and fast took 1,585 and 1,688 s, bench model 328, 328 and 366 s at the corners and about 210 s a sample. The front end's configuration ended SIGNOFF PASS. The models configuration ended SIGNOFF FAIL on one fault: the first version of the ring fault (band-4 groups of 6 units) made every band too fast at the fast corner, so bench model stopped with no figure instead of failing the row. The fault now uses 12 units, for which the slowest band at code 0 runs at 15.58 MHz at the fast corner (ring tuning deck on the patched copy), and a `signoff run signoff/illorc.toml --only faults` on it was stopped after 25 minutes, before its verdict, when its faulted bench model had printed 15.58 MHz at fast against the clean run's 14.33 MHz (doc/failures.rst, Ring fault without a figure). A complete CI run of this commit has not been made. Every other failure of that run stands in `signoff/pending`. The routed flow (65 to 73 core-minutes) runs outside CI with `make flow`.
+The last CI run (`.ci/run` on a clean clone of the landed sources, 8 cores, an empty HOME) took 34.6 minutes of wall time and 133 core-minutes of CPU (user 7,863 s plus system 141 s). That meets the budget of 150 core-minutes, so a 2-core machine needs about 67 minutes, inside CI's 120, but not the 30 minutes on 8 cores (`signoff/pending`, ci_budget). Bench loop is the long pole: 2,280 s of CPU at tt in three ngspice processes side by side (settling run 1,110 s, power deck 703 s, open-loop run 358 s), 1,560 and 1,739 s at slow and fast, about 22 minutes of wall time at each corner. Bench model took 237, 227 and 263 s at tt, slow and fast and 112 to 118 s a sample, and the three faults 508 s of wall time together. The front end's configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, every failure on the pending list. The routed flow (36 core-minutes) runs outside CI with `make flow`.
 
 ![Ring tuning curves at tt](doc/img/tuning_tt.png)
 
