@@ -1538,7 +1538,7 @@ Settling run at fast one code low
 
 What failed: in that CI run the settling run at fast locked at −208 ppm against the frequency at which the open-loop run gives the target density, against −58 ppm in the CI run before. Its code held at 450 for the last 18 of 43 updates, where the model, started from the same preset, reaches 451 at update 32 and the run before reached 451 at update 39. At tt and slow the settling runs locked at −31 and −29 ppm.
 
-Cause: not found. Between the two runs the clock path was fitted under the front end's real load (Clock path fitted under a light load, above), which puts demod 27 ps later at fast, and the settling run now starts from the recorded density, 0.3929 against the measured 0.392853, which the target frequency takes into account (2 counts, about 32 ppm, with under 3 ppm of error from the modulator gain). A code that does not move for 18 updates means that the loop sees no error there, so the closed loop and the open-loop run disagree by about 200 ppm at fast. lock_ppm is withheld at every corner in any case, and lock_corners carries this figure in ``signoff/pending``.
+Cause: not found. Between the two runs the clock path was fitted under the front end's real load (Clock path fitted under a light load, above), which puts demod 27 ps later at fast, and the settling run now starts from the recorded density, 0.3929 against the measured 0.392853, which the target frequency takes into account (2 counts, about 32 ppm, with under 3 ppm of error from the modulator gain). A settling run of 64 updates at fast (the same deck and preset, run fast64) held code 450 from update 25 to its end and locked at −169 ppm over its last four updates, so this is an offset and not a slow tail: the loop sees no error there, and the closed loop and the open-loop run disagree by about 170 to 210 ppm at fast. The settling runs without dither differed from those with it by 38 to 110 ppm (+49, −121 and −77 against −17.9, −11.3 and −38.8 ppm, row L6 of the design review), so the dither's frequency steps inside the drive period are one candidate, not tested. lock_ppm is withheld at every corner in any case, and lock_corners carries this figure in ``signoff/pending``.
 
 Clock path fitted under a light load
 ------------------------------------
