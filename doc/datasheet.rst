@@ -218,7 +218,7 @@ The table gives every row of the specification and the figures that verification
      - -208.0
      - 200 (lock row, withheld)
      - extracted, two-run arrangement
-     - bench loop, CI run (−17.9, −11.3 and −38.8 with the schematic front end)
+     - bench loop, CI run (−17.9, −11.3 and −38.8 with the schematic front end); the fast figure is an offset whose cause is not found (doc/failures.rst, Settling run at fast one code low)
    * - Closed-loop lock on transistors (lock_ppm)
      - withheld
      - withheld
@@ -227,12 +227,12 @@ The table gives every row of the specification and the figures that verification
      - extracted
      - the ten transistor cycles disagree with their twin, so bench loop leaves them to ``make loop-check``
    * - Transistor cycles against their twin (ppm of charge)
-     - +1,032
+     - +939
      - +1,398
      - +555
      - ≤ 100 (own tolerance)
      - extracted
-     - tt: bench loop in the CI run before the ten-cycle deck left CI; slow and fast: ``make loop-check`` with the TSPC divider
+     - tt: ``python3 -m illorc.loop check`` with the clock path fitted under the front end's load (+1,032 before); slow and fast: ``make loop-check`` with the TSPC divider and the earlier clock path
    * - Model against settling run, step response (%)
      - 2.3
      - 2.1

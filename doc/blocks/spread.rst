@@ -154,7 +154,7 @@ These come from ``bash tests/logic/run_logic_bench.sh`` (Verilator, RTL around t
 Settling run with the spread
 ----------------------------
 
-One settling run at tt (``make loop-spread``, extracted front end) closes the loop with the spread on. The deck is the settling deck of bench loop: bias, front end and modulator on transistors, the ring, divider and retiming behavioural and fitted at tt, and the RTL in d_cosim. It starts in lock at code 488 with spread_en set, k_i at 589 (9.20) and the target written 279 counts low, as manual mode requires, and runs 12 updates. The figures come from the oscillator's control over the last 16 triangle periods, with the top taken as the time within half a level step of each period's highest frequency.
+One settling run at tt (``make loop-spread``, extracted front end) closes the loop with the spread on. The deck is the settling deck of bench loop: bias, front end and modulator on transistors, the ring, divider and retiming behavioural and fitted at tt, and the RTL in d_cosim. It starts in lock at code 488 with spread_en set, k_i at 589 (9.20) and the target written 279 counts low, as manual mode requires, and runs 12 updates. Its divider and retiming were fitted on the phasegen bench before that bench was loaded by the front end (doc/design_review.rst, D6). The figures come from the oscillator's control over the last 16 triangle periods, with the top taken as the time within half a level step of each period's highest frequency.
 
 .. list-table::
    :header-rows: 1

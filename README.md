@@ -43,9 +43,9 @@ Each figure names its source and the run that made it. Schematic means transisto
 | Top of the spread against the lock without it (ppm) | +193 | +138 | +121 | | model | bench model, CI run |
 | Top of the spread against the loop's target, and depth, in the settling run (ppm, %) | +205, 0.969 | | | | extracted, settling run | `make loop-spread` at tt (doc/blocks/spread.rst) |
 | Open-loop density at 16 MHz | 0.4744 | 0.4908 | 0.3929 | | extracted | bench loop, CI run (0.4437, 0.4597, 0.3609 with the schematic front end) |
-| Settling-run lock error (ppm) | -30.9 | -28.8 | -208.0 | 200 (lock row, withheld) | extracted, two-run arrangement | bench loop, CI run (−17.9, −11.3 and −38.8 with the schematic front end) |
+| Settling-run lock error (ppm) | -30.9 | -28.8 | -208.0 | 200 (lock row, withheld) | extracted, two-run arrangement | bench loop, CI run (−17.9, −11.3 and −38.8 with the schematic front end); the fast figure is an offset whose cause is not found (doc/failures.rst, Settling run at fast one code low) |
 | Closed-loop lock on transistors (lock_ppm) | withheld | withheld | withheld | ≤ 200 | extracted | the ten transistor cycles disagree with their twin, so bench loop leaves them to `make loop-check` |
-| Transistor cycles against their twin (ppm of charge) | +1,032 | +1,398 | +555 | ≤ 100 (own tolerance) | extracted | tt: bench loop in the CI run before the ten-cycle deck left CI; slow and fast: `make loop-check` with the TSPC divider |
+| Transistor cycles against their twin (ppm of charge) | +939 | +1,398 | +555 | ≤ 100 (own tolerance) | extracted | tt: `python3 -m illorc.loop check` with the clock path fitted under the front end's load (+1,032 before); slow and fast: `make loop-check` with the TSPC divider and the earlier clock path |
 | Model against settling run, step response (%) | 2.3 | 2.1 | 4.5 | ≤ 20 | model and extracted | bench loop, CI run |
 | Power at tt into 2 pF, logic excluded (mW) | 0.379 | | | ≤ 0.8 | extracted | bench loop (two transistor cycles in lock), CI run |
 | Front end phase slope at 500 kHz (rad) | 0.6765 | 0.6801 | 0.6772 | ≥ 0.6 | extracted | signoff/frontend.toml, CI run |
@@ -88,7 +88,7 @@ The tuning curves come from `benches/fit_tuning.sp` at tt (schematic), drawn by 
 
 Bench model measures the blocks at the corner through the short analyses of `illorc/fits.py` (tuning looped in one ngspice session, the bridge by `.ac`, the sensor by `.dc` and one transient, the modulator and phasegen by one short transient each), runs the loop model (`illorc/model.py`, a bit-true replica of the logic around the fitted blocks) and, at the corners, the jitter estimate (`illorc/noise.py`). At a mismatch sample it runs only the range sweep, the front end, the modulator and the sensor, which the sampled rows need. Each part prints its CPU time.
 
-Bench loop uses the two-run arrangement, because the deck with every block on transistors costs about 20 ms of CPU a time step. The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches. The settling run starts 44 codes from lock, runs 44 updates, and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors then start in lock, the last two after a step of the code, beside a settling-run twin started from the same state. They must count 32 ck16 edges a period, the step must move the first integrator the right way, and its net charge over the eight cycles before the step must agree with the twin within 100 ppm (about 0.38 mV at tt: half of the lock row, at 4.8 µV per ppm over ten periods). lock_ppm is printed only when they agree. While that check is unmet (`signoff/pending`, loop_transistor_agreement), the ten-cycle deck runs outside CI with `make loop-check` at every corner, and bench loop prints no lock_ppm. In CI, bench loop runs two transistor cycles in lock at tt for the power row and the ck16 count. The open-loop run and the power deck run beside the settling run, which starts from the target density of the last CI run and is run again when the open-loop run moves by more than 0.0003.
+Bench loop uses the two-run arrangement, because the deck with every block on transistors costs about 20 ms of CPU a time step. The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches, the latter loaded by the front end. The settling run starts 44 codes from lock, runs 44 updates, and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors then start in lock, the last two after a step of the code, beside a settling-run twin started from the same state. They must count 32 ck16 edges a period, the step must move the first integrator the right way, and its net charge over the eight cycles before the step must agree with the twin within 100 ppm (about 0.38 mV at tt: half of the lock row, at 4.8 µV per ppm over ten periods). lock_ppm is printed only when they agree. While that check is unmet (`signoff/pending`, loop_transistor_agreement), the ten-cycle deck runs outside CI with `make loop-check` at every corner, and bench loop prints no lock_ppm. In CI, bench loop runs two transistor cycles in lock at tt for the power row and the ck16 count. The open-loop run and the power deck run beside the settling run, which starts from the density that `make loop-open` recorded and is run again when the open-loop run differs from it by more than 0.0003.
 
 The logic bench (`tests/logic/run_logic_bench.sh`) drives the RTL in Verilator through cocotb from the model's plant, fitted at tt, slow and fast (`tests/cases/plant_*.json`, written by `make plant`), and counts failed checks. The reset test runs in Icarus and fails on any unknown output.
 
