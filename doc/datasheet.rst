@@ -199,7 +199,7 @@ The table gives every row of the specification and the figures that verification
      - model
      - bench model, CI run
    * - Top of the spread against the loop's target, and depth, in the settling run (ppm, %)
-     - +205, 0.969
+     - +242, 0.972
      - 
      - 
      - 
@@ -304,7 +304,7 @@ The table gives every row of the specification and the figures that verification
      - routed logic
      - the same flow run
 
-The frequency error after the two-point trim is out of reach with the kit's resistor models, because the curvature of res_high_po leaves about 2,100 ppm against a perfect thermometer (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt, meets 500 ppm. The closed-loop lock on transistors is withheld, because the ten transistor cycles disagree with their settling-run twin on the first integrator's charge (doc/failures.rst, Transistor cycles against the twin), and while they do they run outside CI (``make loop-check``). With the spread on, a settling run at tt holds the top of the spread 205 ppm above the loop's target frequency with a depth of 0.969%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
+The frequency error after the two-point trim is out of reach with the kit's resistor models, because the curvature of res_high_po leaves about 2,100 ppm against a perfect thermometer (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt, meets 500 ppm. The closed-loop lock on transistors is withheld, because the ten transistor cycles disagree with their settling-run twin on the first integrator's charge (doc/failures.rst, Transistor cycles against the twin), and while they do they run outside CI (``make loop-check``). With the spread on, a settling run at tt holds the top of the spread 242 ppm above the loop's target frequency with a depth of 0.972%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
 
 Plots
 -----

@@ -154,7 +154,7 @@ These come from ``bash tests/logic/run_logic_bench.sh`` (Verilator, RTL around t
 Settling run with the spread
 ----------------------------
 
-One settling run at tt (``make loop-spread``, extracted front end) closes the loop with the spread on. The deck is the settling deck of bench loop: bias, front end and modulator on transistors, the ring, divider and retiming behavioural and fitted at tt, and the RTL in d_cosim. It starts in lock at code 488 with spread_en set, k_i at 589 (9.20) and the target written 279 counts low, as manual mode requires, and runs 12 updates. Its divider and retiming were fitted on the phasegen bench before that bench was loaded by the front end (doc/design_review.rst, D6). The figures come from the oscillator's control over the last 16 triangle periods, with the top taken as the time within half a level step of each period's highest frequency.
+One settling run at tt (``make loop-spread``, extracted front end) closes the loop with the spread on. The deck is the settling deck of bench loop: bias, front end and modulator on transistors, the ring, divider and retiming behavioural and fitted at tt, and the RTL in d_cosim. It starts in lock at code 488 with spread_en set, k_i at 589 (9.20) and the target written 279 counts low, as manual mode requires, and runs 12 updates. The figures come from the oscillator's control over the last 16 triangle periods, with the top taken as the time within half a level step of each period's highest frequency.
 
 .. list-table::
    :header-rows: 1
@@ -164,16 +164,16 @@ One settling run at tt (``make loop-spread``, extracted front end) closes the lo
      - Settling run
      - Model at tt (bench model, CI run)
    * - Top against the loop's target frequency (ppm)
-     - +205
+     - +242
      - +193 against the lock without spread
    * - Depth (%)
-     - 0.969
+     - 0.972
      - 1.028
    * - Mean against the loop's target frequency (ppm)
-     - −4,642
+     - −4,620
      -
    * - Share of time at the top (%)
      - 5.9
      - 6.25 (one bit in 16)
 
-The top agrees with the model within 12 ppm. The depth is lower because bench loop sets k_i from its own K_DCO (216.9 ppm/LSB) and a Kµ of 1.88, so 0.075·k_i gives 44.2 LSB, which is 0.96% at that K_DCO, while the model's trim sets k_i from its measured Δ. The mean sits at the top less half the depth, as it should. The integrator's code moved from 488 to 489 during the run.
+The top lies 49 ppm above the model's. The depth is lower because bench loop sets k_i from its own K_DCO (216.9 ppm/LSB) and a Kµ of 1.88, so 0.075·k_i gives 44.2 LSB, which is 0.96% at that K_DCO, while the model's trim sets k_i from its measured Δ. The mean sits at the top less half the depth, as it should. The integrator's code moved from 488 to 489 during the run.

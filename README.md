@@ -41,7 +41,7 @@ Each figure names its source and the run that made it. Schematic means transisto
 | Target density over temperature | 0.420 to 0.525 | 0.381 to 0.486 | 0.387 to 0.493 | 0.25 to 0.75 planned | model | bench model, CI run |
 | 7th-harmonic drop with the spread on, 100 kHz Gaussian RBW (dB) | 9.28 | 9.42 | 9.32 | ≥ 8 | model | bench model, CI run |
 | Top of the spread against the lock without it (ppm) | +193 | +138 | +121 | | model | bench model, CI run |
-| Top of the spread against the loop's target, and depth, in the settling run (ppm, %) | +205, 0.969 | | | | extracted, settling run | `make loop-spread` at tt (doc/blocks/spread.rst) |
+| Top of the spread against the loop's target, and depth, in the settling run (ppm, %) | +242, 0.972 | | | | extracted, settling run | `make loop-spread` at tt (doc/blocks/spread.rst) |
 | Open-loop density at 16 MHz | 0.4744 | 0.4908 | 0.3929 | | extracted | bench loop, CI run (0.4437, 0.4597, 0.3609 with the schematic front end) |
 | Settling-run lock error (ppm) | -30.9 | -28.8 | -208.0 | 200 (lock row, withheld) | extracted, two-run arrangement | bench loop, CI run (−17.9, −11.3 and −38.8 with the schematic front end); the fast figure is an offset whose cause is not found (doc/failures.rst, Settling run at fast one code low) |
 | Closed-loop lock on transistors (lock_ppm) | withheld | withheld | withheld | ≤ 200 | extracted | the ten transistor cycles disagree with their twin, so bench loop leaves them to `make loop-check` |
