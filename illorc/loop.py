@@ -369,6 +369,11 @@ def transistor_deck(tag, presets, start, t_stop, vdd):
 
 # analysis
 
+def target_frequency(target, dens):
+    """Frequency at which the loop's target count is met, from the open-loop density at 16 MHz."""
+    return F_OUT * (1 + (target / SINC_FULL - dens) / KMU)
+
+
 def open_density(trace):
     """Mean density of the last counts of an open-loop run, and the drift between their halves."""
     if trace.shape[0] < OPEN_UPDATES - 1:
@@ -495,6 +500,14 @@ def step_mismatch(params, k_i, target, code_start, band, phase_sel, codes):
 
 # bench loop
 
+def beside(function, *args):
+    """function(*args) in a thread of its own, for a run in its own ngspice process."""
+    pool = ThreadPoolExecutor(max_workers=1)
+    job = pool.submit(function, *args)
+    pool.shutdown(wait=False)
+    return job
+
+
 def loop(settle_only=False, dither=True, mid_step=False, check_only=False, spread=False,
          open_only=False):
     """Bench loop at the corner; the options serve runs kept out of CI.
@@ -538,9 +551,7 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False, sprea
     power_job = None
     if name in POWER_CORNERS and name not in CHECK_CORNERS and not (
             settle_only or check_only or spread or open_only):
-        pool = ThreadPoolExecutor(max_workers=1)
-        power_job = pool.submit(power_cycles, osc, start, PHASE_SEL[name], vdd)
-        pool.shutdown(wait=False)
+        power_job = beside(power_cycles, osc, start, PHASE_SEL[name], vdd)
 
     # target density at exactly 16 MHz, loop held, beside the settling run where it can be
     preset_step = dict(band=band, code=osc["code_preset"], k_i=k_i)
@@ -548,13 +559,11 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False, sprea
     if not (check_only or spread or open_only):
         phase_sel = PHASE_SEL[name]
         target = int(round(EXPECTED_DENSITY[name] * SINC_FULL))
-        pool = ThreadPoolExecutor(max_workers=1)
-        settle_job = pool.submit(settle_run, clock, dco, start, vdd, dither,
-                                 dict(preset_step, phase_sel=phase_sel, target=target))
-        pool.shutdown(wait=False)
+        settle_job = beside(settle_run, clock, dco, start, vdd, dither,
+                            dict(preset_step, phase_sel=phase_sel, target=target))
     dens, drift, phase_sel, cpu["open_loop"] = open_loop(name, clock, band, code_lock, start, vdd)
     target = int(round(dens * SINC_FULL))
-    f_target = F_OUT * (1 + (target / SINC_FULL - dens) / KMU)
+    f_target = target_frequency(target, dens)
     say("loop_phase_sel", phase_sel)
     say("loop_open_density", dens)
     say("loop_open_drift_ppm", 1e6 * drift / KMU)
@@ -581,7 +590,7 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False, sprea
         settle = settle_run(clock, dco, start, vdd, dither,
                             dict(preset_step, phase_sel=phase_sel, target=target))
     target = settle["presets"]["target"]
-    f_target = F_OUT * (1 + (target / SINC_FULL - dens) / KMU)
+    f_target = target_frequency(target, dens)
     say("loop_target_density", target / SINC_FULL)
     figures, trace, wave, cpu["settle"] = (settle[k] for k in ("figures", "trace", "wave", "cpu"))
     f_settled = settled(wave, trace, vdd)
@@ -619,6 +628,16 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False, sprea
         note("the transistor cycles disagree with the settling twin, so lock_ppm is withheld")
 
 
+def period_counts(wave, first, last, vdd):
+    """ck16 edges in each d32 period of a transistor deck, for the periods within a drive
+    period of the span from first to last."""
+    t = wave["time"]
+    counts = measure.edges_per_period(t, wave["v(ck16)"], wave["v(d32)"], vdd / 2)
+    d32_rises = measure.crossings(t, wave["v(d32)"], vdd / 2, "rise")
+    inside = (d32_rises[:-1] >= first - DRIVE) & (d32_rises[1:] <= last + DRIVE)
+    return counts[inside]
+
+
 def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
     """Ten reference cycles on transistors, the last two after a code step.
 
@@ -647,10 +666,7 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
                                              ("v(xtop.int1p)", "v(xtop.int1n)"))
     lock_span = (rises_tr[0], rises_tr[LOCK_CYCLES])
     step_span = (rises_tr[LOCK_CYCLES] + DRIVE / 4, rises_tr[-1])
-    counts = measure.edges_per_period(t, wave_tr["v(ck16)"], wave_tr["v(d32)"], vdd / 2)
-    d32_rises = measure.crossings(t, wave_tr["v(d32)"], vdd / 2, "rise")
-    inside = (d32_rises[:-1] >= rises_tr[0] - DRIVE) & (d32_rises[1:] <= rises_tr[-1] + DRIVE)
-    counts = counts[inside]
+    counts = period_counts(wave_tr, rises_tr[0], rises_tr[-1], vdd)
     f_lock_tr = measure.frequency(t, wave_tr["v(ck16)"], vdd / 2, *lock_span)
     f_step_tr = measure.frequency(t, wave_tr["v(ck16)"], vdd / 2, *step_span)
     power = measure.mean_power(t, wave_tr["i(vdd)"], vdd, *lock_span)
@@ -757,10 +773,7 @@ def power_cycles(osc, start, phase_sel, vdd):
         raise spice.SimulationError(f"the power deck holds {max(rises.size - 1, 0)} whole "
                                     f"cycles, {POWER_CYCLES} are needed")
     span = (rises[0], rises[POWER_CYCLES])
-    counts = measure.edges_per_period(t, wave["v(ck16)"], wave["v(d32)"], vdd / 2)
-    d32_rises = measure.crossings(t, wave["v(d32)"], vdd / 2, "rise")
-    inside = (d32_rises[:-1] >= span[0] - DRIVE) & (d32_rises[1:] <= span[1] + DRIVE)
-    counts = [int(c) for c in counts[inside]]
+    counts = [int(c) for c in period_counts(wave, *span, vdd)]
     if len(counts) < POWER_CYCLES:
         raise spice.SimulationError(f"the power deck counted {len(counts)} drive periods")
     power = measure.mean_power(t, wave["i(vdd)"], vdd, *span)
