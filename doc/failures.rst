@@ -1584,10 +1584,43 @@ Attempts, each on all 64 range points at tt unless named (schematic, runs in the
    * - ck16 preset to rise first, 2.5 periods
      - 170 (127 transients, the drift check rejected the first period)
      - 0.083%
+   * - ``stop when time`` and ``resume`` to end each point after its last rise
+     - not finished: the stop set a breakpoint, which changed the step sequence, and the first point stayed unsettled after six tries
+     -
 
 Any change to the step sequence (solver, operating point, first guess, stop time) moves some points by 0.04 to 0.08%, which is the deck's own scatter, so only the ``.save`` was taken. In the CI run that followed, bench model took 237, 227 and 263 s at tt, slow and fast and 112 to 118 s a sample, inside its budget (the previous CI run gave 328 to 366 s on a more heavily loaded machine).
 
 Found on the way: against a reference with the step limit at a tenth and six periods (bands 0 to 15 at code 0, tt), the deck reads 0.163% low on average (0.126 to 0.194%), 0.12% from the step and 0.04% from the start-up left in the measured periods. The range rows keep margins of over 2% (slowest band at code 0 at fast 14.33 MHz against 14.7 MHz), so the bias is recorded and not corrected.
+
+Cost of the routed flow
+-----------------------
+
+What failed: ``make flow`` took 65 to 73 core-minutes, about half of CI's budget. Detailed routing took 3,339 s of CPU and global routing 641 s.
+
+Cause: pin access runs three times (before global routing, at the start of detailed routing and after the antenna repair) at about 500 s each, most of it checking every pair of abutting cells against the design rules, and the router's first pass left 6,041 violations, mostly met1 shorts over the rows, which its rip-up passes then clear tile by tile.
+
+Attempts, each a full flow at NUM_CORES = 2 on the present RTL and constraints (work homes outside the tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU
+     - Result
+   * - one site of cell padding in both placement steps
+     - 36.4 core-minutes
+     - pin access about 130 s each, 4,608 first-pass violations, all four figures met
+   * - padding and CORE_UTILIZATION 35
+     - 34.2 core-minutes
+     - little gain, because the placer still packs to the density of 0.60 locally
+   * - padding, an empty FASTROUTE_TCL and ROUTING_LAYER_ADJUSTMENT 0.5
+     - 32.8 core-minutes
+     - drops the platform's rule that keeps clocks on met3 to met5. Not used.
+   * - as above with CORE_UTILIZATION 35 and PLACE_DENSITY 0.52
+     - 42.1 core-minutes
+     - one antenna net left after the first repair forced a second repair round
+
+Fix: the padding alone (flow/config.mk). None reached the 20 core-minutes that would let the flow run in CI, so the four flow rows stay in ``signoff/pending`` with the padded run's figures (doc/flow.rst).
 
 Front end layout
 ----------------
