@@ -162,7 +162,7 @@ The landed loop was read as a designer would, with hand and NumPy calculation an
      - The landed CI took 42 minutes on 8 cores with benches model and loop alone, and timed out on a loaded machine.
      - serious
      - Model parameters from the cheapest analysis that gives each, one transistor deck a corner, faults aimed at short benches, and each bench's time limit at least three times its unloaded time.
-     - Half met (``signoff/pending``, ci_budget): the last CI run took 133 core-minutes and 34.6 minutes on 8 cores. Bench loop runs its open-loop run and a two-cycle power deck beside the settling run (1,110 s of CPU at tt), and the ten-cycle deck runs outside CI (``make loop-check``) while its charge check is unmet. The attempts are in doc/failures.rst, Cost of bench loop, and the README records the CPU and wall time of each CI run.
+     - Half met (``signoff/pending``, ci_budget): the last CI run took 146 core-minutes and 38.4 minutes on 8 cores. Bench loop runs its open-loop run and a two-cycle power deck beside the settling run (1,110 s of CPU at tt), and the ten-cycle deck runs outside CI (``make loop-check``) while its charge check is unmet. The attempts are in doc/failures.rst, Cost of bench loop, and the README records the CPU and wall time of each CI run.
    * - L9
      - With the demodulator inside the loop, a continuous second integrator left int1 at about ±61 mV a side at the chopper flips, and the OTA slewed there.
      - serious
@@ -182,7 +182,7 @@ The landed loop was read as a designer would, with hand and NumPy calculation an
      - One coarse model bench would cost 100 to 247 core-minutes over its eight runs.
      - serious
      - Bench model runs each analysis as its own short simulation and prints its CPU, and at a mismatch sample runs only the range sweep, the front end, the modulator and the sensor.
-     - Bench model prints each part's CPU: 237, 227 and 263 s at tt, slow and fast and 112 to 118 s a sample in the last CI run, inside 5 CPU-minutes, after the tuning deck stopped saving every node (doc/failures.rst, Cost of the tuning points).
+     - Bench model prints each part's CPU: 267, 244 and 289 s at tt, slow and fast and 154 to 163 s a sample in the last CI run, inside 5 CPU-minutes, after the tuning deck stopped saving every node (doc/failures.rst, Cost of the tuning points).
 
 Findings on the drawn front end
 -------------------------------

@@ -68,9 +68,9 @@ Each figure names its source and the run that made it. Schematic means transisto
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints with the reason and the best figure of each.
 
-The last CI run (`.ci/run` on a clean clone of the landed sources, 8 cores, an empty HOME) took 34.6 minutes of wall time and 133 core-minutes of CPU (user 7,863 s plus system 141 s). That meets the budget of 150 core-minutes, so a 2-core machine needs about 67 minutes, inside CI's 120, but not the 30 minutes on 8 cores (`signoff/pending`, ci_budget). Bench loop is the long pole: 2,280 s of CPU at tt in three ngspice processes side by side (settling run 1,110 s, power deck 703 s, open-loop run 358 s), 1,560 and 1,739 s at slow and fast, about 22 minutes of wall time at each corner. Bench model took 237, 227 and 263 s at tt, slow and fast and 112 to 118 s a sample, and the three faults 508 s of wall time together. The front end's configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, every failure on the pending list. The routed flow (36 core-minutes) runs outside CI with `make flow`.
+The last CI run (`.ci/run` on a clean clone of the landed sources, 8 cores, an empty HOME) took 38.4 minutes of wall time and 146 core-minutes of CPU (user 8,619 s plus system 150 s). That meets the budget of 150 core-minutes, so a 2-core machine needs about 73 minutes, inside CI's 120, but not the 30 minutes on 8 cores (`signoff/pending`, ci_budget). Bench loop is the long pole: 2,418 s of CPU at tt in three ngspice processes side by side (settling run 1,217 s, power deck 762 s, open-loop run 330 s), 1,625 and 1,821 s at slow and fast, about 22 minutes of wall time at each corner. Bench model took 267, 244 and 289 s at tt, slow and fast and 154 to 163 s a sample, and the three faults 576 s of wall time together. The front end's configuration ended SIGNOFF PASS and the models configuration SIGNOFF OPEN, every failure on the pending list. The routed flow (36 core-minutes) runs outside CI with `make flow`.
 
-The release check (`signoff run CONFIG --release`) was run once, on the clean clone of that CI run after it. signoff/frontend.toml ended SIGNOFF PASS. signoff/illorc.toml ended SIGNOFF FAIL (exit 1): lock (2 of 2) and faults (3 of 3) passed, and the spec check failed on the seven items that stand in `signoff/pending` under its colon keys, because at a release a pending row may stand only if the locked row carries its three attempts as out_of_reach, which only the locked file's owner can add. freq_error, lock_typical and lock_corners are held out of reach, each with its three recorded attempts (doc/model.rst, Frequency error; doc/failures.rst, Transistor cycles against the twin). The four flow rows are met by a flow run of the present sources outside CI (doc/flow.rst) and fail in a clean clone, where the flow is not run.
+The release check (`signoff run CONFIG --release`) was run once, on the clean clone of the CI run before the last (the same benches and checks), after that run. signoff/frontend.toml ended SIGNOFF PASS. signoff/illorc.toml ended SIGNOFF FAIL (exit 1): lock (2 of 2) and faults (3 of 3) passed, and the spec check failed on the seven items that stand in `signoff/pending` under its colon keys, because at a release a pending row may stand only if the locked row carries its three attempts as out_of_reach, which only the locked file's owner can add. freq_error, lock_typical and lock_corners are held out of reach, each with its three recorded attempts (doc/model.rst, Frequency error; doc/failures.rst, Transistor cycles against the twin). The four flow rows are met by a flow run of the present sources outside CI (doc/flow.rst) and fail in a clean clone, where the flow is not run.
 
 ![Ring tuning curves at tt](doc/img/tuning_tt.png)
 
