@@ -73,7 +73,7 @@ After reset the sequencer enables the bias and starts the ring in band 0 at code
 
 The trim runs once at each of two die temperatures. Firmware holds the die at the first temperature and writes command bit 0, then at the second writes command bit 1. At each point the engine locks the ring to 16 MHz against ref_clk by counting, measures K_DCO from two fine codes, chooses one demodulation pair for both points and records the density and the sensor reading. It then writes a0, a1, µT0, k_i and phase_sel, and sets the trim-loaded bit. Firmware stores these five values and writes them back after each power-up, followed by command bit 2. cal_fail is set when 16 MHz or a legal density is out of reach.
 
-Spread spectrum is enabled by control bit 5. The triangle's depth is 0.075·k_i fine LSB, which is 1% of the frequency for the K_DCO that the trim measured, and the target is lowered by half the depth so that the top of the spread stays at the frequency held without it.
+Spread spectrum is enabled by control bit 5. The triangle's depth is 0.05625·k_i fine LSB, which is 1% of the frequency for the K_DCO that the trim measured, and the target is lowered by half the depth so that the top of the spread stays at the frequency held without it.
 
 Registers
 ---------

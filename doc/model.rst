@@ -36,7 +36,7 @@ The modulator is modelled in the phase domain. Its density is 0.5 plus the gain 
 Logic replica
 -------------
 
-The replica follows ``rtl/`` module by module: the sinc³ decimator with its clear, the loop filter with its serial multiply, six fractional bits, clamp, dither modulator, freeze and restore, the band search with its 32 bits of settling and its repeat after a stuck search, holdover with its blanking after a band change, lock detection, the sensor decimator, tcomp and the trim engine. ``tests/test_model.py`` runs the RTL in Icarus next to the replica and compares band, fine code, dither, int_rst, locked, holdover and freeze at every bit of a cold start with lock loss, a stuck search and a trim. One case is not bit-true: a search step decided in the bit right after a sensor reading can see the old or the new target in the RTL, depending on where tcomp's 18-cycle product stands.
+The replica follows ``rtl/`` module by module: the sinc³ decimator with its clear, the loop filter with its serial multiply, rounded step, six fractional bits, clamp, dither modulator, freeze and restore, the band search with its 32 bits of settling and its repeat after a stuck search, holdover with its blanking after a band change, lock detection, the sensor decimator, tcomp and the trim engine. ``tests/test_model.py`` runs the RTL in Icarus next to the replica and compares band, fine code, dither, int_rst, locked, holdover and freeze at every bit of a cold start with lock loss, a stuck search and a trim. One case is not bit-true: a search step decided in the bit right after a sensor reading can see the old or the new target in the RTL, depending on where tcomp's 18-cycle product stands.
 
 Rows
 ----
@@ -57,6 +57,8 @@ Rows
      - cold start from reset in band 0 at the corner's temperature to within 200 ppm of the final frequency, band search included (cold starts at −40 and 85 °C are printed as notes)
    * - bw_hz
      - closed-loop −3 dB frequency of the discrete loop with the decimator's weights and the replica's delays, at the loop gain that the trim's K_I and the fitted K_DCO and modulator gain give
+   * - bw_peaking_db
+     - highest closed-loop gain above its DC value, at the highest loop gain over the codes of the fine_headroom_pct sweep (K_DCO at each code, Kµ at each temperature and supply)
    * - fine_headroom_pct
      - least distance of the required fine code to either end of its range, in % of the range, after a cold start at either end of the temperature and supply range, with the temperature swept from −40 to 85 °C, the supply moved from 1.71 to 1.89 V after lock and a 1% downspread in codes
    * - kdco_ppm, loop_gain
@@ -64,10 +66,97 @@ Rows
 
 ``step_response`` gives the model's fine codes after a preset step for bench loop's ``step_mismatch_pct``, from the same preset, band, phase_sel and logic state as the settling run.
 
+Loop gain and bandwidth
+-----------------------
+
+The trim sets k_i = 186414 / Δ̄, which gives G = K_I · K_DCO · 32 · Kµ = 0.16 at the Kµ of 1.8 that the trim assumes. The count of update n weighs the codes after updates n − 1, n − 2 and n − 3 by 0.167, 0.667 and 0.167, and with this delay the closed-loop −3 dB point lies at 1.25 to 1.56 times the crossover G · f_update / 2π for G from 0.12 to 0.2. The response has no peaking below G = 0.33 and reaches 1 dB at G = 0.41.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - G
+     - −3 dB (Hz)
+     - Peaking (dB)
+     - Phase margin
+   * - 0.12
+     - 374
+     - 0
+     - 80°
+   * - 0.15
+     - 503
+     - 0
+     - 77°
+   * - 0.16
+     - 551
+     - 0
+     - 76°
+   * - 0.20
+     - 775
+     - 0
+     - 73°
+   * - 0.41
+     - 2396
+     - 1.0
+     - 56°
+
+The fitted modulator gain is 1.71 to 1.75, below the trim's 1.8, so the loop runs at G of about 0.155. Bench model gave the figures below at each corner, with the block fits of the same run. The highest K_DCO is the largest over the codes of the headroom sweep, against the K_DCO at the lock code. With G = 0.12, bench model in the last CI run gave 361, 363 and 358 Hz and lock times of 4.21, 4.84 and 3.64 ms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - k_i
+     - 814
+     - 847
+     - 767
+   * - Kµ
+     - 1.718
+     - 1.713
+     - 1.745
+   * - K_DCO at the lock code (ppm)
+     - 222.9
+     - 215.9
+     - 231.4
+   * - loop_gain
+     - 0.1559
+     - 0.1567
+     - 0.1549
+   * - bw_hz
+     - 531
+     - 535
+     - 526
+   * - highest K_DCO over the sweep (ppm, against the lock code's)
+     - 229.6 (+3.0%)
+     - 246.3 (+14.1%)
+     - 237.0 (+2.4%)
+   * - loop gain and −3 dB there (Hz)
+     - 0.161, 554
+     - 0.179, 649
+     - 0.159, 544
+   * - bw_peaking_db
+     - 0
+     - 0
+     - 0
+   * - −3 dB and peaking at 1.25 times the lock code's K_DCO
+     - 743 Hz, 0 dB
+     - 749 Hz, 0 dB
+     - 735 Hz, 0 dB
+   * - lock_ms
+     - 3.45
+     - 4.07
+     - 3.00
+
+The integrator's step is rounded to its unit (Loop logic, Loop filter and dither). ``tests/test_model.py`` runs the replica's integrator for 40,000 updates in a loop whose counts carry fixed-seed noise of up to ±96 counts, at k_i of 557, 623 and 830. The floored step leaves a mean count error of −511.5 / k_i counts and the rounded one −0.5 / k_i, and the test holds each within 0.05 counts.
+
 Spread
 ------
 
-The replica carries the spread generator of ``rtl/spread.sv`` (doc/blocks/spread.rst): the triangle stepped once a bit, its depth of 0.075 k_i LSB and the target offset taken through the level's own sinc³. ``report()`` runs a second cold start at the corner's temperature with the spread bit set and takes the last 64 triangle periods (1024 bits) of both runs, all of them in the loop. Each bit period is held at the fitted oscillator's frequency for its band, code and dither bit, which is the clock's frequency trace.
+The replica carries the spread generator of ``rtl/spread.sv`` (doc/blocks/spread.rst): the triangle stepped once a bit, its depth of 0.05625 k_i LSB and the target offset taken through the level's own sinc³. ``report()`` runs a second cold start at the corner's temperature with the spread bit set and takes the last 64 triangle periods (1024 bits) of both runs, all of them in the loop. Each bit period is held at the fitted oscillator's frequency for its band, code and dither bit, which is the clock's frequency trace.
 
 .. list-table::
    :header-rows: 1

@@ -12,6 +12,8 @@ DECIMATION = 32
 SINC_FULL = DECIMATION ** 3
 ACC_FRAC = 6
 ACC_MAX = 1023 << ACC_FRAC
+PRODUCT_SHIFT = 10
+PRODUCT_HALF = 1 << (PRODUCT_SHIFT - 1)
 FINE_RESET = 1023
 SEARCH_ACC = 512 << ACC_FRAC
 MASK16 = 0xFFFF
@@ -46,7 +48,7 @@ LONG_TARGET = 16384
 CHECK_TARGET = 65536
 FREQ_TOLERANCE = 64
 DENSITY_PER_COUNT = 29491
-KI_SCALE = 139810
+KI_SCALE = 186414
 DENSITY_HALF = 16384
 DENSITY_SPAN = 10240
 MU_MIN = 2048
@@ -56,7 +58,7 @@ WINDOW_COUNTS = 16
 # spread
 SPREAD_PERIOD_BITS = 16
 SPREAD_PEAK = 8
-DEPTH_PER_KI = 4915
+DEPTH_PER_KI = 3686
 DEPTH_MAX = 255 << ACC_FRAC
 MEAN_OFFSET = 279
 LEVEL_MASK = (1 << 19) - 1
@@ -124,8 +126,8 @@ class LoopFilter:
     def update(self, cnt, target, k_i, full=True, freeze=False):
         self.error = int(target) - int(cnt)
         if full and not freeze:
-            # k_i * error is exact in the serial multiply, and >>> floors
-            total = self.acc + ((int(k_i) * self.error) >> 10)
+            # k_i * error is exact in the serial multiply, and half a unit is added before >>>
+            total = self.acc + ((int(k_i) * self.error + PRODUCT_HALF) >> PRODUCT_SHIFT)
             self.acc_before, self.acc_last = self.acc_last, self.acc
             self.acc = min(max(total, 0), ACC_MAX)
         return self.code()
@@ -199,7 +201,7 @@ def tcomp(a0, a1, mu_t0, mu_t, offset=0):
 
 
 class Spread:
-    """rtl/spread.sv: triangular downspread stepped once a bit, its depth 0.075 k_i LSB.
+    """rtl/spread.sv: triangular downspread stepped once a bit, its depth 0.05625 k_i LSB.
 
     step() stands for one bit strobe.  The phase restarts at 0, the top of the
     triangle, whenever the spread is off.  The target offset is the level's

@@ -29,6 +29,8 @@ TEMP_RANGE = (-40.0, 85.0)
 SWEEP_POINTS = 26
 SPREAD_DEPTH = 0.01
 SPREAD_PERIODS = 64
+# K_DCO at the far ends of the fine range against the lock code's
+KDCO_SPREAD = 1.25
 
 # cold start
 LOCK_PPM = 200.0
@@ -411,12 +413,10 @@ def closed_loop_response(gain, weights, omega):
     return gain / (1 - z ** -1 + gain * w) * np.sum(weights)
 
 
-def bandwidth(gain, weights, f_update):
-    """Closed-loop -3 dB frequency in Hz; raises if the loop is unstable or never falls 3 dB."""
+def stable_response(gain, weights):
+    """Closed-loop magnitude from near DC to half the update rate; raises on an unstable loop."""
     if gain <= 0:
         raise ValueError("model: the loop gain must be positive")
-    omega = np.linspace(1e-5, math.pi, 20001)
-    h = np.abs(closed_loop_response(gain, weights, omega))
     w = np.asarray(weights, float)
     characteristic = np.zeros(max(w.size, 2))
     characteristic[:2] = [1.0, -1.0]
@@ -424,6 +424,13 @@ def bandwidth(gain, weights, f_update):
     poles = np.roots(characteristic)
     if np.any(np.abs(poles) >= 1):
         raise ValueError(f"model: the loop is unstable at gain {gain:.3f}")
+    omega = np.linspace(1e-5, math.pi, 20001)
+    return omega, np.abs(closed_loop_response(gain, weights, omega))
+
+
+def bandwidth(gain, weights, f_update):
+    """Closed-loop -3 dB frequency in Hz; raises if the loop is unstable or never falls 3 dB."""
+    omega, h = stable_response(gain, weights)
     below = np.nonzero(h < 1 / math.sqrt(2))[0]
     if below.size == 0:
         raise ValueError("model: the response never falls 3 dB")
@@ -439,9 +446,33 @@ def kmu(plant, f_hz, phase_sel, temp_c=None, vdd=None):
             - plant.density(f_hz * math.exp(-step), phase_sel, temp_c, vdd)) / (2 * step)
 
 
+def peaking_db(gain, weights):
+    """Highest closed-loop gain above its value at DC, in dB."""
+    _, h = stable_response(gain, weights)
+    return float(20 * math.log10(np.max(h) / h[0]))
+
+
 def loop_gain(plant, trimmed, band, code):
     kdco = plant.kdco(band, int(round(code)))
     return trimmed["k_i"] / 2 * kmu(plant, F_OUT, trimmed["phase_sel"]) * kdco, kdco
+
+
+def highest_gain(plant, trimmed, rows):
+    """Highest loop gain over the codes of the headroom sweep, with its K_DCO, band and code.
+
+    Each row gives a band and a code range at one temperature and supply, as
+    fine_headroom returns them, and the modulator gain is taken there too.
+    """
+    best = (0.0, 0.0, 0, 0)
+    for _, band, vdd, temp_c, bottom, top in rows:
+        slope = kmu(plant, F_OUT, trimmed["phase_sel"], temp_c, vdd)
+        low, high = max(math.floor(bottom), 0), min(math.ceil(top), 1023)
+        for code in range(low, high + 1):
+            kdco = plant.kdco(int(band), code)
+            gain = trimmed["k_i"] / 2 * slope * kdco
+            if gain > best[0]:
+                best = (gain, kdco, int(band), code)
+    return best
 
 
 # step response for the settling run
@@ -609,12 +640,21 @@ def report(params, batch_path=BATCH_PATH, out=print):
         f"{ends[1]['h7_drop_db']:.2f} dB")
 
     gain, kdco = loop_gain(plant, trimmed, band, code)
+    weights, f_update = update_weights(), F_OUT / DIVIDE / UPDATE_BITS
     say("kmu", kmu(plant, F_OUT, trimmed["phase_sel"]))
     say("kdco_ppm", kdco * 1e6)
     say("loop_gain", gain)
-    say("bw_hz", bandwidth(gain, update_weights(), F_OUT / DIVIDE / UPDATE_BITS))
+    say("bw_hz", bandwidth(gain, weights, f_update))
 
-    headroom, _ = fine_headroom(plant, trimmed)
+    headroom, rows = fine_headroom(plant, trimmed)
+    top_gain, top_kdco, top_band, top_code = highest_gain(plant, trimmed, rows)
+    say("bw_peaking_db", peaking_db(top_gain, weights))
+    out(f"# highest K_DCO over the swept codes {top_kdco * 1e6:.1f} ppm (band {top_band}, "
+        f"code {top_code}): loop gain {top_gain:.4f}, "
+        f"bandwidth {bandwidth(top_gain, weights, f_update):.0f} Hz")
+    wide = gain * KDCO_SPREAD
+    out(f"# K_DCO {KDCO_SPREAD:g} times the lock's: loop gain {wide:.4f}, bandwidth "
+        f"{bandwidth(wide, weights, f_update):.0f} Hz, peaking {peaking_db(wide, weights):.3f} dB")
     say("fine_headroom_pct", headroom)
     say("model_cpu_s", time.process_time() - started)
 

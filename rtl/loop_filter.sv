@@ -85,7 +85,10 @@ module loop_filter #(
       if (update) begin
         error <= difference;
         if (enable && full) begin
-          product <= {18'd0, k_i};
+          // The upper half starts at 512, which the 16 shifts bring down to half the
+          // integrator's unit, so the step is rounded. A floored step would hold the loop
+          // half a unit low on average (about -11 ppm).
+          product <= {18'd512, k_i};
           steps   <= 5'd16;
         end
       end else if (steps != 5'd0) begin

@@ -17,9 +17,9 @@ module spread (
   localparam int PERIOD_BITS = 16;
   localparam logic [3:0] PEAK = 4'd8;
 
-  // k_i = 139810 / delta and 1% of frequency is 10485.76 / delta LSB, so the depth is
-  // 0.075 k_i LSB, here 4.8 k_i in 1/64 LSB
-  localparam logic [12:0] DEPTH_PER_KI = 13'd4915;
+  // k_i = 186414 / delta and 1% of frequency is 10485.76 / delta LSB, so the depth is
+  // 0.05625 k_i LSB, here 3.6 k_i in 1/64 LSB
+  localparam logic [12:0] DEPTH_PER_KI = 13'd3686;
   localparam logic [13:0] DEPTH_MAX    = 14'(255 * 64);
 
   // half the depth at Kmu = 1.7 in counts, reached when the level's sinc3 holds 4 * 32768

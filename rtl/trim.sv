@@ -37,8 +37,8 @@ module trim (
   // density per relative frequency is taken as 1.8, so 0.9 counts of density per count of ck16
   localparam logic [14:0] DENSITY_PER_COUNT = 15'd29491;
 
-  // k_i = 64 * G * 64 * 16384 / (32 * Kmu * delta) with G = 0.12 and Kmu = 1.8
-  localparam logic [31:0] KI_SCALE = 32'd139810;
+  // k_i = 64 * G * 64 * 16384 / (32 * Kmu * delta) with G = 0.16 and Kmu = 1.8
+  localparam logic [31:0] KI_SCALE = 32'd186414;
 
   localparam logic [15:0] DENSITY_HALF = 16'd16384;
   // 0.25 to 0.75 widened by 0.0625 for the temperature swing between the trim points

@@ -88,7 +88,7 @@ def test_trim_words_follow_the_plant():
     assert words["mu_t0"] == round(plant.sensor_density(25.0) * 65536)
     # density and sensor both rise with temperature here, so the slope is positive
     assert 0 < words["a1"] < 0x8000
-    assert 400 < words["k_i"] < 800
+    assert 530 < words["k_i"] < 1070
     with pytest.raises(ValueError):
         checks.trim_words(plant, (25.0, 25.0))
 

@@ -40,14 +40,44 @@ def test_decimator_full_scale_and_clear():
 
 # loop filter
 
-def test_loop_filter_product_sign_and_floor():
+def test_loop_filter_product_sign_and_rounding():
     loop = logic.LoopFilter(500 << 6)
     loop.update(16384 - 100, 16384, 768)
     assert loop.acc == (500 << 6) + 75
-    loop = logic.LoopFilter(500 << 6)
+    # -1/1024 and -512/1024 round to 0, -513/1024 to -1, +512/1024 to +1
+    for error, step in [(-1, 0), (-512, 0), (-513, -1), (512, 1), (511, 0)]:
+        loop = logic.LoopFilter(500 << 6)
+        loop.update(16384 - error, 16384, 1)
+        assert loop.acc == (500 << 6) + step
     loop.update(16385, 16384, 1)
-    # -1/1024 floors to -1 in the RTL's arithmetic shift
-    assert loop.acc == (500 << 6) - 1 and loop.code() == 499
+    assert loop.code() == 500
+
+
+def mean_count_error(k_i, updates=40000, seed=5):
+    """Mean of cnt - target, in counts, of the replica's integrator in a loop with noisy counts.
+
+    The count follows the integrator at 0.25 counts per integrator unit, a loop
+    gain of k_i / 4096, plus fixed-seed noise of up to 96 counts, so the
+    product's low bits are spread over the whole unit.
+    """
+    rng = np.random.default_rng(seed)
+    noise = rng.integers(-96, 97, updates)
+    target, lock = 16384, 400 << 6
+    loop = logic.LoopFilter(lock)
+    errors = []
+    for n in range(updates):
+        cnt = target + (loop.acc - lock) // 4 + int(noise[n])
+        errors.append(cnt - target)
+        loop.update(cnt, target, k_i)
+    return float(np.mean(errors[1000:]))
+
+
+@pytest.mark.parametrize("k_i", [557, 623, 830])
+def test_rounded_integrator_holds_no_mean_error(k_i, monkeypatch):
+    # the floored step leaves -511.5 / k_i counts (-0.62 to -0.92), the rounded one -0.5 / k_i
+    assert mean_count_error(k_i) == pytest.approx(-0.5 / k_i, abs=0.05)
+    monkeypatch.setattr(logic, "PRODUCT_HALF", 0)
+    assert mean_count_error(k_i) == pytest.approx(-511.5 / k_i, abs=0.05)
 
 
 def test_loop_filter_waits_for_full_and_clamps():
@@ -81,19 +111,27 @@ def test_dither_mean_is_the_fraction(fraction):
 # spread
 
 def test_spread_profile_known_answer():
-    spread = logic.Spread(768)
-    # 0.075 * 768 = 57.6 LSB deep, in 1/64 LSB truncated
+    spread = logic.Spread(1024)
+    # 0.05625 * 1024 = 57.6 LSB deep, in 1/64 LSB truncated
     assert spread.depth == 3686
     assert spread.profile() == [0, -7, -14, -22, -29, -36, -43, -50, -58,
                                 -50, -43, -36, -29, -22, -14, -7]
-    assert np.mean(spread.profile()) == pytest.approx(-0.075 * 768 / 2, abs=0.1)
+    assert np.mean(spread.profile()) == pytest.approx(-0.05625 * 1024 / 2, abs=0.1)
 
 
-@pytest.mark.parametrize("k_i", [450, 900])
+@pytest.mark.parametrize("k_i", [600, 1200])
 def test_spread_depth_follows_k_i(k_i):
     profile = logic.Spread(k_i).profile()
-    assert min(profile) == profile[8] and abs(profile[8] + 0.075 * k_i) <= 0.5
+    assert min(profile) == profile[8] and abs(profile[8] + 0.05625 * k_i) <= 0.5
     assert profile[1:8] == profile[15:8:-1] and max(profile) == profile[0] == 0
+
+
+def test_spread_depth_is_one_percent_at_the_trimmed_k_i():
+    # one percent of frequency is 0.01 * 64 * 16384 / delta LSB, and k_i = KI_SCALE / delta
+    for delta in (180, 232, 300):
+        k_i = logic.KI_SCALE // delta
+        depth_lsb = logic.Spread(k_i).depth / 64
+        assert depth_lsb == pytest.approx(0.01 * 64 * 16384 / delta, rel=0.005)
 
 
 def test_spread_clamps_and_restarts():
@@ -107,7 +145,7 @@ def test_spread_clamps_and_restarts():
 
 
 def test_spread_runs_only_with_the_loop():
-    chip = logic.Logic(7, 768, 16000, 0, 0, spread=True)
+    chip = logic.Logic(7, 1024, 16000, 0, 0, spread=True)
     assert not chip.spreading
     chip.state = "loop"
     chip.step(0, 0)
@@ -349,7 +387,7 @@ def test_trim_result_known_answer_and_sign():
     result = logic.trim_result(first, second)
     assert result["phase_sel"] == 7 and result["a0"] == 15000 and result["mu_t0"] == 10000
     assert result["a1"] == 3000 * 4096 // 30000
-    assert result["k_i"] == 139810 // 220
+    assert result["k_i"] == 186414 // 220
     swapped = logic.trim_result(point(first["densities"], 40000), point(second["densities"], 10000))
     assert logic.signed16(swapped["a1"]) == -(3000 * 4096 // 30000)
 
@@ -489,6 +527,40 @@ def test_bandwidth_rises_with_delay_and_rejects_unstable_loops():
         model.bandwidth(0.0, [0, 1], 15625)
 
 
+def test_peaking_against_dc():
+    # a first-order loop never peaks, and one with two updates of delay peaks at gain 0.5
+    assert model.peaking_db(0.5, [0, 1]) == pytest.approx(0.0, abs=1e-9)
+    omega = np.linspace(1e-5, math.pi, 20001)
+    z = np.exp(1j * omega)
+    h = np.abs(0.5 / (1 - 1 / z + 0.5 / z ** 2))
+    assert model.peaking_db(0.5, [0, 0, 1]) == pytest.approx(20 * math.log10(h.max() / h[0]))
+    assert model.peaking_db(0.5, [0, 0, 1]) > 3
+    with pytest.raises(ValueError):
+        model.peaking_db(1.5, [0, 0, 0, 1])
+
+
+def test_trim_gain_gives_about_500_hz_without_peaking():
+    # k_i = KI_SCALE / delta with delta = K_DCO * 64 * 16384, so G = KI_SCALE * Kmu / 2 / 1048576
+    gain = logic.KI_SCALE * 1.8 / 2 / (64 * 16384)
+    assert gain == pytest.approx(0.16, rel=1e-5)
+    weights = model.update_weights()
+    # the modulator gain of the fitted plants (about 1.7) against the 1.8 that the trim assumes
+    assert 500 < model.bandwidth(gain * 1.7 / 1.8, weights, 15625) < 520
+    assert model.bandwidth(gain, weights, 15625) == pytest.approx(551, abs=2)
+    assert model.bandwidth(gain * 1.25, weights, 15625) < 800
+    assert model.peaking_db(gain * 1.25, weights) < 1.0
+
+
+def test_highest_gain_takes_the_steepest_swept_code(plant, trimmed):
+    rows = [(27.0, 12, plant.vdd, 27.0, 100.2, 110.7), (27.0, 12, plant.vdd, 85.0, 700.0, 700.0)]
+    gain, kdco, band, code = model.highest_gain(plant, trimmed, rows)
+    slopes = {c: plant.kdco(12, c) for c in list(range(100, 112)) + [700]}
+    assert band == 12 and code == max(slopes, key=slopes.get) and kdco == slopes[code]
+    temp_c = 85.0 if code == 700 else 27.0
+    slope = model.kmu(plant, model.F_OUT, trimmed["phase_sel"], temp_c, plant.vdd)
+    assert gain == pytest.approx(trimmed["k_i"] / 2 * slope * kdco)
+
+
 def test_step_response_agrees_with_the_linear_loop(plant):
     k_i, preset = 640, 400
     codes = model.step_response(plant, k_i, 16384, preset, 40, band=12, phase_sel=7,
@@ -532,7 +604,7 @@ def test_report_prints_the_rows(plant, tmp_path, capsys):
                    if " = " in line and not line.startswith("#"))
     for name in ["ferr_ppm", "ferr_batch_ppm", "lock_ms", "bw_hz", "fine_headroom_pct",
                  "target_density_min", "target_density_max", "kdco_ppm", "h7_drop_db",
-                 "spread_top_ppm", "spread_depth_pct"]:
+                 "spread_top_ppm", "spread_depth_pct", "bw_peaking_db"]:
         assert math.isfinite(float(printed[name]))
     assert float(printed["ferr_batch_ppm"]) < float(printed["ferr_ppm"])
 

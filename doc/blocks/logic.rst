@@ -151,9 +151,9 @@ At each update the loop filter forms ``e = target − cnt`` as a 17-bit signed n
 
 .. math::
 
-   \mathrm{acc} \leftarrow \min\left(\max\left(\mathrm{acc} + \left\lfloor \frac{K_I\, e}{1024} \right\rfloor,\ 0\right),\ 1023 \cdot 64\right)
+   \mathrm{acc} \leftarrow \min\left(\max\left(\mathrm{acc} + \left\lfloor \frac{K_I\, e + 512}{1024} \right\rfloor,\ 0\right),\ 1023 \cdot 64\right)
 
-The division is an arithmetic shift. K_I carries 6 fractional bits and a count unit is 1024 in cnt, so ``K_I e / 1024`` is the step in 1/64 of a fine LSB. The product comes from a shift-and-add multiplier started by the update strobe. The accumulator takes the new value 17 ck16 cycles after the strobe and fine follows one cycle later. While the loop is disabled the accumulator holds the preset, so the loop starts without a step. The driven code is ``fine = acc / 64`` (truncated) plus the spread, clamped to 0 to 1023.
+The division is an arithmetic shift, and the 512 added before it rounds the step to the integrator's unit. A floored step would leave a mean error of 511.5/K_I counts, −10 to −12 ppm at the trimmed K_I of the fitted plants. K_I carries 6 fractional bits and a count unit is 1024 in cnt, so ``K_I e / 1024`` is the step in 1/64 of a fine LSB. The product comes from a shift-and-add multiplier started by the update strobe. The accumulator takes the new value 17 ck16 cycles after the strobe and fine follows one cycle later. While the loop is disabled the accumulator holds the preset, so the loop starts without a step. The driven code is ``fine = acc / 64`` (truncated) plus the spread, clamped to 0 to 1023.
 
 The dither modulator adds the 6 fractional bits of acc into a 6-bit phase at every bit strobe and drives the carry to dither, one bit later. The mean of dither is the fraction over 64, so the mean frequency sits on the integrator's value and not up to one LSB below it. The dither cell adds one unit on top of the segmented code, so at code 1023 it still has effect.
 
@@ -215,9 +215,9 @@ Every count window starts two ref_clk edges after a change. At the first point t
 
 .. math::
 
-   a_0 = d_1,\quad \mu_{T0} = \mu_{T1},\quad a_1 = \frac{4096\,(d_2 - d_1)}{\mu_{T2} - \mu_{T1}},\quad k_i = \frac{139810}{\bar{\Delta}}
+   a_0 = d_1,\quad \mu_{T0} = \mu_{T1},\quad a_1 = \frac{4096\,(d_2 - d_1)}{\mu_{T2} - \mu_{T1}},\quad k_i = \frac{186414}{\bar{\Delta}}
 
-with d the two densities of the chosen window times 32768, Δ̄ the mean of the two K_DCO counts, the quotients truncated and a1 clipped to ±32767. The constant gives a loop gain G = K_I · K_DCO · 32 · Kµ of 0.12 for Kµ = 1.8. The write sets the trim-loaded bit, which restarts the search. A point takes about 20 ms, of which the window scan takes 8 ms and step 3 4 ms. Step 3 and the sixteen counts are there because the code found by counting lies up to a quarter LSB and one count (about 110 ppm) below 16 MHz, and two counts scatter by about 85 ppm.
+with d the two densities of the chosen window times 32768, Δ̄ the mean of the two K_DCO counts, the quotients truncated and a1 clipped to ±32767. The constant gives a loop gain G = K_I · K_DCO · 32 · Kµ of 0.16 for Kµ = 1.8, which puts the closed-loop bandwidth near 500 Hz (Loop model, Loop gain and bandwidth). The write sets the trim-loaded bit, which restarts the search. A point takes about 20 ms, of which the window scan takes 8 ms and step 3 4 ms. Step 3 and the sixteen counts are there because the code found by counting lies up to a quarter LSB and one count (about 110 ppm) below 16 MHz, and two counts scatter by about 85 ppm.
 
 Output clock gate
 -----------------

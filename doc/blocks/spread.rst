@@ -9,7 +9,7 @@ The spread generator (``rtl/spread.sv``) adds a triangular downspread of 1% to t
 .. math::
 
    \mathrm{spread} = -\mathrm{round}\left(\frac{\mathrm{level}\cdot\mathrm{depth}}{8}\right),\qquad
-   \mathrm{depth} = 0.075\,k_i\ \mathrm{LSB}
+   \mathrm{depth} = 0.05625\,k_i\ \mathrm{LSB}
 
 with the depth held in 1/64 LSB and clamped to 255 LSB. Level 0 is the top of the triangle, where the code is the integrator's own. The loop filter adds the spread to the truncated code and clamps the sum to 0 to 1023, and the dither still carries the integrator's fraction.
 
@@ -18,7 +18,7 @@ The sinc³/32 decimator has its notches at every multiple of 15.625 kHz. The tri
 Depth scaling
 -------------
 
-The trim measures Δ, the difference in ck16 counts between two fine codes 64 apart over 1024 ref_clk periods, and sets k_i = 139810 / Δ. One percent of the frequency is 0.01 · 64 · 16384 / Δ = 10485.76 / Δ LSB, which is exactly 0.075 k_i. The depth therefore follows K_DCO in the same way as the loop gain and needs no divider of its own. Note that a k_i written over the bus scales the depth with it.
+The trim measures Δ, the difference in ck16 counts between two fine codes 64 apart over 1024 ref_clk periods, and sets k_i = 186414 / Δ. One percent of the frequency is 0.01 · 64 · 16384 / Δ = 10485.76 / Δ LSB, which is 0.05625 k_i. The depth therefore follows K_DCO in the same way as the loop gain and needs no divider of its own. Note that a k_i written over the bus scales the depth with it.
 
 Target offset
 -------------
@@ -176,4 +176,4 @@ One settling run at tt (``make loop-spread``, extracted front end) closes the lo
      - 5.9
      - 6.25 (one bit in 16)
 
-The top lies 49 ppm above the model's. The depth is lower because bench loop sets k_i from its own K_DCO (216.9 ppm/LSB) and a Kµ of 1.88, so 0.075·k_i gives 44.2 LSB, which is 0.96% at that K_DCO, while the model's trim sets k_i from its measured Δ. The mean sits at the top less half the depth, as it should. The integrator's code moved from 488 to 489 during the run.
+The top lies 49 ppm above the model's. The depth is lower because bench loop sets k_i from its own K_DCO (216.9 ppm/LSB) and a Kµ of 1.88, so 0.075·k_i (the depth constant of the loop gain of 0.12 then in use) gives 44.2 LSB, which is 0.96% at that K_DCO, while the model's trim sets k_i from its measured Δ. The mean sits at the top less half the depth, as it should. The integrator's code moved from 488 to 489 during the run.

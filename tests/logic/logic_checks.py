@@ -10,7 +10,7 @@ SENSOR_SCALE = 65536
 SLOPE_ONE = 4096
 
 # k_i = KI_SCALE / delta, delta the ck16 count difference over 64 codes in 1024 us (rtl/trim.sv)
-KI_SCALE = 139810
+KI_SCALE = 186414
 
 
 def _fields(record, names):

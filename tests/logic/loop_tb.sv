@@ -109,7 +109,7 @@ module loop_tb;
   // reference integrator
   function automatic int integrate(input int acc, input int k_i, input int target, input int cnt);
     longint step;
-    step = (longint'(k_i) * longint'(target - cnt)) >>> 10;
+    step = (longint'(k_i) * longint'(target - cnt) + 512) >>> 10;
     acc  = acc + int'(step);
     if (acc < 0)
       acc = 0;
