@@ -1,16 +1,17 @@
 phasegen drive-to-demodulation skew and drive resistance over temperature and supply
 .param tck=62.5n
 
-* ck16, d32 and demod_pre through kit buffers; d32 and demod_pre are high for edges 2 and 3
+* ck16, d32 and demod_pre through kit buffers. The data rises 1 ns after the rising ck16 edge
+* at 1.5 periods and falls 1 ns after the one at 3.5, as the divider and the logic launch it.
 vdd vdd 0 {vdd}
 vdd_pg vdd_pg 0 {vdd}
 vck ck_src 0 pulse(0 {vdd} {0.5*tck} 150p 150p {0.5*tck-150p} {tck})
 xck ck_src 0 0 vdd vdd ck16 sky130_fd_sc_hd__buf_2
 cw_ck16_other ck16 0 25f
-vd32 d32_src 0 pwl(0 0 {1.75*tck} 0 {1.75*tck+150p} {vdd} {3.75*tck} {vdd} {3.75*tck+150p} 0)
+vd32 d32_src 0 pwl(0 0 {1.5*tck+1n} 0 {1.5*tck+1n+150p} {vdd} {3.5*tck+1n} {vdd} {3.5*tck+1n+150p} 0)
 xd32 d32_src 0 0 vdd vdd d32 sky130_fd_sc_hd__buf_2
 c_d32_other d32 0 15f
-vdm dm_src 0 pwl(0 0 {1.75*tck} 0 {1.75*tck+150p} {vdd} {3.75*tck} {vdd} {3.75*tck+150p} 0)
+vdm dm_src 0 pwl(0 0 {1.5*tck+1n} 0 {1.5*tck+1n+150p} {vdd} {3.5*tck+1n} {vdd} {3.5*tck+1n+150p} 0)
 xdm dm_src 0 0 vdd vdd demod_pre sky130_fd_sc_hd__buf_2
 
 xdut ck16 d32 demod_pre drive_p drive_n demod demod_n vdd_pg 0 phasegen
@@ -34,8 +35,10 @@ cw_demod_n demod_n 0 20f
 itest_p cm drive_p dc 0
 itest_n cm drive_n dc 0
 
-* the slave starts low, so that the dc solutions hold drive_p high and drive_n low
-.nodeset v(xdut.s_dr)=0
+* At dc ck16 is low, so the master is the latch that holds the state. The nodeset puts it
+* where d32 low leaves it, because at -40 C the dc solution went there against a nodeset for
+* the other state. drive_n is then the high drive and drive_p the low one.
+.nodeset v(xdut.m_dr)=0 v(xdut.s_dr)=1.8
 
 .options method=trap
 .control
@@ -77,13 +80,13 @@ while k < count
   * Values cross from one analysis to the next as variables, because each analysis
   * opens a plot of its own.
   op
-  set v_high = $&v(drive_p)
-  set v_low = $&v(drive_n)
-  alter itest_p dc = 10u
-  alter itest_n dc = -10u
+  set v_high = $&v(drive_n)
+  set v_low = $&v(drive_p)
+  alter itest_n dc = 10u
+  alter itest_p dc = -10u
   op
-  let r_high = (v(drive_p) - $v_high) / 10u
-  let r_low = ($v_low - v(drive_n)) / 10u
+  let r_high = (v(drive_n) - $v_high) / 10u
+  let r_low = ($v_low - v(drive_p)) / 10u
   alter itest_p dc = 0
   alter itest_n dc = 0
   if $v_high < 0.9 * $supply

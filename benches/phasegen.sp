@@ -8,14 +8,15 @@ vdd vdd 0 {vdd}
 vdd_pg vdd_pg 0 {vdd}
 vss vss 0 0
 
-* ck16, d32 and demod_pre through kit buffers, both data edges after the same ck16 edge
+* ck16, d32 and demod_pre through kit buffers, the data launched 1 ns after a rising ck16
+* edge as the divider and the logic launch it
 vck ck_src 0 pulse(0 {vdd} {0.25*tck} 150p 150p {0.5*tck-150p} {tck})
 xck_buf ck_src vss vss vdd vdd ck16 sky130_fd_sc_hd__buf_2
 cw_ck16_other ck16 vss 25f
 vd32 d32_src 0 pulse(0 {vdd} {8.25*tck+1n} 150p 150p {16*tck-150p} {32*tck})
 xd32_buf d32_src vss vss vdd vdd d32 sky130_fd_sc_hd__buf_2
 c_d32_other d32 vss 15f
-vdm dm_src 0 pulse(0 {vdd} {8.25*tck+0.5n} 150p 150p {16*tck-150p} {32*tck})
+vdm dm_src 0 pulse(0 {vdd} {8.25*tck+1n} 150p 150p {16*tck-150p} {32*tck})
 xdm_buf dm_src vss vss vdd vdd demod_pre sky130_fd_sc_hd__buf_2
 
 xdut ck16 d32 demod_pre drive_p drive_n demod demod_n vdd_pg vss phasegen
@@ -64,12 +65,12 @@ if fit = 1
   meas tran t_dmn_f when v(demod_n)=$&vh fall=1 td=0.3u
   meas tran t_dmn_r when v(demod_n)=$&vh rise=1 td=0.3u
 
-  * the clocking ck16 edge is the last rise less than half a period before each output edge
+  * the clocking ck16 edge is the last fall less than half a period before each output edge
   let half = 0.5*tck
   let td_r = t_dp_r - half
   let td_f = t_dp_f - half
-  meas tran ck_r when v(ck16)=$&vh rise=1 td=$&td_r
-  meas tran ck_f when v(ck16)=$&vh rise=1 td=$&td_f
+  meas tran ck_r when v(ck16)=$&vh fall=1 td=$&td_r
+  meas tran ck_f when v(ck16)=$&vh fall=1 td=$&td_f
   let fit_drive_p_rise_ps = (t_dp_r - ck_r)*1e12
   let fit_drive_p_fall_ps = (t_dp_f - ck_f)*1e12
   let fit_drive_n_fall_ps = (t_dn_f - ck_r)*1e12
@@ -80,6 +81,14 @@ if fit = 1
   let fit_demod_n_rise_ps = (t_dmn_r - ck_f)*1e12
   print fit_drive_p_rise_ps fit_drive_p_fall_ps fit_drive_n_rise_ps fit_drive_n_fall_ps
   print fit_demod_rise_ps fit_demod_fall_ps fit_demod_n_rise_ps fit_demod_n_fall_ps
+
+  * setup, from the data's rise to the ck16 fall that samples it
+  let td_d = t_dp_r - tck
+  meas tran t_d32_r when v(d32)=$&vh rise=1 td=$&td_d
+  meas tran t_pre_r when v(demod_pre)=$&vh rise=1 td=$&td_d
+  let d32_setup_ps = (ck_r - t_d32_r)*1e12
+  let demod_pre_setup_ps = (ck_r - t_pre_r)*1e12
+  print d32_setup_ps demod_pre_setup_ps
 
   meas tran dp_rise trig v(drive_p) val=$&vlo td=0.3u rise=1 targ v(drive_p) val=$&vhi rise=1 td=0.3u
   meas tran dp_fall trig v(drive_p) val=$&vhi td=0.3u fall=1 targ v(drive_p) val=$&vlo fall=1 td=0.3u

@@ -45,9 +45,11 @@ adiv5 q5b q4b null div_clear d32_d q5b toggle
 .model toggle d_dff(clk_delay={div_delay} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12
 + fall_delay=1e-12)
 
-* retiming flops with the phasegen bench's delays to the middle of each output edge
-adrive d32_d ck16_d null null drive_q driveb_q retime
-ademod demod_pre_d ck16_d null null demod_q demodb_q retime
+* retiming flops on the falling ck16 edge, with the phasegen bench's delays to the middle
+* of each output edge
+ack16_fall ck16_d ck16_fall_d not
+adrive d32_d ck16_fall_d null null drive_q driveb_q retime
+ademod demod_pre_d ck16_fall_d null null demod_q demodb_q retime
 .model retime d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12
 + fall_delay=1e-12)
 adp drive_q drive_d delay_dp

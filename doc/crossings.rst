@@ -135,7 +135,7 @@ Each block is judged against its own design bounds.
 Results
 -------
 
-All figures except the phasegen rows come from one run of ``python3 -m illorc.crossings`` with the TSPC divider, on the schematic with the cw wire estimates, except the front end, which is
+The phasegen rows come from ``python3 -m illorc.crossings --only phasegen`` with the flops retiming on the falling ck16 edge (delays from that edge, 536 s of CPU for the five runs). All other figures come from one earlier run of ``python3 -m illorc.crossings`` with the TSPC divider, on the schematic with the cw wire estimates, except the front end, which is
 its extraction (``build/extracted/frontend.spice``, md5 693336db0495f9ac467864b707c27419).
 The tt column is the phasegen reference run at the locked tt corner. The 37 runs took
 1,607 s of CPU, one ngspice process at a time (user 1,591 s and system 17 s for the whole
@@ -174,14 +174,14 @@ command, 27 min of wall time).
    div32, ``div32_power_uw``, "", , 1.201, 63.27, 1.621, 1.621
    div32, verdict, "", , pass, miss, pass, pass
    div32, CPU (s), "", , 66.1, 102.7, 83.5, 85.9
-   phasegen, ``phasegen_skew_ps``, "", -38, -40.1, -45.4, -37.8, -38.2
-   phasegen, ``phasegen_skew_fall_ps``, "", -42, -38, -37, -42, -43
-   phasegen, ``phasegen_delay_ps``, "", 303.4, 407.2, 285.4, 303.6, 303.2
-   phasegen, ``phasegen_rout_high_ohm``, "", 81.18, 93, 78.88, 81.18, 81.2
-   phasegen, ``phasegen_rout_low_ohm``, "", 47.16, 43.47, 58.24, 47.16, 47.17
-   phasegen, ``phasegen_skew_shift_ps``, "≤ 50", , 4, 7.4, 0.2, 1
+   phasegen, ``phasegen_skew_ps``, "", -41.2, -42.1, -40.8, -40.8, -41.7
+   phasegen, ``phasegen_skew_fall_ps``, "", -42, -41, -45, -41, -42
+   phasegen, ``phasegen_delay_ps``, "", 301.2, 396.7, 283.8, 301.6, 300.7
+   phasegen, ``phasegen_rout_high_ohm``, "", 81.16, 92.97, 78.89, 81.18, 81.18
+   phasegen, ``phasegen_rout_low_ohm``, "", 47.16, 43.48, 58.25, 47.16, 47.17
+   phasegen, ``phasegen_skew_shift_ps``, "≤ 50", , 1, 3, 1, 0.5
    phasegen, verdict, "", , pass, pass, pass, pass
-   phasegen, CPU (s), "", 45.9, 43.6, 55.6, 54.9, 47.2
+   phasegen, CPU (s), "", 109.0, 110.8, 97.4, 102.4, 116.0
    frontend, ``frontend_f0_khz``, "", , 392.3, 611.7, 378.4, 636.8
    frontend, ``frontend_slope_rad``, "≥ 0.6", , 0.6765, 0.6753, 0.677, 0.6757
    frontend, ``frontend_phase_deg``, "", , -9.384, 7.793, -10.79, 9.353

@@ -20,7 +20,7 @@ module phase_select (
   // edge 0 is the first edge that samples d32 high
   assign next_cycle = (d32 && !d32_last) ? 5'd0 : cycle + 5'd1;
 
-  // demod_pre leads demod by one edge, so it moves at w - 1 and w + 15
+  // demod_pre moves at w - 1 and w + 15, and phasegen retimes it on the next falling edge
   assign rise = phase_sel + {3'b000, bit_q, 1'b0} - 5'd1;
 
   always_ff @(posedge ck16 or negedge rst_n) begin
