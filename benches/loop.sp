@@ -52,7 +52,7 @@ xbuf_div_rst_n div_rst_n_l 0 0 vdig vdig div_rst_n sky130_fd_sc_hd__buf_2
 
 .include ic.spice
 .save v(ck16) v(d32) v(cmp_ck) v(bit_wb) v(int_rst) v(xtop.int1p) v(xtop.int1n) i(vdd)
-.options method=trap klu chgtol=2e-15
+.options method=trap klu
 .csparam t_step={t_step}
 .csparam t_stop={t_stop}
 .csparam t_max={t_max}

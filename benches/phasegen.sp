@@ -51,7 +51,8 @@ cw_demod_n demod_n vss 20f
 set wr_singlescale
 set wr_vecnames
 if fit = 1
-  tran 1n 1.7u 0 50p
+  * the skew moved 6.8 ps from a 50 to a 25 ps limit and 1.6 ps from 25 to 12.5 ps
+  tran 1n 1.7u 0 25p
   meas tran vsup avg v(vdd) from=0 to=1.7u
   let vh = vsup/2
   let vlo = 0.1*vsup

@@ -35,13 +35,15 @@ aosc ctl ck16_d oscillator
 + rise_delay=1e-12 fall_delay=1e-12)
 
 * divider, its five stages sharing the delay of the div32 bench
+* Each stage toggles on the rising edge of the one before, as in div32, so d32 rises on the
+* first ck16 edge after div_rst_n and the drive starts in the same period as on transistors.
 ainv div_rst_n_d div_clear not
 .model not d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 adiv1 q1b ck16_d null div_clear q1 q1b toggle
-adiv2 q2b q1b null div_clear q2 q2b toggle
-adiv3 q3b q2b null div_clear q3 q3b toggle
-adiv4 q4b q3b null div_clear q4 q4b toggle
-adiv5 q5b q4b null div_clear d32_d q5b toggle
+adiv2 q2b q1 null div_clear q2 q2b toggle
+adiv3 q3b q2 null div_clear q3 q3b toggle
+adiv4 q4b q3 null div_clear q4 q4b toggle
+adiv5 q5b q4 null div_clear d32_d q5b toggle
 .model toggle d_dff(clk_delay={div_delay} set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12
 + fall_delay=1e-12)
 

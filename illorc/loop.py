@@ -16,7 +16,7 @@ F_OUT = 16e6
 SINC_FULL = 32768
 # density per unit of ln f, from the modulator bench at tt (schematic)
 KMU = 1.88
-LOOP_GAIN = 0.12
+LOOP_GAIN = 0.16
 UPDATE = 64e-6
 DRIVE = 32 / F_OUT
 
@@ -36,7 +36,9 @@ PATH_STRIDE = 8
 PHASE_SEL = {"tt": 7, "slow": 8, "fast": 6}
 OPEN_UPDATES = 12
 OPEN_AVERAGED = 9
-SETTLE_UPDATES = 44
+# At G = 0.16 a 44-code step settles within 0.1 code in 18 updates, and at G = 0.14
+# (K_DCO 12% under its fit) in 27, so the last four of 30 updates are settled.
+SETTLE_UPDATES = 30
 LOCK_UPDATES = 4
 # The settling run starts beside the open-loop run from the density that the open-loop run
 # gave last (make loop-open, extracted front end), and is run again from the
@@ -52,14 +54,11 @@ STEP_CYCLES = 2
 LOCK_CYCLES = REFERENCE_CYCLES - STEP_CYCLES
 STEP_CODES = 320
 CHARGE_TOLERANCE_PPM = 100
-# The ten-cycle deck costs about 2,000 s of CPU a corner, and its charge check is unmet at
-# every corner (signoff/pending, loop_transistor_agreement), so bench loop leaves it to make
-# loop-check and withholds lock_ppm. A corner listed here runs it again and prints lock_ppm
-# when it agrees.
-CHECK_CORNERS = ()
-
-# two transistor cycles in lock for the power row and the count, beside the settling run
-POWER_CYCLES = 2
+# Step limits from halving studies: halving the twin's 2.5 ns moved its charge by under
+# 13 ppm a cycle at tt, slow and fast, where halving 5 ns moved it by about 30 ppm.
+TWIN_T_MAX = "2.5n"
+TRANSISTOR_T_MAX = "0.625n"
+# the power row is set at the typical corner, from its ten-cycle deck
 POWER_CORNERS = ("tt",)
 
 # spread run: the preset target carries the offset that the logic adds outside manual mode
@@ -315,7 +314,8 @@ def bridge_mean(vdd, prefix):
     return [f".ic v({prefix}xfe.{node})={vdd / 2:.6g}" for node in BRIDGE_INNER]
 
 
-def settle_deck(tag, clock, dco, start, presets, t_stop, vdd, t_reset="0.5u", dither=True):
+def settle_deck(tag, clock, dco, start, presets, t_stop, vdd, t_reset="0.5u", dither=True,
+                t_max="20n"):
     """Settling deck with the oscillator given as (codes, freqs) and the logic's presets."""
     folder = spice.run_folder(tag)
     compile_logic(folder)
@@ -325,7 +325,7 @@ def settle_deck(tag, clock, dco, start, presets, t_stop, vdd, t_reset="0.5u", di
     f_start = float(np.interp(presets["code"], codes, freqs))
     lines = settle_ic(start, f_start) + bridge_mean(vdd, "")
     (folder / "ic.spice").write_text("\n".join(lines) + "\n")
-    params = dict(clock, t_stop=f"{t_stop:.6g}", t_max="20n", t_reset=t_reset,
+    params = dict(clock, t_stop=f"{t_stop:.6g}", t_max=t_max, t_reset=t_reset,
                   dither_on=int(dither))
     return folder, spice.assemble(ROOT / "benches" / "settle.sp", folder, kit=KIT, params=params)
 
@@ -362,7 +362,10 @@ def transistor_deck(tag, presets, start, t_stop, vdd):
               if node.startswith("xtop.xfe.") and node.split(".")[-1] not in BRIDGE_INNER]
     lines += bridge_mean(vdd, "xtop.")
     (folder / "ic.spice").write_text("\n".join(lines) + "\n")
-    params = dict(t_stop=f"{t_stop:.6g}", t_step="0.5n", t_max="1.25n", t_reset="0.2u")
+    # At 1.25 ns with the default chgtol the divider's toggle stages passed extra edges, so a
+    # drive period held 24 to 29 ck16 edges, because ngspice stepped across a clock edge
+    # with both latches open.
+    params = dict(t_stop=f"{t_stop:.6g}", t_step="0.5n", t_max=TRANSISTOR_T_MAX, t_reset="0.2u")
     return folder, spice.assemble(ROOT / "benches" / "loop.sp", folder, kit=KIT, params=params,
                                   includes=[ROOT / "blocks" / "illorc.sp"])
 
@@ -547,20 +550,20 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False, sprea
 
     start, cpu["operating_point"] = operating_point(band, code_lock, "loop_op")
 
-    # The power deck needs no loop target, because two cycles never reach an update.
-    power_job = None
-    if name in POWER_CORNERS and name not in CHECK_CORNERS and not (
-            settle_only or check_only or spread or open_only):
-        power_job = beside(power_cycles, osc, start, PHASE_SEL[name], vdd)
-
-    # target density at exactly 16 MHz, loop held, beside the settling run where it can be
+    # Ten cycles never reach an update, so the reference cycles take the recorded target
+    # and run beside the settling and open-loop runs.
+    phase_sel = PHASE_SEL[name]
+    recorded = int(round(EXPECTED_DENSITY[name] * SINC_FULL))
+    check_job = None
+    if not (settle_only or spread or open_only):
+        check_job = beside(reference_cycles, osc, clock, start, phase_sel, recorded, k_i, vdd)
     preset_step = dict(band=band, code=osc["code_preset"], k_i=k_i)
     settle_job = None
     if not (check_only or spread or open_only):
-        phase_sel = PHASE_SEL[name]
-        target = int(round(EXPECTED_DENSITY[name] * SINC_FULL))
         settle_job = beside(settle_run, clock, dco, start, vdd, dither,
-                            dict(preset_step, phase_sel=phase_sel, target=target))
+                            dict(preset_step, phase_sel=phase_sel, target=recorded))
+
+    # target density at exactly 16 MHz, loop held
     dens, drift, phase_sel, cpu["open_loop"] = open_loop(name, clock, band, code_lock, start, vdd)
     target = int(round(dens * SINC_FULL))
     f_target = target_frequency(target, dens)
@@ -571,12 +574,22 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False, sprea
     if open_only:
         report_cpu(cpu)
         return
-    if check_only:
-        agree = reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu)
-        say("loop_check_agrees", int(agree))
-        return
     if spread:
         spread_run(osc, clock, start, phase_sel, target, k_i, vdd, f_target, cpu)
+        report_cpu(cpu)
+        return
+
+    check = None
+    if check_job is not None:
+        check = check_job.result()
+        if check["phase_sel"] != phase_sel:
+            note(f"the reference cycles ran at phase_sel {check['phase_sel']}, the open loop "
+                 f"chose {phase_sel}, so they run again")
+            cpu["check_first"] = sum(check["cpu"].values())
+            check = reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd)
+        cpu.update(check["cpu"])
+        report_check(check, name)
+    if check_only:
         report_cpu(cpu)
         return
 
@@ -604,28 +617,26 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False, sprea
     settle_state = dict(name=name, vdd=vdd, temp=temp, osc=osc, dens=dens, phase_sel=phase_sel,
                         k_i=k_i, target=target, codes=codes_seen,
                         r_drive=(phase["fit_rout_high_ohm"] + phase["fit_rout_low_ohm"]) / 2)
-    if settle_only:
-        report_cpu(cpu)
-        model_agreement(settle_state, cpu)
-        return
-
     model_agreement(settle_state, cpu)
-    if power_job is not None:
-        power, counts, cpu["power_deck"] = power_job.result()
-        note(f"power deck: counts {counts}, {power * 1e3:.3f} mW")
-        say("loop_count_errors", int(np.sum(np.asarray(counts) != 32)))
-        say("power_mw", power * 1e3)
-    if name not in CHECK_CORNERS:
-        report_cpu(cpu)
-        note(f"the ten transistor cycles are not run here while their charge check is unmet "
-             f"(make loop-check runs them at every corner), so lock_ppm is not printed")
+    report_cpu(cpu)
+    if settle_only:
         return
-    agree = reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu)
-    say("loop_check_agrees", int(agree))
-    if agree:
+    if check["agree"]:
         say("lock_ppm", abs(lock_ppm))
     else:
         note("the transistor cycles disagree with the settling twin, so lock_ppm is withheld")
+
+
+def report_check(check, name):
+    """Figures of the reference cycles; power at the corners that the power row names."""
+    for key in ("count_errors", "fit_error_ppm", "ones", "twin_ones", "charge_ppm",
+                "charge_tolerance_ppm", "step_shift_mv", "twin_step_shift_mv"):
+        say(f"loop_{key}", check[key])
+    say("loop_check_agrees", int(check["agree"]))
+    if name in POWER_CORNERS:
+        say("power_mw", check["power"] * 1e3)
+    else:
+        note(f"power in the reference cycles {check['power'] * 1e3:.3f} mW (no row here)")
 
 
 def period_counts(wave, first, last, vdd):
@@ -638,15 +649,18 @@ def period_counts(wave, first, last, vdd):
     return counts[inside]
 
 
-def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
+def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd):
     """Ten reference cycles on transistors, the last two after a code step.
 
     The cycles before the step are judged against a settling twin, and the step
-    gives the sign of the correction. Both decks start from the same operating point
-    and reset the modulator at the same point of the drive period. The twin's oscillator runs at the frequencies
-    that the transistor ring gave before and after the step, so the two differ only
-    in the divider, retiming and ring. Returns whether they agree.
+    gives the sign of the correction. Both decks start from the same operating point,
+    start their dividers on the same ck16 edge and reset the modulator at the same point
+    of the drive period. The twin's oscillator runs at the frequencies that the transistor
+    ring gave before and after the step, so the two differ only in the divider, retiming
+    and ring. Returns the figures, the CPU seconds of each deck
+    and whether the two agree.
     """
+    cpu = {}
     band, dco = osc["band"], (osc["codes"], osc["freqs"])
     code = int(round(osc["code_lock"]))
     step = STEP_CODES if code + STEP_CODES <= 1023 else -STEP_CODES
@@ -674,7 +688,7 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
     twin_dco = ([code, code + step], [f_lock_tr, f_step_tr]) if step > 0 else \
         ([code + step, code], [f_step_tr, f_lock_tr])
     folder, path = settle_deck("loop_twin", clock, twin_dco, start, presets,
-                               t_stop + 2 * DRIVE, vdd, t_reset="0.2u")
+                               t_stop + 2 * DRIVE, vdd, t_reset="0.2u", t_max=TWIN_T_MAX)
     _, _, cpu["twin"] = simulate(path, folder)
     wave_tw = measure.read_wrdata(folder / "settle.dat")
     reset_tw = first_after(wave_tw["time"], wave_tw["v(int_rst)"], vdd / 2, 0.0)
@@ -702,23 +716,18 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd, cpu):
     note("int1 steps in the twin     " + " ".join(f"{1e3 * v:+.1f}" for v in steps_tw))
     note(f"int1 shift a cycle after the step: {1e3 * shift_tr:+.3f} mV on transistors, "
          f"{1e3 * shift_tw:+.3f} mV in the twin")
-    say("loop_count_errors", count_errors)
-    say("loop_fit_error_ppm", measure.lock_error_ppm(f_lock_tr, f_fit))
-    say("loop_ones", ones_tr)
-    say("loop_twin_ones", ones_tw)
-    say("loop_charge_ppm", charge_ppm)
-    say("loop_charge_tolerance_ppm", CHARGE_TOLERANCE_PPM)
-    say("loop_step_shift_mv", 1e3 * shift_tr)
-    say("loop_twin_step_shift_mv", 1e3 * shift_tw)
-    say("power_mw", power * 1e3)
-    report_cpu(cpu)
-
     # A faster ring must move int1 against the window step, so that the comparator
     # picks the later window more often.
     right_sign = shift_tr * window * step < 0 and shift_tw * window * step < 0
-    return (count_errors == 0 and abs(ones_tr - ones_tw) <= 2
-            and abs(charge_ppm) <= CHARGE_TOLERANCE_PPM and right_sign
-            and 0.5 <= shift_tr / shift_tw <= 2)
+    agree = (count_errors == 0 and abs(ones_tr - ones_tw) <= 2
+             and abs(charge_ppm) <= CHARGE_TOLERANCE_PPM and right_sign
+             and 0.5 <= shift_tr / shift_tw <= 2)
+    return dict(agree=agree, phase_sel=phase_sel, cpu=cpu, power=power,
+                count_errors=count_errors,
+                fit_error_ppm=measure.lock_error_ppm(f_lock_tr, f_fit), ones=ones_tr,
+                twin_ones=ones_tw, charge_ppm=charge_ppm,
+                charge_tolerance_ppm=CHARGE_TOLERANCE_PPM, step_shift_mv=1e3 * shift_tr,
+                twin_step_shift_mv=1e3 * shift_tw)
 
 
 def open_loop(name, clock, band, code_lock, start, vdd):
@@ -751,33 +760,6 @@ def settle_run(clock, dco, start, vdd, dither, presets):
     figures, _, seconds = simulate(path, folder)
     return dict(presets=presets, figures=figures, trace=read_trace(folder), cpu=seconds,
                 wave=measure.read_wrdata(folder / "settle.dat"))
-
-
-def power_cycles(osc, start, phase_sel, vdd):
-    """Supply power and ck16 counts of POWER_CYCLES drive periods on transistors, in lock.
-
-    Returns the power in W, the counts and the CPU seconds.
-    """
-    presets = dict(band=osc["band"], code=int(round(osc["code_lock"])), phase_sel=phase_sel,
-                   target=SINC_FULL // 2, k_i=0)
-    # the counted cycles start about 4.7 us in at tt, so 1.5 periods more cover a late reset
-    t_stop = 2.5e-6 + (POWER_CYCLES + 1.5) * DRIVE
-    folder, path = transistor_deck("loop_power", presets, start, t_stop, vdd)
-    _, _, seconds = simulate(path, folder)
-    wave = measure.read_wrdata(folder / "loop.dat")
-    t = wave["time"]
-    reset_end = first_after(t, wave["v(int_rst)"], vdd / 2, 0.0)
-    rises = measure.crossings(t, wave["v(cmp_ck)"], vdd / 2, "rise")
-    rises = rises[rises > reset_end]
-    if rises.size < POWER_CYCLES + 1:
-        raise spice.SimulationError(f"the power deck holds {max(rises.size - 1, 0)} whole "
-                                    f"cycles, {POWER_CYCLES} are needed")
-    span = (rises[0], rises[POWER_CYCLES])
-    counts = [int(c) for c in period_counts(wave, *span, vdd)]
-    if len(counts) < POWER_CYCLES:
-        raise spice.SimulationError(f"the power deck counted {len(counts)} drive periods")
-    power = measure.mean_power(t, wave["i(vdd)"], vdd, *span)
-    return power, counts, seconds
 
 
 def spread_top(t, f, t_end, periods, half_step):
@@ -817,7 +799,7 @@ def spread_run(osc, clock, start, phase_sel, target, k_i, vdd, f_target, cpu):
     t, f = wave["time"], wave["v(ctl)"] * 1e6
 
     periods = int(round(SPREAD_MEASURED * UPDATE / SPREAD_PERIOD))
-    depth_lsb = 0.075 * k_i
+    depth_lsb = 0.05625 * k_i
     mean_hz, top_hz, top_share = spread_top(t, f, trace[-1, 0] * 1e-9, periods,
                                             0.5 * depth_lsb / 8 * osc["kdco"])
 
