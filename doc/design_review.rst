@@ -228,3 +228,98 @@ The front end was drawn, checked in Magic and netgen and extracted (doc/blocks/f
      - minor
      - The phasegen bench is loaded by the extracted front end, as the fit of bench model was.
      - loop_skew_ps of bench loop at every corner (CI); the phasegen rows of ``make crossings``.
+
+Findings on the built specification
+-----------------------------------
+
+The built design was read again as a designer would, with CI rerun on a clean clone and independent decks run in a scratch copy. M1 to M12 are its findings, and M13 to M16 come from a second reading of the revised plan. Rows whose part is not built yet name the part that they come with, and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A reading linear in temperature leaves about ±2,140 ppm, and every divider-ratio form of the two resistors curves against the bridge, so the landed sensor leaves 4,164 ppm after trim.
+     - serious
+     - A pole-type reading 1/(a − r) of r = R_gp/R_hp, with the pole placed relative to the die's own ratio.
+     - Comes with the shaped sensor reading. Row freq_error at every corner and sample (``signoff/pending``).
+   * - M2
+     - With ref_clk absent from the trim command, or stopped in a trim step, the trim hangs with cal_fail low and the loop off.
+     - serious
+     - Every ref_clk count window times out after twice its length, counted on ck16, with cal_fail set and the loop restarted from the stored trim.
+     - Comes with the trim timeouts and their logic bench cases (``signoff/pending``, trim_timeout).
+   * - M3
+     - A stuck bitstream before lock set holdover while the repeated search moved the band.
+     - minor
+     - A final search count outside 2 to 30 sets search_fail and the search repeats from band 0. Holdover is armed in closed loop only.
+     - Comes with search_fail and the logic bench's stuck cases in every state (``signoff/pending``, search_fail).
+   * - M4
+     - The integrator floored error·k_i, a mean error of −511.5/k_i counts (about −15 ppm).
+     - moderate
+     - The serial multiply starts from half the integrator's unit, so the step is rounded, in the RTL and the replica.
+     - ``tests/test_model.py``: known-answer test of the mean error (floor −511.5/k_i, rounded under 0.05 counts), and the replica against the RTL.
+   * - M5
+     - The twin ran at a 20 ns step limit, at which its charge moved by −295 ppm a cycle against 1 ns at tt, and its bits ran one cycle behind the transistors', so the summed cycles compared shifted sequences.
+     - serious
+     - The twin runs at 2.5 ns (halving it moves the charge by under 13 ppm at every corner), and its divider counts as div32 does, so both decks start the drive on the same ck16 edge.
+     - The check at every corner in bench loop: the transistor cycles agree with their twin within +51, +89 and +56 ppm at tt, slow and fast, with the same bits in both decks (``python3 -m illorc.loop check``, extracted front end, falling-edge phasegen). The planted 1 ns demodulation delay (``make loop-fault``) must fail it. Ladders in doc/failures.rst, Twin one cycle behind the transistor cycles and Twin not converged at 20 ns.
+   * - M6
+     - The settling runs' step limit was never checked, and the fast corner's −208 ppm had no cause.
+     - serious
+     - __M6FIX__
+     - __M6__
+   * - M7
+     - The retiming flops sampled data launched on their own clock edge, so the transistor deck needed chgtol = 2e-15.
+     - moderate
+     - Both phasegen flops retime on the falling ck16 edge.
+     - The phasegen bench and its crossings (skew shift at most 3 ps against 50). The transistor deck runs at the default chgtol with a 0.625 ns limit, where every drive period counts 32 ck16 edges. At 1.25 ns and the default chgtol the divider's own toggle stages passed extra edges (24 to 29 a period), a simulator artefact of the same kind (doc/failures.rst, Transistor deck step limit).
+   * - M8
+     - The bandwidth stood at 358 to 363 Hz, near the low limit, because G = 0.12 gives about 1.23 times the crossover.
+     - moderate
+     - G = 0.16, and the settling run shortened from 44 to 30 updates.
+     - Row bandwidth (model): 531, 535 and 526 Hz at tt, slow and fast (bench model before the falling-edge retiming). bw_peaking_db of bench model is 0 dB at the highest K_DCO of its temperature and supply sweep and at 1.25 times the lock code's K_DCO.
+   * - M9
+     - The ten-cycle decks at every corner and the flow would take CI to about 270 core-minutes.
+     - serious
+     - Default chgtol, the power row from the tt ten-cycle deck, a shorter settling run, and a budget of 180 core-minutes and 45 minutes on 8 cores.
+     - CI's CPU and wall time recorded part by part in the README; the budget is not met (``signoff/pending``, ci_budget).
+   * - M10
+     - The logic bench's plant files were older than the blocks.
+     - minor
+     - Plant files regenerated with each block change, each naming the digest of its blocks, with a test.
+     - Comes with the regenerated plants (``signoff/pending``, plant_digest).
+   * - M11
+     - The modulator moves by +293 and −225 ppm for ±5% supply at a fixed drive phase.
+     - moderate
+     - The first stage's current raised within the power budget.
+     - ``make modulator-supply`` at tt, slow and fast (``signoff/pending``, pdsm_supply).
+   * - M12
+     - A late comparator decision repeats the previous bit.
+     - minor
+     - bit_wb registered a ck16 period later, or the evaluate phase ended later.
+     - Comes with the modulator bench's late-decision count (``signoff/pending``, late_decision).
+   * - M13
+     - A run-length rule armed in the search would freeze a healthy chip in a far band.
+     - critical
+     - No run-length rule in the search or the trim. A saturated final search count sets search_fail.
+     - Comes with search_fail (M3) and the logic bench's search at slow and fast plants with targets 0.14 and 0.86.
+   * - M14
+     - A fixed pole moves with the res corners, and then leaves 2,107 to 4,541 ppm at one corner.
+     - high
+     - The pole placed relative to the die's own ratio.
+     - Comes with the shaped reading (M1); freq_error at every corner and sample, with the pole distance printed.
+   * - M15
+     - The plan let each trim point pick its own window, and claimed targets within 0.25 to 0.75.
+     - high (plan text)
+     - The plan states the common window and the 0.14 to 0.86 range. The landed trim already picks one common pair.
+     - The logic bench's trim with points that straddle a window edge (S1).
+   * - M16
+     - The CI budget left no room for the ten-cycle decks.
+     - moderate
+     - Bench loop is budgeted at about 40 core-minutes a corner with its deck, and step limits are fixed by halving studies outside CI.
+     - CI's CPU recorded part by part in the README. Bench loop costs about 60 core-minutes a corner on a loaded machine, over the 40 planned (``signoff/pending``, ci_budget).

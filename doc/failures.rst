@@ -892,6 +892,26 @@ G at 0.117 (tt), 0.114 (slow) and 0.114 (fast), so bw_hz is 363, 351 and
 349 Hz: inside 300 to 800 Hz, with 15 to 20% of margin rather than the
 planned 35%.
 
+Fix: the trim sets G = 0.16 (KI_SCALE 186414 in rtl/trim.sv, and DEPTH_PER_KI
+3686 in rtl/spread.sv so that the spread stays 1% deep). Bench model then gave
+531, 535 and 526 Hz at tt, slow and fast with no peaking at the highest K_DCO
+that its temperature and supply sweep reaches (+14% at slow), and 735 to 749 Hz
+with no peaking at 1.25 times the lock code's K_DCO (runs model_tt, model_slow
+and model_fast, before the falling-edge retiming).
+
+Floored integrator step
+~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: loop_filter.sv added (error * k_i) >>> 10 to the integrator, a
+floor towards minus infinity, which leaves a mean error of -511.5/k_i counts
+(-0.92, -0.82 and -0.61 counts at k_i 557, 623 and 830 in the known-answer
+test of tests/test_model.py, about -15 ppm).
+Fix: the serial multiply's upper half is preloaded with 512, half the
+integrator's unit, so the step is rounded with no adder on the summing path,
+and the replica adds the same half unit. The test then gives -0.004 counts.
+The logic bench's mean lock errors moved from -10.5, -10.4 and -16.1 ppm to
+-3.2, -1.4 and -4.5 ppm on the tt, slow and fast plants.
+
 Slow plant file: inconsistent fine curve
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1553,6 +1573,126 @@ Fix: the phasegen bench is loaded by the front end itself (its extraction), with
 - Trap leaves about ±54 µA of step-to-step ripple on the drive current, so a single-point reading gave a drive resistance of −86.6 Ω. The resistance is now a mean over 5 to 6 ns after each edge.
 
 Under the real load demod crosses half supply 31 ps later at tt (341 against 310 ps after ck16), and the drive-to-demodulation skew is −38 ps instead of −3.1 ps (−43 and −36 ps at slow and fast). The drive resistance moved from 86 / 47 to 81 / 47 Ω. In bench loop at tt (run loop9, extracted front end) the open-loop density moved from 0.4746 to 0.4744 and the settling lock from −69 to −35 ppm. The fit costs 36 to 54 s of CPU instead of 18 to 19 s. The crossings of phasegen still hold their bound (doc/crossings.rst).
+
+Twin one cycle behind the transistor cycles
+-------------------------------------------
+
+What failed: after the reset the twin's int1 steps repeated the transistor deck's one cycle late, so the eight summed cycles compared shifted sequences (+939 ppm at tt, run check9 above).
+
+Cause: the two dividers counted in opposite directions. Each div32 stage is clocked by the rising output of the stage before, so d32 rises on the first ck16 edge after div_rst_n. The twin's behavioural stages were clocked by the inverted outputs, so its d32 rose 16 edges later. The wrapper writes the band (which pulses int_rst) on the first d32 rise after the presets, which on transistors was the second rise and in the twin the first, so the transistor bridge had been driven for one more period. The comparator decision during int_rst then differed (0 with int1 at +24.3 mV on transistors, 1 with −20.0 mV in the twin), the first part-cycle used the other window, and the twin ran one window behind from then on. Short decks of three cycles at tt (runs before_tr, before_tw_f and after_tw_f) gave int1 at the first counted cmp_ck edge of −159.7 mV on transistors, −60.7 mV in the twin before the fix and −161.2 mV after it.
+
+Fix: the twin's divider stages are clocked by the previous stage's true output (benches/settle.sp), so both decks start the drive on the same ck16 edge. The check itself is unchanged.
+
+Twin not converged at 20 ns
+---------------------------
+
+What failed: the twin ran at the settling run's 20 ns step limit, at which its charge over the eight cycles before the step moved by −295 ppm a cycle against a 1 ns limit at tt (−402 and −230 ppm against 1.25 ns at slow and fast).
+
+The ladder at tt, on the twin as the check sets it up (same presets and step, the transistor ring's frequencies, old divider), with the charge as ``measure.charge_ppm`` gives it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit (ns)
+     - Steps
+     - CPU (s)
+     - Charge against 1 ns (ppm a cycle)
+     - Move when halved (ppm)
+   * - 20
+     - 4,919
+     - 28.7
+     - −295.1
+     - −130.9
+   * - 10
+     - 6,199
+     - 27.2
+     - −164.1
+     - −137.3
+   * - 5
+     - 9,005
+     - 34.1
+     - −26.8
+     - −26.4
+   * - 2.5
+     - 15,003
+     - 59.0
+     - −0.4
+     - −0.9
+   * - 1.25
+     - 26,959
+     - 113.8
+     - +0.6
+     -
+   * - 1
+     - 32,992
+     - 108.5
+     - 0
+     -
+
+At 2.5 ns a tighter reltol (1e-4) or chgtol (1e-15) moved the charge by 5 ppm or less. With the divider mended, halving 2.5 ns moved it by −3.5, −3.1 and +12.1 ppm at tt, slow and fast, and halving 5 ns by −33.4 ppm at tt.
+
+Fix: the twin runs at 2.5 ns (TWIN_T_MAX in illorc/loop.py), about 50 to 100 s of CPU a corner.
+
+Transistor deck step limit
+--------------------------
+
+What failed: with phasegen retiming on the falling ck16 edge, the transistor deck at its old 1.25 ns step limit and the default chgtol counted 24 to 29 ck16 edges a drive period at tt (run tr_tt_1.25n_-, 76,846 steps). The ck16 periods were normal and the d32 periods short (1.47 to 1.78 µs), so the divider's toggle stages passed extra edges. Each toggle stage samples its own inverted output, launched on its own clock edge, and ngspice stepped across the edge with both latches open, the artefact that chgtol = 2e-15 had hidden in phasegen before.
+
+The ladder at tt (ten cycles and the step, the twin at 2.5 ns run against each deck at its own ring frequency):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit, chgtol
+     - Steps
+     - CPU (s)
+     - Counts of 32
+     - Ring frequency (MHz)
+     - Charge against the twin (ppm)
+   * - 1.25 ns, default
+     - 76,846
+     - 2,911
+     - none
+     - 15.95997
+     -
+   * - 1.25 ns, 2e-15
+     - 109,828
+     - 3,625
+     - every period
+     - 15.97484
+     - +78.9
+   * - 0.625 ns, default
+     - 86,287
+     - 2,650
+     - every period
+     - 15.98679
+     - +51.0
+   * - 0.3125 ns, default
+     - 124,137
+     - 3,466
+     - every period
+     - 15.99353
+     - +43.7
+
+Halving 0.625 ns moved the charge against the twin by −7.3 ppm, under the fifth of the 100 ppm tolerance, while halving 1.25 ns (at chgtol 2e-15) moved it by −28 ppm. The ring's own frequency moves by +750 and +421 ppm from one limit to the next, so its per-cycle charge alone (about 0.2 mV a cycle for 421 ppm) is not converged at these limits. The check is not affected, because the twin runs at the frequency that the transistor ring gave, so the figure compared against the tolerance is the difference between the decks. The CPU figures come from a machine running seven ngspice processes, about 2.2 times the 14.5 ms a step of a lightly loaded one.
+
+Fix: the transistor deck runs at 0.625 ns with the default chgtol (TRANSISTOR_T_MAX in illorc/loop.py, benches/loop.sp), 22% fewer steps than 1.25 ns at 2e-15.
+
+Clock path fit not converged at 50 ps
+-------------------------------------
+
+What failed: the phasegen bench's fit mode, which sets the twin's drive and demodulation delays, ran at a 50 ps step limit, and its drive-to-demodulation skew moved from −41.2 to −34.4 ps at 25 ps and −36.0 ps at 12.5 ps (tt). At about 4.7 ppm of charge a picosecond the first move is 32 ppm, over a fifth of the check's tolerance.
+
+Fix: the fit runs at 25 ps (benches/phasegen.sp). Its 10 to 90% edge times still move (drive rise 68, 45 and 38 ps), but the twin takes only their midpoints from the fit.
+
+Phasegen fit bench stuck in the wrong dc state
+----------------------------------------------
+
+What failed: with the falling-edge flops, ``fits.phasegen()`` stopped at tt and fast with "skew row at −40 C, 1.71 V is implausible", and the dc drive resistances came back as the −1 error value.
+
+Cause: at dc ck16 is low, so the master holds the state, and at −40 °C the dc solution went to the state that d32 low gives even against a nodeset for the other one.
+
+Fix: benches/fit_phasegen.sp sets the nodeset of that state (m_dr low, s_dr high) and measures the high drive on drive_n and the low drive on drive_p. The two chains are identical, and the resistances came out as before.
 
 Cost of the tuning points
 -------------------------

@@ -88,7 +88,7 @@ The tuning curves come from `benches/fit_tuning.sp` at tt (schematic), drawn by 
 
 Bench model measures the blocks at the corner through the short analyses of `illorc/fits.py` (tuning looped in one ngspice session, the bridge by `.ac`, the sensor by `.dc` and one transient, the modulator and phasegen by one short transient each), runs the loop model (`illorc/model.py`, a bit-true replica of the logic around the fitted blocks) and, at the corners, the jitter estimate (`illorc/noise.py`). At a mismatch sample it runs only the range sweep, the front end, the modulator and the sensor, which the sampled rows need. Each part prints its CPU time.
 
-Bench loop uses the two-run arrangement, because the deck with every block on transistors costs about 20 ms of CPU a time step. The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches, the latter loaded by the front end. The settling run starts 44 codes from lock, runs 44 updates, and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors then start in lock, the last two after a step of the code, beside a settling-run twin started from the same state. They must count 32 ck16 edges a period, the step must move the first integrator the right way, and its net charge over the eight cycles before the step must agree with the twin within 100 ppm (about 0.38 mV at tt: half of the lock row, at 4.8 µV per ppm over ten periods). lock_ppm is printed only when they agree. While that check is unmet (`signoff/pending`, loop_transistor_agreement), the ten-cycle deck runs outside CI with `make loop-check` at every corner, and bench loop prints no lock_ppm. In CI, bench loop runs two transistor cycles in lock at tt for the power row and the ck16 count. The open-loop run and the power deck run beside the settling run, which starts from the density that `make loop-open` recorded and is run again when the open-loop run differs from it by more than 0.0003.
+Bench loop uses the two-run arrangement, because the deck with every block on transistors costs 14 to 32 ms of CPU a time step (lightly and heavily loaded machine). The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches, the latter loaded by the front end. The settling run starts 44 codes from lock, runs 30 updates (a 44-code step settles within 0.1 code in 18 updates at G = 0.16), and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors start in lock at every corner, the last two after a step of the code, beside a settling-run twin started from the same state. Both decks start the drive on the same ck16 edge, the twin runs at a 2.5 ns step limit and the transistor deck at 0.625 ns, the limits at which halving the step moves the compared charge by under 20 ppm (doc/failures.rst, Twin not converged at 20 ns and Transistor deck step limit). They must count 32 ck16 edges a period, the step must move the first integrator the right way in both and by amounts within a factor of 2, and the net charge over the eight cycles before the step must agree with the twin within 100 ppm (about 0.38 mV at tt). lock_ppm is printed only where they agree, and the tt deck gives the power row. The reference cycles and the open-loop run run beside the settling run, each in its own ngspice process, and the settling run starts from the density that `make loop-open` recorded and is run again when the open-loop run differs from it by more than 0.0003.
 
 The logic bench (`tests/logic/run_logic_bench.sh`) drives the RTL in Verilator through cocotb from the model's plant, fitted at tt, slow and fast (`tests/cases/plant_*.json`, written by `make plant`), and counts failed checks. The reset test runs in Icarus and fails on any unknown output.
 
