@@ -143,19 +143,19 @@ The table gives every row of the specification and the figures that verification
      - model
      - bench model, CI run; 48 to 89 at the samples; the polynomial was fitted with the schematic front end
    * - Lock from cold start (ms)
-     - 4.21
-     - 4.84
-     - 3.64
+     - 3.45
+     - 4.07
+     - 3.00
      - ≤ 8
      - model
-     - bench model, CI run
+     - bench model at G = 0.16, before the falling-edge retiming
    * - Closed-loop bandwidth (Hz)
-     - 361
-     - 363
-     - 358
+     - 531
+     - 535
+     - 526
      - 300 to 800
      - model
-     - bench model, CI run
+     - bench model at G = 0.16, before the falling-edge retiming; no peaking at the highest K_DCO of the temperature and supply sweep
    * - Modulator gain Kµ at the trimmed window
      - 1.72
      - 1.71
@@ -207,46 +207,46 @@ The table gives every row of the specification and the figures that verification
      - ``make loop-spread`` at tt (doc/blocks/spread.rst)
    * - Open-loop density at 16 MHz
      - 0.4744
-     - 0.4908
-     - 0.3929
+     - 0.4907
+     - 0.3928
      - 
      - extracted
-     - bench loop, CI run (0.4437, 0.4597, 0.3609 with the schematic front end)
+     - ``python3 -m illorc.loop check`` at each corner (0.4437, 0.4597, 0.3609 with the schematic front end)
    * - Settling-run lock error (ppm)
-     - -30.9
-     - -28.8
-     - -208.0
-     - 200 (lock row, withheld)
+     - −44.5
+     - −20.1
+     - −206.5
+     - ≤ 200 (lock rows)
      - extracted, two-run arrangement
-     - bench loop, CI run (−17.9, −11.3 and −38.8 with the schematic front end); the fast figure is an offset whose cause is not found (doc/failures.rst, Settling run at fast one code low)
+     - ``python3 -m illorc.bench loop --settle-only`` at each corner; the fast figure is an offset whose cause is not found (doc/failures.rst, Settling run at fast one code low)
    * - Closed-loop lock on transistors (lock_ppm)
-     - withheld
-     - withheld
-     - withheld
+     - 44.5
+     - 20.1
+     - 206.5
      - ≤ 200
      - extracted
-     - the ten transistor cycles disagree with their twin, so bench loop leaves them to ``make loop-check``
+     - the settling-run figure, printed where the reference cycles agree with their twin; fast misses
    * - Transistor cycles against their twin (ppm of charge)
-     - +939
-     - +1,398
-     - +555
+     - +51
+     - +89
+     - +56
      - ≤ 100 (own tolerance)
      - extracted
-     - tt: ``python3 -m illorc.loop check`` with the clock path fitted under the front end's load (+1,032 before); slow and fast: ``make loop-check`` with the TSPC divider and the earlier clock path
+     - ``python3 -m illorc.loop check`` at each corner
    * - Model against settling run, step response (%)
      - 2.3
-     - 2.1
-     - 4.5
+     - 1.7
+     - 4.2
      - ≤ 20
      - model and extracted
-     - bench loop, CI run
+     - ``python3 -m illorc.bench loop --settle-only`` at each corner
    * - Power at tt into 2 pF, logic excluded (mW)
-     - 0.379
+     - 0.378
      - 
      - 
      - ≤ 0.8
      - extracted
-     - bench loop (two transistor cycles in lock), CI run
+     - the tt reference cycles (``python3 -m illorc.loop check``)
    * - Front end phase slope at 500 kHz (rad)
      - 0.6765
      - 0.6801

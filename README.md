@@ -33,8 +33,8 @@ Each figure names its source and the run that made it. Schematic means transisto
 | Largest band step (%) | 3.65 | 4.07 | 3.25 | 4.5 planned | schematic | bench model, CI run |
 | Frequency error after two-point trim (ppm) | 4164 | 4175 | 4138 | ≤ 2000, out of reach | model | bench model, CI run; 4177 to 4203 at the samples |
 | Frequency error with the batch polynomial (ppm) | 66 | 61 | 102 | ≤ 500, stretch | model | bench model, CI run; 48 to 89 at the samples; the polynomial was fitted with the schematic front end |
-| Lock from cold start (ms) | 4.21 | 4.84 | 3.64 | ≤ 8 | model | bench model, CI run |
-| Closed-loop bandwidth (Hz) | 361 | 363 | 358 | 300 to 800 | model | bench model, CI run |
+| Lock from cold start (ms) | 3.45 | 4.07 | 3.00 | ≤ 8 | model | bench model at G = 0.16, before the falling-edge retiming |
+| Closed-loop bandwidth (Hz) | 531 | 535 | 526 | 300 to 800 | model | bench model at G = 0.16, before the falling-edge retiming (361, 363 and 358 at G = 0.12); 0 dB of peaking at the highest K_DCO of the temperature and supply sweep |
 | Modulator gain Kµ at the trimmed window | 1.72 | 1.71 | 1.75 | 1.7 planned | model (extracted front end) | bench model, CI run |
 | Random period jitter (ps rms, estimate) | 57.7 | 53.1 | 62.5 | ≤ 100 | model (.noise and ISF of the schematic ring) | bench model, CI run |
 | Fine headroom over temperature and supply (%) | 4.8 | 2.1 | 28.0 | ≥ 0 | model | bench model, CI run |
@@ -42,12 +42,12 @@ Each figure names its source and the run that made it. Schematic means transisto
 | 7th-harmonic drop with the spread on, 100 kHz Gaussian RBW (dB) | 9.28 | 9.42 | 9.32 | ≥ 8 | model | bench model, CI run |
 | Top of the spread against the lock without it (ppm) | +193 | +138 | +121 | | model | bench model, CI run |
 | Top of the spread against the loop's target, and depth, in the settling run (ppm, %) | +242, 0.972 | | | | extracted, settling run | `make loop-spread` at tt (doc/blocks/spread.rst) |
-| Open-loop density at 16 MHz | 0.4744 | 0.4908 | 0.3929 | | extracted | bench loop, CI run (0.4437, 0.4597, 0.3609 with the schematic front end) |
-| Settling-run lock error (ppm) | -30.9 | -28.8 | -208.0 | 200 (lock row, withheld) | extracted, two-run arrangement | bench loop, CI run (−17.9, −11.3 and −38.8 with the schematic front end); the fast figure is an offset whose cause is not found (doc/failures.rst, Settling run at fast one code low) |
-| Closed-loop lock on transistors (lock_ppm) | withheld | withheld | withheld | ≤ 200 | extracted | the ten transistor cycles disagree with their twin, so bench loop leaves them to `make loop-check` |
-| Transistor cycles against their twin (ppm of charge) | +939 | +1,398 | +555 | ≤ 100 (own tolerance) | extracted | tt: `python3 -m illorc.loop check` with the clock path fitted under the front end's load (+1,032 before); slow and fast: `make loop-check` with the TSPC divider and the earlier clock path |
-| Model against settling run, step response (%) | 2.3 | 2.1 | 4.5 | ≤ 20 | model and extracted | bench loop, CI run |
-| Power at tt into 2 pF, logic excluded (mW) | 0.379 | | | ≤ 0.8 | extracted | bench loop (two transistor cycles in lock), CI run |
+| Open-loop density at 16 MHz | 0.4744 | 0.4907 | 0.3928 | | extracted | `python3 -m illorc.loop check` at each corner (0.4437, 0.4597, 0.3609 with the schematic front end) |
+| Settling-run lock error (ppm) | −44.5 | −20.1 | −206.5 | ≤ 200 (lock rows) | extracted, two-run arrangement | `python3 -m illorc.bench loop --settle-only` at each corner (30 updates at G = 0.16, falling-edge retiming); the fast figure is an offset whose cause is not found (doc/failures.rst, Settling run at fast one code low) |
+| Closed-loop lock on transistors (lock_ppm) | 44.5 | 20.1 | 206.5 | ≤ 200 | extracted | the settling-run figure, printed where the reference cycles agree with their twin; fast misses (`signoff/pending`, lock_corners) |
+| Transistor cycles against their twin (ppm of charge) | +51 | +89 | +56 | ≤ 100 (own tolerance) | extracted | `python3 -m illorc.loop check` at each corner (twin at 2.5 ns with the mended divider, transistor deck at 0.625 ns, falling-edge retiming) |
+| Model against settling run, step response (%) | 2.3 | 1.7 | 4.2 | ≤ 20 | model and extracted | `python3 -m illorc.bench loop --settle-only` at each corner |
+| Power at tt into 2 pF, logic excluded (mW) | 0.378 | | | ≤ 0.8 | extracted | the eight cycles before the step of the tt reference cycles (`python3 -m illorc.loop check`) |
 | Front end phase slope at 500 kHz (rad) | 0.6765 | 0.6801 | 0.6772 | ≥ 0.6 | extracted | signoff/frontend.toml, CI run |
 | Divider at ff, 1.71 V, 85 °C, res and cap low | div32_ok = 1 | | | 1 | schematic | bench crossing, CI run |
 | Logic bench failures | 0 | | | 0 | RTL around the model's plant | bench logic, CI run |
