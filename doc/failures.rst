@@ -1562,6 +1562,8 @@ What failed: in that CI run the settling run at fast locked at −208 ppm agains
 
 Cause: not found. Between the two runs the clock path was fitted under the front end's real load (Clock path fitted under a light load, above), which puts demod 27 ps later at fast, and the settling run now starts from the recorded density, 0.3929 against the measured 0.392853, which the target frequency takes into account (2 counts, about 32 ppm, with under 3 ppm of error from the modulator gain). A settling run of 64 updates at fast (the same deck and preset, run fast64) held code 450 from update 25 to its end and locked at −169 ppm over its last four updates, so this is an offset and not a slow tail: the loop sees no error there, and the closed loop and the open-loop run disagree by about 170 to 210 ppm at fast. The settling runs without dither differed from those with it by 38 to 110 ppm (+49, −121 and −77 against −17.9, −11.3 and −38.8 ppm, row L6 of the design review), so the dither's frequency steps inside the drive period are one candidate, not tested. lock_ppm is withheld at every corner in any case, and lock_corners carries this figure in ``signoff/pending``.
 
+A third attempt, with every deck mended as above (phasegen retiming on the falling edge, the twin's divider, G = 0.16, the rounded integrator and a 30-update settling run), still locked at −206.5 ppm at fast (``python3 -m illorc.bench loop --settle-only``, run settle1_fast), with the code at 450 for the last 12 of 29 updates, while tt and slow locked at −44.5 and −20.1 ppm. A repeat of the last updates started at the fitted lock code (451.375, before the falling-edge retiming and G = 0.16) locked at −36 ppm at a 20 ns step limit and −26 ppm at 2 ns, and its open-loop density moved by −197 ppm from 20 to 2 ns, which cancels in the lock figure. The offset therefore does not rest on the step limit, and it appears only when the loop approaches lock from below. Its cause is still not found.
+
 Clock path fitted under a light load
 ------------------------------------
 
