@@ -267,7 +267,7 @@ The built design was read again as a designer would, with CI rerun on a clean cl
      - The twin ran at a 20 ns step limit, at which its charge moved by −295 ppm a cycle against 1 ns at tt, and its bits ran one cycle behind the transistors', so the summed cycles compared shifted sequences.
      - serious
      - The twin runs at 2.5 ns (halving it moves the charge by under 13 ppm at every corner), and its divider counts as div32 does, so both decks start the drive on the same ck16 edge.
-     - The check at every corner in bench loop: the transistor cycles agree with their twin within +51, +89 and +56 ppm at tt, slow and fast, with the same bits in both decks (``python3 -m illorc.loop check``, extracted front end, falling-edge phasegen). The planted 1 ns demodulation delay (``make loop-fault``) must fail it. Ladders in doc/failures.rst, Twin one cycle behind the transistor cycles and Twin not converged at 20 ns.
+     - The check at every corner in bench loop: the transistor cycles agree with their twin within +51, +89 and +56 ppm at tt, slow and fast, with the same bits in both decks (``python3 -m illorc.loop check``, extracted front end, falling-edge phasegen). The planted 1 ns demodulation delay (``make loop-fault``, at tt) gives +920 ppm and fails it. Ladders in doc/failures.rst, Twin one cycle behind the transistor cycles and Twin not converged at 20 ns.
    * - M6
      - The settling runs' step limit was never checked, and the fast corner's −208 ppm had no cause.
      - serious

@@ -1585,6 +1585,8 @@ Cause: the two dividers counted in opposite directions. Each div32 stage is cloc
 
 Fix: the twin's divider stages are clocked by the previous stage's true output (benches/settle.sp), so both decks start the drive on the same ck16 edge. The check itself is unchanged.
 
+With both decks converged and aligned the check agrees within +51, +89 and +56 ppm at tt, slow and fast (``python3 -m illorc.loop check``, runs check1), and the planted 1 ns demodulation delay still fails it at +920 ppm (``make loop-fault`` at tt).
+
 Twin not converged at 20 ns
 ---------------------------
 
