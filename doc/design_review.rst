@@ -271,8 +271,8 @@ The built design was read again as a designer would, with CI rerun on a clean cl
    * - M6
      - The settling runs' step limit was never checked, and the fast corner's −208 ppm had no cause.
      - serious
-     - The settling and open-loop runs repeated near lock at a converged step limit. The fast offset is not mended, because its cause is not found.
-     - A repeat at fast started at the lock code (``python3 -m illorc.loop_repeat``, before the falling-edge retiming) locked at −36 ppm at 20 ns and −26 ppm at 2 ns, so the figure does not rest on the step limit. The settling run from 44 codes below still locks at −207 ppm at fast (−45 and −20 ppm at tt and slow), so lock_corners stays in ``signoff/pending``.
+     - The settling and open-loop runs repeated near lock at a converged step limit, as a make target outside CI (not built yet, ``signoff/pending``, loop_repeat). The fast offset is not mended, because its cause is not found.
+     - A repeat at fast started at the lock code (a run in a scratch copy, before the falling-edge retiming) locked at −36 ppm at 20 ns and −26 ppm at 2 ns, so the figure does not rest on the step limit. The settling run from 44 codes below still locks at −207 ppm at fast (−45 and −20 ppm at tt and slow), so lock_corners stays in ``signoff/pending``.
    * - M7
      - The retiming flops sampled data launched on their own clock edge, so the transistor deck needed chgtol = 2e-15.
      - moderate
