@@ -7,7 +7,7 @@ export TERM ?= xterm
 	dco frontend modulator-offset modulator-supply modulator-recovery noise \
 	model-batch model-report model-plots plant loop-fault band-change loop-dither \
 	gds extract layout-plot frontend-slope loop-check crossings flow flow-figures \
-	loop-spread loop-open
+	loop-spread loop-open loop-repeat
 
 all: synth extract
 
@@ -134,6 +134,11 @@ loop-open:
 
 loop-spread:
 	$(PYTHON) -m illorc.loop spread --corner $(CORNER)
+
+# the last updates of a settling run and the open-loop run at the converged step limit,
+# beside the same runs at the settling run's own limit, a corner at a time (outside CI)
+loop-repeat:
+	for c in tt slow fast; do $(PYTHON) -m illorc.loop_repeat --corner $$c || exit 1; done
 
 loop-fault:
 	$(PYTHON) -m illorc.loop planted tests/faults/demod_delay.patch --corner tt

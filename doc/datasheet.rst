@@ -218,7 +218,7 @@ The table gives every row of the specification and the figures that verification
      - −206.5
      - ≤ 200 (lock rows)
      - extracted, two-run arrangement
-     - ``python3 -m illorc.bench loop --settle-only`` at each corner; the fast figure is an offset whose cause is not found (doc/failures.rst, Settling run at fast one code low)
+     - ``python3 -m illorc.bench loop --settle-only`` at each corner; the fast figure is held by a limit cycle of the modulator (11 ones in 28), whose count stays fixed from about −250 to +50 ppm (doc/failures.rst, Settling run at fast one code low)
    * - Closed-loop lock on transistors (lock_ppm)
      - 44.5
      - 20.1
@@ -305,6 +305,8 @@ The table gives every row of the specification and the figures that verification
      - the same flow run
 
 The frequency error after the two-point trim is out of reach with the kit's resistor models, because the curvature of res_high_po leaves about 2,100 ppm against a perfect thermometer (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt, meets 500 ppm. The closed-loop lock on transistors is withheld, because the ten transistor cycles disagree with their settling-run twin on the first integrator's charge (doc/failures.rst, Transistor cycles against the twin), and while they do they run outside CI (``make loop-check``). With the spread on, a settling run at tt holds the top of the spread 242 ppm above the loop's target frequency with a depth of 0.972%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
+
+The modulator's first integrator leaks an estimated 2 to 5% of its state a frame, so near a short cycle of the bitstream its count stays fixed over a band of drive frequency, and the loop can lock anywhere inside that band. At fast the 16 MHz density lies at 11/28, and open-loop runs held the count from about −250 to +50 ppm (schematic blocks, extracted front end, runs deadband_fast). At tt and slow no short cycle lies near the lock.
 
 Plots
 -----

@@ -271,8 +271,8 @@ The built design was read again as a designer would, with CI rerun on a clean cl
    * - M6
      - The settling runs' step limit was never checked, and the fast corner's −208 ppm had no cause.
      - serious
-     - The settling and open-loop runs repeated near lock at a converged step limit, as a make target outside CI (not built yet, ``signoff/pending``, loop_repeat). The fast offset is not mended, because its cause is not found.
-     - A repeat at fast started at the lock code (a run in a scratch copy, before the falling-edge retiming) locked at −36 ppm at 20 ns and −26 ppm at 2 ns, so the figure does not rest on the step limit. The settling run from 44 codes below still locks at −207 ppm at fast (−45 and −20 ppm at tt and slow), so lock_corners stays in ``signoff/pending``.
+     - The settling and open-loop runs are repeated near lock at the converged step limit (2.5 ns) beside the 20 ns runs, by ``make loop-repeat`` outside CI (``illorc/loop_repeat.py``). The fast offset is traced to a limit cycle of the modulator (11 ones in 28 at fast) whose density holds over about −250 to +50 ppm, which a first integrator leaking 2 to 5% a frame allows (doc/failures.rst, Settling run at fast one code low). A decision dither at three strengths and a faster first amplifier were tried and none was kept; the mend, a first integrator leaking under about 1% a frame, is not built.
+     - Open-loop runs at fast from −400 to +300 ppm (runs deadband_fast): 12,873 ± 3 counts from −200 to 0 ppm. The settling run still locks at −207 ppm at fast (−45 and −20 ppm at tt and slow), so lock_corners stays in ``signoff/pending``. The repeats at every corner are in the README's record of ``make loop-repeat``.
    * - M7
      - The retiming flops sampled data launched on their own clock edge, so the transistor deck needed chgtol = 2e-15.
      - moderate

@@ -1560,9 +1560,57 @@ Settling run at fast one code low
 
 What failed: in that CI run the settling run at fast locked at −208 ppm against the frequency at which the open-loop run gives the target density, against −58 ppm in the CI run before. Its code held at 450 for the last 18 of 43 updates, where the model, started from the same preset, reaches 451 at update 32 and the run before reached 451 at update 39. At tt and slow the settling runs locked at −31 and −29 ppm.
 
-Cause: not found. Between the two runs the clock path was fitted under the front end's real load (Clock path fitted under a light load, above), which puts demod 27 ps later at fast, and the settling run now starts from the recorded density, 0.3929 against the measured 0.392853, which the target frequency takes into account (2 counts, about 32 ppm, with under 3 ppm of error from the modulator gain). A settling run of 64 updates at fast (the same deck and preset, run fast64) held code 450 from update 25 to its end and locked at −169 ppm over its last four updates, so this is an offset and not a slow tail: the loop sees no error there, and the closed loop and the open-loop run disagree by about 170 to 210 ppm at fast. The settling runs without dither differed from those with it by 38 to 110 ppm (+49, −121 and −77 against −17.9, −11.3 and −38.8 ppm, row L6 of the design review), so the dither's frequency steps inside the drive period are one candidate, not tested. lock_ppm is withheld at every corner in any case, and lock_corners carries this figure in ``signoff/pending``.
+First reading, before the cause was found. Between the two runs the clock path was fitted under the front end's real load (Clock path fitted under a light load, above), which puts demod 27 ps later at fast, and the settling run now starts from the recorded density, 0.3929 against the measured 0.392853, which the target frequency takes into account (2 counts, about 32 ppm, with under 3 ppm of error from the modulator gain). A settling run of 64 updates at fast (the same deck and preset, run fast64) held code 450 from update 25 to its end and locked at −169 ppm over its last four updates, so this is an offset and not a slow tail: the loop sees no error there, and the closed loop and the open-loop run disagree by about 170 to 210 ppm at fast. The settling runs without dither differed from those with it by 38 to 110 ppm (+49, −121 and −77 against −17.9, −11.3 and −38.8 ppm, row L6 of the design review), so the dither's frequency steps inside the drive period are one candidate, not tested. lock_ppm is withheld at every corner in any case, and lock_corners carries this figure in ``signoff/pending``.
 
-A third attempt, with every deck mended as above (phasegen retiming on the falling edge, the twin's divider, G = 0.16, the rounded integrator and a 30-update settling run), still locked at −206.5 ppm at fast (``python3 -m illorc.bench loop --settle-only``, run settle1_fast), with the code at 450 for the last 12 of 29 updates, while tt and slow locked at −44.5 and −20.1 ppm. A repeat of the last updates started at the fitted lock code (451.375, before the falling-edge retiming and G = 0.16) locked at −36 ppm at a 20 ns step limit and −26 ppm at 2 ns, and its open-loop density moved by −197 ppm from 20 to 2 ns, which cancels in the lock figure. The offset therefore does not rest on the step limit, and it appears only when the loop approaches lock from below. Its cause is still not found.
+A third attempt, with every deck mended as above (phasegen retiming on the falling edge, the twin's divider, G = 0.16, the rounded integrator and a 30-update settling run), still locked at −206.5 ppm at fast (``python3 -m illorc.bench loop --settle-only``, run settle1_fast), with the code at 450 for the last 12 of 29 updates, while tt and slow locked at −44.5 and −20.1 ppm. A repeat of the last updates started at the fitted lock code (451.375, before the falling-edge retiming and G = 0.16) locked at −36 ppm at a 20 ns step limit and −26 ppm at 2 ns, and its open-loop density moved by −197 ppm from 20 to 2 ns, which cancels in the lock figure. The offset therefore does not rest on the step limit, and it appears only when the loop approaches lock from below. Its cause was found next.
+
+Cause: the modulator locks onto a limit cycle, and its density then holds over a band of drive frequencies. The open-loop bitstream at fast, phase_sel 6 and 16 MHz repeats exactly every 28 frames with 11 ones (run settle1_fast, the last 300 frames), and 11/28 × 32,768 = 12,873.1 counts, the count that both the open-loop run and the settling run at code 450 gave. Open-loop runs at fixed frequencies around 16 MHz at fast (the settling deck held at code 451 with a flat oscillator, runs deadband_fast, a scratch script) gave, over the last nine counts of twelve updates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drive frequency against 16 MHz (ppm)
+     - −400
+     - −300
+     - −200
+     - −100
+     - 0
+     - +100
+     - +200
+     - +300
+   * - Density
+     - 0.392232
+     - 0.392514
+     - 0.392866
+     - 0.392866
+     - 0.392846
+     - 0.393229
+     - 0.393422
+     - 0.393738
+
+Kµ = 1.88 gives 0.000188 a 100 ppm. From about −250 to +50 ppm the count stays at 12,873 ± 3, so the loop sees no error anywhere in that band and stops where it enters it: from below at −207 ppm (code 450), and from the lock code at −36 ppm. At tt and slow the densities (0.4744 and 0.4907) lie near no short cycle, and the bitstreams show no period up to 150 frames.
+
+A second-order modulator with an ideal first integrator cannot hold such a band, because the bounded first integrator forces the mean input to equal the mean feedback. A leak λ₁ of the first integrator a frame lets the mean differ by λ₁ times the mean state. In a bit-level model of the modulator (first integrator leak λ₁, second integrator leak 6% and gain 0.3, equal comparator weights, a scratch script, 32,768 bits a point), leaks of 3 and 5% a frame gave dead bands about 200 ppm wide around 11/28, and 1% gave none. An estimate, not a simulation, puts the circuit there: the chopped first amplifier has a gain of about 85 at 500 kHz by its gm and compensation (160 µS on 0.6 pF), less at the harmonics, and the error voltage that this leaves on the virtual ground drains through the bridge's 64 kΩ parallel arm, about 1.6/A of the state a frame, 2 to 5%. The same model lost its dead bands to a uniform dither of a tenth of the step between the two decisions (about ±33 mV in the circuit's scale, where the two decisions move int1 by +200 and −129 mV at fast), and the circuit kept them at ±60 mV (below), so the model lacks part of the mechanism. A mean offset at the comparator also moves the density through the same leak and the second integrator's own 6%: a dither sequence whose first 75 frames held 18% ones, a mean offset of about 22 mV, moved the band by about +100 ppm (below).
+
+Attempts at a decision dither, each a maximal 15-bit sequence from the logic moved once a frame on the edge that drops cmp_ck, injected into the second integrator's inputs through a capacitor a side (open-loop runs at fast as above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dither
+     - Result
+   * - 46 fF a side, sequence from the state 1 (runs deadband_fast_dith)
+     - int2 steps 120 mV differential at each move, but the sequence is sparse after the state 1 (18% ones over 75 frames). The band moved by about +100 ppm (−300 to −100 ppm held 12,873) and the bitstream kept its 28-frame period.
+   * - 46 fF a side, sequence from a state in its middle (runs deadband_fast_dith2)
+     - −200 and −100 ppm still held 12,873 ± 3 over nine counts; the bitstream at −200 ppm differed from its own 28-frame shift in 20 of 272 frames, so the cycle re-formed after each disturbed decision.
+   * - 140 fF a side (runs deadband_fast_d140)
+     - −200 ppm still held 12,873 ± 3; −100 ppm moved between 12,851 and 12,901.
+   * - 280 fF a side, about ±360 mV at the comparator (runs deadband_fast_d280)
+     - no count held, but the counts scattered by ±40 from update to update (±650 ppm) against ±3 without dither: the leaks leave the modulator too little noise shaping to bury a dither of that size.
+
+A first amplifier with three times the first stage's current (45 µA, input pair and loads scaled) and twice the output stage's (runs deadband_fast_ota3, a scratch copy) moved the 16 MHz density to about 0.3855, beside 5/13 (12,603 counts): at −300 ppm the count held 12,599 to 12,607, and from −200 to +100 ppm it hopped between about 12,600 and 12,655 from update to update. Its gain at 500 kHz and its stability were not measured, and it was not kept.
+
+No dither was kept. The design's mend is a first integrator that leaks under about 1% a frame, which needs a gain of about 150 or more from the first amplifier at 500 kHz and its low harmonics, against about 85 now.
 
 Clock path fitted under a light load
 ------------------------------------

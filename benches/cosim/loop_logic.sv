@@ -65,7 +65,7 @@ module loop_logic (
 
   // preset writes, then an optional step of one register after a count of drive periods
   initial begin : preset
-    integer file, events, count, value;
+    integer file, events, count, value, fraction;
     integer presets [0:8];
 
     bus_sel   = 1'b0;
@@ -83,6 +83,11 @@ module loop_logic (
         $fatal(1, "loop_logic: preset.txt holds fewer than nine values");
       presets[i] = value;
     end
+
+    // an optional tenth value is the integrator's fraction in 64ths of an LSB
+    fraction = -1;
+    if ($fscanf(file, "%d", value) == 1)
+      fraction = value;
     $fclose(file);
     band_preset = 5'(presets[0]);
     fine_preset = 10'(presets[1]);
@@ -107,6 +112,13 @@ module loop_logic (
     loaded = 1'b1;
     $fdisplay(events, "enable %0.3f", $realtime);
     $fflush(events);
+
+    // held until the enable has passed the registers, because a disabled loop reloads its preset
+    if (fraction >= 0) begin
+      force dut.loop_filter_0.acc = {fine_preset, 6'(fraction)};
+      repeat (4) @(posedge ck16);
+      release dut.loop_filter_0.acc;
+    end
 
     // the loop is disabled with the step, so a code step holds at its new preset
     if (presets[6] > 0) begin

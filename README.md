@@ -44,7 +44,7 @@ Each figure names its source and the run that made it. Schematic means transisto
 | Top of the spread against the loop's target, and depth, in the settling run (ppm, %) | +242, 0.972 | | | | extracted, settling run | `make loop-spread` at tt (doc/blocks/spread.rst) |
 | Open-loop density at 16 MHz | 0.4744 | 0.4907 | 0.3928 | | extracted | `python3 -m illorc.loop check` at each corner (0.4437, 0.4597, 0.3609 with the schematic front end) |
 | Settling-run lock error (ppm) | −44.5 | −20.1 | −206.5 | ≤ 200 (lock rows) | extracted, two-run arrangement | `python3 -m illorc.bench loop --settle-only` at each corner (30 updates at G = 0.16, falling-edge retiming); the fast figure is an offset whose cause is not found (doc/failures.rst, Settling run at fast one code low) |
-| Closed-loop lock on transistors (lock_ppm) | 44.5 | 20.1 | 206.5 | ≤ 200 | extracted | the settling-run figure, printed where the reference cycles agree with their twin; fast misses (`signoff/pending`, lock_corners) |
+| Closed-loop lock on transistors (lock_ppm) | 44.5 | 20.1 | 206.5 | ≤ 200 | extracted | the settling-run figure, printed where the reference cycles agree with their twin; fast misses, held by a limit cycle of the modulator (`signoff/pending`, lock_corners) |
 | Transistor cycles against their twin (ppm of charge) | +51 | +89 | +56 | ≤ 100 (own tolerance) | extracted | `python3 -m illorc.loop check` at each corner (twin at 2.5 ns with the mended divider, transistor deck at 0.625 ns, falling-edge retiming) |
 | Model against settling run, step response (%) | 2.3 | 1.7 | 4.2 | ≤ 20 | model and extracted | `python3 -m illorc.bench loop --settle-only` at each corner |
 | Power at tt into 2 pF, logic excluded (mW) | 0.378 | | | ≤ 0.8 | extracted | the eight cycles before the step of the tt reference cycles (`python3 -m illorc.loop check`) |
@@ -110,6 +110,7 @@ The test command builds the logic, runs the pytest suite and runs `signoff run` 
 | `make loop-check` | the transistor cycles against their twin at tt, slow and fast |
 | `make loop-fault` | the transistor check at tt on a copy with 1 ns added to the demodulation route (`tests/faults/demod_delay.patch`) |
 | `make loop-open` | the open-loop density at 16 MHz at tt, slow and fast, which bench loop's settling run starts from (`EXPECTED_DENSITY` in `illorc/loop.py`) |
+| `make loop-repeat` | at tt, slow and fast, the open-loop run and the last eight of fifteen settling updates from the fitted lock code, at 20 ns and at the converged 2.5 ns step limit side by side (`illorc/loop_repeat.py`, record below) |
 | `make loop-spread` | a settling run in lock with the spread on at `CORNER` (doc/blocks/spread.rst) |
 | `make band-change`, `make loop-dither` | a settling run from a band change with the integrator reset, and the settling run without dither and with the target in the middle of a code step |
 | `make gds`, `make extract`, `make layout-plot`, `make frontend-slope` | the front end's GDS in build/gds, its extraction in build/extracted, the layout plot, and its phase slope from the extraction |
