@@ -251,8 +251,8 @@ The built design was read again as a designer would, with CI rerun on a clean cl
    * - M2
      - With ref_clk absent from the trim command, or stopped in a trim step, the trim hangs with cal_fail low and the loop off.
      - serious
-     - Every ref_clk count window times out after twice its length, counted on ck16, with cal_fail set and the loop restarted from the stored trim.
-     - Comes with the trim timeouts and their logic bench cases (``signoff/pending``, trim_timeout).
+     - Every ref_clk count window times out after twice its length, counted on ck16, and the window scan after 8192 ck16 cycles without a ref_clk edge. A timeout ends the point with cal_fail set, and the sequencer restarts the search on the stored trim (doc/blocks/logic.rst, Trim). The status shows cal_fail in the cycle in which trim busy falls.
+     - Logic bench group ref_loss: ref_clk absent from the command (with and without a stored trim) and stopped in each of the six trim steps. Every case ends with cal_fail set and, with a stored trim, lock within 7 ppm (run logic2).
    * - M3
      - A stuck bitstream before lock set holdover while the repeated search moved the band.
      - minor

@@ -2071,3 +2071,12 @@ Cause: the slip was too large for the row that it aims at. A fault must move its
 Fix: the patch writes 12 units instead of 16. The ring tuning deck on the patched copy gives 15.58 MHz for band 31 at code 0 at ff, 1.89 V, −40 °C, past the 14.7 MHz of osc_low_end, while band 31 at higher codes still reaches 16 MHz.
 
 ``signoff run signoff/illorc.toml --only faults`` was started on the new patch and stopped after 25 minutes, because it reruns the whole clean configuration first, so signoff's own verdict on the fault was not reached. Its copy with the fault had finished bench model at every corner by then: dco_fmin_mhz = 10.63, 7.53 and 15.58 MHz at tt, slow and fast, against 9.75, 6.90 and 14.33 MHz in the clean CI run, so osc_low_end fails at the fast corner with a figure.
+
+Trim hung without ref_clk
+-------------------------
+
+What failed: with ref_clk absent from the trim command, the trim stayed in its band step with cal_fail low and the loop off, and ref_clk stopping in the fine step hung it there (design review M2).
+
+Cause: every count window waited for its ref_clk edges with no limit.
+
+Fix: each count window times out after twice its length in ck16 cycles, and the window scan after 8192 ck16 cycles without a ref_clk edge. A timeout ends the point with cal_fail set and leaves the stored trim, on which the sequencer restarts the search. The logic bench's group ref_loss (run logic2) gives cal_fail 404.5 to 7192.1 µs after ref_clk stops, and lock again within 7 ppm on the stored trim. A first version of the bench wrote the next trim command in the cycle of the fail pulse, which the registers take as a failure of the new point; the bench now waits 10 µs after busy falls, and the status shows cal_fail from the cycle in which busy falls.

@@ -169,8 +169,9 @@ module regs #(
       div_rst_n <= div_run;
   end
 
+  // a failing trim drops busy in the cycle of its fail pulse, which the status shows at once
   assign status = {5'd0, state_code, trim_busy, freeze, trim_loaded, stuck,
-                   cal_fail, holdover, locked, full};
+                   cal_fail | trim_fail, holdover, locked, full};
 
   // read-back
   always_comb begin

@@ -34,6 +34,12 @@ module trim (
   localparam logic [16:0] CHECK_TARGET   = 17'd65536;
   localparam logic [16:0] FREQ_TOLERANCE = 17'd64;
 
+  // ref_clk timeouts, twice each window's ck16 cycles. With ref_clk present a window times out
+  // only with ck16 above about 31.5 MHz, which no trial band reaches.
+  localparam logic [17:0] SHORT_TIMEOUT  = 18'd8192;
+  localparam logic [17:0] LONG_TIMEOUT   = 18'd32768;
+  localparam logic [17:0] CHECK_TIMEOUT  = 18'd131072;
+
   // density per relative frequency is taken as 1.8, so 0.9 counts of density per count of ck16
   localparam logic [14:0] DENSITY_PER_COUNT = 15'd29491;
 
@@ -69,6 +75,10 @@ module trim (
   logic        measured;
   logic        fast;
   logic        near;
+  logic        scanning;
+  logic [17:0] waited;
+  logic [17:0] limit;
+  logic        timeout;
 
   // successive approximation
   logic [3:0]  bit_index;
@@ -141,6 +151,8 @@ module trim (
         skip     <= SKIP_EDGES;
         edges    <= '0;
         cycles   <= '0;
+      end else if (timeout) begin
+        counting <= 1'b0;
       end else if (counting) begin
         if (edges != 13'd0 && cycles != 17'h1ffff)
           cycles <= cycles + 17'd1;
@@ -156,6 +168,21 @@ module trim (
         end
       end
     end
+  end
+
+  // ref_clk watch, in the window scan on the gap between edges as it counts no ref_clk
+  assign scanning = state == WINDOW;
+  assign limit    = scanning || window == SHORT ? SHORT_TIMEOUT
+                  : window == LONG ? LONG_TIMEOUT : CHECK_TIMEOUT;
+  assign timeout  = waited == limit;
+
+  always_ff @(posedge ck16 or negedge rst_n) begin
+    if (!rst_n)
+      waited <= '0;
+    else if (measure || timeout || !(counting || scanning) || (scanning && ref_edge))
+      waited <= '0;
+    else
+      waited <= waited + 18'd1;
   end
 
   assign window_edges = window == SHORT ? 13'd256 : window == LONG ? 13'd1024 : 13'd4096;
@@ -235,7 +262,11 @@ module trim (
       measure <= 1'b0;
       divide  <= 1'b0;
 
-      case (state)
+      if (timeout) begin
+        state <= IDLE;
+        busy  <= 1'b0;
+        fail  <= 1'b1;
+      end else case (state)
         IDLE: begin
           if (start_first || (start_second && first_done)) begin
             state       <= BAND;

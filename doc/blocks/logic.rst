@@ -219,6 +219,32 @@ Every count window starts two ref_clk edges after a change. At the first point t
 
 with d the two densities of the chosen window times 32768, Δ̄ the mean of the two K_DCO counts, the quotients truncated and a1 clipped to ±32767. The constant gives a loop gain G = K_I · K_DCO · 32 · Kµ of 0.16 for Kµ = 1.8, which puts the closed-loop bandwidth near 500 Hz (Loop model, Loop gain and bandwidth). The write sets the trim-loaded bit, which restarts the search. A point takes about 20 ms, of which the window scan takes 8 ms and step 3 4 ms. Step 3 and the sixteen counts are there because the code found by counting lies up to a quarter LSB and one count (about 110 ppm) below 16 MHz, and two counts scatter by about 85 ppm.
 
+Every count window times out after twice its length in ck16 cycles at 16 MHz, counted from its start, and the window scan times out when ref_clk gives no edge for 8192 ck16 cycles, although it counts no ref_clk. A timeout ends the point with cal_fail set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Window
+     - Length
+     - Timeout
+   * - 256 ref_clk periods (steps 1 and 2)
+     - 4096 cycles
+     - 8192 cycles
+   * - 1024 ref_clk periods (steps 2 and 4)
+     - 16384 cycles
+     - 32768 cycles
+   * - 4096 ref_clk periods (step 3)
+     - 65536 cycles
+     - 131072 cycles
+   * - window scan (step 5), between ref_clk edges
+     - 16 cycles
+     - 8192 cycles
+
+With ref_clk present a window reaches its timeout only if ck16 runs above about 31.5 MHz, because each window also waits for the two skipped edges. The trial bands of the plant files, with the ring scaled by 0.8 to 1.25, stay under 27 MHz.
+
+A point that ends with cal_fail, whatever the cause, leaves the trim registers and the trim-loaded bit as they were before the command, and drops trim busy. In automatic mode the sequencer then leaves TRIM as it does after a good first point. With the trim-loaded bit set it restarts the search from band 16 and closes the loop on the stored phase_sel, k_i, a0, a1 and mu_t0. Without it the ring waits at band 0 and code 1023, in WAIT_TRIM once the first temperature reading is ready, until a trim is loaded.
+
 Output clock gate
 -----------------
 
@@ -336,7 +362,7 @@ A write takes place at the ck16 rising edge where bus_sel and bus_we are both hi
      - 0
      - K_DCO count of the last trim point
 
-cal_fail stays set until the next trim start. A write to phase_sel does not clear the decimator. Software that changes the pair while the loop runs should follow it with a trim-loaded command.
+cal_fail stays set until the next trim start. The status shows it from the cycle in which trim busy falls. A write to phase_sel does not clear the decimator. Software that changes the pair while the loop runs should follow it with a trim-loaded command.
 
 Co-simulation wrapper
 ---------------------
@@ -370,6 +396,8 @@ The closed-loop bench (``tests/logic/run_bench.py``, with ``bench_top.sv``, ``lo
      - stuck at 0 and at 1 at densities 0.25, 0.5 and 0.75, applied from reset, in lock, during the search and before lock: flagged, code frozen within one LSB of the code at the onset, lock again after the bitstream recovers
    * - calibration out of reach
      - a ring scaled by 0.5 cannot reach 16 MHz, and the trim sets cal_fail
+   * - ref_clk lost
+     - ref_clk absent from the trim command (with and without a stored trim) and stopped in each trim step (BAND, FINE, CHECK, KDCO_LOW, KDCO_HIGH, WINDOW): trim busy clear, cal_fail set, the search restarted and the loop locked within 200 ppm on the stored trim, or the ring waiting in WAIT_TRIM without one. This group runs last, because the trim figures move with the ref_clk phase at their start.
    * - trim at slow and fast
      - two points at 25 and 85 °C, no cal_fail, lock within 300 ppm of 16 MHz at 85 °C and again at 25 °C after the sensor has settled
    * - trim across a window edge
@@ -386,7 +414,7 @@ The logic fault ``tests/faults/holdover_in_lock.patch`` lets the run-length coun
 Results
 -------
 
-The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator with the committed plant files, fitted to simulations of the schematic blocks at each corner. Lock times and errors are the RTL's own behaviour around that plant. The specification's lock-time row is judged by the model's cold start, not by this bench.
+The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (run logic2, with ``LOGIC_BENCH_LOG`` kept for the figures of single cases) with the committed plant files, fitted to simulations of the schematic blocks at each corner. Lock times and errors are the RTL's own behaviour around that plant. The specification's lock-time row is judged by the model's cold start, not by this bench.
 
 .. list-table::
    :header-rows: 1
@@ -411,22 +439,25 @@ The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator w
      - 0
      - 0
    * - locked after reset, tt / slow / fast
-     - 3.47 / 5.21 / 3.82 ms
+     - 3.28 / 4.38 / 3.36 ms
      - 8 ms
    * - mean error over 4 updates at 8 ms, tt / slow / fast
-     - −10.5 / −10.4 / −16.1 ppm
+     - −3.2 / −1.4 / −4.5 ppm
      - 200 ppm
    * - error after trim at 85 / 25 °C, slow plant
-     - −31 / −14 ppm
+     - −72.5 / +16.4 ppm
      - 300 ppm
    * - error after trim at 85 / 25 °C, fast plant
-     - −26 / −14 ppm
+     - −16.4 / +15.2 ppm
      - 300 ppm
    * - error after trim across a window edge at 85 / 25 °C
-     - −52 / −12 ppm
+     - −41.7 / +15.4 ppm
      - 300 ppm
+   * - cal_fail after ref_clk stopped, in BAND / FINE / CHECK / KDCO_LOW / KDCO_HIGH / WINDOW
+     - 404.5 / 497.6 / 7192.1 / 1762.7 / 1732.3 / 512.0 µs
+     - a timeout
    * - CPU of the whole bench, Verilator build included
-     - 109 s
+     - 160 s
      -
 
 The errors are means over four updates in lock, so they carry the loop's own wander as well as the trim's error. With the fault applied to a copy, the bench gives failures = 12 and stuck_flag_us = 300 (the wait, as the cases before lock and in lock are never flagged).

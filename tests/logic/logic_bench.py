@@ -38,6 +38,12 @@ SPREAD_DEPTH_PCT = (0.95, 1.05)
 SPREAD_CODE_LSB = 1.5
 KDCO_FACTORS = (1.0, 0.75, 1.25)
 
+# trim states as rtl/trim.sv encodes them, and how far into each the reference stops
+WAIT_TRIM_STATE = 2
+REF_LOSS_STEPS = [("BAND", 1, 300.0), ("FINE", 2, 300.0), ("CHECK", 3, 1000.0),
+                  ("KDCO_LOW", 4, 300.0), ("KDCO_HIGH", 5, 300.0), ("WINDOW", 6, 2000.0)]
+REF_LOSS_WAIT_US = 12000.0
+
 
 class Harness:
     def __init__(self, dut, plant):
@@ -503,6 +509,93 @@ async def cal_fail_case(h, plant):
         h.miss(case, "cal_fail not set")
 
 
+def trim_state(h):
+    return int(h.dut.dut.trim_0.state.value)
+
+
+async def ref_loss_case(h, case, words, step=None):
+    """Stop ref_clk at the command or inside a step, expect cal_fail and the loop on the stored trim."""
+    h.dut.ref_run.value = 0 if step is None else 1
+    await h.write(COMMAND, TRIM_FIRST)
+    command_us = get_sim_time("us")
+    if step is not None:
+        name, state, into_us = step
+        await h.run_for(30000, lambda r: trim_state(h) == state)
+        if trim_state(h) != state:
+            h.miss(case, f"the trim never reached {name}")
+            h.dut.ref_run.value = 0
+            return
+        await h.run_for(into_us)
+        if trim_state(h) != state:
+            h.miss(case, f"the trim left {name} before ref_clk stopped")
+        h.dut.ref_run.value = 0
+    stop_us = get_sim_time("us")
+
+    mark = len(h.records)
+    await h.run_for(40)
+    last = await h.run_for(REF_LOSS_WAIT_US, lambda r: not r["trim_busy"])
+
+    # cal_fail follows busy by a cycle, and a command in that cycle would leave it set
+    await h.run_for(10)
+    fails = [r["time_us"] for r in h.records[mark:] if r["cal_fail"]]
+    if last["trim_busy"]:
+        h.miss(case, f"trim still busy {last['time_us'] - stop_us:.0f} us after ref_clk stopped")
+        return
+    if not fails:
+        h.miss(case, "trim ended without cal_fail")
+        return
+    cocotb.log.info("%s: cal_fail %.1f us after ref_clk stopped, %.1f us after the trim command",
+                    case, fails[0] - stop_us, fails[0] - command_us)
+
+    mark = len(h.records)
+    last = await h.run_for(LOCK_BY_US, lambda r: r["locked"])
+    if not any(r["band"] == 16 and r["loop_en"] == 0 for r in h.records[mark:]):
+        h.miss(case, "no search after cal_fail")
+    if not last["locked"]:
+        h.miss(case, "no lock after cal_fail")
+        return
+    stored = {name: await h.read(address) for address, name in
+              [(PHASE_SEL, "phase_sel"), (K_I, "k_i"), (A0, "a0"), (A1, "a1"), (MU_T0, "mu_t0")]}
+    if stored != words or h.records[-1]["phase_sel"] != words["phase_sel"]:
+        h.miss(case, f"loop runs with {stored}, not the stored trim")
+    await h.run_for(1000)
+    await h.lock_error(case, LOCK_PPM)
+
+
+async def ref_loss(h, plant):
+    words = checks.trim_words(plant, TRIM_TEMPS)
+    h.use(plant)
+
+    # without a stored trim the sequencer goes back to waiting for one
+    case = "ref_clk absent from the trim command, no stored trim"
+    await h.reset()
+    await h.write(COMMAND, TRIM_FIRST)
+    command_us = get_sim_time("us")
+    await h.run_for(40)
+    await h.run_for(REF_LOSS_WAIT_US, lambda r: not r["trim_busy"])
+    await h.run_for(3000)
+    status = await h.read(STATUS)
+    last = h.records[-1]
+    fails = [r["time_us"] for r in h.records if r["cal_fail"]]
+    if not (last["cal_fail"] and not last["trim_busy"]):
+        h.miss(case, "trim not ended with cal_fail")
+    else:
+        cocotb.log.info("%s: cal_fail %.1f us after the trim command", case, fails[0] - command_us)
+    if (status >> 8) & 7 != WAIT_TRIM_STATE or last["loop_en"] or last["band"] or last["fine"] != 1023:
+        h.miss(case, f"sequencer state {(status >> 8) & 7}, band {last['band']}, code {last['fine']}")
+
+    await h.reset()
+    await h.load_trim(words)
+    last = await h.run_for(LOCK_BY_US, lambda r: r["locked"])
+    if not last["locked"]:
+        h.miss("ref_clk loss", "no lock from the stored trim")
+        return
+    await ref_loss_case(h, "ref_clk absent from the trim command", words)
+    for step in REF_LOSS_STEPS:
+        await ref_loss_case(h, f"ref_clk stopped in {step[0]}", words, step)
+    h.dut.ref_run.value = 0
+
+
 async def cold_starts(h, plants):
     for corner, plant in plants.items():
         await cold_start(h, f"cold start at {corner}", plant)
@@ -538,6 +631,8 @@ async def logic_bench(dut):
         ("cal_fail", lambda: cal_fail_case(h, plants["tt"])),
         ("trim", lambda: trims(h, plants)),
         ("spread", lambda: spreads(h, plants["tt"])),
+        # last, because the trim figures move with the ref_clk phase at their start
+        ("ref_loss", lambda: ref_loss(h, plants["tt"])),
     ]
     for name, group in groups:
         if not only or name in only:
