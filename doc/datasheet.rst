@@ -291,8 +291,8 @@ The table gives every row of the specification and the figures that verification
      - bench logic, CI run
    * - Setup and hold slack of the routed logic at slow and fast, 5% derate (ns)
      - 
-     - 1.279, 0.292
-     - 9.274, 0.123
+     - 1.177, 0.394
+     - 9.288, 0.130
      - ≥ 0
      - routed logic
      - a flow run of the present sources (``make flow``, outside CI, 36 core-minutes)
@@ -306,7 +306,7 @@ The table gives every row of the specification and the figures that verification
 
 The frequency error after the two-point trim is out of reach with the kit's resistor models, because the curvature of res_high_po leaves about 2,100 ppm against a perfect thermometer (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt, meets 500 ppm. The closed-loop lock on transistors is withheld, because the ten transistor cycles disagree with their settling-run twin on the first integrator's charge (doc/failures.rst, Transistor cycles against the twin), and while they do they run outside CI (``make loop-check``). With the spread on, a settling run at tt holds the top of the spread 242 ppm above the loop's target frequency with a depth of 0.972%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
 
-The modulator's first integrator leaks an estimated 2 to 5% of its state a frame, so near a short cycle of the bitstream its count stays fixed over a band of drive frequency, and the loop can lock anywhere inside that band. At fast the 16 MHz density lies at 11/28, and open-loop runs held the count from about −250 to +50 ppm (schematic blocks, extracted front end, runs deadband_fast). At tt and slow no short cycle lies near the lock.
+The modulator's first integrator leaks an estimated 2 to 5% of its state a frame, so near a short cycle of the bitstream its count stays fixed over a band of drive frequency, and the loop can lock anywhere inside that band. At fast the 16 MHz density lies next to 11/28. Open-loop runs at the settling run's 20 ns step limit held the count from about −250 to +50 ppm, and at the converged 2.5 ns limit from about +100 to beyond +300 ppm (schematic blocks, extracted front end, runs deadband_fast and deadband_fast_2n5). At tt and slow no short cycle lies near the lock.
 
 Plots
 -----

@@ -271,8 +271,8 @@ The built design was read again as a designer would, with CI rerun on a clean cl
    * - M6
      - The settling runs' step limit was never checked, and the fast corner's −208 ppm had no cause.
      - serious
-     - The settling and open-loop runs are repeated near lock at the converged step limit (2.5 ns) beside the 20 ns runs, by ``make loop-repeat`` outside CI (``illorc/loop_repeat.py``). The fast offset is traced to a limit cycle of the modulator (11 ones in 28 at fast) whose density holds over about −250 to +50 ppm, which a first integrator leaking 2 to 5% a frame allows (doc/failures.rst, Settling run at fast one code low). A decision dither at three strengths and a faster first amplifier were tried and none was kept; the mend, a first integrator leaking under about 1% a frame, is not built.
-     - Open-loop runs at fast from −400 to +300 ppm (runs deadband_fast): 12,873 ± 3 counts from −200 to 0 ppm. The settling run still locks at −207 ppm at fast (−45 and −20 ppm at tt and slow), so lock_corners stays in ``signoff/pending``. The repeats at every corner are in the README's record of ``make loop-repeat``.
+     - The settling and open-loop runs are repeated near lock at the converged step limit (2.5 ns) beside the 20 ns runs, by ``make loop-repeat`` outside CI (``illorc/loop_repeat.py``). The fast offset is traced to a limit cycle of the modulator (11 ones in 28 at fast) whose density holds over a band about 300 ppm wide, which a first integrator leaking 2 to 5% a frame allows. The 20 ns limit places that band across the target (−250 to +50 ppm), the converged 2.5 ns limit above it (+100 ppm and up), so the settling run's figure rests on the limit after all (doc/failures.rst, Settling run at fast one code low). A decision dither at three strengths and a faster first amplifier were tried and none was kept; the mend, a first integrator leaking under about 1% a frame, is not built.
+     - Open-loop runs at fast from −400 to +300 ppm at 20 ns (runs deadband_fast): 12,873 ± 3 counts from −200 to 0 ppm; at 2.5 ns (runs deadband_fast_2n5) the same count from +100 to +300 ppm. ``make loop-repeat`` at fast: lock −86 ppm at 20 ns and −6.4 ppm at 2.5 ns from the lock code. The settling run in CI still locks at −207 ppm at fast (−45 and −20 ppm at tt and slow), so lock_corners stays in ``signoff/pending``. The repeats at tt and slow are in the README's record of ``make loop-repeat``.
    * - M7
      - The retiming flops sampled data launched on their own clock edge, so the transistor deck needed chgtol = 2e-15.
      - moderate

@@ -1590,6 +1590,8 @@ Cause: the modulator locks onto a limit cycle, and its density then holds over a
 
 Kµ = 1.88 gives 0.000188 a 100 ppm. From about −250 to +50 ppm the count stays at 12,873 ± 3, so the loop sees no error anywhere in that band and stops where it enters it: from below at −207 ppm (code 450), and from the lock code at −36 ppm. At tt and slow the densities (0.4744 and 0.4907) lie near no short cycle, and the bitstreams show no period up to 150 frames.
 
+The band is not made by the 20 ns step limit, but the limit moves it. At the converged 2.5 ns limit (``make loop-repeat`` at fast, run repeat_fast) the open-loop density at 16 MHz is 0.392483, 193 ppm of frequency below the 20 ns figure, with no bitstream period up to 64 frames, and open-loop runs at 2.5 ns at +100, +200 and +300 ppm (runs deadband_fast_2n5) all held 12,873 ± 3. At 2.5 ns the band therefore lies above the target, from about +100 ppm up, and the repeat from the lock code locked at −6.4 ppm against −86 ppm at 20 ns. The settling run's −207 ppm at fast thus rests on both: the band holds the count, and the 20 ns limit puts the band across the target.
+
 A second-order modulator with an ideal first integrator cannot hold such a band, because the bounded first integrator forces the mean input to equal the mean feedback. A leak λ₁ of the first integrator a frame lets the mean differ by λ₁ times the mean state. In a bit-level model of the modulator (first integrator leak λ₁, second integrator leak 6% and gain 0.3, equal comparator weights, a scratch script, 32,768 bits a point), leaks of 3 and 5% a frame gave dead bands about 200 ppm wide around 11/28, and 1% gave none. An estimate, not a simulation, puts the circuit there: the chopped first amplifier has a gain of about 85 at 500 kHz by its gm and compensation (160 µS on 0.6 pF), less at the harmonics, and the error voltage that this leaves on the virtual ground drains through the bridge's 64 kΩ parallel arm, about 1.6/A of the state a frame, 2 to 5%. The same model lost its dead bands to a uniform dither of a tenth of the step between the two decisions (about ±33 mV in the circuit's scale, where the two decisions move int1 by +200 and −129 mV at fast), and the circuit kept them at ±60 mV (below), so the model lacks part of the mechanism. A mean offset at the comparator also moves the density through the same leak and the second integrator's own 6%: a dither sequence whose first 75 frames held 18% ones, a mean offset of about 22 mV, moved the band by about +100 ppm (below).
 
 Attempts at a decision dither, each a maximal 15-bit sequence from the logic moved once a frame on the edge that drops cmp_ck, injected into the second integrator's inputs through a capacitor a side (open-loop runs at fast as above):

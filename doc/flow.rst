@@ -92,10 +92,11 @@ Figures
 -------
 
 Every slack is OpenSTA's worst after the 5 % derate, on the routed layout with
-OpenRCX parasitics (extracted layout). The figures come from a flow run of the present
-sources and settings (``flow/run.sh``'s make line with this configuration, work home outside
-the tree, 2026-12-21). The run before cell padding gave 1.361 and 9.233 ns for setup and
-0.262 and 0.082 ns for hold.
+OpenRCX parasitics (extracted layout). The timing figures come from a flow run of the present
+sources and settings (``make flow``, run flow_run, with the trim's ref_clk timeouts). The
+other figures below come from the run before them, of the same settings without the timeouts,
+which gave 1.279 and 9.274 ns for setup and 0.292 and 0.123 ns for hold. The run before cell
+padding gave 1.361 and 9.233 ns for setup and 0.262 and 0.082 ns for hold.
 
 .. list-table::
    :header-rows: 1
@@ -105,11 +106,11 @@ the tree, 2026-12-21). The run before cell padding gave 1.361 and 9.233 ns for s
      - slow
      - fast
    * - Worst setup slack (ns)
-     - 1.279
-     - 9.274
+     - 1.177
+     - 9.288
    * - Worst hold slack (ns)
-     - 0.292
-     - 0.123
+     - 0.394
+     - 0.130
    * - Highest ck16 for the worst setup path (MHz)
      - 38.5
      -
@@ -148,8 +149,10 @@ clock's 36.71 MHz. That costs about 0.2 ns, well inside the setup slack.
 Cost
 ----
 
-The run above took 2,131 s of user and 56 s of system CPU (36 core-minutes) and 20 min
-50 s of wall time at NUM_CORES = 2, beside other jobs. Detailed routing took 1,642 s,
+The run before the timeouts took 2,131 s of user and 56 s of system CPU (36 core-minutes) and 20 min
+50 s of wall time at NUM_CORES = 2, beside other jobs. The run with them took 5,343 s of user
+and 67 s of system CPU and 49 min 40 s of wall time beside six ngspice processes, which
+slowed every step. Detailed routing took 1,642 s,
 global routing with its repair 233 s and placement 149 s. Pin access runs three times
 (before global routing, at the start of detailed routing and after the antenna repair),
 about 130 s each with cell padding against about 500 s without it. The router needs six

@@ -54,7 +54,7 @@ Each figure names its source and the run that made it. Schematic means transisto
 | Stuck bitstream flagged (µs) | 143.5 | | | ≤ 256 | RTL around the model's plant | bench logic, CI run |
 | Code steps in holdover, runt pulses | 0, 0 | | | 0, 0 | RTL around the model's plant | bench logic, CI run |
 | Unknown outputs after reset | 0 | | | 0 | RTL in Icarus | bench logic, CI run |
-| Setup and hold slack of the routed logic at slow and fast, 5% derate (ns) | | 1.279, 0.292 | 9.274, 0.123 | ≥ 0 | routed logic | a flow run of the present sources (`make flow`, outside CI, 36 core-minutes) |
+| Setup and hold slack of the routed logic at slow and fast, 5% derate (ns) | | 1.177, 0.394 | 9.288, 0.130 | ≥ 0 | routed logic | a flow run of the present sources (`make flow`, outside CI, 36 core-minutes) |
 | Routing and antenna violations of the routed logic | 0, 0 | | | 0, 0 | routed logic | the same flow run |
 | Fastest band at code 1023 at ss, 1.71 V, −40 °C; slowest at code 0 at ff, 1.71 V, 85 °C (MHz) | 18.42; 14.45 | | | ≥ 18.17 and ≤ 14.7 planned | schematic | ring bench with the header's temperature and supply edited |
 | Modulator offset (ppm per mV at the input pair) | −75.5 | −46.9 | +95.3 | 100 planned | schematic, front end with wire estimates | `make modulator-offset` |
@@ -89,6 +89,16 @@ The tuning curves come from `benches/fit_tuning.sp` at tt (schematic), drawn by 
 Bench model measures the blocks at the corner through the short analyses of `illorc/fits.py` (tuning looped in one ngspice session, the bridge by `.ac`, the sensor by `.dc` and one transient, the modulator and phasegen by one short transient each), runs the loop model (`illorc/model.py`, a bit-true replica of the logic around the fitted blocks) and, at the corners, the jitter estimate (`illorc/noise.py`). At a mismatch sample it runs only the range sweep, the front end, the modulator and the sensor, which the sampled rows need. Each part prints its CPU time.
 
 Bench loop uses the two-run arrangement, because the deck with every block on transistors costs 14 to 32 ms of CPU a time step (lightly and heavily loaded machine). The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches, the latter loaded by the front end. The settling run starts 44 codes from lock, runs 30 updates (a 44-code step settles within 0.1 code in 18 updates at G = 0.16), and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors start in lock at every corner, the last two after a step of the code, beside a settling-run twin started from the same state. Both decks start the drive on the same ck16 edge, the twin runs at a 2.5 ns step limit and the transistor deck at 0.625 ns, the limits at which halving the step moves the compared charge by under 20 ppm (doc/failures.rst, Twin not converged at 20 ns and Transistor deck step limit). They must count 32 ck16 edges a period, the step must move the first integrator the right way in both and by amounts within a factor of 2, and the net charge over the eight cycles before the step must agree with the twin within 100 ppm (about 0.38 mV at tt). lock_ppm is printed only where they agree, and the tt deck gives the power row. The reference cycles and the open-loop run run beside the settling run, each in its own ngspice process, and the settling run starts from the density that `make loop-open` recorded and is run again when the open-loop run differs from it by more than 0.0003.
+
+`make loop-repeat` repeats the open-loop run and fifteen settling updates started at the fitted lock code, once at the settling run's 20 ns step limit and once at the converged 2.5 ns, and judges the last eight updates (schematic blocks, extracted front end). The run at fast is repeat_fast. At tt and slow the target and code came from runs repeat_tt and repeat_slow, whose 2.5 ns settling decks failed to compile while the logic sources were being edited and were run again from those runs' open-loop traces (runs repeat_tt_resume and repeat_slow_resume).
+
+| Corner | Open-loop density, 20 / 2.5 ns | Bitstream period, 20 / 2.5 ns (frames) | Lock from the lock code, 20 / 2.5 ns (ppm) | CPU at 2.5 ns, open / settling (s) |
+|---|---|---|---|---|
+| tt | 0.474396 / 0.473677 | none / 19 | −10.2 / −34.6 | 1,287 / 1,491 |
+| slow | 0.490723 / 0.490143 | none / 51 | +22.2 / −9.5 | 1,240 / 1,443 |
+| fast | 0.392846 / 0.392483 | 28 / none | −86.3 / −6.4 | 1,331 / 1,517 |
+
+The open-loop density moves by −382, −308 and −193 ppm of frequency from 20 to 2.5 ns, and the lock moves by −24, −32 and +80 ppm. The period is the shortest that the last 256 bits repeat with, up to 64. At 2.5 ns the tt and slow bitstreams repeat every 19 and 51 frames, at densities next to 9/19 and 25/51, so limit cycles are not peculiar to the fast corner or to the 20 ns limit (doc/failures.rst, Settling run at fast one code low).
 
 The logic bench (`tests/logic/run_logic_bench.sh`) drives the RTL in Verilator through cocotb from the model's plant, fitted at tt, slow and fast (`tests/cases/plant_*.json`, written by `make plant`), and counts failed checks. The reset test runs in Icarus and fails on any unknown output.
 
