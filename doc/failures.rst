@@ -1562,7 +1562,7 @@ What failed: in that CI run the settling run at fast locked at −208 ppm agains
 
 First reading, before the cause was found. Between the two runs the clock path was fitted under the front end's real load (Clock path fitted under a light load, above), which puts demod 27 ps later at fast, and the settling run now starts from the recorded density, 0.3929 against the measured 0.392853, which the target frequency takes into account (2 counts, about 32 ppm, with under 3 ppm of error from the modulator gain). A settling run of 64 updates at fast (the same deck and preset, run fast64) held code 450 from update 25 to its end and locked at −169 ppm over its last four updates, so this is an offset and not a slow tail: the loop sees no error there, and the closed loop and the open-loop run disagree by about 170 to 210 ppm at fast. The settling runs without dither differed from those with it by 38 to 110 ppm (+49, −121 and −77 against −17.9, −11.3 and −38.8 ppm, row L6 of the design review), so the dither's frequency steps inside the drive period are one candidate, not tested. lock_ppm is withheld at every corner in any case, and lock_corners carries this figure in ``signoff/pending``.
 
-A third attempt, with every deck mended as above (phasegen retiming on the falling edge, the twin's divider, G = 0.16, the rounded integrator and a 30-update settling run), still locked at −206.5 ppm at fast (``python3 -m illorc.bench loop --settle-only``, run settle1_fast), with the code at 450 for the last 12 of 29 updates, while tt and slow locked at −44.5 and −20.1 ppm. A repeat of the last updates started at the fitted lock code (451.375, before the falling-edge retiming and G = 0.16) locked at −36 ppm at a 20 ns step limit and −26 ppm at 2 ns, and its open-loop density moved by −197 ppm from 20 to 2 ns, which cancels in the lock figure. The offset therefore does not rest on the step limit, and it appears only when the loop approaches lock from below. Its cause was found next.
+A third attempt, with every deck mended as above (phasegen retiming on the falling edge, the twin's divider, G = 0.16, the rounded integrator and a 30-update settling run), still locked at −206.5 ppm at fast (``python3 -m illorc.bench loop --settle-only``, run settle1_fast), with the code at 450 for the last 12 of 29 updates, while tt and slow locked at −44.5 and −20.1 ppm. A repeat of the last updates started at the fitted lock code (451.375, before the falling-edge retiming and G = 0.16) locked at −36 ppm at a 20 ns step limit and −26 ppm at 2 ns, and its open-loop density moved by −197 ppm from 20 to 2 ns, which cancels in the lock figure. That repeat suggested that the offset did not rest on the step limit and appeared only when the loop approached lock from below. The repeats of the present decks (below) show that it does rest on the limit.
 
 Cause: the modulator locks onto a limit cycle, and its density then holds over a band of drive frequencies. The open-loop bitstream at fast, phase_sel 6 and 16 MHz repeats exactly every 28 frames with 11 ones (run settle1_fast, the last 300 frames), and 11/28 × 32,768 = 12,873.1 counts, the count that both the open-loop run and the settling run at code 450 gave. Open-loop runs at fixed frequencies around 16 MHz at fast (the settling deck held at code 451 with a flat oscillator, runs deadband_fast, a scratch script) gave, over the last nine counts of twelve updates:
 
@@ -1588,7 +1588,7 @@ Cause: the modulator locks onto a limit cycle, and its density then holds over a
      - 0.393422
      - 0.393738
 
-Kµ = 1.88 gives 0.000188 a 100 ppm. From about −250 to +50 ppm the count stays at 12,873 ± 3, so the loop sees no error anywhere in that band and stops where it enters it: from below at −207 ppm (code 450), and from the lock code at −36 ppm. At tt and slow the densities (0.4744 and 0.4907) lie near no short cycle, and the bitstreams show no period up to 150 frames.
+Kµ = 1.88 gives 0.000188 a 100 ppm. From about −250 to +50 ppm the count stays at 12,873 ± 3, so the loop sees no error anywhere in that band and stops where it enters it: from below at −207 ppm (code 450), and from the lock code at −36 ppm. At tt and slow the densities at 20 ns (0.4744 and 0.4907) lie near no short cycle, and the bitstreams show no period up to 150 frames. At 2.5 ns they repeat every 19 and 51 frames (README, ``make loop-repeat``).
 
 The band is not made by the 20 ns step limit, but the limit moves it. At the converged 2.5 ns limit (``make loop-repeat`` at fast, run repeat_fast) the open-loop density at 16 MHz is 0.392483, 193 ppm of frequency below the 20 ns figure, with no bitstream period up to 64 frames, and open-loop runs at 2.5 ns at +100, +200 and +300 ppm (runs deadband_fast_2n5) all held 12,873 ± 3. At 2.5 ns the band therefore lies above the target, from about +100 ppm up, and the repeat from the lock code locked at −6.4 ppm against −86 ppm at 20 ns. The settling run's −207 ppm at fast thus rests on both: the band holds the count, and the 20 ns limit puts the band across the target.
 

@@ -68,7 +68,7 @@ Each figure names its source and the run that made it. Schematic means transisto
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints with the reason and the best figure of each.
 
-With the ten reference cycles at every corner, bench loop costs about 5,400 s of CPU a corner on this machine while it runs about ten ngspice processes at once: the transistor deck 2,620 to 2,860 s (84,000 to 86,300 steps at about 31 ms a step, against 14.5 ms on a lightly loaded machine), the settling run 1,430 to 1,560 s (30 updates), the open-loop run 630 to 640 s, the clock path fit 240 to 280 s, the tuning about 130 s and the twin about 55 s (runs check1 and settle1 of `python3 -m illorc.loop check` and `python3 -m illorc.bench loop --settle-only`, and the CI run below). The transistor deck, about 45 minutes of wall time under that load, is the long pole of each corner. Bench loop alone is therefore about 270 core-minutes on a loaded 8-core machine, against the budget of 180 for all of CI, and a corner takes about 60 minutes against 45 (`signoff/pending`, ci_budget). A clean-clone run of `.ci/run` (an empty HOME, `/usr/bin/time -v`) was started on the final sources and had passed the build, the 523 pytest cases and signoff/frontend.toml (SIGNOFF PASS) when this record was written, with bench loop's transistor decks half way. Its verdict and totals were not seen here. The CI run before this work took 38.4 minutes of wall time and 146 core-minutes without the reference cycles in CI. The routed flow (36 core-minutes) runs outside CI with `make flow`.
+With the ten reference cycles at every corner, CI on a clean clone of the sources of this record (commit 8922387, `.ci/run` with an empty HOME under `/usr/bin/time -v`, nothing else running) passed with signoff/frontend.toml at SIGNOFF PASS and signoff/illorc.toml at SIGNOFF OPEN (freq_error, lock_corners at fast and the four flow rows, all in `signoff/pending`). It took 80 minutes of wall time and 337 core-minutes (user 20,025 s, system 223 s) on this 8-core machine, against 45 minutes and 180 core-minutes. Part by part: the spec check 3,850 s of wall time and the fault check 852 s. Bench loop took 4,973, 4,731 and 5,508 s of CPU at tt, slow and fast (254 core-minutes): the transistor deck 2,655, 2,499 and 3,067 s, the settling run 1,415, 1,371 and 1,486 s, the open-loop run 574, 547 and 590 s, the clock path fit 178 to 191 s and the twin 44 to 47 s. The rest of CI (build, pytest, bench model at three corners and five samples, the logic bench, the crossing, the faults) took about 5,040 s. The CI run before took 91 minutes and 276 core-minutes of bench loop on a machine running other jobs. Bench loop alone is over the budget of all of CI (`signoff/pending`, ci_budget). The routed flow runs outside CI with `make flow`.
 
 The release check (`signoff run CONFIG --release`) was last run before the reference cycles entered CI, on the clean clone of an earlier CI run (the same benches and checks), after that run. signoff/frontend.toml ended SIGNOFF PASS. signoff/illorc.toml ended SIGNOFF FAIL (exit 1): lock (2 of 2) and faults (3 of 3) passed, and the spec check failed on the seven items that stand in `signoff/pending` under its colon keys, because at a release a pending row may stand only if the locked row carries its three attempts as out_of_reach, which only the locked file's owner can add. freq_error, lock_typical and lock_corners were then held out of reach, each with its three recorded attempts (lock_typical is met since) (doc/model.rst, Frequency error; doc/failures.rst, Transistor cycles against the twin). The four flow rows are met by a flow run of the present sources outside CI (doc/flow.rst) and fail in a clean clone, where the flow is not run.
 
