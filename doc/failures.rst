@@ -1564,7 +1564,7 @@ First reading, before the cause was found. Between the two runs the clock path w
 
 A third attempt, with every deck mended as above (phasegen retiming on the falling edge, the twin's divider, G = 0.16, the rounded integrator and a 30-update settling run), still locked at −206.5 ppm at fast (``python3 -m illorc.bench loop --settle-only``, run settle1_fast), with the code at 450 for the last 12 of 29 updates, while tt and slow locked at −44.5 and −20.1 ppm. A repeat of the last updates started at the fitted lock code (451.375, before the falling-edge retiming and G = 0.16) locked at −36 ppm at a 20 ns step limit and −26 ppm at 2 ns, and its open-loop density moved by −197 ppm from 20 to 2 ns, which cancels in the lock figure. That repeat suggested that the offset did not rest on the step limit and appeared only when the loop approached lock from below. The repeats of the present decks (below) show that it does rest on the limit.
 
-Cause: the modulator locks onto a limit cycle, and its density then holds over a band of drive frequencies. The open-loop bitstream at fast, phase_sel 6 and 16 MHz repeats exactly every 28 frames with 11 ones (run settle1_fast, the last 300 frames), and 11/28 × 32,768 = 12,873.1 counts, the count that both the open-loop run and the settling run at code 450 gave. Open-loop runs at fixed frequencies around 16 MHz at fast (the settling deck held at code 451 with a flat oscillator, runs deadband_fast, a scratch script) gave, over the last nine counts of twelve updates:
+Cause: the modulator locks onto a limit cycle, and its density then holds over a band of drive frequencies. The open-loop bitstream at fast, phase_sel 6 and 16 MHz repeats exactly every 28 frames with 11 ones (run settle1_fast, the last 300 frames), and 11/28 × 32,768 = 12,873.1 counts, the count that both the open-loop run and the settling run at code 450 gave. Open-loop runs at fixed frequencies around 16 MHz at fast (the settling deck held at code 451 with a flat oscillator, schematic blocks and extracted front end, runs deadband_fast, a scratch script) gave, over the last nine counts of twelve updates:
 
 .. list-table::
    :header-rows: 1
@@ -1590,7 +1590,7 @@ Cause: the modulator locks onto a limit cycle, and its density then holds over a
 
 Kµ = 1.88 gives 0.000188 a 100 ppm. From about −250 to +50 ppm the count stays at 12,873 ± 3, so the loop sees no error anywhere in that band and stops where it enters it: from below at −207 ppm (code 450), and from the lock code at −36 ppm. At tt and slow the densities at 20 ns (0.4744 and 0.4907) lie near no short cycle, and the bitstreams show no period up to 150 frames. At 2.5 ns they repeat every 19 and 51 frames (README, ``make loop-repeat``).
 
-The band is not made by the 20 ns step limit, but the limit moves it. At the converged 2.5 ns limit (``make loop-repeat`` at fast, run repeat_fast) the open-loop density at 16 MHz is 0.392483, 193 ppm of frequency below the 20 ns figure, with no bitstream period up to 64 frames, and open-loop runs at 2.5 ns at +100, +200 and +300 ppm (runs deadband_fast_2n5) all held 12,873 ± 3. At 2.5 ns the band therefore lies above the target, from about +100 ppm up, and the repeat from the lock code locked at −6.4 ppm against −86 ppm at 20 ns. The settling run's −207 ppm at fast thus rests on both: the band holds the count, and the 20 ns limit puts the band across the target.
+The band is not made by the 20 ns step limit, but the limit moves it. At the converged 2.5 ns limit (``make loop-repeat`` at fast, run repeat_fast) the open-loop density at 16 MHz is 0.392483, 193 ppm of frequency below the 20 ns figure, with no bitstream period up to 64 frames, and open-loop runs at 2.5 ns at +100, +200 and +300 ppm (runs deadband_fast_2n5) all held 12,873 ± 3. At 2.5 ns the band therefore lies above the target, from about +100 ppm up, and the repeat from the lock code locked at −6.4 ppm against −86 ppm at 20 ns. The settling run's −207 ppm at fast thus rests on both: the band holds the count, and the 20 ns limit puts the band across the target. 2.5 ns is converged for the twin's charge (Twin not converged at 20 ns, above); no run at 1.25 ns shows the band's position converged there.
 
 A second-order modulator with an ideal first integrator cannot hold such a band, because the bounded first integrator forces the mean input to equal the mean feedback. A leak λ₁ of the first integrator a frame lets the mean differ by λ₁ times the mean state. In a bit-level model of the modulator (first integrator leak λ₁, second integrator leak 6% and gain 0.3, equal comparator weights, a scratch script, 32,768 bits a point), leaks of 3 and 5% a frame gave dead bands about 200 ppm wide around 11/28, and 1% gave none. An estimate, not a simulation, puts the circuit there: the chopped first amplifier has a gain of about 85 at 500 kHz by its gm and compensation (160 µS on 0.6 pF), less at the harmonics, and the error voltage that this leaves on the virtual ground drains through the bridge's 64 kΩ parallel arm, about 1.6/A of the state a frame, 2 to 5%. The same model lost its dead bands to a uniform dither of a tenth of the step between the two decisions (about ±33 mV in the circuit's scale, where the two decisions move int1 by +200 and −129 mV at fast), and the circuit kept them at ±60 mV (below), so the model lacks part of the mechanism. A mean offset at the comparator also moves the density through the same leak and the second integrator's own 6%: a dither sequence whose first 75 frames held 18% ones, a mean offset of about 22 mV, moved the band by about +100 ppm (below).
 
