@@ -257,7 +257,7 @@ The built design was read again as a designer would, with CI rerun on a clean cl
      - A stuck bitstream before lock set holdover while the repeated search moved the band.
      - minor
      - A final search count outside 2 to 30 sets search_fail and the search repeats from band 0. Holdover is armed in closed loop only.
-     - Comes with search_fail and the logic bench's stuck cases in every state (``signoff/pending``, search_fail).
+     - Logic bench (run logic3): stuck at 0 and 1 from reset and during the search set search_fail after 244 to 2,291 µs, holdover is never set with the loop disabled, and a stuck bitstream in the last search step is caught by holdover within 223 µs at code 512. ``tests/test_model.py`` holds the replica against the RTL on a case with two failed searches.
    * - M4
      - The integrator floored error·k_i, a mean error of −511.5/k_i counts (about −15 ppm).
      - moderate
@@ -307,7 +307,7 @@ The built design was read again as a designer would, with CI rerun on a clean cl
      - A run-length rule armed in the search would freeze a healthy chip in a far band.
      - critical
      - No run-length rule in the search or the trim. A saturated final search count sets search_fail.
-     - Comes with search_fail (M3) and the logic bench's search at slow and fast plants with targets 0.14 and 0.86.
+     - Logic bench (run logic3): the band sweeps at the slow and fast plants with targets at densities 0.14 and 0.86 never set search_fail. One sweep point misses, fast at 0.14, which ends two bands off (``signoff/pending``, logic_bench).
    * - M14
      - A fixed pole moves with the res corners, and then leaves 2,107 to 4,541 ppm at one corner.
      - high

@@ -1138,6 +1138,17 @@ Fix: the sequencer repeats the search every 16384 ck16 cycles (about 1 ms) while
 
 Run: ``LOGIC_PLANT_DIR=<nominal plants> python3 tests/logic/run_bench.py`` (Verilator, plant from ``illorc.plant.nominal_params()`` at tt): failures 16 before, 0 after, stuck_flag_us 146.7.
 
+The repeat was kept, but holdover set by the search itself went: before lock a stuck bitstream cannot be told from a healthy one that saturates in a far band, and a held code during a search means nothing. A final count outside 2 to 30 now sets search_fail, puts the ring in band 0 and repeats the search, and holdover is armed in the loop only (design review M3 and M13, run logic3).
+
+Band search two bands off at density 0.14
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the band sweep at the fast plant with the target at density 0.14 placed the target in band 28, and the search ended on band 30 (run logic3, the first run of the low and high density sweeps). The sweeps at 0.86 and the slow plant's at 0.14 pass.
+
+Cause: not traced. At that density the final count expects about 4.5 ones in 32 bits, and one count is about 1.8% of frequency.
+
+Fix: none yet. The check stays a listed miss (``signoff/pending``, logic_bench).
+
 Trim density limit of 0.25 to 0.75 rejects good dice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

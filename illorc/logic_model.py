@@ -27,6 +27,8 @@ TARGET_FULL = 32768
 START_CYCLES = 2047
 SEARCH_SETTLE_BITS = 32
 SEARCH_COUNT_BITS = 32
+SEARCH_COUNT_LOW = 2
+SEARCH_COUNT_HIGH = 30
 BAND_BITS = 5
 
 # holdover and lock detection
@@ -247,7 +249,7 @@ class BandSearch:
         self.bits = 0
         self.ones = 0
         self.done = False
-        self.stuck = False
+        self.saturated = False
 
     def start(self):
         self.state, self.result, self.step_index, self.bits = "settle", 0, 4, 0
@@ -256,7 +258,7 @@ class BandSearch:
 
     def push(self, bit, target):
         """One bit; returns True where the band changes."""
-        self.done = self.stuck = False
+        self.done = self.saturated = False
         if self.state == "settle":
             self.bits += 1
             if self.bits == SEARCH_SETTLE_BITS:
@@ -271,8 +273,10 @@ class BandSearch:
         fast = (self.ones << 10) > target
         kept = self.band if fast else self.result
         if self.step_index == 0:
-            self.state, self.band, self.done = "idle", kept, True
-            self.stuck = self.ones in (0, SEARCH_COUNT_BITS)
+            # a final count outside 2 to 30 puts the ring back in band 0 for the repeat
+            self.saturated = not SEARCH_COUNT_LOW <= self.ones <= SEARCH_COUNT_HIGH
+            self.state, self.done = "idle", True
+            self.band = 0 if self.saturated else kept
         else:
             self.result = kept
             self.band = kept | (1 << (self.step_index - 1))
@@ -301,7 +305,7 @@ class Holdover:
         self.run = 0
         self.blank = BLANK_BITS
 
-    def push(self, bit, active, update, stuck_search=False, retry=False):
+    def push(self, bit, active, update):
         """One bit; returns True where the loop filter must restore its copy."""
         if self.blank:
             self.blank -= 1
@@ -312,13 +316,11 @@ class Holdover:
             self.run += 1
         self.last = bit
         restore = False
-        if stuck_search:
-            self.freeze = self.holdover = True
-            self.quiet = 0
-        elif not active and not retry:
+        # armed in closed loop only, because the search and the trim saturate healthy modulators
+        if not active:
             self.freeze = self.holdover = self.long_run = False
             self.quiet = 0
-        elif active:
+        else:
             if self.run >= FREEZE_RUN:
                 self.long_run = True
                 if not self.freeze:
@@ -332,7 +334,7 @@ class Holdover:
 
         # the release lands one cycle after the eighth quiet update, which lock_detect sees frozen
         self.freeze_seen = self.freeze
-        if active and not stuck_search and self.freeze and self.quiet == QUIET_UPDATES:
+        if active and self.freeze and self.quiet == QUIET_UPDATES:
             self.freeze = self.holdover = False
             self.quiet = 0
         return restore
@@ -391,7 +393,7 @@ class Logic:
         self.holdover = Holdover()
         self.lock = LockDetect()
         self.int_rst = False
-        self.retry = False
+        self.search_fail = False
         self.retry_timer = 0
         self.target = self._target(0)
 
@@ -442,8 +444,8 @@ class Logic:
             self._change_band(self.search.band)
             self.filter.preset(SEARCH_ACC)
             return dither
-        elif self.state == "loop" and self.retry:
-            # a search that ended on a stuck bitstream is repeated every 16384 cycles
+        elif self.state == "retry":
+            # a failed search waits 16384 cycles in band 0 at code 1023, then repeats
             self.retry_timer += CYCLES_PER_BIT
             if self.retry_timer > RETRY_CYCLES:
                 self.state, self.retry_timer = "search", 0
@@ -458,7 +460,7 @@ class Logic:
         changed = self.search.push(bit_wb, self.target)
         cnt = self.decimator.push(bit_wb)
         update = cnt is not None
-        restore = self.holdover.push(bit_wb, self.loop_en, update, self.search.stuck, self.retry)
+        restore = self.holdover.push(bit_wb, self.loop_en, update)
         if not self.loop_en:
             self.filter.preset(SEARCH_ACC if searching else FINE_RESET << ACC_FRAC)
         elif restore:
@@ -471,9 +473,9 @@ class Logic:
         if changed:
             self._change_band(self.search.band)
             if self.search.done:
-                self.retry = self.search.stuck
-                self.state = "loop"
-                self.filter.preset(SEARCH_ACC)
+                self.search_fail = self.search.saturated
+                self.state = "retry" if self.search.saturated else "loop"
+                self.filter.preset(FINE_RESET << ACC_FRAC if self.search_fail else SEARCH_ACC)
         return dither
 
 

@@ -12,10 +12,12 @@ module band_search #(
   output logic [4:0]  band,
   output logic        change,
   output logic        done,
-  output logic        stuck
+  output logic        saturated
 );
 
   localparam logic [5:0] COUNT_BITS = 6'd32;
+  localparam logic [5:0] COUNT_LOW  = 6'd2;
+  localparam logic [5:0] COUNT_HIGH = 6'd30;
 
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT} state_t;
 
@@ -27,6 +29,7 @@ module band_search #(
   logic [5:0] ones;
   logic [5:0] ones_next;
   logic       fast;
+  logic       outside;
 
   assign weight    = 5'd1 << step;
   assign ones_next = ones + {5'd0, bit_q};
@@ -34,21 +37,23 @@ module band_search #(
   // the count is taken against the target's five upper bits, density times 32
   assign fast = {ones_next, 10'd0} > target;
 
+  assign outside = ones_next < COUNT_LOW || ones_next > COUNT_HIGH;
+
   always_ff @(posedge ck16 or negedge rst_n) begin
     if (!rst_n) begin
-      state  <= IDLE;
-      result <= '0;
-      step   <= '0;
-      bits   <= '0;
-      ones   <= '0;
-      band   <= '0;
-      change <= 1'b0;
-      done   <= 1'b0;
-      stuck  <= 1'b0;
+      state     <= IDLE;
+      result    <= '0;
+      step      <= '0;
+      bits      <= '0;
+      ones      <= '0;
+      band      <= '0;
+      change    <= 1'b0;
+      done      <= 1'b0;
+      saturated <= 1'b0;
     end else begin
-      change <= 1'b0;
-      done   <= 1'b0;
-      stuck  <= 1'b0;
+      change    <= 1'b0;
+      done      <= 1'b0;
+      saturated <= 1'b0;
 
       if (start) begin
         state  <= SETTLE;
@@ -74,11 +79,12 @@ module band_search #(
             if (bits == COUNT_BITS - 6'd1) begin
               // a fast ring keeps this band's bit, so the search moves to slower bands
               if (step == 3'd0) begin
-                state  <= IDLE;
-                band   <= fast ? band : result;
-                change <= 1'b1;
-                done   <= 1'b1;
-                stuck  <= ones_next == 6'd0 || ones_next == COUNT_BITS;
+                // a final count outside 2 to 30 puts the ring back in band 0 for the repeat
+                state     <= IDLE;
+                band      <= outside ? 5'd0 : fast ? band : result;
+                change    <= 1'b1;
+                done      <= 1'b1;
+                saturated <= outside;
               end else begin
                 state  <= SETTLE;
                 result <= fast ? band : result;

@@ -8,8 +8,6 @@ module holdover (
   input  logic bit_valid,
   input  logic bit_q,
   input  logic update,
-  input  logic stuck_search,
-  input  logic retry,
   output logic freeze,
   output logic restore,
   output logic holdover
@@ -60,16 +58,13 @@ module holdover (
     end else begin
       restore <= 1'b0;
 
-      if (stuck_search) begin
-        freeze   <= 1'b1;
-        holdover <= 1'b1;
-        quiet    <= '0;
-      end else if (!active && !retry) begin
+      // armed in closed loop only, because the search and the trim saturate healthy modulators
+      if (!active) begin
         freeze   <= 1'b0;
         holdover <= 1'b0;
         long_run <= 1'b0;
         quiet    <= '0;
-      end else if (active) begin
+      end else begin
         if (run >= FREEZE_RUN) begin
           long_run <= 1'b1;
           if (!freeze) begin

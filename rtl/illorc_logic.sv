@@ -79,8 +79,8 @@ module illorc_logic (
   logic [4:0]         search_band;
   logic               search_change;
   logic               search_done;
-  logic               search_stuck;
-  logic               retry;
+  logic               search_saturated;
+  logic               search_fail;
   logic               freeze;
   logic               restore;
 
@@ -131,6 +131,7 @@ module illorc_logic (
     .locked            (locked),
     .holdover          (holdover),
     .freeze            (freeze),
+    .search_fail       (search_fail),
     .trim_busy         (trim_busy),
     .trim_fail         (trim_fail),
     .trim_write        (trim_write),
@@ -162,20 +163,20 @@ module illorc_logic (
   );
 
   sequencer sequencer_0 (
-    .ck16         (ck16),
-    .rst_n        (reset_n),
-    .auto_mode    (auto_mode),
-    .mu_valid     (mu_valid),
-    .trim_loaded  (trim_loaded),
-    .trim_load    (trim_load),
-    .trim_busy    (trim_busy),
-    .search_done  (search_done),
-    .search_stuck (search_stuck),
-    .search_start (search_start),
-    .retry        (retry),
-    .loop_en      (seq_loop_en),
-    .search_code  (search_code),
-    .state_code   (state_code)
+    .ck16             (ck16),
+    .rst_n            (reset_n),
+    .auto_mode        (auto_mode),
+    .mu_valid         (mu_valid),
+    .trim_loaded      (trim_loaded),
+    .trim_load        (trim_load),
+    .trim_busy        (trim_busy),
+    .search_done      (search_done),
+    .search_saturated (search_saturated),
+    .search_start     (search_start),
+    .search_fail      (search_fail),
+    .loop_en          (seq_loop_en),
+    .search_code      (search_code),
+    .state_code       (state_code)
   );
 
   // the trim engine, the sequencer or the registers own band, code and loop
@@ -247,7 +248,7 @@ module illorc_logic (
     .band      (search_band),
     .change    (search_change),
     .done      (search_done),
-    .stuck     (search_stuck)
+    .saturated (search_saturated)
   );
 
   holdover holdover_0 (
@@ -258,8 +259,6 @@ module illorc_logic (
     .bit_valid    (bit_valid),
     .bit_q        (bit_q),
     .update       (update),
-    .stuck_search (search_stuck),
-    .retry        (retry),
     .freeze       (freeze),
     .restore      (restore),
     .holdover     (holdover)

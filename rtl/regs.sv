@@ -20,6 +20,7 @@ module regs #(
   input  logic        locked,
   input  logic        holdover,
   input  logic        freeze,
+  input  logic        search_fail,
   input  logic        trim_busy,
   input  logic        trim_fail,
   input  logic        trim_write,
@@ -170,7 +171,7 @@ module regs #(
   end
 
   // a failing trim drops busy in the cycle of its fail pulse, which the status shows at once
-  assign status = {5'd0, state_code, trim_busy, freeze, trim_loaded, stuck,
+  assign status = {4'd0, search_fail, state_code, trim_busy, freeze, trim_loaded, stuck,
                    cal_fail | trim_fail, holdover, locked, full};
 
   // read-back

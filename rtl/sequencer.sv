@@ -12,16 +12,16 @@ module sequencer #(
   input  logic       trim_load,
   input  logic       trim_busy,
   input  logic       search_done,
-  input  logic       search_stuck,
+  input  logic       search_saturated,
   output logic       search_start,
-  output logic       retry,
+  output logic       search_fail,
   output logic       loop_en,
   output logic       search_code,
   output logic [2:0] state_code
 );
 
   typedef enum logic [2:0] {
-    START, TEMPERATURE, WAIT_TRIM, SEARCH, LOOP, TRIM, MANUAL
+    START, TEMPERATURE, WAIT_TRIM, SEARCH, LOOP, TRIM, MANUAL, RETRY
   } state_t;
 
   state_t      state;
@@ -37,22 +37,22 @@ module sequencer #(
       state        <= START;
       timer        <= '0;
       retry_timer  <= '0;
-      retry        <= 1'b0;
+      search_fail  <= 1'b0;
       search_start <= 1'b0;
     end else begin
       search_start <= 1'b0;
 
-      // a search that ended on a stuck bitstream is repeated every 16384 cycles until one ends clean
+      // a failed search waits 16384 cycles in band 0 at code 1023, then repeats
       if (search_done)
-        retry <= search_stuck;
-      if (state != LOOP || !retry)
+        search_fail <= search_saturated;
+      if (state != RETRY)
         retry_timer <= '0;
       else
         retry_timer <= retry_timer + 16'd1;
 
       if (!auto_mode) begin
-        state <= MANUAL;
-        retry <= 1'b0;
+        state       <= MANUAL;
+        search_fail <= 1'b0;
       end else if (trim_busy) begin
         state <= TRIM;
       end else begin
@@ -76,13 +76,15 @@ module sequencer #(
           end
 
           // a rewritten trim restarts the search
-          WAIT_TRIM, SEARCH, LOOP: begin
+          WAIT_TRIM, SEARCH, LOOP, RETRY: begin
             if (trim_load || (state == WAIT_TRIM && trim_loaded)) begin
               state        <= SEARCH;
               search_start <= 1'b1;
+            end else if (state == SEARCH && search_done && search_saturated) begin
+              state <= RETRY;
             end else if (state == SEARCH && search_done) begin
               state <= LOOP;
-            end else if (state == LOOP && retry && retry_timer == RETRY_CYCLES) begin
+            end else if (state == RETRY && retry_timer == RETRY_CYCLES) begin
               state        <= SEARCH;
               search_start <= 1'b1;
             end

@@ -299,12 +299,16 @@ def test_band_search_ends_on_the_slowest_fast_band(lock):
     assert band_search_on(frequencies, 0.5) == lock
 
 
-def test_band_search_flags_a_stuck_count():
+@pytest.mark.parametrize("ones, saturated", [(0, True), (1, True), (2, False), (30, False),
+                                              (31, True), (32, True)])
+def test_band_search_fails_outside_2_to_30(ones, saturated):
     search = logic.BandSearch()
     search.start()
-    for _ in range(5 * 64):
-        search.push(1, 16384)
-    assert search.done and search.stuck and search.band == 31
+    for step in range(5):
+        for k in range(64):
+            search.push(int(step < 4 or k >= 64 - ones), 16384)
+    assert search.done and search.saturated == saturated
+    assert (search.band == 0) if saturated else search.band > 0
 
 
 def test_holdover_freeze_restore_and_release():
@@ -759,9 +763,9 @@ module search_tb;
 
   decimator dec (.ck16, .rst_n, .clear, .bit_valid, .bit_q, .cnt, .update, .full);
   band_search search (.ck16, .rst_n, .start, .bit_valid, .bit_q, .target(16'd{target}),
-                      .band, .change, .done, .stuck);
-  holdover hold (.ck16, .rst_n, .active, .clear, .bit_valid, .bit_q, .update,
-                 .stuck_search(stuck), .retry(1'b0), .freeze, .restore, .holdover);
+                      .band, .change, .done, .saturated(stuck));
+  holdover hold (.ck16, .rst_n, .active, .clear, .bit_valid, .bit_q, .update, .freeze, .restore,
+                 .holdover);
 
   always #31.25 ck16 = ~ck16;
 
@@ -827,9 +831,9 @@ def test_search_and_holdover_match_the_rtl(tmp_path):
             holdover.clear()
         changed = search.push(int(bit), setting["target"])
         update = decimator.push(int(bit)) is not None
-        restores += holdover.push(int(bit), k >= active, update, search.stuck)
+        restores += holdover.push(int(bit), k >= active, update)
         dones += search.done
-        stucks += search.stuck
+        stucks += search.saturated
         if changed:
             decimator.clear()
             holdover.clear()
@@ -1025,8 +1029,9 @@ def test_logic_replica_matches_the_rtl_top(tmp_path, case):
         offsets = rows[:, 8]
         assert (offsets[-1], len(set(offsets))) == ((-279, 4) if case == "spread" else (0, 1))
     else:
-        assert resets[-1] == 18 and band[1700] == 31 and holdover[1700]
-        assert rises(holdover) >= 1 and not holdover[-1] and band[-1] != 31
+        # two failed searches wait in band 0 without holdover, and the third locks
+        assert resets[-1] == 18 and band[1700] == 0 and not holdover.any()
+        assert locked[-1] and not freeze.any()
 
 
 TRIM_TB = """`timescale 1ns/1ps

@@ -94,15 +94,18 @@ The sequencer has two modes. In automatic mode (control bit 4 high, the reset va
      - the trim-loaded bit is set
    * - SEARCH
      - searched band, code 512
-     - the band search ends
+     - the band search ends, to LOOP, or to RETRY when its final count lies outside 2 to 30
    * - LOOP
      - found band, integrator
      - a trim-loaded command or a trim start
    * - TRIM
      - trim engine
      - the trim engine ends a point
+   * - RETRY
+     - band 0, code 1023
+     - 16384 ck16 cycles have passed, then the search is repeated
 
-A trim-loaded command (command bit 2, or the end of a successful trim) restarts the search from band 16 in WAIT_TRIM, SEARCH or LOOP, so trim values restored by firmware after power-up take effect and the band is never left on reset values. In the loop the accumulator starts at code 512 and integrates only once the decimator holds a full window, three updates after the last band change.
+A trim-loaded command (command bit 2, or the end of a successful trim) restarts the search from band 16 in WAIT_TRIM, SEARCH, LOOP or RETRY, so trim values restored by firmware after power-up take effect and the band is never left on reset values. In the loop the accumulator starts at code 512 and integrates only once the decimator holds a full window, three updates after the last band change.
 
 Lock time
 ~~~~~~~~~
@@ -142,7 +145,9 @@ The search is a successive approximation over the five band bits, starting with 
 
 The 32 settling bits cover the modulator's recovery after a reset, which the fitted plants put at 1, 5 and 5 bits at tt, slow and fast. They would not cover a recovery from saturation without the reset, which took 64 to 320 bits in the first closed loop.
 
-A search whose last count is 0 or 32 ends with a stuck bitstream. holdover is then set at once with the code held at 512, and the search is repeated every 16384 ck16 cycles (about 1 ms) until one ends with a count inside the range. holdover stays set through these repeats.
+A search whose final count (the plain count of the last step) lies outside 2 to 30 ends with search_fail set in the status register. The band returns to 0, the code to 1023 and the loop stays disabled. The sequencer waits 16384 ck16 cycles in RETRY, no more than 1.02 ms because band 0 runs at 16 MHz or faster, and then repeats the search from its start. search_fail shows the result of the last search that ended, so it stays set through the repeats and clears when a search ends with a count inside the range. It also clears in manual mode.
+
+Within a search step a stuck bitstream cannot be told from a healthy modulator that saturates in a far band. At the slow corner the first trial band runs about 41% slow, and with a target density of 0.27 or less the next trial saturates on the same side, so no run-length rule applies during the search. Only the final count, taken in a band next to the result, is judged. A bitstream that sticks inside the last step can leave that count inside the range, and the loop then starts and holdover catches it with the code at 512.
 
 Loop filter and dither
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -178,7 +183,7 @@ with a1 signed and 12 fractional bits, the quotient truncated towards zero and t
 Holdover
 --------
 
-holdover runs a run-length counter on the bits taken at each bit strobe. The counter is held at zero for the first 32 bits after every band change, the same bits that the search ignores, because the modulator holds its last bit for a while after a reset. Its thresholds act whenever the loop is enabled, before lock as well as in lock.
+holdover runs a run-length counter on the bits taken at each bit strobe. The counter is held at zero for the first 32 bits after every band change, the same bits that the search ignores, because the modulator holds its last bit for a while after a reset. Its thresholds act only while the loop is enabled, before lock as well as in lock, so holdover always means a held code. Freeze and holdover clear whenever the loop is disabled. The search and the trim saturate a healthy modulator for whole steps and windows, so the counter is not armed in either, and a stuck search is reported by search_fail instead.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +197,6 @@ holdover runs a run-length counter on the bits taken at each bit strobe. The cou
      - holdover is set, and the sticky stuck bit in the status register with it
    * - 8 updates in a row without a run of 24
      - freeze and holdover clear, and the loop continues from the restored code
-   * - search ends on a count of 0 or 32
-     - freeze and holdover are set at once
 
 The sinc³ window spans 94 bits, so a count saturates only three updates after the bitstream sticks. 24 equal bits take 48 µs, less than one update, so at most one step of partly stuck counts reaches the accumulator before the freeze, and the restored value predates it. In normal lock, runs stay under 10 bits. The dither keeps running from the restored fraction, so holdover keeps the mean frequency, and the output never stops.
 
@@ -351,10 +354,10 @@ A write takes place at the ck16 rising edge where bus_sel and bus_we are both hi
      - last decimator count
    * - 0xE
      - status
-     - [10:0]
+     - [11:0]
      - r
      - 0
-     - bit 0 full, 1 locked, 2 holdover, 3 cal_fail, 4 stuck (sticky), 5 trim loaded, 6 freeze, 7 trim busy, bits 10:8 sequencer state (START 0, TEMPERATURE 1, WAIT_TRIM 2, SEARCH 3, LOOP 4, TRIM 5, MANUAL 6)
+     - bit 0 full, 1 locked, 2 holdover, 3 cal_fail, 4 stuck (sticky), 5 trim loaded, 6 freeze, 7 trim busy, bits 10:8 sequencer state (START 0, TEMPERATURE 1, WAIT_TRIM 2, SEARCH 3, LOOP 4, TRIM 5, MANUAL 6, RETRY 7), bit 11 search_fail (the last search ended with a final count outside 2 to 30)
    * - 0xF
      - kdco
      - [15:0]
@@ -393,11 +396,19 @@ The closed-loop bench (``tests/logic/run_bench.py``, with ``bench_top.sv``, ``lo
    * - band sweep at tt, slow and fast
      - the target placed in each of the 32 bands (at code 400) at densities 0.25, 0.5 and 0.75: the search ends within one band of it, in a band whose code range reaches it
    * - stuck bitstream
-     - stuck at 0 and at 1 at densities 0.25, 0.5 and 0.75, applied from reset, in lock, during the search and before lock: flagged, code frozen within one LSB of the code at the onset, lock again after the bitstream recovers
+     - stuck at 0 and at 1 at densities 0.25, 0.5 and 0.75, applied from reset, in lock, during the search and before lock: flagged (by search_fail from reset and during the search), holdover never set with the loop disabled, code frozen within one LSB of the code at the onset, lock again after the bitstream recovers
+   * - stuck in the search
+     - stuck at 0 and at 1 from the search's start and from the middle of each step's count (tt): flagged by search_fail, or by holdover once the loop runs with the code held within one LSB of 512, holdover never set with the loop disabled, band 0 and code 1023 while the search waits to repeat, lock again after the bitstream recovers. The flag's time, band and code are logged.
+   * - stuck at each update position
+     - stuck at 0 and at 1 in lock at each of the 32 bit positions of the update frame (tt): flagged by holdover, code frozen within one LSB of the code at the onset, lock again
+   * - band sweep at low and high density
+     - the band sweep at the slow and fast plants with targets at densities 0.14 and 0.86: search_fail never set, and the search ends within one band of the target in a band whose code range reaches it
+   * - toggling in lock
+     - a bitstream that toggles every 23 bits for 3 ms in lock (tt): holdover never set, lock again afterwards
    * - calibration out of reach
      - a ring scaled by 0.5 cannot reach 16 MHz, and the trim sets cal_fail
    * - ref_clk lost
-     - ref_clk absent from the trim command (with and without a stored trim) and stopped in each trim step (BAND, FINE, CHECK, KDCO_LOW, KDCO_HIGH, WINDOW): trim busy clear, cal_fail set, the search restarted and the loop locked within 200 ppm on the stored trim, or the ring waiting in WAIT_TRIM without one. This group runs last, because the trim figures move with the ref_clk phase at their start.
+     - ref_clk absent from the trim command (with and without a stored trim) and stopped in each trim step (BAND, FINE, CHECK, KDCO_LOW, KDCO_HIGH, WINDOW): trim busy clear, cal_fail set, the search restarted and the loop locked within 200 ppm on the stored trim, or the ring waiting in WAIT_TRIM without one. This group runs after the trims, because the trim figures move with the ref_clk phase at their start. The cases stuck in the search, stuck at each update position, the band sweep at low and high density and toggling in lock run last.
    * - trim at slow and fast
      - two points at 25 and 85 °C, no cal_fail, lock within 300 ppm of 16 MHz at 85 °C and again at 25 °C after the sensor has settled
    * - trim across a window edge
@@ -407,14 +418,14 @@ The closed-loop bench (``tests/logic/run_bench.py``, with ``bench_top.sv``, ``lo
    * - spread with K_DCO × 1, 0.75 and 1.25
      - depth 0.95 to 1.05% of frequency, top of the spread within 300 ppm of the lock without spread, mean code shift within 1.5 LSB, lock kept with no freeze (doc/blocks/spread.rst)
 
-stuck_flag_us is the longest time from the fault to holdover over the stuck cases, counted from the loop enable when the fault came earlier. A case that is never flagged counts with its whole wait. holdover_code_steps counts changes of the code while holdover is set. runt_pulses counts high or low phases of the gated output shorter than 40% of the period, and ck16 edges without an output edge while the output is expected.
+stuck_flag_us is the longest time from the fault to holdover over the stuck cases flagged by holdover, counted from the loop enable when the fault came earlier. A case that is never flagged counts with its whole wait. holdover_code_steps counts changes of the code while holdover is set. runt_pulses counts high or low phases of the gated output shorter than 40% of the period, and ck16 edges without an output edge while the output is expected.
 
 The logic fault ``tests/faults/holdover_in_lock.patch`` lets the run-length counter act only in lock, the failing case of the design review's finding S4. The bench then misses every stuck case before lock and in lock.
 
 Results
 -------
 
-The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (run logic2, with ``LOGIC_BENCH_LOG`` kept for the figures of single cases) with the committed plant files, fitted to simulations of the schematic blocks at each corner. Lock times and errors are the RTL's own behaviour around that plant. The specification's lock-time row is judged by the model's cold start, not by this bench.
+The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (run logic3, with ``LOGIC_BENCH_LOG`` kept for the figures of single cases) with the committed plant files, fitted to simulations of the schematic blocks at each corner. Lock times and errors are the RTL's own behaviour around that plant. The specification's lock-time row is judged by the model's cold start, not by this bench.
 
 .. list-table::
    :header-rows: 1
@@ -424,7 +435,7 @@ The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (
      - Value
      - Limit
    * - failures
-     - 0
+     - 1
      - 0
    * - stuck_flag_us
      - 143.5 µs
@@ -445,19 +456,33 @@ The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (
      - −3.2 / −1.4 / −4.5 ppm
      - 200 ppm
    * - error after trim at 85 / 25 °C, slow plant
-     - −72.5 / +16.4 ppm
+     - −72.5 / +10.1 ppm
      - 300 ppm
    * - error after trim at 85 / 25 °C, fast plant
-     - −16.4 / +15.2 ppm
+     - −29.2 / −1.4 ppm
      - 300 ppm
    * - error after trim across a window edge at 85 / 25 °C
-     - −41.7 / +15.4 ppm
+     - −5.3 / +1.8 ppm
      - 300 ppm
    * - cal_fail after ref_clk stopped, in BAND / FINE / CHECK / KDCO_LOW / KDCO_HIGH / WINDOW
-     - 404.5 / 497.6 / 7192.1 / 1762.7 / 1732.3 / 512.0 µs
+     - 404.5 / 497.6 / 7192.4 / 1762.7 / 1732.3 / 514.0 µs
      - a timeout
-   * - CPU of the whole bench, Verilator build included
-     - 160 s
+   * - search_fail after a stuck bitstream from reset / during the search, over densities 0.25 to 0.75
+     - 1449 to 2291 / 244 to 509 µs
+     - a repeat
+   * - holdover after a stuck bitstream in the last search step, at 0 / at 1
+     - 218.2 / 222.9 µs, code 512
+     - 256 µs
+   * - holdover after a stuck bitstream at each of the 32 update positions
+     - 124.0 to 128.0 µs
+     - 256 µs
+   * - holdover and freeze with a bitstream toggling every 23 bits in lock
+     - 0 bits
+     - 0
+   * - simulated time and wall time of the whole bench
+     - 845 ms, 218 s
      -
+
+The one failed check is the band sweep at the fast plant with the target at density 0.14: the target sits in band 28 and the search ends on band 30. Its cause is not traced. At that density the final count expects about 4.5 ones in 32 bits, and one count is about 1.8% of frequency at Kµ = 1.7. The check stays listed as a miss (``signoff/pending``, logic_bench).
 
 The errors are means over four updates in lock, so they carry the loop's own wander as well as the trim's error. With the fault applied to a copy, the bench gives failures = 12 and stuck_flag_us = 300 (the wait, as the cases before lock and in lock are never flagged).

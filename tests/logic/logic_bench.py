@@ -38,8 +38,22 @@ SPREAD_DEPTH_PCT = (0.95, 1.05)
 SPREAD_CODE_LSB = 1.5
 KDCO_FACTORS = (1.0, 0.75, 1.25)
 
-# trim states as rtl/trim.sv encodes them, and how far into each the reference stops
+# sequencer states as rtl/sequencer.sv encodes them
 WAIT_TRIM_STATE = 2
+SEARCH_STATE = 3
+RETRY_STATE = 7
+
+# search steps of 32 settling and 32 counted bits, and the wait for a flag from a stuck search
+SEARCH_STEPS = 5
+SETTLE_BITS = 32
+COUNT_BITS = 32
+SEARCH_CODE = 512
+SEARCH_FLAG_US = 2500.0
+TOGGLE_BITS = 23
+TOGGLE_US = 3000.0
+UPDATE_BITS = 32
+
+# trim states as rtl/trim.sv encodes them, and how far into each the reference stops
 REF_LOSS_STEPS = [("BAND", 1, 300.0), ("FINE", 2, 300.0), ("CHECK", 3, 1000.0),
                   ("KDCO_LOW", 4, 300.0), ("KDCO_HIGH", 5, 300.0), ("WINDOW", 6, 2000.0)]
 REF_LOSS_WAIT_US = 12000.0
@@ -53,6 +67,7 @@ class Harness:
         self.latencies = []
         self.code_steps = 0
         self.stuck = None
+        self.pattern = None
         self.pending = None
         self.resets = 0
         self.reset_us = 0.0
@@ -95,6 +110,8 @@ class Harness:
 
             freq = self.frequency(band, fine, dither)
             bit = self.modulator.bit(freq, phase_sel, self.temp)
+            if self.pattern is not None:
+                bit = self.pattern()
             dut.bit_wb.value = bit if self.stuck is None else self.stuck
             dut.bit_t.value = self.plant.sensor_bit(self.temp)
             dut.half_period_fs.value = int(round(0.5e15 / freq))
@@ -105,6 +122,8 @@ class Harness:
                 "locked": (word >> 10) & 1, "holdover": (word >> 9) & 1,
                 "cal_fail": (word >> 8) & 1, "freeze": (word >> 7) & 1,
                 "loop_en": (word >> 6) & 1, "trim_busy": (word >> 5) & 1,
+                "state": int(dut.dut.sequencer_0.state.value),
+                "search_fail": int(dut.dut.sequencer_0.search_fail.value),
             }
             if self.watch_spread:
                 spread = int(dut.spread_code.value)
@@ -123,6 +142,11 @@ class Harness:
         self.pending = (get_sim_time("us") + duration_us, stop, event)
         await event.wait()
         return self.records[-1]
+
+    async def run_bits(self, count):
+        """Run for a number of bits; returns the last record."""
+        mark = len(self.records)
+        return await self.run_for(1e6, lambda r: len(self.records) >= mark + count)
 
     async def reset(self):
         dut = self.dut
@@ -179,7 +203,7 @@ class Harness:
     async def restart_search(self):
         await self.write(COMMAND, TRIM_LOAD)
         await self.run_for(40)
-        return await self.run_for(2000, lambda r: r["loop_en"])
+        return await self.run_for(2000, lambda r: r["loop_en"] or r["state"] == RETRY_STATE)
 
 
 def sweep_words(plant, density):
@@ -211,11 +235,11 @@ async def cold_start(h, name, plant):
         h.miss(name, "holdover or freeze during a clean start")
 
 
-async def band_sweep(h, corner, plant):
+async def band_sweep(h, corner, plant, densities=(0.25, 0.5, 0.75)):
     h.use(plant)
     await h.reset()
     first = True
-    for density in (0.25, 0.5, 0.75):
+    for density in densities:
         f_target = sweep_target_hz(plant, density)
         for band in range(32):
             case = f"band sweep at {corner}, band {band} at density {density}"
@@ -224,14 +248,16 @@ async def band_sweep(h, corner, plant):
             words = sweep_words(plant, density)
             if first:
                 await h.load_trim(words)
-                await h.run_for(4000, lambda r: r["loop_en"])
+                await h.run_for(4000, lambda r: r["loop_en"] or r["state"] == RETRY_STATE)
                 first = False
             else:
                 await h.write(A0, words["a0"])
                 await h.restart_search()
             found = h.records[-1]["band"]
             reach = scale * plant.ck16_hz(found, 0) <= f_target <= scale * plant.ck16_hz(found, 1023)
-            if not h.records[-1]["loop_en"]:
+            if h.records[-1]["search_fail"]:
+                h.miss(case, f"search_fail set, the search back in band {found}")
+            elif not h.records[-1]["loop_en"]:
                 h.miss(case, "the search did not end")
             elif not (checks.within_one_band(found, band) and reach):
                 h.miss(case, f"search ended on band {found}")
@@ -256,19 +282,25 @@ async def stuck_case(h, name, state, level, before_us=0.0, flag_us=300.0, hold_u
     if not ONSET_STATES[state](h.records[-1]):
         h.miss(case, "the fault did not start in that state")
     h.stuck = level
-    await h.run_for(flag_us, lambda r: r["holdover"])
+    await h.run_for(flag_us, lambda r: r["holdover"] or r["search_fail"])
     await h.run_for(hold_us)
     h.stuck = None
 
     during = h.records[start:]
     enabled = [r["time_us"] for r in during if r["loop_en"]]
     latency = checks.flag_latency_us(during, onset)
-    if math.isinf(latency):
+    failed = checks.flag_latency_us(during, onset, ("search_fail",))
+    if failed < latency:
+        # a search that saw the fault ended with search_fail before the loop was enabled
+        cocotb.log.info("%s: search_fail %.1f us after the onset", case, failed)
+    elif math.isinf(latency):
         # the wait stands in as a lower bound, so the figure fails too
         h.miss(case, "never flagged")
         h.latencies.append(flag_us)
     else:
         h.latencies.append(latency - max(enabled[0] - onset, 0.0) if enabled else latency)
+    if any(r["holdover"] and not r["loop_en"] for r in during):
+        h.miss(case, "holdover set while the loop was disabled")
     steps = checks.code_steps(during)
     h.code_steps += steps
     frozen = [r["fine"] for r in during if r["holdover"]]
@@ -300,6 +332,106 @@ async def stuck_sweep(h, plant):
             await h.restart_search()
             await stuck_case(h, name, "before lock", level, before_us=80.0)
     h.dut.expect_output.value = 0
+
+
+async def lock_from_reset(h, case, plant):
+    h.use(plant)
+    await h.reset()
+    await h.load_trim(checks.trim_words(plant, TRIM_TEMPS))
+    last = await h.run_for(LOCK_BY_US, lambda r: r["locked"])
+    if not last["locked"]:
+        h.miss(case, "no lock from reset")
+    return last["locked"]
+
+
+async def search_stuck_case(h, case, level, step):
+    """Stick bit_wb from the search's start (step 0) or halfway into the count of a step."""
+    start = len(h.records)
+    await h.write(COMMAND, TRIM_LOAD)
+    last = await h.run_for(40, lambda r: r["state"] == SEARCH_STATE)
+    if last["state"] != SEARCH_STATE:
+        h.miss(case, "the search did not start")
+        return
+    if step:
+        await h.run_bits((step - 1) * (SETTLE_BITS + COUNT_BITS) + SETTLE_BITS + COUNT_BITS // 2)
+    onset = get_sim_time("us")
+    mark = len(h.records)
+    h.stuck = level
+    await h.run_for(SEARCH_FLAG_US, lambda r: r["holdover"] or r["search_fail"])
+    flagged = len(h.records) - 1
+    await h.run_for(300)
+    h.stuck = None
+
+    during = h.records[mark:]
+    flag = h.records[flagged]
+    if not (flag["holdover"] or flag["search_fail"]):
+        h.miss(case, f"never flagged within {SEARCH_FLAG_US:.0f} us")
+    else:
+        kind = "search_fail" if flag["search_fail"] else "holdover"
+        cocotb.log.info("%s: %s %.1f us after the onset, band %d, code %d, last trial band %d",
+                        case, kind, flag["time_us"] - onset, flag["band"], flag["fine"],
+                        h.records[flagged - 1]["band"])
+        frozen = [r["fine"] for r in during if r["holdover"]]
+        if frozen and abs(frozen[0] - SEARCH_CODE) > 1:
+            h.miss(case, f"code frozen at {frozen[0]}, not at the search's code")
+    if any(r["holdover"] and not r["loop_en"] for r in h.records[start:]):
+        h.miss(case, "holdover set while the loop was disabled")
+    waiting = [r for before, r in zip(during, during[1:])
+               if before["state"] == RETRY_STATE and r["state"] == RETRY_STATE]
+    if any(r["band"] or r["loop_en"] or r["fine"] != 1023 for r in waiting):
+        h.miss(case, "the ring left band 0 at code 1023 while the search waited to repeat")
+    h.code_steps += checks.code_steps(during)
+
+    last = await h.run_for(RECOVERY_US, lambda r: r["locked"] and not r["holdover"])
+    if not last["locked"] or last["holdover"]:
+        h.miss(case, "no lock after the bitstream recovered")
+
+
+async def search_stuck(h, plant):
+    if await lock_from_reset(h, "stuck in the search", plant):
+        h.dut.expect_output.value = 1
+        for level in (0, 1):
+            for step in range(SEARCH_STEPS + 1):
+                where = f"in step {step}" if step else "from the start"
+                await search_stuck_case(h, f"stuck at {level} in the search, {where}", level, step)
+    h.dut.expect_output.value = 0
+
+
+async def update_positions(h, plant):
+    """Stuck at 0 and 1 in lock, with the onset at each bit position of the update frame."""
+    if await lock_from_reset(h, "stuck at each update position", plant):
+        h.dut.expect_output.value = 1
+        first = len(h.latencies)
+        for level in (0, 1):
+            for position in range(UPDATE_BITS):
+                await h.run_bits(UPDATE_BITS + (position - int(h.dut.dut.decimator_0.filter.phase.value))
+                                 % UPDATE_BITS)
+                await stuck_case(h, f"stuck at {level}, bit {position} of the update", "in lock", level,
+                                 hold_us=40.0)
+        latencies = h.latencies[first:]
+        if latencies:
+            cocotb.log.info("stuck at each update position: holdover %.1f to %.1f us after the onset",
+                            min(latencies), max(latencies))
+    h.dut.expect_output.value = 0
+
+
+async def toggle_in_lock(h, plant):
+    case = f"bitstream toggling every {TOGGLE_BITS} bits in lock"
+    if not await lock_from_reset(h, case, plant):
+        return
+    mark = len(h.records)
+    h.pattern = checks.toggling(TOGGLE_BITS)
+    await h.run_for(TOGGLE_US)
+    h.pattern = None
+    during = h.records[mark:]
+    cocotb.log.info("%s: holdover in %d bits, freeze in %d, locked at the end %d", case,
+                    sum(r["holdover"] for r in during), sum(r["freeze"] for r in during),
+                    during[-1]["locked"])
+    if any(r["holdover"] for r in during):
+        h.miss(case, "holdover set")
+    last = await h.run_for(RECOVERY_US, lambda r: r["locked"] and not r["holdover"])
+    if not last["locked"]:
+        h.miss(case, "no lock after the toggling ended")
 
 
 async def out_enable_toggle(h):
@@ -606,6 +738,11 @@ async def band_sweeps(h, plants):
         await band_sweep(h, corner, plant)
 
 
+async def search_range(h, plants):
+    for corner in ("slow", "fast"):
+        await band_sweep(h, corner, plants[corner], densities=(0.14, 0.86))
+
+
 async def trims(h, plants):
     for corner in ("slow", "fast"):
         await trim_case(h, f"trim at {corner}", plants[corner])
@@ -631,8 +768,12 @@ async def logic_bench(dut):
         ("cal_fail", lambda: cal_fail_case(h, plants["tt"])),
         ("trim", lambda: trims(h, plants)),
         ("spread", lambda: spreads(h, plants["tt"])),
-        # last, because the trim figures move with the ref_clk phase at their start
+        # after the trims, because the trim figures move with the ref_clk phase at their start
         ("ref_loss", lambda: ref_loss(h, plants["tt"])),
+        ("search_stuck", lambda: search_stuck(h, plants["tt"])),
+        ("search_range", lambda: search_range(h, plants)),
+        ("update_positions", lambda: update_positions(h, plants["tt"])),
+        ("toggle", lambda: toggle_in_lock(h, plants["tt"])),
     ]
     for name, group in groups:
         if not only or name in only:

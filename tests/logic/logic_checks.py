@@ -20,13 +20,13 @@ def _fields(record, names):
         raise ValueError(f"logic bench: a record lacks one of {names}") from None
 
 
-def flag_latency_us(records, onset_us):
-    """Time from the fault's onset to the first record with holdover set, in us."""
+def flag_latency_us(records, onset_us, flags=("holdover",)):
+    """Time from the fault's onset to the first record with one of the flags set, in us."""
     if not math.isfinite(onset_us):
         raise ValueError("logic bench: the fault has no onset time")
     for record in records:
-        time_us, holdover = _fields(record, ["time_us", "holdover"])
-        if time_us >= onset_us and holdover:
+        time_us, *raised = _fields(record, ["time_us", *flags])
+        if time_us >= onset_us and any(raised):
             return time_us - onset_us
     return math.inf
 
@@ -90,6 +90,21 @@ def trim_words(plant, temps_c, phase_sel=None):
         "a1": int(round(slope)) & 0xffff,
         "mu_t0": int(round(mu1 * SENSOR_SCALE)),
     }
+
+
+def toggling(period_bits):
+    """A bitstream that changes level every period_bits bits."""
+    if period_bits < 1:
+        raise ValueError(f"logic bench: toggle period {period_bits} is not positive")
+    count = 0
+
+    def bit():
+        nonlocal count
+        level = (count // period_bits) % 2
+        count += 1
+        return level
+
+    return bit
 
 
 def within_one_band(found, expected):
