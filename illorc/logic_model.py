@@ -29,6 +29,8 @@ SEARCH_SETTLE_BITS = 32
 SEARCH_COUNT_BITS = 32
 SEARCH_COUNT_LOW = 2
 SEARCH_COUNT_HIGH = 30
+SEARCH_WEIGHT_SUM = 272
+SEARCH_MARGIN = 512
 BAND_BITS = 5
 
 # holdover and lock detection
@@ -239,7 +241,11 @@ class Spread:
 
 
 class BandSearch:
-    """rtl/band_search.sv: five steps on a plain 32-bit count after 32 bits of settling."""
+    """rtl/band_search.sv: five steps on a triangular-weighted 32-bit count after 32 bits of settling.
+
+    A band is fast when the weighted density exceeds the target by half a count of 32.
+    The plain count of the last step decides whether the search failed.
+    """
 
     def __init__(self):
         self.state = "idle"
@@ -248,6 +254,7 @@ class BandSearch:
         self.step_index = 0
         self.bits = 0
         self.ones = 0
+        self.weighted = 0
         self.done = False
         self.saturated = False
 
@@ -262,15 +269,17 @@ class BandSearch:
         if self.state == "settle":
             self.bits += 1
             if self.bits == SEARCH_SETTLE_BITS:
-                self.state, self.bits, self.ones = "count", 0, 0
+                self.state, self.bits, self.ones, self.weighted = "count", 0, 0, 0
             return False
         if self.state != "count":
             return False
+        half = SEARCH_COUNT_BITS // 2
+        self.weighted += bit * (self.bits + 1 if self.bits < half else SEARCH_COUNT_BITS - self.bits)
         self.bits += 1
         self.ones += bit
         if self.bits < SEARCH_COUNT_BITS:
             return False
-        fast = (self.ones << 10) > target
+        fast = self.weighted * TARGET_FULL > SEARCH_WEIGHT_SUM * (target + SEARCH_MARGIN)
         kept = self.band if fast else self.result
         if self.step_index == 0:
             # a final count outside 2 to 30 puts the ring back in band 0 for the repeat

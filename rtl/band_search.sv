@@ -15,27 +15,40 @@ module band_search #(
   output logic        saturated
 );
 
-  localparam logic [5:0] COUNT_BITS = 6'd32;
-  localparam logic [5:0] COUNT_LOW  = 6'd2;
-  localparam logic [5:0] COUNT_HIGH = 6'd30;
+  localparam logic [5:0]  COUNT_BITS = 6'd32;
+  localparam logic [5:0]  COUNT_LOW  = 6'd2;
+  localparam logic [5:0]  COUNT_HIGH = 6'd30;
+  localparam logic [16:0] MARGIN     = 17'd512;
 
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT} state_t;
 
-  state_t     state;
-  logic [4:0] result;
-  logic [2:0] step;
-  logic [4:0] weight;
-  logic [5:0] bits;
-  logic [5:0] ones;
-  logic [5:0] ones_next;
-  logic       fast;
-  logic       outside;
+  state_t      state;
+  logic [4:0]  result;
+  logic [2:0]  step;
+  logic [4:0]  weight;
+  logic [5:0]  bits;
+  logic [5:0]  ones;
+  logic [5:0]  ones_next;
+  logic [4:0]  tap;
+  logic [8:0]  weighted;
+  logic [8:0]  weighted_next;
+  logic [16:0] target_margin;
+  logic [20:0] threshold;
+  logic        fast;
+  logic        outside;
 
   assign weight    = 5'd1 << step;
   assign ones_next = ones + {5'd0, bit_q};
 
-  // the count is taken against the target's five upper bits, density times 32
-  assign fast = {ones_next, 10'd0} > target;
+  // triangular taps 1 to 16 to 1 over the 32 counted bits, 272 in all
+  assign tap           = bits[4] ? 5'd0 - bits[4:0] : bits[4:0] + 5'd1;
+  assign weighted_next = weighted + (bit_q ? {4'd0, tap} : 9'd0);
+
+  // fast when weighted / 272 > (target + 512) / 32768, that is 2048 weighted > 17 (target + 512).
+  // the margin of half a count keeps the count's error from ending the search two bands slow.
+  assign target_margin = {1'b0, target} + MARGIN;
+  assign threshold     = {target_margin, 4'd0} + {4'd0, target_margin};
+  assign fast          = {1'b0, weighted_next, 11'd0} > threshold;
 
   assign outside = ones_next < COUNT_LOW || ones_next > COUNT_HIGH;
 
@@ -46,6 +59,7 @@ module band_search #(
       step      <= '0;
       bits      <= '0;
       ones      <= '0;
+      weighted  <= '0;
       band      <= '0;
       change    <= 1'b0;
       done      <= 1'b0;
@@ -67,15 +81,17 @@ module band_search #(
           SETTLE: begin
             bits <= bits + 6'd1;
             if (bits == SETTLE_BITS - 6'd1) begin
-              state <= COUNT;
-              bits  <= '0;
-              ones  <= '0;
+              state    <= COUNT;
+              bits     <= '0;
+              ones     <= '0;
+              weighted <= '0;
             end
           end
 
           COUNT: begin
-            bits <= bits + 6'd1;
-            ones <= ones_next;
+            bits     <= bits + 6'd1;
+            ones     <= ones_next;
+            weighted <= weighted_next;
             if (bits == COUNT_BITS - 6'd1) begin
               // a fast ring keeps this band's bit, so the search moves to slower bands
               if (step == 3'd0) begin

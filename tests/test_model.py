@@ -294,9 +294,34 @@ def band_search_on(frequencies, target_density):
 
 
 @pytest.mark.parametrize("lock", [3, 14, 29])
-def test_band_search_ends_on_the_slowest_fast_band(lock):
-    frequencies = [16e6 * 1.04 ** (lock - b + 0.5) for b in range(32)]
+def test_band_search_ends_on_the_slowest_band_fast_by_the_margin(lock):
+    # two counts of 32 a band, so band lock + 1 is fast by 0.2 count, under the margin of 1/2
+    count = math.exp(1 / (32 * 1.8))
+    frequencies = [16e6 * count ** (2 * (lock - b) + 2.2) for b in range(32)]
     assert band_search_on(frequencies, 0.5) == lock
+
+
+def first_step(count_bits, target):
+    """Band after the first search step, with the 32 counted bits given."""
+    search = logic.BandSearch()
+    search.start()
+    for bit in [0] * logic.SEARCH_SETTLE_BITS + list(count_bits):
+        search.push(bit, target)
+    return search.band
+
+
+@pytest.mark.parametrize("target, band", [(15871, 24), (15872, 8)])
+def test_band_search_margin_known_answer(target, band):
+    # density 0.5 weighs 136 of 272, fast only below 16384 - 512
+    assert first_step([k % 2 for k in range(32)], target) == band
+    assert first_step([1 - k % 2 for k in range(32)], target) == band
+
+
+def test_band_search_weighs_the_middle_of_the_count():
+    middle = [int(8 <= k < 24) for k in range(32)]
+    ends = [1 - bit for bit in middle]
+    assert first_step(middle, 16384) == 24
+    assert first_step(ends, 16384) == 8
 
 
 @pytest.mark.parametrize("ones, saturated", [(0, True), (1, True), (2, False), (30, False),
@@ -376,7 +401,7 @@ def test_cold_start_ends_in_lock_near_the_bridge_frequency(plant, trimmed):
     assert 1.5e-3 < model.lock_time(ends, means) < 8e-3
     # reading at band 0, code 1023, then the search, then the loop
     assert trace[0, 2] == 0 and trace[0, 3] == 1023
-    assert trace[-1, 4] == 1 and trace[-1, 2] == 12
+    assert trace[-1, 4] == 1 and trace[-1, 2] == 11
 
 
 # trim
@@ -804,34 +829,29 @@ endmodule
 """
 
 
-def test_search_and_holdover_match_the_rtl(tmp_path):
+def search_rows_rtl(tmp_path, bits, setting):
     import subprocess
-    rng = np.random.default_rng(5)
-    n, start, active = 1600, 10, 400
-    density = np.where(np.arange(n) < 90, 0.2, 0.62)
-    bits = (rng.random(n) < density).astype(int)
-    bits[700:790] = 1
-    bits[1000:1030] = 0
-    setting = dict(n=n, target=15000, start=start, active=active)
     (tmp_path / "bits.mem").write_text("\n".join(map(str, bits)) + "\n")
-    (tmp_path / "search_tb.sv").write_text(SEARCH_TB.format(**setting))
+    (tmp_path / "search_tb.sv").write_text(SEARCH_TB.format(n=len(bits), **setting))
     rtl = [str(model.ROOT / "rtl" / f"{name}.sv") for name in ["sinc3", "decimator", "band_search", "holdover"]]
     subprocess.run(["iverilog", "-g2012", "-o", "search.vvp", "search_tb.sv"] + rtl,
                    cwd=tmp_path, check=True)
     subprocess.run(["vvp", "-n", "search.vvp"], cwd=tmp_path, check=True, capture_output=True)
-    rtl_rows = [[int(x) for x in line.split()]
-                for line in (tmp_path / "search.txt").read_text().splitlines()]
+    return [[int(x) for x in line.split()]
+            for line in (tmp_path / "search.txt").read_text().splitlines()]
 
+
+def search_rows_replica(bits, setting):
     decimator, search, holdover = logic.Decimator(), logic.BandSearch(), logic.Holdover()
     rows, restores, dones, stucks = [], 0, 0, 0
     for k, bit in enumerate(bits):
-        if k == start:
+        if k == setting["start"]:
             search.start()
             decimator.clear()
             holdover.clear()
         changed = search.push(int(bit), setting["target"])
         update = decimator.push(int(bit)) is not None
-        restores += holdover.push(int(bit), k >= active, update)
+        restores += holdover.push(int(bit), k >= setting["active"], update)
         dones += search.done
         stucks += search.saturated
         if changed:
@@ -839,10 +859,36 @@ def test_search_and_holdover_match_the_rtl(tmp_path):
             holdover.clear()
         rows.append([search.band, int(holdover.freeze), int(holdover.holdover), restores, dones,
                      stucks, holdover.run])
+    return rows
+
+
+def test_search_and_holdover_match_the_rtl(tmp_path):
+    rng = np.random.default_rng(5)
+    n, start, active = 1600, 10, 400
+    density = np.where(np.arange(n) < 90, 0.2, 0.62)
+    bits = (rng.random(n) < density).astype(int)
+    bits[700:790] = 1
+    bits[1000:1030] = 0
+    setting = dict(target=15000, start=start, active=active)
+    rtl_rows = search_rows_rtl(tmp_path, bits, setting)
+    rows = search_rows_replica(bits, setting)
     assert len(rtl_rows) == n
     assert rtl_rows == rows
     # the case must pass through a finished search, a freeze, a holdover and a release
     assert rows[-1][4] == 1 and rows[-1][3] >= 1 and any(r[2] for r in rows) and not rows[-1][1]
+
+
+@pytest.mark.parametrize("pattern, target, band", [("alternate", 15871, 24), ("alternate", 15872, 8),
+                                                    ("middle", 16384, 24), ("ends", 16384, 8)])
+def test_search_margin_and_weights_in_the_rtl(tmp_path, pattern, target, band):
+    count = {"alternate": [k % 2 for k in range(32)],
+             "middle": [int(8 <= k < 24) for k in range(32)],
+             "ends": [int(not 8 <= k < 24) for k in range(32)]}[pattern]
+    bits = [0] * logic.SEARCH_SETTLE_BITS + count + [0] * 8
+    setting = dict(target=target, start=0, active=len(bits))
+    rtl_rows = search_rows_rtl(tmp_path, bits, setting)
+    assert rtl_rows == search_rows_replica(bits, setting)
+    assert rtl_rows[63][0] == band
 
 
 TOP_TB = """`timescale 1ns/1ps

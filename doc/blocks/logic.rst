@@ -141,7 +141,16 @@ Timers in bits run at the drive rate. In band 0 the ring is at 16 MHz or faster,
 Band search
 ~~~~~~~~~~~
 
-The search is a successive approximation over the five band bits, starting with band 16 from the reset band 0. At each step the band changes, the decimator is cleared and int_rst resets both modulator integrators. The first 32 bits after the change are ignored and the next 32 are counted plainly. A count above the target's upper five bits (``32 × ones > target / 1024``) means the ring is fast at that band and code 512, so the band bit is kept and the search moves to slower bands. The result is the slowest band that is still fast at code 512, which puts the lock code between 512 and about one band step below it.
+The search is a successive approximation over the five band bits, starting with band 16 from the reset band 0. At each step the band changes, the decimator is cleared and int_rst resets both modulator integrators. The first 32 bits after the change are ignored, and the next 32 are counted with triangular weights that rise from 1 to 16 and fall back to 1, 272 in all. The ring is taken as fast at that band and code 512 when the weighted density exceeds the target by half a count of 32:
+
+.. math::
+
+   \frac{\mathrm{weighted}}{272} > \frac{\mathrm{target} + 512}{32768},
+   \quad\text{computed as}\quad 2048 \cdot \mathrm{weighted} > 17\,(\mathrm{target} + 512)
+
+A fast band keeps its bit and the search moves to slower bands. The result is the slowest band that is fast by the margin, about 0.9% of frequency at Kµ = 1.7, so the lock code lies between about code 470 and one band step below it (codes 270 to 410 at the fitted plants).
+
+A plain count of 32 bits misses the density by up to 1.2 counts after full settling, because the window cuts the modulator's pattern at any phase, and one count is about one band step in the upper bands. With the threshold at the target itself, the band two steps slower than the one that holds the target at code 400 lies only 0.4 to 0.7 count below it, and a high count there ended the search two bands slow. Near the threshold the triangular weights keep the error within 0.43 count at the fitted plants, and the margin leaves 0.9 to 2.0 counts between the threshold and any band whose wrong decision would end the search more than one band from the target. A larger margin moves the lock code further from the trim's code, where K_DCO and so the spread's depth differ more. With a margin of 3/4 count the model's cold start at the slow plant and −40 °C ended in band 0 at code 255 instead of band 1 at code 447, and the spread there was 1.125% deep.
 
 The 32 settling bits cover the modulator's recovery after a reset, which the fitted plants put at 1, 5 and 5 bits at tt, slow and fast. They would not cover a recovery from saturation without the reset, which took 64 to 320 bits in the first closed loop.
 
@@ -425,7 +434,7 @@ The logic fault ``tests/faults/holdover_in_lock.patch`` lets the run-length coun
 Results
 -------
 
-The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (run logic3, with ``LOGIC_BENCH_LOG`` kept for the figures of single cases) with the committed plant files, fitted to simulations of the schematic blocks at each corner. Lock times and errors are the RTL's own behaviour around that plant. The specification's lock-time row is judged by the model's cold start, not by this bench.
+The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (run search2, with ``LOGIC_BENCH_LOG`` kept for the figures of single cases) with the committed plant files, fitted to simulations of the schematic blocks at each corner. Lock times and errors are the RTL's own behaviour around that plant. The specification's lock-time row is judged by the model's cold start, not by this bench.
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +444,7 @@ The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (
      - Value
      - Limit
    * - failures
-     - 1
+     - 0
      - 0
    * - stuck_flag_us
      - 143.5 µs
@@ -450,25 +459,25 @@ The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (
      - 0
      - 0
    * - locked after reset, tt / slow / fast
-     - 3.28 / 4.38 / 3.36 ms
+     - 3.84 / 4.38 / 3.36 ms
      - 8 ms
    * - mean error over 4 updates at 8 ms, tt / slow / fast
-     - −3.2 / −1.4 / −4.5 ppm
+     - +2.0 / −1.4 / −4.5 ppm
      - 200 ppm
    * - error after trim at 85 / 25 °C, slow plant
-     - −72.5 / +10.1 ppm
+     - −72.5 / +16.4 ppm
      - 300 ppm
    * - error after trim at 85 / 25 °C, fast plant
-     - −29.2 / −1.4 ppm
+     - −23.7 / +2.3 ppm
      - 300 ppm
    * - error after trim across a window edge at 85 / 25 °C
-     - −5.3 / +1.8 ppm
+     - −57.3 / +5.2 ppm
      - 300 ppm
    * - cal_fail after ref_clk stopped, in BAND / FINE / CHECK / KDCO_LOW / KDCO_HIGH / WINDOW
-     - 404.5 / 497.6 / 7192.4 / 1762.7 / 1732.3 / 514.0 µs
+     - 404.5 / 497.6 / 7192.1 / 1762.7 / 1732.3 / 512.0 µs
      - a timeout
    * - search_fail after a stuck bitstream from reset / during the search, over densities 0.25 to 0.75
-     - 1449 to 2291 / 244 to 509 µs
+     - 1449 to 2291 / 307 to 509 µs
      - a repeat
    * - holdover after a stuck bitstream in the last search step, at 0 / at 1
      - 218.2 / 222.9 µs, code 512
@@ -477,12 +486,12 @@ The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (
      - 124.0 to 128.0 µs
      - 256 µs
    * - holdover and freeze with a bitstream toggling every 23 bits in lock
-     - 0 bits
-     - 0
+     - 0 / 265 bits
+     - 0 / none
    * - simulated time and wall time of the whole bench
-     - 845 ms, 218 s
+     - 861 ms, 163 s
      -
 
-The one failed check is the band sweep at the fast plant with the target at density 0.14: the target sits in band 28 and the search ends on band 30. Its cause is not traced. At that density the final count expects about 4.5 ones in 32 bits, and one count is about 1.8% of frequency at Kµ = 1.7. The check stays listed as a miss (``signoff/pending``, logic_bench).
+The freeze in the toggling case is set once, at the onset. The pattern starts with 23 zeros, and at the tt lock (band 12, code 378) the last two bits before it were zeros, so the first run reached 25 bits. It clears after eight quiet updates, and the case checks only holdover and the lock afterwards.
 
 The errors are means over four updates in lock, so they carry the loop's own wander as well as the trim's error. With the fault applied to a copy, the bench gives failures = 12 and stuck_flag_us = 300 (the wait, as the cases before lock and in lock are never flagged).

@@ -73,6 +73,8 @@ class Harness:
         self.reset_us = 0.0
         self.watch_spread = False
         self.spread_figures = []
+        self.search_steps = []
+        self.search_step_at = None
         self.use(plant)
 
     def use(self, plant, temp_c=None, scale=1.0):
@@ -128,6 +130,19 @@ class Harness:
             if self.watch_spread:
                 spread = int(dut.spread_code.value)
                 record["spread"] = spread - 1024 if spread & 512 else spread
+            # the search holds a step's count through the next step's settling, and a kept
+            # last trial leaves the band as it is, so the sequencer's state marks its end
+            last = self.records[-1] if self.records else None
+            if (last is not None and last["state"] == SEARCH_STATE
+                    and (band != last["band"] or record["state"] != SEARCH_STATE)
+                    and self.search_step_at != len(self.records) - 1):
+                self.search_step_at = len(self.records)
+                search = dut.dut.band_search_0
+                self.search_steps.append({
+                    "band": last["band"], "freq_hz": last["freq_hz"], "phase_sel": last["phase_sel"],
+                    "ones": int(search.ones.value),
+                    "weighted": int(search.weighted.value) if hasattr(search, "weighted") else None,
+                })
             self.records.append(record)
 
             if self.pending is not None:
@@ -235,9 +250,24 @@ async def cold_start(h, name, plant):
         h.miss(name, "holdover or freeze during a clean start")
 
 
+def log_search_steps(h, case, target):
+    """Trial band, the plant's density as a count, the counts and the decision of each search step."""
+    steps, h.search_steps = h.search_steps[-SEARCH_STEPS:], []
+    found = h.records[-1]["band"]
+    for step, trial in enumerate(steps):
+        ideal = COUNT_BITS * h.plant.density(trial["freq_hz"], trial["phase_sel"], h.temp)
+        following = steps[step + 1]["band"] if step + 1 < len(steps) else found
+        kept = following & trial["band"] == trial["band"]
+        weighted = "" if trial["weighted"] is None else f", weighted {trial['weighted']}"
+        cocotb.log.info("%s: step %d, band %d, ideal count %.2f against %.2f, count %d%s, %s", case,
+                        step, trial["band"], ideal, target / 1024, trial["ones"], weighted,
+                        "kept" if kept else "dropped")
+
+
 async def band_sweep(h, corner, plant, densities=(0.25, 0.5, 0.75)):
     h.use(plant)
     await h.reset()
+    h.search_steps = []
     first = True
     for density in densities:
         f_target = sweep_target_hz(plant, density)
@@ -253,6 +283,7 @@ async def band_sweep(h, corner, plant, densities=(0.25, 0.5, 0.75)):
             else:
                 await h.write(A0, words["a0"])
                 await h.restart_search()
+            log_search_steps(h, case, words["a0"])
             found = h.records[-1]["band"]
             reach = scale * plant.ck16_hz(found, 0) <= f_target <= scale * plant.ck16_hz(found, 1023)
             if h.records[-1]["search_fail"]:
