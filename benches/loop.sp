@@ -22,32 +22,19 @@ alogic [ck16_d d32_d bit_wb_d bit_t_d reset_d] [band4_d band3_d band2_d band1_d 
 .model logic d_cosim simulation="ivlng" sim_args=["loop_logic.vvp"]
 
 * logic outputs into the analog
-aout [band4_d band3_d band2_d band1_d band0_d fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d
-+ fine3_d fine2_d fine1_d fine0_d dither_d demod_pre_d cmp_ck_d int_rst_d bias_en_d out_en_d div_rst_n_d]
-+ [band4_l band3_l band2_l band1_l band0_l fine9_l fine8_l fine7_l fine6_l fine5_l fine4_l
-+ fine3_l fine2_l fine1_l fine0_l dither_l demod_pre_l cmp_ck_l int_rst_l bias_en_l out_en_l div_rst_n_l] bridge_out
+* Bits that hold still over the run drive their gates straight from the bridge, and the
+* kit buffers stay on the clocks and resets, where their edges matter.
+astatic [band4_d band3_d band2_d band1_d band0_d fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d
++ fine3_d fine2_d fine1_d fine0_d bias_en_d out_en_d]
++ [band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
++ bias_en out_en] bridge_out
+aout [dither_d demod_pre_d cmp_ck_d int_rst_d div_rst_n_d]
++ [dither_l demod_pre_l cmp_ck_l int_rst_l div_rst_n_l] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n)
-xbuf_band4 band4_l 0 0 vdig vdig band4 sky130_fd_sc_hd__buf_2
-xbuf_band3 band3_l 0 0 vdig vdig band3 sky130_fd_sc_hd__buf_2
-xbuf_band2 band2_l 0 0 vdig vdig band2 sky130_fd_sc_hd__buf_2
-xbuf_band1 band1_l 0 0 vdig vdig band1 sky130_fd_sc_hd__buf_2
-xbuf_band0 band0_l 0 0 vdig vdig band0 sky130_fd_sc_hd__buf_2
-xbuf_fine9 fine9_l 0 0 vdig vdig fine9 sky130_fd_sc_hd__buf_2
-xbuf_fine8 fine8_l 0 0 vdig vdig fine8 sky130_fd_sc_hd__buf_2
-xbuf_fine7 fine7_l 0 0 vdig vdig fine7 sky130_fd_sc_hd__buf_2
-xbuf_fine6 fine6_l 0 0 vdig vdig fine6 sky130_fd_sc_hd__buf_2
-xbuf_fine5 fine5_l 0 0 vdig vdig fine5 sky130_fd_sc_hd__buf_2
-xbuf_fine4 fine4_l 0 0 vdig vdig fine4 sky130_fd_sc_hd__buf_2
-xbuf_fine3 fine3_l 0 0 vdig vdig fine3 sky130_fd_sc_hd__buf_2
-xbuf_fine2 fine2_l 0 0 vdig vdig fine2 sky130_fd_sc_hd__buf_2
-xbuf_fine1 fine1_l 0 0 vdig vdig fine1 sky130_fd_sc_hd__buf_2
-xbuf_fine0 fine0_l 0 0 vdig vdig fine0 sky130_fd_sc_hd__buf_2
 xbuf_dither dither_l 0 0 vdig vdig dither sky130_fd_sc_hd__buf_2
 xbuf_demod_pre demod_pre_l 0 0 vdig vdig demod_pre sky130_fd_sc_hd__buf_2
 xbuf_cmp_ck cmp_ck_l 0 0 vdig vdig cmp_ck sky130_fd_sc_hd__buf_2
 xbuf_int_rst int_rst_l 0 0 vdig vdig int_rst sky130_fd_sc_hd__buf_2
-xbuf_bias_en bias_en_l 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
-xbuf_out_en out_en_l 0 0 vdig vdig out_en sky130_fd_sc_hd__buf_2
 xbuf_div_rst_n div_rst_n_l 0 0 vdig vdig div_rst_n sky130_fd_sc_hd__buf_2
 
 .include ic.spice

@@ -69,7 +69,7 @@ The ports between the analog top and the logic (band, fine, dither, demod_pre, c
 Operation
 ---------
 
-After reset the sequencer enables the bias and starts the ring in band 0 at code 1023, the fastest setting. It waits for the first temperature reading and for the trim-loaded bit, then searches the 32 capacitor bands by the sign of a plain 32-bit count, resetting the modulator's integrators at each band change, and enables the loop. The loop filter integrates the error between the decimated count and the target into the fine code, and a first-order delta-sigma on its six fractional bits drives the DAC's dither cell. Lock is flagged after eight updates with a small error. A bitstream stuck for 24 bits in the loop freezes the code at its value from two updates earlier, and 64 equal bits set holdover. A search whose final count lies outside 2 to 30 sets search_fail (status bit 11), returns the ring to band 0 at code 1023 and repeats after 16384 ck16 cycles.
+After reset the sequencer enables the bias and starts the ring in band 0 at code 1023, the fastest setting. It waits for the first temperature reading and for the trim-loaded bit, then searches the 32 capacitor bands by the sign of a triangular-weighted 32-bit count against the target, resetting the modulator's integrators at each band change, and enables the loop. The loop filter integrates the error between the decimated count and the target into the fine code, and a first-order delta-sigma on its six fractional bits drives the DAC's dither cell. Lock is flagged after eight updates with a small error. A bitstream stuck for 24 bits in the loop freezes the code at its value from two updates earlier, and 64 equal bits set holdover. A search whose final count lies outside 2 to 30 sets search_fail (status bit 11), returns the ring to band 0 at code 1023 and repeats after 16384 ck16 cycles.
 
 The trim runs once at each of two die temperatures. Firmware holds the die at the first temperature and writes command bit 0, then at the second writes command bit 1. At each point the engine locks the ring to 16 MHz against ref_clk by counting, measures K_DCO from two fine codes, chooses one demodulation pair for both points and records the density and the sensor reading. It then writes a0, a1, µT0, k_i and phase_sel, and sets the trim-loaded bit. Firmware stores these five values and writes them back after each power-up, followed by command bit 2. cal_fail is set when 16 MHz or a legal density is out of reach.
 

@@ -43,7 +43,7 @@ Findings on the plan
    * - R6
      - A sinc³ count taken one update after a band change still holds 30 bits of the old band, so the band search can end 28% slow.
      - serious
-     - The decimator is cleared at every band change. The search judges a plain 32-bit count taken after 32 bits of settling.
+     - The decimator is cleared at every band change. The search judges a 32-bit count taken after 32 bits of settling (triangular-weighted since run search2).
      - Decimator clear is built and exercised by the logic tests. The band sweep comes with the band search.
    * - R7
      - Untrimmed at high resistance and high capacitance the search locks near 12.6 MHz, and trimming a0 from there sets cal_fail on a good die.
@@ -307,7 +307,7 @@ The built design was read again as a designer would, with CI rerun on a clean cl
      - A run-length rule armed in the search would freeze a healthy chip in a far band.
      - critical
      - No run-length rule in the search or the trim. A saturated final search count sets search_fail.
-     - Logic bench (run logic3): the band sweeps at the slow and fast plants with targets at densities 0.14 and 0.86 never set search_fail. One sweep point misses, fast at 0.14, which ends two bands off (``signoff/pending``, logic_bench).
+     - Logic bench (run search2): the band sweeps at the slow and fast plants with targets at densities 0.14 and 0.86 never set search_fail and end within one band of the target. The sweep at fast and 0.14 first ended two bands off (run logic3), which the search's weighted count mends (doc/failures.rst, Band search two bands off at density 0.14).
    * - M14
      - A fixed pole moves with the res corners, and then leaves 2,107 to 4,541 ppm at one corner.
      - high

@@ -1143,11 +1143,11 @@ The repeat was kept, but holdover set by the search itself went: before lock a s
 Band search two bands off at density 0.14
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-What failed: the band sweep at the fast plant with the target at density 0.14 placed the target in band 28, and the search ended on band 30 (run logic3, the first run of the low and high density sweeps). The sweeps at 0.86 and the slow plant's at 0.14 pass.
+What failed: the band sweep at the fast plant with the target at density 0.14 placed the target in band 28, and the search ended on band 30 (run logic3, the first run of the low and high density sweeps). The sweeps at 0.86 and the slow plant's at 0.14 passed.
 
-Cause: not traced. At that density the final count expects about 4.5 ones in 32 bits, and one count is about 1.8% of frequency.
+Cause: the plain count's resolution. A 32-bit window of a settled bitstream holds up to about 1.2 ones more or fewer than 32 times its density, depending on where the window falls in the bit pattern, and in the upper bands one count is about one band step. In the fourth step the trial band 30 lay 0.41 count below the threshold (4.07 against 4.48 ones) and its window held 5 ones, so the search kept it. A replay of the sweeps bit by bit over 7,680 points (16 densities, codes 370 to 430, every band, all corners) missed 88 of 3,456 cases with the plain count.
 
-Fix: none yet. The check stays a listed miss (``signoff/pending``, logic_bench).
+Fix: the 32 counted bits are weighted 1 rising to 16 and back to 1 (272 in all), and a band counts as fast when the weighted density lies half a count above the target. Near the threshold the weighted count errs by at most 0.43 count against 1.2. A 64-bit count also held but added 0.32 ms to the search. A margin of three quarters of a count passed the bench (run search1) but sent the model's cold start at the slow plant and −40 °C to band 0 at code 255, where the spread came out 1.125% deep, so half a count was kept. Run search2: failures = 0, and the failing case runs 16, 24, 28, 30 (dropped), 29 (kept) and ends on band 29.
 
 Trim density limit of 0.25 to 0.75 rejects good dice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1742,6 +1742,41 @@ The ladder at tt (ten cycles and the step, the twin at 2.5 ns run against each d
 Halving 0.625 ns moved the charge against the twin by −7.3 ppm, under the fifth of the 100 ppm tolerance, while halving 1.25 ns (at chgtol 2e-15) moved it by −28 ppm. The ring's own frequency moves by +750 and +421 ppm from one limit to the next, so its per-cycle charge alone (about 0.2 mV a cycle for 421 ppm) is not converged at these limits. The check is not affected, because the twin runs at the frequency that the transistor ring gave, so the figure compared against the tolerance is the difference between the decks. The CPU figures come from a machine running seven ngspice processes, about 2.2 times the 14.5 ms a step of a lightly loaded one.
 
 Fix: the transistor deck runs at 0.625 ns with the default chgtol (TRANSISTOR_T_MAX in illorc/loop.py, benches/loop.sp), 22% fewer steps than 1.25 ns at 2e-15.
+
+Cost of bench loop with the reference cycles at every corner
+-------------------------------------------------------------
+
+What failed: CI's budget. With the ten reference cycles at every corner, CI on a clean clone took 80 minutes and 337 core-minutes against 45 and 180, and bench loop alone 254 core-minutes (README, CI record of commit 8922387). The transistor deck took 2,499 to 3,067 s a corner at 30.8 ms a step. A copy of the tt deck cut to 4 µs took 25 ms a step with nothing else running (12,936 steps and 66,437 iterations, 77% of its CPU in device evaluation), so the load of CI explains only a fifth of the cost. The deck held 809 MOSFETs: 669 in the blocks, of which 96 are the front end's extracted fingers, and 140 in 22 kit buffers and 4 kit inverters at the logic's ports.
+
+Attempts, each on the tt check (``python3 -m illorc.loop check --corner tt``, schematic blocks with the extracted front end, runs budget_e1 to budget_e4, four at a time beside two other ngspice processes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Transistor deck, steps and CPU (s)
+     - Charge against the twin (ppm)
+   * - The band, fine, bias_en and out_en bits (static over the run but for the code step) driven by the bridge straight onto their gates instead of through 17 kit buffers, and the deck stopped a quarter period after the last counted cycle (25.0 instead of 26.5 µs)
+     - budget_e1
+     - 81,197, 2,062
+     - +64.0 (+51.0 in CI before)
+   * - The same with vntol=1e-5 and abstol=1e-11
+     - budget_e2
+     - 81,284, 2,029
+     - +69.2
+   * - The same with reltol=2e-3
+     - budget_e3
+     - 65,606, 1,668
+     - +241.5, and its bits differed from the twin's in five of the eight cycles. Not used.
+   * - budget_e1 with the front end's parallel fingers joined (same nets, model, W and L) into one instance each with m, the junction areas and perimeters kept as totals per net
+     - budget_e4
+     - 81,172, 1,761
+     - +75.9
+
+The joined fingers leave 16 of the front end's 96 MOSFETs. The open-loop run of the same check took 312 s against 555 s and gave a density of 0.474335 against 0.474396. The two open-loop runs' int1 at the comparator edges differed by at most 0.30 mV over the 261 cycles before their bitstreams parted (a bounded difference, not a drift), which is the scatter of the 20 ns deck itself, and the twin took 26 s against 48 s. The static bits and the joined fingers each moved the charge by 12 to 13 ppm, inside the fifth of the 100 ppm tolerance, as the change of step sequence moves it. The looser vntol and abstol saved 2% and reltol 2e-3 failed the check, so neither is used.
+
+Fix: the static bits go straight from the bridge, the deck stops at 25.0 µs, and every deck joins the extracted fingers of the drawn front end as it is assembled (``spice.merge_fingers``, tested in ``tests/test_spice.py``). Bench loop also starts the transistor deck before the clock path fit ends, which only the twin, the settling run and the open-loop run need, and bench model runs the range sweep in its own ngspice process beside the clock path, bridge, modulator and sensor analyses. The CI figures stand in the README and in ``signoff/pending`` (ci_budget).
 
 Clock path fit not converged at 50 ps
 -------------------------------------

@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -529,10 +530,11 @@ def measure(settings, seed=None):
     cpu = params.cpu_s
     tag = name if seed is None else f"{name}_seed{seed}"
 
-    table, cpu["tuning_range"] = tuning(ALL_BANDS, RANGE_CODES, f"{tag}_range")
-    params.bands = list(ALL_BANDS)
-    params.codes = list(RANGE_CODES)
-    params.freq_hz = [[table[(b, c)] for c in RANGE_CODES] for b in ALL_BANDS]
+    # the range sweep, the longest analysis, runs in its own ngspice process beside the
+    # clock path, bridge, modulator and sensor
+    pool = ThreadPoolExecutor(max_workers=1)
+    range_job = pool.submit(tuning, ALL_BANDS, RANGE_CODES, f"{tag}_range")
+    pool.shutdown(wait=False)
 
     if seed is None:
         skew, resistance, cpu["phasegen"] = phasegen(DRIFT_TEMPS, DRIFT_VDDS, f"{tag}_phasegen")
@@ -564,6 +566,11 @@ def measure(settings, seed=None):
 
     temps, density, _, cpu["sensor"] = sensor(temp, f"{tag}_sensor")
     params.sensor_temps, params.sensor_density = temps.tolist(), density.tolist()
+
+    table, cpu["tuning_range"] = range_job.result()
+    params.bands = list(ALL_BANDS)
+    params.codes = list(RANGE_CODES)
+    params.freq_hz = [[table[(b, c)] for c in RANGE_CODES] for b in ALL_BANDS]
 
     if seed is None:
         band = lock_band(table, F_OUT)

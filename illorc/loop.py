@@ -524,14 +524,8 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False, sprea
     name, vdd, temp = spice.corner_settings()
     cpu = {}
 
-    div, phase, cpu["clock_path"] = clock_path()
-    clock = clock_path_params(div, phase)
-    note(f"{name}: d32 {div['fit_d32_rise_ps']:.0f}/{div['fit_d32_fall_ps']:.0f} ps, drive_p "
-         f"{phase['fit_drive_p_rise_ps']:.0f}/{phase['fit_drive_p_fall_ps']:.0f} ps, demod "
-         f"{phase['fit_demod_rise_ps']:.0f}/{phase['fit_demod_fall_ps']:.0f} ps after ck16, "
-         f"drive {phase['fit_rout_high_ohm']:.0f}/{phase['fit_rout_low_ohm']:.0f} ohm")
-    say("loop_skew_ps", phase["fit_drive_p_rise_ps"] - phase["fit_demod_rise_ps"])
-
+    # the transistor deck needs no clock path fit, so it starts while the fit runs
+    clock_job = beside(clock_path)
     osc, tuning_cpu = oscillator_fit()
     for part, seconds in tuning_cpu.items():
         cpu[f"tuning_{part}"] = seconds
@@ -556,7 +550,16 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False, sprea
     recorded = int(round(EXPECTED_DENSITY[name] * SINC_FULL))
     check_job = None
     if not (settle_only or spread or open_only):
-        check_job = beside(reference_cycles, osc, clock, start, phase_sel, recorded, k_i, vdd)
+        check_job = beside(reference_cycles, osc, clock_job, start, phase_sel, recorded, k_i,
+                           vdd)
+
+    div, phase, cpu["clock_path"] = clock_job.result()
+    clock = clock_path_params(div, phase)
+    note(f"{name}: d32 {div['fit_d32_rise_ps']:.0f}/{div['fit_d32_fall_ps']:.0f} ps, drive_p "
+         f"{phase['fit_drive_p_rise_ps']:.0f}/{phase['fit_drive_p_fall_ps']:.0f} ps, demod "
+         f"{phase['fit_demod_rise_ps']:.0f}/{phase['fit_demod_fall_ps']:.0f} ps after ck16, "
+         f"drive {phase['fit_rout_high_ohm']:.0f}/{phase['fit_rout_low_ohm']:.0f} ohm")
+    say("loop_skew_ps", phase["fit_drive_p_rise_ps"] - phase["fit_demod_rise_ps"])
     preset_step = dict(band=band, code=osc["code_preset"], k_i=k_i)
     settle_job = None
     if not (check_only or spread or open_only):
@@ -586,7 +589,7 @@ def loop(settle_only=False, dither=True, mid_step=False, check_only=False, sprea
             note(f"the reference cycles ran at phase_sel {check['phase_sel']}, the open loop "
                  f"chose {phase_sel}, so they run again")
             cpu["check_first"] = sum(check["cpu"].values())
-            check = reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd)
+            check = reference_cycles(osc, clock_job, start, phase_sel, target, k_i, vdd)
         cpu.update(check["cpu"])
         report_check(check, name)
     if check_only:
@@ -649,7 +652,7 @@ def period_counts(wave, first, last, vdd):
     return counts[inside]
 
 
-def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd):
+def reference_cycles(osc, clock_job, start, phase_sel, target, k_i, vdd):
     """Ten reference cycles on transistors, the last two after a code step.
 
     The cycles before the step are judged against a settling twin, and the step
@@ -657,8 +660,9 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd):
     start their dividers on the same ck16 edge and reset the modulator at the same point
     of the drive period. The twin's oscillator runs at the frequencies that the transistor
     ring gave before and after the step, so the two differ only in the divider, retiming
-    and ring. Returns the figures, the CPU seconds of each deck
-    and whether the two agree.
+    and ring. The twin waits for the clock path fit (clock_job), which the transistor deck
+    does not need. Returns the figures, the CPU seconds of each deck and whether the two
+    agree.
     """
     cpu = {}
     band, dco = osc["band"], (osc["codes"], osc["freqs"])
@@ -667,8 +671,8 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd):
     presets = dict(band=band, code=code, phase_sel=phase_sel, target=target, k_i=k_i,
                    step_after=LOCK_CYCLES + 1, step_code=code + step)
     cycles_all = REFERENCE_CYCLES
-    # the reset can end a drive period late at slow, so one more period is run
-    t_stop = 2.5e-6 + (cycles_all + 2) * DRIVE
+    # the counted cycles start at the second cmp_ck rise after the reset, near 4.7 us
+    t_stop = 2.5e-6 + (cycles_all + 1) * DRIVE + DRIVE / 4
     folder, path = transistor_deck("loop_transistor", presets, start, t_stop, vdd)
     figures, _, cpu["transistor"] = simulate(path, folder)
     steps_tr = figures.get("steps", float("nan"))
@@ -685,6 +689,7 @@ def reference_cycles(osc, clock, start, phase_sel, target, k_i, vdd):
     f_step_tr = measure.frequency(t, wave_tr["v(ck16)"], vdd / 2, *step_span)
     power = measure.mean_power(t, wave_tr["i(vdd)"], vdd, *lock_span)
 
+    clock = clock_path_params(*clock_job.result()[:2])
     twin_dco = ([code, code + step], [f_lock_tr, f_step_tr]) if step > 0 else \
         ([code + step, code], [f_step_tr, f_lock_tr])
     folder, path = settle_deck("loop_twin", clock, twin_dco, start, presets,

@@ -1,9 +1,10 @@
 """Deck assembly and ngspice runs for the block and loop benches.
 
 A bench deck in benches/ is a plain ngspice deck without models or cells.
-run_deck() copies it into a run folder and puts the corner's model header,
+assemble() copies it into a run folder and puts the corner's model header,
 the block netlist, the kit cells it names and any upper levels right after
-its title line.  Under signoff the header and netlist are signoff's own
+its title line.  The netlist is included with the drawn blocks' extracted
+fingers joined (merge_fingers).  Under signoff the header and netlist are signoff's own
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); outside it they are made here from the
 locked corner table so that a designer gets the same models.
 """
@@ -111,6 +112,65 @@ def dev_netlist(path, blocks=LEAF_BLOCKS):
     return Path(path)
 
 
+MOSFET = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$")
+JUNCTION = ("ad", "as", "pd", "ps")
+
+
+def merge_fingers(text, cells=DRAWN_BLOCKS):
+    """Join the parallel fingers of the MOSFETs that an extraction gives one instance each.
+
+    Fingers with the same gate, body, model, W and L and the same two channel nets become
+    one instance with m set to their count. The junction areas and perimeters go to the
+    net they sit on, so each terminal keeps its total, and the device equations, linear in
+    m and in those four values, give the same currents and charges at a fraction of the
+    evaluations. Only the subcircuits named are touched.
+    """
+    out, groups, order, inside = [], {}, [], False
+    for line in text.splitlines():
+        head = line.split()
+        if head[:1] == [".subckt"] and len(head) > 1:
+            inside = head[1].lower() in cells
+            groups, order = {}, []
+        m = MOSFET.match(line) if inside else None
+        if not m:
+            if inside and head[:1] == [".ends"]:
+                out += [merged(groups[key]) for key in order]
+                inside = False
+            out.append(line)
+            continue
+        name, drain, gate, source, body, model, rest = m.groups()
+        params = dict(p.split("=", 1) for p in rest.split())
+        junction = {k: float(params.pop(k, 0)) for k in JUNCTION}
+        count = float(params.pop("m", 1))
+        key = (model, gate, body, frozenset((drain, source)), tuple(sorted(params.items())))
+        if key not in groups:
+            groups[key] = dict(name=name, drain=drain, gate=gate, source=source, body=body,
+                               model=model, params=params, count=0.0,
+                               area={drain: 0.0, source: 0.0}, perimeter={drain: 0.0, source: 0.0})
+            order.append(key)
+        group = groups[key]
+        group["count"] += count
+        group["area"][drain] += count * junction["ad"]
+        group["area"][source] += count * junction["as"]
+        group["perimeter"][drain] += count * junction["pd"]
+        group["perimeter"][source] += count * junction["ps"]
+    return "\n".join(out) + "\n"
+
+
+def merged(group):
+    n = group["count"]
+    drain, source = group["drain"], group["source"]
+    if drain == source:
+        ad = as_ = group["area"][drain] / (2 * n)
+        pd = ps = group["perimeter"][drain] / (2 * n)
+    else:
+        ad, as_ = group["area"][drain] / n, group["area"][source] / n
+        pd, ps = group["perimeter"][drain] / n, group["perimeter"][source] / n
+    params = " ".join(f"{k}={v}" for k, v in group["params"].items())
+    return (f"{group['name']} {drain} {group['gate']} {source} {group['body']} {group['model']} "
+            f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g} {params} m={n:g}")
+
+
 def kit_cells(names, path):
     """Copy the named sky130_fd_sc_hd subcircuits out of the kit's netlist."""
     text = KIT_CELLS.read_text()
@@ -143,7 +203,9 @@ def setup_folder(folder):
                             os.environ.get("ILLORC_SEED"))
     if not netlist or behavioural_blocks():
         netlist = dev_netlist(folder / "cells.spice")
-    return Path(header), Path(netlist)
+    merged_netlist = folder / "cells_merged.spice"
+    merged_netlist.write_text(merge_fingers(Path(netlist).read_text()))
+    return Path(header), merged_netlist
 
 
 def assemble(deck, folder, includes=(), params=None, kit=()):

@@ -494,4 +494,4 @@ The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (
 
 The freeze in the toggling case is set once, at the onset. The pattern starts with 23 zeros, and at the tt lock (band 12, code 378) the last two bits before it were zeros, so the first run reached 25 bits. It clears after eight quiet updates, and the case checks only holdover and the lock afterwards.
 
-The errors are means over four updates in lock, so they carry the loop's own wander as well as the trim's error. With the fault applied to a copy, the bench gives failures = 12 and stuck_flag_us = 300 (the wait, as the cases before lock and in lock are never flagged).
+The errors are means over four updates in lock, so they carry the loop's own wander as well as the trim's error. With the fault applied to a copy, the bench gives failures = 78 and stuck_flag_us = 300 (the wait, as the cases before lock and in lock, the 64 update positions among them, are never flagged).

@@ -97,32 +97,32 @@ Results
      - fast
      - Source and run
    * - h7_drop_db (limit ≥ 8 dB)
-     - 8.99
+     - 9.13
      - 9.30
-     - 9.17
-     - model, ``python3 -m illorc.model report tests/cases/plant_CORNER.json``
+     - 9.22
+     - model, ``python3 -m illorc.model report tests/cases/plant_CORNER.json`` (logic with the weighted band search)
    * - spread_top_ppm, top against the lock without spread
-     - −41
-     - +251
-     - +104
+     - +54
+     - +252
+     - +106
      - model, same run
    * - spread_depth_pct
-     - 0.985
+     - 1.004
      - 1.047
      - 0.993
      - model, same run
    * - depth at −40 / 85 °C (%)
-     - 0.997 / 0.976
+     - 1.002 / 1.008
      - 0.998 / 1.047
      - 0.993 / 1.000
      - model, same run
    * - h7 drop at −40 / 85 °C (dB)
-     - 9.14 / 9.02
-     - 9.05 / 9.30
-     - 9.17 / 9.08
+     - 9.06 / 9.08
+     - 9.06 / 9.30
+     - 9.22 / 9.27
      - model, same run
 
-The top against 16 MHz itself also carries the trim's error at the corner's temperature (+3500, −3929 and −4109 ppm with the spread, against +3541, −4179 and −4213 ppm without), which is the frequency-error row's and not the spread's.
+The top against 16 MHz itself also carries the trim's error at the corner's temperature (+3609, −3914 and −4095 ppm with the spread, against +3555, −4165 and −4200 ppm without), which is the frequency-error row's and not the spread's.
 
 .. list-table::
    :header-rows: 1
