@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 export TERM ?= xterm
 
 .PHONY: all loop model test pytest signoff logic synth plots bench closing modulator clean \
-	dco frontend modulator-offset modulator-supply modulator-recovery noise \
+	dco frontend modulator-offset modulator-supply modulator-recovery modulator-leak noise \
 	model-batch model-report model-plots plant loop-fault band-change loop-dither \
 	gds extract layout-plot frontend-slope loop-check crossings flow flow-figures \
 	loop-spread loop-open loop-repeat
@@ -88,6 +88,9 @@ modulator-supply:
 
 modulator-recovery:
 	$(PYTHON) -m illorc.modulator recovery --corner $(CORNER)
+
+modulator-leak:
+	$(PYTHON) -m illorc.modulator leak --corner $(CORNER)
 
 noise:
 	ILLORC_CORNER=$(CORNER) $(PYTHON) -m illorc.noise

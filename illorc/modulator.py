@@ -13,7 +13,9 @@ from illorc import measure, spice
 KIT = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1")
 POINT_DECK = spice.ROOT / "benches" / "pdsm.sp"
 RECOVERY_DECK = spice.ROOT / "benches" / "pdsm_recovery.sp"
+LEAK_DECK = spice.ROOT / "benches" / "pdsm_leak.sp"
 WAVE = "pdsm_tran.dat"
+LEAK_WAVE = "pdsm_leak.dat"
 
 # window pair (k, k + 2) that puts the density near 0.5 at 16 MHz, from the bridge phase of
 # benches/frontend.sp (-0.8, -11.1 and +10.8 degrees at tt, slow and fast)
@@ -23,6 +25,9 @@ KMU_STEP = 0.02
 OFFSET_MV = 2.0
 SUPPLY = (1.71, 1.89)
 VG_EXTRA_PF = 0.2
+LEAK_START_MV = (100.0, -100.0)
+LEAK_FRAMES = 24
+LEAK_SKIP = 3
 WINDOW = 32
 TOLERANCE = 2
 
@@ -152,6 +157,50 @@ def recovery_bits(bits, settled, window=WINDOW, tolerance=TOLERANCE):
         raise ValueError("the count has not settled by the end of the run")
     bad = np.flatnonzero(~good)
     return int(bad[-1] + 1) if bad.size else 0
+
+
+def leak_fit(runs):
+    """Leak of int1 a frame, 1 - r, from v[k+1] = r*v[k] + c fitted over runs of frame states.
+
+    Every run has its own c, which takes up the amplifier's offset, and all share r.
+    """
+    rows, steps = [], []
+    for number, states in enumerate(runs):
+        states = measure._array(states, "int1 states")
+        if states.size < 3:
+            raise ValueError(f"{states.size} frame states, at least 3 are needed")
+        offsets = np.zeros((states.size - 1, len(runs)))
+        offsets[:, number] = 1
+        rows.append(np.column_stack([states[:-1], offsets]))
+        steps.append(states[1:])
+    if not rows:
+        raise ValueError("no runs to fit")
+    design = np.vstack(rows)
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise ValueError("the states do not move apart from their offsets, so the fit is not defined")
+    solution, *_ = np.linalg.lstsq(design, np.concatenate(steps), rcond=None)
+    return float(1 - solution[0]), [float(c) for c in solution[1:]]
+
+
+def ring_ratio(t, vg, edge, first=30e-9, span=150e-9):
+    """Largest swing of vg against its first peak after the chopper flip at edge.
+
+    The first peak is the largest excursion within first of the edge, and the swing the
+    largest excursion of the other sign after it and within span. For a second-order loop
+    kicked at the flip the ratio is exp(-pi zeta / sqrt(1 - zeta^2)).
+    """
+    t, vg = measure._waveform(t, vg, "vg")
+    if not (t[0] <= edge and edge + span <= t[-1]):
+        raise ValueError(f"the flip at {edge:.4g} s does not lie inside the waveform")
+    grid = edge + np.linspace(0, span, 1201)
+    trace = np.interp(grid, t, vg)
+    early = grid <= edge + first
+    peak = int(np.argmax(np.abs(np.where(early, trace, 0))))
+    if trace[peak] == 0:
+        raise ValueError("vg does not move at the flip")
+    sign = np.sign(trace[peak])
+    swing = max(float(-sign * trace[peak:].min() if sign > 0 else trace[peak:].max()), 0.0)
+    return swing / abs(float(trace[peak]))
 
 
 def shift_ppm(density, reference, kmu):
@@ -386,9 +435,47 @@ def recovery(corner, vdd, settled, shift, reset, n_sat=320, n_after=192):
     return count
 
 
+def leak(corner, vdd, t_step=5e-9, frames=LEAK_FRAMES, tag=None):
+    """First-integrator leak a frame, from int1 started either side of zero with the bridge idle."""
+    runs, cpu = [], 0.0
+    tag = tag or f"leak_{corner}"
+    for start in LEAK_START_MV:
+        params = {"psel": PHASE_SEL[corner], "v0": f"{start}m", "nframes": frames,
+                  "t_step": f"{t_step:.4g}"}
+        name = f"{tag}_{start:+g}mv"
+        folder = spice.run_folder(name)
+        path = spice.assemble(LEAK_DECK, folder, params=params, kit=KIT)
+        figures, _, run_cpu = spice.run(path, folder)
+        wave = measure.read_wrdata(folder / LEAK_WAVE)
+        times, states = flip_values(wave["time"], wave["v(demod)"], int1_diff(wave), vdd, "rise")
+        states = states[LEAK_SKIP:]
+        runs.append(states)
+        cpu += run_cpu
+
+        # closed integrator's ring at the flips, where the output reverses the state
+        vg = wave["v(vg_p)"] - wave["v(vg_n)"]
+        ring = max(ring_ratio(wave["time"], vg, edge)
+                   for edge in times[LEAK_SKIP:LEAK_SKIP + 4] + STATE_LEAD)
+        peak = np.abs(vg[wave["time"] > times[LEAK_SKIP]]).max()
+        note(f"{name}: int1 {1e3 * states[0]:+.2f} mV to {1e3 * states[-1]:+.2f} mV over "
+             f"{states.size - 1} frames, vg peak {1e3 * peak:.1f} mV and ring ratio {ring:.3f} "
+             f"at the flips, pdsm {figures.get('pdsm_leak_power_uw', float('nan')):.1f} uW, "
+             f"cpu {run_cpu:.0f} s, folder {folder}")
+        say(f"pdsm_leak_{'up' if start > 0 else 'down'}_ring_ratio", ring)
+    loss, offsets = leak_fit(runs)
+    say("pdsm_leak_pct", 100 * loss)
+    for start, runs_states in zip(LEAK_START_MV, runs):
+        alone, _ = leak_fit([runs_states])
+        say(f"pdsm_leak_{'up' if start > 0 else 'down'}_pct", 100 * alone)
+    say("pdsm_leak_offset_mv", 1e3 * float(np.mean(offsets)))
+    say("pdsm_leak_cpu_s", cpu)
+    return loss
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="front-end and modulator runs at one corner")
-    ap.add_argument("run", choices=["point", "kmu", "offset", "supply", "supply-core", "recovery"])
+    ap.add_argument("run", choices=["point", "kmu", "offset", "supply", "supply-core", "recovery",
+                                       "leak"])
     ap.add_argument("--corner", default=None)
     ap.add_argument("--bits", type=int, default=48)
     ap.add_argument("--kmu", type=float, default=None,
@@ -400,6 +487,7 @@ def main(argv=None):
     ap.add_argument("--n-sat-reset", type=int, default=64,
                     help="saturated frames before the reset case, which the reset clears anyway")
     ap.add_argument("--n-after", type=int, default=192)
+    ap.add_argument("--step", type=float, default=5e-9, help="step limit of the leak run (s)")
     a = ap.parse_args(argv)
     if a.corner:
         os.environ["ILLORC_CORNER"] = a.corner
@@ -411,6 +499,8 @@ def main(argv=None):
         report_point("pdsm", point(f"point_{corner}", vdd, base_params(corner, bits=a.bits)))
     elif a.run == "kmu":
         kmu(corner, vdd, a.bits)
+    elif a.run == "leak":
+        leak(corner, vdd, a.step, tag=f"leak_{corner}_{1e9 * a.step:g}ns".replace(".", "p"))
     elif a.run == "offset":
         offset(corner, vdd, a.kmu, a.bits)
     elif a.run == "supply":

@@ -189,3 +189,39 @@ def test_offset_netlist_missing_device():
     with pytest.raises(ValueError):
         modulator.offset_netlist(NETLIST.replace("o1a vg_p tail1 vss sky130_fd_pr__nfet_01v8 w=16",
                                                  "o1a vg_n tail1 vss sky130_fd_pr__nfet_01v8 w=16"))
+
+
+def test_leak_fit_known_ratio_with_offsets():
+    frames = np.arange(21)
+    up = 0.004 + (0.1 - 0.004) * 0.99 ** frames
+    down = 0.004 + (-0.1 - 0.004) * 0.99 ** frames
+    loss, offsets = modulator.leak_fit([up, down])
+    assert loss == pytest.approx(0.01, abs=1e-9)
+    assert offsets == pytest.approx([0.004 * 0.01, 0.004 * 0.01], abs=1e-9)
+
+
+def test_leak_fit_single_run_and_garbled():
+    loss, _ = modulator.leak_fit([0.1 * 0.995 ** np.arange(10)])
+    assert loss == pytest.approx(0.005, abs=1e-9)
+    with pytest.raises(ValueError):
+        modulator.leak_fit([[0.1, 0.09]])
+    with pytest.raises(ValueError):
+        modulator.leak_fit([np.full(10, 0.1)])
+    with pytest.raises(ValueError):
+        modulator.leak_fit([])
+
+
+def test_ring_ratio_of_a_damped_ring():
+    t = np.arange(0, 2e-6, 0.1e-9)
+    edge = 0.5e-6
+    after = np.clip(t - edge, 0, None)
+    omega, tau = 2e8, 10e-9
+    vg = np.where(t < edge, 0.0, -0.05 * np.exp(-after / tau) * np.sin(omega * after))
+    ratio = modulator.ring_ratio(t, vg, edge)
+    # successive peaks of a damped sine lie half a period apart
+    assert ratio == pytest.approx(np.exp(-np.pi / omega / tau), rel=0.01)
+    assert modulator.ring_ratio(t, np.where(t < edge, 0.0, -np.exp(-after / tau)), edge) == 0
+    with pytest.raises(ValueError):
+        modulator.ring_ratio(t, vg, 1.9e-6)
+    with pytest.raises(ValueError):
+        modulator.ring_ratio(t, np.zeros_like(t), edge)
