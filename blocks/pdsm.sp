@@ -3,10 +3,10 @@
 * bias
 xmb ipdsm ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA diode, two 2.5 uA units
 xmt1 tail1 ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 uA, the first pair's gm over Cc sets the leak at each chopper flip
-xmtf tailf ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, +-25% authority over the output stage
+xmtf tailf ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, +-9% authority over the output stage against 13.75 uA loads
 xmt2 tail2 ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA, second integrator settles in a half period
-xmsa ota_p gsa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA sink, above the 8 uA peak bridge current, gate driven from o1b above 1 MHz
-xmsb ota_n gsb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmsa, gate driven from o1a
+xmsa ota_p ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA sink, above the 8 uA peak bridge current
+xmsb ota_n ipdsm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmsa
 
 * vdd/2 reference
 * A divider rather than a diode stack, because the vg and x2 nodes feed it nA of chopper
@@ -33,18 +33,10 @@ xrl1b o1b pg1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ matched
 * first integrator amplifier, output stage
 xm2a ota_n o1a vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 0.72x the load, 10 uA against the sink at mid authority
 xm2b ota_p o1b vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matched to xm2a
-xcca o1a zca sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, gm1/Cc near 90 MHz, 2.2x the old, which the push-pull output stage keeps damped
+xcca o1a zca sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, gm1/Cc near 90 MHz, ringing at the flips damped about as before
 xccb o1b zcb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ matched
-xrza zca ota_n vss sky130_fd_pr__res_high_po w=0.35 l=14 $ 14k, about 3x 1/gm of the output stage, lhp zero near 40 MHz for phase margin
+xrza zca ota_n vss sky130_fd_pr__res_high_po w=0.35 l=14 $ about 14k, 1.8x 1/gm of the output stage, lhp zero near 55 MHz for phase margin
 xrzb zcb ota_p vss sky130_fd_pr__res_high_po w=0.35 l=14 $ matched
-
-* push-pull drive of the sinks
-* The sink gates follow o1 through a capacitor above about 1 MHz, so both output devices
-* drive ota and the second pole moves up by about 1.7 at no extra current.
-xcda gsa o1b sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, about 3x the sink's gate
-xcdb gsb o1a sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ matched
-xrda gsa ipdsm vss sky130_fd_pr__res_high_po w=0.35 l=500 $ 500k, dc bias from the mirror diode
-xrdb gsb ipdsm vss sky130_fd_pr__res_high_po w=0.35 l=500 $ matched
 
 * output common mode
 * The sense acts on the first-stage loads, so it sees a single high-impedance node.
