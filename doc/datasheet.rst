@@ -291,11 +291,11 @@ The table gives every row of the specification and the figures that verification
      - bench logic, CI run
    * - Setup and hold slack of the routed logic at slow and fast, 5% derate (ns)
      - 
-     - 1.177, 0.394
-     - 9.288, 0.130
+     - 0.718, 0.576
+     - 9.370, 0.156
      - ≥ 0
      - routed logic
-     - a flow run of the present sources (``make flow``, outside CI, 36 core-minutes)
+     - a flow run of the present logic (``make flow``, run flowrun2, outside CI, 77 core-minutes beside other jobs)
    * - Routing and antenna violations of the routed logic
      - 0, 0
      - 

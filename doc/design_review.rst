@@ -271,8 +271,8 @@ The built design was read again as a designer would, with CI rerun on a clean cl
    * - M6
      - The settling runs' step limit was never checked, and the fast corner's −208 ppm had no cause.
      - serious
-     - The settling and open-loop runs are repeated near lock at the converged step limit (2.5 ns) beside the 20 ns runs, by ``make loop-repeat`` outside CI (``illorc/loop_repeat.py``). The fast offset is traced to a limit cycle of the modulator (11 ones in 28 at fast) whose density holds over a band about 300 ppm wide, which a first integrator leaking 2 to 5% a frame allows. The 20 ns limit places that band across the target (−250 to +50 ppm), the converged 2.5 ns limit above it (+100 ppm and up), so the settling run's figure rests on the limit after all (doc/failures.rst, Settling run at fast one code low). A decision dither at three strengths and a faster first amplifier were tried and none was kept; the mend, a first integrator leaking under about 1% a frame, is not built.
-     - Open-loop runs at fast from −400 to +300 ppm at 20 ns (runs deadband_fast): 12,873 ± 3 counts from −200 to 0 ppm; at 2.5 ns (runs deadband_fast_2n5) the same count from +100 to +300 ppm. ``make loop-repeat`` at fast: lock −86 ppm at 20 ns and −6.4 ppm at 2.5 ns from the lock code. The settling run in CI still locks at −207 ppm at fast (−45 and −20 ppm at tt and slow), so lock_corners stays in ``signoff/pending``. The repeats at tt and slow are in the README's record of ``make loop-repeat``.
+     - The settling and open-loop runs are repeated near lock at the converged step limit (2.5 ns) beside the 20 ns runs, by ``make loop-repeat`` outside CI (``illorc/loop_repeat.py``). The fast offset is traced to a limit cycle of the modulator (11 ones in 28 at fast) whose density holds over a band about 300 ppm wide, which a first integrator leaking 2 to 5% a frame allows. The 20 ns limit places that band across the target (−250 to +50 ppm), the converged 2.5 ns limit above it (+100 ppm and up), so the settling run's figure rests on the limit after all (doc/failures.rst, Settling run at fast one code low). A decision dither at three strengths and a first amplifier with three times the first stage's current were tried and not kept. The mend kept is a first amplifier with 25 µA in its input pair and less Miller capacitance, whose first integrator leaks 0.42 to 0.60% a frame against about 1.05% before (M11).
+     - Open-loop runs at fast from −400 to +300 ppm at 20 ns (runs deadband_fast): 12,873 ± 3 counts from −200 to 0 ppm; at 2.5 ns (runs deadband_fast_2n5) the same count from +100 to +300 ppm. ``make loop-repeat`` at fast: lock −86 ppm at 20 ns and −6.4 ppm at 2.5 ns from the lock code. With the old amplifier the settling run in CI locked at −207 ppm at fast (−45 and −20 ppm at tt and slow). With the raised one the settling runs lock at −54, +11 and −73 ppm (runs settle_amp_tt, settle_amp_slow and settle_amp_fast). The open-loop sweep and ``make loop-repeat`` were not rerun with it (``signoff/pending``, modulator_limit_cycles). The repeats with the old amplifier are in the README's record of ``make loop-repeat``.
    * - M7
      - The retiming flops sampled data launched on their own clock edge, so the transistor deck needed chgtol = 2e-15.
      - moderate
@@ -297,7 +297,7 @@ The built design was read again as a designer would, with CI rerun on a clean cl
      - The modulator moves by +293 and −225 ppm for ±5% supply at a fixed drive phase.
      - moderate
      - The first stage's current raised within the power budget.
-     - ``make modulator-supply`` at tt, slow and fast (``signoff/pending``, pdsm_supply).
+     - The first amplifier's input pair raised from 15 to 25 µA with less Miller capacitance: the first integrator's leak fell from about 1.05% to 0.42 to 0.60% a frame (``make modulator-leak``), and the supply shift at tt from +442/−383 to +151/−278 ppm, still over the aim. An ideal amplifier left +218/−144 ppm, so most of it lies elsewhere. Slow and fast not run (``signoff/pending``, pdsm_supply).
    * - M12
      - A late comparator decision repeats the previous bit.
      - minor

@@ -376,6 +376,28 @@ first amplifier's power or switches whose resistance does not follow the supply.
 designs were measured (1492, 684 and 522 ppm span from 1.71 to 1.89 V); the row is proposed
 for signoff/pending with the best figure, 293 ppm at tt.
 
+First integrator leaking 1% a frame
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the first integrator lost 1.03 to 1.06% of its state a drive frame at tt, slow and fast (``make modulator-leak``, extracted front end, runs under base), enough to let the bitstream hold short cycles over bands of drive frequency (Settling run at fast one code low).
+
+Cause: the chopped first amplifier's gain at 500 kHz and its low harmonics, about 85 (160 µS of input gm on 0.6 pF of Miller capacitance). Each chopper flip reverses the output by about 200 mV, and the error that the amplifier leaves on the virtual ground drains through the bridge arms.
+
+Fix: the input pair takes 25 µA instead of 15 µA at three units a side (about 263 µS near gm/ID of 22), the loads widen to keep the first stage's output level, and the Miller capacitors drop to 0.45 pF with a 14 kΩ zero resistor, so gm1/Cc rises from about 42 to about 90 MHz. The leak is 0.45, 0.60 and 0.42% a frame at tt, slow and fast (runs under final2), and halving the bench's 5 ns step limit moved it by 0.07 points at most (tt and slow). The modulator takes 10 µA more, about 17 µW at tt.
+
+The leak bench (``benches/pdsm_leak.sp``) holds the drive still, chops at 500 kHz with cmp_ck and int_rst low, sets int1 to ±100 mV by a differential charge into the virtual grounds and fits v(k+1) = r·v(k) + c over 22 frames. Its first form set int1 by .ic, which put the outputs 0.13 V above the common-mode loop's level, and at slow the present design latched with vg at 0.3 V and the outputs near 0 V.
+
+Two other forms were tried and not kept. A Miller capacitance of 0.3 pF gave a leak of 0.22 to 0.32% but rang at about 50 MHz with a damping near 0.17, and a larger zero resistor or twice the output current made it worse (runs under cand). Sinks driven from the first stage through 0.3 pF latched the first integrator's common mode at slow with 2 mV of input offset (outputs near 0 V, vg at 0.3 V), because the coupling doubles the common-mode gain from the first stage to the outputs. Each chopper flip's ring (second excursion over the first, 0.29, 0.21 and 0.34 at tt, slow and fast against 0.30, 0.28 and 0.30 before) puts the damping of the kept design near that of the old one. No ac loop-gain run was made.
+
+Supply shift with the faster first amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: the density still moves by +151 and −278 ppm at 1.71 and 1.89 V at a fixed drive phase at tt (open-loop runs, extracted front end, with the Kµ of 1.977 of an earlier candidate), against +442 and −383 ppm for the old amplifier on the extracted front end and the 100 ppm aimed at. Slow and fast were not run with the kept design.
+
+Cause: mostly outside the amplifier. With the amplifier replaced by an ideal single-pole one (gain 10,000, 300 MHz) and everything else unchanged, the shift was still +218 and −144 ppm at tt, with a leak of 0.07%. The bias, the front end's switches, the drive and demodulation buffers and the sampling carry the rest. Raising gm1/Cc by 2.2 to 3.3 times in two candidates left the shift at +432/−281 and +456/−295 ppm.
+
+Fix: none yet (``signoff/pending``, pdsm_supply).
+
 Recovery from saturation (L5, L11)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1623,7 +1645,9 @@ Attempts at a decision dither, each a maximal 15-bit sequence from the logic mov
 
 A first amplifier with three times the first stage's current (45 µA, input pair and loads scaled) and twice the output stage's (runs deadband_fast_ota3, a scratch copy) moved the 16 MHz density to about 0.3855, beside 5/13 (12,603 counts): at −300 ppm the count held 12,599 to 12,607, and from −200 to +100 ppm it hopped between about 12,600 and 12,655 from update to update. Its gain at 500 kHz and its stability were not measured, and it was not kept.
 
-No dither was kept. The design's mend is a first integrator that leaks under about 1% a frame, which needs a gain of about 150 or more from the first amplifier at 500 kHz and its low harmonics, against about 85 now.
+No dither was kept. The design's mend is a first integrator that leaks under about 1% a frame, which needs a gain of about 150 or more from the first amplifier at 500 kHz and its low harmonics, against about 85 then.
+
+Fix: the first amplifier's input pair was raised from 15 to 25 µA with 0.45 pF of Miller capacitance (First integrator leaking 1% a frame). Its leak bench measured 1.03 to 1.06% a frame before and 0.42 to 0.60% after, and with it the settling runs lock at −54, +11 and −73 ppm at tt, slow and fast (``python3 -m illorc.bench loop --settle-only``, extracted front end, runs settle_amp_tt, settle_amp_slow and settle_amp_fast). The open-loop sweep of the count over drive frequency was not rerun, so whether the bands are gone is not shown (``signoff/pending``, modulator_limit_cycles).
 
 Clock path fitted under a light load
 ------------------------------------

@@ -92,11 +92,14 @@ Figures
 -------
 
 Every slack is OpenSTA's worst after the 5 % derate, on the routed layout with
-OpenRCX parasitics (extracted layout). The timing figures come from a flow run of the present
-sources and settings (``make flow``, run flow_run, with the trim's ref_clk timeouts). The
-other figures below come from the run before them, of the same settings without the timeouts,
-which gave 1.279 and 9.274 ns for setup and 0.292 and 0.123 ns for hold. The run before cell
-padding gave 1.361 and 9.233 ns for setup and 0.262 and 0.082 ns for hold.
+OpenRCX parasitics (extracted layout). The timing figures and the synthesis count come from a
+flow run of the present logic (``make flow``, run flowrun2, with search_fail and the weighted
+band search, 4,592 s of CPU and 42 minutes beside other jobs). The run before it (flowrun, with
+search_fail but the plain search count) gave 1.172 and 9.332 ns for setup and 0.311 and 0.095 ns
+for hold, and the run of the trim's ref_clk timeouts (flow_run) 1.177 and 9.288 ns and 0.394 and
+0.130 ns. The other figures below come from the run before flow_run, of the same settings
+without the timeouts, which gave 1.279 and 9.274 ns for setup and 0.292 and 0.123 ns for hold.
+The run before cell padding gave 1.361 and 9.233 ns for setup and 0.262 and 0.082 ns for hold.
 
 .. list-table::
    :header-rows: 1
@@ -106,13 +109,13 @@ padding gave 1.361 and 9.233 ns for setup and 0.262 and 0.082 ns for hold.
      - slow
      - fast
    * - Worst setup slack (ns)
-     - 1.177
-     - 9.288
+     - 0.718
+     - 9.370
    * - Worst hold slack (ns)
-     - 0.394
-     - 0.130
+     - 0.576
+     - 0.156
    * - Highest ck16 for the worst setup path (MHz)
-     - 38.5
+     - 37.7
      -
 
 .. list-table::
@@ -122,7 +125,7 @@ padding gave 1.361 and 9.233 ns for setup and 0.262 and 0.082 ns for hold.
    * - Figure
      - Value
    * - Cells after synthesis
-     - 11,730 (111,408 µm²)
+     - 11,857 (113,066 µm²)
    * - Cells placed, taps and antenna diodes included, fill excluded
      - 15,976 (126,041 µm²)
    * - Registers

@@ -44,7 +44,7 @@ LOCK_UPDATES = 4
 # gave last (make loop-open, extracted front end), and is run again from the
 # new density if the two differ by more than DENSITY_SLACK (about 170 ppm, where a 10% error
 # in KMU costs 17 ppm).
-EXPECTED_DENSITY = {"tt": 0.4744, "slow": 0.4908, "fast": 0.3929}
+EXPECTED_DENSITY = {"tt": 0.4692, "slow": 0.4853, "fast": 0.3878}
 DENSITY_SLACK = 0.0003
 
 # ten transistor reference cycles, the last two after a code step that shows the sign;

@@ -54,14 +54,15 @@ Each figure names its source and the run that made it. Schematic means transisto
 | Stuck bitstream flagged (µs) | 143.5 | | | ≤ 256 | RTL around the model's plant | bench logic, CI run |
 | Code steps in holdover, runt pulses | 0, 0 | | | 0, 0 | RTL around the model's plant | bench logic, CI run |
 | Unknown outputs after reset | 0 | | | 0 | RTL in Icarus | bench logic, CI run |
-| Setup and hold slack of the routed logic at slow and fast, 5% derate (ns) | | 1.177, 0.394 | 9.288, 0.130 | ≥ 0 | routed logic | a flow run of the logic before search_fail (commit 8922387, `make flow`, outside CI, 36 core-minutes) |
+| Setup and hold slack of the routed logic at slow and fast, 5% derate (ns) | | 0.718, 0.576 | 9.370, 0.156 | ≥ 0 | routed logic | a flow run of the present logic (`make flow`, run flowrun2, outside CI, 77 core-minutes beside other jobs) |
 | Routing and antenna violations of the routed logic | 0, 0 | | | 0, 0 | routed logic | the same flow run |
 | Fastest band at code 1023 at ss, 1.71 V, −40 °C; slowest at code 0 at ff, 1.71 V, 85 °C (MHz) | 18.42; 14.45 | | | ≥ 18.17 and ≤ 14.7 planned | schematic | ring bench with the header's temperature and supply edited |
-| Modulator offset (ppm per mV at the input pair) | −75.5 | −46.9 | +95.3 | 100 planned | schematic, front end with wire estimates | `make modulator-offset` |
-| Density shift for 1.71 / 1.89 V at a fixed drive phase (ppm) | +293 / −225 | | | 50 planned, unmet | schematic, front end with wire estimates | `make modulator-supply` |
-| Density shift for 0.2 pF on each virtual ground (ppm) | +424 | | | | schematic, front end with wire estimates | `make modulator-supply` |
-| int1p − int1n at the chopper flips, mean and rms (mV) | +5.5 and 61 | | | | schematic, front end with wire estimates | `make modulator-supply` |
-| Bits to recover after 320 saturated bits, without and after int_rst | 5, 0 | 10, 4 | 3, 0 | | schematic, front end with wire estimates | `make modulator-recovery` |
+| First integrator's leak a frame (%) | 0.45 | 0.60 | 0.42 | under 1 | schematic, extracted front end | `make modulator-leak` (runs under final2) |
+| Modulator offset (ppm per mV at the input pair) | −31.2 | +24.7 | +90.0 | 100 planned | schematic, extracted front end | `make modulator-offset` (Kµ 1.977 of an earlier candidate) |
+| Density shift for 1.71 / 1.89 V at a fixed drive phase (ppm) | +151 / −278 | | | 50 planned, unmet | schematic, extracted front end | open-loop runs of `make modulator-supply` (Kµ 1.977 of an earlier candidate); slow and fast not run |
+| Density shift for 0.2 pF on each virtual ground (ppm) | +424 | | | | schematic, front end with wire estimates, first amplifier before its raise | `make modulator-supply` |
+| int1p − int1n at the chopper flips, mean and rms (mV) | +5.5 and 61 | | | | schematic, front end with wire estimates, first amplifier before its raise | `make modulator-supply` |
+| Bits to recover after 320 saturated bits, without and after int_rst | 5, 0 | 10, 4 | 3, 0 | | schematic, front end with wire estimates, first amplifier before its raise | `make modulator-recovery`; with the raise, 6 bits after 64 saturated bits at tt, and after int_rst the counts wander between 13 and 17 against 15.15, so no figure |
 | Fine DAC DNL (LSB) | −0.04 to +0.04 | −0.12 to +0.04 | −0.03 to +0.04 | within ±0.5 | schematic | `make dco`; −0.34 at worst over five samples at tt |
 | Dithered DAC mean against static (LSB) | ≤ 0.009 | ≤ 0.009 | ≤ 0.009 | ≤ 0.25 | schematic | `make dco` |
 | Ring drift at a fixed band and code, −40 to 85 °C (%) | 2.12 | 4.26 | 1.71 | ±4 planned | schematic | `make dco` (before the starving-gate filters) |
