@@ -304,9 +304,9 @@ The table gives every row of the specification and the figures that verification
      - routed logic
      - the same flow run
 
-The frequency error after the two-point trim is out of reach with the kit's resistor models, because the curvature of res_high_po leaves about 2,100 ppm against a perfect thermometer (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt, meets 500 ppm. The closed-loop lock on transistors is withheld, because the ten transistor cycles disagree with their settling-run twin on the first integrator's charge (doc/failures.rst, Transistor cycles against the twin), and while they do they run outside CI (``make loop-check``). With the spread on, a settling run at tt holds the top of the spread 242 ppm above the loop's target frequency with a depth of 0.972%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
+The frequency error after the two-point trim is out of reach with the kit's resistor models, because the curvature of res_high_po leaves about 2,100 ppm against a perfect thermometer (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt, meets 500 ppm. The closed loop on transistors locks at −54, +11 and −73 ppm at tt, slow and fast in its settling runs (runs settle_amp_tt, settle_amp_slow and settle_amp_fast), and bench loop prints that figure wherever the ten transistor cycles agree with their settling-run twin, which CI checks at every corner. At slow the twin ran one cycle behind in the last CI run, so the figure is withheld there (doc/failures.rst, Twin one cycle behind at slow after the amplifier's raise). With the spread on, a settling run at tt holds the top of the spread 242 ppm above the loop's target frequency with a depth of 0.972%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
 
-The modulator's first integrator leaks an estimated 2 to 5% of its state a frame, so near a short cycle of the bitstream its count stays fixed over a band of drive frequency, and the loop can lock anywhere inside that band. At fast the 16 MHz density lies next to 11/28. Open-loop runs at the settling run's 20 ns step limit held the count from about −250 to +50 ppm, and at the converged 2.5 ns limit from about +100 to beyond +300 ppm (schematic blocks, extracted front end, runs deadband_fast and deadband_fast_2n5). At tt and slow no short cycle lies near the lock.
+With the first amplifier before its raise, the modulator's first integrator leaked about 1.05% of its state a frame, so near a short cycle of the bitstream its count stayed fixed over a band of drive frequency, and the loop could lock anywhere inside that band. At fast the 16 MHz density lay next to 11/28, and the settling run locked at −207 ppm. Open-loop runs at the settling run's 20 ns step limit held the count from about −250 to +50 ppm, and at the converged 2.5 ns limit from about +100 to beyond +300 ppm (schematic blocks, extracted front end, runs deadband_fast and deadband_fast_2n5). The raised amplifier leaks 0.42 to 0.60% a frame. Its open-loop count over drive frequency has not been swept, so whether such bands remain is not shown.
 
 Plots
 -----

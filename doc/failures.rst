@@ -1672,6 +1672,15 @@ Fix: the twin's divider stages are clocked by the previous stage's true output (
 
 With both decks converged and aligned the check agrees within +51, +89 and +56 ppm at tt, slow and fast (``python3 -m illorc.loop check``, runs check1), and the planted 1 ns demodulation delay still fails it at +920 ppm (``make loop-fault`` at tt).
 
+Twin one cycle behind at slow after the amplifier's raise
+---------------------------------------------------------
+
+What failed: in the CI run of commit bdc3113 the ten transistor cycles at slow disagreed with their twin by +411 ppm of charge, so lock_ppm was withheld there. The bits were 0110011001 on transistors and 0011001100 in the twin, and the int1 steps of the twin repeated those of the transistors one cycle late. tt and fast agreed (+88.5 and +88.2 ppm, the same bits in both decks).
+
+Cause: the comparator's decision in the frame of the integrator reset. Its cmp_ck fall comes while int_rst is high, with int1 at −32.8 mV on transistors and −24.2 mV in the twin, and the decision came out 0 and 1. The first counted cycle then used the other window in the twin. The decks start alike, but a decision taken on a state so near zero follows any small difference between them, here the first amplifier's new response during the reset.
+
+Fix: none yet. The first counted window must not rest on a decision taken during the reset (``signoff/pending``, lock_corners).
+
 Twin not converged at 20 ns
 ---------------------------
 
