@@ -322,4 +322,4 @@ The built design was read again as a designer would, with CI rerun on a clean cl
      - The CI budget left no room for the ten-cycle decks.
      - moderate
      - Bench loop is budgeted at about 40 core-minutes a corner with its deck, and step limits are fixed by halving studies outside CI.
-     - CI's CPU recorded part by part in the README. Bench loop costs 79 to 92 core-minutes a corner in the last clean-clone CI run (337 core-minutes and 80 minutes for all of CI), over the 40 planned (``signoff/pending``, ci_budget).
+     - CI's CPU recorded part by part in the README. With the front end's fingers joined, the static logic bits off the kit buffers and the reference cycles cut to 25 µs, bench loop costs 37 to 42 core-minutes a corner, and all of CI 169 core-minutes and 39 minutes (clean-clone run of commit a486695), against 337 and 80 before. The routed flow is not yet in CI.

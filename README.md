@@ -31,23 +31,23 @@ Each figure names its source and the run that made it. Schematic means transisto
 | Fastest band at code 1023 (MHz) | 26.43 | 19.48 | 36.71 | ≥ 17.3 | schematic | bench model, CI run |
 | Least band overlap (%) | 20.2 | 18.3 | 21.4 | ≥ 1 | schematic | bench model, CI run; 17.0 to 23.2 at the five samples at tt |
 | Largest band step (%) | 3.65 | 4.07 | 3.25 | 4.5 planned | schematic | bench model, CI run |
-| Frequency error after two-point trim (ppm) | 4164 | 4175 | 4138 | ≤ 2000, out of reach | model | bench model, CI run; 4177 to 4203 at the samples |
-| Frequency error with the batch polynomial (ppm) | 66 | 61 | 102 | ≤ 500, stretch | model | bench model, CI run; 48 to 89 at the samples; the polynomial was fitted with the schematic front end |
-| Lock from cold start (ms) | 3.45 | 4.07 | 3.00 | ≤ 8 | model | bench model at G = 0.16, before the falling-edge retiming |
-| Closed-loop bandwidth (Hz) | 531 | 535 | 526 | 300 to 800 | model | bench model at G = 0.16, before the falling-edge retiming (361, 363 and 358 at G = 0.12); 0 dB of peaking at the highest K_DCO of the temperature and supply sweep |
-| Modulator gain Kµ at the trimmed window | 1.72 | 1.71 | 1.75 | 1.7 planned | model (extracted front end) | bench model, CI run |
+| Frequency error after two-point trim (ppm) | 4180 | 4205 | 4165 | ≤ 2000, out of reach | model | bench model, CI run; 4180 to 4214 at the samples |
+| Frequency error with the batch polynomial (ppm) | 90 | 107 | 125 | ≤ 500, stretch | model | bench model, CI run; 89 to 124 at the samples; the polynomial was fitted with the schematic front end |
+| Lock from cold start (ms) | 3.52 | 4.07 | 3.07 | ≤ 8 | model | bench model, CI run |
+| Closed-loop bandwidth (Hz) | 533 | 534 | 531 | 300 to 800 | model | bench model, CI run (361, 363 and 358 at G = 0.12 before); 0 dB of peaking at the highest K_DCO of the temperature and supply sweep |
+| Modulator gain Kµ at the trimmed window | 1.72 | 1.71 | 1.76 | 1.7 planned | model (extracted front end) | bench model, CI run |
 | Random period jitter (ps rms, estimate) | 57.7 | 53.1 | 62.5 | ≤ 100 | model (.noise and ISF of the schematic ring) | bench model, CI run |
-| Fine headroom over temperature and supply (%) | 4.8 | 2.1 | 28.0 | ≥ 0 | model | bench model, CI run |
-| Target density over temperature | 0.420 to 0.525 | 0.381 to 0.486 | 0.387 to 0.493 | 0.25 to 0.75 planned | model | bench model, CI run |
-| 7th-harmonic drop with the spread on, 100 kHz Gaussian RBW (dB) | 9.28 | 9.42 | 9.32 | ≥ 8 | model | bench model, CI run |
-| Top of the spread against the lock without it (ppm) | +193 | +138 | +121 | | model | bench model, CI run |
-| Top of the spread against the loop's target, and depth, in the settling run (ppm, %) | +242, 0.972 | | | | extracted, settling run | `make loop-spread` at tt (doc/blocks/spread.rst) |
-| Open-loop density at 16 MHz | 0.4744 | 0.4907 | 0.3928 | | extracted | `python3 -m illorc.loop check` at each corner (0.4437, 0.4597, 0.3609 with the schematic front end) |
-| Settling-run lock error (ppm) | −44.5 | −20.1 | −206.5 | ≤ 200 (lock rows) | extracted, two-run arrangement | `python3 -m illorc.bench loop --settle-only` at each corner (30 updates at G = 0.16, falling-edge retiming); the fast figure is an offset whose cause is not found (doc/failures.rst, Settling run at fast one code low) |
-| Closed-loop lock on transistors (lock_ppm) | 44.5 | 20.1 | 206.5 | ≤ 200 | extracted | the settling-run figure, printed where the reference cycles agree with their twin; fast misses, held by a limit cycle of the modulator (`signoff/pending`, lock_corners) |
-| Transistor cycles against their twin (ppm of charge) | +51 | +89 | +56 | ≤ 100 (own tolerance) | extracted | `python3 -m illorc.loop check` at each corner (twin at 2.5 ns with the mended divider, transistor deck at 0.625 ns, falling-edge retiming) |
-| Model against settling run, step response (%) | 2.3 | 1.7 | 4.2 | ≤ 20 | model and extracted | `python3 -m illorc.bench loop --settle-only` at each corner |
-| Power at tt into 2 pF, logic excluded (mW) | 0.378 | | | ≤ 0.8 | extracted | the eight cycles before the step of the tt reference cycles (`python3 -m illorc.loop check`) |
+| Fine headroom over temperature and supply (%) | 29.4 | 2.1 | 28.0 | ≥ 0 | model | bench model, CI run |
+| Target density over temperature | 0.415 to 0.520 | 0.376 to 0.480 | 0.382 to 0.489 | 0.25 to 0.75 planned | model | bench model, CI run |
+| 7th-harmonic drop with the spread on, 100 kHz Gaussian RBW (dB) | 9.29 | 9.32 | 9.34 | ≥ 8 | model | bench model, CI run |
+| Top of the spread against the lock without it (ppm) | +206 | +139 | +156 | | model | bench model, CI run |
+| Top of the spread against the loop's target, and depth, in the settling run (ppm, %) | +242, 0.972 | | | | extracted, settling run | `make loop-spread` at tt (doc/blocks/spread.rst), first amplifier before its raise |
+| Open-loop density at 16 MHz | 0.4692 | 0.4853 | 0.3878 | | extracted | bench loop, CI run (`make loop-open` gave the same) |
+| Settling-run lock error (ppm) | −54.0 | +11.5 | −72.8 | ≤ 200 (lock rows) | extracted, two-run arrangement | bench loop, CI run (30 updates at G = 0.16) |
+| Closed-loop lock on transistors (lock_ppm) | 54.0 | withheld | 72.8 | ≤ 200 | extracted | bench loop, CI run: the settling-run figure, printed where the reference cycles agree with their twin; at slow the twin ran one cycle behind (`signoff/pending`, lock_corners) |
+| Transistor cycles against their twin (ppm of charge) | +88.5 | +411 | +88.2 | ≤ 100 (own tolerance) | extracted | bench loop, CI run (twin at 2.5 ns, transistor deck at 0.625 ns) |
+| Model against settling run, step response (%) | 2.3 | 2.3 | 2.3 | ≤ 20 | model and extracted | bench loop, CI run |
+| Power at tt into 2 pF, logic excluded (mW) | 0.396 | | | ≤ 0.8 | extracted | the eight cycles before the step of the tt reference cycles, bench loop, CI run |
 | Front end phase slope at 500 kHz (rad) | 0.6765 | 0.6801 | 0.6772 | ≥ 0.6 | extracted | signoff/frontend.toml, CI run |
 | Divider at ff, 1.71 V, 85 °C, res and cap low | div32_ok = 1 | | | 1 | schematic | bench crossing, CI run |
 | Logic bench failures | 0 | | | 0 | RTL around the model's plant | bench logic, CI run |
@@ -69,7 +69,7 @@ Each figure names its source and the run that made it. Schematic means transisto
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints with the reason and the best figure of each.
 
-With the ten reference cycles at every corner, CI on a clean clone of the sources of this record (commit 8922387, `.ci/run` with an empty HOME under `/usr/bin/time -v`, nothing else running) passed with signoff/frontend.toml at SIGNOFF PASS and signoff/illorc.toml at SIGNOFF OPEN (freq_error, lock_corners at fast and the four flow rows, all in `signoff/pending`). It took 80 minutes of wall time and 337 core-minutes (user 20,025 s, system 223 s) on this 8-core machine, against 45 minutes and 180 core-minutes. Part by part: the spec check 3,850 s of wall time and the fault check 852 s. Bench loop took 4,973, 4,731 and 5,508 s of CPU at tt, slow and fast (254 core-minutes): the transistor deck 2,655, 2,499 and 3,067 s, the settling run 1,415, 1,371 and 1,486 s, the open-loop run 574, 547 and 590 s, the clock path fit 178 to 191 s and the twin 44 to 47 s. The rest of CI (build, pytest, bench model at three corners and five samples, the logic bench, the crossing, the faults) took about 5,040 s. The CI run before took 91 minutes and 276 core-minutes of bench loop on a machine running other jobs. Bench loop alone is over the budget of all of CI (`signoff/pending`, ci_budget). The routed flow runs outside CI with `make flow`.
+CI on a clean clone of commit a486695 (`.ci/run` with an empty HOME under `/usr/bin/time -v`, nothing else running) passed with signoff/frontend.toml at SIGNOFF PASS and signoff/illorc.toml at SIGNOFF OPEN (freq_error, lock_corners at slow and the four flow rows, all in `signoff/pending`). It took 38.9 minutes of wall time and 169 core-minutes (user 9,997 s, system 133 s) on this 8-core machine, against 45 minutes and 180 core-minutes. Part by part: build and pytest about 3 minutes of wall time, the spec check 1,832 s and the fault check 447 s. Bench loop took 2,229, 2,208 and 2,502 s of CPU at tt, slow and fast (116 core-minutes): the transistor deck 1,277, 1,206 and 1,433 s (15.2 to 17.0 ms a step), the settling run 565, 556 and 586 s, the open-loop run 215 to 225 s, the clock path fit 67 to 71 s, the tuning 80 to 159 s and the twin 19 to 24 s. Bench model's analyses took 380 to 430 s of CPU at each corner and about 240 s at each of the five samples (about 2,380 s in all). The rest (build, pytest, the logic bench, the crossing and the three faults, whose model fault reruns bench model at three corners) took about 1,200 s. The run before (commit 8922387) took 80 minutes and 337 core-minutes. The saving comes from the joined front-end fingers, the static logic bits off the kit buffers and the shorter reference cycles, which cut the transistor deck by about a third and the settling, open-loop and twin runs by about 45%, and from less load on the machine (doc/failures.rst, Cost of bench loop with the reference cycles at every corner). The routed flow still runs outside CI with `make flow` (77 core-minutes in its last run beside other jobs), so CI with it would exceed the budget.
 
 The release check (`signoff run CONFIG --release`) was last run before the reference cycles entered CI, on the clean clone of an earlier CI run (the same benches and checks), after that run. signoff/frontend.toml ended SIGNOFF PASS. signoff/illorc.toml ended SIGNOFF FAIL (exit 1): lock (2 of 2) and faults (3 of 3) passed, and the spec check failed on the seven items that stand in `signoff/pending` under its colon keys, because at a release a pending row may stand only if the locked row carries its three attempts as out_of_reach, which only the locked file's owner can add. freq_error, lock_typical and lock_corners were then held out of reach, each with its three recorded attempts (lock_typical is met since) (doc/model.rst, Frequency error; doc/failures.rst, Transistor cycles against the twin). The four flow rows are met by a flow run of the present sources outside CI (doc/flow.rst) and fail in a clean clone, where the flow is not run.
 
