@@ -1790,7 +1790,7 @@ Attempts, each on the tt check (``python3 -m illorc.loop check --corner tt``, sc
      - Run
      - Transistor deck, steps and CPU (s)
      - Charge against the twin (ppm)
-   * - The band, fine, bias_en and out_en bits (static over the run but for the code step) driven by the bridge straight onto their gates instead of through 17 kit buffers, and the deck stopped a quarter period after the last counted cycle (25.0 instead of 26.5 µs)
+   * - The band, fine, bias_en and out_en bits (static over the run but for the code step) driven by the bridge straight onto their gates instead of through 17 kit buffers, and the deck stopped at 25.0 instead of 26.5 µs, about 0.4 µs after the last counted cycle at tt
      - budget_e1
      - 81,197, 2,062
      - +64.0 (+51.0 in CI before)

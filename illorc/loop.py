@@ -671,7 +671,7 @@ def reference_cycles(osc, clock_job, start, phase_sel, target, k_i, vdd):
     presets = dict(band=band, code=code, phase_sel=phase_sel, target=target, k_i=k_i,
                    step_after=LOCK_CYCLES + 1, step_code=code + step)
     cycles_all = REFERENCE_CYCLES
-    # the counted cycles start at the second cmp_ck rise after the reset, near 4.7 us
+    # the counted cycles start at the first cmp_ck rise after the reset ends, near 4.7 us
     t_stop = 2.5e-6 + (cycles_all + 1) * DRIVE + DRIVE / 4
     folder, path = transistor_deck("loop_transistor", presets, start, t_stop, vdd)
     figures, _, cpu["transistor"] = simulate(path, folder)
