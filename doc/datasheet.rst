@@ -129,37 +129,37 @@ The table gives every row of the specification and the figures that verification
      - schematic
      - bench model, CI run
    * - Frequency error after two-point trim (ppm)
-     - 4164
-     - 4175
-     - 4138
+     - 4180
+     - 4205
+     - 4165
      - ≤ 2000, out of reach
      - model
-     - bench model, CI run; 4177 to 4203 at the samples
+     - bench model, CI run; 4180 to 4214 at the samples
    * - Frequency error with the batch polynomial (ppm)
-     - 66
-     - 61
-     - 102
+     - 90
+     - 107
+     - 125
      - ≤ 500, stretch
      - model
-     - bench model, CI run; 48 to 89 at the samples; the polynomial was fitted with the schematic front end
+     - bench model, CI run; 89 to 124 at the samples; the polynomial was fitted with the schematic front end
    * - Lock from cold start (ms)
-     - 3.45
+     - 3.52
      - 4.07
-     - 3.00
+     - 3.07
      - ≤ 8
      - model
-     - bench model at G = 0.16, before the falling-edge retiming
+     - bench model, CI run
    * - Closed-loop bandwidth (Hz)
+     - 533
+     - 534
      - 531
-     - 535
-     - 526
      - 300 to 800
      - model
-     - bench model at G = 0.16, before the falling-edge retiming; no peaking at the highest K_DCO of the temperature and supply sweep
+     - bench model, CI run (361, 363 and 358 at G = 0.12 before); 0 dB of peaking at the highest K_DCO of the temperature and supply sweep
    * - Modulator gain Kµ at the trimmed window
      - 1.72
      - 1.71
-     - 1.75
+     - 1.76
      - 1.7 planned
      - model (extracted front end)
      - bench model, CI run
@@ -171,30 +171,30 @@ The table gives every row of the specification and the figures that verification
      - model (.noise and ISF of the schematic ring)
      - bench model, CI run
    * - Fine headroom over temperature and supply (%)
-     - 4.8
+     - 29.4
      - 2.1
      - 28.0
      - ≥ 0
      - model
      - bench model, CI run
    * - Target density over temperature
-     - 0.420 to 0.525
-     - 0.381 to 0.486
-     - 0.387 to 0.493
+     - 0.415 to 0.520
+     - 0.376 to 0.480
+     - 0.382 to 0.489
      - 0.25 to 0.75 planned
      - model
      - bench model, CI run
    * - 7th-harmonic drop with the spread on, 100 kHz Gaussian RBW (dB)
-     - 9.28
-     - 9.42
+     - 9.29
      - 9.32
+     - 9.34
      - ≥ 8
      - model
      - bench model, CI run
    * - Top of the spread against the lock without it (ppm)
-     - +193
-     - +138
-     - +121
+     - +206
+     - +139
+     - +156
      - 
      - model
      - bench model, CI run
@@ -204,49 +204,49 @@ The table gives every row of the specification and the figures that verification
      - 
      - 
      - extracted, settling run
-     - ``make loop-spread`` at tt (doc/blocks/spread.rst)
+     - ``make loop-spread`` at tt (doc/blocks/spread.rst), first amplifier before its raise
    * - Open-loop density at 16 MHz
-     - 0.4744
-     - 0.4907
-     - 0.3928
+     - 0.4692
+     - 0.4853
+     - 0.3878
      - 
      - extracted
-     - ``python3 -m illorc.loop check`` at each corner (0.4437, 0.4597, 0.3609 with the schematic front end)
+     - bench loop, CI run (``make loop-open`` gave the same)
    * - Settling-run lock error (ppm)
-     - −44.5
-     - −20.1
-     - −206.5
+     - −54.0
+     - +11.5
+     - −72.8
      - ≤ 200 (lock rows)
      - extracted, two-run arrangement
-     - ``python3 -m illorc.bench loop --settle-only`` at each corner; the fast figure is held by a limit cycle of the modulator (11 ones in 28), whose count stays fixed from about −250 to +50 ppm (doc/failures.rst, Settling run at fast one code low)
+     - bench loop, CI run (30 updates at G = 0.16)
    * - Closed-loop lock on transistors (lock_ppm)
-     - 44.5
-     - 20.1
-     - 206.5
+     - 54.0
+     - withheld
+     - 72.8
      - ≤ 200
      - extracted
-     - the settling-run figure, printed where the reference cycles agree with their twin; fast misses
+     - bench loop, CI run: the settling-run figure, printed where the reference cycles agree with their twin; at slow the twin ran one cycle behind (``signoff/pending``, lock_corners)
    * - Transistor cycles against their twin (ppm of charge)
-     - +51
-     - +89
-     - +56
+     - +88.5
+     - +411
+     - +88.2
      - ≤ 100 (own tolerance)
      - extracted
-     - ``python3 -m illorc.loop check`` at each corner
+     - bench loop, CI run (twin at 2.5 ns, transistor deck at 0.625 ns)
    * - Model against settling run, step response (%)
      - 2.3
-     - 1.7
-     - 4.2
+     - 2.3
+     - 2.3
      - ≤ 20
      - model and extracted
-     - ``python3 -m illorc.bench loop --settle-only`` at each corner
+     - bench loop, CI run
    * - Power at tt into 2 pF, logic excluded (mW)
-     - 0.378
+     - 0.396
      - 
      - 
      - ≤ 0.8
      - extracted
-     - the tt reference cycles (``python3 -m illorc.loop check``)
+     - the eight cycles before the step of the tt reference cycles, bench loop, CI run
    * - Front end phase slope at 500 kHz (rad)
      - 0.6765
      - 0.6801

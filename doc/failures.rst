@@ -1809,6 +1809,8 @@ Attempts, each on the tt check (``python3 -m illorc.loop check --corner tt``, sc
 
 The joined fingers leave 16 of the front end's 96 MOSFETs. The open-loop run of the same check took 312 s against 555 s and gave a density of 0.474335 against 0.474396. The two open-loop runs' int1 at the comparator edges differed by at most 0.30 mV over the 261 cycles before their bitstreams parted (a bounded difference, not a drift), which is the scatter of the 20 ns deck itself, and the twin took 26 s against 48 s. The static bits and the joined fingers each moved the charge by 12 to 13 ppm, inside the fifth of the 100 ppm tolerance, as the change of step sequence moves it. The looser vntol and abstol saved 2% and reltol 2e-3 failed the check, so neither is used.
 
+The step-limit ladders of the twin and the transistor deck (Twin not converged at 20 ns, Transistor deck step limit) were not repeated after these changes or after the first amplifier's raise, so their limits rest on the ladders made before.
+
 Fix: the static bits go straight from the bridge, the deck stops at 25.0 µs, and every deck joins the extracted fingers of the drawn front end as it is assembled (``spice.merge_fingers``, tested in ``tests/test_spice.py``). Bench loop also starts the transistor deck before the clock path fit ends, which only the twin, the settling run and the open-loop run need, and bench model runs the range sweep in its own ngspice process beside the clock path, bridge, modulator and sensor analyses. The CI figures stand in the README and in ``signoff/pending`` (ci_budget).
 
 Clock path fit not converged at 50 ps

@@ -4,7 +4,6 @@ import argparse
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -532,9 +531,7 @@ def measure(settings, seed=None):
 
     # the range sweep, the longest analysis, runs in its own ngspice process beside the
     # clock path, bridge, modulator and sensor
-    pool = ThreadPoolExecutor(max_workers=1)
-    range_job = pool.submit(tuning, ALL_BANDS, RANGE_CODES, f"{tag}_range")
-    pool.shutdown(wait=False)
+    range_job = spice.beside(tuning, ALL_BANDS, RANGE_CODES, f"{tag}_range")
 
     if seed is None:
         skew, resistance, cpu["phasegen"] = phasegen(DRIFT_TEMPS, DRIFT_VDDS, f"{tag}_phasegen")

@@ -3,11 +3,11 @@
 import os
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import measure, spice
+from .spice import beside
 from .fits import KIT, code_for, note, say, tuning
 
 ROOT = spice.ROOT
@@ -502,14 +502,6 @@ def step_mismatch(params, k_i, target, code_start, band, phase_sel, codes):
 
 
 # bench loop
-
-def beside(function, *args):
-    """function(*args) in a thread of its own, for a run in its own ngspice process."""
-    pool = ThreadPoolExecutor(max_workers=1)
-    job = pool.submit(function, *args)
-    pool.shutdown(wait=False)
-    return job
-
 
 def loop(settle_only=False, dither=True, mid_step=False, check_only=False, spread=False,
          open_only=False):

@@ -14,6 +14,7 @@ import re
 import subprocess
 import threading
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -286,6 +287,14 @@ def parse_figures(text):
         if m:
             out[m.group(1).lower()] = float(m.group(2))
     return out
+
+
+def beside(function, *args):
+    """function(*args) in a thread of its own, for a run in its own ngspice process."""
+    pool = ThreadPoolExecutor(max_workers=1)
+    job = pool.submit(function, *args)
+    pool.shutdown(wait=False)
+    return job
 
 
 def bench(deck, name=None, includes=(), params=None, kit=(), timeout=None):
