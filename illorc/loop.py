@@ -68,6 +68,9 @@ SPREAD_UPDATES = 12
 SPREAD_MEASURED = 8
 SPREAD_PERIOD = 16 * DRIVE
 BRIDGE_INNER = ["ns_p", "ns_n", "mid_p", "mid_n"]
+# ring stage levels with its edge at stage 7, as in the ring bench
+RING_STAGES = [1, 0, 1, 0, 1, 0, 0]
+PLATE_MARGIN = 0.15
 SETTLE_NETS = ["drive_p", "drive_n", "demod", "demod_n", "vg_p", "vg_n", "ota_p", "ota_n",
                "int1p", "int1n", "istarve", "idac", "ipdsm", "itsense", "bias_en", "cmp_ck",
                "int_rst", "bit_wb"]
@@ -269,6 +272,37 @@ def read_trace(folder):
     return np.array(rows)
 
 
+def read_decisions(folder):
+    """Times in s and bits of the decisions that the logic took, from the wrapper's record."""
+    path = folder / "logic_bits.txt"
+    if not path.exists():
+        raise spice.SimulationError(f"the logic wrote no decisions in {folder}")
+    stamps, bits = [], []
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        try:
+            stamp, bit = float(parts[0]), int(parts[1])
+        except (IndexError, ValueError):
+            raise spice.SimulationError(f"unparsed decision line in {path}: {line!r}") from None
+        if len(parts) != 2 or bit not in (0, 1):
+            raise spice.SimulationError(f"unparsed decision line in {path}: {line!r}")
+        stamps.append(stamp * 1e-9)
+        bits.append(bit)
+    return np.array(stamps), np.array(bits, dtype=int)
+
+
+def logged_windows(rises, stamps, bits):
+    """Window of each cycle between successive rises, from the logic's decision inside it."""
+    windows = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = np.flatnonzero((stamps > start) & (stamps < end))
+        if inside.size != 1:
+            raise spice.SimulationError(f"the cycle from {start * 1e6:.3f} us holds "
+                                        f"{inside.size} logged decisions")
+        windows.append(int(bits[inside[0]]))
+    return np.array(windows, dtype=int)
+
+
 def read_events(folder):
     """Times in s of the wrapper's named events (enable, step)."""
     path = folder / "logic_events.txt"
@@ -315,11 +349,17 @@ def bridge_mean(vdd, prefix):
 
 
 def settle_deck(tag, clock, dco, start, presets, t_stop, vdd, t_reset="0.5u", dither=True,
-                t_max="20n"):
-    """Settling deck with the oscillator given as (codes, freqs) and the logic's presets."""
+                t_max="20n", replay=None):
+    """Settling deck with the oscillator given as (codes, freqs) and the logic's presets.
+
+    replay, where given, holds the bits that the logic takes in place of its first
+    decisions.
+    """
     folder = spice.run_folder(tag)
     compile_logic(folder)
     write_presets(folder, **presets)
+    if replay is not None:
+        (folder / "replay.txt").write_text("".join(f"{int(b)}\n" for b in replay))
     codes, freqs = dco
     dco_include(folder, codes, freqs)
     f_start = float(np.interp(presets["code"], codes, freqs))
@@ -347,20 +387,39 @@ def operating_point(band, code, tag):
     return nodes, cpu
 
 
+def ring_running(vdd, prefix):
+    """The ring already running, its open band groups' bottom plates at their running level.
+
+    From the operating point the plates sit at 0 V, are clamped by their switch junctions
+    and are pumped up over tens of microseconds, so the ring's frequency was still moving
+    by 300 ppm a drive period in the counted cycles at slow.
+    """
+    lines = []
+    for stage, high in enumerate(RING_STAGES, start=1):
+        lines.append(f".ic v({prefix}xring.n{stage})={vdd * high:.6g}")
+        plate = vdd - PLATE_MARGIN if high else PLATE_MARGIN
+        lines += [f".ic v({prefix}xring.b{stage}{bit})={plate:.6g}" for bit in range(5)]
+    return lines
+
+
 def transistor_deck(tag, presets, start, t_stop, vdd):
     """Every block on transistors from the operating point with the logic's preset levels.
 
     At ngspice's own operating point the logic's outputs are still low, so the bias
     would start disabled and the fine DAC's reference would take over 10 us to recover.
+    The ring starts running (ring_running).
     """
     folder = spice.run_folder(tag)
     compile_logic(folder)
     write_presets(folder, **presets)
-    preset = {node: value for node, value in start.items() if not node.startswith("xtop.xfe.")}
+    ring = ring_running(vdd, "xtop.")
+    set_by_ring = {line[len(".ic v("):line.index(")")] for line in ring}
+    preset = {node: value for node, value in start.items()
+              if not node.startswith("xtop.xfe.") and node not in set_by_ring}
     lines = [f".ic v({node})={value:.6g}" for node, value in sorted(preset.items())]
     lines += [f".ic v({node})={value:.6g}" for node, value in sorted(start.items())
               if node.startswith("xtop.xfe.") and node.split(".")[-1] not in BRIDGE_INNER]
-    lines += bridge_mean(vdd, "xtop.")
+    lines += bridge_mean(vdd, "xtop.") + ring
     (folder / "ic.spice").write_text("\n".join(lines) + "\n")
     # At 1.25 ns with the default chgtol the divider's toggle stages passed extra edges, so a
     # drive period held 24 to 29 ck16 edges, because ngspice stepped across a clock edge
@@ -650,11 +709,12 @@ def reference_cycles(osc, clock_job, start, phase_sel, target, k_i, vdd):
     The cycles before the step are judged against a settling twin, and the step
     gives the sign of the correction. Both decks start from the same operating point,
     start their dividers on the same ck16 edge and reset the modulator at the same point
-    of the drive period. The twin's oscillator runs at the frequencies that the transistor
-    ring gave before and after the step, so the two differ only in the divider, retiming
-    and ring. The twin waits for the clock path fit (clock_job), which the transistor deck
-    does not need. Returns the figures, the CPU seconds of each deck and whether the two
-    agree.
+    of the drive period. The twin's logic takes the transistor deck's decisions, and its
+    oscillator runs at the frequencies that the transistor ring gave before and after the
+    step, so the two differ only in the divider, retiming and ring. The twin's own
+    comparator still decides, and its ones are held against the transistors'. The twin
+    waits for the clock path fit (clock_job), which the transistor deck does not need.
+    Returns the figures, the CPU seconds of each deck and whether the two agree.
     """
     cpu = {}
     band, dco = osc["band"], (osc["codes"], osc["freqs"])
@@ -672,8 +732,11 @@ def reference_cycles(osc, clock_job, start, phase_sel, target, k_i, vdd):
     wave_tr = measure.read_wrdata(folder / "loop.dat")
     t = wave_tr["time"]
     reset_end = first_after(t, wave_tr["v(int_rst)"], vdd / 2, 0.0)
-    rises_tr, steps_int, windows_tr = cycles(wave_tr, vdd, reset_end, cycles_all,
-                                             ("v(xtop.int1p)", "v(xtop.int1n)"))
+    rises_tr, steps_int, compared_tr = cycles(wave_tr, vdd, reset_end, cycles_all,
+                                              ("v(xtop.int1p)", "v(xtop.int1n)"))
+    stamps_tr, bits_tr = read_decisions(folder)
+    windows_tr = logged_windows(rises_tr, stamps_tr, bits_tr)
+    late = int(np.sum(windows_tr != compared_tr))
     lock_span = (rises_tr[0], rises_tr[LOCK_CYCLES])
     step_span = (rises_tr[LOCK_CYCLES] + DRIVE / 4, rises_tr[-1])
     counts = period_counts(wave_tr, rises_tr[0], rises_tr[-1], vdd)
@@ -685,11 +748,19 @@ def reference_cycles(osc, clock_job, start, phase_sel, target, k_i, vdd):
     twin_dco = ([code, code + step], [f_lock_tr, f_step_tr]) if step > 0 else \
         ([code + step, code], [f_step_tr, f_lock_tr])
     folder, path = settle_deck("loop_twin", clock, twin_dco, start, presets,
-                               t_stop + 2 * DRIVE, vdd, t_reset="0.2u", t_max=TWIN_T_MAX)
+                               t_stop + 2 * DRIVE, vdd, t_reset="0.2u", t_max=TWIN_T_MAX,
+                               replay=bits_tr)
     _, _, cpu["twin"] = simulate(path, folder)
     wave_tw = measure.read_wrdata(folder / "settle.dat")
     reset_tw = first_after(wave_tw["time"], wave_tw["v(int_rst)"], vdd / 2, 0.0)
-    _, steps_tw, windows_tw = cycles(wave_tw, vdd, reset_tw, cycles_all)
+    rises_tw, steps_tw, own_tw = cycles(wave_tw, vdd, reset_tw, cycles_all)
+    stamps_tw, bits_tw = read_decisions(folder)
+    windows_tw = logged_windows(rises_tw, stamps_tw, bits_tw)
+    taken = np.flatnonzero(stamps_tr < rises_tr[-1]).size
+    if (stamps_tw.size < taken or np.any(bits_tw[:taken] != bits_tr[:taken])
+            or np.any(np.abs(stamps_tw[:taken] - stamps_tr[:taken]) > DRIVE / 4)):
+        raise spice.SimulationError("the twin did not take the transistor deck's decisions "
+                                    "in the same drive periods")
 
     lock = slice(0, LOCK_CYCLES)
     window = measure.window_step(steps_tw[lock], windows_tw[lock])
@@ -698,11 +769,12 @@ def reference_cycles(osc, clock_job, start, phase_sel, target, k_i, vdd):
     charge_ppm = measure.charge_ppm(difference, LOCK_CYCLES, window, KMU)
     shift_tr = step_shift(steps_int, windows_tr, window, LOCK_CYCLES)
     shift_tw = step_shift(steps_tw, windows_tw, window, LOCK_CYCLES)
-    ones_tr, ones_tw = int(windows_tr[lock].sum()), int(windows_tw[lock].sum())
+    ones_tr, ones_tw = int(windows_tr[lock].sum()), int(own_tw[lock].sum())
     count_errors = int(np.sum(counts != 32)) + max(0, REFERENCE_CYCLES - counts.size)
     f_fit = float(np.interp(code, *dco))
     note(f"transistors: counts {[int(c) for c in counts]}, bits "
-         f"{''.join(map(str, windows_tr))} against the twin's {''.join(map(str, windows_tw))}")
+         f"{''.join(map(str, windows_tr))} ({late} unlike bit_wb at cmp_ck's fall), taken "
+         f"by the twin, whose own comparator gave {''.join(map(str, own_tw))}")
     note(f"transistors at code {code}: {f_lock_tr / 1e6:.5f} MHz against the fit's "
          f"{f_fit / 1e6:.5f} MHz, {f_step_tr / f_lock_tr - 1:+.4%} after the step to {code + step}")
     note(f"int1 over the {LOCK_CYCLES} cycles before the step: "

@@ -331,3 +331,42 @@ def test_spread_top_rejects_garbled_trace():
     f[10] = np.nan
     with pytest.raises(ValueError):
         bench.spread_top(t, f, t[-1] - 1e-9, 3, 0.005 / 8)
+
+
+def test_read_decisions(tmp_path):
+    (tmp_path / "logic_bits.txt").write_text("2843.750 0\n4843.750 1\n")
+    stamps, bits = bench.read_decisions(tmp_path)
+    np.testing.assert_allclose(stamps, [2.84375e-6, 4.84375e-6])
+    assert list(bits) == [0, 1]
+
+
+@pytest.mark.parametrize("text", ["2843.750 2\n", "2843.750\n", "2843.750 1 0\n", "x 1\n"])
+def test_read_decisions_rejects(tmp_path, text):
+    (tmp_path / "logic_bits.txt").write_text(text)
+    with pytest.raises(spice.SimulationError):
+        bench.read_decisions(tmp_path)
+
+
+def test_read_decisions_missing(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        bench.read_decisions(tmp_path)
+
+
+def test_logged_windows_pairs_decisions_with_cycles():
+    rises = 0.5e-6 + DRIVE * np.arange(5)
+    stamps = np.array([0.3e-6, 0.7e-6, 0.7e-6 + DRIVE, 0.7e-6 + 2 * DRIVE, 0.7e-6 + 3 * DRIVE,
+                       0.7e-6 + 4 * DRIVE])
+    bits = np.array([1, 0, 1, 1, 0, 1])
+    assert list(bench.logged_windows(rises, stamps, bits)) == [0, 1, 1, 0]
+    with pytest.raises(spice.SimulationError):
+        bench.logged_windows(rises, np.delete(stamps, 2), np.delete(bits, 2))
+    with pytest.raises(spice.SimulationError):
+        bench.logged_windows(rises, np.append(stamps, 0.8e-6), np.append(bits, 1))
+
+
+def test_ring_running_levels():
+    lines = bench.ring_running(1.71, "xtop.")
+    assert len(lines) == 7 * 6
+    assert ".ic v(xtop.xring.n1)=1.71" in lines and ".ic v(xtop.xring.n7)=0" in lines
+    assert ".ic v(xtop.xring.b14)=1.56" in lines and ".ic v(xtop.xring.b20)=0.15" in lines
+    assert ".ic v(xtop.xring.b74)=0.15" in lines

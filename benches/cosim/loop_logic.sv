@@ -26,12 +26,22 @@ module loop_logic (
   assign out_vec = {loaded ? band : band_preset, loaded ? fine : fine_preset, dither, demod_pre,
                     cmp_ck, int_rst, bias_en, out_en, div_rst_n, dut.full, dut.update};
 
+  // A twin deck takes its decisions from the record of the run that it is compared with
+  // (replay.txt), so that both integrate the same windows. Past the record's end, and in a
+  // deck without one, the comparator's own bit is used.
+  logic        replay_bits [0:1023];
+  integer      replay_count = 0;
+  integer      decisions = 0;
+  logic        bit_in;
+
+  assign bit_in = decisions < replay_count ? replay_bits[decisions] : bit_wb;
+
   illorc_logic dut (
     .ck16      (ck16),
     .rst_n     (rst_n),
     .ref_clk   (1'b0),
     .d32       (d32),
-    .bit_wb    (bit_wb),
+    .bit_wb    (bit_in),
     .bit_t     (bit_t),
     .bus_sel   (bus_sel),
     .bus_we    (bus_we),
@@ -127,6 +137,36 @@ module loop_logic (
       bus_write(4'h0, 16'(presets[5]));
       $fdisplay(events, "step %0.3f", $realtime);
       $fflush(events);
+    end
+  end
+
+  initial begin : replay
+    integer file, value;
+
+    file = $fopen("replay.txt", "r");
+    if (file != 0) begin
+      while (replay_count < 1024 && $fscanf(file, "%d", value) == 1) begin
+        if (value != 0 && value != 1)
+          $fatal(1, "loop_logic: replay.txt holds %0d, not a bit", value);
+        replay_bits[replay_count] = value[0];
+        replay_count = replay_count + 1;
+      end
+      $fclose(file);
+    end
+  end
+
+  // decision trace
+  initial begin : decision_trace
+    integer file;
+
+    file = $fopen("logic_bits.txt", "w");
+    forever begin
+      @(posedge ck16);
+      if (dut.bit_valid === 1'b1) begin
+        decisions <= decisions + 1;
+        $fdisplay(file, "%0.3f %0d", $realtime, dut.bit_q);
+        $fflush(file);
+      end
     end
   end
 
