@@ -266,8 +266,8 @@ The built design was read again as a designer would, with CI rerun on a clean cl
    * - M5
      - The twin ran at a 20 ns step limit, at which its charge moved by −295 ppm a cycle against 1 ns at tt, and its bits ran one cycle behind the transistors', so the summed cycles compared shifted sequences.
      - serious
-     - The twin runs at 2.5 ns (halving it moves the charge by under 13 ppm at every corner), and its divider counts as div32 does, so both decks start the drive on the same ck16 edge.
-     - The check at every corner in bench loop: the transistor cycles agree with their twin within +51, +89 and +56 ppm at tt, slow and fast, with the same bits in both decks (``python3 -m illorc.loop check``, extracted front end, falling-edge phasegen). The planted 1 ns demodulation delay (``make loop-fault``, at tt) gives +920 ppm and fails it. Ladders in doc/failures.rst, Twin one cycle behind the transistor cycles and Twin not converged at 20 ns.
+     - The twin runs at 2.5 ns (halving it moves the charge by under 13 ppm at every corner), and its divider counts as div32 does, so both decks start the drive on the same ck16 edge. After the first amplifier's raise the twin at slow ran one cycle behind again, on a decision taken during the reset, and a closed twin cannot be held to the transistors' decisions near the comparator's threshold. The twin's logic therefore takes the transistor deck's recorded decisions, and the transistor deck starts the ring with its band plates at their running level, so that its frequency is settled in the counted cycles.
+     - The check at every corner in bench loop: the transistor cycles agree with their twin within +51, +89 and +56 ppm at tt, slow and fast, with the same bits in both decks (``python3 -m illorc.loop check``, extracted front end, falling-edge phasegen). The planted 1 ns demodulation delay (``make loop-fault``, at tt) gives +920 ppm and fails it. Ladders in doc/failures.rst, Twin one cycle behind the transistor cycles and Twin not converged at 20 ns. With the recorded decisions and the settled ring: +59 ppm at slow (run check_slow3), moved by −2.8 and +15.9 ppm by halving the twin's and the transistor deck's step limits, the planted delay +961 ppm at tt (run fault_tt), and the CI run's figures in the README.
    * - M6
      - The settling runs' step limit was never checked, and the fast corner's −208 ppm had no cause.
      - serious

@@ -1677,9 +1677,20 @@ Twin one cycle behind at slow after the amplifier's raise
 
 What failed: in the CI run of commit bdc3113 the ten transistor cycles at slow disagreed with their twin by +411 ppm of charge, so lock_ppm was withheld there. The bits were 0110011001 on transistors and 0011001100 in the twin, and the int1 steps of the twin repeated those of the transistors one cycle late. tt and fast agreed (+88.5 and +88.2 ppm, the same bits in both decks).
 
-Cause: the comparator's decision in the frame of the integrator reset. Its cmp_ck fall comes while int_rst is high, with int1 at −32.8 mV on transistors and −24.2 mV in the twin, and the decision came out 0 and 1. The first counted cycle then used the other window in the twin. The decks start alike, but a decision taken on a state so near zero follows any small difference between them, here the first amplifier's new response during the reset.
+Cause: the comparator's decision in the frame of the integrator reset, and the decisions after it. Its cmp_ck fall comes while int_rst is high, with int1 at −32.8 mV on transistors and −24.2 mV in the twin, and the decision came out 0 and 1. The first counted cycle then used the other window in the twin. The decks start alike, but a decision taken on a state so near zero follows any small difference between them, here the first amplifier's new response during the reset.
 
-Fix: none yet. The first counted window must not rest on a decision taken during the reset (``signoff/pending``, lock_corners).
+A first attempt, not kept, had the logic take the early window for any decision within five ck16 cycles of int_rst (run check_slow). Both decks then reached the next decision with int1 within 0.4 mV of each other (−73.0 and −72.6 mV), and that decision still came out 0 and 1, so the bits ran in antiphase (0110011001 against 1001100110, +143 ppm). A delta-sigma modulator keeps its state near the comparator's threshold, so a twin that takes its own decisions cannot be held to the transistors' sequence by its start alone.
+
+With the twin taking the transistors' decisions (below), the check at slow gave +114 ppm (run check_slow2). The steps of the first two cycles differed by 0.4 and 0.3 mV and the later ones by 0.1 mV or less. The transistor ring was still speeding up through the counted cycles, by 960 ppm in the drive period before them and by 100 to 300 ppm a period after, while the twin runs at their mean frequency. The open band groups' bottom plates start at 0 V in the operating point and are pumped up by their switch junctions over tens of microseconds, the effect that the ring bench's start already avoids (Ring bench read 0.1% to 1.4% low at band 0 after start).
+
+Fix: two changes to the decks, none to the design or the check.
+
+- The twin's logic takes the transistor deck's decisions. The logic wrapper (benches/cosim/loop_logic.sv) records every decision that the logic takes (logic_bits.txt) and, in a deck given a replay.txt, feeds the recorded bits to the logic in place of bit_wb. Both decks then integrate the same windows in every cycle. The twin's own comparator still decides, and its ones are held within 2 of the transistors'. Bench loop stops with an error when the twin's decisions differ from the record or fall in another drive period.
+- The transistor deck starts the ring running with its plates at their running level, as the ring bench does (``ring_running`` in illorc/loop.py).
+
+The transistor ring then holds its frequency within 20 ppm from the fourth drive period on, and the check at slow gives +59 ppm, with every step before the code step within 0.1 mV of the twin's (run check_slow3). Halving the twin's step limit to 1.25 ns moved the charge by −2.8 ppm (run halve_twin_slow), and halving the transistor deck's to 0.3125 ns moved it by +15.9 ppm (run halve_tr_slow, 114,540 steps against 79,540, the ring itself moving by +357 ppm, which the twin follows), both under the fifth of the 100 ppm tolerance. The planted 1 ns demodulation delay gives +961 ppm at tt and fails the check (``make loop-fault``, run fault_tt).
+
+Found on the way: the settled transistor ring runs 0.80% above the tuning fit at slow (16.128 against 16.000 MHz at band 3, code 571, loop_fit_error_ppm), because ``benches/fit_tuning.sp`` also starts the plates from the operating point and measures within three periods (``signoff/pending``, tuning_plate_start).
 
 Twin not converged at 20 ns
 ---------------------------

@@ -89,7 +89,7 @@ The tuning curves come from `benches/fit_tuning.sp` at tt (schematic), drawn by 
 
 Bench model measures the blocks at the corner through the short analyses of `illorc/fits.py` (tuning looped in one ngspice session, the bridge by `.ac`, the sensor by `.dc` and one transient, the modulator and phasegen by one short transient each), runs the loop model (`illorc/model.py`, a bit-true replica of the logic around the fitted blocks) and, at the corners, the jitter estimate (`illorc/noise.py`). At a mismatch sample it runs only the range sweep, the front end, the modulator and the sensor, which the sampled rows need. Each part prints its CPU time.
 
-Bench loop uses the two-run arrangement, because the deck with every block on transistors costs 14 to 32 ms of CPU a time step (lightly and heavily loaded machine). The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches, the latter loaded by the front end. The settling run starts 44 codes from lock, runs 30 updates (a 44-code step settles within 0.1 code in 18 updates at G = 0.16), and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors start in lock at every corner, the last two after a step of the code, beside a settling-run twin started from the same state. Both decks start the drive on the same ck16 edge, the twin runs at a 2.5 ns step limit and the transistor deck at 0.625 ns, the limits at which halving the step moves the compared charge by under 20 ppm (doc/failures.rst, Twin not converged at 20 ns and Transistor deck step limit). They must count 32 ck16 edges a period, the step must move the first integrator the right way in both and by amounts within a factor of 2, and the net charge over the eight cycles before the step must agree with the twin within 100 ppm (about 0.38 mV at tt). lock_ppm is printed only where they agree, and the tt deck gives the power row. The transistor deck drives the logic's static bits (band, fine, bias_en and out_en) straight from the bridge and keeps kit buffers on the clocks, resets and dither, and every deck includes the drawn front end's extraction with its parallel fingers joined into one instance each (doc/failures.rst, Cost of bench loop with the reference cycles at every corner). The reference cycles and the open-loop run run beside the settling run, each in its own ngspice process, the transistor deck starting before the clock path fit ends, and the settling run starts from the density that `make loop-open` recorded and is run again when the open-loop run differs from it by more than 0.0003.
+Bench loop uses the two-run arrangement, because the deck with every block on transistors costs 14 to 32 ms of CPU a time step (lightly and heavily loaded machine). The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches, the latter loaded by the front end. The settling run starts 44 codes from lock, runs 30 updates (a 44-code step settles within 0.1 code in 18 updates at G = 0.16), and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors start in lock at every corner, the last two after a step of the code, beside a settling-run twin started from the same state. Both decks start the drive on the same ck16 edge, and the twin's logic takes the decisions that the transistor deck's logic recorded, so both integrate the same windows in every cycle, while the twin's own comparator must give within 2 ones of the transistors'. The transistor deck starts the ring running with its band groups' bottom plates at their running level, as the ring bench does. The twin runs at a 2.5 ns step limit and the transistor deck at 0.625 ns, the limits at which halving the step moves the compared charge by under 20 ppm (doc/failures.rst, Twin not converged at 20 ns, Transistor deck step limit and Twin one cycle behind at slow after the amplifier's raise). They must count 32 ck16 edges a period, the step must move the first integrator the right way in both and by amounts within a factor of 2, and the net charge over the eight cycles before the step must agree with the twin within 100 ppm (about 0.38 mV at tt). lock_ppm is printed only where they agree, and the tt deck gives the power row. The transistor deck drives the logic's static bits (band, fine, bias_en and out_en) straight from the bridge and keeps kit buffers on the clocks, resets and dither, and every deck includes the drawn front end's extraction with its parallel fingers joined into one instance each (doc/failures.rst, Cost of bench loop with the reference cycles at every corner). The reference cycles and the open-loop run run beside the settling run, each in its own ngspice process, the transistor deck starting before the clock path fit ends, and the settling run starts from the density that `make loop-open` recorded and is run again when the open-loop run differs from it by more than 0.0003.
 
 `make loop-repeat` repeats the open-loop run and fifteen settling updates started at the fitted lock code, once at the settling run's 20 ns step limit and once at the converged 2.5 ns, and judges the last eight updates (schematic blocks, extracted front end). The record below was made with the first amplifier before its raise and has not been repeated since. 2.5 ns is the limit at which halving the step moved the twin's charge by under 20 ppm a cycle (doc/failures.rst, Twin not converged at 20 ns); the open-loop density and the bitstream period were not run at 1.25 ns, so their own convergence at 2.5 ns is not shown. The run at fast is repeat_fast. At tt and slow the target and code came from runs repeat_tt and repeat_slow, whose 2.5 ns settling decks failed to compile while the logic sources were being edited and were run again from those runs' open-loop traces (runs repeat_tt_resume and repeat_slow_resume).
 
