@@ -221,18 +221,18 @@ The table gives every row of the specification and the figures that verification
      - bench loop, CI run (30 updates at G = 0.16)
    * - Closed-loop lock on transistors (lock_ppm)
      - 54.0
-     - withheld
+     - 11.5
      - 72.8
      - ≤ 200
      - extracted
-     - bench loop, CI run: the settling-run figure, printed where the reference cycles agree with their twin; at slow the twin ran one cycle behind (``signoff/pending``, lock_corners)
+     - bench loop, CI run: the settling-run figure, printed where the reference cycles agree with their twin
    * - Transistor cycles against their twin (ppm of charge)
-     - +88.5
-     - +411
-     - +88.2
+     - +63.3
+     - +74.9
+     - +51.3
      - ≤ 100 (own tolerance)
      - extracted
-     - bench loop, CI run (twin at 2.5 ns, transistor deck at 0.625 ns)
+     - bench loop, CI run (twin at 2.5 ns taking the transistors' decisions, transistor deck at 0.3125 ns)
    * - Model against settling run, step response (%)
      - 2.3
      - 2.3
@@ -304,7 +304,7 @@ The table gives every row of the specification and the figures that verification
      - routed logic
      - the same flow run
 
-The frequency error after the two-point trim is out of reach with the kit's resistor models, because the curvature of res_high_po leaves about 2,100 ppm against a perfect thermometer (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt, meets 500 ppm. The closed loop on transistors locks at −54, +11 and −73 ppm at tt, slow and fast in its settling runs (runs settle_amp_tt, settle_amp_slow and settle_amp_fast), and bench loop prints that figure wherever the ten transistor cycles agree with their settling-run twin, which CI checks at every corner. At slow the twin ran one cycle behind in the last CI run, so the figure is withheld there (doc/failures.rst, Twin one cycle behind at slow after the amplifier's raise). With the spread on, a settling run at tt holds the top of the spread 242 ppm above the loop's target frequency with a depth of 0.972%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
+The frequency error after the two-point trim is out of reach with the kit's resistor models, because the curvature of res_high_po leaves about 2,100 ppm against a perfect thermometer (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt, meets 500 ppm. The closed loop on transistors locks at −54, +11 and −73 ppm at tt, slow and fast in its settling runs (runs settle_amp_tt, settle_amp_slow and settle_amp_fast), and bench loop prints that figure wherever the ten transistor cycles agree with their settling-run twin, which CI checks at every corner. In the last CI run they agree at every corner (+63, +75 and +51 ppm of charge against 100 ppm), with the twin taking the transistor deck's decisions (doc/failures.rst, Twin one cycle behind at slow after the amplifier's raise). With the spread on, a settling run at tt holds the top of the spread 242 ppm above the loop's target frequency with a depth of 0.972%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
 
 With the first amplifier before its raise, the modulator's first integrator leaked about 1.05% of its state a frame, so near a short cycle of the bitstream its count stayed fixed over a band of drive frequency, and the loop could lock anywhere inside that band. At fast the 16 MHz density lay next to 11/28, and the settling run locked at −207 ppm. Open-loop runs at the settling run's 20 ns step limit held the count from about −250 to +50 ppm, and at the converged 2.5 ns limit from about +100 to beyond +300 ppm (schematic blocks, extracted front end, runs deadband_fast and deadband_fast_2n5). The raised amplifier leaks 0.42 to 0.60% a frame. Its open-loop count over drive frequency has not been swept, so whether such bands remain is not shown.
 

@@ -267,7 +267,7 @@ The built design was read again as a designer would, with CI rerun on a clean cl
      - The twin ran at a 20 ns step limit, at which its charge moved by −295 ppm a cycle against 1 ns at tt, and its bits ran one cycle behind the transistors', so the summed cycles compared shifted sequences.
      - serious
      - The twin runs at 2.5 ns (halving it moves the charge by under 13 ppm at every corner), and its divider counts as div32 does, so both decks start the drive on the same ck16 edge. After the first amplifier's raise the twin at slow ran one cycle behind again, on a decision taken during the reset, and a closed twin cannot be held to the transistors' decisions near the comparator's threshold. The twin's logic therefore takes the transistor deck's recorded decisions, and the transistor deck starts the ring with its band plates at their running level, so that its frequency is settled in the counted cycles.
-     - The check at every corner in bench loop: the transistor cycles agree with their twin within +51, +89 and +56 ppm at tt, slow and fast, with the same bits in both decks (``python3 -m illorc.loop check``, extracted front end, falling-edge phasegen). The planted 1 ns demodulation delay (``make loop-fault``, at tt) gives +920 ppm and fails it. Ladders in doc/failures.rst, Twin one cycle behind the transistor cycles and Twin not converged at 20 ns. With the recorded decisions and the settled ring: +59 ppm at slow (run check_slow3), moved by −2.8 and +15.9 ppm by halving the twin's and the transistor deck's step limits, the planted delay +961 ppm at tt (run fault_tt), and the CI run's figures in the README.
+     - The check at every corner in bench loop: the transistor cycles agree with their twin within +51, +89 and +56 ppm at tt, slow and fast, with the same bits in both decks (``python3 -m illorc.loop check``, extracted front end, falling-edge phasegen). The planted 1 ns demodulation delay (``make loop-fault``, at tt) gives +920 ppm and fails it. Ladders in doc/failures.rst, Twin one cycle behind the transistor cycles and Twin not converged at 20 ns. With the recorded decisions and the settled ring: +59 ppm at slow (run check_slow3), moved by −2.8 and +15.9 ppm by halving the twin's and the transistor deck's step limits, the planted delay +961 ppm at tt (run fault_tt, +956 ppm at 0.3125 ns in run fault2_tt), and +63.3, +74.9 and +51.3 ppm at tt, slow and fast with the transistor deck at 0.3125 ns (clean-clone CI run of commit 8f123a4, lock_ppm printed at every corner). Halving 0.3125 ns moved the charge by +4.6 ppm at tt and +10.9 ppm at fast (runs halve2_tr_tt and halve2_tr_fast).
    * - M6
      - The settling runs' step limit was never checked, and the fast corner's −208 ppm had no cause.
      - serious
@@ -277,7 +277,7 @@ The built design was read again as a designer would, with CI rerun on a clean cl
      - The retiming flops sampled data launched on their own clock edge, so the transistor deck needed chgtol = 2e-15.
      - moderate
      - Both phasegen flops retime on the falling ck16 edge.
-     - The phasegen bench and its crossings (skew shift at most 3 ps against 50). The transistor deck runs at the default chgtol with a 0.625 ns limit, where every drive period counts 32 ck16 edges. At 1.25 ns and the default chgtol the divider's own toggle stages passed extra edges (24 to 29 a period), a simulator artefact of the same kind (doc/failures.rst, Transistor deck step limit).
+     - The phasegen bench and its crossings (skew shift at most 3 ps against 50). The transistor deck runs at the default chgtol with a 0.625 ns limit, where every drive period counts 32 ck16 edges, and at 0.3125 ns since the ring starts at its running level (doc/failures.rst, Transistor deck step limit). At 1.25 ns and the default chgtol the divider's own toggle stages passed extra edges (24 to 29 a period), a simulator artefact of the same kind (doc/failures.rst, Transistor deck step limit).
    * - M8
      - The bandwidth stood at 358 to 363 Hz, near the low limit, because G = 0.12 gives about 1.23 times the crossover.
      - moderate
@@ -322,4 +322,4 @@ The built design was read again as a designer would, with CI rerun on a clean cl
      - The CI budget left no room for the ten-cycle decks.
      - moderate
      - Bench loop is budgeted at about 40 core-minutes a corner with its deck, and step limits are fixed by halving studies outside CI.
-     - CI's CPU recorded part by part in the README. With the front end's fingers joined, the static logic bits off the kit buffers and the reference cycles cut to 25 µs, bench loop costs 37 to 42 core-minutes a corner, and all of CI 169 core-minutes and 39 minutes (clean-clone run of commit a486695), against 337 and 80 before. The routed flow is not yet in CI.
+     - CI's CPU recorded part by part in the README. With the front end's fingers joined, the static logic bits off the kit buffers and the reference cycles cut to 25 µs, bench loop costs 37 to 42 core-minutes a corner, and all of CI 169 core-minutes and 39 minutes (clean-clone run of commit a486695), against 337 and 80 before. The clean-clone run of commit 8f123a4, on a machine about 1.7 times as fast a step and with the transistor deck at 0.3125 ns, took 111 core-minutes and 25.7 minutes, bench loop 24 to 27 core-minutes a corner. The routed flow is not yet in CI.

@@ -1683,12 +1683,12 @@ A first attempt, not kept, had the logic take the early window for any decision 
 
 With the twin taking the transistors' decisions (below), the check at slow gave +114 ppm (run check_slow2). The steps of the first two cycles differed by 0.4 and 0.3 mV and the later ones by 0.1 mV or less. The transistor ring was still speeding up through the counted cycles, by 960 ppm in the drive period before them and by 100 to 300 ppm a period after, while the twin runs at their mean frequency. The open band groups' bottom plates start at 0 V in the operating point and are pumped up by their switch junctions over tens of microseconds, the effect that the ring bench's start already avoids (Ring bench read 0.1% to 1.4% low at band 0 after start).
 
-Fix: two changes to the decks, none to the design or the check.
+Fix: two changes to the decks, and the transistor deck's finer step limit below, none to the design or the check.
 
 - The twin's logic takes the transistor deck's decisions. The logic wrapper (benches/cosim/loop_logic.sv) records every decision that the logic takes (logic_bits.txt) and, in a deck given a replay.txt, feeds the recorded bits to the logic in place of bit_wb. Both decks then integrate the same windows in every cycle. The twin's own comparator still decides, and its ones are held within 2 of the transistors'. Bench loop stops with an error when the twin's decisions differ from the record or fall in another drive period.
 - The transistor deck starts the ring running with its plates at their running level, as the ring bench does (``ring_running`` in illorc/loop.py).
 
-The transistor ring then holds its frequency within 20 ppm from the fourth drive period on, and the check at slow gives +59 ppm, with every step before the code step within 0.1 mV of the twin's (run check_slow3). Halving the twin's step limit to 1.25 ns moved the charge by −2.8 ppm (run halve_twin_slow), and halving the transistor deck's to 0.3125 ns moved it by +15.9 ppm (run halve_tr_slow, 114,540 steps against 79,540, the ring itself moving by +357 ppm, which the twin follows), both under the fifth of the 100 ppm tolerance. The planted 1 ns demodulation delay gives +961 ppm at tt and fails the check (``make loop-fault``, run fault_tt).
+The transistor ring then holds its frequency within 20 ppm from the fourth drive period on, and the check at slow gives +59 ppm, with every step before the code step within 0.1 mV of the twin's (run check_slow3). Halving the twin's step limit to 1.25 ns moved the charge by −2.8 ppm (run halve_twin_slow, and −4.1 and −4.3 ppm at tt and fast on the decks of the CI run of commit 20c38cd, runs halve_twin_tt and halve_twin_fast), and halving the transistor deck's to 0.3125 ns moved it by +15.9 ppm (run halve_tr_slow, 114,540 steps against 79,540, the ring itself moving by +357 ppm, which the twin follows), both under the fifth of the 100 ppm tolerance. At tt the same halving of the transistor deck moved it by −34.7 ppm, so the deck runs at 0.3125 ns since (Transistor deck step limit). The planted 1 ns demodulation delay gives +961 ppm at tt with the deck at 0.625 ns and +956 ppm at 0.3125 ns, and fails the check (``make loop-fault``, runs fault_tt and fault2_tt).
 
 Found on the way: the settled transistor ring runs 0.80% above the tuning fit at slow (16.128 against 16.000 MHz at band 3, code 571, loop_fit_error_ppm), because ``benches/fit_tuning.sp`` also starts the plates from the operating point and measures within three periods (``signoff/pending``, tuning_plate_start).
 
@@ -1786,6 +1786,61 @@ The ladder at tt (ten cycles and the step, the twin at 2.5 ns run against each d
 Halving 0.625 ns moved the charge against the twin by −7.3 ppm, under the fifth of the 100 ppm tolerance, while halving 1.25 ns (at chgtol 2e-15) moved it by −28 ppm. The ring's own frequency moves by +750 and +421 ppm from one limit to the next, so its per-cycle charge alone (about 0.2 mV a cycle for 421 ppm) is not converged at these limits. The check is not affected, because the twin runs at the frequency that the transistor ring gave, so the figure compared against the tolerance is the difference between the decks. The CPU figures come from a machine running seven ngspice processes, about 2.2 times the 14.5 ms a step of a lightly loaded one.
 
 Fix: the transistor deck runs at 0.625 ns with the default chgtol (TRANSISTOR_T_MAX in illorc/loop.py, benches/loop.sp), 22% fewer steps than 1.25 ns at 2e-15.
+
+With the first amplifier raised, the twin taking the transistors' decisions and the ring started at its running level (Twin one cycle behind at slow after the amplifier's raise), 0.625 ns no longer held at tt. The ladder was repeated with the deck as bench loop builds it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, step limit
+     - Steps
+     - Ring frequency (MHz)
+     - Charge against the twin (ppm)
+     - Run
+   * - tt, 0.625 ns
+     - 81,519
+     - 16.04808
+     - +98.0
+     - CI run of commit 20c38cd
+   * - tt, 0.3125 ns
+     - 117,021
+     - 16.06533
+     - +63.3
+     - halve_tr_tt, and CI run of commit 8f123a4
+   * - tt, 0.15625 ns
+     - 190,575
+     - 16.05903
+     - +67.9
+     - halve2_tr_tt
+   * - slow, 0.625 ns
+     - 79,540
+     - 16.12790
+     - +59.0
+     - check_slow3
+   * - slow, 0.3125 ns
+     - 114,540
+     - 16.13375
+     - +74.9
+     - halve_tr_slow, and CI run of commit 8f123a4
+   * - fast, 0.625 ns
+     - 84,503
+     - 16.00786
+     - +81.4
+     - CI run of commit 20c38cd
+   * - fast, 0.3125 ns
+     - 119,514
+     - 16.02074
+     - +51.3
+     - CI run of commit 8f123a4
+   * - fast, 0.15625 ns
+     - 193,706
+     - 16.01867
+     - +62.2
+     - halve2_tr_fast
+
+Halving 0.625 ns moved the charge by −34.7, +15.9 and −30.1 ppm at tt, slow and fast, and halving 0.3125 ns moved it by +4.6 ppm at tt and +10.9 ppm at fast. Slow was not run at 0.15625 ns. The decks run outside CI took 8.6, 7.4, 6.2 and 6.1 ms a step (halve_tr_slow, halve_tr_tt, halve2_tr_tt and halve2_tr_fast), each with no other simulation beside it.
+
+Fix: the transistor deck runs at 0.3125 ns (TRANSISTOR_T_MAX), about 44% more steps than at 0.625 ns.
 
 Cost of bench loop with the reference cycles at every corner
 -------------------------------------------------------------

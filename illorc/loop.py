@@ -57,7 +57,7 @@ CHARGE_TOLERANCE_PPM = 100
 # Step limits from halving studies: halving the twin's 2.5 ns moved its charge by under
 # 13 ppm a cycle at tt, slow and fast, where halving 5 ns moved it by about 30 ppm. With the
 # ring started at its running level, halving the transistor deck's 0.625 ns moved the charge
-# by -35 ppm at tt and halving 0.3125 ns by +4.6 ppm.
+# by -35 ppm at tt and halving 0.3125 ns by +4.6 and +10.9 ppm at tt and fast.
 TWIN_T_MAX = "2.5n"
 TRANSISTOR_T_MAX = "0.3125n"
 # the power row is set at the typical corner, from its ten-cycle deck

@@ -44,8 +44,8 @@ Each figure names its source and the run that made it. Schematic means transisto
 | Top of the spread against the loop's target, and depth, in the settling run (ppm, %) | +242, 0.972 | | | | extracted, settling run | `make loop-spread` at tt (doc/blocks/spread.rst), first amplifier before its raise |
 | Open-loop density at 16 MHz | 0.4692 | 0.4853 | 0.3878 | | extracted | bench loop, CI run (`make loop-open` gave the same) |
 | Settling-run lock error (ppm) | −54.0 | +11.5 | −72.8 | ≤ 200 (lock rows) | extracted, two-run arrangement | bench loop, CI run (30 updates at G = 0.16) |
-| Closed-loop lock on transistors (lock_ppm) | 54.0 | withheld | 72.8 | ≤ 200 | extracted | bench loop, CI run: the settling-run figure, printed where the reference cycles agree with their twin; at slow the twin ran one cycle behind (`signoff/pending`, lock_corners) |
-| Transistor cycles against their twin (ppm of charge) | +88.5 | +411 | +88.2 | ≤ 100 (own tolerance) | extracted | bench loop, CI run (twin at 2.5 ns, transistor deck at 0.625 ns) |
+| Closed-loop lock on transistors (lock_ppm) | 54.0 | 11.5 | 72.8 | ≤ 200 | extracted | bench loop, CI run: the settling-run figure, printed where the reference cycles agree with their twin |
+| Transistor cycles against their twin (ppm of charge) | +63.3 | +74.9 | +51.3 | ≤ 100 (own tolerance) | extracted | bench loop, CI run (twin at 2.5 ns taking the transistors' decisions, transistor deck at 0.3125 ns) |
 | Model against settling run, step response (%) | 2.3 | 2.3 | 2.3 | ≤ 20 | model and extracted | bench loop, CI run |
 | Power at tt into 2 pF, logic excluded (mW) | 0.396 | | | ≤ 0.8 | extracted | the eight cycles before the step of the tt reference cycles, bench loop, CI run |
 | Front end phase slope at 500 kHz (rad) | 0.6765 | 0.6801 | 0.6772 | ≥ 0.6 | extracted | signoff/frontend.toml, CI run |
@@ -69,9 +69,9 @@ Each figure names its source and the run that made it. Schematic means transisto
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints with the reason and the best figure of each.
 
-CI on a clean clone of commit a486695 (`.ci/run` with an empty HOME under `/usr/bin/time -v`, nothing else running) passed with signoff/frontend.toml at SIGNOFF PASS and signoff/illorc.toml at SIGNOFF OPEN (freq_error, lock_corners at slow and the four flow rows, all in `signoff/pending`). It took 38.9 minutes of wall time and 169 core-minutes (user 9,997 s, system 133 s) on this 8-core machine, against 45 minutes and 180 core-minutes. Part by part: build and pytest about 3 minutes of wall time, the spec check 1,832 s and the fault check 447 s. Bench loop took 2,229, 2,208 and 2,502 s of CPU at tt, slow and fast (116 core-minutes): the transistor deck 1,277, 1,206 and 1,433 s (15.2 to 17.0 ms a step), the settling run 565, 556 and 586 s, the open-loop run 215 to 225 s, the clock path fit 67 to 71 s, the tuning 80 to 159 s and the twin 19 to 24 s. Bench model's analyses took 380 to 430 s of CPU at each corner and about 240 s at each of the five samples (about 2,380 s in all). The rest (build, pytest, the logic bench, the crossing and the three faults, whose model fault reruns bench model at three corners) took about 1,200 s. The run before (commit 8922387) took 80 minutes and 337 core-minutes. The saving comes from the joined front-end fingers, the static logic bits off the kit buffers and the shorter reference cycles, which cut the transistor deck by about a third and the settling, open-loop and twin runs by about 45%, and from less load on the machine (doc/failures.rst, Cost of bench loop with the reference cycles at every corner). The routed flow still runs outside CI with `make flow` (77 core-minutes in its last run beside other jobs), so CI with it would exceed the budget.
+CI on a clean clone of commit 8f123a4 (`.ci/run` with an empty HOME under `/usr/bin/time -v`, nothing else running) passed with signoff/frontend.toml at SIGNOFF PASS and signoff/illorc.toml at SIGNOFF OPEN (18 of 23 spec items met, faults 3 of 3, and freq_error and the four flow rows open, all in `signoff/pending`). It took 25.7 minutes of wall time and 111 core-minutes (user 6,563 s, system 116 s) on this 8-core machine, against 45 minutes and 180 core-minutes, so a 2-core machine would need at least 56 minutes against CI's 120. Part by part: build, pytest and the front end's check 39 s of wall time, the spec check 1,222 s and the fault check 280 s. Bench loop took 1,479, 1,428 and 1,638 s of CPU at tt, slow and fast (76 core-minutes): the transistor deck 848, 787 and 944 s (6.9 to 7.9 ms a step at 0.3125 ns), the settling run 351 to 376 s, the open-loop run 137 to 138 s, the tuning 55 to 116 s, the clock path fit 47 to 54 s and the twin 11 to 13 s. Bench model's analyses took 250 to 277 s of CPU at each corner and 160 to 171 s at each of the five samples (about 1,600 s in all). The rest (build, pytest, the logic bench, the crossing and the three faults) took about 530 s, by difference. The run before it, of commit 20c38cd with the transistor deck at 0.625 ns, took 23.7 minutes and 105 core-minutes on the same machine. This machine runs the transistor deck about 1.7 times as fast a step as the one that recorded the run of commit a486695 (38.9 minutes and 169 core-minutes, 15.2 to 17.0 ms a step at 0.625 ns), so those two records differ mostly by machine. The commits after 8f123a4 change only the README, the datasheet, doc/design_review.rst, doc/failures.rst and a comment in illorc/loop.py. The routed flow still runs outside CI with `make flow` (77 core-minutes in its last run, beside other jobs on the slower machine), so CI with it is not yet shown within the budget.
 
-The release check (`signoff run CONFIG --release`) was last run before the reference cycles entered CI, on the clean clone of an earlier CI run (the same benches and checks), after that run. signoff/frontend.toml ended SIGNOFF PASS. signoff/illorc.toml ended SIGNOFF FAIL (exit 1): lock (2 of 2) and faults (3 of 3) passed, and the spec check failed on the seven items that stand in `signoff/pending` under its colon keys, because at a release a pending row may stand only if the locked row carries its three attempts as out_of_reach, which only the locked file's owner can add. freq_error, lock_typical and lock_corners were then held out of reach, each with its three recorded attempts (lock_typical is met since) (doc/model.rst, Frequency error; doc/failures.rst, Transistor cycles against the twin). The four flow rows are met by a flow run of the present sources outside CI (doc/flow.rst) and fail in a clean clone, where the flow is not run.
+The release check (`signoff run CONFIG --release`) was last run before the reference cycles entered CI, on the clean clone of an earlier CI run (the same benches and checks), after that run. signoff/frontend.toml ended SIGNOFF PASS. signoff/illorc.toml ended SIGNOFF FAIL (exit 1): lock (2 of 2) and faults (3 of 3) passed, and the spec check failed on the seven items that stand in `signoff/pending` under its colon keys, because at a release a pending row may stand only if the locked row carries its three attempts as out_of_reach, which only the locked file's owner can add. freq_error, lock_typical and lock_corners were then held out of reach, each with its three recorded attempts (lock_typical and lock_corners are met since) (doc/model.rst, Frequency error; doc/failures.rst, Transistor cycles against the twin). The four flow rows are met by a flow run of the present sources outside CI (doc/flow.rst) and fail in a clean clone, where the flow is not run.
 
 ![Ring tuning curves at tt](doc/img/tuning_tt.png)
 
@@ -89,7 +89,7 @@ The tuning curves come from `benches/fit_tuning.sp` at tt (schematic), drawn by 
 
 Bench model measures the blocks at the corner through the short analyses of `illorc/fits.py` (tuning looped in one ngspice session, the bridge by `.ac`, the sensor by `.dc` and one transient, the modulator and phasegen by one short transient each), runs the loop model (`illorc/model.py`, a bit-true replica of the logic around the fitted blocks) and, at the corners, the jitter estimate (`illorc/noise.py`). At a mismatch sample it runs only the range sweep, the front end, the modulator and the sensor, which the sampled rows need. Each part prints its CPU time.
 
-Bench loop uses the two-run arrangement, because the deck with every block on transistors costs 14 to 32 ms of CPU a time step (lightly and heavily loaded machine). The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches, the latter loaded by the front end. The settling run starts 44 codes from lock, runs 30 updates (a 44-code step settles within 0.1 code in 18 updates at G = 0.16), and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors start in lock at every corner, the last two after a step of the code, beside a settling-run twin started from the same state. Both decks start the drive on the same ck16 edge, and the twin's logic takes the decisions that the transistor deck's logic recorded, so both integrate the same windows in every cycle, while the twin's own comparator must give within 2 ones of the transistors'. The transistor deck starts the ring running with its band groups' bottom plates at their running level, as the ring bench does. The twin runs at a 2.5 ns step limit and the transistor deck at 0.625 ns, the limits at which halving the step moves the compared charge by under 20 ppm (doc/failures.rst, Twin not converged at 20 ns, Transistor deck step limit and Twin one cycle behind at slow after the amplifier's raise). They must count 32 ck16 edges a period, the step must move the first integrator the right way in both and by amounts within a factor of 2, and the net charge over the eight cycles before the step must agree with the twin within 100 ppm (about 0.38 mV at tt). lock_ppm is printed only where they agree, and the tt deck gives the power row. The transistor deck drives the logic's static bits (band, fine, bias_en and out_en) straight from the bridge and keeps kit buffers on the clocks, resets and dither, and every deck includes the drawn front end's extraction with its parallel fingers joined into one instance each (doc/failures.rst, Cost of bench loop with the reference cycles at every corner). The reference cycles and the open-loop run run beside the settling run, each in its own ngspice process, the transistor deck starting before the clock path fit ends, and the settling run starts from the density that `make loop-open` recorded and is run again when the open-loop run differs from it by more than 0.0003.
+Bench loop uses the two-run arrangement, because the deck with every block on transistors costs 14 to 32 ms of CPU a time step (lightly and heavily loaded machine). The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner: the oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches, the latter loaded by the front end. The settling run starts 44 codes from lock, runs 30 updates (a 44-code step settles within 0.1 code in 18 updates at G = 0.16), and its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. Ten reference cycles (drive periods) with every block on transistors start in lock at every corner, the last two after a step of the code, beside a settling-run twin started from the same state. Both decks start the drive on the same ck16 edge, and the twin's logic takes the decisions that the transistor deck's logic recorded, so both integrate the same windows in every cycle, while the twin's own comparator must give within 2 ones of the transistors'. The transistor deck starts the ring running with its band groups' bottom plates at their running level, as the ring bench does. The twin runs at a 2.5 ns step limit and the transistor deck at 0.3125 ns, the limits at which halving the step moves the compared charge by under 20 ppm (doc/failures.rst, Twin not converged at 20 ns, Transistor deck step limit and Twin one cycle behind at slow after the amplifier's raise). They must count 32 ck16 edges a period, the step must move the first integrator the right way in both and by amounts within a factor of 2, and the net charge over the eight cycles before the step must agree with the twin within 100 ppm (about 0.38 mV at tt). lock_ppm is printed only where they agree, and the tt deck gives the power row. The transistor deck drives the logic's static bits (band, fine, bias_en and out_en) straight from the bridge and keeps kit buffers on the clocks, resets and dither, and every deck includes the drawn front end's extraction with its parallel fingers joined into one instance each (doc/failures.rst, Cost of bench loop with the reference cycles at every corner). The reference cycles and the open-loop run run beside the settling run, each in its own ngspice process, the transistor deck starting before the clock path fit ends, and the settling run starts from the density that `make loop-open` recorded and is run again when the open-loop run differs from it by more than 0.0003.
 
 `make loop-repeat` repeats the open-loop run and fifteen settling updates started at the fitted lock code, once at the settling run's 20 ns step limit and once at the converged 2.5 ns, and judges the last eight updates (schematic blocks, extracted front end). The record below was made with the first amplifier before its raise and has not been repeated since. 2.5 ns is the limit at which halving the step moved the twin's charge by under 20 ppm a cycle (doc/failures.rst, Twin not converged at 20 ns); the open-loop density and the bitstream period were not run at 1.25 ns, so their own convergence at 2.5 ns is not shown. The run at fast is repeat_fast. At tt and slow the target and code came from runs repeat_tt and repeat_slow, whose 2.5 ns settling decks failed to compile while the logic sources were being edited and were run again from those runs' open-loop traces (runs repeat_tt_resume and repeat_slow_resume).
 
