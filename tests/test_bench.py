@@ -340,14 +340,10 @@ def test_read_decisions(tmp_path):
     assert list(bits) == [0, 1]
 
 
-@pytest.mark.parametrize("text", ["2843.750 2\n", "2843.750\n", "2843.750 1 0\n", "x 1\n"])
-def test_read_decisions_rejects(tmp_path, text):
-    (tmp_path / "logic_bits.txt").write_text(text)
-    with pytest.raises(spice.SimulationError):
-        bench.read_decisions(tmp_path)
-
-
-def test_read_decisions_missing(tmp_path):
+@pytest.mark.parametrize("text", ["2843.750 2\n", "2843.750\n", "2843.750 1 0\n", "x 1\n", None])
+def test_read_decisions_rejects_garbled_or_missing(tmp_path, text):
+    if text is not None:
+        (tmp_path / "logic_bits.txt").write_text(text)
     with pytest.raises(spice.SimulationError):
         bench.read_decisions(tmp_path)
 
