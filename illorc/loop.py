@@ -396,12 +396,12 @@ def ring_running(vdd, prefix):
     and are pumped up over tens of microseconds, so the ring's frequency was still moving
     by 300 ppm a drive period in the counted cycles at slow.
     """
-    lines = []
+    nodes = {}
     for stage, high in enumerate(RING_STAGES, start=1):
-        lines.append(f".ic v({prefix}xring.n{stage})={vdd * high:.6g}")
+        nodes[f"{prefix}xring.n{stage}"] = vdd * high
         plate = vdd - PLATE_MARGIN if high else PLATE_MARGIN
-        lines += [f".ic v({prefix}xring.b{stage}{bit})={plate:.6g}" for bit in range(5)]
-    return lines
+        nodes.update({f"{prefix}xring.b{stage}{bit}": plate for bit in range(5)})
+    return nodes
 
 
 def transistor_deck(tag, presets, start, t_stop, vdd):
@@ -414,14 +414,12 @@ def transistor_deck(tag, presets, start, t_stop, vdd):
     folder = spice.run_folder(tag)
     compile_logic(folder)
     write_presets(folder, **presets)
-    ring = ring_running(vdd, "xtop.")
-    set_by_ring = {line[len(".ic v("):line.index(")")] for line in ring}
-    preset = {node: value for node, value in start.items()
-              if not node.startswith("xtop.xfe.") and node not in set_by_ring}
+    preset = {node: value for node, value in start.items() if not node.startswith("xtop.xfe.")}
+    preset.update(ring_running(vdd, "xtop."))
     lines = [f".ic v({node})={value:.6g}" for node, value in sorted(preset.items())]
     lines += [f".ic v({node})={value:.6g}" for node, value in sorted(start.items())
               if node.startswith("xtop.xfe.") and node.split(".")[-1] not in BRIDGE_INNER]
-    lines += bridge_mean(vdd, "xtop.") + ring
+    lines += bridge_mean(vdd, "xtop.")
     (folder / "ic.spice").write_text("\n".join(lines) + "\n")
     # At 1.25 ns with the default chgtol the divider's toggle stages passed extra edges, so a
     # drive period held 24 to 29 ck16 edges, because ngspice stepped across a clock edge

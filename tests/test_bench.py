@@ -361,8 +361,8 @@ def test_logged_windows_pairs_decisions_with_cycles():
 
 
 def test_ring_running_levels():
-    lines = bench.ring_running(1.71, "xtop.")
-    assert len(lines) == 7 * 6
-    assert ".ic v(xtop.xring.n1)=1.71" in lines and ".ic v(xtop.xring.n7)=0" in lines
-    assert ".ic v(xtop.xring.b14)=1.56" in lines and ".ic v(xtop.xring.b20)=0.15" in lines
-    assert ".ic v(xtop.xring.b74)=0.15" in lines
+    nodes = bench.ring_running(1.71, "xtop.")
+    assert len(nodes) == 7 * 6
+    assert nodes["xtop.xring.n1"] == 1.71 and nodes["xtop.xring.n7"] == 0
+    assert nodes["xtop.xring.b14"] == pytest.approx(1.56) and nodes["xtop.xring.b20"] == 0.15
+    assert nodes["xtop.xring.b74"] == 0.15
