@@ -69,7 +69,7 @@ Each figure names its source and the run that made it. Schematic means transisto
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints with the reason and the best figure of each.
 
-CI on a clean clone of commit 8f123a4 (`.ci/run` with an empty HOME under `/usr/bin/time -v`, nothing else running) passed with signoff/frontend.toml at SIGNOFF PASS and signoff/illorc.toml at SIGNOFF OPEN (18 of 23 spec items met, faults 3 of 3, and freq_error and the four flow rows open, all in `signoff/pending`). It took 25.7 minutes of wall time and 111 core-minutes (user 6,563 s, system 116 s) on this 8-core machine, against 45 minutes and 180 core-minutes, so a 2-core machine would need at least 56 minutes against CI's 120. Part by part: build, pytest and the front end's check 39 s of wall time, the spec check 1,222 s and the fault check 280 s. Bench loop took 1,479, 1,428 and 1,638 s of CPU at tt, slow and fast (76 core-minutes): the transistor deck 848, 787 and 944 s (6.9 to 7.9 ms a step at 0.3125 ns), the settling run 351 to 376 s, the open-loop run 137 to 138 s, the tuning 55 to 116 s, the clock path fit 47 to 54 s and the twin 11 to 13 s. Bench model's analyses took 250 to 277 s of CPU at each corner and 160 to 171 s at each of the five samples (about 1,600 s in all). The rest (build, pytest, the logic bench, the crossing and the three faults) took about 530 s, by difference. The run before it, of commit 20c38cd with the transistor deck at 0.625 ns, took 23.7 minutes and 105 core-minutes on the same machine. This machine runs the transistor deck about 1.7 times as fast a step as the one that recorded the run of commit a486695 (38.9 minutes and 169 core-minutes, 15.2 to 17.0 ms a step at 0.625 ns), so those two records differ mostly by machine. The commits after 8f123a4 change only the README, the datasheet, doc/design_review.rst, doc/failures.rst, a comment in illorc/loop.py and two tests of tests/test_bench.py folded into one, after which pytest passed. The routed flow still runs outside CI with `make flow` (77 core-minutes in its last run, beside other jobs on the slower machine), so CI with it is not yet shown within the budget.
+CI on a clean clone of commit 8f123a4 (`.ci/run` with an empty HOME under `/usr/bin/time -v`, nothing else running) passed with signoff/frontend.toml at SIGNOFF PASS and signoff/illorc.toml at SIGNOFF OPEN (18 of 23 spec items met, faults 3 of 3, and freq_error and the four flow rows open, all in `signoff/pending`). It took 25.7 minutes of wall time and 111 core-minutes (user 6,563 s, system 116 s) on this 8-core machine, against 45 minutes and 180 core-minutes, so a 2-core machine would need at least 56 minutes against CI's 120. Part by part: build, pytest and the front end's check 39 s of wall time, the spec check 1,222 s and the fault check 280 s. Bench loop took 1,479, 1,428 and 1,638 s of CPU at tt, slow and fast (76 core-minutes): the transistor deck 848, 787 and 944 s (6.9 to 7.9 ms a step at 0.3125 ns), the settling run 351 to 376 s, the open-loop run 137 to 138 s, the tuning 55 to 116 s, the clock path fit 47 to 54 s and the twin 11 to 13 s. Bench model's analyses took 250 to 277 s of CPU at each corner and 160 to 171 s at each of the five samples (about 1,600 s in all). The rest (build, pytest, the logic bench, the crossing and the three faults) took about 530 s, by difference. The run before it, of commit 20c38cd with the transistor deck at 0.625 ns, took 23.7 minutes and 105 core-minutes on the same machine. This machine runs the transistor deck about 1.7 times as fast a step as the one that recorded the run of commit a486695 (38.9 minutes and 169 core-minutes, 15.2 to 17.0 ms a step at 0.625 ns), so those two records differ mostly by machine. The commits after 8f123a4 change only the README, the datasheet, doc/design_review.rst, doc/failures.rst, a comment in illorc/loop.py, two tests of tests/test_bench.py folded into one, and ring_running giving its nodes as a dict (the transistor deck's initial conditions compared equal, line for line, on a recorded operating point), after which pytest passed. The routed flow still runs outside CI with `make flow` (77 core-minutes in its last run, beside other jobs on the slower machine), so CI with it is not yet shown within the budget.
 
 The release check (`signoff run CONFIG --release`) was last run before the reference cycles entered CI, on the clean clone of an earlier CI run (the same benches and checks), after that run. signoff/frontend.toml ended SIGNOFF PASS. signoff/illorc.toml ended SIGNOFF FAIL (exit 1): lock (2 of 2) and faults (3 of 3) passed, and the spec check failed on the seven items that stand in `signoff/pending` under its colon keys, because at a release a pending row may stand only if the locked row carries its three attempts as out_of_reach, which only the locked file's owner can add. freq_error, lock_typical and lock_corners were then held out of reach, each with its three recorded attempts (lock_typical and lock_corners are met since) (doc/model.rst, Frequency error; doc/failures.rst, Transistor cycles against the twin). The four flow rows are met by a flow run of the present sources outside CI (doc/flow.rst) and fail in a clean clone, where the flow is not run.
 
