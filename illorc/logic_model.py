@@ -23,6 +23,12 @@ CYCLES_PER_BIT = 32
 A1_FRAC = 12
 TARGET_FULL = 32768
 
+# the sensor reading's shaping, (exp(b x) - 1) / b with x the reading's distance from the first
+# trim point's, b = 2.28: Taylor terms b^(k-1)/k! for k = 1 to 6 in 14 fractional bits
+SHAPE_B = 2.28
+SHAPE_FRAC = 14
+SHAPE_COEFFICIENTS = (16384, 18678, 14195, 8091, 3690, 1402)
+
 # sequencer and band search
 START_CYCLES = 2047
 SEARCH_SETTLE_BITS = 32
@@ -192,12 +198,29 @@ class TsenseDecim:
         return reading
 
 
+def shape(delta):
+    """rtl/shape.sv: (exp(b x) - 1) / b in the reading's units, x = delta / 2^16, by Horner.
+
+    Each product is formed on magnitudes and truncated, and the result saturates
+    at 65535 counts either side.
+    """
+    delta = int(delta)
+    magnitude = min(abs(delta), MASK16)
+    acc = SHAPE_COEFFICIENTS[-1]
+    for coefficient in reversed(SHAPE_COEFFICIENTS[:-1]):
+        term = (magnitude * acc) >> 16
+        acc = coefficient - term if delta < 0 else coefficient + term
+    shaped = min((magnitude * acc) >> SHAPE_FRAC, MASK16)
+    return -shaped if delta < 0 else shaped
+
+
 def tcomp(a0, a1, mu_t0, mu_t, offset=0):
-    """rtl/tcomp.sv: a0 + a1 (mu_t - mu_t0) with a1 in 12 fractional bits, clamped to 0..32768.
+    """rtl/tcomp.sv: a0 + a1 shape(mu_t - mu_t0) with a1 in 12 fractional bits, clamped to
+    0..32768.
 
     The product is formed on magnitudes, so the slope term rounds towards zero.
     """
-    delta = int(mu_t) - int(mu_t0)
+    delta = shape(int(mu_t) - int(mu_t0))
     a1 = signed16(a1)
     magnitude = (abs(a1) * abs(delta)) >> A1_FRAC
     slope = -magnitude if (delta < 0) != (a1 < 0) else magnitude
@@ -492,8 +515,9 @@ def trim_result(first, second):
     """rtl/trim.sv FINISH, SLOPE and GAIN: the trim registers from the two points.
 
     Each point holds 'densities' (one a phase_sel, as trim_window_density
-    gives them), 'mu_t' and 'kdco_delta'.  Returns phase_sel, k_i, a0, a1 and mu_t0, or raises
-    ValueError where the engine sets cal_fail.
+    gives them), 'mu_t' and 'kdco_delta'.  a1 is the density step over the shaped
+    reading's step, so tcomp's line passes through both points.  Returns phase_sel,
+    k_i, a0, a1 and mu_t0, or raises ValueError where the engine sets cal_fail.
     """
     best_score, best = MASK16, None
     for phase_sel in range(32):
@@ -502,13 +526,14 @@ def trim_result(first, second):
         if score < best_score:
             best_score, best = score, (phase_sel, d1, d2)
     mu_distance = abs(second["mu_t"] - first["mu_t"])
+    shaped_distance = abs(shape(second["mu_t"] - first["mu_t"]))
     if best is None or best_score > DENSITY_SPAN:
         raise ValueError("trim: no phase_sel gives a density within 0.1875 to 0.8125 at both points")
     if mu_distance < MU_MIN:
         raise ValueError("trim: the two points are too close in temperature")
     phase_sel, d1, d2 = best
     negative = (d2 < d1) != (second["mu_t"] < first["mu_t"])
-    quotient = (abs(d2 - d1) << A1_FRAC) // mu_distance
+    quotient = (abs(d2 - d1) << A1_FRAC) // shaped_distance
     if quotient > 32767:
         a1 = 0x8001 if negative else 0x7FFF
     else:
