@@ -1,6 +1,6 @@
-temperature sensor converter density at the corner's temperature
-.csparam bits=64
-.csparam settle=16
+temperature sensor converter: integrator and bit at each ck edge, at several temperatures
+.csparam bits=192
+.csparam settle=48
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}
@@ -22,17 +22,27 @@ xload bit_t 0 0 vdd_kit vdd_kit bit_load sky130_fd_sc_hd__inv_1
 
 .options method=trap
 .control
-let t_start = 1u + settle * 2u
-let t_stop = t_start + bits * 2u
-tran 10n $&t_stop 0 50n
+* the loop variable must not be called temp, or option temp fails with a type error
+* point list
+foreach celsius -40 27 85
 
-* share of time that bit_t is high, over whole bit periods
-let half = supply / 2
-let inside = (time ge t_start) * (time le t_stop)
-let high = integ(inside * (v(bit_t) gt half))
-let last = length(time) - 1
-let bit_mean = high[last] / (t_stop - t_start)
-echo sensor $&bit_mean
+  option temp=$celsius
+  let t_stop = 1u + (settle + bits + 1) * 2u
+  tran 10n $&t_stop 0 50n
+
+  * integrator 20 ns before each ck rise, and the bit fed back in the period that follows
+  let k = settle
+  while k le settle + bits
+    let t_edge = 1u + k * 2u - 20n
+    let t_mid = t_edge + 1u
+    meas tran v_k find v(xdut.integrator) at=$&t_edge
+    meas tran b_k find v(bit_t) at=$&t_mid
+    let level = b_k / supply
+    echo sample $celsius $&k $&v_k $&level
+    let k = k + 1
+  end
+  destroy all
+end
 .endc
 
 .end

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import measure as waves
 from . import spice
-from .params import CornerParams
+from .params import CornerParams, sources_digest
 
 ROOT = spice.ROOT
 KIT = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"]
@@ -22,6 +22,9 @@ F_DRIVE = F_OUT / 32
 
 DRIFT_TEMPS = [-40.0, 27.0, 85.0]
 DRIFT_VDDS = [1.71, 1.8, 1.89]
+# the bridge's curvature with temperature sets the frequency error, so its table is dense
+BRIDGE_TEMPS = [-40.0 + 5.0 * step for step in range(26)]
+SENSOR_TEMPS = (-40.0, 27.0, 85.0)
 FINE_STEP = 128
 # drive resistance for a mismatch sample, the mean of the phasegen's high and low drive at tt
 DRIVE_OHM = 65.0
@@ -345,20 +348,61 @@ def balance_curve(rows):
     return temps, density
 
 
+def converter_density(rows):
+    """Density of a first-order converter from its integrator at each clock edge.
+
+    rows hold (edge, integrator voltage, fed-back bit) at consecutive edges.  The
+    integrator steps by alpha - kappa * bit a period, so alpha / kappa is the
+    density, read to a small part of one bit in a few tens of periods.
+    """
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 8:
+        raise spice.SimulationError("the converter needs eight or more rows of edge, "
+                                    "integrator and bit")
+    if np.any(np.diff(rows[:, 0]) != 1):
+        raise spice.SimulationError("the converter's edges are not consecutive")
+    bits = np.round(rows[:-1, 2])
+    if np.any(np.abs(rows[:, 2] - np.round(rows[:, 2])) > 0.1) or bits.min() == bits.max():
+        raise spice.SimulationError("the converter's bits are not clean ones and zeros "
+                                    "of both values")
+    steps = np.diff(rows[:, 1])
+    design = np.column_stack([np.ones_like(bits), -bits])
+    (alpha, kappa), *_ = np.linalg.lstsq(design, steps, rcond=None)
+    if kappa <= 0:
+        raise spice.SimulationError("the converter's feedback step has the wrong sign")
+    return float(alpha / kappa)
+
+
+def sensor_temps(temp):
+    return sorted(set(SENSOR_TEMPS) | {float(temp)})
+
+
 def sensor(temp, tag):
-    """Sensor density over temperature: the balance by .dc, offset by one transient."""
+    """Sensor density over temperature: the balance by .dc, and the converter's own
+    offset from it by transients at the ends and the corner's temperature."""
     folder = spice.run_folder(tag + "_ratio")
     _, netlist = spice.setup_folder(folder)
     arms = folder / "tsense_arms.spice"
     arms.write_text(sensor_arms(Path(netlist).read_text()))
     log, cpu_dc, _ = run_deck("benches/fit_tsense_ratio.sp", tag + "_ratio", includes=[arms])
     temps, ideal = balance_curve(lines_of(log, "balance", 3))
-    log, cpu_tran, _ = run_deck("benches/fit_tsense.sp", tag + "_tran")
-    measured = lines_of(log, "sensor", 1)[-1, 0]
-    if not 0 < measured < 1:
-        raise spice.SimulationError(f"the sensor's density is {measured}")
-    offset = measured - float(np.interp(temp, temps, ideal))
-    return temps, ideal + offset, offset, cpu_dc + cpu_tran
+
+    points = sensor_temps(temp)
+    text = replace_block((ROOT / "benches" / "fit_tsense.sp").read_text(), "point list",
+                         ["foreach celsius " + " ".join(f"{t:g}" for t in points)])
+    log, cpu_tran, _ = run_deck("benches/fit_tsense.sp", tag + "_tran", text)
+    samples = lines_of(log, "sample", 4)
+    offsets = []
+    for point in points:
+        measured = converter_density(samples[np.abs(samples[:, 0] - point) < 1e-6, 1:])
+        if not 0 < measured < 1:
+            raise spice.SimulationError(f"the sensor's density is {measured} at {point:g} C")
+        offsets.append(measured - float(np.interp(point, temps, ideal)))
+        note(f"sensor at {point:g} C: converter {measured:.5f}, balance "
+             f"{measured - offsets[-1]:.5f}")
+    # the converter's offset from the balance, smooth in temperature
+    offset = np.polyval(np.polyfit(points, offsets, min(2, len(points) - 1)), temps)
+    return temps, ideal + offset, offsets, cpu_dc + cpu_tran
 
 
 # modulator
@@ -538,17 +582,17 @@ def measure(settings, seed=None):
         params.skew_temps, params.skew_vdds = list(DRIFT_TEMPS), list(DRIFT_VDDS)
         params.skew_s = skew.tolist()
         column = int(np.argmin(np.abs(np.asarray(DRIFT_VDDS) - vdd)))
-        drives = resistance[:, column]
+        drives = np.interp(BRIDGE_TEMPS, DRIFT_TEMPS, resistance[:, column])
         params.drive_ohm = resistance.tolist()
     else:
         # the drive resistance hardly depends on mismatch, so its nominal figure serves
-        drives = np.full(len(DRIFT_TEMPS), DRIVE_OHM)
+        drives = np.full(len(BRIDGE_TEMPS), DRIVE_OHM)
 
-    freqs, phases, cpu["bridge"] = bridge(DRIFT_TEMPS, drives, f"{tag}_bridge")
-    params.bridge_temps, params.bridge_freqs_hz = list(DRIFT_TEMPS), freqs.tolist()
+    freqs, phases, cpu["bridge"] = bridge(BRIDGE_TEMPS, drives, f"{tag}_bridge")
+    params.bridge_temps, params.bridge_freqs_hz = list(BRIDGE_TEMPS), freqs.tolist()
     params.bridge_phase_rad = phases.tolist()
-    phase_here = float(np.interp(temp, DRIFT_TEMPS, [phase_at(freqs, row, F_DRIVE)
-                                                     for row in phases]))
+    phase_here = float(np.interp(temp, BRIDGE_TEMPS, [phase_at(freqs, row, F_DRIVE)
+                                                      for row in phases]))
 
     fit, cpu["modulator"] = modulator(phase_here, f"{tag}_pdsm")
     skew_here = 0.0
@@ -629,7 +673,11 @@ def write_plant(corner):
     os.environ["ILLORC_CORNER"] = corner
     os.environ.pop("SIGNOFF_SEED", None)
     os.environ.pop("ILLORC_SEED", None)
+    digest = sources_digest()
     params = measure(spice.corner_settings(), None)
+    if sources_digest() != digest:
+        raise spice.SimulationError("the blocks or fit benches changed during the plant run")
+    params.sources_digest = digest
     figures = range_figures(params)
     path = ROOT / "tests" / "cases" / f"plant_{corner}.json"
     params.to_json(path, f"python3 -m illorc.fits --write-plant {corner} "

@@ -23,7 +23,7 @@ UPDATE_BITS = logic.DECIMATION
 # trim and sweeps
 REF_HZ = 1e6
 TRIM_SEED = 1
-TRIM_TEMPS = (-20.0, 65.0)
+TRIM_TEMPS = (-25.0, 75.0)
 SPEC_VDD = (1.71, 1.89)
 TEMP_RANGE = (-40.0, 85.0)
 SWEEP_POINTS = 26
@@ -604,6 +604,12 @@ def report(params, batch_path=BATCH_PATH, out=print):
         f"a0 {trimmed['a0']}, a1 {logic.signed16(trimmed['a1'])}, mu_t0 {trimmed['mu_t0']}, "
         f"k_i {trimmed['k_i']}")
     say("ferr_ppm", ferr_ppm(sweep))
+    shaped = sweep[:, 1] - trimmed["mu_t0"]
+    out(f"# sensor reading shaped as (exp(b x) - 1) / b, x the reading less the "
+        f"{TRIM_TEMPS[0]:g} C trim point's, over full scale")
+    say("sensor_shape_b", logic.SHAPE_B)
+    say("sensor_x_min", float(shaped.min()) / 65536)
+    say("sensor_x_max", float(shaped.max()) / 65536)
     batch = load_batch(batch_path)
     batch_trim = trim(plant, batch=batch)
     say("ferr_batch_ppm", ferr_ppm(temperature_sweep(plant, batch_trim)))

@@ -1,10 +1,28 @@
 """Parameters of the loop model at one corner, as the block analyses measure them."""
 
+import hashlib
 import json
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+# what a plant file is measured from: the blocks, the drawn front end's generator and the
+# fit benches
+PLANT_SOURCES = ("blocks/*.sp", "layout/frontend.py", "benches/fit_*.sp")
+
+
+def sources_digest(root=ROOT):
+    """SHA-256 over the plant's source files, each by its path and content."""
+    digest = hashlib.sha256()
+    files = sorted({path for pattern in PLANT_SOURCES for path in Path(root).glob(pattern)})
+    if not files:
+        raise ValueError(f"no plant sources under {root}")
+    for path in files:
+        digest.update(path.relative_to(root).as_posix().encode() + b"\0")
+        digest.update(path.read_bytes() + b"\0")
+    return digest.hexdigest()
 
 
 @dataclass
@@ -60,6 +78,8 @@ class CornerParams:
 
     # cpu of each analysis in s
     cpu_s: dict = field(default_factory=dict)
+    # sources_digest() of the files the parameters were measured from
+    sources_digest: str | None = None
 
     def array(self, name):
         return np.asarray(getattr(self, name), dtype=float)

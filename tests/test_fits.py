@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from illorc import fits, spice
-from illorc.params import CornerParams
+from illorc.params import CornerParams, sources_digest
 
 Error = spice.SimulationError
 
@@ -309,6 +309,36 @@ def test_committed_plants_are_whole(corner):
     assert np.array(params.drift).shape == (3, 3)
 
 
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_committed_plants_come_from_the_present_blocks(corner):
+    params = CornerParams.from_json(spice.ROOT / "tests" / "cases" / f"plant_{corner}.json")
+    assert params.sources_digest == sources_digest(), (
+        f"plant_{corner}.json was measured from other blocks or fit benches: run make plant")
+
+
+def test_sources_digest_follows_every_source(tmp_path):
+    for name in ("blocks/ring.sp", "blocks/pdsm.sp", "layout/frontend.py", "benches/fit_bridge.sp"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(f"{name}\n")
+    first = sources_digest(tmp_path)
+    assert len(first) == 64 and first == sources_digest(tmp_path)
+    for name in ("blocks/pdsm.sp", "layout/frontend.py", "benches/fit_bridge.sp"):
+        text = (tmp_path / name).read_text()
+        (tmp_path / name).write_text(text + "x\n")
+        assert sources_digest(tmp_path) != first, name
+        (tmp_path / name).write_text(text)
+    assert sources_digest(tmp_path) == first
+    (tmp_path / "benches" / "ring.sp").write_text("a bench outside the plant\n")
+    assert sources_digest(tmp_path) == first
+    (tmp_path / "blocks" / "pdsm.sp").rename(tmp_path / "blocks" / "modulator.sp")
+    assert sources_digest(tmp_path) != first
+
+
+def test_sources_digest_without_sources_fails(tmp_path):
+    with pytest.raises(ValueError):
+        sources_digest(tmp_path)
+
+
 def test_range_figures_from_params():
     params = CornerParams(corner="tt", vdd=1.8, temp=27.0, bands=[0, 1, 2], codes=[0, 1023],
                           freq_hz=[[20e6, 25e6], [19e6, 24e6], [18e6, 23e6]])
@@ -354,3 +384,46 @@ def test_modulator_fit_needs_a_saturation():
               np.concatenate([np.tile([0.1, -0.1], 10), np.zeros(n_s), np.tile([0.1, -0.1], 11)]))
     with pytest.raises(Error):
         fits.modulator_fit(frames, n_a, n_s, 0.2, 0.0)
+
+
+# sensor converter
+
+def converter_rows(density, count=64, step=0.24, start=0.8):
+    rows, level = [], start
+    for edge in range(count):
+        bit = 1 if level > 0.9 else 0
+        rows.append((edge, level, bit))
+        level += step * (density - bit)
+    return rows
+
+
+@pytest.mark.parametrize("density", [0.11, 0.383, 0.5, 0.83])
+def test_converter_density_known_answer(density):
+    rows = converter_rows(density)
+    assert fits.converter_density(rows) == pytest.approx(density, abs=1e-9)
+    flipped = [(edge, -level, 1 - bit) for edge, level, bit in rows]
+    assert fits.converter_density(flipped) == pytest.approx(1 - density, abs=1e-9)
+    ones = np.mean([bit for _, _, bit in rows[:-1]])
+    assert abs(ones - density) > 1e-4
+
+
+@pytest.mark.parametrize("garble", ["short", "gap", "analog_bit", "one_value", "sign"])
+def test_converter_density_garbled_fails(garble):
+    rows = converter_rows(0.4)
+    if garble == "short":
+        rows = rows[:7]
+    elif garble == "gap":
+        rows = rows[:10] + rows[11:]
+    elif garble == "analog_bit":
+        rows[5] = (rows[5][0], rows[5][1], 0.5)
+    elif garble == "one_value":
+        rows = [(edge, level, 1) for edge, level, _ in rows]
+    else:
+        rows = [(edge, -level, bit) for edge, level, bit in rows]
+    with pytest.raises(spice.SimulationError):
+        fits.converter_density(rows)
+
+
+def test_sensor_temps_take_the_corner_in():
+    assert fits.sensor_temps(27.0) == [-40.0, 27.0, 85.0]
+    assert fits.sensor_temps(50.0) == [-40.0, 27.0, 50.0, 85.0]
