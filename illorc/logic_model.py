@@ -3,9 +3,10 @@
 Arithmetic follows the RTL exactly.  Timing is kept to the bit: events that
 the RTL spreads over a few ck16 cycles inside one bit period happen together
 here, and the trim's ref_clk counts are taken from the mean frequency.  One
-case is not kept: a search step decided in the bit right after a sensor
-reading sees the new target here, and in the RTL the old or the new one,
-depending on where tcomp's 18-cycle product stands.
+case is not kept: a new sensor reading moves the target here from the next
+bit, and in the RTL 115 to 228 ck16 cycles later, depending on where tcomp's
+114-cycle round stands.  A loop update, lock count or search step in the
+seven bits after a reading can see the old target there.
 """
 
 DECIMATION = 32
@@ -461,7 +462,7 @@ class Logic:
         dither = self.filter.strobe()
         self.spread.step(self.spreading)
 
-        # tcomp's serial product takes 18 to 36 cycles, so a new reading acts from the next bit
+        # a new reading acts from the next bit, and in the RTL within 228 cycles
         self.target = self._target(self.tsense.mu_t)
         self.tsense.push(bit_t)
 

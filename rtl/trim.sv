@@ -108,6 +108,13 @@ module trim (
   logic [15:0] best_second;
   logic [15:0] mu_first;
   logic [15:0] mu_distance;
+  logic        legal;
+
+  // shaped distance between the points
+  logic signed [16:0] mu_delta;
+  logic [15:0] shaped;
+  logic        shape_start;
+  logic        shaped_done;
 
   // divider
   logic        divide;
@@ -116,6 +123,20 @@ module trim (
   logic [31:0] quotient;
   logic        divided;
   logic        slope_negative;
+
+  assign mu_delta    = $signed({1'b0, mu_t}) - $signed({1'b0, mu_first});
+  assign legal       = best_score <= DENSITY_SPAN && mu_distance >= MU_MIN;
+  assign shape_start = state == FINISH && legal;
+
+  shape shape_0 (
+    .ck16     (ck16),
+    .rst_n    (rst_n),
+    .start    (shape_start),
+    .delta    (mu_delta),
+    .shaped   (shaped),
+    .negative (),
+    .done     (shaped_done)
+  );
 
   divider divider_0 (
     .ck16        (ck16),
@@ -387,7 +408,7 @@ module trim (
 
         // common window legal at both points, and the points far enough apart
         FINISH: begin
-          if (best_score > DENSITY_SPAN || mu_distance < MU_MIN) begin
+          if (!legal) begin
             state <= IDLE;
             busy  <= 1'b0;
             fail  <= 1'b1;
@@ -395,24 +416,28 @@ module trim (
             slope_negative <= (best_second < best_first) ^ (mu_t < mu_first);
             numerator      <= {4'd0, (best_second > best_first ? best_second - best_first
                                                               : best_first - best_second), 12'd0};
-            denominator    <= mu_distance;
-            divide         <= 1'b1;
             state          <= SLOPE;
           end
         end
 
-        // a1 = (d2 - d1) / (mu2 - mu1), 12 fractional bits, clipped
-        SLOPE: if (divided) begin
-          if (quotient > 32'd32767)
-            a1 <= slope_negative ? 16'h8001 : 16'h7fff;
-          else
-            a1 <= slope_negative ? 16'(-quotient[15:0]) : quotient[15:0];
-          a0          <= best_first;
-          mu_t0       <= mu_first;
-          numerator   <= KI_SCALE;
-          denominator <= 16'(({1'b0, delta_first} + {1'b0, kdco_delta}) >> 1);
-          divide      <= 1'b1;
-          state       <= GAIN;
+        // a1 = (d2 - d1) / shape(mu2 - mu1), 12 fractional bits, clipped
+        SLOPE: begin
+          if (shaped_done) begin
+            denominator <= shaped;
+            divide      <= 1'b1;
+          end
+          if (divided) begin
+            if (quotient > 32'd32767)
+              a1 <= slope_negative ? 16'h8001 : 16'h7fff;
+            else
+              a1 <= slope_negative ? 16'(-quotient[15:0]) : quotient[15:0];
+            a0          <= best_first;
+            mu_t0       <= mu_first;
+            numerator   <= KI_SCALE;
+            denominator <= 16'(({1'b0, delta_first} + {1'b0, kdco_delta}) >> 1);
+            divide      <= 1'b1;
+            state       <= GAIN;
+          end
         end
 
         GAIN: if (divided) begin

@@ -265,15 +265,55 @@ def test_tsense_clips_full_scale():
     assert readings[-1] == 0xFFFF
 
 
+def test_shape_known_answers():
+    # horner sums 3903, 8686, 15520, 21046, 19595 at +10000 and 3477, 7561, 13042, 16688, 13838
+    # at -10000, so the curve rises faster above the first trim point than it falls below.
+    # The last sum at -65535 is 6099.
+    assert logic.shape(10000) == 10000 * 19595 >> 14 == 11959
+    assert logic.shape(-10000) == -(10000 * 13838 >> 14) == -8446
+    assert [logic.shape(u) for u in (0, 1, -1, 2)] == [0, 1, -1, 2]
+    assert logic.shape(50000) == logic.shape(70000) == 65535
+    assert logic.shape(-70000) == logic.shape(-65535) == -(65535 * 6099 >> 14)
+
+
 def test_tcomp_known_answers():
-    assert logic.tcomp(16000, 410, 20000, 30000) == 16000 + 410 * 10000 // 4096
+    assert logic.tcomp(16000, 410, 20000, 30000) == 16000 + 410 * 11959 // 4096 == 17197
     # the product is made on magnitudes, so a negative term rounds towards zero
-    assert logic.tcomp(16000, 410, 30000, 20000) == 16000 - 410 * 10000 // 4096
-    assert logic.tcomp(16000, (-410) & 0xFFFF, 20000, 30000) == 16000 - 410 * 10000 // 4096
+    assert logic.tcomp(16000, 410, 30000, 20000) == 16000 - 410 * 8446 // 4096 == 15155
+    assert logic.tcomp(16000, (-410) & 0xFFFF, 20000, 30000) == 16000 - 1197
+    assert logic.tcomp(16000, (-410) & 0xFFFF, 30000, 20000) == 16000 + 845
+    assert logic.tcomp(16000, 410, 20000, 20000) == 16000
     assert logic.tcomp(16000, 1, 0, 1) == 16000
     assert logic.tcomp(16000, (-1) & 0xFFFF, 0, 1) == 16000
+    # shape saturates at 65535, so a quarter slope gives 16383 at 50000 and not the clamp at 32768
+    assert logic.tcomp(0, 1024, 0, 50000) == 16383
+    assert logic.tcomp(30000, 1024, 50000, 0) == 30000 - 1024 * 23474 // 4096 == 24132
     assert logic.tcomp(30000, 32767, 0, 60000) == 32768
     assert logic.tcomp(100, (-32767) & 0xFFFF, 0, 60000) == 0
+
+
+def test_shape_follows_its_closed_form():
+    b = logic.SHAPE_B
+    assert logic.SHAPE_COEFFICIENTS == tuple(
+        round(b ** (k - 1) / math.factorial(k) * 2 ** logic.SHAPE_FRAC) for k in range(1, 7))
+
+    # the series stops at x^6, which leaves up to 16.6 counts at +0.5 and 12.5 at -0.5, and the
+    # rounded coefficients and truncated products add up to 4 more
+    u = np.arange(-32768, 32769)
+    shaped = np.array([logic.shape(v) for v in u])
+    x = u / 65536
+    closed = (np.exp(b * x) - 1) / b * 65536
+    series = sum(b ** (k - 1) / math.factorial(k) * x ** k for k in range(1, 7)) * 65536
+    assert np.max(np.abs(shaped - closed)) < 21
+    assert np.max(np.abs(shaped - series)) < 5
+    assert np.array_equal(np.sign(shaped), np.sign(u))
+
+    # a reading lies between about -6000 and +25000 counts from the first trim point's. Below
+    # -13187 the truncated products step back a count here and there, and below -62965 the
+    # series itself turns back.
+    rising = np.array([logic.shape(v) for v in range(-8192, 70001)])
+    assert np.all(np.diff(rising) >= 0) and np.all(np.diff(rising[8192:8192 + 34151]) > 0)
+    assert rising[8192 + 34150] < 65535 and set(rising[8192 + 34151:]) == {65535}
 
 
 # band search and sequencer
@@ -415,10 +455,12 @@ def test_trim_result_known_answer_and_sign():
     second = point([0] * 7 + [18000] + [32768] * 24, 40000)
     result = logic.trim_result(first, second)
     assert result["phase_sel"] == 7 and result["a0"] == 15000 and result["mu_t0"] == 10000
-    assert result["a1"] == 3000 * 4096 // 30000
+    # shape(30000) is 52869 and shape(-30000) is -18614, from horner sums 28874 and 10166
+    assert result["a1"] == 3000 * 4096 // 52869 == 232
     assert result["k_i"] == 186414 // 220
     swapped = logic.trim_result(point(first["densities"], 40000), point(second["densities"], 10000))
-    assert logic.signed16(swapped["a1"]) == -(3000 * 4096 // 30000)
+    assert logic.signed16(swapped["a1"]) == -(3000 * 4096 // 18614) == -660
+    assert logic.tcomp(15000, result["a1"], 10000, 40000) == 15000 + 232 * 52869 // 4096 == 17994
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -495,7 +537,8 @@ def test_headroom_rejects_bad_ranges():
 
 
 def test_ferr_known_answer_with_a_linear_sensor():
-    # a sensor linear in temperature leaves only the curvature of ln R(T) against a line
+    # a sensor linear in temperature leaves only the curvature of ln R(T) against the shaped
+    # reading's curve through the trim points, 1871 ppm here against 2380 for a straight line
     params = nominal_params()
     temps = list(np.linspace(-40, 85, 6))
     params.sensor_temps, params.sensor_density = temps, [0.3 + 0.003 * (t - 27) for t in temps]
@@ -505,8 +548,9 @@ def test_ferr_known_answer_with_a_linear_sensor():
     log_r = np.log(1 + 0.514e-3 * (t - 30) + 1.22e-6 * (t - 30) ** 2)
     t1, t2 = model.TRIM_TEMPS
     at = lambda x: np.interp(x, t, log_r) if x in t else math.log(1 + 0.514e-3 * (x - 30) + 1.22e-6 * (x - 30) ** 2)
-    line = at(t1) + (at(t2) - at(t1)) * (t - t1) / (t2 - t1)
-    expected = np.max(np.abs(log_r - line)) * 1e6
+    shaped = lambda x: np.expm1(logic.SHAPE_B * 0.003 * (x - t1)) / logic.SHAPE_B
+    curve = at(t1) + (at(t2) - at(t1)) * shaped(t) / shaped(t2)
+    expected = np.max(np.abs(log_r - curve)) * 1e6
     assert model.ferr_ppm(sweep) == pytest.approx(expected, rel=0.1, abs=30)
 
 
@@ -723,8 +767,9 @@ module replica_tb;
   end
 
   always @(posedge ck16) begin
+    // tcomp's target follows a reading within 228 cycles
     if (bit_valid && ts.dump && ts.second) begin
-      repeat (40) @(posedge ck16);
+      repeat (256) @(posedge ck16);
       $fdisplay(out, "m %0d %0d", mu_t, target);
     end
   end
@@ -745,7 +790,7 @@ def test_replica_matches_the_rtl(tmp_path):
     (tmp_path / "tbits.mem").write_text("\n".join(map(str, tbits)) + "\n")
     (tmp_path / "replica_tb.sv").write_text(REPLICA_TB.format(**setting))
     rtl = [str(model.ROOT / "rtl" / f"{name}.sv")
-           for name in ["sinc3", "decimator", "loop_filter", "tsense_decim", "tcomp"]]
+           for name in ["sinc3", "decimator", "loop_filter", "tsense_decim", "shape", "tcomp"]]
     subprocess.run(["iverilog", "-g2012", "-o", "replica.vvp", "replica_tb.sv"] + rtl,
                    cwd=tmp_path, check=True)
     subprocess.run(["vvp", "-n", "replica.vvp"], cwd=tmp_path, check=True, capture_output=True)
@@ -773,6 +818,69 @@ def test_replica_matches_the_rtl(tmp_path):
     # the run must reach the clamps and both signs of the error to mean anything
     accs = [acc for _, acc in updates]
     assert min(accs) == 0 and max(accs) == logic.ACC_MAX or len(set(accs)) > 50
+
+
+SHAPE_TB = """`timescale 1ns/1ps
+module shape_tb;
+  localparam int N = {n};
+  logic ck16 = 1'b0, rst_n = 1'b0, start = 1'b0, negative, done;
+  logic signed [16:0] delta = '0;
+  logic signed [16:0] deltas [0:N-1];
+  logic [15:0] shaped;
+  int cycles, out;
+
+  shape dut (.ck16, .rst_n, .start, .delta, .shaped, .negative, .done);
+
+  always #31.25 ck16 = ~ck16;
+
+  initial begin
+    $readmemh("deltas.mem", deltas);
+    out = $fopen("shape.txt", "w");
+    repeat (3) @(posedge ck16);
+    rst_n <= 1'b1;
+    for (int k = 0; k < N; k++) begin
+      @(posedge ck16);
+      start <= 1'b1;
+      delta <= deltas[k];
+      // the delta is taken at this edge and must not be needed afterwards
+      @(posedge ck16);
+      start <= 1'b0;
+      delta <= ~deltas[k];
+      cycles = 0;
+      #1;
+      while (!done) begin
+        @(posedge ck16);
+        #1 cycles++;
+      end
+      $fdisplay(out, "%0d %0d %0d", negative, shaped, cycles);
+    end
+    $fclose(out);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_shape_matches_the_rtl(tmp_path):
+    import subprocess
+    rng = np.random.default_rng(23)
+    # +-70000 go in clipped to the 17-bit port's 65535 and -65536, where the replica saturates too
+    ends = [0, 1, -1, 2, -2, 65535, -65535, 70000, -70000, 34150, 34151, -13187, -62965, -65536]
+    deltas = ends + list(rng.integers(-65536, 65536, 200)) + list(rng.integers(-8000, 30000, 100))
+    port = [min(max(int(d), -65536), 65535) for d in deltas]
+    (tmp_path / "deltas.mem").write_text("".join(f"{d & 0x1FFFF:05x}\n" for d in port))
+    (tmp_path / "shape_tb.sv").write_text(SHAPE_TB.format(n=len(port)))
+    subprocess.run(["iverilog", "-g2012", "-o", "shape.vvp", "shape_tb.sv",
+                    str(model.ROOT / "rtl" / "shape.sv")], cwd=tmp_path, check=True)
+    subprocess.run(["vvp", "-n", "shape.vvp"], cwd=tmp_path, check=True, capture_output=True)
+    rows = [[int(x) for x in line.split()] for line in (tmp_path / "shape.txt").read_text().splitlines()]
+    assert len(rows) == len(deltas)
+    shaped = [-magnitude if negative else magnitude for negative, magnitude, _ in rows]
+    assert shaped == [logic.shape(d) for d in deltas]
+    assert [negative for negative, _, _ in rows] == [int(d < 0) for d in deltas]
+    # one result 96 cycles after start, and the case must reach both signs and the saturation
+    assert {cycles for _, _, cycles in rows} == {96}
+    assert min(shaped) < -20000 and max(shaped) == 65535
 
 
 SEARCH_TB = """`timescale 1ns/1ps
@@ -1167,7 +1275,7 @@ def run_trim(tmp_path, setting):
               for name in ("first", "second")}
     (tmp_path / "trim_tb.sv").write_text(TRIM_TB.format(mu_first=setting["mu_t"][0],
                                                         mu_second=setting["mu_t"][1], **fields))
-    rtl = [str(model.ROOT / "rtl" / f"{name}.sv") for name in ["trim", "divider", "sinc3", "decimator"]]
+    rtl = [str(model.ROOT / "rtl" / f"{name}.sv") for name in ["trim", "shape", "divider", "sinc3", "decimator"]]
     subprocess.run(["iverilog", "-g2012", "-o", "trim.vvp", "trim_tb.sv"] + rtl,
                    cwd=tmp_path, check=True, capture_output=True)
     subprocess.run(["vvp", "-n", "trim.vvp"], cwd=tmp_path, check=True, capture_output=True)
