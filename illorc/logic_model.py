@@ -25,10 +25,10 @@ A1_FRAC = 12
 TARGET_FULL = 32768
 
 # the sensor reading's shaping, (exp(b x) - 1) / b with x the reading's distance from the first
-# trim point's, b = 2.28: Taylor terms b^(k-1)/k! for k = 1 to 6 in 14 fractional bits
-SHAPE_B = 2.28
+# trim point's, b = 2.1: Taylor terms b^(k-1)/k! for k = 1 to 6 in 14 fractional bits
+SHAPE_B = 2.1
 SHAPE_FRAC = 14
-SHAPE_COEFFICIENTS = (16384, 18678, 14195, 8091, 3690, 1402)
+SHAPE_COEFFICIENTS = (16384, 17203, 12042, 6322, 2655, 929)
 
 # sequencer and band search
 START_CYCLES = 2047

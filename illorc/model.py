@@ -23,7 +23,7 @@ UPDATE_BITS = logic.DECIMATION
 # trim and sweeps
 REF_HZ = 1e6
 TRIM_SEED = 1
-TRIM_TEMPS = (-25.0, 75.0)
+TRIM_TEMPS = (-10.0, 75.0)
 SPEC_VDD = (1.71, 1.89)
 TEMP_RANGE = (-40.0, 85.0)
 SWEEP_POINTS = 26
@@ -573,7 +573,10 @@ def fit_batch(plant, degree=2):
     x = (mu - trimmed["mu_t0"]) / (trimmed["mu_t1"] - trimmed["mu_t0"])
     need = np.array([plant.density(F_OUT, trimmed["phase_sel"], t) for t in temps])
     ends = [plant.density(F_OUT, trimmed["phase_sel"], t) for t in TRIM_TEMPS]
-    residual = need - (ends[0] + (ends[1] - ends[0]) * x)
+    # the trim's own curve through the two points, on the shaped reading
+    shaped = np.array([logic.shape(int(m) - trimmed["mu_t0"]) for m in mu], float)
+    shaped /= logic.shape(trimmed["mu_t1"] - trimmed["mu_t0"])
+    residual = need - (ends[0] + (ends[1] - ends[0]) * shaped)
     columns = np.column_stack([x * (x - 1) * x ** k for k in reversed(range(degree + 1))])
     coefficients, *_ = np.linalg.lstsq(columns, residual, rcond=None)
     return coefficients

@@ -12,11 +12,11 @@ module shape (
 
   // series terms b^(k-1)/k! of (exp(b x) - 1) / b for b = 2.28, 14 fractional bits
   localparam logic [15:0] C0 = 16'd16384;
-  localparam logic [15:0] C1 = 16'd18678;
-  localparam logic [15:0] C2 = 16'd14195;
-  localparam logic [15:0] C3 = 16'd8091;
-  localparam logic [15:0] C4 = 16'd3690;
-  localparam logic [15:0] C5 = 16'd1402;
+  localparam logic [15:0] C1 = 16'd17203;
+  localparam logic [15:0] C2 = 16'd12042;
+  localparam logic [15:0] C3 = 16'd6322;
+  localparam logic [15:0] C4 = 16'd2655;
+  localparam logic [15:0] C5 = 16'd929;
 
   logic        [16:0] delta_abs;
   logic        [15:0] magnitude;

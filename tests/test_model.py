@@ -266,28 +266,28 @@ def test_tsense_clips_full_scale():
 
 
 def test_shape_known_answers():
-    # horner sums 3903, 8686, 15520, 21046, 19595 at +10000 and 3477, 7561, 13042, 16688, 13838
+    # horner sums 2796, 6748, 13071, 19197, 19313 at +10000 and 2514, 5939, 11136, 15504, 14019
     # at -10000, so the curve rises faster above the first trim point than it falls below.
-    # The last sum at -65535 is 6099.
-    assert logic.shape(10000) == 10000 * 19595 >> 14 == 11959
-    assert logic.shape(-10000) == -(10000 * 13838 >> 14) == -8446
+    # The last sum at -65535 is 6628.
+    assert logic.shape(10000) == 10000 * 19313 >> 14 == 11787
+    assert logic.shape(-10000) == -(10000 * 14019 >> 14) == -8556
     assert [logic.shape(u) for u in (0, 1, -1, 2)] == [0, 1, -1, 2]
     assert logic.shape(50000) == logic.shape(70000) == 65535
-    assert logic.shape(-70000) == logic.shape(-65535) == -(65535 * 6099 >> 14)
+    assert logic.shape(-70000) == logic.shape(-65535) == -(65535 * 6628 >> 14)
 
 
 def test_tcomp_known_answers():
-    assert logic.tcomp(16000, 410, 20000, 30000) == 16000 + 410 * 11959 // 4096 == 17197
+    assert logic.tcomp(16000, 410, 20000, 30000) == 16000 + 410 * 11787 // 4096 == 17179
     # the product is made on magnitudes, so a negative term rounds towards zero
-    assert logic.tcomp(16000, 410, 30000, 20000) == 16000 - 410 * 8446 // 4096 == 15155
-    assert logic.tcomp(16000, (-410) & 0xFFFF, 20000, 30000) == 16000 - 1197
-    assert logic.tcomp(16000, (-410) & 0xFFFF, 30000, 20000) == 16000 + 845
+    assert logic.tcomp(16000, 410, 30000, 20000) == 16000 - 410 * 8556 // 4096 == 15144
+    assert logic.tcomp(16000, (-410) & 0xFFFF, 20000, 30000) == 16000 - 1179
+    assert logic.tcomp(16000, (-410) & 0xFFFF, 30000, 20000) == 16000 + 856
     assert logic.tcomp(16000, 410, 20000, 20000) == 16000
     assert logic.tcomp(16000, 1, 0, 1) == 16000
     assert logic.tcomp(16000, (-1) & 0xFFFF, 0, 1) == 16000
     # shape saturates at 65535, so a quarter slope gives 16383 at 50000 and not the clamp at 32768
     assert logic.tcomp(0, 1024, 0, 50000) == 16383
-    assert logic.tcomp(30000, 1024, 50000, 0) == 30000 - 1024 * 23474 // 4096 == 24132
+    assert logic.tcomp(30000, 1024, 50000, 0) == 30000 - 1024 * 24783 // 4096 == 23805
     assert logic.tcomp(30000, 32767, 0, 60000) == 32768
     assert logic.tcomp(100, (-32767) & 0xFFFF, 0, 60000) == 0
 
@@ -297,23 +297,23 @@ def test_shape_follows_its_closed_form():
     assert logic.SHAPE_COEFFICIENTS == tuple(
         round(b ** (k - 1) / math.factorial(k) * 2 ** logic.SHAPE_FRAC) for k in range(1, 7))
 
-    # the series stops at x^6, which leaves up to 16.6 counts at +0.5 and 12.5 at -0.5, and the
-    # rounded coefficients and truncated products add up to 4 more
+    # the series stops at x^6, which leaves up to 10.9 counts at +0.5 and 6.9 at -0.5, and the
+    # rounded coefficients and truncated products add up to 5 more
     u = np.arange(-32768, 32769)
     shaped = np.array([logic.shape(v) for v in u])
     x = u / 65536
     closed = (np.exp(b * x) - 1) / b * 65536
     series = sum(b ** (k - 1) / math.factorial(k) * x ** k for k in range(1, 7)) * 65536
-    assert np.max(np.abs(shaped - closed)) < 21
+    assert np.max(np.abs(shaped - closed)) < 15
     assert np.max(np.abs(shaped - series)) < 5
     assert np.array_equal(np.sign(shaped), np.sign(u))
 
-    # a reading lies between about -6000 and +25000 counts from the first trim point's. Below
-    # -13187 the truncated products step back a count here and there, and below -62965 the
+    # a reading lies between about -9000 and +23000 counts from the first trim point's. Below
+    # -13518 the truncated products step back a count here and there, and below -65502 the
     # series itself turns back.
     rising = np.array([logic.shape(v) for v in range(-8192, 70001)])
-    assert np.all(np.diff(rising) >= 0) and np.all(np.diff(rising[8192:8192 + 34151]) > 0)
-    assert rising[8192 + 34150] < 65535 and set(rising[8192 + 34151:]) == {65535}
+    assert np.all(np.diff(rising) >= 0) and np.all(np.diff(rising[8192:8192 + 35315]) > 0)
+    assert rising[8192 + 35314] < 65535 and set(rising[8192 + 35315:]) == {65535}
 
 
 # band search and sequencer
@@ -455,12 +455,12 @@ def test_trim_result_known_answer_and_sign():
     second = point([0] * 7 + [18000] + [32768] * 24, 40000)
     result = logic.trim_result(first, second)
     assert result["phase_sel"] == 7 and result["a0"] == 15000 and result["mu_t0"] == 10000
-    # shape(30000) is 52869 and shape(-30000) is -18614, from horner sums 28874 and 10166
-    assert result["a1"] == 3000 * 4096 // 52869 == 232
+    # shape(30000) is 50396 and shape(-30000) is -19270, from horner sums 27523 and 10524
+    assert result["a1"] == 3000 * 4096 // 50396 == 243
     assert result["k_i"] == 186414 // 220
     swapped = logic.trim_result(point(first["densities"], 40000), point(second["densities"], 10000))
-    assert logic.signed16(swapped["a1"]) == -(3000 * 4096 // 18614) == -660
-    assert logic.tcomp(15000, result["a1"], 10000, 40000) == 15000 + 232 * 52869 // 4096 == 17994
+    assert logic.signed16(swapped["a1"]) == -(3000 * 4096 // 19270) == -637
+    assert logic.tcomp(15000, result["a1"], 10000, 40000) == 15000 + 243 * 50396 // 4096 == 17989
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -538,7 +538,7 @@ def test_headroom_rejects_bad_ranges():
 
 def test_ferr_known_answer_with_a_linear_sensor():
     # a sensor linear in temperature leaves only the curvature of ln R(T) against the shaped
-    # reading's curve through the trim points, 1871 ppm here against 2380 for a straight line
+    # reading's curve through the trim points, 999 ppm here against 3873 for a straight line
     params = nominal_params()
     temps = list(np.linspace(-40, 85, 6))
     params.sensor_temps, params.sensor_density = temps, [0.3 + 0.003 * (t - 27) for t in temps]
