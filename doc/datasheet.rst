@@ -1,7 +1,7 @@
 Illorc datasheet
 ================
 
-Illorc generates a 16 MHz system clock on a SKY130 die without a crystal. A current-starved ring oscillator is locked in frequency to the phase of an on-chip Wien bridge of res_high_po and cap_mim_m3_1. The ring's output is divided by 32 and drives the bridge at 500 kHz. A chopped second-order phase-domain delta-sigma modulator compares the bridge's output current with a pair of demodulation phases, and the logic integrates the decimated bitstream into the ring's 10-bit fine code. A Wheatstone-bridge temperature sensor shifts the loop's target through a linear fit, which a two-point trim against a reference clock sets. A 1% triangular downspread at 31.25 kHz can be added for lower emissions.
+Illorc generates a 16 MHz system clock on a SKY130 die without a crystal. A current-starved ring oscillator is locked in frequency to the phase of an on-chip Wien bridge of res_high_po and cap_mim_m3_1. The ring's output is divided by 32 and drives the bridge at 500 kHz. A chopped second-order phase-domain delta-sigma modulator compares the bridge's output current with a pair of demodulation phases, and the logic integrates the decimated bitstream into the ring's 10-bit fine code. A Wheatstone-bridge temperature sensor shifts the loop's target through a linear fit in its reading, which a two-point trim against a reference clock sets. The logic shapes the reading as (e^{bx} − 1)/b about the reading at the first trim point before the fit, so that the line follows the curvature of the bridge's frequency with temperature. A 1% triangular downspread at 31.25 kHz can be added for lower emissions.
 
 The IP consists of the analog top (``blocks/illorc.sp``, transistor-level subcircuits on the kit's devices, with the front end drawn in ``layout/frontend.py``) and the logic (``rtl/illorc_logic.sv``, synthesisable SystemVerilog for sky130_fd_sc_hd).
 
@@ -71,7 +71,7 @@ Operation
 
 After reset the sequencer enables the bias and starts the ring in band 0 at code 1023, the fastest setting. It waits for the first temperature reading and for the trim-loaded bit, then searches the 32 capacitor bands by the sign of a triangular-weighted 32-bit count against the target, resetting the modulator's integrators at each band change, and enables the loop. The loop filter integrates the error between the decimated count and the target into the fine code, and a first-order delta-sigma on its six fractional bits drives the DAC's dither cell. Lock is flagged after eight updates with a small error. A bitstream stuck for 24 bits in the loop freezes the code at its value from two updates earlier, and 64 equal bits set holdover. A search whose final count lies outside 2 to 30 sets search_fail (status bit 11), returns the ring to band 0 at code 1023 and repeats after 16384 ck16 cycles.
 
-The trim runs once at each of two die temperatures. Firmware holds the die at the first temperature and writes command bit 0, then at the second writes command bit 1. At each point the engine locks the ring to 16 MHz against ref_clk by counting, measures K_DCO from two fine codes, chooses one demodulation pair for both points and records the density and the sensor reading. It then writes a0, a1, µT0, k_i and phase_sel, and sets the trim-loaded bit. Firmware stores these five values and writes them back after each power-up, followed by command bit 2. cal_fail is set when 16 MHz or a legal density is out of reach.
+The trim runs once at each of two die temperatures. Firmware holds the die at the first temperature and writes command bit 0, then at the second writes command bit 1. At each point the engine locks the ring to 16 MHz against ref_clk by counting, measures K_DCO from two fine codes, chooses one demodulation pair for both points and records the density and the sensor reading. It then writes a0, a1, µT0, k_i and phase_sel, and sets the trim-loaded bit. Firmware stores these five values and writes them back after each power-up, followed by command bit 2. The frequency-error figures assume trim points at −10 and 75 °C. cal_fail is set when 16 MHz or a legal density is out of reach.
 
 Spread spectrum is enabled by control bit 5. The triangle's depth is 0.05625·k_i fine LSB, which is 1% of the frequency for the K_DCO that the trim measured, and the target is lowered by half the depth so that the top of the spread stays at the frequency held without it.
 
@@ -304,7 +304,7 @@ The table gives every row of the specification and the figures that verification
      - routed logic
      - the same flow run
 
-The frequency error after the two-point trim is out of reach with the kit's resistor models, because the curvature of res_high_po leaves about 2,100 ppm against a perfect thermometer (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt, meets 500 ppm. The closed loop on transistors locks at −54, +11 and −73 ppm at tt, slow and fast in its settling runs (runs settle_amp_tt, settle_amp_slow and settle_amp_fast), and bench loop prints that figure wherever the ten transistor cycles agree with their settling-run twin, which CI checks at every corner. In the last CI run they agree at every corner (+63, +75 and +51 ppm of charge against 100 ppm), with the twin taking the transistor deck's decisions (doc/failures.rst, Twin one cycle behind at slow after the amplifier's raise). With the spread on, a settling run at tt holds the top of the spread 242 ppm above the loop's target frequency with a depth of 0.972%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
+The frequency error after the two-point trim at −10 and 75 °C comes from the model with the block fits of each corner and sample. The shaping of the sensor reading sits in the logic (tcomp and the trim engine), not in the converter, and its constant b = 2.1 was chosen over the corners and the five mismatch samples (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt against the shaped curve, is a stretch row. The closed loop on transistors locks at −54, +11 and −73 ppm at tt, slow and fast in its settling runs (runs settle_amp_tt, settle_amp_slow and settle_amp_fast), and bench loop prints that figure wherever the ten transistor cycles agree with their settling-run twin, which CI checks at every corner. In the last CI run they agree at every corner (+63, +75 and +51 ppm of charge against 100 ppm), with the twin taking the transistor deck's decisions (doc/failures.rst, Twin one cycle behind at slow after the amplifier's raise). With the spread on, a settling run at tt holds the top of the spread 242 ppm above the loop's target frequency with a depth of 0.972%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
 
 With the first amplifier before its raise, the modulator's first integrator leaked about 1.05% of its state a frame, so near a short cycle of the bitstream its count stayed fixed over a band of drive frequency, and the loop could lock anywhere inside that band. At fast the 16 MHz density lay next to 11/28, and the settling run locked at −207 ppm. Open-loop runs at the settling run's 20 ns step limit held the count from about −250 to +50 ppm, and at the converged 2.5 ns limit from about +100 to beyond +300 ppm (schematic blocks, extracted front end, runs deadband_fast and deadband_fast_2n5). The raised amplifier leaks 0.42 to 0.60% a frame. Its open-loop count over drive frequency has not been swept, so whether such bands remain is not shown.
 

@@ -246,8 +246,8 @@ The built design was read again as a designer would, with CI rerun on a clean cl
    * - M1
      - A reading linear in temperature leaves about ±2,140 ppm, and every divider-ratio form of the two resistors curves against the bridge, so the landed sensor leaves 4,164 ppm after trim.
      - serious
-     - A pole-type reading 1/(a − r) of r = R_gp/R_hp, with the pole placed relative to the die's own ratio.
-     - Comes with the shaped sensor reading. Row freq_error at every corner and sample (``signoff/pending``).
+     - tcomp and the trim fit a line in the shaped reading (e^{bx} − 1)/b, x the reading less the first trim point's, b = 2.1, which curves as the bridge does (the power form of N13 rather than a pole). The trim moved to −10 and 75 °C. The sensor table of the model now comes from the converter on transistors at −40, 27 and 85 °C as well as the balance.
+     - Row freq_error at tt, slow, fast and the five samples in CI, with sensor_shape_b and the range of x printed. ``tests/test_model.py``: the shape's coefficients and values against the closed form, known answers of shape, tcomp and the trim, and shape.sv, tcomp.sv and trim.sv against the replica in Icarus.
    * - M2
      - With ref_clk absent from the trim command, or stopped in a trim step, the trim hangs with cal_fail low and the loop off.
      - serious
@@ -311,8 +311,8 @@ The built design was read again as a designer would, with CI rerun on a clean cl
    * - M14
      - A fixed pole moves with the res corners, and then leaves 2,107 to 4,541 ppm at one corner.
      - high
-     - The pole placed relative to the die's own ratio.
-     - Comes with the shaped reading (M1); freq_error at every corner and sample, with the pole distance printed.
+     - No pole. The exponential is taken about the die's own reading at the first trim point, so a corner's or a sample's scale of the resistor ratio moves only the two trimmed coefficients. b was chosen over tt, slow, fast and the five samples (doc/model.rst, Frequency error).
+     - Row freq_error at every corner and sample, with b and the range of x printed at each.
    * - M15
      - The plan let each trim point pick its own window, and claimed targets within 0.25 to 0.75.
      - high (plan text)

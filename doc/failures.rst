@@ -842,11 +842,30 @@ illorc.plant.nominal_params(), built from the documented tt bench figures with
 an ideal Wien bridge on the kit's res_high_po TC1 and TC2. Each row figure was
 printed by ``python3 -m illorc.model report PLANT.json``.
 
-Frequency error after the two-point trim (row freq_error, out of reach)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Frequency error after the two-point trim (row freq_error)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The row cannot be met with a linear fit in the sensor reading, as R12 of the
-design review predicts. Three attempts were made, each replaying the RTL's
+What failed: 4,165 to 4,214 ppm at every corner and sample against ±2000 ppm,
+and the row stood as out of reach.
+
+Cause: a line in the sensor reading. The bridge's ln f curves with
+temperature (+4.4e-3/K against its slope), while every ratio of the sensor's
+two resistors curves slightly the other way, so no line in such a reading can
+follow it. The attempts below tried the trim pair and other linear forms, and
+took a perfect thermometer (about ±2,125 ppm) as the floor, which holds only
+for readings linear in temperature.
+
+Fix: tcomp fits a line in the shaped reading (e^{bx} - 1)/b, x the reading
+less the first trim point's, b = 2.1, with the trim at -10 and 75 C. b and the
+pair were chosen over the three corners and the five mismatch samples with the
+converter's own offset in the sensor table: 91 to 190 ppm in the model before
+the plants were regenerated (scratch block analyses, runs sensor_design). A
+pole 1/(a - r) at a fixed a was not built, because the res corners move r by
+several percent. The exponential keeps its shape under that scale, as a power
+r^n does. The record of CI's figures is in the README.
+
+The record of the three linear attempts follows. Each replayed the RTL's
+own trim engine. Three attempts were made, each replaying the RTL's
 own trim engine (trim.sv counts and arithmetic, tcomp.sv rounding). Scripts:
 attempts_tt.py (tt plant), forms.py and pairs.py (nominal
 plant).
@@ -856,7 +875,7 @@ plant).
    r = R_gp/R_hp, carries the curvature of the res_generic_po/res_high_po
    ratio on top of the bridge's ln R_hp curvature, and a line follows neither.
 2. Trim temperatures: every pair from -40..20 C against 40..85 C in 5 K
-   steps on the tt plant. -20/65 C is the best pair (4200 ppm), the next are
+   steps on the tt plant, with the linear reading. -20/65 C is the best pair (4200 ppm), the next are
    -25/65 C (4320 ppm) and -20/70 C (4433 ppm). The pair is not the limit.
 3. Sensor forms on the tt plant's bridge, sensor table replaced by the ideal
    form from the kit's TCs: built form 4248 ppm, difference form
@@ -1046,8 +1065,9 @@ Update at a sensor reading used the new target
 What failed: in case "lock", with bit_t moved from density 0.40 to 0.45, the
 replica's code stepped at bit 5119 to 255 and the RTL's to 252.
 
-Cause: tcomp.sv forms the target by a serial product every 18 cycles, so a
-new reading reaches the target 18 to 36 cycles after its bit strobe, after the
+Cause: tcomp.sv formed the target by a serial product every 18 cycles (115 to
+228 cycles since the reading is shaped), so a
+new reading reached the target 18 to 36 cycles after its bit strobe, after the
 error of an update in the same bit has been taken. The replica took the new
 target at once. In every cold start this happens at the second reading,
 because 1023 + 4096 = 5119 = 1343 + 118 × 32 puts it on an update, and every

@@ -19,14 +19,14 @@ Plant
      - ck16 over band and fine code, the lock band's fine curve through every code the loop visits, and the relative drift over −40, 27 and 85 °C and 1.71, 1.8 and 1.89 V
      - ``benches/fit_tuning.sp``, one ngspice run looped over bands and codes with the sources altered
    * - Bridge
-     - phase of the front end's output current over 380 to 660 kHz at −40, 27 and 85 °C
+     - phase of the front end's output current over 380 to 660 kHz, every 5 °C from −40 to 85 °C
      - ``benches/fit_bridge.sp``, ``.ac``
    * - Modulator
      - density against the window error (gain per rad and offset), the bits to recover from saturation and after ``int_rst``
      - ``benches/fit_pdsm.sp``, one transient with a reset, a saturation and two drive phases
    * - Sensor
      - bit_t density over temperature
-     - ``benches/fit_tsense_ratio.sp`` by ``.dc`` and ``benches/fit_tsense.sp``, one transient at the corner for the offset
+     - ``benches/fit_tsense_ratio.sp`` by ``.dc`` for the balance, and ``benches/fit_tsense.sp``, the converter on transistors at −40, 27 and 85 °C (and the corner's temperature), for its offset from the balance
    * - Phasegen
      - drive-to-demodulation skew and drive resistance over temperature and supply
      - ``benches/fit_phasegen.sp``
@@ -36,7 +36,7 @@ The modulator is modelled in the phase domain. Its density is 0.5 plus the gain 
 Logic replica
 -------------
 
-The replica follows ``rtl/`` module by module: the sinc³ decimator with its clear, the loop filter with its serial multiply, rounded step, six fractional bits, clamp, dither modulator, freeze and restore, the band search with its 32 bits of settling and its repeat after a stuck search, holdover with its blanking after a band change, lock detection, the sensor decimator, tcomp and the trim engine. ``tests/test_model.py`` runs the RTL in Icarus next to the replica and compares band, fine code, dither, int_rst, locked, holdover and freeze at every bit of a cold start with lock loss, a stuck search and a trim. One case is not bit-true: a search step decided in the bit right after a sensor reading can see the old or the new target in the RTL, depending on where tcomp's 18-cycle product stands.
+The replica follows ``rtl/`` module by module: the sinc³ decimator with its clear, the loop filter with its serial multiply, rounded step, six fractional bits, clamp, dither modulator, freeze and restore, the band search with its 32 bits of settling and its repeat after a stuck search, holdover with its blanking after a band change, lock detection, the sensor decimator, tcomp and the trim engine. ``tests/test_model.py`` runs the RTL in Icarus next to the replica and compares band, fine code, dither, int_rst, locked, holdover and freeze at every bit of a cold start with lock loss, a stuck search and a trim. One case is not bit-true: a loop update, lock count or search step in the seven bits after a sensor reading can see the old target in the RTL, because tcomp takes 115 to 228 cycles to follow a new reading.
 
 Rows
 ----
@@ -50,7 +50,7 @@ Rows
    * - Figure
      - Definition
    * - ferr_ppm
-     - worst error from −40 to 85 °C after the two-point trim at −20 and 65 °C, spread off
+     - worst error from −40 to 85 °C after the two-point trim at −10 and 75 °C, spread off (Frequency error)
    * - ferr_batch_ppm
      - the same with the batch polynomial in the normalised sensor reading (``illorc/batch_poly.json``, fitted once at tt by ``make model-batch``)
    * - lock_ms
@@ -176,26 +176,34 @@ The same figures at −40 and 85 °C are printed as a note. The spectrum routine
 Frequency error
 ---------------
 
-The ±2000 ppm row cannot be met with a linear fit in the sensor reading. The bridge resistor's curvature (TC2 − TC1²/2 = 1.09e-6/K² for res_high_po) leaves about ±2125 ppm even against a perfect thermometer. Three attempts were made, each with the logic's own trim arithmetic:
+The bridge's lock frequency curves with temperature. ln f has a curvature-to-slope ratio of about +4.4e-3/K, mostly from res_high_po's TC2, while every ratio of the sensor's two resistors, and so its density, curves slightly the other way. A straight line in the sensor reading through two trim points therefore leaves about 4,200 ppm, and even a reading linear in temperature leaves about ±2,100 ppm. tcomp instead fits a line in the shaped reading
+
+.. math::
+
+   s = \frac{e^{b x} - 1}{b},\qquad x = \frac{\mu_T - \mu_{T0}}{65536},\qquad b = 2.1
+
+where µT0 is the reading at the first trim point. The exponential curves the same way as the bridge, and like a power r^n of the resistor ratio it keeps its shape when a process corner or a mismatch sample scales the ratio, because x is taken from the die's own reading at the first trim point and the trim's two coefficients absorb the scale. A pole 1/(a − r) at a fixed a does not, since the res corners move r by several percent. The logic forms s with a six-term series in 14 fractional bits (Loop logic, Temperature and target), which stays within 15 counts of the closed form for |x| up to 0.5.
+
+b and the trim temperatures were chosen with the present blocks' fits at tt, slow, fast and the five mismatch samples, the sensor table carrying the converter's own offset from its balance at −40, 27 and 85 °C (scratch block analyses, sensor_design runs, with the model's own trim):
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 30 70
 
-   * - Attempt
-     - Result (model, tt)
-     - Run
-   * - the built sensor form, trim at −20 and 65 °C
-     - 4200 ppm
-     - ``make model-report CORNER=tt``
-   * - every trim pair from −40..20 °C against 40..85 °C in 5 K steps
-     - best pair −25/65 °C at 4273 ppm on the ideal form, so −20/65 °C is kept
-     - a scratch sweep of ``model.trim`` over the pairs
-   * - other sensor forms: a difference form, a plain ratio, a perfect thermometer
-     - 3802 to 3909 ppm, untrimmable (reading span 0.02), 2313 to 2389 ppm
-     - a scratch sweep of ``model.trim`` over the forms
+   * - Choice
+     - Worst frequency error over the eight dice (model)
+   * - straight line in µT, trim at −20 and 65 °C
+     - 4,165 to 4,214 ppm (CI run of commit a486695)
+   * - b = 2.28, the best for the balance alone, trim at −25 and 75 °C
+     - 579 ppm, because the converter's offset moves by up to 0.010 in density from −40 to 85 °C at slow
+   * - b = 2.0, 2.1 and 2.2, trim at −10 and 75 °C
+     - 623, 190 and 369 ppm
+   * - b = 2.1, trim at −20 and 65 °C, −25 and 75 °C, −20 and 75 °C
+     - 366, 277 and 279 ppm
 
-The built form is kept because the tsense block implements it, and the batch polynomial removes the systematic curvature (row freq_error_batch).
+b = 2.1 with the trim at −10 and 75 °C is kept. The best b for each die alone lies within 2.25 to 2.34 on the balance alone, and within 2.04 to 2.17 with the converter's offset, which leaves 36 to 80 ppm on the ideal curve before the trim's own rounding (scratch fits, sensor_design runs). The first temperature reading (÷512) carries the same shape, and the cold start still locks in 3.6 ms at tt (``make model-report CORNER=tt``, plant file before the present sensor table).
+
+The figures that CI prints (ferr_ppm at every corner and sample, with sensor_shape_b and the range of x) are in the README. The batch polynomial (row freq_error_batch) now corrects the residual against the shaped curve, not against a straight line.
 
 Commands
 --------

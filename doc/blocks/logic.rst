@@ -5,7 +5,7 @@ The loop logic closes the frequency-locked loop in the digital domain and runs t
 
 The phase selector (``phase_select``) samples bit_wb and bit_t once a drive period and gives a one-cycle strobe, bit_valid. A sinc³ decimator turns 32 bits into a count at each update, and the loop filter integrates the count error into the 10-bit fine code with 6 fractional bits. A first-order delta-sigma modulator on those fractional bits drives the DAC's dither cell at the bit rate, so the mean code carries the fraction. The sequencer starts the ring in band 0 at code 1023, waits for the first temperature reading and for a loaded trim, runs the band search and enables the loop. Lock detection, holdover, the temperature decimator, the target computation (``tcomp``), the two-point trim, the register block and the output clock gate complete the logic. The spread generator (doc/blocks/spread.rst) adds a 1% triangular downspread after the integrator and lowers the target by the profile's mean.
 
-The top is ``rtl/illorc_logic.sv``. It contains ``regs``, ``sequencer``, ``phase_select``, ``decimator``, ``band_search``, ``holdover``, ``loop_filter``, ``lock_detect``, ``tsense_decim``, ``tcomp``, ``trim`` (with ``divider``) and ``clkgate``, one module a file in ``rtl/``. The logic passes ``read_slang rtl/*.sv; synth -top illorc_logic; check -assert`` in Yosys and compiles in Icarus with ``-g2012``.
+The top is ``rtl/illorc_logic.sv``. It contains ``regs``, ``sequencer``, ``phase_select``, ``decimator``, ``band_search``, ``holdover``, ``loop_filter``, ``lock_detect``, ``tsense_decim``, ``tcomp`` (with ``shape``), ``trim`` (with ``divider`` and ``shape``) and ``clkgate``, one module a file in ``rtl/``. The logic passes ``read_slang rtl/*.sv; synth -top illorc_logic; check -assert`` in Yosys and compiles in Icarus with ``-g2012``.
 
 Ports
 -----
@@ -185,9 +185,15 @@ tcomp forms
 
 .. math::
 
-   \mathrm{target} = a_0 + \frac{a_1\,(\mu_T - \mu_{T0})}{4096} + \mathrm{offset}
+   \mathrm{target} = a_0 + \frac{a_1\, s(\mu_T - \mu_{T0})}{4096} + \mathrm{offset}
 
-with a1 signed and 12 fractional bits, the quotient truncated towards zero and the sum clamped to 0 to 32768. The product comes from a serial multiplier that runs without end and gives a new target every 18 cycles, so a new reading reaches the target 18 to 36 cycles after its strobe, and a loop update in the same bit still uses the old target. The offset is the spread's. It is added after the register, so it acts in the same update as the count.
+with a1 signed and 12 fractional bits, the quotient truncated towards zero and the sum clamped to 0 to 32768. The reading is shaped so that the line through the two trim points follows the bridge's curvature (Loop model, Frequency error). ``shape`` forms s(u) = (e^{bx} − 1)/b in reading counts, x = u/65536 and b = 2.1, by Horner's rule on the series to x⁶:
+
+.. math::
+
+   h_5 = C_5,\quad h_k = C_k \pm \lfloor |u|\,h_{k+1} / 2^{16} \rfloor,\quad s = \pm\min(\lfloor |u|\,h_0 / 2^{14} \rfloor, 65535)
+
+with |u| clipped to 65535, the sign of u, and C = 16384, 17203, 12042, 6322, 2655 and 929 (b^k/(k+1)! in 14 fractional bits). One shift-and-add multiplier serves the six products in 96 cycles. tcomp runs shape and then its own slope product without end, one result every 114 cycles, so a new reading reaches the target 115 to 228 cycles after the edge that moves µT, and the loop updates of those bits still use the old target. The offset is the spread's. It is added after the register, so it acts in the same update as the count.
 
 Holdover
 --------
@@ -227,9 +233,9 @@ Every count window starts two ref_clk edges after a change. At the first point t
 
 .. math::
 
-   a_0 = d_1,\quad \mu_{T0} = \mu_{T1},\quad a_1 = \frac{4096\,(d_2 - d_1)}{\mu_{T2} - \mu_{T1}},\quad k_i = \frac{186414}{\bar{\Delta}}
+   a_0 = d_1,\quad \mu_{T0} = \mu_{T1},\quad a_1 = \frac{4096\,(d_2 - d_1)}{s(\mu_{T2} - \mu_{T1})},\quad k_i = \frac{186414}{\bar{\Delta}}
 
-with d the two densities of the chosen window times 32768, Δ̄ the mean of the two K_DCO counts, the quotients truncated and a1 clipped to ±32767. The constant gives a loop gain G = K_I · K_DCO · 32 · Kµ of 0.16 for Kµ = 1.8, which puts the closed-loop bandwidth near 500 Hz (Loop model, Loop gain and bandwidth). The write sets the trim-loaded bit, which restarts the search. A point takes about 20 ms, of which the window scan takes 8 ms and step 3 4 ms. Step 3 and the sixteen counts are there because the code found by counting lies up to a quarter LSB and one count (about 110 ppm) below 16 MHz, and two counts scatter by about 85 ppm.
+with d the two densities of the chosen window times 32768, s the shaped reading of tcomp (formed by the trim's own shape unit), Δ̄ the mean of the two K_DCO counts, the quotients truncated and a1 clipped to ±32767. The constant gives a loop gain G = K_I · K_DCO · 32 · Kµ of 0.16 for Kµ = 1.8, which puts the closed-loop bandwidth near 500 Hz (Loop model, Loop gain and bandwidth). The write sets the trim-loaded bit, which restarts the search. A point takes about 20 ms, of which the window scan takes 8 ms and step 3 4 ms. Step 3 and the sixteen counts are there because the code found by counting lies up to a quarter LSB and one count (about 110 ppm) below 16 MHz, and two counts scatter by about 85 ppm.
 
 Every count window times out after twice its length in ck16 cycles at 16 MHz, counted from its start, and the window scan times out when ref_clk gives no edge for 8192 ck16 cycles, although it counts no ref_clk. A timeout ends the point with cal_fail set.
 

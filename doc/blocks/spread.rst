@@ -25,7 +25,7 @@ Target offset
 
 The loop holds the mean count at the target, so without an offset the mean of the spread would sit at the frequency of the target and the top 0.5% above it. The target is lowered by half the depth in counts, Kµ · 0.005 · 32768 = 279 at Kµ = 1.7. The offset is not switched as a step. The level is passed through a second sinc³/32 decimator that is cleared and strobed together with the bitstream's, and the offset is −279 · S / 131072, where S is the level's count (131072 when the window holds whole triangles). The offset thus changes at each update exactly as the count does when the spread starts or stops, and neither the integrator nor lock detection sees a step. A first design that switched the offset as a step lost lock 213 to 406 µs after the spread was switched on in every logic bench case.
 
-tcomp adds the offset after its own register, so the offset acts at the update where the count changes. A new sensor reading still takes 18 to 36 cycles, as before.
+tcomp adds the offset after its own register, so the offset acts at the update where the count changes. A new sensor reading takes 115 to 228 cycles to reach the target, because tcomp shapes it first.
 
 The offset assumes Kµ = 1.7, and the top of the spread lands 0.5% · (1 − 1.7/Kµ) above the lock without spread, plus half of the depth's own error. The plants fitted at tt, slow and fast have Kµ = 1.71 to 1.75, which puts the first term within +140 ppm.
 

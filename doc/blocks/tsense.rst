@@ -116,3 +116,19 @@ because ``option temp=$temp`` then fails with a type error in ngspice. The
 delay of bit_t is taken against the nearest ck edge, because the transient
 steps across a bit_t edge can be 280 ps long, and linear interpolation can
 then place the edge just ahead of ck.
+
+Table for the loop model
+------------------------
+
+Bench model builds the sensor's density table at every corner and mismatch sample from two runs. ``benches/fit_tsense_ratio.sp`` gives the bridge's balance density by ``.dc`` every 5 °C from −40 to 85 °C, with the summing node held at the reference. ``benches/fit_tsense.sp`` then runs the converter on transistors, with the bias block, at −40, 27 and 85 °C (and at the corner's temperature where it differs). It reads the integrator 20 ns before each ck edge over 192 bits after 48 bits of settling, and takes the density as α/κ from the fit of each period's step to α − κ·bit, which resolves a small part of one bit. The converter's offset from the balance at those temperatures is fitted by a parabola in temperature and added to the balance curve.
+
+The offset moves with temperature, and not alike at every corner. Runs of 1,024 bits gave the following (schematic, runs long2):
+
+======  ==========  ==========  ==========
+Corner  −40 °C      27 °C       85 °C
+======  ==========  ==========  ==========
+tt      −0.0108     −0.0110     −0.0078
+slow    −0.0076     −0.0181     −0.0146
+======  ==========  ==========  ==========
+
+The 192-bit reading lies within 0.0005 of the 1,024-bit one at these six points except slow at 85 °C (0.0017), and a 25 ns step limit in place of 50 ns moved slow at 27 °C by 0.0004. Through the trimmed slope, 0.0017 in density moves the target by about 150 ppm of frequency at the hot end, an estimate from the tt trim. The three temperatures cost 80 to 200 s of CPU a corner.
