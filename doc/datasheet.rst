@@ -295,7 +295,7 @@ The table gives every row of the specification and the figures that verification
      - 9.370, 0.156
      - ≥ 0
      - routed logic
-     - a flow run of the present logic (``make flow``, run flowrun2, outside CI, 77 core-minutes beside other jobs)
+     - a flow run of the logic before the shaped sensor reading (``make flow``, run flowrun2, outside CI, 77 core-minutes beside other jobs)
    * - Routing and antenna violations of the routed logic
      - 0, 0
      - 

@@ -93,8 +93,8 @@ Figures
 
 Every slack is OpenSTA's worst after the 5 % derate, on the routed layout with
 OpenRCX parasitics (extracted layout). The timing figures and the synthesis count come from a
-flow run of the present logic (``make flow``, run flowrun2, with search_fail and the weighted
-band search, 4,592 s of CPU and 42 minutes beside other jobs). The run before it (flowrun, with
+flow run of the logic before the shaped sensor reading and the later bit register (``make flow``,
+run flowrun2, with search_fail and the weighted band search, 4,592 s of CPU and 42 minutes beside other jobs). The run before it (flowrun, with
 search_fail but the plain search count) gave 1.172 and 9.332 ns for setup and 0.311 and 0.095 ns
 for hold, and the run of the trim's ref_clk timeouts (flow_run) 1.177 and 9.288 ns and 0.394 and
 0.130 ns. The other figures below come from the run before flow_run, of the same settings

@@ -54,7 +54,7 @@ Each figure names its source and the run that made it. Schematic means transisto
 | Stuck bitstream flagged (µs) | 143.5 | | | ≤ 256 | RTL around the model's plant | bench logic, CI run |
 | Code steps in holdover, runt pulses | 0, 0 | | | 0, 0 | RTL around the model's plant | bench logic, CI run |
 | Unknown outputs after reset | 0 | | | 0 | RTL in Icarus | bench logic, CI run |
-| Setup and hold slack of the routed logic at slow and fast, 5% derate (ns) | | 0.718, 0.576 | 9.370, 0.156 | ≥ 0 | routed logic | a flow run of the present logic (`make flow`, run flowrun2, outside CI, 77 core-minutes beside other jobs) |
+| Setup and hold slack of the routed logic at slow and fast, 5% derate (ns) | | 0.718, 0.576 | 9.370, 0.156 | ≥ 0 | routed logic | a flow run of the logic before the shaped sensor reading (`make flow`, run flowrun2, outside CI, 77 core-minutes beside other jobs) |
 | Routing and antenna violations of the routed logic | 0, 0 | | | 0, 0 | routed logic | the same flow run |
 | Fastest band at code 1023 at ss, 1.71 V, −40 °C; slowest at code 0 at ff, 1.71 V, 85 °C (MHz) | 18.42; 14.45 | | | ≥ 18.17 and ≤ 14.7 planned | schematic | ring bench with the header's temperature and supply edited |
 | First integrator's leak a frame (%) | 0.45 | 0.60 | 0.42 | under 1 | schematic, extracted front end | `make modulator-leak` (runs under final2) |
