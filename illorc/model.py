@@ -38,7 +38,7 @@ COLD_START_BITS = 6000
 FINAL_UPDATES = 16
 
 # the modulator's bit reflects the period before it, and a new code drives the
-# next period (the RTL's lands 20 ck16 edges into it)
+# next period (the RTL's lands 21 ck16 edges into it)
 LOOP_DELAY_BITS = 1
 
 ROOT = Path(__file__).resolve().parent.parent

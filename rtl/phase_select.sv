@@ -16,12 +16,20 @@ module phase_select (
   logic [4:0] cycle;
   logic [4:0] next_cycle;
   logic [4:0] rise;
+  logic       take;
+  logic       bit_now;
 
   // edge 0 is the first edge that samples d32 high
   assign next_cycle = (d32 && !d32_last) ? 5'd0 : cycle + 5'd1;
 
+  // A slow decision can reach the comparator's latch after cmp_ck falls. bit_wb is therefore
+  // registered a period later, at w - 1, the edge that also decides demod_pre's rise for
+  // window w, and that edge takes the window from bit_wb instead of bit_q.
+  assign take    = next_cycle == phase_sel - 5'd1;
+  assign bit_now = take ? bit_wb : bit_q;
+
   // demod_pre moves at w - 1 and w + 15, and phasegen retimes it on the next falling edge
-  assign rise = phase_sel + {3'b000, bit_q, 1'b0} - 5'd1;
+  assign rise = phase_sel + {3'b000, bit_now, 1'b0} - 5'd1;
 
   always_ff @(posedge ck16 or negedge rst_n) begin
     if (!rst_n) begin
@@ -45,8 +53,8 @@ module phase_select (
       else if (next_cycle == phase_sel - 5'd2)
         cmp_ck <= 1'b0;
 
-      bit_valid <= (next_cycle == phase_sel - 5'd2);
-      if (next_cycle == phase_sel - 5'd2)
+      bit_valid <= take;
+      if (take)
         bit_q <= bit_wb;
     end
   end

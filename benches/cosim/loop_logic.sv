@@ -155,18 +155,21 @@ module loop_logic (
     end
   end
 
-  // decision trace
+  // decision trace, stamped with the edge that registered the bit
   initial begin : decision_trace
     integer file;
+    real    last_edge;
 
     file = $fopen("logic_bits.txt", "w");
+    last_edge = 0.0;
     forever begin
       @(posedge ck16);
       if (dut.bit_valid === 1'b1) begin
         decisions <= decisions + 1;
-        $fdisplay(file, "%0.3f %0d", $realtime, dut.bit_q);
+        $fdisplay(file, "%0.3f %0d", last_edge, dut.bit_q);
         $fflush(file);
       end
+      last_edge = $realtime;
     end
   end
 
