@@ -434,3 +434,41 @@ def charge_ppm(difference, cycles, step, kmu):
         raise ValueError(f"cycles ({cycles}), window step ({step}) and modulator gain "
                          f"({kmu}) must be non-zero and the gain positive")
     return float(1e6 * difference / (cycles * abs(step) * kmu))
+
+
+# comparator decisions against the logic's register edge
+
+def late_decisions(t, clock, data, registers, level, t_start=None):
+    """Late decisions and the least margin in s from a decision to its register edge.
+
+    A frame runs from one rising crossing of the comparator clock to the next and must hold
+    exactly one of the register edges given. Its decision is the last crossing of the data
+    in it, and a frame in which the data never crosses repeats its bit and has no decision
+    time. A decision is late when it crosses after the frame's register edge. The margin is
+    the register edge less the decision, negative for a late one. Only frames that start at
+    or after t_start count.
+    """
+    t, clock = _waveform(t, clock, "clock")
+    _, data = _waveform(t, data, "data")
+    registers = np.sort(_array(registers, "register edges"))
+    rises = crossings(t, clock, level, "rise")
+    if t_start is not None:
+        rises = rises[rises >= _number(t_start, "t_start")]
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} rising clock edges, a whole frame needs 2")
+    flips = np.sort(np.concatenate((crossings(t, data, level, "rise"),
+                                    crossings(t, data, level, "fall"))))
+
+    margins = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        edges = registers[(registers > start) & (registers < end)]
+        if edges.size != 1:
+            raise ValueError(f"the frame from {start * 1e6:.4f} us holds {edges.size} "
+                             f"register edges")
+        inside = flips[(flips > start) & (flips < end)]
+        if inside.size:
+            margins.append(edges[0] - inside[-1])
+    if not margins:
+        raise ValueError("the data never crosses inside a frame, so no decision time is known")
+    margins = np.array(margins)
+    return int(np.count_nonzero(margins < 0)), float(margins.min())

@@ -366,3 +366,38 @@ def test_ring_running_levels():
     assert nodes["xtop.xring.n1"] == 1.71 and nodes["xtop.xring.n7"] == 0
     assert nodes["xtop.xring.b14"] == pytest.approx(1.56) and nodes["xtop.xring.b20"] == 0.15
     assert nodes["xtop.xring.b74"] == 0.15
+
+
+def decision_folder(folder, events="enable 400.000\n"):
+    """A modulator run folder with cmp_ck frames every 2 us, the register edge 187.5 ns
+    after each rise and one late decision, in the third frame."""
+    rises = 0.5e-6 + DRIVE * np.arange(5)
+    flips = rises[:4] + np.array([1e-9, 20e-9, 190e-9, 2e-9])
+    corners = sorted([(r, 0.0) for r in rises] + [(r + 1e-10, VDD) for r in rises]
+                     + [(r + 125e-9, VDD) for r in rises] + [(r + 125.1e-9, 0.0) for r in rises])
+    steps = [(f + d, VDD * ((k + (d > 0)) % 2)) for k, f in enumerate(flips)
+             for d in (-5e-11, 5e-11)]
+    t = np.union1d(np.linspace(0, 11e-6, 2201), [c[0] for c in corners + steps])
+    cmp_ck = np.interp(t, [0] + [c[0] for c in corners] + [11e-6],
+                       [0] + [c[1] for c in corners] + [0])
+    bit_wb = np.interp(t, [0] + [c[0] for c in steps] + [11e-6],
+                       [0] + [c[1] for c in steps] + [0])
+    rows = "".join(f"{a:.12e} {b:.6e} {c:.6e}\n" for a, b, c in zip(t, cmp_ck, bit_wb))
+    (folder / "settle.dat").write_text("time v(cmp_ck) v(bit_wb)\n" + rows)
+    (folder / "logic_bits.txt").write_text(
+        "".join(f"{1e9 * (r + 187.5e-9):.3f} 1\n" for r in rises))
+    (folder / "logic_events.txt").write_text(events)
+
+
+def test_decision_timing_counts_late_frames(tmp_path):
+    decision_folder(tmp_path)
+    late, margin = bench.decision_timing(tmp_path, VDD)
+    assert late == 1
+    assert margin == pytest.approx(-2.5e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("events", ["step 400.000\n", "enable x\n"])
+def test_decision_timing_needs_the_enable(tmp_path, events):
+    decision_folder(tmp_path, events)
+    with pytest.raises(spice.SimulationError):
+        bench.decision_timing(tmp_path, VDD)

@@ -605,3 +605,106 @@ def test_charge_ppm_known_answer():
 def test_charge_ppm_rejects(args):
     with pytest.raises(ValueError):
         measure.charge_ppm(*args)
+
+
+# late comparator decisions
+
+FRAME = 2e-6
+EVALUATE = 125e-9
+REGISTER = EVALUATE + 1 / F_CK16
+
+
+def decision_frames(flips, frames=5, start=100e-9):
+    """cmp_ck and bit_wb as piecewise-linear waves with 100 ps edges on one grid, and the
+    register edges one ck16 period after each cmp_ck fall. flips maps a frame to the times,
+    from its cmp_ck rise, at which bit_wb toggles, all taken at mid level."""
+    rises = start + FRAME * np.arange(frames + 1)
+    clock_t = np.concatenate([[r, r + EDGE, r + EVALUATE, r + EVALUATE + EDGE] for r in rises])
+    clock_v = np.tile([0.0, VDD, VDD, 0.0], rises.size)
+
+    level, data_t, data_v = 0.0, [], []
+    for frame, times in sorted(flips.items()):
+        for offset in times:
+            edge = rises[frame] + offset
+            data_t += [edge, edge + EDGE]
+            data_v += [level, VDD - level]
+            level = VDD - level
+
+    end = rises[-1] + FRAME
+    t = np.union1d(np.linspace(0.0, end, 20001), np.concatenate((clock_t, data_t)))
+    clock_wave = np.interp(t, np.concatenate(([0.0], clock_t, [end])),
+                           np.concatenate(([0.0], clock_v, [0.0])))
+    data_wave = np.interp(t, np.concatenate(([0.0], data_t, [end])),
+                          np.concatenate(([0.0], data_v, [level])))
+    return t, clock_wave, data_wave, rises[:-1] + EDGE / 2 + REGISTER
+
+
+def test_late_decisions_known_answer():
+    # frame 1 repeats its bit, frame 2 decides 2.5 ns after its register edge
+    flips = {0: [0.5e-9], 2: [REGISTER + 2.5e-9], 3: [150e-9], 4: [1e-9]}
+    t, cmp_ck, bit_wb, registers = decision_frames(flips)
+    late, margin = measure.late_decisions(t, cmp_ck, bit_wb, registers, VDD / 2)
+    assert late == 1
+    assert margin == pytest.approx(-2.5e-9, abs=1e-12)
+
+
+def test_late_decisions_margin_on_time():
+    flips = {0: [0.5e-9], 1: [40e-9], 2: [REGISTER - 12e-9], 4: [1e-9]}
+    t, cmp_ck, bit_wb, registers = decision_frames(flips)
+    late, margin = measure.late_decisions(t, cmp_ck, bit_wb, registers, VDD / 2)
+    assert late == 0
+    assert margin == pytest.approx(12e-9, abs=1e-12)
+
+
+def test_late_decisions_takes_the_last_crossing():
+    # a glitch that settles back after the register edge is as late as a decision
+    flips = {0: [0.5e-9], 1: [3e-9, REGISTER + 4e-9, REGISTER + 6e-9], 3: [1e-9]}
+    t, cmp_ck, bit_wb, registers = decision_frames(flips)
+    late, margin = measure.late_decisions(t, cmp_ck, bit_wb, registers, VDD / 2)
+    assert late == 1
+    assert margin == pytest.approx(-6e-9, abs=1e-12)
+
+
+def test_late_decisions_from_t_start():
+    flips = {0: [REGISTER + 3e-9], 1: [1e-9], 2: [0.6e-9], 3: [20e-9]}
+    t, cmp_ck, bit_wb, registers = decision_frames(flips)
+    assert measure.late_decisions(t, cmp_ck, bit_wb, registers, VDD / 2)[0] == 1
+    late, margin = measure.late_decisions(t, cmp_ck, bit_wb, registers, VDD / 2,
+                                          t_start=registers[0])
+    assert late == 0
+    assert margin == pytest.approx(REGISTER - 20e-9, abs=1e-12)
+
+
+def _decision_input(name):
+    t, cmp_ck, bit_wb, registers = decision_frames({0: [1e-9], 2: [1e-9], 3: [30e-9]})
+    if name == "register edge missing":
+        registers = np.delete(registers, 2)
+    elif name == "register edge twice":
+        registers = np.append(registers, registers[1] + 10e-9)
+    elif name == "no register edges":
+        registers = []
+    elif name == "register edge not a number":
+        registers = list(registers[:-1]) + ["x"]
+    elif name == "data short":
+        bit_wb = bit_wb[:-10]
+    elif name == "data not finite":
+        bit_wb = bit_wb.copy()
+        bit_wb[500] = np.nan
+    elif name == "data never crosses":
+        bit_wb = np.zeros_like(bit_wb)
+    elif name == "clock flat":
+        cmp_ck = np.zeros_like(cmp_ck)
+    elif name == "time backwards":
+        t = t.copy()
+        t[100], t[101] = t[101], t[100]
+    return t, cmp_ck, bit_wb, registers
+
+
+@pytest.mark.parametrize("name", ["register edge missing", "register edge twice",
+                                  "no register edges", "register edge not a number",
+                                  "data short", "data not finite", "data never crosses",
+                                  "clock flat", "time backwards"])
+def test_late_decisions_rejects(name):
+    t, cmp_ck, bit_wb, registers = _decision_input(name)
+    with pytest.raises(ValueError):
+        measure.late_decisions(t, cmp_ck, bit_wb, registers, VDD / 2)
