@@ -301,8 +301,8 @@ The built design was read again as a designer would, with CI rerun on a clean cl
    * - M12
      - A late comparator decision repeats the previous bit.
      - minor
-     - bit_wb registered a ck16 period later, or the evaluate phase ended later.
-     - Comes with the modulator bench's late-decision count (``signoff/pending``, late_decision).
+     - phase_select registers bit_wb at w − 1, a ck16 period after cmp_ck falls, and that edge takes the window of the frame from bit_wb itself.
+     - The modulator bench (``make modulator``) counts late decisions and the least margin to the register edge: none at tt, slow and fast, 164 ns at least (runs mod_tt, mod_slow and mod_fast). The loop check at tt still agrees at +63.3 ppm (run check_tt). ``tests/test_measure.py`` holds the count's known answers and garbled inputs. An open-loop deck with −5 mV at the first amplifier's input gave no late frame with the old register either (123 ns of margin), so the review's case was not reproduced.
    * - M13
      - A run-length rule armed in the search would freeze a healthy chip in a far band.
      - critical

@@ -389,6 +389,28 @@ The leak bench (``benches/pdsm_leak.sp``) holds the drive still, chops at 500 kH
 
 Two other forms were tried and not kept. A Miller capacitance of 0.3 pF gave a leak of 0.22 to 0.32% but rang at about 50 MHz with a damping near 0.17, and a larger zero resistor or twice the output current made it worse (runs under cand). Sinks driven from the first stage through 0.3 pF latched the first integrator's common mode at slow with 2 mV of input offset (outputs near 0 V, vg at 0.3 V), because the coupling doubles the common-mode gain from the first stage to the outputs. Each chopper flip's ring (second excursion over the first, 0.29, 0.21 and 0.34 at tt, slow and fast against 0.30, 0.28 and 0.30 before) puts the damping of the kept design near that of the old one. No ac loop-gain run was made.
 
+Late comparator decision repeats the previous bit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: in an open-loop run at tt with −5 mV at the first amplifier's
+input, one counted frame was decided after cmp_ck fell, and the previous bit
+was counted again (design review M12).
+
+Cause: phase_select.sv registered bit_wb on the ck16 edge that drops cmp_ck.
+The comparator's latch in blocks/pdsm.sp holds its last decision through
+precharge, so a decision that reached it after that edge was lost.
+
+Fix: bit_wb is registered one ck16 period later, at w − 1. That edge also
+decides demod_pre's rise for window w, so it takes the window from bit_wb and
+every later edge from bit_q. The window still follows the frame's own
+decision, and every retimed edge stays half a period from its data. The
+modulator bench now counts late decisions with the least margin to the
+register edge. It gives none at tt, slow and fast, with at least 164 ns of
+margin (runs mod_tt, mod_slow and mod_fast), and the loop check at tt still
+agrees at +63.3 ppm (run check_tt). An open-loop deck with −5 mV at the first
+amplifier's input gave no late frame with the old register either (123 ns of
+margin, run offset_probe), so the failing case itself was not reproduced.
+
 Supply shift with the faster first amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
