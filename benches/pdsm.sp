@@ -28,41 +28,35 @@ xstarve istarve istarve 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4
 xidac idac idac 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xitsense itsense itsense 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* drive at f_ck/32, four kit buffers in parallel a side for about the phasegen output resistance
-vdrive_p drive_p_src 0 pulse(0 {vdd} {drive_delay} 100p 100p {16*tck - 100p} {tdrive})
-vdrive_n drive_n_src 0 pulse({vdd} 0 {drive_delay} 100p 100p {16*tck - 100p} {tdrive})
-xdrp1 drive_p_src 0 0 vdig vdig drive_p_buf sky130_fd_sc_hd__buf_2
-xdrp2 drive_p_src 0 0 vdig vdig drive_p_buf sky130_fd_sc_hd__buf_2
-xdrp3 drive_p_src 0 0 vdig vdig drive_p_buf sky130_fd_sc_hd__buf_2
-xdrp4 drive_p_src 0 0 vdig vdig drive_p_buf sky130_fd_sc_hd__buf_2
-xdrn1 drive_n_src 0 0 vdig vdig drive_n_buf sky130_fd_sc_hd__buf_2
-xdrn2 drive_n_src 0 0 vdig vdig drive_n_buf sky130_fd_sc_hd__buf_2
-xdrn3 drive_n_src 0 0 vdig vdig drive_n_buf sky130_fd_sc_hd__buf_2
-xdrn4 drive_n_src 0 0 vdig vdig drive_n_buf sky130_fd_sc_hd__buf_2
-vmeas_drive_p drive_p_buf drive_p 0
-vmeas_drive_n drive_n_buf drive_n 0
+* ck16, d32 and the window pick through kit buffers, launched 1 ns after a rising ck16 edge
+* as the divider and the logic launch them, and retimed by phasegen on the falling edge
+* ck16 is pulsed only in the cycles whose falling edge moves drive or demod. phasegen's
+* outputs are the same as with a free-running clock, and the run takes about a third of the
+* steps. The first falling edge is at drive_delay, so the drive rises there from an
+* operating point with drive_p low, as a free drive source would.
+vck_drive ck_drive 0 pulse({vdd} 0 {drive_delay} 100p 100p {15.5*tck - 100p} {16*tck})
+vck_early ck_early 0 pulse(0 {vdd} {(psel - 0.5)*tck} 100p 100p {0.5*tck - 100p} {16*tck})
+vck_late ck_late 0 pulse(0 {vdd} {(psel + 1.5)*tck} 100p 100p {0.5*tck - 100p} {16*tck})
+bck ck_src 0 v = max(v(ck_drive), max(v(ck_early), v(ck_late)))
+xbuf_ck ck_src 0 0 vdig vdig ck16 sky130_fd_sc_hd__buf_2
+cw_ck16_other ck16 0 25f
+vd32 d32_src 0 pulse({vdd} 0 {drive_delay + 15.5*tck + 1n} 100p 100p {16*tck - 100p} {tdrive})
+xbuf_d32 d32_src 0 0 vdig vdig d32 sky130_fd_sc_hd__buf_2
+c_d32_other d32 0 15f
+xpg ck16 d32 demod_pre drive_p_pg drive_n_pg demod demod_n vdig 0 phasegen
+vmeas_drive_p drive_p_pg drive_p 0
+vmeas_drive_n drive_n_pg drive_n 0
 
-* demodulation windows psel and psel + 2, picked by the decision of the frame, driven like
-* the drive so that both see the phasegen output resistance
+* windows psel and psel + 2, picked by the decision of the frame
 * With force=1 the pick alternates from frame to frame instead, which opens the loop and
 * leaves the integrator's charge a frame to be read.
 vpattern pattern 0 pulse(0 {vdd} {(psel - 4 + 32 + 32*pattern_phase)*tck + 10n} 100p 100p {tdrive - 100p} {2*tdrive})
 bsel sel 0 v = {force} > 0.5 ? v(pattern) : v(bit_wb)
 * Both candidates are low while the pick changes, so it never glitches.
-vearly early 0 pulse(0 {vdd} {psel*tck} 100p 100p {16*tck - 100p} {tdrive})
-vlate late 0 pulse(0 {vdd} {(psel + 2)*tck} 100p 100p {16*tck - 100p} {tdrive})
-vearly_n early_n 0 pulse({vdd} 0 {psel*tck} 100p 100p {16*tck - 100p} {tdrive})
-vlate_n late_n 0 pulse({vdd} 0 {(psel + 2)*tck} 100p 100p {16*tck - 100p} {tdrive})
+vearly early 0 pulse(0 {vdd} {(psel - 0.5)*tck + 1n} 100p 100p {16*tck - 100p} {tdrive})
+vlate late 0 pulse(0 {vdd} {(psel + 1.5)*tck + 1n} 100p 100p {16*tck - 100p} {tdrive})
 bdemod demod_src 0 v = v(sel) > {0.5*vdd} ? v(late) : v(early)
-bdemod_n demod_n_src 0 v = v(sel) > {0.5*vdd} ? v(late_n) : v(early_n)
-xdm1 demod_src 0 0 vdig vdig demod sky130_fd_sc_hd__buf_2
-xdm2 demod_src 0 0 vdig vdig demod sky130_fd_sc_hd__buf_2
-xdm3 demod_src 0 0 vdig vdig demod sky130_fd_sc_hd__buf_2
-xdm4 demod_src 0 0 vdig vdig demod sky130_fd_sc_hd__buf_2
-xdmn1 demod_n_src 0 0 vdig vdig demod_n sky130_fd_sc_hd__buf_2
-xdmn2 demod_n_src 0 0 vdig vdig demod_n sky130_fd_sc_hd__buf_2
-xdmn3 demod_n_src 0 0 vdig vdig demod_n sky130_fd_sc_hd__buf_2
-xdmn4 demod_n_src 0 0 vdig vdig demod_n sky130_fd_sc_hd__buf_2
+xbuf_demod demod_src 0 0 vdig vdig demod_pre sky130_fd_sc_hd__buf_2
 
 * comparator clock from edge psel - 4 to psel - 2, reset over the first n_reset cycles
 vcmp cmp_src 0 pulse(0 {vdd} {(psel - 4 + 32)*tck} 100p 100p {2*tck - 100p} {tdrive})
@@ -76,6 +70,9 @@ xpdsm vg_p vg_n ota_p ota_n int1p int1n demod demod_n cmp_ck int_rst ipdsm bit_w
 cvg_p vg_p 0 {cvg + 1e-18}
 cvg_n vg_n 0 {cvg + 1e-18}
 xload_bit_wb bit_wb 0 0 vdig vdig load_bit_wb sky130_fd_sc_hd__inv_1
+
+* phasegen's slaves start with drive_p and demod low, to avoid a metastable operating point
+.ic v(xpg.s_dr)={vlogic} v(xpg.s_dm)={vlogic}
 
 .options method=trap
 .save v(sel) v(bit_wb) v(demod) v(cmp_ck) v(int_rst) v(drive_p) v(drive_n) v(int1p) v(int1n)
