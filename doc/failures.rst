@@ -411,6 +411,36 @@ agrees at +63.3 ppm (run check_tt). An open-loop deck with −5 mV at the first
 amplifier's input gave no late frame with the old register either (123 ns of
 margin, run offset_probe), so the failing case itself was not reproduced.
 
+Modulator bench drive weaker than phasegen
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: benches/pdsm.sp drove the bridge and both choppers with four kit
+buf_2 a side, 522 ohm high and 176 ohm low at tt against phasegen's 81 and 47
+ohm. With only the drive buffers' supply moved, the density shifted +199 and
+-161 ppm (runs split_drv_1p71 and split_drv_1p89).
+
+Cause: the buffers' high-threshold pmos, whose resistance adds to the bridge
+arm and moves with the supply.
+
+Fix: the bench instantiates phasegen, clocked only in the cycles that move
+drive or demod (within 5 ppm of a free-running clock). The tt shift went from
++151 and -277 ppm to -58 and -168 ppm (run supply_tt).
+
+Supply shift with phasegen driving
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: -58 and -168 ppm at tt, -336 ppm at slow and -2,682 ppm at fast
+(runs supply_tt, supply_slow and supply_fast) against 100 ppm.
+
+Cause: the front end's transmission gates sit at vdd/2, near threshold. The
+virtual-ground gate is 663, 273 and 142 ohm at 1.71, 1.8 and 1.89 V (run
+tg_sweep). The bias current adds about 70 ppm.
+
+Attempts: both first-integrator common modes at 2vdd/3 (+4,141 and -1,607 ppm,
+the input pair lost headroom, runs c1), the output common mode alone at 2vdd/3
+(+173 and -202 ppm, runs c2), and virtual grounds at 2vdd/5 as well (unstable
+at 1.71 V, runs c3). Fix: none yet (signoff/pending, pdsm_supply).
+
 Supply shift with the faster first amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
