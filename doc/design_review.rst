@@ -297,7 +297,7 @@ The built design was read again as a designer would, with CI rerun on a clean cl
      - The modulator moves by +293 and −225 ppm for ±5% supply at a fixed drive phase.
      - moderate
      - The first stage's current raised within the power budget.
-     - The first amplifier's input pair raised from 15 to 25 µA with less Miller capacitance: the first integrator's leak fell from about 1.05% to 0.42 to 0.60% a frame (``make modulator-leak``), and the supply shift at tt from +442/−383 to +151/−278 ppm, still over the aim. An ideal amplifier left +218/−144 ppm, so most of it lies elsewhere. Slow and fast not run (``signoff/pending``, pdsm_supply).
+     - ``make modulator-supply``, with the modulator bench now driven by phasegen (the kit buffers that drove it before added +199/−161 ppm at tt): −58 and −168 ppm at 1.71 and 1.89 V at tt, −336 ppm at slow and −2,682 ppm at fast (runs supply_tt, supply_slow and supply_fast), against 100 ppm. The first amplifier's input pair raised from 15 to 25 µA lowered the first integrator's leak from about 1.05% to 0.42 to 0.60% a frame (``make modulator-leak``); an ideal amplifier left +218/−144 ppm, so most of the shift lies elsewhere, chiefly in the front end's transmission gates at vdd/2 (run tg_sweep). Three attempts on the common modes failed (runs c1, c2 and c3, doc/failures.rst, Supply shift with phasegen driving), so the row stays unmet in ``signoff/pending``, pdsm_supply.
    * - M12
      - A late comparator decision repeats the previous bit.
      - minor

@@ -2169,6 +2169,36 @@ against 0.5% (1 - 1.7/Kmu) plus half the depth error). The README's schematic Km
 step between adjacent windows, 11.25 degrees apart, times the bridge slope) would
 remove it, but the trim engine has no such step yet.
 
+Spread too deep with the regenerated plants
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: with the plant files regenerated from the present blocks, the logic bench
+missed five spread checks at tt: with K_DCO x1 the top stood +334 ppm above the lock
+without spread (limit 300) and the depth was 1.054% (0.95 to 1.05%), with x0.75 +373 ppm,
+1.062% and a mean code shift of +2.18 LSB (limit 1.5); x1.25 passed at +242 ppm (CI run
+of c06674e, bench logic; the same five with `LOGIC_BENCH_ONLY=spread python3
+tests/logic/run_bench.py`, run spread_dbg). With the plant files before the regeneration
+the same cases gave +124 to +157 ppm and 1.019 to 1.026%.
+
+Cause: two. The bench's restored trim words took K_DCO at code 512 of the plant's lock band
+(band 13), while the search locked in band 12 at code 360 to 390, where the fine curve is
+4.6% steeper. And the trim engine itself chose its band by counting against 16 MHz exactly,
+so at tt it measured K_DCO in band 13 near code 490, one band slower than the search, whose
+margin of half a count (0.9% of frequency) keeps it one band faster: K_DCO there was about
+4% lower, and the depth, scaled by 1/K_DCO, 4% too deep. The regenerated tt plant's fine
+curve is steeper at low codes: K_DCO in band 12 near code 376 stands 4.4% above band 13's at
+code 512, against 1.9% in the plant file before (plant.kdco on both). The rest of the
+top's error is Kmu: the offset assumes 1.7 and the tt plant gives 1.72, about +70 ppm.
+
+Fix: the trim's band step counts against 4133 instead of 4096 (16.145 MHz, the search's
+margin at Kmu = 1.72), so the trim ends in the search's band and measures K_DCO near the
+running code (rtl/trim.sv, its replica illorc.logic_model.trim_band_and_code). The bench's
+restored words replay the trim's band, code and K_DCO counts on the plant with the logic
+model (tests/logic/logic_checks.py, trim_words). With the bench's words alone (trim band
+unchanged) the x1 case still missed at +310 ppm and 1.049%. With both, the three cases gave
++207, +147 and +118 ppm, depth 1.029, 1.017 and 1.012%, and the whole bench failures = 0
+(run lb_full, Verilator, 95 s wall).
+
 Logic flow
 ----------
 

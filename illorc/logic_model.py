@@ -55,6 +55,8 @@ SHORT_WINDOW = 256
 LONG_WINDOW = 1024
 CHECK_WINDOW = 4096
 SHORT_TARGET = 4096
+# the band step's threshold, 0.9% above 16 MHz like band_search's margin (rtl/trim.sv)
+BAND_TARGET = 4133
 LONG_TARGET = 16384
 CHECK_TARGET = 65536
 FREQ_TOLERANCE = 64
@@ -555,7 +557,7 @@ def trim_band_and_code(cycles_at):
     """
     band, bit_index = 16, 4
     while True:
-        fast = cycles_at(band, SEARCH_ACC, SHORT_WINDOW) > SHORT_TARGET
+        fast = cycles_at(band, SEARCH_ACC, SHORT_WINDOW) > BAND_TARGET
         weight = 1 << bit_index
         if bit_index == 0:
             band = band if fast else band & ~1

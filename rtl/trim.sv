@@ -33,6 +33,10 @@ module trim (
   localparam logic [16:0] LONG_TARGET    = 17'd16384;
   localparam logic [16:0] CHECK_TARGET   = 17'd65536;
   localparam logic [16:0] FREQ_TOLERANCE = 17'd64;
+  // The band step keeps a band fast only above 16.145 MHz, 0.9% up, as band_search's margin of
+  // 512 counts does at Kmu = 1.72. Both then choose the same band, and K_DCO is measured near
+  // the code at which the loop runs (at tt the band one slower has a K_DCO about 4% lower).
+  localparam logic [16:0] BAND_TARGET    = 17'd4133;
 
   // ref_clk timeouts, twice each window's ck16 cycles. With ref_clk present a window times out
   // only with ck16 above about 31.5 MHz, which no trial band reaches.
@@ -74,6 +78,7 @@ module trim (
   logic [16:0] cycles;
   logic        measured;
   logic        fast;
+  logic        band_fast;
   logic        near;
   logic        scanning;
   logic [17:0] waited;
@@ -208,6 +213,7 @@ module trim (
 
   assign window_edges = window == SHORT ? 13'd256 : window == LONG ? 13'd1024 : 13'd4096;
   assign fast = cycles > (window == SHORT ? SHORT_TARGET : LONG_TARGET);
+  assign band_fast = cycles > BAND_TARGET;
   assign near = (cycles > CHECK_TARGET ? cycles - CHECK_TARGET : CHECK_TARGET - cycles) <= FREQ_TOLERANCE;
 
   assign weight = 16'd1 << bit_index;
@@ -307,12 +313,12 @@ module trim (
         // band with the code at mid-range, a fast ring keeps the bit
         BAND: if (measured) begin
           if (bit_index == 4'd0) begin
-            band      <= fast ? band : band & ~5'd1;
+            band      <= band_fast ? band : band & ~5'd1;
             state     <= FINE;
             bit_index <= 4'd15;
             acc       <= 16'h8000;
           end else begin
-            band      <= (fast ? band : band & ~weight[4:0]) | weight[5:1];
+            band      <= (band_fast ? band : band & ~weight[4:0]) | weight[5:1];
             bit_index <= bit_index - 4'd1;
           end
           measure <= 1'b1;

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
 
 import logic_checks as checks  # noqa: E402
+from illorc import logic_model as logic  # noqa: E402
 from illorc.plant import Plant, nominal_params  # noqa: E402
 
 
@@ -88,6 +89,10 @@ def test_trim_words_follow_the_plant():
     assert words["mu_t0"] == round(plant.sensor_density(25.0) * 65536)
     # density and sensor both rise with temperature here, so the slope is positive
     assert 0 < words["a1"] < 0x8000
+    # tcomp's line in the shaped reading passes through the second point as well
+    mu2 = round(plant.sensor_density(85.0) * 65536)
+    second = logic.tcomp(words["a0"], words["a1"], words["mu_t0"], mu2)
+    assert abs(second - plant.density(16e6, 7, 85.0) * 32768) < 8
     assert 530 < words["k_i"] < 1070
     with pytest.raises(ValueError):
         checks.trim_words(plant, (25.0, 25.0))

@@ -222,7 +222,7 @@ The two-point trim runs on command, once at each trim temperature. Firmware hold
 
 At each point the engine:
 
-1. finds the band by successive approximation with the code at 512, counting ck16 over 256 ref_clk periods against 4096,
+1. finds the band by successive approximation with the code at 512, counting ck16 over 256 ref_clk periods against 4133, 0.9% above 16 MHz. That is the search's margin at Kµ = 1.72, so the trim ends in the band that the search will choose and measures K_DCO near the code at which the loop runs; with the threshold at 4096 it ended one band slower, where K_DCO at tt was 4% lower and the spread's depth 4% too deep,
 2. finds the code to a quarter LSB by successive approximation over acc bits 15 to 4, counting over 256 periods for the integer bits and 1024 for the two fractional bits, and sets acc bit 3,
 3. counts over 4096 periods and keeps the offset from 65536, or sets cal_fail when it exceeds 64 (about 1000 ppm),
 4. counts over 1024 periods at two codes 64 apart around the found code (moved inward near the ends) and keeps the difference, K_DCO in counts, or sets cal_fail when it is not positive,

@@ -4,10 +4,13 @@ import math
 
 from scipy.optimize import brentq
 
+from illorc import logic_model as logic
+
 F_OUT = 16e6
 TARGET_SCALE = 32768
 SENSOR_SCALE = 65536
 SLOPE_ONE = 4096
+REF_HZ = 1e6
 
 # k_i = KI_SCALE / delta, delta the ck16 count difference over 64 codes in 1024 us (rtl/trim.sv)
 KI_SCALE = 186414
@@ -80,16 +83,29 @@ def trim_words(plant, temps_c, phase_sel=None):
     if phase_sel is None:
         phase_sel = best_window(*windows)
     d1, d2 = windows[0][phase_sel], windows[1][phase_sel]
-    mu1, mu2 = plant.sensor_density(first), plant.sensor_density(second)
-    slope = (d2 - d1) * TARGET_SCALE / ((mu2 - mu1) * SENSOR_SCALE) * SLOPE_ONE
-    delta = plant.kdco() * 64 * 16384
+    mu1, mu2 = (int(round(plant.sensor_density(t) * SENSOR_SCALE)) for t in temps_c)
+    # tcomp fits the shaped reading, so the slope is taken over the shaped step
+    slope = (d2 - d1) * TARGET_SCALE / logic.shape(mu2 - mu1) * SLOPE_ONE
+    # K_DCO as the trim measures it: at each point, in the band and near the code it found
+    delta = sum(trim_kdco_count(plant, t) for t in temps_c) // 2
     return {
         "phase_sel": phase_sel,
         "k_i": min(int(round(KI_SCALE / delta)), 0xffff),
         "a0": int(round(d1 * TARGET_SCALE)),
         "a1": int(round(slope)) & 0xffff,
-        "mu_t0": int(round(mu1 * SENSOR_SCALE)),
+        "mu_t0": mu1,
     }
+
+
+def trim_kdco_count(plant, temp_c):
+    """K_DCO count of rtl/trim.sv at a temperature: the band, the code and the two counts
+    64 codes apart, replayed by the logic model on the plant with ref_clk's phase at zero."""
+    def cycles_at(band, acc, window):
+        code, fraction = acc >> logic.ACC_FRAC, (acc & 63) / 64
+        return math.floor(plant.ck16_hz(band, code, fraction, temp_c) * window / REF_HZ)
+
+    band, acc, _ = logic.trim_band_and_code(cycles_at)
+    return logic.trim_kdco(cycles_at, band, acc)
 
 
 def toggling(period_bits):
