@@ -1806,7 +1806,7 @@ Every period counted 32 ck16 edges, and the step moved int1 the right way in bot
 
 Cause: not found. A charge of 0.3 mV on 20 pF (6 fC a cycle) is what about 200 ps of skew between the drive and demodulation edges, or a small mismatch in the charge that the wide chopper gates inject at each demodulation edge, would give. Ruled out: the early edges (every edge follows its data by one ck16 period), the ring's period inside the drive period (from the tt deck: ±100 ppm from one ck16 period to the next, with no pattern tied to the drive), and a frequency error (the twin runs at the ring's own mean frequency). The fitted edges of the twin come from the phasegen bench with the front end as load but with a buffered ck16, and its demodulation edges are ramps of one fitted width. Still to test: the twin with the transistor deck's own drive and demodulation waveforms played back, which separates the edge timing from the injection.
 
-The tolerance stays at 100 ppm. lock_ppm stays withheld, and lock_typical, lock_corners and loop_transistor_agreement stand in ``signoff/pending`` with these figures.
+The tolerance stayed at 100 ppm, and lock_ppm was withheld while lock_typical, lock_corners and loop_transistor_agreement stood in ``signoff/pending`` with these figures, until the mend of Twin one cycle behind the transistor cycles met them.
 
 A later run at tt (``python3 -m illorc.loop check --corner tt``, run check9, extracted front end, chgtol=2e-15), after the clock path was fitted under the front end's real load (Clock path fitted under a light load), gave +939 ppm against +1,032 ppm in the CI run before. Every period counted 32 ck16 edges and the step moved int1 the right way (−20.6 mV on transistors, −15.0 mV in the twin). The int1 steps show how the first cycle differs. After the reset the twin takes one window-0 step (−120.0 mV) and then repeats the transistors' steps one cycle late (−117.3, +132.9, +131.8, −118.6 on transistors and −117.6, +132.9, +131.8, −118.6 in the twin). At the first counted cmp_ck edge, 1.5 µs after the reset in both decks, int1 stands at −159.7 mV on transistors and −60.8 mV in the twin, although the drive and cmp_ck edges keep the same phase in both (drive_p 0.19 µs before cmp_ck). In the steady cycles the steps agree within 0.1 to 0.3 mV a window. Why the transistor deck integrates one step more before its first counted edge was not found. A check that aligns the two bit sequences would judge the steady cycles alone, but that is a change of the check, and it was not made.
 
