@@ -1,0 +1,17 @@
+"""Settings that every run of the loop bench shares."""
+
+from . import spice
+
+ROOT = spice.ROOT
+
+F_OUT = 16e6
+SINC_FULL = 32768
+# density per unit of ln f, from the modulator bench at tt (schematic)
+KMU = 1.88
+LOOP_GAIN = 0.16
+UPDATE = 64e-6
+DRIVE = 32 / F_OUT
+
+# the bridge phase at 500 kHz is about -0.5, -10.8 and +11.0 degrees at tt, slow and fast,
+# about one 11.25 degree step apart
+PHASE_SEL = {"tt": 7, "slow": 8, "fast": 6}
