@@ -121,7 +121,7 @@ def first_after(t, signal, level, after, edge="fall"):
     return float(times[0])
 
 
-# settling deck
+# decks
 
 def dco_include(folder, codes, freqs):
     points = ", ".join(f"{c:g}, {f / 1e6:.7f}" for c, f in zip(codes, freqs))
