@@ -1837,7 +1837,7 @@ With the twin taking the transistors' decisions (below), the check at slow gave 
 Fix: two changes to the decks, and the transistor deck's finer step limit below, none to the design or the check.
 
 - The twin's logic takes the transistor deck's decisions. The logic wrapper (benches/cosim/loop_logic.sv) records every decision that the logic takes (logic_bits.txt) and, in a deck given a replay.txt, feeds the recorded bits to the logic in place of bit_wb. Both decks then integrate the same windows in every cycle. The twin's own comparator still decides, and its ones are held within 2 of the transistors'. Bench loop stops with an error when the twin's decisions differ from the record or fall in another drive period.
-- The transistor deck starts the ring running with its plates at their running level, as the ring bench does (``ring_running`` in illorc/loop.py).
+- The transistor deck starts the ring running with its plates at their running level, as the ring bench does (``ring_running`` in illorc/loop_reference.py).
 
 The transistor ring then holds its frequency within 20 ppm from the fourth drive period on, and the check at slow gives +59 ppm, with every step before the code step within 0.1 mV of the twin's (run check_slow3). Halving the twin's step limit to 1.25 ns moved the charge by −2.8 ppm (run halve_twin_slow, and −4.1 and −4.3 ppm at tt and fast on the decks of the CI run of commit 20c38cd, runs halve_twin_tt and halve_twin_fast), and halving the transistor deck's to 0.3125 ns moved it by +15.9 ppm (run halve_tr_slow, 114,540 steps against 79,540, the ring itself moving by +357 ppm, which the twin follows), both under the fifth of the 100 ppm tolerance. At tt the same halving of the transistor deck moved it by −34.7 ppm, so the deck runs at 0.3125 ns since (Transistor deck step limit). The planted 1 ns demodulation delay gives +961 ppm at tt with the deck at 0.625 ns and +956 ppm at 0.3125 ns, and fails the check (``make loop-fault``, runs fault_tt and fault2_tt).
 
@@ -1894,7 +1894,7 @@ The ladder at tt, on the twin as the check sets it up (same presets and step, th
 
 At 2.5 ns a tighter reltol (1e-4) or chgtol (1e-15) moved the charge by 5 ppm or less. With the divider mended, halving 2.5 ns moved it by −3.5, −3.1 and +12.1 ppm at tt, slow and fast, and halving 5 ns by −33.4 ppm at tt.
 
-Fix: the twin runs at 2.5 ns (TWIN_T_MAX in illorc/loop.py), about 50 to 100 s of CPU a corner.
+Fix: the twin runs at 2.5 ns (TWIN_T_MAX in illorc/loop_reference.py), about 50 to 100 s of CPU a corner.
 
 Transistor deck step limit
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -1939,7 +1939,7 @@ The ladder at tt (ten cycles and the step, the twin at 2.5 ns run against each d
 
 Halving 0.625 ns moved the charge against the twin by −7.3 ppm, under the fifth of the 100 ppm tolerance, while halving 1.25 ns (at chgtol 2e-15) moved it by −28 ppm. The ring's own frequency moves by +750 and +421 ppm from one limit to the next, so its per-cycle charge alone (about 0.2 mV a cycle for 421 ppm) is not converged at these limits. The check is not affected, because the twin runs at the frequency that the transistor ring gave, so the figure compared against the tolerance is the difference between the decks. The CPU figures come from a machine running seven ngspice processes, about 2.2 times the 14.5 ms a step of a lightly loaded one.
 
-Fix: the transistor deck runs at 0.625 ns with the default chgtol (TRANSISTOR_T_MAX in illorc/loop.py, benches/loop.sp), 22% fewer steps than 1.25 ns at 2e-15.
+Fix: the transistor deck runs at 0.625 ns with the default chgtol (TRANSISTOR_T_MAX in illorc/loop_reference.py, benches/loop.sp), 22% fewer steps than 1.25 ns at 2e-15.
 
 With the first amplifier raised, the twin taking the transistors' decisions and the ring started at its running level (Twin one cycle behind at slow after the amplifier's raise), 0.625 ns no longer held at tt. The ladder was repeated with the deck as bench loop builds it:
 
