@@ -129,33 +129,33 @@ The table gives every row of the specification and the figures that verification
      - schematic
      - bench model, CI run
    * - Frequency error after two-point trim (ppm)
-     - 4180
-     - 4205
-     - 4165
-     - ≤ 2000, out of reach
+     - 190
+     - 165
+     - 91
+     - ≤ 2000
      - model
-     - bench model, CI run; 4180 to 4214 at the samples
+     - bench model, CI run; 118 to 190 at the samples; reading shaped as (e^{bx} − 1)/b, trim at −10 and 75 °C
    * - Frequency error with the batch polynomial (ppm)
-     - 90
-     - 107
-     - 125
+     - 66
+     - 308
+     - 141
      - ≤ 500, stretch
      - model
-     - bench model, CI run; 89 to 124 at the samples; the polynomial was fitted with the schematic front end
+     - bench model, CI run; 45 to 237 at the samples; the polynomial was fitted at tt with the present blocks
    * - Lock from cold start (ms)
-     - 3.52
+     - 3.58
      - 4.07
-     - 3.07
+     - 2.94
      - ≤ 8
      - model
      - bench model, CI run
    * - Closed-loop bandwidth (Hz)
-     - 533
-     - 534
-     - 531
+     - 536
+     - 523
+     - 512
      - 300 to 800
      - model
-     - bench model, CI run (361, 363 and 358 at G = 0.12 before); 0 dB of peaking at the highest K_DCO of the temperature and supply sweep
+     - bench model, CI run; 0 dB of peaking at the highest K_DCO of the temperature and supply sweep
    * - Modulator gain Kµ at the trimmed window
      - 1.72
      - 1.71
@@ -171,33 +171,33 @@ The table gives every row of the specification and the figures that verification
      - model (.noise and ISF of the schematic ring)
      - bench model, CI run
    * - Fine headroom over temperature and supply (%)
-     - 29.4
-     - 2.1
-     - 28.0
+     - 11.5
+     - 3.8
+     - 29.6
      - ≥ 0
      - model
      - bench model, CI run
    * - Target density over temperature
-     - 0.415 to 0.520
-     - 0.376 to 0.480
-     - 0.382 to 0.489
-     - 0.25 to 0.75 planned
+     - 0.422 to 0.527
+     - 0.383 to 0.488
+     - 0.389 to 0.496
+     - 0.14 to 0.86 planned
      - model
      - bench model, CI run
    * - 7th-harmonic drop with the spread on, 100 kHz Gaussian RBW (dB)
+     - 9.36
      - 9.29
-     - 9.32
      - 9.34
      - ≥ 8
      - model
      - bench model, CI run
    * - Top of the spread against the lock without it (ppm)
-     - +206
-     - +139
-     - +156
+     - +230
+     - +90
+     - +108
      - 
      - model
-     - bench model, CI run
+     - bench model, CI run; the logic bench gives +118 to +207 at tt with K_DCO scaled by 0.75 to 1.25
    * - Top of the spread against the loop's target, and depth, in the settling run (ppm, %)
      - +242, 0.972
      - 
@@ -207,22 +207,22 @@ The table gives every row of the specification and the figures that verification
      - ``make loop-spread`` at tt (doc/blocks/spread.rst), first amplifier before its raise
    * - Open-loop density at 16 MHz
      - 0.4692
-     - 0.4853
+     - 0.4852
      - 0.3878
      - 
      - extracted
-     - bench loop, CI run (``make loop-open`` gave the same)
+     - bench loop, CI run
    * - Settling-run lock error (ppm)
      - −54.0
-     - +11.5
-     - −72.8
+     - −90.7
+     - −74.6
      - ≤ 200 (lock rows)
      - extracted, two-run arrangement
      - bench loop, CI run (30 updates at G = 0.16)
    * - Closed-loop lock on transistors (lock_ppm)
      - 54.0
-     - 11.5
-     - 72.8
+     - 90.7
+     - 74.6
      - ≤ 200
      - extracted
      - bench loop, CI run: the settling-run figure, printed where the reference cycles agree with their twin
@@ -269,7 +269,7 @@ The table gives every row of the specification and the figures that verification
      - RTL around the model's plant
      - bench logic, CI run
    * - Stuck bitstream flagged (µs)
-     - 143.5
+     - 145.5
      - 
      - 
      - ≤ 256

@@ -31,27 +31,27 @@ Each figure names its source and the run that made it. Schematic means transisto
 | Fastest band at code 1023 (MHz) | 26.43 | 19.48 | 36.71 | ≥ 17.3 | schematic | bench model, CI run |
 | Least band overlap (%) | 20.2 | 18.3 | 21.4 | ≥ 1 | schematic | bench model, CI run; 17.0 to 23.2 at the five samples at tt |
 | Largest band step (%) | 3.65 | 4.07 | 3.25 | 4.5 planned | schematic | bench model, CI run |
-| Frequency error after two-point trim (ppm) | 4180 | 4205 | 4165 | ≤ 2000, out of reach | model | bench model, CI run; 4180 to 4214 at the samples |
-| Frequency error with the batch polynomial (ppm) | 90 | 107 | 125 | ≤ 500, stretch | model | bench model, CI run; 89 to 124 at the samples; the polynomial was fitted with the schematic front end |
-| Lock from cold start (ms) | 3.52 | 4.07 | 3.07 | ≤ 8 | model | bench model, CI run |
-| Closed-loop bandwidth (Hz) | 533 | 534 | 531 | 300 to 800 | model | bench model, CI run (361, 363 and 358 at G = 0.12 before); 0 dB of peaking at the highest K_DCO of the temperature and supply sweep |
+| Frequency error after two-point trim (ppm) | 190 | 165 | 91 | ≤ 2000 | model | bench model, CI run; 118 to 190 at the samples; reading shaped as (e^{bx} − 1)/b, trim at −10 and 75 °C |
+| Frequency error with the batch polynomial (ppm) | 66 | 308 | 141 | ≤ 500, stretch | model | bench model, CI run; 45 to 237 at the samples; the polynomial was fitted at tt with the present blocks |
+| Lock from cold start (ms) | 3.58 | 4.07 | 2.94 | ≤ 8 | model | bench model, CI run |
+| Closed-loop bandwidth (Hz) | 536 | 523 | 512 | 300 to 800 | model | bench model, CI run; 0 dB of peaking at the highest K_DCO of the temperature and supply sweep |
 | Modulator gain Kµ at the trimmed window | 1.72 | 1.71 | 1.76 | 1.7 planned | model (extracted front end) | bench model, CI run |
 | Random period jitter (ps rms, estimate) | 57.7 | 53.1 | 62.5 | ≤ 100 | model (.noise and ISF of the schematic ring) | bench model, CI run |
-| Fine headroom over temperature and supply (%) | 29.4 | 2.1 | 28.0 | ≥ 0 | model | bench model, CI run |
-| Target density over temperature | 0.415 to 0.520 | 0.376 to 0.480 | 0.382 to 0.489 | 0.25 to 0.75 planned | model | bench model, CI run |
-| 7th-harmonic drop with the spread on, 100 kHz Gaussian RBW (dB) | 9.29 | 9.32 | 9.34 | ≥ 8 | model | bench model, CI run |
-| Top of the spread against the lock without it (ppm) | +206 | +139 | +156 | | model | bench model, CI run |
+| Fine headroom over temperature and supply (%) | 11.5 | 3.8 | 29.6 | ≥ 0 | model | bench model, CI run |
+| Target density over temperature | 0.422 to 0.527 | 0.383 to 0.488 | 0.389 to 0.496 | 0.14 to 0.86 planned | model | bench model, CI run |
+| 7th-harmonic drop with the spread on, 100 kHz Gaussian RBW (dB) | 9.36 | 9.29 | 9.34 | ≥ 8 | model | bench model, CI run |
+| Top of the spread against the lock without it (ppm) | +230 | +90 | +108 | | model | bench model, CI run; the logic bench gives +118 to +207 at tt with K_DCO scaled by 0.75 to 1.25 |
 | Top of the spread against the loop's target, and depth, in the settling run (ppm, %) | +242, 0.972 | | | | extracted, settling run | `make loop-spread` at tt (doc/blocks/spread.rst), first amplifier before its raise |
-| Open-loop density at 16 MHz | 0.4692 | 0.4853 | 0.3878 | | extracted | bench loop, CI run (`make loop-open` gave the same) |
-| Settling-run lock error (ppm) | −54.0 | +11.5 | −72.8 | ≤ 200 (lock rows) | extracted, two-run arrangement | bench loop, CI run (30 updates at G = 0.16) |
-| Closed-loop lock on transistors (lock_ppm) | 54.0 | 11.5 | 72.8 | ≤ 200 | extracted | bench loop, CI run: the settling-run figure, printed where the reference cycles agree with their twin |
+| Open-loop density at 16 MHz | 0.4692 | 0.4852 | 0.3878 | | extracted | bench loop, CI run |
+| Settling-run lock error (ppm) | −54.0 | −90.7 | −74.6 | ≤ 200 (lock rows) | extracted, two-run arrangement | bench loop, CI run (30 updates at G = 0.16) |
+| Closed-loop lock on transistors (lock_ppm) | 54.0 | 90.7 | 74.6 | ≤ 200 | extracted | bench loop, CI run: the settling-run figure, printed where the reference cycles agree with their twin |
 | Transistor cycles against their twin (ppm of charge) | +63.3 | +74.9 | +51.3 | ≤ 100 (own tolerance) | extracted | bench loop, CI run (twin at 2.5 ns taking the transistors' decisions, transistor deck at 0.3125 ns) |
 | Model against settling run, step response (%) | 2.3 | 2.3 | 2.3 | ≤ 20 | model and extracted | bench loop, CI run |
 | Power at tt into 2 pF, logic excluded (mW) | 0.396 | | | ≤ 0.8 | extracted | the eight cycles before the step of the tt reference cycles, bench loop, CI run |
 | Front end phase slope at 500 kHz (rad) | 0.6765 | 0.6801 | 0.6772 | ≥ 0.6 | extracted | signoff/frontend.toml, CI run |
 | Divider at ff, 1.71 V, 85 °C, res and cap low | div32_ok = 1 | | | 1 | schematic | bench crossing, CI run |
 | Logic bench failures | 0 | | | 0 | RTL around the model's plant | bench logic, CI run |
-| Stuck bitstream flagged (µs) | 143.5 | | | ≤ 256 | RTL around the model's plant | bench logic, CI run |
+| Stuck bitstream flagged (µs) | 145.5 | | | ≤ 256 | RTL around the model's plant | bench logic, CI run |
 | Code steps in holdover, runt pulses | 0, 0 | | | 0, 0 | RTL around the model's plant | bench logic, CI run |
 | Unknown outputs after reset | 0 | | | 0 | RTL in Icarus | bench logic, CI run |
 | Setup and hold slack of the routed logic at slow and fast, 5% derate (ns) | | 0.718, 0.576 | 9.370, 0.156 | ≥ 0 | routed logic | a flow run of the logic before the shaped sensor reading (`make flow`, run flowrun2, outside CI, 77 core-minutes beside other jobs) |
@@ -59,7 +59,7 @@ Each figure names its source and the run that made it. Schematic means transisto
 | Fastest band at code 1023 at ss, 1.71 V, −40 °C; slowest at code 0 at ff, 1.71 V, 85 °C (MHz) | 18.42; 14.45 | | | ≥ 18.17 and ≤ 14.7 planned | schematic | ring bench with the header's temperature and supply edited |
 | First integrator's leak a frame (%) | 0.45 | 0.60 | 0.42 | under 1 | schematic, extracted front end | `make modulator-leak` (runs under final2) |
 | Modulator offset (ppm per mV at the input pair) | −31.2 | +24.7 | +90.0 | 100 planned | schematic, extracted front end | `make modulator-offset` (Kµ 1.977 of an earlier candidate) |
-| Density shift for 1.71 / 1.89 V at a fixed drive phase (ppm) | +151 / −278 | | | 50 planned, unmet | schematic, extracted front end | open-loop runs of `make modulator-supply` (Kµ 1.977 of an earlier candidate); slow and fast not run |
+| Density shift for 1.71 / 1.89 V at a fixed drive phase (ppm) | −58 / −168 | −336 | −2,682 | 100, unmet | schematic, extracted front end, phasegen driving | `make modulator-supply` (runs supply_tt, supply_slow and supply_fast; slow and fast give the larger of the two shifts) |
 | Density shift for 0.2 pF on each virtual ground (ppm) | +424 | | | | schematic, front end with wire estimates, first amplifier before its raise | `make modulator-supply` |
 | int1p − int1n at the chopper flips, mean and rms (mV) | +5.5 and 61 | | | | schematic, front end with wire estimates, first amplifier before its raise | `make modulator-supply` |
 | Bits to recover after 320 saturated bits, without and after int_rst | 5, 0 | 10, 4 | 3, 0 | | schematic, front end with wire estimates, first amplifier before its raise | `make modulator-recovery`; with the raise, 6 bits after 64 saturated bits at tt, and after int_rst the counts wander between 13 and 17 against 15.15, so no figure |
@@ -69,7 +69,7 @@ Each figure names its source and the run that made it. Schematic means transisto
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints with the reason and the best figure of each.
 
-CI on a clean clone of commit 8f123a4 (`.ci/run` with an empty HOME under `/usr/bin/time -v`, nothing else running) passed with signoff/frontend.toml at SIGNOFF PASS and signoff/illorc.toml at SIGNOFF OPEN (18 of 23 spec items met, faults 3 of 3, and freq_error and the four flow rows open, all in `signoff/pending`). It took 25.7 minutes of wall time and 111 core-minutes (user 6,563 s, system 116 s) on this 8-core machine, against 45 minutes and 180 core-minutes, so a 2-core machine would need at least 56 minutes against CI's 120. Part by part: build, pytest and the front end's check 39 s of wall time, the spec check 1,222 s and the fault check 280 s. Bench loop took 1,479, 1,428 and 1,638 s of CPU at tt, slow and fast (76 core-minutes): the transistor deck 848, 787 and 944 s (6.9 to 7.9 ms a step at 0.3125 ns), the settling run 351 to 376 s, the open-loop run 137 to 138 s, the tuning 55 to 116 s, the clock path fit 47 to 54 s and the twin 11 to 13 s. Bench model's analyses took 250 to 277 s of CPU at each corner and 160 to 171 s at each of the five samples (about 1,600 s in all). The rest (build, pytest, the logic bench, the crossing and the three faults) took about 530 s, by difference. The run before it, of commit 20c38cd with the transistor deck at 0.625 ns, took 23.7 minutes and 105 core-minutes on the same machine. This machine runs the transistor deck about 1.7 times as fast a step as the one that recorded the run of commit a486695 (38.9 minutes and 169 core-minutes, 15.2 to 17.0 ms a step at 0.625 ns), so those two records differ mostly by machine. The commits after 8f123a4 change only the README, the datasheet, doc/design_review.rst, doc/failures.rst, a comment in illorc/loop.py, two tests of tests/test_bench.py folded into one, and ring_running giving its nodes as a dict (the transistor deck's initial conditions compared equal, line for line, on a recorded operating point), after which pytest passed. The routed flow still runs outside CI with `make flow` (77 core-minutes in its last run, beside other jobs on the slower machine), so CI with it is not yet shown within the budget.
+CI on a clean clone of commit 32791d7 (`.ci/run` with an empty HOME under `/usr/bin/time -v`, on an 8-core machine beside jobs that only edited files) passed with signoff/frontend.toml at SIGNOFF PASS and signoff/illorc.toml at SIGNOFF OPEN: 19 of 23 spec items met, faults 3 of 3, and the four flow rows open, all in `signoff/pending`. freq_error is met at every corner and sample. It took 29.2 minutes of wall time and 121.5 core-minutes (user 7,211 s, system 80 s), against 45 minutes and 180 core-minutes, so a 2-core machine would need at least 61 minutes against CI's 120. Part by part: build, pytest and the front end's check about 38 s of wall time, the spec check 1,322 s and the fault check 392 s. Bench loop took 1,441, 1,380 and 1,581 s of CPU at tt, slow and fast (73 core-minutes): the transistor deck 911, 858 and 1,010 s, the settling run 302 to 322 s, the open-loop run 119 to 127 s, the tuning 46 to 59 s, the clock path fit 42 to 43 s and the twin 12 to 15 s. Bench model's analyses took 354, 352 and 401 s of CPU at the corners (the sensor's converter fit 136 to 155 s of it, and the jitter estimate 46 s at tt) and 265 to 285 s at each of the five samples (the converter fit 137 to 150 s), 2,471 s in all. The rest (build, pytest, the logic bench, the crossing and the three faults) took about 420 s, by difference. The run of commit c06674e, on another 8-core machine, took 36.6 minutes and 148 core-minutes and failed on the logic bench's spread cases (doc/failures.rst, Spread too deep with the regenerated plants). The commits after 32791d7 rearrange doc/failures.rst, update the README and doc/design_review.rst, and split illorc/loop.py by run kind; the split was replayed on this run's recorded ngspice outputs with the old and the new code, which gave the same figures and byte-identical decks. The routed flow still runs outside CI with `make flow` (77 core-minutes in its last run, beside other jobs on a slower machine), so CI with it is not yet shown within the budget.
 
 The release check (`signoff run CONFIG --release`) was last run before the reference cycles entered CI, on the clean clone of an earlier CI run (the same benches and checks), after that run. signoff/frontend.toml ended SIGNOFF PASS. signoff/illorc.toml ended SIGNOFF FAIL (exit 1): lock (2 of 2) and faults (3 of 3) passed, and the spec check failed on the seven items that stand in `signoff/pending` under its colon keys, because at a release a pending row may stand only if the locked row carries its three attempts as out_of_reach, which only the locked file's owner can add. freq_error, lock_typical and lock_corners were then held out of reach, each with its three recorded attempts (lock_typical and lock_corners are met since) (doc/model.rst, Frequency error; doc/failures.rst, Transistor cycles against the twin). The four flow rows are met by a flow run of the present sources outside CI (doc/flow.rst) and fail in a clean clone, where the flow is not run.
 
