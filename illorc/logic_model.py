@@ -5,8 +5,9 @@ the RTL spreads over a few ck16 cycles inside one bit period happen together
 here, and the trim's ref_clk counts are taken from the mean frequency.  One
 case is not kept: a new sensor reading moves the target here from the next
 bit, and in the RTL 115 to 228 ck16 cycles later, depending on where tcomp's
-114-cycle round stands.  A loop update, lock count or search step in the
-seven bits after a reading can see the old target there.
+114-cycle round stands (a round lent to the trim adds up to 97 cycles once a trim).
+A loop update, lock count or search step in the seven bits after a reading
+can see the old target there.
 """
 
 DECIMATION = 32
@@ -60,10 +61,14 @@ BAND_TARGET = 4133
 LONG_TARGET = 16384
 CHECK_TARGET = 65536
 FREQ_TOLERANCE = 64
-DENSITY_PER_COUNT = 29491
+# 0.9 density counts a ck16 count as 115/128, which truncates like 29491/32768 for offsets within 64
+DENSITY_PER_COUNT = 115
+DENSITY_PER_COUNT_SHIFT = 7
 KI_SCALE = 186414
 DENSITY_HALF = 16384
 DENSITY_SPAN = 10240
+# windows legal at the first trim point that the engine keeps
+KEPT_WINDOWS = 2
 MU_MIN = 2048
 KDCO_CODES = 64
 WINDOW_COUNTS = 16
@@ -71,10 +76,11 @@ WINDOW_COUNTS = 16
 # spread
 SPREAD_PERIOD_BITS = 16
 SPREAD_PEAK = 8
-DEPTH_PER_KI = 3686
+DEPTH_PER_KI = 1843
+DEPTH_SHIFT = 9
 DEPTH_MAX = 255 << ACC_FRAC
 MEAN_OFFSET = 279
-LEVEL_MASK = (1 << 19) - 1
+LEVEL_MASK = (1 << 18) - 1
 LEVEL_SHIFT = 17
 
 
@@ -239,7 +245,7 @@ class Spread:
     """
 
     def __init__(self, k_i):
-        self.depth = min((int(k_i) * DEPTH_PER_KI) >> 10, DEPTH_MAX)
+        self.depth = min((int(k_i) * DEPTH_PER_KI) >> DEPTH_SHIFT, DEPTH_MAX)
         self.phase = 0
         self.decimator = Decimator(LEVEL_MASK)
         self.offset = 0
@@ -518,12 +524,16 @@ def trim_result(first, second):
     """rtl/trim.sv FINISH, SLOPE and GAIN: the trim registers from the two points.
 
     Each point holds 'densities' (one a phase_sel, as trim_window_density
-    gives them), 'mu_t' and 'kdco_delta'.  a1 is the density step over the shaped
-    reading's step, so tcomp's line passes through both points.  Returns phase_sel,
-    k_i, a0, a1 and mu_t0, or raises ValueError where the engine sets cal_fail.
+    gives them), 'mu_t' and 'kdco_delta'.  Only the first two windows legal at
+    the first point are kept, and only they are scored at the second.  a1 is the
+    density step over the shaped reading's step, so tcomp's line passes through
+    both points.  Returns phase_sel, k_i, a0, a1 and mu_t0, or raises ValueError
+    where the engine sets cal_fail.
     """
+    kept = [k for k in range(32)
+            if abs(first["densities"][k] - DENSITY_HALF) <= DENSITY_SPAN][:KEPT_WINDOWS]
     best_score, best = MASK16, None
-    for phase_sel in range(32):
+    for phase_sel in kept:
         d1, d2 = first["densities"][phase_sel], second["densities"][phase_sel]
         score = max(abs(d2 - DENSITY_HALF), abs(d1 - DENSITY_HALF))
         if score < best_score:
@@ -614,5 +624,5 @@ def trim_window_density(counts, freq_offset):
             raise ValueError(f"trim: a legal window needs {WINDOW_COUNTS + 1} full counts")
         mean, used = sum(counts[1:WINDOW_COUNTS + 1]) >> 4, WINDOW_COUNTS + 1
     offset = ((int(freq_offset) + 128) & 0xFF) - 128
-    corrected = mean - ((offset * DENSITY_PER_COUNT) >> 15)
+    corrected = mean - ((offset * DENSITY_PER_COUNT) >> DENSITY_PER_COUNT_SHIFT)
     return min(max(corrected, 0), TARGET_FULL), used

@@ -100,6 +100,11 @@ module illorc_logic (
   logic [15:0]        trim_mu_t0;
   logic [15:0]        kdco_delta;
   logic               trim_fail;
+  logic               shape_request;
+  logic signed [16:0] shape_delta;
+  logic               shape_taken;
+  logic [15:0]        shaped;
+  logic               trim_shaped;
 
   // reset synchroniser
   always_ff @(posedge ck16 or negedge rst_n) begin
@@ -302,8 +307,7 @@ module illorc_logic (
     .rst_n  (reset_n),
     .active (loop_en && full && !freeze),
     .update (update),
-    .cnt    (cnt),
-    .target (target),
+    .error  (error),
     .locked (locked)
   );
 
@@ -316,15 +320,22 @@ module illorc_logic (
     .mu_valid  (mu_valid)
   );
 
+  // the trim takes tcomp's shape unit for one round at its second point
   tcomp tcomp_0 (
-    .ck16   (ck16),
-    .rst_n  (reset_n),
-    .a0     (a0),
-    .a1     (a1),
-    .mu_t0  (mu_t0),
-    .mu_t   (mu_t),
-    .offset (spread_offset),
-    .target (tcomp_target)
+    .ck16         (ck16),
+    .rst_n        (reset_n),
+    .a0           (a0),
+    .a1           (a1),
+    .mu_t0        (mu_t0),
+    .mu_t         (mu_t),
+    .offset       (spread_offset),
+    .borrow       (shape_request),
+    .mu_borrow    (trim_mu_t0),
+    .target       (tcomp_target),
+    .delta        (shape_delta),
+    .borrow_start (shape_taken),
+    .shaped       (shaped),
+    .borrow_done  (trim_shaped)
   );
 
   trim trim_0 (
@@ -337,6 +348,11 @@ module illorc_logic (
     .full             (full),
     .cnt              (cnt),
     .mu_t             (mu_t),
+    .mu_delta         (shape_delta),
+    .shape_taken      (shape_taken),
+    .shaped           (shaped),
+    .shaped_done      (trim_shaped),
+    .shape_request    (shape_request),
     .busy             (trim_busy),
     .band             (trim_band),
     .acc              (trim_acc),

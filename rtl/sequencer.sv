@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-  parameter logic [11:0] START_CYCLES = 12'd2047,
+  parameter logic [15:0] START_CYCLES = 16'd2047,
   parameter logic [15:0] RETRY_CYCLES = 16'd16383
 ) (
   input  logic       ck16,
@@ -25,8 +25,7 @@ module sequencer #(
   } state_t;
 
   state_t      state;
-  logic [11:0] timer;
-  logic [15:0] retry_timer;
+  logic [15:0] timer;
 
   assign state_code  = state;
   assign loop_en     = state == LOOP;
@@ -36,19 +35,18 @@ module sequencer #(
     if (!rst_n) begin
       state        <= START;
       timer        <= '0;
-      retry_timer  <= '0;
       search_fail  <= 1'b0;
       search_start <= 1'b0;
     end else begin
       search_start <= 1'b0;
 
-      // a failed search waits 16384 cycles in band 0 at code 1023, then repeats
+      // one timer serves the start and the wait before a repeated search
       if (search_done)
         search_fail <= search_saturated;
-      if (state != RETRY)
-        retry_timer <= '0;
-      else
-        retry_timer <= retry_timer + 16'd1;
+      if (state != START && state != RETRY)
+        timer <= '0;
+      else if (state == RETRY)
+        timer <= timer + 16'd1;
 
       if (!auto_mode) begin
         state       <= MANUAL;
@@ -59,7 +57,7 @@ module sequencer #(
         case (state)
           // bias and ring start
           START: begin
-            timer <= timer + 12'd1;
+            timer <= timer + 16'd1;
             if (timer == START_CYCLES)
               state <= TEMPERATURE;
           end
@@ -84,16 +82,14 @@ module sequencer #(
               state <= RETRY;
             end else if (state == SEARCH && search_done) begin
               state <= LOOP;
-            end else if (state == RETRY && retry_timer == RETRY_CYCLES) begin
+            end else if (state == RETRY && timer == RETRY_CYCLES) begin
               state        <= SEARCH;
               search_start <= 1'b1;
             end
           end
 
-          MANUAL: begin
+          MANUAL:
             state <= START;
-            timer <= '0;
-          end
 
           default: state <= START;
         endcase

@@ -5,7 +5,10 @@ module shape (
   input  logic               rst_n,
   input  logic               start,
   input  logic signed [16:0] delta,
+  input  logic signed [15:0] scale,
+  input  logic               use_scale,
   output logic        [15:0] shaped,
+  output logic        [19:0] scaled,
   output logic               negative,
   output logic               done
 );
@@ -25,14 +28,22 @@ module shape (
   logic        [15:0] term;
   logic        [15:0] coefficient;
   logic        [15:0] acc_next;
+  logic        [31:0] product_next;
   logic        [3:0]  steps;
   logic        [2:0]  terms;
+  logic               scaling;
   logic               busy;
+
+  function automatic logic [15:0] saturated(input logic [17:0] value);
+    return value[17:16] != 2'd0 ? 16'hffff : value[15:0];
+  endfunction
 
   assign delta_abs = delta[16] ? 17'(-delta) : 17'(delta);
 
   // shift-and-add multiply, low half preloaded with the horner sum
   assign partial = {1'b0, product[31:16]} + (product[0] ? {1'b0, magnitude} : 17'd0);
+
+  assign product_next = {partial, product[15:1]};
 
   // the last step's product >> 16, taken before the register
   assign term = partial[16:1];
@@ -51,9 +62,13 @@ module shape (
   assign acc_next = negative ? coefficient - term : coefficient + term;
 
   // the final product's 14 fractional bits dropped, saturated, held until the next start
-  assign shaped = product[31:30] != 2'd0 ? 16'hffff : product[29:14];
+  assign shaped = saturated(product[31:14]);
 
-  // six products of 16 cycles, the result 96 cycles after start
+  // the scaled product over 4096, for a scale with 12 fractional bits
+  assign scaled = product[31:12];
+
+  // six products of 16 cycles, the result 96 cycles after start. With use_scale a seventh
+  // multiplies the saturated result by |scale|, and the result comes 112 cycles after start.
   always_ff @(posedge ck16 or negedge rst_n) begin
     if (!rst_n) begin
       magnitude <= '0;
@@ -61,6 +76,7 @@ module shape (
       product   <= '0;
       steps     <= '0;
       terms     <= '0;
+      scaling   <= 1'b0;
       busy      <= 1'b0;
       done      <= 1'b0;
     end else begin
@@ -72,16 +88,22 @@ module shape (
         product   <= {16'd0, C5};
         steps     <= 4'd15;
         terms     <= 3'd5;
+        scaling   <= use_scale;
         busy      <= 1'b1;
       end else if (busy) begin
         steps <= steps - 4'd1;
         if (steps != 4'd0) begin
-          product <= {partial, product[15:1]};
+          product <= product_next;
         end else if (terms != 3'd0) begin
           product <= {16'd0, acc_next};
           terms   <= terms - 3'd1;
+        end else if (scaling) begin
+          magnitude <= saturated(product_next[31:14]);
+          negative  <= negative ^ scale[15];
+          product   <= {16'd0, scale[15] ? 16'(-scale) : 16'(scale)};
+          scaling   <= 1'b0;
         end else begin
-          product <= {partial, product[15:1]};
+          product <= product_next;
           busy    <= 1'b0;
           done    <= 1'b1;
         end

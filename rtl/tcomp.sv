@@ -8,44 +8,47 @@ module tcomp (
   input  logic        [15:0] mu_t0,
   input  logic        [15:0] mu_t,
   input  logic signed [15:0] offset,
-  output logic        [15:0] target
+  input  logic               borrow,
+  input  logic        [15:0] mu_borrow,
+  output logic        [15:0] target,
+  output logic signed [16:0] delta,
+  output logic               borrow_start,
+  output logic        [15:0] shaped,
+  output logic               borrow_done
 );
 
   localparam int FULL_SCALE = 32768;
 
-  logic signed [16:0] delta;
-  logic        [15:0] shaped;
-  logic               shaped_negative;
+  logic               shape_start;
+  logic               borrowed;
+  logic               negative;
   logic               shaped_done;
   logic               running;
-  logic        [15:0] a1_abs;
-  logic               negative;
-  logic        [31:0] product;
-  logic        [16:0] partial;
-  logic        [4:0]  steps;
-  logic signed [21:0] slope_term;
-  logic signed [23:0] base;
-  logic signed [23:0] sum;
+  logic               apply;
+  logic        [19:0] scaled;
+  logic signed [21:0] base;
+  logic signed [21:0] sum;
 
-  assign delta  = $signed({1'b0, mu_t}) - $signed({1'b0, mu_t0});
-  assign a1_abs = a1[15] ? 16'(-a1) : 16'(a1);
+  // The trim borrows the shape unit for one round with its own first reading. That round
+  // leaves the target alone, and the next round starts at once.
+  assign delta        = $signed({1'b0, mu_t}) - $signed({1'b0, borrow ? mu_borrow : mu_t0});
+  assign shape_start  = apply || !running || borrow_done;
+  assign borrow_start = shape_start && borrow;
+  assign borrow_done  = shaped_done && borrowed;
 
-  // the shaped reading is held through the multiply, and the next is taken as the base is written
+  // the shape unit multiplies its own result by a1 in a seventh product
   shape shape_0 (
-    .ck16     (ck16),
-    .rst_n    (rst_n),
-    .start    (steps == 5'd1 || !running),
-    .delta    (delta),
-    .shaped   (shaped),
-    .negative (shaped_negative),
-    .done     (shaped_done)
+    .ck16      (ck16),
+    .rst_n     (rst_n),
+    .start     (shape_start),
+    .delta     (delta),
+    .scale     (a1),
+    .use_scale (!borrow),
+    .shaped    (shaped),
+    .scaled    (scaled),
+    .negative  (negative),
+    .done      (shaped_done)
   );
-
-  // shift-and-add multiply, low half preloaded with |a1|
-  assign partial = {1'b0, product[31:16]} + (product[0] ? {1'b0, shaped} : 17'd0);
-
-  // a1 carries 12 fractional bits, and the product is below 2^32
-  assign slope_term = negative ? -$signed({1'b0, product[31:12]}) : $signed({1'b0, product[31:12]});
 
   // the spread's offset is added after the register, so it acts in the cycle it changes
   assign sum = base + offset;
@@ -63,23 +66,17 @@ module tcomp (
   always_ff @(posedge ck16 or negedge rst_n) begin
     if (!rst_n) begin
       running  <= 1'b0;
-      negative <= 1'b0;
-      product  <= '0;
-      steps    <= '0;
-      base     <= 24'(FULL_SCALE / 2);
+      borrowed <= 1'b0;
+      apply    <= 1'b0;
+      base     <= 22'(FULL_SCALE / 2);
     end else begin
       running <= 1'b1;
-      if (shaped_done) begin
-        negative <= shaped_negative ^ a1[15];
-        product  <= {16'd0, a1_abs};
-        steps    <= 5'd17;
-      end else if (steps != 5'd0) begin
-        steps <= steps - 5'd1;
-        if (steps != 5'd1)
-          product <= {partial, product[15:1]};
-        else
-          base <= $signed({8'd0, a0}) + slope_term;
-      end
+      apply   <= shaped_done && !borrowed;
+      if (shape_start)
+        borrowed <= borrow;
+      // a1 carries 12 fractional bits, and the slope term stays within 2^20 either way
+      if (apply)
+        base <= $signed({6'd0, a0}) + $signed({2'd0, scaled} ^ {22{negative}}) + 22'(negative);
     end
   end
 

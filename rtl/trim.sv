@@ -1,28 +1,33 @@
 `timescale 1ns/1ps
 
 module trim (
-  input  logic        ck16,
-  input  logic        rst_n,
-  input  logic        ref_clk,
-  input  logic        start_first,
-  input  logic        start_second,
-  input  logic        update,
-  input  logic        full,
-  input  logic [15:0] cnt,
-  input  logic [15:0] mu_t,
-  output logic        busy,
-  output logic [4:0]  band,
-  output logic [15:0] acc,
-  output logic [4:0]  phase_sel,
-  output logic        clear,
-  output logic        write,
-  output logic [4:0]  phase_sel_result,
-  output logic [15:0] k_i,
-  output logic [15:0] a0,
-  output logic [15:0] a1,
-  output logic [15:0] mu_t0,
-  output logic [15:0] kdco_delta,
-  output logic        fail
+  input  logic               ck16,
+  input  logic               rst_n,
+  input  logic               ref_clk,
+  input  logic               start_first,
+  input  logic               start_second,
+  input  logic               update,
+  input  logic               full,
+  input  logic        [15:0] cnt,
+  input  logic        [15:0] mu_t,
+  input  logic signed [16:0] mu_delta,
+  input  logic               shape_taken,
+  input  logic        [15:0] shaped,
+  input  logic               shaped_done,
+  output logic               shape_request,
+  output logic               busy,
+  output logic        [4:0]  band,
+  output logic        [15:0] acc,
+  output logic        [4:0]  phase_sel,
+  output logic               clear,
+  output logic               write,
+  output logic        [4:0]  phase_sel_result,
+  output logic        [15:0] k_i,
+  output logic        [15:0] a0,
+  output logic        [15:0] a1,
+  output logic        [15:0] mu_t0,
+  output logic        [15:0] kdco_delta,
+  output logic               fail
 );
 
   // count windows in ref_clk periods, and the ck16 cycles they hold at 16 MHz
@@ -44,16 +49,18 @@ module trim (
   localparam logic [17:0] LONG_TIMEOUT   = 18'd32768;
   localparam logic [17:0] CHECK_TIMEOUT  = 18'd131072;
 
-  // density per relative frequency is taken as 1.8, so 0.9 counts of density per count of ck16
-  localparam logic [14:0] DENSITY_PER_COUNT = 15'd29491;
+  // Density per relative frequency is taken as 1.8, so 0.9 counts of density per count of ck16.
+  // 115/128 truncates to the same correction as 29491/32768 for every offset the check passes.
+  localparam logic [7:0] DENSITY_PER_COUNT = 8'd115;
 
   // k_i = 64 * G * 64 * 16384 / (32 * Kmu * delta) with G = 0.16 and Kmu = 1.8
-  localparam logic [31:0] KI_SCALE = 32'd186414;
+  localparam logic [27:0] KI_SCALE = 28'd186414;
 
   localparam logic [15:0] DENSITY_HALF = 16'd16384;
   // 0.25 to 0.75 widened by 0.0625 for the temperature swing between the trim points
   localparam logic [15:0] DENSITY_SPAN = 16'd10240;
-  localparam logic [15:0] MU_MIN       = 16'd2048;
+  localparam logic [15:0] DENSITY_LOW  = DENSITY_HALF - DENSITY_SPAN;
+  localparam logic [15:0] DENSITY_HIGH = DENSITY_HALF + DENSITY_SPAN;
   localparam logic [1:0]  SKIP_EDGES   = 2'd2;
 
   typedef enum logic [3:0] {
@@ -85,63 +92,66 @@ module trim (
   logic [17:0] limit;
   logic        timeout;
 
-  // successive approximation
+  // successive approximation and K_DCO
   logic [3:0]  bit_index;
   logic [15:0] weight;
   logic [9:0]  code_low;
   logic [16:0] count_low;
   logic [15:0] found;
   logic [15:0] delta_first;
+  logic [17:0] kdco_count;
 
   // demodulation windows
-  logic [15:0] density_first [0:31];
   logic signed [7:0]  freq_offset;
-  logic signed [22:0] correction;
+  logic signed [15:0] correction;
   logic [4:0]  counts;
   logic [19:0] density_sum;
   logic [19:0] density_total;
   logic [15:0] density_two;
   logic signed [17:0] density_corrected;
   logic [15:0] density;
-  logic [15:0] distance_two;
   logic        window_done;
-  logic [15:0] distance;
-  logic [15:0] distance_first;
-  logic [15:0] score;
-  logic [15:0] best_score;
+
+  // the windows legal at the first point, the first two in phase_sel order
+  logic [1:0]  kept;
+  logic [4:0]  kept_index   [0:1];
+  logic [15:0] kept_density [0:1];
+  logic        match;
+  logic        slot;
+  logic [14:0] distance;
+  logic [14:0] distance_first;
+  logic [14:0] score;
+  logic [16:0] step;
+  logic [14:0] best_score;
+  logic        best;
   logic [15:0] best_first;
   logic [15:0] best_second;
   logic [15:0] mu_first;
-  logic [15:0] mu_distance;
-  logic        legal;
-
-  // shaped distance between the points
-  logic signed [16:0] mu_delta;
-  logic [15:0] shaped;
-  logic        shape_start;
-  logic        shaped_done;
+  logic        far_apart;
+  logic        slope_negative;
 
   // divider
   logic        divide;
-  logic [31:0] numerator;
+  logic [27:0] numerator;
   logic [15:0] denominator;
-  logic [31:0] quotient;
+  logic [27:0] quotient;
   logic        divided;
-  logic        slope_negative;
 
-  assign mu_delta    = $signed({1'b0, mu_t}) - $signed({1'b0, mu_first});
-  assign legal       = best_score <= DENSITY_SPAN && mu_distance >= MU_MIN;
-  assign shape_start = state == FINISH && legal;
+  function automatic logic [14:0] from_half(input logic [15:0] value);
+    logic [16:0] offset;
+    offset = {1'b0, value} - {1'b0, DENSITY_HALF};
+    return offset[16] ? 15'(-offset) : offset[14:0];
+  endfunction
 
-  shape shape_0 (
-    .ck16     (ck16),
-    .rst_n    (rst_n),
-    .start    (shape_start),
-    .delta    (mu_delta),
-    .shaped   (shaped),
-    .negative (),
-    .done     (shaped_done)
-  );
+  function automatic logic outside(input logic [15:0] value);
+    return value < DENSITY_LOW || value > DENSITY_HIGH;
+  endfunction
+
+  // the slope's division starts when tcomp's shape unit returns, the gain's when the slope's ends
+  assign step        = {1'b0, best_second} - {1'b0, best_first};
+  assign divide      = state == SLOPE && (shaped_done || divided);
+  assign numerator   = divided ? KI_SCALE : {step[16] ? 16'(-step) : step[15:0], 12'd0};
+  assign denominator = divided ? 16'(({1'b0, delta_first} + {1'b0, kdco_delta}) >> 1) : shaped;
 
   divider divider_0 (
     .ck16        (ck16),
@@ -152,6 +162,13 @@ module trim (
     .quotient    (quotient),
     .done        (divided)
   );
+
+  // the registers take these at the write, and they hold until the next trim command
+  assign phase_sel_result = kept_index[best];
+  assign best_first       = kept_density[best];
+  assign a0               = best_first;
+  assign mu_t0            = mu_first;
+  assign k_i              = quotient[27:16] != '0 ? 16'hffff : quotient[15:0];
 
   always_ff @(posedge ck16 or negedge rst_n) begin
     if (!rst_n)
@@ -180,7 +197,8 @@ module trim (
       end else if (timeout) begin
         counting <= 1'b0;
       end else if (counting) begin
-        if (edges != 13'd0 && cycles != 17'h1ffff)
+        // cycles never passes waited, which stops the window at 2^17
+        if (edges != 13'd0)
           cycles <= cycles + 17'd1;
         if (ref_edge) begin
           if (skip != 2'd0)
@@ -196,11 +214,12 @@ module trim (
     end
   end
 
-  // ref_clk watch, in the window scan on the gap between edges as it counts no ref_clk
+  // ref_clk watch, in the window scan on the gap between edges as it counts no ref_clk. Every
+  // limit is a power of two and the count restarts from zero, so its bit marks the limit.
   assign scanning = state == WINDOW;
   assign limit    = scanning || window == SHORT ? SHORT_TIMEOUT
                   : window == LONG ? LONG_TIMEOUT : CHECK_TIMEOUT;
-  assign timeout  = waited == limit;
+  assign timeout  = (waited & limit) != '0;
 
   always_ff @(posedge ck16 or negedge rst_n) begin
     if (!rst_n)
@@ -212,20 +231,22 @@ module trim (
   end
 
   assign window_edges = window == SHORT ? 13'd256 : window == LONG ? 13'd1024 : 13'd4096;
-  assign fast = cycles > (window == SHORT ? SHORT_TARGET : LONG_TARGET);
-  assign band_fast = cycles > BAND_TARGET;
-  assign near = (cycles > CHECK_TARGET ? cycles - CHECK_TARGET : CHECK_TARGET - cycles) <= FREQ_TOLERANCE;
+  assign fast         = cycles > (window == SHORT ? SHORT_TARGET : LONG_TARGET);
+  assign band_fast    = cycles > BAND_TARGET;
+  assign near         = cycles[16] ? cycles[15:0] <= 16'(FREQ_TOLERANCE)
+                                   : cycles[15:0] >= 16'(CHECK_TARGET - FREQ_TOLERANCE);
+  assign kdco_count   = {1'b0, cycles} - {1'b0, count_low};
+  assign code_low     = acc[15:6] < 10'd32 ? 10'd0 : acc[15:6] > 10'd991 ? 10'd959 : acc[15:6] - 10'd32;
 
   assign weight = 16'd1 << bit_index;
 
   // two counts decide whether a window is legal, and sixteen measure a legal one
   assign density_total = density_sum + {4'd0, cnt};
   assign density_two   = density_total[16:1];
-  assign distance_two  = density_two > DENSITY_HALF ? density_two - DENSITY_HALF : DENSITY_HALF - density_two;
-  assign window_done   = counts == 5'd16 || (counts == 5'd2 && distance_two > DENSITY_SPAN);
+  assign window_done   = counts == 5'd16 || (counts == 5'd2 && outside(density_two));
 
   // referred to exactly 16 MHz by the last count's offset
-  assign correction = (freq_offset * $signed({1'b0, DENSITY_PER_COUNT})) >>> 15;
+  assign correction = (freq_offset * $signed({1'b0, DENSITY_PER_COUNT})) >>> 7;
   assign density_corrected = $signed({2'b00, counts == 5'd16 ? density_total[19:4] : density_two})
                            - 18'(correction);
 
@@ -238,56 +259,55 @@ module trim (
       density = density_corrected[15:0];
   end
 
-  assign distance = density > DENSITY_HALF ? density - DENSITY_HALF : DENSITY_HALF - density;
-  assign distance_first = density_first[phase_sel] > DENSITY_HALF ?
-                          density_first[phase_sel] - DENSITY_HALF : DENSITY_HALF - density_first[phase_sel];
-  assign mu_distance = mu_t > mu_first ? mu_t - mu_first : mu_first - mu_t;
-  assign score = distance > distance_first ? distance : distance_first;
+  // at the second point only the kept windows are scored, by their worse distance from 0.5
+  assign slot  = kept == 2'd2 && kept_index[1] == phase_sel;
+  assign match = slot || (kept != 2'd0 && kept_index[0] == phase_sel);
+  assign distance       = from_half(density);
+  assign distance_first = from_half(kept_density[slot]);
+  assign score          = distance > distance_first ? distance : distance_first;
+
+  // the readings must lie 2048 or more apart, so mu_delta outside -2047 to 2047
+  assign far_apart = !(mu_delta[16:11] == 6'd0 || (mu_delta[16:11] == 6'h3f && mu_delta[10:0] != 11'd0));
+  assign shape_request = state == FINISH;
 
   always_ff @(posedge ck16 or negedge rst_n) begin
     if (!rst_n) begin
-      state            <= IDLE;
-      second           <= 1'b0;
-      first_done       <= 1'b0;
-      busy             <= 1'b0;
-      band             <= '0;
-      acc              <= '0;
-      phase_sel        <= '0;
-      clear            <= 1'b0;
-      write            <= 1'b0;
-      fail             <= 1'b0;
-      measure          <= 1'b0;
-      window           <= SHORT;
-      bit_index        <= '0;
-      code_low         <= '0;
-      count_low        <= '0;
-      found            <= '0;
-      freq_offset      <= '0;
-      delta_first      <= '0;
-      counts           <= '0;
-      density_sum      <= '0;
-      best_score       <= '0;
-      best_first       <= '0;
-      best_second      <= '0;
-      mu_first         <= '0;
-      divide           <= 1'b0;
-      numerator        <= '0;
-      denominator      <= '0;
-      slope_negative   <= 1'b0;
-      phase_sel_result <= '0;
-      k_i              <= '0;
-      a0               <= '0;
-      a1               <= '0;
-      mu_t0            <= '0;
-      kdco_delta       <= '0;
-      for (int i = 0; i < 32; i++)
-        density_first[i] <= '0;
+      state           <= IDLE;
+      second          <= 1'b0;
+      first_done      <= 1'b0;
+      busy            <= 1'b0;
+      band            <= '0;
+      acc             <= '0;
+      phase_sel       <= '0;
+      clear           <= 1'b0;
+      write           <= 1'b0;
+      fail            <= 1'b0;
+      measure         <= 1'b0;
+      window          <= SHORT;
+      bit_index       <= '0;
+      count_low       <= '0;
+      found           <= '0;
+      freq_offset     <= '0;
+      delta_first     <= '0;
+      kdco_delta      <= '0;
+      counts          <= '0;
+      density_sum     <= '0;
+      kept            <= '0;
+      kept_index[0]   <= '0;
+      kept_index[1]   <= '0;
+      kept_density[0] <= '0;
+      kept_density[1] <= '0;
+      best_score      <= '0;
+      best            <= 1'b0;
+      best_second     <= '0;
+      mu_first        <= '0;
+      slope_negative  <= 1'b0;
+      a1              <= '0;
     end else begin
       clear   <= 1'b0;
       write   <= 1'b0;
       fail    <= 1'b0;
       measure <= 1'b0;
-      divide  <= 1'b0;
 
       if (timeout) begin
         state <= IDLE;
@@ -348,35 +368,36 @@ module trim (
             found       <= acc;
             freq_offset <= 8'(cycles - CHECK_TARGET);
             window      <= LONG;
-            code_low <= acc[15:6] < 10'd32 ? 10'd0 : acc[15:6] > 10'd991 ? 10'd959 : acc[15:6] - 10'd32;
-            acc      <= {acc[15:6] < 10'd32 ? 10'd0 : acc[15:6] > 10'd991 ? 10'd959 : acc[15:6] - 10'd32, 6'd0};
-            state    <= KDCO_LOW;
-            measure  <= 1'b1;
+            acc         <= {code_low, 6'd0};
+            state       <= KDCO_LOW;
+            measure     <= 1'b1;
           end
         end
 
         // K_DCO from two codes 64 apart
         KDCO_LOW: if (measured) begin
           count_low <= cycles;
-          acc       <= {code_low + 10'd64, 6'd0};
+          acc       <= {acc[15:6] + 10'd64, 6'd0};
           state     <= KDCO_HIGH;
           measure   <= 1'b1;
         end
 
         KDCO_HIGH: if (measured) begin
-          if (cycles <= count_low || cycles - count_low > 17'hffff) begin
+          if (kdco_count[17:16] != 2'd0 || kdco_count == '0) begin
             state <= IDLE;
             busy  <= 1'b0;
             fail  <= 1'b1;
           end else begin
-            kdco_delta  <= 16'(cycles - count_low);
+            kdco_delta  <= kdco_count[15:0];
             acc         <= found;
             phase_sel   <= '0;
-            best_score  <= 16'hffff;
+            best_score  <= '1;
             counts      <= '0;
             density_sum <= '0;
             clear       <= 1'b1;
             state       <= WINDOW;
+            if (!second)
+              kept <= '0;
           end
         end
 
@@ -388,13 +409,16 @@ module trim (
           if (window_done) begin
             counts      <= '0;
             density_sum <= '0;
-            if (!second)
-              density_first[phase_sel] <= density;
-            else if (score < best_score) begin
-              best_score       <= score;
-              phase_sel_result <= phase_sel;
-              best_first       <= density_first[phase_sel];
-              best_second      <= density;
+            if (!second) begin
+              if (!outside(density) && kept != 2'd2) begin
+                kept_index[kept[0]]   <= phase_sel;
+                kept_density[kept[0]] <= density;
+                kept                  <= kept + 2'd1;
+              end
+            end else if (match && score < best_score) begin
+              best_score  <= score;
+              best        <= slot;
+              best_second <= density;
             end
 
             if (phase_sel != 5'd31) begin
@@ -412,42 +436,29 @@ module trim (
           end
         end
 
-        // common window legal at both points, and the points far enough apart
-        FINISH: begin
-          if (!legal) begin
+        // tcomp's shape unit takes mu_t - mu_first. The common window must be legal at both
+        // points and the readings far enough apart.
+        FINISH: if (shape_taken) begin
+          if ({1'b0, best_score} > DENSITY_SPAN || !far_apart) begin
             state <= IDLE;
             busy  <= 1'b0;
             fail  <= 1'b1;
           end else begin
-            slope_negative <= (best_second < best_first) ^ (mu_t < mu_first);
-            numerator      <= {4'd0, (best_second > best_first ? best_second - best_first
-                                                              : best_first - best_second), 12'd0};
+            slope_negative <= step[16] ^ mu_delta[16];
             state          <= SLOPE;
           end
         end
 
-        // a1 = (d2 - d1) / shape(mu2 - mu1), 12 fractional bits, clipped
-        SLOPE: begin
-          if (shaped_done) begin
-            denominator <= shaped;
-            divide      <= 1'b1;
-          end
-          if (divided) begin
-            if (quotient > 32'd32767)
-              a1 <= slope_negative ? 16'h8001 : 16'h7fff;
-            else
-              a1 <= slope_negative ? 16'(-quotient[15:0]) : quotient[15:0];
-            a0          <= best_first;
-            mu_t0       <= mu_first;
-            numerator   <= KI_SCALE;
-            denominator <= 16'(({1'b0, delta_first} + {1'b0, kdco_delta}) >> 1);
-            divide      <= 1'b1;
-            state       <= GAIN;
-          end
+        // a1 = (d2 - d1) / shape(mu2 - mu1), 12 fractional bits, clipped, then k_i
+        SLOPE: if (divided) begin
+          if (quotient[27:15] != '0)
+            a1 <= slope_negative ? 16'h8001 : 16'h7fff;
+          else
+            a1 <= slope_negative ? 16'(-quotient[15:0]) : quotient[15:0];
+          state <= GAIN;
         end
 
         GAIN: if (divided) begin
-          k_i   <= quotient > 32'hffff ? 16'hffff : quotient[15:0];
           write <= 1'b1;
           busy  <= 1'b0;
           state <= IDLE;

@@ -472,6 +472,24 @@ def test_trim_picks_the_window_best_at_both_points(order):
     assert logic.trim_result(point(d2, 10000), point(d1, 40000))["phase_sel"] == 5
 
 
+def test_trim_scores_only_the_first_two_legal_windows():
+    d1 = [32768] * 4 + [16384 + 9000, 16384 + 3000, 16384 - 2000] + [0] * 25
+    d2 = [32768] * 4 + [16384 + 9500, 16384 + 8000, 16384 + 100] + [0] * 25
+    # window 6 is best at both points, but the engine keeps only windows 4 and 5
+    assert logic.trim_result(point(d1, 10000), point(d2, 40000))["phase_sel"] == 5
+    assert logic.trim_result(point(d1[:6] + [0] * 26, 10000), point(d2, 40000))["phase_sel"] == 5
+    # with a single legal window at the first point, the third is kept
+    d1[4] = 32768
+    assert logic.trim_result(point(d1, 10000), point(d2, 40000))["phase_sel"] == 6
+
+
+def test_density_correction_matches_the_exact_constant():
+    # the check passes offsets within 64, where 115/128 truncates like 29491/32768
+    for offset in range(-64, 65):
+        assert (offset * logic.DENSITY_PER_COUNT) >> logic.DENSITY_PER_COUNT_SHIFT == (offset * 29491) >> 15
+    assert (69 * logic.DENSITY_PER_COUNT) >> logic.DENSITY_PER_COUNT_SHIFT != (69 * 29491) >> 15
+
+
 @pytest.mark.parametrize("first, second", [
     (point([0] * 16 + [5000] * 16, 10000), point([0] * 16 + [6000] * 16, 40000)),
     (point([16384] * 32, 10000), point([16500] * 32, 11000))])
@@ -733,7 +751,8 @@ module replica_tb;
                   .preset(16'd{preset}), .spread(10'sd0), .error, .fine, .dither);
   tsense_decim ts (.ck16, .rst_n, .bit_valid, .bit_t, .mu_t, .mu_valid);
   tcomp tc (.ck16, .rst_n, .a0(16'd{a0}), .a1(16'd{a1}), .mu_t0(16'd{mu_t0}), .mu_t,
-            .offset(16'sd0), .target);
+            .offset(16'sd0), .borrow(1'b0), .mu_borrow(16'd0), .target, .delta(),
+            .borrow_start(), .shaped(), .borrow_done());
 
   always #31.25 ck16 = ~ck16;
 
@@ -820,6 +839,61 @@ def test_replica_matches_the_rtl(tmp_path):
     assert min(accs) == 0 and max(accs) == logic.ACC_MAX or len(set(accs)) > 50
 
 
+TSENSE_TB = """`timescale 1ns/1ps
+module tsense_tb;
+  localparam int N = {n};
+  logic ck16 = 1'b0, rst_n = 1'b0, bit_valid = 1'b0, bit_t = 1'b0, mu_valid;
+  logic [15:0] mu_t;
+  logic bits [0:N-1];
+  logic reading;
+  int out;
+
+  tsense_decim dut (.ck16, .rst_n, .bit_valid, .bit_t, .mu_t, .mu_valid);
+
+  always #31.25 ck16 = ~ck16;
+
+  initial begin
+    $readmemb("tbits.mem", bits);
+    out = $fopen("tsense.txt", "w");
+    repeat (3) @(posedge ck16);
+    rst_n <= 1'b1;
+    for (int k = 0; k < N; k++) begin
+      repeat (31) @(posedge ck16);
+      bit_valid <= 1'b1;
+      bit_t <= bits[k];
+      #1 reading = dut.dump && dut.second;
+      @(posedge ck16);
+      bit_valid <= 1'b0;
+      #1 if (reading) $fdisplay(out, "%0d %0d", k, mu_t);
+    end
+    $fclose(out);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_tsense_matches_the_rtl(tmp_path):
+    import subprocess
+    rng = np.random.default_rng(29)
+    n = 1024 + 2048 * 9
+    tbits = (rng.random(n) < 0.4).astype(int)
+    # ones at every dump, where a bit weighs the whole period in the next window, then a
+    # stretch of ones that clips the reading at full scale
+    tbits[511::512] = 1
+    tbits[-4096:] = 1
+    (tmp_path / "tbits.mem").write_text("\n".join(map(str, tbits)) + "\n")
+    (tmp_path / "tsense_tb.sv").write_text(TSENSE_TB.format(n=n))
+    subprocess.run(["iverilog", "-g2012", "-o", "tsense.vvp", "tsense_tb.sv",
+                    str(model.ROOT / "rtl" / "tsense_decim.sv")], cwd=tmp_path, check=True)
+    subprocess.run(["vvp", "-n", "tsense.vvp"], cwd=tmp_path, check=True, capture_output=True)
+    rows = [[int(x) for x in line.split()] for line in (tmp_path / "tsense.txt").read_text().splitlines()]
+    tsense = logic.TsenseDecim()
+    readings = [[k, r] for k, bit in enumerate(tbits) if (r := tsense.push(int(bit))) is not None]
+    assert len(readings) == 9 and readings[-1][1] == 0xFFFF
+    assert rows == readings
+
+
 SHAPE_TB = """`timescale 1ns/1ps
 module shape_tb;
   localparam int N = {n};
@@ -829,7 +903,8 @@ module shape_tb;
   logic [15:0] shaped;
   int cycles, out;
 
-  shape dut (.ck16, .rst_n, .start, .delta, .shaped, .negative, .done);
+  shape dut (.ck16, .rst_n, .start, .delta, .scale(16'sd0), .use_scale(1'b0), .shaped, .scaled(),
+             .negative, .done);
 
   always #31.25 ck16 = ~ck16;
 
@@ -1195,7 +1270,9 @@ module trim_tb;
   logic [15:0] cnt, mu_t = 16'd{mu_first};
   logic update, full, busy, trim_clear, write, fail;
   logic [4:0] band, phase_sel, phase_sel_result;
-  logic [15:0] acc, k_i, a0, a1, mu_t0, kdco_delta;
+  logic [15:0] acc, k_i, a0, a1, mu_t0, kdco_delta, target, shaped;
+  logic signed [16:0] mu_delta;
+  logic shape_request, shape_taken, shaped_done;
   int first_ppm [0:31] = '{{{first}}};
   int second_ppm [0:31] = '{{{second}}};
   logic second = 1'b0;
@@ -1203,8 +1280,13 @@ module trim_tb;
   real half_ns = 31.25, v1 = 0.0, v2 = 0.0, density;
 
   trim dut (.ck16, .rst_n, .ref_clk, .start_first, .start_second, .update, .full, .cnt, .mu_t,
+            .mu_delta, .shape_taken, .shaped, .shaped_done, .shape_request,
             .busy, .band, .acc, .phase_sel, .clear(trim_clear), .write, .phase_sel_result, .k_i,
             .a0, .a1, .mu_t0, .kdco_delta, .fail);
+  // the trim borrows tcomp's shape unit, here with a target that nothing reads
+  tcomp tc (.ck16, .rst_n, .a0(16'd16384), .a1(16'd100), .mu_t0(16'd30000), .mu_t,
+            .offset(16'sd0), .borrow(shape_request), .mu_borrow(mu_t0), .target,
+            .delta(mu_delta), .borrow_start(shape_taken), .shaped, .borrow_done(shaped_done));
   decimator dec (.ck16, .rst_n, .clear, .bit_valid, .bit_q, .cnt, .update, .full);
 
   // ring law of the replica's counting test, and a ref_clk that never lines up with it.
@@ -1275,7 +1357,8 @@ def run_trim(tmp_path, setting):
               for name in ("first", "second")}
     (tmp_path / "trim_tb.sv").write_text(TRIM_TB.format(mu_first=setting["mu_t"][0],
                                                         mu_second=setting["mu_t"][1], **fields))
-    rtl = [str(model.ROOT / "rtl" / f"{name}.sv") for name in ["trim", "shape", "divider", "sinc3", "decimator"]]
+    rtl = [str(model.ROOT / "rtl" / f"{name}.sv")
+           for name in ["trim", "tcomp", "shape", "divider", "sinc3", "decimator"]]
     subprocess.run(["iverilog", "-g2012", "-o", "trim.vvp", "trim_tb.sv"] + rtl,
                    cwd=tmp_path, check=True, capture_output=True)
     subprocess.run(["vvp", "-n", "trim.vvp"], cwd=tmp_path, check=True, capture_output=True)
@@ -1332,3 +1415,24 @@ def test_trim_replica_matches_the_rtl(tmp_path):
     # densities to 16 MHz by a non-zero offset and reach a slope
     assert all(point["long_windows"] == 1 for point in points)
     assert any(point["offset"] for point in points) and logic.signed16(result["a1"]) > 0
+
+
+def test_trim_keeps_two_windows_in_the_rtl(tmp_path):
+    # a quarter in density a window, so windows 5, 6 and 7 are legal at the first point.
+    # Window 7 scores best over both points, but only 5 and 6 are kept, and 6 wins.
+    first = [min(max(0.5 + 0.25 * (6.1 - k), 0.0), 1.0) for k in range(32)]
+    second = [min(max(0.5 + 0.25 * (7.0 - k), 0.0), 1.0) for k in range(32)]
+    setting = dict(first=first, second=second, mu_t=(20000, 45000))
+    first_lines, second_lines = run_trim(tmp_path, setting)
+    assert not any(line[0] == "f" for line in first_lines + second_lines)
+    points = [replay_point(first_lines), replay_point(second_lines)]
+    for point, mu_t in zip(points, setting["mu_t"]):
+        point["mu_t"] = mu_t
+    assert [point["long_windows"] for point in points] == [3, 3]
+    result = logic.trim_result(*points)
+    registers = [int(x) for x in second_lines[-1][1:]]
+    assert registers == [result["phase_sel"], result["k_i"], result["a0"], result["a1"],
+                         result["mu_t0"], points[1]["kdco_delta"]]
+    scores = [max(abs(d1 - logic.DENSITY_HALF), abs(d2 - logic.DENSITY_HALF))
+              for d1, d2 in zip(points[0]["densities"], points[1]["densities"])]
+    assert result["phase_sel"] == 6 and min(range(32), key=scores.__getitem__) == 7

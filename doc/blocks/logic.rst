@@ -5,7 +5,7 @@ The loop logic closes the frequency-locked loop in the digital domain and runs t
 
 The phase selector (``phase_select``) samples bit_wb and bit_t once a drive period and gives a one-cycle strobe, bit_valid. A sinc³ decimator turns 32 bits into a count at each update, and the loop filter integrates the count error into the 10-bit fine code with 6 fractional bits. A first-order delta-sigma modulator on those fractional bits drives the DAC's dither cell at the bit rate, so the mean code carries the fraction. The sequencer starts the ring in band 0 at code 1023, waits for the first temperature reading and for a loaded trim, runs the band search and enables the loop. Lock detection, holdover, the temperature decimator, the target computation (``tcomp``), the two-point trim, the register block and the output clock gate complete the logic. The spread generator (doc/blocks/spread.rst) adds a 1% triangular downspread after the integrator and lowers the target by the profile's mean.
 
-The top is ``rtl/illorc_logic.sv``. It contains ``regs``, ``sequencer``, ``phase_select``, ``decimator``, ``band_search``, ``holdover``, ``loop_filter``, ``lock_detect``, ``tsense_decim``, ``tcomp`` (with ``shape``), ``trim`` (with ``divider`` and ``shape``) and ``clkgate``, one module a file in ``rtl/``. The logic passes ``read_slang rtl/*.sv; synth -top illorc_logic; check -assert`` in Yosys and compiles in Icarus with ``-g2012``.
+The top is ``rtl/illorc_logic.sv``. It contains ``regs``, ``sequencer``, ``phase_select``, ``decimator``, ``band_search``, ``holdover``, ``loop_filter``, ``spread`` (with ``sinc3``), ``lock_detect``, ``tsense_decim``, ``tcomp`` (with ``shape``), ``trim`` (with ``divider``) and ``clkgate``, one module a file in ``rtl/``. The trim borrows tcomp's shape unit for one round at its second point. The logic passes ``read_slang rtl/*.sv; synth -top illorc_logic; check -assert`` in Yosys and compiles in Icarus with ``-g2012``.
 
 Ports
 -----
@@ -169,17 +169,21 @@ At each update the loop filter forms ``e = target − cnt`` as a 17-bit signed n
 
 The division is an arithmetic shift, and the 512 added before it rounds the step to the integrator's unit. A floored step would leave a mean error of 511.5/K_I counts, −10 to −12 ppm at the trimmed K_I of the fitted plants. K_I carries 6 fractional bits and a count unit is 1024 in cnt, so ``K_I e / 1024`` is the step in 1/64 of a fine LSB. The product comes from a shift-and-add multiplier started by the update strobe. The accumulator takes the new value 17 ck16 cycles after the strobe and fine follows one cycle later. While the loop is disabled the accumulator holds the preset, so the loop starts without a step. The driven code is ``fine = acc / 64`` (truncated) plus the spread, clamped to 0 to 1023.
 
+The count comes from three running sums instead of the usual integrators and combs. A bit at phase p of the 32-bit period weighs T(32 − p) in the count of its own period, 1024 − T(32 − p) − T(p − 1) in the next and T(p − 1) in the one after, with T(k) = k(k + 1)/2, which is the sinc³ window. Each sum holds at most 32768, so 16 bits hold it, and the count lands in the same cycle as it would from the combs.
+
+The spread generator forms its depth, min(k_i · 1843 / 512, 255 · 64), and then the spread, (level · depth + 256) / 512, in 16 steps of one shift-and-add multiplier after each bit strobe. The spread reaches fine 18 cycles after the strobe, well before the comparator clock of the next bit. A k_i written while the spread runs changes the depth within one bit, and that bit sees a depth between the old and the new.
+
 The dither modulator adds the 6 fractional bits of acc into a 6-bit phase at every bit strobe and drives the carry to dither, one bit later. The mean of dither is the fraction over 64, so the mean frequency sits on the integrator's value and not up to one LSB below it. The dither cell adds one unit on top of the segmented code, so at code 1023 it still has effect.
 
 Lock detection
 ~~~~~~~~~~~~~~
 
-lock_detect watches ``|target − cnt|`` at each update while the loop integrates. locked is set after 8 updates in a row under 32 (about 540 ppm with Kµ = 1.8), and cleared after 4 updates in a row at or over it. It is cleared while the integrator is frozen and whenever the loop is disabled.
+lock_detect judges the loop filter's error e one cycle after each update while the loop integrates. locked is set after 8 updates in a row under 32 (about 540 ppm with Kµ = 1.8), and cleared after 4 updates in a row at or over it. It is cleared while the integrator is frozen and whenever the loop is disabled.
 
 Temperature and target
 ~~~~~~~~~~~~~~~~~~~~~~
 
-tsense_decim is a sinc² filter of bit_t. The first reading is decimated by 512 and is ready after 1024 bits (1023 bits of window). The filter is then cleared and decimates by 2048, giving a reading every 2048 bits from 4096 bits after the restart. The reading µT is the density of ones times 65536, clipped to 65535.
+tsense_decim is a sinc² filter of bit_t. The first reading is decimated by 512 and is ready after 1024 bits (1023 bits of window). The filter is then cleared and decimates by 2048, giving a reading every 2048 bits from 4096 bits after the restart. The reading µT is the density of ones times 65536, clipped to 65535. Two running sums replace the integrators and combs. At phase p of a period of N bits a one adds N − 1 − p to the window that ends with this period and p + 1 to the next, so the bit that ends a period weighs N in the next window.
 
 tcomp forms
 
@@ -193,7 +197,7 @@ with a1 signed and 12 fractional bits, the quotient truncated towards zero and t
 
    h_5 = C_5,\quad h_k = C_k \pm \lfloor |u|\,h_{k+1} / 2^{16} \rfloor,\quad s = \pm\min(\lfloor |u|\,h_0 / 2^{14} \rfloor, 65535)
 
-with |u| clipped to 65535, the sign of u, and C = 16384, 17203, 12042, 6322, 2655 and 929 (b^k/(k+1)! in 14 fractional bits). One shift-and-add multiplier serves the six products in 96 cycles. tcomp runs shape and then its own slope product without end, one result every 114 cycles, so a new reading reaches the target 115 to 228 cycles after the edge that moves µT, and the loop updates of those bits still use the old target. The offset is the spread's. It is added after the register, so it acts in the same update as the count.
+with |u| clipped to 65535, the sign of u, and C = 16384, 17203, 12042, 6322, 2655 and 929 (b^k/(k+1)! in 14 fractional bits). One shift-and-add multiplier serves the six products in 96 cycles and then the slope product |a1| · s as a seventh. tcomp runs shape without end and writes the target's base one cycle after each result, one result every 114 cycles, so a new reading reaches the target 115 to 228 cycles after the edge that moves µT, and the loop updates of those bits still use the old target. At the trim's second point the trim takes one round of the unit for s(µT2 − µT1) without the seventh product. That round leaves the target alone, so a reading can then take up to 97 cycles longer to reach it. The offset is the spread's. It is added after the register, so it acts in the same update as the count.
 
 Holdover
 --------
@@ -226,16 +230,18 @@ At each point the engine:
 2. finds the code to a quarter LSB by successive approximation over acc bits 15 to 4, counting over 256 periods for the integer bits and 1024 for the two fractional bits, and sets acc bit 3,
 3. counts over 4096 periods and keeps the offset from 65536, or sets cal_fail when it exceeds 64 (about 1000 ppm),
 4. counts over 1024 periods at two codes 64 apart around the found code (moved inward near the ends) and keeps the difference, K_DCO in counts, or sets cal_fail when it is not positive,
-5. steps phase_sel over all 32 windows with the ring held at the found code. Each step clears the decimator and pulses int_rst, and skips the first full count, which still holds bits from the reset. Two counts give the density, and a window whose density lies within 0.3125 of 0.5 is measured again over sixteen counts. Each density is referred to exactly 16 MHz by subtracting 0.9 times the offset of step 3 (Kµ = 1.8),
+5. steps phase_sel over all 32 windows with the ring held at the found code. Each step clears the decimator and pulses int_rst, and skips the first full count, which still holds bits from the reset. Two counts give the density, and a window whose density lies within 0.3125 of 0.5 is measured again over sixteen counts. Each density is referred to exactly 16 MHz by subtracting 0.9 times the offset of step 3 (Kµ = 1.8), computed as ⌊115 · offset / 128⌋, which equals ⌊29491 · offset / 32768⌋ for every offset that step 3 passes,
 6. records µT at the end.
 
-Every count window starts two ref_clk edges after a change. At the first point the 32 densities are kept. At the second point each window is scored by the larger distance of its two densities from 0.5, and the window with the lowest score is taken for both points. cal_fail is set when that score exceeds 0.3125 (the legal 0.25 to 0.75 widened by 0.0625 for the temperature swing between the points) or when the two readings of µT lie less than 2048 apart. Otherwise the engine writes
+Every count window starts two ref_clk edges after a change. At the first point the engine keeps the index and density of the first two windows, in phase_sel order, whose density lies within 0.3125 of 0.5 (the legal 0.25 to 0.75 widened by 0.0625 for the temperature swing between the points). At the second point each kept window is scored by the larger distance of its two densities from 0.5, and the window with the lowest score, the first on a tie, is taken for both points. cal_fail is set when no window was kept, when the lowest score exceeds 0.3125, or when the two readings of µT lie less than 2048 apart. The readings are compared when tcomp's shape unit takes the second, up to 114 cycles after the scan ends, and µT2 below is that reading. Otherwise the engine writes
 
 .. math::
 
    a_0 = d_1,\quad \mu_{T0} = \mu_{T1},\quad a_1 = \frac{4096\,(d_2 - d_1)}{s(\mu_{T2} - \mu_{T1})},\quad k_i = \frac{186414}{\bar{\Delta}}
 
-with d the two densities of the chosen window times 32768, s the shaped reading of tcomp (formed by the trim's own shape unit), Δ̄ the mean of the two K_DCO counts, the quotients truncated and a1 clipped to ±32767. The constant gives a loop gain G = K_I · K_DCO · 32 · Kµ of 0.16 for Kµ = 1.8, which puts the closed-loop bandwidth near 500 Hz (Loop model, Loop gain and bandwidth). The write sets the trim-loaded bit, which restarts the search. A point takes about 20 ms, of which the window scan takes 8 ms and step 3 4 ms. Step 3 and the sixteen counts are there because the code found by counting lies up to a quarter LSB and one count (about 110 ppm) below 16 MHz, and two counts scatter by about 85 ppm.
+with d the two densities of the chosen window times 32768, s the shaped reading of tcomp (formed by tcomp's shape unit in the borrowed round), Δ̄ the mean of the two K_DCO counts, the quotients truncated and a1 clipped to ±32767. The constant gives a loop gain G = K_I · K_DCO · 32 · Kµ of 0.16 for Kµ = 1.8, which puts the closed-loop bandwidth near 500 Hz (Loop model, Loop gain and bandwidth). The write sets the trim-loaded bit, which restarts the search. A point takes about 20 ms, of which the window scan takes 8 ms and step 3 4 ms. Step 3 and the sixteen counts are there because the code found by counting lies up to a quarter LSB and one count (about 110 ppm) below 16 MHz, and two counts scatter by about 85 ppm.
+
+A third window legal at the first point is not kept and cannot be chosen. That never changes the choice where the density falls by more than 0.3125 a window, because no three windows then fit into the legal span of 0.625, and the fitted plants fall by 0.50 to 0.51 a window (the modulator's gain times 2π/32). The trim's Icarus test checks the RTL against the replica with three legal windows at the first point.
 
 Every count window times out after twice its length in ck16 cycles at 16 MHz, counted from its start, and the window scan times out when ref_clk gives no edge for 8192 ck16 cycles, although it counts no ref_clk. A timeout ends the point with cal_fail set.
 
@@ -387,6 +393,55 @@ Co-simulation wrapper
 
 ``benches/cosim/loop_logic.sv`` wraps the top for d_cosim. It writes the control word with bit 4 low, so the settling run uses manual mode. Note that holdover also acts in manual mode while loop_en is high, so a modulator that starts saturated for 24 bits or more freezes the integrator until 8 quiet updates have passed.
 
+Synthesis
+---------
+
+The logic is kept small so that the routed flow stays cheap. Storage is limited to what a decision can use (two windows in the trim), one multiplier serves several products where the time allows (the shape unit, the spread generator), and the decimators run on weighted sums instead of integrators and combs. The figures below are Yosys generic cells with each module synthesised as its own top, its submodules included (``read_slang --top``, ``synth -top``, run synth_after). The trim's figure includes its divider but not the shape unit that it borrows from tcomp. ``make synth`` on the whole logic gives 8,149 cells and 1,159 registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Module
+     - Cells
+     - Registers
+   * - trim (with divider)
+     - 2,526
+     - 377
+   * - spread (with sinc3)
+     - 1,351
+     - 180
+   * - tcomp (with shape)
+     - 1,030
+     - 84
+   * - loop_filter
+     - 717
+     - 122
+   * - regs
+     - 625
+     - 131
+   * - decimator
+     - 524
+     - 74
+   * - tsense_decim
+     - 429
+     - 76
+   * - band_search
+     - 303
+     - 39
+   * - sequencer
+     - 137
+     - 21
+   * - holdover
+     - 104
+     - 22
+   * - phase_select
+     - 81
+     - 10
+   * - lock_detect
+     - 77
+     - 10
+
 Tests
 -----
 
@@ -440,7 +495,7 @@ The logic fault ``tests/faults/holdover_in_lock.patch`` lets the run-length coun
 Results
 -------
 
-The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (run search2, with ``LOGIC_BENCH_LOG`` kept for the figures of single cases) with the committed plant files, fitted to simulations of the schematic blocks at each corner. Lock times and errors are the RTL's own behaviour around that plant. The specification's lock-time row is judged by the model's cold start, not by this bench.
+The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (run logic_size, with ``LOGIC_BENCH_LOG`` kept for the figures of single cases) with the committed plant files, fitted to simulations of the schematic blocks at each corner. Lock times and errors are the RTL's own behaviour around that plant. The specification's lock-time row is judged by the model's cold start, not by this bench.
 
 .. list-table::
    :header-rows: 1
@@ -453,7 +508,7 @@ The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (
      - 0
      - 0
    * - stuck_flag_us
-     - 143.5 µs
+     - 145.5 µs
      - 256 µs
    * - holdover_code_steps
      - 0
@@ -465,28 +520,28 @@ The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (
      - 0
      - 0
    * - locked after reset, tt / slow / fast
-     - 3.84 / 4.38 / 3.36 ms
+     - 3.84 / 4.52 / 3.26 ms
      - 8 ms
    * - mean error over 4 updates at 8 ms, tt / slow / fast
-     - +2.0 / −1.4 / −4.5 ppm
+     - −1.8 / −3.4 / +2.7 ppm
      - 200 ppm
    * - error after trim at 85 / 25 °C, slow plant
-     - −72.5 / +16.4 ppm
+     - −42.6 / +1.6 ppm
      - 300 ppm
    * - error after trim at 85 / 25 °C, fast plant
-     - −23.7 / +2.3 ppm
+     - −49.7 / −17.8 ppm
      - 300 ppm
    * - error after trim across a window edge at 85 / 25 °C
-     - −57.3 / +5.2 ppm
+     - −12.4 / −3.5 ppm
      - 300 ppm
    * - cal_fail after ref_clk stopped, in BAND / FINE / CHECK / KDCO_LOW / KDCO_HIGH / WINDOW
-     - 404.5 / 497.6 / 7192.1 / 1762.7 / 1732.3 / 512.0 µs
+     - 404.3 / 485.6 / 7187.4 / 1763.4 / 1731.9 / 512.0 µs
      - a timeout
    * - search_fail after a stuck bitstream from reset / during the search, over densities 0.25 to 0.75
-     - 1449 to 2291 / 307 to 509 µs
+     - 1474 to 2325 / 313 to 519 µs
      - a repeat
    * - holdover after a stuck bitstream in the last search step, at 0 / at 1
-     - 218.2 / 222.9 µs, code 512
+     - 216.2 / 220.9 µs, code 512
      - 256 µs
    * - holdover after a stuck bitstream at each of the 32 update positions
      - 124.0 to 128.0 µs
@@ -495,7 +550,7 @@ The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (
      - 0 / 265 bits
      - 0 / none
    * - simulated time and wall time of the whole bench
-     - 861 ms, 163 s
+     - 865 ms, 115 s
      -
 
 The freeze in the toggling case is set once, at the onset. The pattern starts with 23 zeros, and at the tt lock (band 12, code 378) the last two bits before it were zeros, so the first run reached 25 bits. It clears after eight quiet updates, and the case checks only holdover and the lock afterwards.

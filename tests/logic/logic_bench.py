@@ -435,7 +435,7 @@ async def update_positions(h, plant):
         first = len(h.latencies)
         for level in (0, 1):
             for position in range(UPDATE_BITS):
-                await h.run_bits(UPDATE_BITS + (position - int(h.dut.dut.decimator_0.filter.phase.value))
+                await h.run_bits(UPDATE_BITS + (position - int(h.dut.dut.decimator_0.phase.value))
                                  % UPDATE_BITS)
                 await stuck_case(h, f"stuck at {level}, bit {position} of the update", "in lock", level,
                                  hold_us=40.0)
@@ -511,7 +511,12 @@ async def trim_case(h, case, plant, expected_phase_sel=None):
             return
     h.dut.ref_run.value = 0
 
+    # the registers take the trim's words in the cycle after trim busy falls
+    await h.run_bits(1)
     phase_sel = await h.read(PHASE_SEL)
+    regs = h.dut.dut.regs_0
+    cocotb.log.info("%s: trim words phase_sel %d, k_i %d, a0 %d, a1 %d, mu_t0 %d", case, phase_sel,
+                    int(regs.k_i.value), int(regs.a0.value), int(regs.a1.value), int(regs.mu_t0.value))
     if expected_phase_sel is not None and phase_sel != expected_phase_sel:
         h.miss(case, f"phase_sel {phase_sel}, expected {expected_phase_sel}")
     last = await h.run_for(LOCK_BY_US, lambda r: r["locked"])

@@ -67,11 +67,17 @@ def frequency_for(density_of, density, low_hz=5e6, high_hz=60e6):
 
 
 def best_window(densities_first, densities_second):
-    """Window whose density at the two trim points lies nearest 0.5, as rtl/trim.sv chooses it."""
+    """Window whose density at the two trim points lies nearest 0.5, as rtl/trim.sv chooses it.
+
+    The trim scores only the first two windows legal at the first point.  Where
+    none is legal there it sets cal_fail, and all windows are scored here.
+    """
     if len(densities_first) != 32 or len(densities_second) != 32:
         raise ValueError("logic bench: a window list needs 32 densities")
+    span = logic.DENSITY_SPAN / TARGET_SCALE
+    kept = [k for k in range(32) if abs(densities_first[k] - 0.5) <= span][:logic.KEPT_WINDOWS]
     scores = [max(abs(a - 0.5), abs(b - 0.5)) for a, b in zip(densities_first, densities_second)]
-    return min(range(32), key=lambda k: (scores[k], k))
+    return min(kept or range(32), key=lambda k: (scores[k], k))
 
 
 def trim_words(plant, temps_c, phase_sel=None):
