@@ -1084,6 +1084,28 @@ Fix: each phase is held against the half period in force when it began, and the 
 
 Run: the same bench: runt_pulses 0 after.
 
+Sensor reading 32 counts low in the weighted-sum filter
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+What failed: with tsense_decim rewritten as running weighted sums, the long reading came out 32 counts low whenever the bit that ends a long period was a one, and the logic bench's replica comparison failed in the lock and spread cases (run logic_size, before its final form).
+
+Cause: the weight p + 1 was formed in 11 bits, so the period's last bit took weight 0 instead of 2048.
+
+Fix: a 12-bit weight. A tsense test with a one at every period end now fails on the old form and passes on the new.
+
+Run: logic_size (Verilator), failures 0 after the fix.
+
+Trim words read before the trim wrote them
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+What failed: once the trim ended later (the second point borrows tcomp's shape unit), the bench's read of phase_sel just after trim busy fell returned the reset value 7 while the register and the loop held 8 (trim-only run at the slow plant, run trim_only_after).
+
+Cause: the trim writes its words to regs one cycle after trim busy falls, and the bench read over the bus in that cycle. The race was in the bench before the change and was hidden by the earlier end of the point.
+
+Fix: the bench waits one bit after trim busy falls before it reads, and logs the trim words.
+
+Run: trim_only_after gave the same words as before the change (phase_sel 8, k_i 824, a0 14099, a1 495, mu_t0 42205).
+
 Bench runs on the committed plant files
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
