@@ -108,22 +108,11 @@ model-report:
 model-plots:
 	$(PYTHON) plots/model_cold_start.py tests/cases/plant_$(CORNER).json doc/img/model_$(CORNER).png
 
-# runs kept out of CI: the routed flow, the crossings and the loop's own checks
-FLOW_SOURCES = rtl/*.sv flow/config.mk flow/constraint.sdc flow/run.sh
+# runs kept out of CI: the crossings and the loop's own checks
 
-flow:
-	mkdir -p build/flow
-	rm -f build/flow/sources.sha256
-	sha256sum $(FLOW_SOURCES) > build/flow/sources.next
-	bash flow/run.sh > build/flow/flow.log 2>&1 || { tail -40 build/flow/flow.log >&2; exit 1; }
-	mv build/flow/sources.next build/flow/sources.sha256
-	$(PYTHON) -m illorc.flow_report build/flow
-
-# The routed flow costs about 36 core-minutes, so CI reads the figures of a make flow run
-# outside it, and fails where there is none or where the sources have changed since.
-flow-figures:
-	@sha256sum --check --quiet build/flow/sources.sha256 > /dev/null 2>&1 || \
-	  { echo "build/flow holds no flow of the present sources: run make flow" >&2; exit 1; }
+# the routed flow from an empty work home, then its figures (bench flow)
+flow flow-figures:
+	bash flow/run.sh
 	$(PYTHON) -m illorc.flow_report build/flow
 
 crossings: extract

@@ -26,3 +26,13 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 # timing repair
 export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.10
+
+# antenna diodes at global routing
+export POST_GLOBAL_ROUTE_TCL = $(ILLORC_ROOT)/flow/antenna.tcl
+
+# reports
+# Each stage's metrics and the static IR drop feed none of the figures, so they are skipped.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES   =
+export GND_NETS_VOLTAGES   =
+export POST_FINAL_REPORT_TCL = $(ILLORC_ROOT)/flow/final.tcl

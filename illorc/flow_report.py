@@ -1,6 +1,7 @@
 """Figures of the logic's place and route, read from the flow's own reports."""
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -15,12 +16,17 @@ NO_PATH_NS = 1e6
 CORNER_REPORT = "6_corners.rpt"
 ROUTE_LOG = "5_2_route.log"
 DRC_REPORT = "5_route_drc.rpt"
+LVS_JSON = Path("lvs") / "lvs.json"
+LVS_REPORT = Path("lvs") / "lvs.rpt"
 
 CORNER_LINE = re.compile(r"corner (\S+)")
 SLACK_LINE = re.compile(r"worst slack (max|min) (\S+)")
 ROUTE_LINE = re.compile(r"\[INFO DRT-0199\] +Number of violations = (\d+)\.?")
 ANTENNA_LINE = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
+VERDICT = re.compile(r"^Final result:\s*(.*?)\s*$", re.MULTILINE)
+MATCH = "Circuits match uniquely."
+NO_PIN = "(no matching pin)"
 
 
 class ReportError(Exception):
@@ -112,6 +118,42 @@ def read_antenna_violations(path):
     return int(counts[-1])
 
 
+def count_pairs(pairs):
+    """Entries on both sides of netgen's lists of unmatched nets or devices."""
+    return sum(len(side) for group in pairs for side in group)
+
+
+def read_lvs_errors(json_path, report_path):
+    """Differences that netgen found between the extracted layout and the netlist.
+
+    Every cell that netgen compared adds the difference of its device and net counts, its
+    unmatched nets and devices, its property errors and its pins with no partner. A count
+    of zero stands only where netgen's own verdict is that the circuits match uniquely.
+    """
+    verdicts = VERDICT.findall(read_text(report_path))
+    if not verdicts:
+        raise ReportError(f"{report_path}: netgen gave no final result")
+    try:
+        cells = json.loads(read_text(json_path))
+    except ValueError as error:
+        raise ReportError(f"{json_path}: unreadable ({error})") from None
+    compared = [cell for cell in cells if "name" in cell]
+    if not compared or compared[-1]["name"] != [DESIGN, DESIGN]:
+        raise ReportError(f"{json_path}: no comparison of {DESIGN}")
+
+    errors = 0
+    for cell in compared:
+        counts = [{name: number for name, number in side} for side in cell.get("devices", [[], []])]
+        errors += sum(abs(counts[0].get(name, 0) - counts[1].get(name, 0)) for name in counts[0].keys() | counts[1].keys())
+        errors += abs(cell["nets"][0] - cell["nets"][1])
+        errors += count_pairs(cell.get("badnets", [])) + count_pairs(cell.get("badelements", []))
+        errors += len(cell.get("properties", []))
+        errors += sum(side.count(NO_PIN) for side in cell.get("pins", []))
+    if verdicts[-1] != MATCH:
+        errors = max(errors, 1)
+    return errors
+
+
 def figures(work):
     logs, reports = folders(work)
     setup, hold = worst_slacks(read_corner_slacks(reports / CORNER_REPORT))
@@ -120,6 +162,7 @@ def figures(work):
         "hold_slack_ns": hold,
         "route_violations": read_route_violations(logs / ROUTE_LOG, reports / DRC_REPORT),
         "antenna_violations": read_antenna_violations(logs / ROUTE_LOG),
+        "lvs_errors": read_lvs_errors(Path(work) / LVS_JSON, Path(work) / LVS_REPORT),
     }
 
 
@@ -136,6 +179,7 @@ def main(argv=None):
     print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
     print(f"route_violations = {result['route_violations']}")
     print(f"antenna_violations = {result['antenna_violations']}")
+    print(f"lvs_errors = {result['lvs_errors']}")
     return 0
 
 
