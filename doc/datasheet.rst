@@ -291,18 +291,32 @@ The table gives every row of the specification and the figures that verification
      - bench logic, CI run
    * - Setup and hold slack of the routed logic at slow and fast, 5% derate (ns)
      - 
-     - 0.718, 0.576
-     - 9.370, 0.156
+     - 1.386, 0.304
+     - 9.404, 0.099
      - ≥ 0
      - routed logic
-     - a flow run of the logic before the shaped sensor reading (``make flow``, run flowrun2, outside CI, 77 core-minutes beside other jobs)
+     - bench flow, CI run
    * - Routing and antenna violations of the routed logic
      - 0, 0
      - 
      - 
      - 0, 0
      - routed logic
-     - the same flow run
+     - bench flow, CI run
+   * - Routed logic against its netlist (Magic extraction, netgen)
+     - 0 differences
+     - 
+     - 
+     - 0
+     - routed logic
+     - bench flow, CI run (row flow_lvs)
+   * - Logic after synthesis: cells, registers, area (µm²)
+     - 8,393, 1,159, 77,557
+     - 
+     - 
+     - 
+     - synthesis for sky130_fd_sc_hd
+     - bench flow, CI run; 442 × 442 µm die at 45 % utilisation (doc/flow.rst)
 
 The frequency error after the two-point trim at −10 and 75 °C comes from the model with the block fits of each corner and sample. The shaping of the sensor reading sits in the logic (tcomp and the trim engine), not in the converter, and its constant b = 2.1 was chosen over the corners and the five mismatch samples (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt against the shaped curve, is a stretch row. The closed loop on transistors locks at −54, +11 and −73 ppm at tt, slow and fast in its settling runs (runs settle_amp_tt, settle_amp_slow and settle_amp_fast), and bench loop prints that figure wherever the ten transistor cycles agree with their settling-run twin, which CI checks at every corner. In the last CI run they agree at every corner (+63, +75 and +51 ppm of charge against 100 ppm), with the twin taking the transistor deck's decisions (doc/failures.rst, Twin one cycle behind at slow after the amplifier's raise). With the spread on, a settling run at tt holds the top of the spread 242 ppm above the loop's target frequency with a depth of 0.972%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
 

@@ -322,4 +322,24 @@ The built design was read again as a designer would, with CI rerun on a clean cl
      - The CI budget left no room for the ten-cycle decks.
      - moderate
      - Bench loop is budgeted at about 40 core-minutes a corner with its deck, and step limits are fixed by halving studies outside CI.
-     - CI's CPU recorded part by part in the README. With the front end's fingers joined, the static logic bits off the kit buffers and the reference cycles cut to 25 µs, bench loop costs 37 to 42 core-minutes a corner, and all of CI 169 core-minutes and 39 minutes (clean-clone run of commit a486695), against 337 and 80 before. The clean-clone run of commit 8f123a4, on a machine about 1.7 times as fast a step and with the transistor deck at 0.3125 ns, took 111 core-minutes and 25.7 minutes, bench loop 24 to 27 core-minutes a corner. The routed flow is not yet in CI.
+     - CI's CPU recorded part by part in the README. With the front end's fingers joined, the static logic bits off the kit buffers and the reference cycles cut to 25 µs, bench loop costs 37 to 42 core-minutes a corner, and all of CI 169 core-minutes and 39 minutes (clean-clone run of commit a486695), against 337 and 80 before. The clean-clone run of commit 8f123a4, on a machine about 1.7 times as fast a step and with the transistor deck at 0.3125 ns, took 111 core-minutes and 25.7 minutes, bench loop 24 to 27 core-minutes a corner. With the routed flow in CI (bench flow, about 19.5 core-minutes), the clean-clone run of commit 7731e55 took 23.5 minutes and 122 core-minutes by GNU time (133 core-minutes by the benches' own CPU figures), and bench loop 20 to 22 core-minutes a corner.
+
+Findings on the lock at every corner
+------------------------------------
+
+The design was read again with CI rerun on a clean clone, an RTL bench of the recovery from a disturbance and open-loop runs at the converged step limit. N7 is mended. The other findings of this reading come with the parts that they call for (the band step out of a wrong band, the dead-band sweep, converged settling in CI, the README as a front page and the plots from the CI run), and stand in ``signoff/pending`` under review_lock_corners until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 10 30 30
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - N7
+     - The logic is three times the size that a controller of this kind needs: 11,857 cells and 1,780 registers after synthesis, so the flow cost 36 to 77 core-minutes and stayed out of CI.
+     - moderate
+     - The trim stores the two windows that the common-window choice needs and borrows tcomp's shape unit, the spread's depth is computed serially, the decimators are weighted sums and lock detection reads the loop filter's error (doc/blocks/logic.rst).
+     - Bench flow in CI: 8,393 cells and 1,159 registers after the flow's synthesis, the flow and its layout-versus-schematic comparison about 19.5 core-minutes, and the four flow rows and flow_lvs met (clean-clone CI run of commit 7731e55, doc/flow.rst). The logic bench still gives 0 failures.

@@ -4,11 +4,14 @@ Logic place and route
 The logic (``rtl/*.sv``, top ``illorc_logic``) is placed and routed by the stock
 OpenROAD flow scripts (ORFS) on the sky130hd platform, unmodified, from
 ``$FLOW_HOME``. ``flow/config.mk`` and ``flow/constraint.sdc`` describe the design,
-and ``flow/run.sh`` runs the flow with its work home in ``build/flow``. The layout
-(GDS, DEF and ODB) stays in ``build/flow`` and is never committed. The flow is
-timed at the slow and fast corners together, and ``python3 -m illorc.flow_report
-build/flow`` reads the flow's own reports and prints the four figures that bench
-flow judges.
+and ``flow/run.sh`` runs the flow from an empty work home in ``build/flow`` (ORFS skips
+every stage whose result exists), then compares the routed layout with its netlist. The
+layout (GDS, DEF and ODB) and the extraction stay in ``build/flow`` and are never
+committed. Bench flow of ``signoff/illorc.toml`` runs all of it in CI with ``make -s
+flow-figures`` (the same target as ``make flow``), and ``python3 -m illorc.flow_report
+build/flow`` reads the flow's own reports and prints the five figures that the bench
+judges: the worst setup and hold slack, the routing and antenna violations, and the
+layout-versus-schematic differences.
 
 Settings
 --------
@@ -43,10 +46,41 @@ Settings
      - repair aims past zero on estimated parasitics, so the routed slack stays positive after extraction
    * - NUM_CORES
      - 2
-     - the flow shares the machine with the analog benches
+     - the flow shares the machine with the analog benches, which signoff runs beside it
+   * - POST_GLOBAL_ROUTE_TCL
+     - ``flow/antenna.tcl``
+     - antenna diodes go on every net within 20 % of its ratio while the routes are still global, so the repair after detailed routing has little left to mend, and the router is mostly spared a second pin access and its rip-up passes
+   * - SKIP_REPORT_METRICS, PWR_NETS_VOLTAGES, GND_NETS_VOLTAGES
+     - 1, empty, empty
+     - each stage's metrics report and the static IR drop analysis feed none of the figures
+   * - POST_FINAL_REPORT_TCL
+     - ``flow/final.tcl``
+     - writes each corner's worst slack on the extracted parasitics (``6_corners.rpt``) and the netlist for layout versus schematic (``6_final_lvs.v``)
 
-The flow's ``make lvs`` fails as installed, so it is not run. Layout versus
-schematic of the logic is not checked yet.
+Layout versus schematic
+-----------------------
+
+The flow's own ``make lvs`` fails as installed, so ``flow/run.sh`` compares the layout
+itself, with the kit's own set-up files and no copy of them:
+
+1. Magic reads ``6_final.gds`` read-only and extracts it with no parasitics
+   (``flow/extract.tcl``). ``extract unique`` keeps two pieces of a net that share a
+   label apart, so that an open shows as two nets and is not joined by its label.
+2. ``flow/final.tcl`` writes the flow's final netlist with power pins and without the
+   cells that carry no signal pin (taps and fill), which the kit's netgen set-up leaves
+   out of the layout where ``MAGIC_EXT_USE_GDS`` is set. Antenna diodes stay in and are
+   compared.
+3. netgen compares the extracted layout with that netlist over the cell library's SPICE
+   (``flow/compare.tcl``) and writes ``lvs.rpt`` and ``lvs.json``.
+
+``illorc.flow_report`` counts every difference in ``lvs.json`` over all compared cells:
+device and net counts, unmatched nets and devices, property errors and pins with no
+partner. A count of zero stands only where netgen's own verdict is "Circuits match
+uniquely"; a missing or unreadable report is an error, not a zero.
+``tests/test_flow_report.py`` holds the count on three netgen reports kept in
+``tests/cases/flow/``: a match, a pin mismatch and a property error. The figure is row
+flow_lvs of ``signoff/illorc.toml``, a project row beside the specification's four flow
+rows.
 
 Constraints
 -----------
@@ -91,15 +125,9 @@ parasitics reports no unconstrained endpoint and no unclocked register.
 Figures
 -------
 
-Every slack is OpenSTA's worst after the 5 % derate, on the routed layout with
-OpenRCX parasitics (extracted layout). The timing figures and the synthesis count come from a
-flow run of the logic before the shaped sensor reading and the later bit register (``make flow``,
-run flowrun2, with search_fail and the weighted band search, 4,592 s of CPU and 42 minutes beside other jobs). The run before it (flowrun, with
-search_fail but the plain search count) gave 1.172 and 9.332 ns for setup and 0.311 and 0.095 ns
-for hold, and the run of the trim's ref_clk timeouts (flow_run) 1.177 and 9.288 ns and 0.394 and
-0.130 ns. The other figures below come from the run before flow_run, of the same settings
-without the timeouts, which gave 1.279 and 9.274 ns for setup and 0.292 and 0.123 ns for hold.
-The run before cell padding gave 1.361 and 9.233 ns for setup and 0.262 and 0.082 ns for hold.
+Every slack is OpenSTA's worst after the 5 % derate, on the routed layout with OpenRCX
+parasitics (extracted layout). All figures below come from bench flow in the clean-clone
+CI run of commit 7731e55 (``build/flow`` of that run), on the present logic.
 
 .. list-table::
    :header-rows: 1
@@ -109,13 +137,13 @@ The run before cell padding gave 1.361 and 9.233 ns for setup and 0.262 and 0.08
      - slow
      - fast
    * - Worst setup slack (ns)
-     - 0.718
-     - 9.370
+     - 1.386
+     - 9.404
    * - Worst hold slack (ns)
-     - 0.576
-     - 0.156
+     - 0.304
+     - 0.099
    * - Highest ck16 for the worst setup path (MHz)
-     - 37.7
+     - 38.7
      -
 
 .. list-table::
@@ -125,53 +153,68 @@ The run before cell padding gave 1.361 and 9.233 ns for setup and 0.262 and 0.08
    * - Figure
      - Value
    * - Cells after synthesis
-     - 11,857 (113,066 µm²)
-   * - Cells placed, taps and antenna diodes included, fill excluded
-     - 15,976 (126,041 µm²)
+     - 8,393 (77,557 µm²)
    * - Registers
-     - 1,780
+     - 1,159 (1,093 with reset, 66 with set)
+   * - Cells placed, taps and antenna diodes included, fill excluded
+     - 11,303
    * - Die
-     - 529.75 × 529.75 µm (core 276,738 µm²)
+     - 442.33 × 442.33 µm (core 192,580 µm²)
    * - Utilisation
-     - 45 %
+     - 45 % (87,373 µm² of cells)
    * - Clock tree (buffers and inverters)
-     - 260 and 135
-   * - Hold and timing-repair buffers
-     - 712
+     - 195 and 74
+   * - Timing-repair buffers
+     - 460
+   * - Antenna diodes
+     - 21
    * - Routing violations after detailed routing
      - 0
-   * - Antenna violations (14 diodes inserted)
+   * - Antenna violations after detailed routing
      - 0
+   * - Layout against netlist (netgen)
+     - Circuits match uniquely, 0 differences
 
-In the run before cell padding the worst setup path ran inside the spread generator (``spread_0.integ3`` to
-``spread_0.offset``), followed by paths of lock_detect and trim within 0.1 ns of
-it. The worst hold check is the removal of the synchronised reset at fast. The
-ring bench gives 37.0 MHz for band 0 at code 1023 at fast, 0.8 % above the
-clock's 36.71 MHz. That costs about 0.2 ns, well inside the setup slack.
+The logic shrank from 11,857 cells and 1,780 registers (the flow runs before, on the
+logic with 32 stored window densities in the trim) by keeping only the two windows that
+the common-window choice needs, sharing the trim's shape unit with tcomp, computing the
+spread's depth serially and forming the decimators as weighted sums
+(doc/failures.rst names the design failures met on the way). The earlier runs gave 0.718
+and 9.370 ns of setup slack and 0.576 and 0.156 ns of hold slack (run flowrun2).
+
+The ring bench gives 37.0 MHz for band 0 at code 1023 at fast, 0.8 % above the clock's
+36.71 MHz. That costs about 0.2 ns, well inside the setup slack.
 
 Cost
 ----
 
-The run before the timeouts took 2,131 s of user and 56 s of system CPU (36 core-minutes) and 20 min
-50 s of wall time at NUM_CORES = 2, beside other jobs. The run with them took 5,343 s of user
-and 67 s of system CPU and 49 min 40 s of wall time beside six ngspice processes, which
-slowed every step. Detailed routing took 1,642 s,
-global routing with its repair 233 s and placement 149 s. Pin access runs three times
-(before global routing, at the start of detailed routing and after the antenna repair),
-about 130 s each with cell padding against about 500 s without it. The router needs six
-passes to clear about 4,600 first-pass violations and five more after the antenna repair.
-Without padding the flow took 65 to 73 core-minutes (6,041 first-pass violations, mostly
-met1 shorts). Three more settings were tried, each a full run: a core utilisation of 35 %
-(34 core-minutes), an empty FASTROUTE_TCL with ROUTING_LAYER_ADJUSTMENT 0.5 (33
-core-minutes, but it drops the platform's rule that keeps clocks on met3 to met5), and
-both with PLACE_DENSITY 0.52 (42 core-minutes). None reached 20 core-minutes, which the
-router's three rip-up passes alone come close to. The driver reruns the final report
-every time (about 50 s of CPU), so that its slacks always come from the layout in
-``build/flow``.
+In the CI run of commit 7731e55, on an 8-core machine with bench loop and bench model
+running beside it (load about 12), bench flow took 13.1 minutes of wall time and about
+19.5 core-minutes: 1,114 s of CPU for place and route, as the stage logs give it, and
+about 55 s for Magic's extraction and netgen. Of the place and route, detailed routing
+took 842 s of CPU (7.4 minutes), global routing with its timing and antenna repair 134 s,
+global placement 73 s and synthesis 18 s. The router cleared 3,452 first-pass violations
+in six passes. The check after detailed routing still found 5 antenna violations, so the
+flow repaired them and routed again (122 violations, cleared in four passes), about
+150 s of CPU with its second pin access.
 
-The flow alone would take about a quarter of CI's budget of 150 core-minutes, which bench
-loop and bench model already fill, so it runs outside CI. ``make flow`` records a digest
-of its sources in ``build/flow/sources.sha256``, and bench flow in CI runs ``make
-flow-figures``, which reads the reports only when that digest matches the present sources.
-A clean clone has none, so the four flow rows stand in ``signoff/pending`` with the figures
-of the last run.
+On the logic before it shrank, the same settings took 38.5 core-minutes and 21.7 minutes
+of wall time beside other jobs (run flow_a, 0 routing, antenna and layout-versus-schematic
+differences, 1.284 and 0.094 ns of setup and hold slack), and a run of the same settings
+on a quieter machine 35 core-minutes and 19.75 minutes (run flow_b, 1.459 and 0.109 ns).
+Two experiments on that logic, with global routing told to leave more of met1 and met2
+free (layer adjustments 0.8 and 0.4 in a FASTROUTE_TCL that keeps the platform's clock
+layers) and a diode-only antenna repair, took 22 core-minutes each and 11.7 and 11.8
+minutes (runs e1 and e3); their slack and violation figures were not recorded, and the
+settings were not carried further once the smaller logic brought the committed settings
+to about 20 core-minutes. Before antenna repair at global routing, with the
+logic before it shrank, the flow took 36 core-minutes alone and 68 to 77 core-minutes
+beside other jobs (runs flowrun and flowrun2), and without cell padding 65 to 73
+core-minutes (6,041 first-pass violations, mostly met1 shorts). Three more settings were
+tried then, each a full run: a core utilisation of 35 % (34 core-minutes), an empty
+FASTROUTE_TCL with ROUTING_LAYER_ADJUSTMENT 0.5 (33 core-minutes, but it drops the
+platform's rule that keeps clocks on met3 to met5), and both with PLACE_DENSITY 0.52
+(42 core-minutes).
+
+The bench's time limit is 60 minutes, over four times its wall time in CI. The flow
+runs NUM_CORES = 2, so a 2-core machine gives it about the same wall time as here.

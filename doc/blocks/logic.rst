@@ -396,7 +396,7 @@ Co-simulation wrapper
 Synthesis
 ---------
 
-The logic is kept small so that the routed flow stays cheap. Storage is limited to what a decision can use (two windows in the trim), one multiplier serves several products where the time allows (the shape unit, the spread generator), and the decimators run on weighted sums instead of integrators and combs. The figures below are Yosys generic cells with each module synthesised as its own top, its submodules included (``read_slang --top``, ``synth -top``, run synth_after). The trim's figure includes its divider but not the shape unit that it borrows from tcomp. ``make synth`` on the whole logic gives 8,149 cells and 1,159 registers, and the same netlist mapped to sky130_fd_sc_hd at tt (``dfflibmap`` and ``abc`` with the Liberty file, not the flow's script) gives 7,451 cells and 67,579 µm².
+The logic is kept small so that the routed flow stays cheap. Storage is limited to what a decision can use (two windows in the trim), one multiplier serves several products where the time allows (the shape unit, the spread generator), and the decimators run on weighted sums instead of integrators and combs. The figures below are Yosys generic cells with each module synthesised as its own top, its submodules included (``read_slang --top``, ``synth -top``, run synth_after). The trim's figure includes its divider but not the shape unit that it borrows from tcomp. ``make synth`` on the whole logic gives 8,149 cells and 1,159 registers, and the same netlist mapped to sky130_fd_sc_hd at tt (``dfflibmap`` and ``abc`` with the Liberty file, not the flow's script) gives 7,451 cells and 67,579 µm². The flow's own synthesis script, with its buffering and its sky130hd mapping, gives 8,393 cells and 77,557 µm² (bench flow in the clean-clone CI run of commit 7731e55, doc/flow.rst).
 
 .. list-table::
    :header-rows: 1

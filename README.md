@@ -54,8 +54,10 @@ Each figure names its source and the run that made it. Schematic means transisto
 | Stuck bitstream flagged (µs) | 145.5 | | | ≤ 256 | RTL around the model's plant | bench logic, CI run |
 | Code steps in holdover, runt pulses | 0, 0 | | | 0, 0 | RTL around the model's plant | bench logic, CI run |
 | Unknown outputs after reset | 0 | | | 0 | RTL in Icarus | bench logic, CI run |
-| Setup and hold slack of the routed logic at slow and fast, 5% derate (ns) | | 0.718, 0.576 | 9.370, 0.156 | ≥ 0 | routed logic | a flow run of the logic before the shaped sensor reading (`make flow`, run flowrun2, outside CI, 77 core-minutes beside other jobs) |
-| Routing and antenna violations of the routed logic | 0, 0 | | | 0, 0 | routed logic | the same flow run |
+| Setup and hold slack of the routed logic at slow and fast, 5% derate (ns) | | 1.386, 0.304 | 9.404, 0.099 | ≥ 0 | routed logic | bench flow, CI run |
+| Routing and antenna violations of the routed logic | 0, 0 | | | 0, 0 | routed logic | bench flow, CI run |
+| Routed logic against its netlist (Magic extraction, netgen) | 0 differences | | | 0 | routed logic | bench flow, CI run (row flow_lvs) |
+| Logic after synthesis: cells, registers | 8,393, 1,159 | | | | synthesis | bench flow, CI run (doc/flow.rst) |
 | Fastest band at code 1023 at ss, 1.71 V, −40 °C; slowest at code 0 at ff, 1.71 V, 85 °C (MHz) | 18.42; 14.45 | | | ≥ 18.17 and ≤ 14.7 planned | schematic | ring bench with the header's temperature and supply edited |
 | First integrator's leak a frame (%) | 0.45 | 0.60 | 0.42 | under 1 | schematic, extracted front end | `make modulator-leak` (runs under final2) |
 | Modulator offset (ppm per mV at the input pair) | −31.2 | +24.7 | +90.0 | 100 planned | schematic, extracted front end | `make modulator-offset` (Kµ 1.977 of an earlier candidate) |
@@ -69,7 +71,7 @@ Each figure names its source and the run that made it. Schematic means transisto
 
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints with the reason and the best figure of each.
 
-CI on a clean clone of commit 32791d7 (`.ci/run` with an empty HOME under `/usr/bin/time -v`, on an 8-core machine beside jobs that only edited files) passed with signoff/frontend.toml at SIGNOFF PASS and signoff/illorc.toml at SIGNOFF OPEN: 19 of 23 spec items met, faults 3 of 3, and the four flow rows open, all in `signoff/pending`. freq_error is met at every corner and sample. It took 29.2 minutes of wall time and 121.5 core-minutes (user 7,211 s, system 80 s), against 45 minutes and 180 core-minutes, so a 2-core machine would need at least 61 minutes against CI's 120. Part by part: build, pytest and the front end's check about 38 s of wall time, the spec check 1,322 s and the fault check 392 s. Bench loop took 1,441, 1,380 and 1,581 s of CPU at tt, slow and fast (73 core-minutes): the transistor deck 911, 858 and 1,010 s, the settling run 302 to 322 s, the open-loop run 119 to 127 s, the tuning 46 to 59 s, the clock path fit 42 to 43 s and the twin 12 to 15 s. Bench model's analyses took 354, 352 and 401 s of CPU at the corners (the sensor's converter fit 136 to 155 s of it, and the jitter estimate 46 s at tt) and 265 to 285 s at each of the five samples (the converter fit 137 to 150 s), 2,471 s in all. The rest (build, pytest, the logic bench, the crossing and the three faults) took about 420 s, by difference. The run of commit c06674e, on another 8-core machine, took 36.6 minutes and 148 core-minutes and failed on the logic bench's spread cases (doc/failures.rst, Spread too deep with the regenerated plants). The commits after 32791d7 rearrange doc/failures.rst, update the README and doc/design_review.rst, and split illorc/loop.py by run kind; the split was replayed on this run's recorded ngspice outputs with the old and the new code, which gave the same figures and byte-identical decks. The routed flow still runs outside CI with `make flow` (77 core-minutes in its last run, beside other jobs on a slower machine), so CI with it is not yet shown within the budget.
+CI on a clean clone of commit 7731e55 (`.ci/run` with an empty HOME under `/usr/bin/time -v`, on an 8-core machine with nothing else running) passed with signoff/frontend.toml at SIGNOFF PASS and signoff/illorc.toml at SIGNOFF PASS: 24 of 24 spec items met (the specification's 23 rows and the project's flow_lvs) and faults 3 of 3. The items of `signoff/pending` are the project's own open items, under keys with no colon. It took 23.5 minutes of wall time and 121.8 core-minutes by GNU time (user 7,185 s, system 121 s), against 45 minutes and 180 core-minutes. The benches' own CPU figures (each ngspice, flow stage and tool process as its parent reaped it) add up to 7,950 s, 132.5 core-minutes, more than GNU time counts. The difference was not traced, and the larger figure is the one held against the budget: a 2-core machine would need at least 66 minutes against CI's 120. Part by part in wall time: build, pytest and the front end's check about 65 s, the spec check 1,026 s and the fault check 315 s. In CPU: bench loop 1,212, 1,196 and 1,310 s at tt, slow and fast (62 core-minutes), of which the transistor deck 686, 649 and 725 s, the settling run 294 to 311 s, the open-loop run 121 to 125 s, the tuning 42 to 91 s, the clock path fit 40 to 43 s and the twin 11 to 14 s. Bench model 314, 308 and 359 s at the corners (the sensor's converter fit 121 to 143 s of it, the jitter estimate 43 to 44 s) and 224 to 240 s at each of the five samples (the converter fit 120 to 130 s), 2,150 s in all. Bench flow about 1,170 s (1,114 s for place and route by its stage logs, about 55 s for Magic and netgen) and 13.1 minutes of wall time beside benches loop and model. The fault ring_band4_units reruns bench model at the three corners, 915 s. Build, pytest, the logic bench, the crossing, the front end's check and the other two faults were not timed one by one. The run of commit 32791d7 (before the logic was made smaller and the flow entered CI) took 29.2 minutes and 121.5 core-minutes by GNU time on another 8-core machine, beside jobs that only edited files.
 
 The release check (`signoff run CONFIG --release`) was last run before the reference cycles entered CI, on the clean clone of an earlier CI run (the same benches and checks), after that run. signoff/frontend.toml ended SIGNOFF PASS. signoff/illorc.toml ended SIGNOFF FAIL (exit 1): lock (2 of 2) and faults (3 of 3) passed, and the spec check failed on the seven items that stand in `signoff/pending` under its colon keys, because at a release a pending row may stand only if the locked row carries its three attempts as out_of_reach, which only the locked file's owner can add. freq_error, lock_typical and lock_corners were then held out of reach, each with its three recorded attempts (lock_typical and lock_corners are met since) (doc/model.rst, Frequency error; doc/failures.rst, Transistor cycles against the twin). The four flow rows are met by a flow run of the present sources outside CI (doc/flow.rst) and fail in a clean clone, where the flow is not run.
 
