@@ -73,7 +73,7 @@ Rows not yet met, and parts not yet built, are listed in `signoff/pending`, whic
 
 CI on a clean clone of commit 7731e55 (`.ci/run` with an empty HOME under `/usr/bin/time -v`, on an 8-core machine with nothing else running) passed with signoff/frontend.toml at SIGNOFF PASS and signoff/illorc.toml at SIGNOFF PASS: 24 of 24 spec items met (the specification's 23 rows and the project's flow_lvs) and faults 3 of 3. The items of `signoff/pending` are the project's own open items, under keys with no colon. It took 23.5 minutes of wall time and 121.8 core-minutes by GNU time (user 7,185 s, system 121 s), against 45 minutes and 180 core-minutes. The benches' own CPU figures (each ngspice, flow stage and tool process as its parent reaped it) add up to 7,950 s, 132.5 core-minutes, more than GNU time counts. The difference was not traced, and the larger figure is the one held against the budget: a 2-core machine would need at least 66 minutes against CI's 120. Part by part in wall time: build, pytest and the front end's check about 65 s, the spec check 1,026 s and the fault check 315 s. In CPU: bench loop 1,212, 1,196 and 1,310 s at tt, slow and fast (62 core-minutes), of which the transistor deck 686, 649 and 725 s, the settling run 294 to 311 s, the open-loop run 121 to 125 s, the tuning 42 to 91 s, the clock path fit 40 to 43 s and the twin 11 to 14 s. Bench model 314, 308 and 359 s at the corners (the sensor's converter fit 121 to 143 s of it, the jitter estimate 43 to 44 s) and 224 to 240 s at each of the five samples (the converter fit 120 to 130 s), 2,150 s in all. Bench flow about 1,170 s (1,114 s for place and route by its stage logs, about 55 s for Magic and netgen) and 13.1 minutes of wall time beside benches loop and model. The fault ring_band4_units reruns bench model at the three corners, 915 s. Build, pytest, the logic bench, the crossing, the front end's check and the other two faults were not timed one by one. The run of commit 32791d7 (before the logic was made smaller and the flow entered CI) took 29.2 minutes and 121.5 core-minutes by GNU time on another 8-core machine, beside jobs that only edited files.
 
-The release check (`signoff run CONFIG --release`) was last run before the reference cycles entered CI, on the clean clone of an earlier CI run (the same benches and checks), after that run. signoff/frontend.toml ended SIGNOFF PASS. signoff/illorc.toml ended SIGNOFF FAIL (exit 1): lock (2 of 2) and faults (3 of 3) passed, and the spec check failed on the seven items that stand in `signoff/pending` under its colon keys, because at a release a pending row may stand only if the locked row carries its three attempts as out_of_reach, which only the locked file's owner can add. freq_error, lock_typical and lock_corners were then held out of reach, each with its three recorded attempts (lock_typical and lock_corners are met since) (doc/model.rst, Frequency error; doc/failures.rst, Transistor cycles against the twin). The four flow rows are met by a flow run of the present sources outside CI (doc/flow.rst) and fail in a clean clone, where the flow is not run.
+The release check (`signoff run CONFIG --release`) was run on the clean clone of commit 7731e55 after its CI run, on the same machine. signoff/frontend.toml ended SIGNOFF PASS, and signoff/illorc.toml ended SIGNOFF PASS with every spec item met (24 of 24), lock 2 of 2 and faults 3 of 3, in 27.5 minutes and 146 core-minutes (user 8,638 s, system 138 s, beside other jobs). Nothing stops a SIGNOFF PASS at this commit. The items that stand in `signoff/pending` are the project's own, under keys with no colon (block-level figures and review findings that signoff does not judge), and are listed there with their reasons.
 
 ![Ring tuning curves at tt](doc/img/tuning_tt.png)
 
