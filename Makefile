@@ -52,12 +52,14 @@ signoff:
 
 test: all pytest signoff
 
+# the plots of a CI run, from the outputs that signoff run left in RUN
+plots: RUN ?= build/signoff/illorc
 plots: gds
-	$(PYTHON) plots/tuning.py
-	$(PYTHON) plots/lock.py
-	$(PYTHON) plots/noise.py
-	$(PYTHON) plots/model_cold_start.py tests/cases/plant_tt.json doc/img/model_tt.png
-	$(PYTHON) plots/spread.py tests/cases/plant_tt.json doc/img/spread_tt.png
+	$(PYTHON) plots/tuning.py $(RUN)
+	$(PYTHON) plots/lock.py $(RUN)
+	$(PYTHON) plots/noise.py $(RUN)
+	$(PYTHON) plots/model_cold_start.py $(RUN) doc/img/model_tt.png
+	$(PYTHON) plots/spread.py $(RUN)
 	$(PYTHON) layout/plot.py build/gds/frontend.gds doc/img/layout_frontend.png
 
 clean:

@@ -1,6 +1,9 @@
 """Cold start and trimmed frequency error of the loop model at one corner.
 
-python3 plots/model_cold_start.py PLANT.json [OUT.png]
+python3 plots/model_cold_start.py PLANT.json|RUN [OUT.png]
+
+RUN is a CI run's build/signoff folder or its illorc folder, whose bench model at tt gives
+the parameters.
 """
 
 import sys
@@ -11,21 +14,21 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import ci_run
 from illorc import model
-from illorc.plant import Plant
 
 
 def main(argv):
     if len(argv) not in (1, 2):
-        raise SystemExit(__doc__.strip().splitlines()[-1])
-    plant = Plant.from_json(argv[0])
+        raise SystemExit(__doc__.strip().splitlines()[2])
+    plant, printed = ci_run.model_plant(argv[0])
     corner = plant.params.corner
     out = Path(argv[1]) if len(argv) == 2 else Path(f"doc/img/model_{corner}.png")
 
     trimmed = model.trim(plant)
     trace = model.cold_start(plant, trimmed)
     ends, means = model.update_means(trace)
+    ci_run.agrees("lock_ms", model.lock_time(ends, means) * 1e3, printed, 1e-4)
     sweep = model.temperature_sweep(plant, trimmed)
     batch = model.load_batch()
     batch_sweep = model.temperature_sweep(plant, model.trim(plant, batch=batch))

@@ -1,10 +1,11 @@
-"""Impulse sensitivity and phase noise by source at tt, from a fresh noise estimate.
+"""Impulse sensitivity and phase noise by source at tt, from bench model's jitter estimate.
 
-With a path, the plot is drawn from the noise_results_tt.json of an earlier estimate.
+python3 plots/noise.py [RUN | noise_results_tt.json] [OUT.png]
+
+RUN is the CI run's build/signoff folder or its illorc folder (default build/signoff/illorc).
 """
 
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -14,20 +15,27 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from illorc import noise, spice  # noqa: E402
+import ci_run
+from illorc import noise
 
-OUT = spice.ROOT / "doc" / "img" / "phase_noise_tt.png"
+OUT = ci_run.ROOT / "doc" / "img" / "phase_noise_tt.png"
 
 
-def main():
-    if len(sys.argv) > 1:
-        results = json.loads(Path(sys.argv[1]).read_text())
-        if results.get("corner") != "tt":
-            raise SystemExit(f"{sys.argv[1]} holds an estimate at {results.get('corner')}, not tt")
+def main(argv):
+    if len(argv) > 2:
+        raise SystemExit(__doc__.strip().splitlines()[2])
+    if argv and argv[0].endswith(".json"):
+        source = Path(argv[0])
     else:
-        os.environ["ILLORC_CORNER"] = "tt"
-        results = noise.report()
+        source = ci_run.bench(ci_run.folder(argv[0] if argv else None), "model") \
+            / "noise_isf" / "noise_results_tt.json"
+    out = Path(argv[1]) if len(argv) > 1 else OUT
+    if not source.is_file():
+        raise SystemExit(f"{source} does not exist")
+    results = json.loads(source.read_text())
+    if results.get("corner") != "tt":
+        raise SystemExit(f"{source} holds an estimate at {results.get('corner')}, not tt")
+
     fig, (left, right) = plt.subplots(1, 2, figsize=(8.4, 3.6), dpi=80)
 
     phases = np.array(results["gamma_phases"])
@@ -36,7 +44,7 @@ def main():
     left.axhline(0, color="k", lw=0.5)
     left.set_xlabel("phase from the node's rising edge (cycles)")
     left.set_ylabel("edge shift per charge (ps/fC)")
-    left.set_title("ISF from 35 charge kicks", fontsize=9)
+    left.set_title(f"ISF from {phases.size} charge kicks", fontsize=9)
     left.grid(alpha=0.3)
 
     offsets = np.array(results["offsets_hz"])
@@ -49,7 +57,7 @@ def main():
             label = f"{noise.GROUPS.get(name, name)} ({groups[name]['jitter_ps']:.0f} ps)"
             right.semilogx(offsets, 10 * np.log10(curve), lw=1, label=label)
     right.semilogx(offsets, 10 * np.log10(total), "k", lw=1.6,
-                   label=f"total ({results['jitter_ps']:.0f} ps)")
+                   label=f"total ({results['jitter_ps']:.1f} ps)")
     right.set_ylim(10 * np.log10(total).min() - 40, 10 * np.log10(total).max() + 5)
     right.set_xlabel("offset from 16 MHz (Hz)")
     right.set_ylabel("L (dBc/Hz)")
@@ -58,12 +66,12 @@ def main():
     right.legend(fontsize=6.5, loc="lower left")
 
     fig.suptitle(f"Ring at tt, band {results['band']:.0f}, code {results['code']:.0f}, "
-                 f"loop high-pass at {noise.LOOP_BANDWIDTH_HZ:g} Hz", fontsize=9)
+                 f"loop high-pass at {noise.LOOP_BANDWIDTH_HZ:g} Hz (bench model)", fontsize=9)
     fig.tight_layout()
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(OUT)
-    print(f"{OUT} from benches/noise_isf.sp and benches/noise_frozen.sp at tt")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out)
+    print(f"{out} from {source}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])
