@@ -87,7 +87,7 @@ A register is written at the ck16 rising edge where bus_sel and bus_we are both 
 Performance
 -----------
 
-The table gives every row of the specification and the figures that verification needs, at the three corners. Schematic means transistor-level blocks on the kit's models with estimated wire loads, extracted means the drawn front end from its capacitance-only extraction with the other blocks as schematic, and model means the loop model with its parameters from block simulations at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``signoff run`` recorded in the README.
+The table gives every row of the specification and the figures that verification needs, at the three corners. Schematic means transistor-level blocks on the kit's models with estimated wire loads, extracted means the drawn front end from its capacitance-only extraction with the other blocks as schematic, and model means the loop model with its parameters from block simulations at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``signoff run`` on commit 7731e55, recorded in the verification chapter (Verification, CI record).
 
 .. list-table::
    :header-rows: 1
@@ -248,9 +248,9 @@ The table gives every row of the specification and the figures that verification
      - extracted
      - the eight cycles before the step of the tt reference cycles, bench loop, CI run
    * - Front end phase slope at 500 kHz (rad)
-     - 0.6765
-     - 0.6801
-     - 0.6772
+     - 0.6758
+     - 0.6790
+     - 0.6768
      - ≥ 0.6
      - extracted
      - signoff/frontend.toml, CI run
@@ -325,22 +325,24 @@ With the first amplifier before its raise, the modulator's first integrator leak
 Plots
 -----
 
-Tuning curves of the ring at tt (schematic, ``plots/tuning.py``):
+Every plot is drawn by ``make plots`` from the CI run of commit 7731e55 (Verification, Plots).
+
+Tuning of the ring at tt from the tuning points of benches model and loop (schematic, ``plots/tuning.py``):
 
 .. image:: img/tuning_tt.png
 
-Lock transient of the settling run at tt with the extracted front end, from the CI run (``plots/lock.py``):
+Lock transient of bench loop's settling run at tt with the extracted front end, and the model's codes from the same preset (``plots/lock.py``):
 
 .. image:: img/lock_tt.png
 
-Phase noise by source at tt, an estimate from .noise and the ring's impulse sensitivity (``plots/noise.py``):
+Phase noise by source at tt, bench model's estimate from .noise and the ring's impulse sensitivity (``plots/noise.py``):
 
 .. image:: img/phase_noise_tt.png
 
-The 7th harmonic in a 100 kHz Gaussian RBW with the spread on and off at tt (model, ``plots/spread.py``):
+The 7th harmonic in a 100 kHz Gaussian RBW with the spread on and off, the loop model at tt rerun from bench model's parameters (``plots/spread.py``):
 
 .. image:: img/spread_tt.png
 
-Layout of the front end, 211.7 × 194.1 µm (``layout/plot.py``):
+Layout of the front end, 211.7 × 194.1 µm, from the GDS of ``layout/frontend.py`` at the same commit (``layout/plot.py``):
 
 .. image:: img/layout_frontend.png

@@ -57,7 +57,7 @@ def model_params(model_folder, corner="tt"):
     left in the same folder, so every parse and fit is the bench's own code. Nothing is
     simulated here, and a log that is missing or garbled fails as it would in the bench.
     """
-    scratch = Path(tempfile.mkdtemp(prefix="illorc_plot_"))
+    scratch = tempfile.TemporaryDirectory(prefix="illorc_plot_")
     saved = fits.run_deck, spice.run_folder, spice.setup_folder
     environment = {key: os.environ.pop(key) for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD",
                                                         "SIGNOFF_TEMP") if key in os.environ}
@@ -71,7 +71,7 @@ def model_params(model_folder, corner="tt"):
         return log.read_text(errors="replace"), 0.0, kept
 
     def own_folder(tag):
-        path = scratch / tag
+        path = Path(scratch.name) / tag
         path.mkdir(parents=True, exist_ok=True)
         return path
 
@@ -85,6 +85,7 @@ def model_params(model_folder, corner="tt"):
     finally:
         fits.run_deck, spice.run_folder, spice.setup_folder = saved
         os.environ.update(environment)
+        scratch.cleanup()
 
 
 def model_plant(argument=None):

@@ -209,7 +209,8 @@ The CPU figures were taken while the machine ran at a load of about 2 on 8 cores
 
 .. image:: ../img/phase_noise_tt.png
 
-The plot is drawn by ``plots/noise.py`` from the estimate at tt in the table.
+The plot is drawn by ``plots/noise.py`` from bench model's estimate at tt in the
+clean-clone CI run of commit 7731e55 (57.7 ps), not from the table's run.
 
 What is not counted
 -------------------
@@ -226,6 +227,6 @@ Commands
 
 ``python3 -m illorc.noise`` (optionally with ``--band`` and ``--code``) runs both decks
 at the corner that ``ILLORC_CORNER`` (or signoff) names and prints the figures,
-``python3 plots/noise.py`` redraws the plot (from a fresh estimate, or from the
-``noise_results_tt.json`` that an estimate leaves in its run folder), and ``python3 -m pytest
-tests/test_noise.py`` runs the routine tests.
+``python3 plots/noise.py`` redraws the plot from a CI run's folder (default
+``build/signoff/illorc``) or from the ``noise_results_tt.json`` that an estimate leaves in
+its run folder, and ``python3 -m pytest tests/test_noise.py`` runs the routine tests.
