@@ -130,8 +130,8 @@ The phase slope row is printed by ``python3 -m illorc.frontend_slope``. It runs
 amplifier (``blocks/pdsm.sp``, schematic, biased by ``blocks/bias.sp``) with the choppers held
 (``demod`` high), the drive through 80 Ω, and ``bit_wb`` loaded by a kit inverter. The current
 is taken from the charge on the two integrating capacitors, and the slope is a quadratic fit
-of its phase against ln f over five points from 490 to 510 kHz. The extracted figures are the
-signoff run's, and the schematic figures come from the same command without ``--netlist``
+of its phase against ln f over five points from 490 to 510 kHz. The extracted figures are those of the
+signoff run in the clean-clone CI run of commit 7731e55, and the schematic figures come from the same command without ``--netlist``
 (schematic with its wire estimates).
 
 .. list-table::
@@ -143,23 +143,23 @@ signoff run's, and the schematic figures come from the same command without ``--
      - Current phase at 500 kHz, extracted (°)
      - Same, schematic (°)
    * - tt
-     - 0.6765
+     - 0.6758
      - 0.6748
-     - −1.71
+     - −1.61
      - −1.09
    * - slow
-     - 0.6801
+     - 0.6790
      - 0.6774
-     - −12.05
+     - −11.94
      - −11.41
    * - fast
-     - 0.6772
+     - 0.6768
      - 0.6764
-     - 9.90
+     - 9.99
      - 10.52
 
 The row asks for at least 0.6 rad. The drawn block moves the current's phase at 500 kHz by
-about −0.63° at every corner, which the loop reads as a bridge about 1.6% slower. Each run
+about −0.53° at every corner, which the loop reads as a bridge about 1.4% slower. Each run
 costs 0.9 to 1.6 s of CPU.
 
 Wiring capacitance

@@ -67,7 +67,7 @@ The test command synthesises the logic, draws and extracts the front end, runs t
 
     make test
 
-`make loop CORNER=slow` runs bench loop at a corner, `make model CORNER=tt` bench model, and `make bench B=ring CORNER=tt` one block bench. `make plots RUN=build/signoff` redraws the plots in `doc/img` from a CI run's outputs. Longer runs are make targets kept out of CI, listed in the verification chapter with their records.
+`make loop CORNER=slow` runs bench loop at a corner, `make model CORNER=tt` bench model, and `make bench B=ring CORNER=tt` one block bench. `make plots RUN=build/signoff/illorc` redraws the plots in `doc/img` from a CI run's outputs. Longer runs are make targets kept out of CI, listed in the verification chapter with their records.
 
 ## Tools
 
