@@ -36,7 +36,7 @@ The modulator is modelled in the phase domain. Its density is 0.5 plus the gain 
 Logic replica
 -------------
 
-The replica follows ``rtl/`` module by module: the sinc³ decimator with its clear, the loop filter with its serial multiply, rounded step, six fractional bits, clamp, dither modulator, freeze and restore, the band search with its 32 bits of settling and its repeat after a stuck search, holdover with its blanking after a band change, lock detection, the sensor decimator, tcomp and the trim engine. ``tests/test_model.py`` runs the RTL in Icarus next to the replica and compares band, fine code, dither, int_rst, locked, holdover and freeze at every bit of a cold start with lock loss, a stuck search and a trim. One case is not bit-true: a loop update, lock count or search step in the seven bits after a sensor reading can see the old target in the RTL, because tcomp takes 115 to 228 cycles to follow a new reading.
+The replica follows ``rtl/`` module by module: the sinc³ decimator with its clear, the loop filter with its serial multiply, rounded step, six fractional bits, clamp, dither modulator, freeze and restore, the band search with its 32 bits of settling, its repeat after a stuck search and the closed loop's band step, holdover with its blanking after a band change, lock detection, the sensor decimator, tcomp and the trim engine. ``tests/test_model.py`` runs the RTL in Icarus next to the replica and compares band, fine code, dither, int_rst, locked, holdover and freeze at every bit of a cold start with lock loss, a stuck search, a trim, and band steps to slower and faster bands with the spread off and on, with a run of 30 equal bits inside a held count and the code held at the top of band 0. ``report()`` prints every band step of its cold starts with the frequency jump, the points of the headroom sweep where the code would leave the fine range, and the replica's step from either rail of the lock band. One case is not bit-true: a loop update, lock count or search step in the seven bits after a sensor reading can see the old target in the RTL, because tcomp takes 115 to 228 cycles to follow a new reading.
 
 Rows
 ----

@@ -35,11 +35,16 @@ SHAPE_COEFFICIENTS = (16384, 17203, 12042, 6322, 2655, 929)
 START_CYCLES = 2047
 SEARCH_SETTLE_BITS = 32
 SEARCH_COUNT_BITS = 32
-SEARCH_COUNT_LOW = 2
-SEARCH_COUNT_HIGH = 30
 SEARCH_WEIGHT_SUM = 272
 SEARCH_MARGIN = 512
 BAND_BITS = 5
+
+# band step in closed loop: updates held at a clamp that arm it, and the rail's move in
+# 1/64 LSB per code of the trim's band step at the bottom and at the top of the range
+HELD_UPDATES = 16
+STEP_LOW = 58
+STEP_HIGH = 80
+BAND_LAST = 31
 
 # holdover and lock detection
 FREEZE_RUN = 24
@@ -72,6 +77,8 @@ KEPT_WINDOWS = 2
 MU_MIN = 2048
 KDCO_CODES = 64
 WINDOW_COUNTS = 16
+BAND_STEP_MAX = 255
+STEP_COUNT_MAX = 2047
 
 # spread
 SPREAD_PERIOD_BITS = 16
@@ -130,26 +137,47 @@ class Decimator:
 
 
 class LoopFilter:
-    """rtl/loop_filter.sv: error, K_I product, integrator with 6 fractional bits, holdover copies, dither."""
+    """rtl/loop_filter.sv: error, K_I product, integrator with 6 fractional bits, holdover copies, dither.
+
+    depth, where given, is the spread's depth in 1/64 LSB while the spread runs:
+    the integrator's floor then lies one LSB above its whole LSB.  held is -1, 0
+    or +1 after an update that the clamp held at the bottom, nowhere or at the top.
+    """
 
     def __init__(self, acc=FINE_RESET << ACC_FRAC):
         self.sigma = 0
         self.dither = 0
         self.error = 0
+        self.held = 0
         self.preset(acc)
 
     def preset(self, acc):
         """The loop disabled: the integrator and its two copies follow the preset."""
         self.acc = self.acc_last = self.acc_before = int(acc)
 
-    def update(self, cnt, target, k_i, full=True, freeze=False):
+    @staticmethod
+    def floor(depth=None):
+        return 0 if depth is None else ((int(depth) >> ACC_FRAC) + 1) << ACC_FRAC
+
+    def update(self, cnt, target, k_i, full=True, freeze=False, depth=None):
         self.error = int(target) - int(cnt)
+        self.held = 0
         if full and not freeze:
             # k_i * error is exact in the serial multiply, and half a unit is added before >>>
             total = self.acc + ((int(k_i) * self.error + PRODUCT_HALF) >> PRODUCT_SHIFT)
+            low = self.floor(depth)
+            self.held = -1 if total < low else 1 if total > ACC_MAX else 0
             self.acc_before, self.acc_last = self.acc_last, self.acc
-            self.acc = min(max(total, 0), ACC_MAX)
+            self.acc = min(max(total, low), ACC_MAX)
         return self.code()
+
+    def jump(self, band_step, up, depth=None):
+        """A band step: the rail moved by the trim's band step, in all three copies."""
+        if up:
+            acc = ACC_MAX - STEP_HIGH * int(band_step)
+        else:
+            acc = self.floor(depth) + STEP_LOW * int(band_step)
+        self.preset(acc)
 
     def restore(self):
         self.acc = self.acc_last = self.acc_before
@@ -276,7 +304,8 @@ class BandSearch:
     """rtl/band_search.sv: five steps on a triangular-weighted 32-bit count after 32 bits of settling.
 
     A band is fast when the weighted density exceeds the target by half a count of 32.
-    The plain count of the last step decides whether the search failed.
+    The plain count of the last step fails the search where it is saturated, 0 or 32.
+    The closed loop's band step (rule()) lives here too, as in the RTL.
     """
 
     def __init__(self):
@@ -289,6 +318,44 @@ class BandSearch:
         self.weighted = 0
         self.done = False
         self.saturated = False
+        self.held = 0
+        self.armed = False
+        self.up = False
+
+    @property
+    def at_end(self):
+        return self.band == (0 if self.up else BAND_LAST)
+
+    @property
+    def band_end(self):
+        """Held long enough, but no band lies beyond: the code stays at its rail."""
+        return self.armed and self.at_end
+
+    def rule(self, closed, blocked, applied, held):
+        """One bit of the band step; returns True where the band moves.
+
+        held is the loop filter's clamp at an applied update (-1 bottom, +1 top).
+        Sixteen held updates arm the step, and the band moves at the next applied
+        update whatever its count, because a bitstream that sticks within an
+        update is known only 24 bits later.
+        """
+        if not closed or blocked:
+            self.held, self.armed = 0, False
+            return False
+        if not applied:
+            return False
+        if self.armed and not self.at_end:
+            self.band += -1 if self.up else 1
+            self.held, self.armed = 0, False
+            return True
+        if not held:
+            self.held, self.armed = 0, False
+        elif (held > 0) != self.up or self.held == 0:
+            self.held, self.armed, self.up = 1, False, held > 0
+        elif self.held != HELD_UPDATES:
+            self.held += 1
+            self.armed = self.held == HELD_UPDATES
+        return False
 
     def start(self):
         self.state, self.result, self.step_index, self.bits = "settle", 0, 4, 0
@@ -314,8 +381,8 @@ class BandSearch:
         fast = self.weighted * TARGET_FULL > SEARCH_WEIGHT_SUM * (target + SEARCH_MARGIN)
         kept = self.band if fast else self.result
         if self.step_index == 0:
-            # a final count outside 2 to 30 puts the ring back in band 0 for the repeat
-            self.saturated = not SEARCH_COUNT_LOW <= self.ones <= SEARCH_COUNT_HIGH
+            # a saturated final count puts the ring back in band 0 for the repeat
+            self.saturated = self.ones in (0, SEARCH_COUNT_BITS)
             self.state, self.done = "idle", True
             self.band = 0 if self.saturated else kept
         else:
@@ -415,10 +482,15 @@ class Logic:
     batch, where given, maps mu_t to counts added to tcomp's target.  It stands
     for a batch polynomial, which the RTL does not have.  spread sets the
     control register's spread bit, which acts while the loop is enabled.
+    band_step is the trim's band step in fine codes.  steps lists the band
+    steps of the closed loop as (bit, band before, band after).
     """
 
-    def __init__(self, phase_sel, k_i, a0, a1, mu_t0, batch=None, spread=False):
+    def __init__(self, phase_sel, k_i, a0, a1, mu_t0, batch=None, spread=False, band_step=0):
         self.batch = batch
+        self.band_step = int(band_step)
+        self.steps = []
+        self.bits = 0
         self.spread_on = bool(spread)
         self.spread = Spread(k_i)
         self.phase_sel = int(phase_sel)
@@ -466,6 +538,7 @@ class Logic:
     def step(self, bit_wb, bit_t):
         """One bit period; returns the dither bit that drives the next period."""
         self.int_rst = False
+        self.bits += 1
         # the strobe sees the integrator before this bit's update lands
         dither = self.filter.strobe()
         self.spread.step(self.spreading)
@@ -502,15 +575,27 @@ class Logic:
         cnt = self.decimator.push(bit_wb)
         update = cnt is not None
         restore = self.holdover.push(bit_wb, self.loop_en, update)
+        depth = self.spread.depth if self.spreading else None
+        applied = False
         if not self.loop_en:
             self.filter.preset(SEARCH_ACC if searching else FINE_RESET << ACC_FRAC)
         elif restore:
             self.filter.restore()
         elif update:
             self.filter.update(cnt, self.target, self.k_i, self.decimator.full,
-                               self.holdover.freeze)
+                               self.holdover.freeze, depth)
+            applied = self.decimator.full and not self.holdover.freeze
         self.lock.update(cnt, self.target,
                          self.loop_en and self.decimator.full and not self.holdover.freeze_seen)
+
+        # band step, blocked by the freeze and holdover
+        up = self.search.up
+        if self.search.rule(self.loop_en, self.holdover.freeze or self.holdover.holdover, applied,
+                            self.filter.held if applied else 0):
+            self.steps.append((self.bits, self.band, self.search.band))
+            self.filter.jump(self.band_step, up, depth)
+            self._change_band(self.search.band)
+            self.lock.update(None, self.target, False)
         if changed:
             self._change_band(self.search.band)
             if self.search.done:
@@ -520,15 +605,25 @@ class Logic:
         return dither
 
 
+def trim_band_step(cycles_at, band, acc, freq_offset):
+    """rtl/trim.sv NEIGHBOUR: the count's step to the band that differs in the lowest bit,
+    at the found code over the long window, against the found code's 16384 plus a quarter
+    of the check's offset."""
+    offset = ((int(freq_offset) + 128) & 0xFF) - 128
+    step = abs(cycles_at(band ^ 1, acc, LONG_WINDOW) - (LONG_TARGET + (offset >> 2)))
+    return min(step, STEP_COUNT_MAX)
+
+
 def trim_result(first, second):
-    """rtl/trim.sv FINISH, SLOPE and GAIN: the trim registers from the two points.
+    """rtl/trim.sv FINISH, SLOPE, SHIFT and GAIN: the trim registers from the two points.
 
     Each point holds 'densities' (one a phase_sel, as trim_window_density
-    gives them), 'mu_t' and 'kdco_delta'.  Only the first two windows legal at
-    the first point are kept, and only they are scored at the second.  a1 is the
-    density step over the shaped reading's step, so tcomp's line passes through
-    both points.  Returns phase_sel, k_i, a0, a1 and mu_t0, or raises ValueError
-    where the engine sets cal_fail.
+    gives them), 'mu_t', 'kdco_delta' and 'step_count' (trim_band_step).  Only
+    the first two windows legal at the first point are kept, and only they are
+    scored at the second.  a1 is the density step over the shaped reading's
+    step, so tcomp's line passes through both points.  band_step is the second
+    point's step count in fine codes.  Returns phase_sel, k_i, a0, a1, mu_t0 and
+    band_step, or raises ValueError where the engine sets cal_fail.
     """
     kept = [k for k in range(32)
             if abs(first["densities"][k] - DENSITY_HALF) <= DENSITY_SPAN][:KEPT_WINDOWS]
@@ -555,7 +650,8 @@ def trim_result(first, second):
     if denominator == 0:
         raise ValueError("trim: K_DCO count is zero")
     k_i = min(KI_SCALE // denominator, MASK16)
-    return dict(phase_sel=phase_sel, k_i=k_i, a0=d1, a1=a1, mu_t0=first["mu_t"])
+    band_step = min((second["step_count"] << ACC_FRAC) // denominator, BAND_STEP_MAX)
+    return dict(phase_sel=phase_sel, k_i=k_i, a0=d1, a1=a1, mu_t0=first["mu_t"], band_step=band_step)
 
 
 def trim_band_and_code(cycles_at):

@@ -164,12 +164,13 @@ def trim_point(plant, temp_c, vdd, counted=True):
     try:
         band, acc, freq_offset = logic.trim_band_and_code(cycles_at)
         kdco_delta = logic.trim_kdco(cycles_at, band, acc)
+        step_count = logic.trim_band_step(cycles_at, band, acc, freq_offset)
     except ValueError as exc:
         raise CalFail(f"{exc} at {temp_c:g} C") from None
     if not counted:
         osc, freq_offset = HeldOscillator(F_OUT), 0
     return dict(temp=temp_c, band=band, acc=acc, f=osc.mean(band, acc), freq_offset=freq_offset,
-                kdco_delta=kdco_delta, mu_t=sensor_reading(plant, temp_c),
+                kdco_delta=kdco_delta, step_count=step_count, mu_t=sensor_reading(plant, temp_c),
                 densities=trim_densities(plant, osc, band, acc, temp_c, vdd, freq_offset))
 
 
@@ -259,7 +260,7 @@ def cold_start(plant, trimmed, temp_c=None, vdd=None, bits=COLD_START_BITS, unti
     if trimmed["batch"] is not None:
         batch = lambda mu_t: batch_counts(trimmed, mu_t)
     chip = logic.Logic(trimmed["phase_sel"], trimmed["k_i"], trimmed["a0"], trimmed["a1"],
-                       trimmed["mu_t0"], batch, spread)
+                       trimmed["mu_t0"], batch, spread, trimmed.get("band_step", 0))
     plant.reset_sensor()
     phase_sel = trimmed["phase_sel"]
     code, dither, band, offset = chip.fine, 0, chip.band, 0
@@ -281,6 +282,38 @@ def cold_start(plant, trimmed, temp_c=None, vdd=None, bits=COLD_START_BITS, unti
     if until_loop:
         raise ValueError("model: the search did not end within the run")
     return trace
+
+
+def band_steps(trace):
+    """Band steps of the closed loop in a cold start's trace: time, bands and the jump in %."""
+    steps = []
+    # the search's last change lands in the bit that enables the loop, so the bit before that
+    # must be in the loop too
+    for k in np.nonzero(np.diff(trace[:, 2]))[0] + 1:
+        if k >= 2 and trace[k - 2, 4] and trace[k - 1, 4]:
+            steps.append((trace[k, 0], int(trace[k - 1, 2]), int(trace[k, 2]),
+                          (trace[k, 1] / trace[k - 1, 1] - 1) * 100))
+    return steps
+
+
+def say_steps(out, name, trace):
+    steps = band_steps(trace)
+    if not steps:
+        out(f"# {name}: no band step")
+    for time_s, before, after, jump in steps:
+        out(f"# {name}: band step {before} to {after} at {time_s * 1e3:.2f} ms, "
+            f"frequency {jump:+.3f}%")
+
+
+def rail_step(plant, trimmed, band, temp_c, vdd, up, spread=False):
+    """The replica's band step from a rail: the new band and the frequency jump in %."""
+    osc = Oscillator(plant, temp_c, vdd)
+    depth = logic.Spread(trimmed["k_i"]).depth if spread else None
+    loop = logic.LoopFilter(logic.ACC_MAX if up else logic.LoopFilter.floor(depth))
+    before = osc.mean(band, loop.acc)
+    loop.jump(trimmed.get("band_step", 0), up, depth)
+    after_band = band - 1 if up else band + 1
+    return after_band, (osc.mean(after_band, loop.acc) / before - 1) * 100
 
 
 def update_means(trace):
@@ -553,6 +586,23 @@ def fine_headroom(plant, trimmed, temps=6):
     return headroom_pct(rows[:, 4], rows[:, 5]), rows
 
 
+def headroom_steps(plant, trimmed, rows):
+    """Points of the headroom sweep where the code leaves the fine range, so that the band step
+    fires, with the replica's step from that rail: start temperature, temperature, supply,
+    bands and jump in %."""
+    steps = []
+    for start_temp, band, vdd, temp_c, bottom, top in rows:
+        if bottom >= 0 and top <= 1023 or not 0 <= band <= 31:
+            continue
+        up = top > 1023
+        if (up and band == 0) or (not up and band == 31):
+            steps.append((start_temp, temp_c, vdd, int(band), int(band), math.nan))
+            continue
+        after, jump = rail_step(plant, trimmed, int(band), temp_c, vdd, up, spread=not up)
+        steps.append((start_temp, temp_c, vdd, int(band), after, jump))
+    return steps
+
+
 def load_batch(path=BATCH_PATH):
     path = Path(path)
     if not path.exists():
@@ -624,14 +674,18 @@ def report(params, batch_path=BATCH_PATH, out=print):
     say("target_density_min", float(densities.min()))
     say("target_density_max", float(densities.max()))
 
+    out(f"# band step from the trim: {trimmed['band_step']} codes")
     trace = cold_start(plant, trimmed)
     ends, means = update_means(trace)
     say("lock_ms", lock_time(ends, means) * 1e3)
+    say_steps(out, f"cold start at {plant.temp_c:g} C", trace)
     band, code = int(trace[-1, 2]), float(np.mean(trace[-UPDATE_BITS * 4:, 3]))
     out(f"# cold start at {plant.temp_c:g} C: band {band}, code {code:.1f}, "
         f"final {means[-1] / 1e6:.6f} MHz")
     traces_cold = [cold_start(plant, trimmed, t) for t in TEMP_RANGE]
     ends_cold = [lock_time(*update_means(trace_cold)) * 1e3 for trace_cold in traces_cold]
+    for t, trace_cold in zip(TEMP_RANGE, traces_cold):
+        say_steps(out, f"cold start at {t:g} C", trace_cold)
     out(f"# cold start at {TEMP_RANGE[0]:g} and {TEMP_RANGE[1]:g} C: lock after "
         f"{ends_cold[0]:.2f} and {ends_cold[1]:.2f} ms")
 
@@ -656,6 +710,19 @@ def report(params, batch_path=BATCH_PATH, out=print):
     say("bw_hz", bandwidth(gain, weights, f_update))
 
     headroom, rows = fine_headroom(plant, trimmed)
+    steps = headroom_steps(plant, trimmed, rows)
+    if not steps:
+        out("# headroom sweep: the code stays in the fine range, so no band step fires")
+    for start_temp, temp_c, vdd, before, after, jump in steps:
+        out(f"# headroom sweep from a start at {start_temp:g} C: at {temp_c:g} C and {vdd:g} V the "
+            f"code leaves the range, band step {before} to {after}, frequency {jump:+.3f}%")
+    for up in (False, True):
+        if band == (0 if up else 31):
+            out(f"# band {band} is the last one {'up' if up else 'down'}: the code stays at its rail")
+            continue
+        after, jump = rail_step(plant, trimmed, band, plant.temp_c, plant.vdd, up)
+        out(f"# band step from the {'top' if up else 'bottom'} of band {band} at {plant.temp_c:g} C "
+            f"to band {after}: frequency {jump:+.3f}%")
     top_gain, top_kdco, top_band, top_code = highest_gain(plant, trimmed, rows)
     say("bw_peaking_db", peaking_db(top_gain, weights))
     out(f"# highest K_DCO over the swept codes {top_kdco * 1e6:.1f} ppm (band {top_band}, "

@@ -41,6 +41,7 @@ module illorc_logic (
   logic [4:0]         manual_band;
   logic [9:0]         fine_preset;
   logic [4:0]         phase_sel_reg;
+  logic [7:0]         band_step;
   logic [15:0]        manual_target;
   logic [15:0]        k_i;
   logic [15:0]        a0;
@@ -81,6 +82,15 @@ module illorc_logic (
   logic               search_done;
   logic               search_saturated;
   logic               search_fail;
+  logic               rule_closed;
+  logic               jump;
+  logic               jump_up;
+  logic               applied;
+  logic               held_low;
+  logic               held_high;
+  logic               band_end;
+  logic               band_stepped;
+  logic [13:0]        spread_depth;
   logic               freeze;
   logic               restore;
 
@@ -94,6 +104,7 @@ module illorc_logic (
   logic               trim_clear;
   logic               trim_write;
   logic [4:0]         trim_phase_sel_result;
+  logic [7:0]         trim_band_step;
   logic [15:0]        trim_k_i;
   logic [15:0]        trim_a0;
   logic [15:0]        trim_a1;
@@ -137,10 +148,13 @@ module illorc_logic (
     .holdover          (holdover),
     .freeze            (freeze),
     .search_fail       (search_fail),
+    .band_end          (band_end),
+    .band_stepped      (band_stepped),
     .trim_busy         (trim_busy),
     .trim_fail         (trim_fail),
     .trim_write        (trim_write),
     .trim_phase_sel    (trim_phase_sel_result),
+    .trim_band_step    (trim_band_step),
     .trim_k_i          (trim_k_i),
     .trim_a0           (trim_a0),
     .trim_a1           (trim_a1),
@@ -154,6 +168,7 @@ module illorc_logic (
     .band              (manual_band),
     .fine_preset       (fine_preset),
     .phase_sel         (phase_sel_reg),
+    .band_step         (band_step),
     .target            (manual_target),
     .k_i               (k_i),
     .a0                (a0),
@@ -243,6 +258,9 @@ module illorc_logic (
     .full      (full)
   );
 
+  // the band step acts only in the automatic loop, and the freeze and holdover block it
+  assign rule_closed = auto_mode && seq_loop_en && !trim_busy;
+
   band_search band_search_0 (
     .ck16      (ck16),
     .rst_n     (reset_n),
@@ -250,10 +268,19 @@ module illorc_logic (
     .bit_valid (bit_valid),
     .bit_q     (bit_q),
     .target    (target),
+    .closed    (rule_closed),
+    .blocked   (freeze || holdover),
+    .applied   (applied),
+    .held_low  (held_low),
+    .held_high (held_high),
     .band      (search_band),
     .change    (search_change),
     .done      (search_done),
-    .saturated (search_saturated)
+    .saturated (search_saturated),
+    .jump      (jump),
+    .jump_up   (jump_up),
+    .band_end  (band_end),
+    .stepped   (band_stepped)
   );
 
   holdover holdover_0 (
@@ -285,6 +312,14 @@ module illorc_logic (
     .k_i        (k_i),
     .preset     (preset),
     .spread     (spread_code),
+    .spread_on  (spread_en && loop_en),
+    .depth      (spread_depth),
+    .band_step  (band_step),
+    .jump       (jump && rule_closed),
+    .jump_up    (jump_up),
+    .applied    (applied),
+    .held_low   (held_low),
+    .held_high  (held_high),
     .error      (error),
     .fine       (fine),
     .dither     (dither)
@@ -299,7 +334,8 @@ module illorc_logic (
     .bit_strobe (bit_valid),
     .k_i        (k_i),
     .spread     (spread_code),
-    .offset     (spread_offset)
+    .offset     (spread_offset),
+    .depth      (spread_depth)
   );
 
   lock_detect lock_detect_0 (
@@ -365,6 +401,7 @@ module illorc_logic (
     .a1               (trim_a1),
     .mu_t0            (trim_mu_t0),
     .kdco_delta       (kdco_delta),
+    .band_step        (trim_band_step),
     .fail             (trim_fail)
   );
 

@@ -16,6 +16,14 @@ module loop_filter #(
   input  logic        [15:0] k_i,
   input  logic        [15:0] preset,
   input  logic signed [9:0]  spread,
+  input  logic               spread_on,
+  input  logic        [13:0] depth,
+  input  logic        [7:0]  band_step,
+  input  logic               jump,
+  input  logic               jump_up,
+  output logic               applied,
+  output logic               held_low,
+  output logic               held_high,
   output logic signed [16:0] error,
   output logic        [9:0]  fine,
   output logic               dither
@@ -33,6 +41,10 @@ module loop_filter #(
   logic        [4:0]  steps;
   logic               apply;
   logic signed [24:0] sum;
+  logic        [9:0]  floor;
+  logic        [15:0] acc_min;
+  logic        [15:0] jump_offset;
+  logic        [15:0] jump_acc;
   logic signed [11:0] code;
   logic        [9:0]  code_clamped;
   logic        [6:0]  sigma;
@@ -43,17 +55,32 @@ module loop_filter #(
   // shift-and-add multiply, low half preloaded with k_i
   assign partial = product[33:16] + (product[0] ? 18'(error) : 18'sd0);
 
-  // integrator step and clamp
-  assign sum = $signed({9'd0, acc}) + 25'(product >>> 10);
+  // Integrator step and clamp. With the spread on, the floor lies one LSB above the spread's
+  // depth, so the code stays at 0 or above at the triangle's deepest rounded step.
+  assign sum     = $signed({9'd0, acc}) + 25'(product >>> 10);
+  assign floor   = spread_on ? 10'(depth[13:6]) + 10'd1 : 10'd0;
+  assign acc_min = {floor, 6'd0};
+
+  assign held_low  = sum[24] || (sum[23:16] == '0 && sum[15:6] < floor);
+  assign held_high = !sum[24] && sum[23:0] > 24'(ACC_MAX);
+  assign applied   = apply && !freeze;
 
   always_comb begin
-    if (sum < 0)
-      acc_next = '0;
-    else if (sum > $signed({9'd0, ACC_MAX}))
+    if (held_low)
+      acc_next = acc_min;
+    else if (held_high)
       acc_next = ACC_MAX;
     else
       acc_next = sum[15:0];
   end
+
+  // A band step moves the rail by the trim's band step. K_DCO is higher near code 0 and lower
+  // near 1023 than at the code where the trim measured it, so the step is taken as 58/64 of
+  // the trim's codes at the bottom and 80/64 at the top.
+  assign jump_offset = jump_up ? {2'd0, band_step, 6'd0} + {4'd0, band_step, 4'd0}
+                               : {2'd0, band_step, 6'd0} - {5'd0, band_step, 3'd0} + {7'd0, band_step, 1'd0};
+  assign jump_acc    = (jump_up ? ACC_MAX : acc_min) + (jump_up ? ~jump_offset : jump_offset)
+                     + {15'd0, jump_up};
 
   // truncated code plus spread
   assign code = $signed({2'd0, acc[15:6]}) + 12'(spread);
@@ -97,15 +124,20 @@ module loop_filter #(
         apply   <= (steps == 5'd1);
       end
 
-      // the two values before the last two steps are kept for holdover
+      // The two values before the last two steps are kept for holdover. A band step loads all
+      // three, so a freeze right after it restores the new code and not the old band's rail.
       if (!enable) begin
         acc        <= preset;
         acc_last   <= preset;
         acc_before <= preset;
+      end else if (applied && jump) begin
+        acc        <= jump_acc;
+        acc_last   <= jump_acc;
+        acc_before <= jump_acc;
       end else if (restore) begin
         acc      <= acc_before;
         acc_last <= acc_before;
-      end else if (apply && !freeze) begin
+      end else if (applied) begin
         acc        <= acc_next;
         acc_last   <= acc;
         acc_before <= acc_last;

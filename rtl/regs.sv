@@ -21,10 +21,13 @@ module regs #(
   input  logic        holdover,
   input  logic        freeze,
   input  logic        search_fail,
+  input  logic        band_end,
+  input  logic        band_stepped,
   input  logic        trim_busy,
   input  logic        trim_fail,
   input  logic        trim_write,
   input  logic [4:0]  trim_phase_sel,
+  input  logic [7:0]  trim_band_step,
   input  logic [15:0] trim_k_i,
   input  logic [15:0] trim_a0,
   input  logic [15:0] trim_a1,
@@ -38,6 +41,7 @@ module regs #(
   output logic [4:0]  band,
   output logic [9:0]  fine_preset,
   output logic [4:0]  phase_sel,
+  output logic [7:0]  band_step,
   output logic [15:0] target,
   output logic [15:0] k_i,
   output logic [15:0] a0,
@@ -75,6 +79,7 @@ module regs #(
   logic        command;
   logic        holdover_last;
   logic        stuck;
+  logic        stepped;
   logic [15:0] status;
   logic [15:0] read_mux;
 
@@ -97,6 +102,7 @@ module regs #(
       band        <= 5'd0;
       fine_preset <= FINE_RESET;
       phase_sel   <= 5'd7;
+      band_step   <= 8'd0;
       target      <= 16'd16384;
       k_i         <= 16'd768;
       a0          <= 16'd16384;
@@ -108,6 +114,7 @@ module regs #(
 
       if (trim_write) begin
         phase_sel <= trim_phase_sel;
+        band_step <= trim_band_step;
         k_i       <= trim_k_i;
         a0        <= trim_a0;
         a1        <= trim_a1;
@@ -117,7 +124,7 @@ module regs #(
           ADDR_CONTROL:   {spread_en, auto_mode, div_run, out_enable, bias_en, loop_en} <= bus_wdata[5:0];
           ADDR_BAND:      band        <= bus_wdata[4:0];
           ADDR_FINE:      fine_preset <= bus_wdata[9:0];
-          ADDR_PHASE_SEL: phase_sel   <= bus_wdata[4:0];
+          ADDR_PHASE_SEL: {band_step, phase_sel} <= {bus_wdata[15:8], bus_wdata[4:0]};
           ADDR_TARGET:    target      <= bus_wdata;
           ADDR_K_I:       k_i         <= bus_wdata;
           ADDR_A0:        a0          <= bus_wdata;
@@ -138,6 +145,7 @@ module regs #(
       trim_load         <= 1'b0;
       cal_fail          <= 1'b0;
       stuck             <= 1'b0;
+      stepped           <= 1'b0;
       holdover_last     <= 1'b0;
     end else begin
       trim_start_first  <= command && bus_wdata[0];
@@ -159,6 +167,11 @@ module regs #(
         stuck <= 1'b1;
       else if (command && bus_wdata[3])
         stuck <= 1'b0;
+
+      if (band_stepped)
+        stepped <= 1'b1;
+      else if (command && bus_wdata[3])
+        stepped <= 1'b0;
     end
   end
 
@@ -171,7 +184,7 @@ module regs #(
   end
 
   // a failing trim drops busy in the cycle of its fail pulse, which the status shows at once
-  assign status = {4'd0, search_fail, state_code, trim_busy, freeze, trim_loaded, stuck,
+  assign status = {2'd0, stepped, band_end, search_fail, state_code, trim_busy, freeze, trim_loaded, stuck,
                    cal_fail | trim_fail, holdover, locked, full};
 
   // read-back
@@ -180,7 +193,7 @@ module regs #(
       ADDR_CONTROL:   read_mux = {10'd0, spread_en, auto_mode, div_run, out_enable, bias_en, loop_en};
       ADDR_BAND:      read_mux = {11'd0, band};
       ADDR_FINE:      read_mux = {6'd0, fine_preset};
-      ADDR_PHASE_SEL: read_mux = {11'd0, phase_sel};
+      ADDR_PHASE_SEL: read_mux = {band_step, 3'd0, phase_sel};
       ADDR_TARGET:    read_mux = target;
       ADDR_K_I:       read_mux = k_i;
       ADDR_A0:        read_mux = a0;

@@ -8,7 +8,8 @@ module spread (
   input  logic               bit_strobe,
   input  logic        [15:0] k_i,
   output logic signed [9:0]  spread,
-  output logic signed [15:0] offset
+  output logic signed [15:0] offset,
+  output logic        [13:0] depth
 );
 
   // The triangle steps once a bit and repeats every 16 bits, 31.25 kHz at 16 MHz. That is
@@ -39,7 +40,6 @@ module spread (
   logic [15:0] multiplicand;
   logic [16:0] sum;
   logic [17:0] depth_full;
-  logic [13:0] depth;
 
   // level decimator, a twin of the bitstream's
   logic [17:0] level_count;

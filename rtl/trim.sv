@@ -27,6 +27,7 @@ module trim (
   output logic        [15:0] a1,
   output logic        [15:0] mu_t0,
   output logic        [15:0] kdco_delta,
+  output logic        [7:0]  band_step,
   output logic               fail
 );
 
@@ -64,7 +65,7 @@ module trim (
   localparam logic [1:0]  SKIP_EDGES   = 2'd2;
 
   typedef enum logic [3:0] {
-    IDLE, BAND, FINE, CHECK, KDCO_LOW, KDCO_HIGH, WINDOW, FINISH, SLOPE, GAIN
+    IDLE, BAND, FINE, CHECK, KDCO_LOW, KDCO_HIGH, WINDOW, FINISH, SLOPE, GAIN, NEIGHBOUR, SHIFT
   } state_t;
 
   state_t      state;
@@ -100,6 +101,10 @@ module trim (
   logic [15:0] found;
   logic [15:0] delta_first;
   logic [17:0] kdco_count;
+  logic [16:0] step_reference;
+  logic [16:0] step_difference;
+  logic [16:0] step_magnitude;
+  logic [10:0] step_count;
 
   // demodulation windows
   logic signed [7:0]  freq_offset;
@@ -147,11 +152,15 @@ module trim (
     return value < DENSITY_LOW || value > DENSITY_HIGH;
   endfunction
 
-  // the slope's division starts when tcomp's shape unit returns, the gain's when the slope's ends
+  // the slope's division starts when tcomp's shape unit returns, the band step's when the
+  // slope's ends and the gain's when the band step's ends
   assign step        = {1'b0, best_second} - {1'b0, best_first};
-  assign divide      = state == SLOPE && (shaped_done || divided);
-  assign numerator   = divided ? KI_SCALE : {step[16] ? 16'(-step) : step[15:0], 12'd0};
-  assign denominator = divided ? 16'(({1'b0, delta_first} + {1'b0, kdco_delta}) >> 1) : shaped;
+  assign divide      = (state == SLOPE && (shaped_done || divided)) || (state == SHIFT && divided);
+  assign numerator   = state == SHIFT ? KI_SCALE
+                     : divided ? {11'd0, step_count, 6'd0}
+                     : {step[16] ? 16'(-step) : step[15:0], 12'd0};
+  assign denominator = state == SLOPE && !divided ? shaped
+                     : 16'(({1'b0, delta_first} + {1'b0, kdco_delta}) >> 1);
 
   divider divider_0 (
     .ck16        (ck16),
@@ -236,6 +245,12 @@ module trim (
   assign near         = cycles[16] ? cycles[15:0] <= 16'(FREQ_TOLERANCE)
                                    : cycles[15:0] >= 16'(CHECK_TARGET - FREQ_TOLERANCE);
   assign kdco_count   = {1'b0, cycles} - {1'b0, count_low};
+
+  // the neighbour band differs in the lowest bit, and the found code counts 16384 plus a
+  // quarter of the check's offset over the long window
+  assign step_reference  = 17'd16384 + 17'($signed(freq_offset) >>> 2);
+  assign step_difference = cycles - step_reference;
+  assign step_magnitude  = step_difference[16] ? -step_difference : step_difference;
   assign code_low     = acc[15:6] < 10'd32 ? 10'd0 : acc[15:6] > 10'd991 ? 10'd959 : acc[15:6] - 10'd32;
 
   assign weight = 16'd1 << bit_index;
@@ -290,6 +305,8 @@ module trim (
       freq_offset     <= '0;
       delta_first     <= '0;
       kdco_delta      <= '0;
+      step_count      <= '0;
+      band_step       <= '0;
       counts          <= '0;
       density_sum     <= '0;
       kept            <= '0;
@@ -388,17 +405,26 @@ module trim (
             busy  <= 1'b0;
             fail  <= 1'b1;
           end else begin
-            kdco_delta  <= kdco_count[15:0];
-            acc         <= found;
-            phase_sel   <= '0;
-            best_score  <= '1;
-            counts      <= '0;
-            density_sum <= '0;
-            clear       <= 1'b1;
-            state       <= WINDOW;
-            if (!second)
-              kept <= '0;
+            kdco_delta <= kdco_count[15:0];
+            acc        <= found;
+            band       <= band ^ 5'd1;
+            state      <= NEIGHBOUR;
+            measure    <= 1'b1;
           end
+        end
+
+        // the band step at the found code, to the band that differs in the lowest bit
+        NEIGHBOUR: if (measured) begin
+          step_count  <= step_magnitude[16:11] != '0 ? 11'd2047 : step_magnitude[10:0];
+          band        <= band ^ 5'd1;
+          phase_sel   <= '0;
+          best_score  <= '1;
+          counts      <= '0;
+          density_sum <= '0;
+          clear       <= 1'b1;
+          state       <= WINDOW;
+          if (!second)
+            kept <= '0;
         end
 
         // the first full count still holds bits from the modulator's reset, so it is skipped
@@ -455,7 +481,13 @@ module trim (
             a1 <= slope_negative ? 16'h8001 : 16'h7fff;
           else
             a1 <= slope_negative ? 16'(-quotient[15:0]) : quotient[15:0];
-          state <= GAIN;
+          state <= SHIFT;
+        end
+
+        // the band step in fine codes, the step's count over K_DCO's count for 64 codes
+        SHIFT: if (divided) begin
+          band_step <= quotient[27:8] != '0 ? 8'd255 : quotient[7:0];
+          state     <= GAIN;
         end
 
         GAIN: if (divided) begin

@@ -364,9 +364,9 @@ def test_band_search_weighs_the_middle_of_the_count():
     assert first_step(ends, 16384) == 8
 
 
-@pytest.mark.parametrize("ones, saturated", [(0, True), (1, True), (2, False), (30, False),
-                                              (31, True), (32, True)])
-def test_band_search_fails_outside_2_to_30(ones, saturated):
+@pytest.mark.parametrize("ones, saturated", [(0, True), (1, False), (2, False), (30, False),
+                                              (31, False), (32, True)])
+def test_band_search_fails_only_on_a_saturated_count(ones, saturated):
     search = logic.BandSearch()
     search.start()
     for step in range(5):
@@ -446,8 +446,8 @@ def test_cold_start_ends_in_lock_near_the_bridge_frequency(plant, trimmed):
 
 # trim
 
-def point(densities, mu_t, kdco_delta=220):
-    return dict(densities=densities, mu_t=mu_t, kdco_delta=kdco_delta)
+def point(densities, mu_t, kdco_delta=220, step_count=400):
+    return dict(densities=densities, mu_t=mu_t, kdco_delta=kdco_delta, step_count=step_count)
 
 
 def test_trim_result_known_answer_and_sign():
@@ -458,6 +458,9 @@ def test_trim_result_known_answer_and_sign():
     # shape(30000) is 50396 and shape(-30000) is -19270, from horner sums 27523 and 10524
     assert result["a1"] == 3000 * 4096 // 50396 == 243
     assert result["k_i"] == 186414 // 220
+    # the second point's band step count over K_DCO's count for 64 codes
+    assert result["band_step"] == 400 * 64 // 220 == 116
+    assert logic.trim_result(first, dict(second, step_count=2047))["band_step"] == 255
     swapped = logic.trim_result(point(first["densities"], 40000), point(second["densities"], 10000))
     assert logic.signed16(swapped["a1"]) == -(3000 * 4096 // 19270) == -637
     assert logic.tcomp(15000, result["a1"], 10000, 40000) == 15000 + 243 * 50396 // 4096 == 17989
@@ -748,7 +751,9 @@ module replica_tb;
   decimator dec (.ck16, .rst_n, .clear(1'b0), .bit_valid, .bit_q, .cnt, .update, .full);
   loop_filter lf (.ck16, .rst_n, .enable, .update, .full, .bit_strobe(bit_valid),
                   .freeze(1'b0), .restore(1'b0), .cnt, .target(16'd{target}), .k_i(16'd{k_i}),
-                  .preset(16'd{preset}), .spread(10'sd0), .error, .fine, .dither);
+                  .preset(16'd{preset}), .spread(10'sd0), .spread_on(1'b0), .depth(14'd0),
+                  .band_step(8'd0), .jump(1'b0), .jump_up(1'b0), .applied(), .held_low(),
+                  .held_high(), .error, .fine, .dither);
   tsense_decim ts (.ck16, .rst_n, .bit_valid, .bit_t, .mu_t, .mu_valid);
   tcomp tc (.ck16, .rst_n, .a0(16'd{a0}), .a1(16'd{a1}), .mu_t0(16'd{mu_t0}), .mu_t,
             .offset(16'sd0), .borrow(1'b0), .mu_borrow(16'd0), .target, .delta(),
@@ -971,7 +976,9 @@ module search_tb;
 
   decimator dec (.ck16, .rst_n, .clear, .bit_valid, .bit_q, .cnt, .update, .full);
   band_search search (.ck16, .rst_n, .start, .bit_valid, .bit_q, .target(16'd{target}),
-                      .band, .change, .done, .saturated(stuck));
+                      .closed(1'b0), .blocked(1'b0), .applied(1'b0), .held_low(1'b0),
+                      .held_high(1'b0), .band, .change, .done, .saturated(stuck), .jump(),
+                      .jump_up(), .band_end(), .stepped());
   holdover hold (.ck16, .rst_n, .active, .clear, .bit_valid, .bit_q, .update, .freeze, .restore,
                  .holdover);
 
@@ -1087,7 +1094,7 @@ module top_tb;
   logic bits [0:N-1];
   logic tbits [0:N-1];
   logic [4:0] divider = 5'd0;
-  logic ready = 1'b0;
+  logic ready = 1'b0, int_rst_last = 1'b0;
   int k = 0, resets = 0, strobes = 0, out;
 
   illorc_logic dut (.ck16, .rst_n, .ref_clk(1'b0), .d32, .bit_wb, .bit_t, .bus_sel, .bus_we,
@@ -1099,7 +1106,8 @@ module top_tb;
   always @(posedge ck16) begin
     divider <= divider + 5'd1;
     d32 <= divider >= 5'd16;
-    if (int_rst && !dut.int_rst_count) resets <= resets + 1;
+    int_rst_last <= int_rst;
+    if (int_rst && !int_rst_last) resets <= resets + 1;
     if (dut.bit_valid) strobes <= strobes + 1;
   end
 
@@ -1117,7 +1125,7 @@ module top_tb;
     repeat (3) @(posedge ck16);
     rst_n <= 1'b1;
     repeat (4) @(posedge ck16);
-    write(4'h3, 16'd{phase_sel});
+    write(4'h3, 16'd{phase_sel} | 16'd{band_step} << 8);
     write(4'h5, 16'd{k_i});
     write(4'h6, 16'd{a0});
     write(4'h7, 16'd{a1});
@@ -1133,8 +1141,9 @@ module top_tb;
   always @(posedge ck16) begin
     if (ready && dut.bit_valid && k < N) begin
       repeat (24) @(posedge ck16);
-      $fdisplay(out, "%0d %0d %0d %0d %0d %0d %0d %0d %0d", strobes - 1, band, fine,
-                dut.loop_filter_0.dither, resets, locked, holdover, dut.freeze, dut.spread_offset);
+      $fdisplay(out, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", strobes - 1, band, fine,
+                dut.loop_filter_0.dither, resets, locked, holdover, dut.freeze, dut.spread_offset,
+                dut.band_end);
       bit_wb <= bits[k];
       bit_t <= tbits[k];
       k = k + 1;
@@ -1147,7 +1156,7 @@ module top_tb;
 endmodule
 """
 
-TOP_SETTING = dict(phase_sel=7, k_i=700, a0=16000, a1=300, mu_t0=20000, control=0x1e)
+TOP_SETTING = dict(phase_sel=7, k_i=700, a0=16000, a1=300, mu_t0=20000, control=0x1e, band_step=0)
 CONTROL_SPREAD = 0x20
 
 
@@ -1178,6 +1187,18 @@ def top_case(name):
         n = 1024 + 5 * 64 + 32 * 24
         density = np.where(np.arange(n) < 1024 + 100, 0.2, 0.55)
         return (rng.random(n) < density).astype(int), (rng.random(n) < 0.4).astype(int)
+    if name in ("band_step", "band_step_spread"):
+        # lock, then a density the code cannot follow: band steps to slower bands, a run of 30
+        # equal bits inside a held count, then the other way to faster bands
+        tbits = delta_sigma(np.full(8000, 0.4))
+        target = first_target(tbits) - (logic.MEAN_OFFSET if name == "band_step_spread" else 0)
+        density = np.full(tbits.size, target / 32768)
+        density[:1124] = 0.2
+        density[2200:4600] += 0.1
+        density[4600:] -= 0.1
+        bits = delta_sigma(density)
+        bits[3650:3680] = 1
+        return bits, tbits
     if name in ("lock", "spread"):
         # lock, lose it on a far density, lock again, then a freeze, a holdover and a second
         # sensor reading that moves the target at an update
@@ -1220,7 +1241,8 @@ def run_top(tmp_path, bits, tbits, setting=TOP_SETTING):
 def replay_top(rtl_rows, bits, tbits, setting=TOP_SETTING):
     """The replica's rows for the strobes that the RTL logged."""
     chip = logic.Logic(setting["phase_sel"], setting["k_i"], setting["a0"], setting["a1"],
-                       setting["mu_t0"], spread=bool(setting["control"] & CONTROL_SPREAD))
+                       setting["mu_t0"], spread=bool(setting["control"] & CONTROL_SPREAD),
+                       band_step=setting["band_step"])
     rows, resets = {}, 0
     # strobes up to the first logged one sample the level held from reset
     skipped = rtl_rows[0][0] + 1
@@ -1229,16 +1251,20 @@ def replay_top(rtl_rows, bits, tbits, setting=TOP_SETTING):
         dither = chip.step(int(bit), int(tbit))
         resets += chip.int_rst
         rows[index] = [index, chip.band, chip.fine, dither, resets, int(chip.lock.locked),
-                       int(chip.holdover.holdover), int(chip.holdover.freeze), chip.spread.offset]
-    return rows
+                       int(chip.holdover.holdover), int(chip.holdover.freeze), chip.spread.offset,
+                       int(chip.search.band_end)]
+    return rows, chip
 
 
-@pytest.mark.parametrize("case", ["random", "lock", "stuck", "spread"])
+@pytest.mark.parametrize("case", ["random", "lock", "stuck", "spread", "band_step",
+                                  "band_step_spread"])
 def test_logic_replica_matches_the_rtl_top(tmp_path, case):
     bits, tbits = top_case(case)
-    setting = dict(TOP_SETTING, control=TOP_SETTING["control"] | CONTROL_SPREAD * (case == "spread"))
+    spread = case in ("spread", "band_step_spread")
+    setting = dict(TOP_SETTING, control=TOP_SETTING["control"] | CONTROL_SPREAD * spread,
+                   band_step=120 * case.startswith("band_step"))
     rtl_rows = run_top(tmp_path, bits, tbits, setting)
-    rows = replay_top(rtl_rows, bits, tbits, setting)
+    rows, chip = replay_top(rtl_rows, bits, tbits, setting)
     mismatch = [(r, rows[r[0]]) for r in rtl_rows if r != rows[r[0]]]
     assert not mismatch, f"first mismatch, rtl against replica: {mismatch[0]}"
 
@@ -1257,10 +1283,16 @@ def test_logic_replica_matches_the_rtl_top(tmp_path, case):
         assert steps > 60 if case == "spread" else steps < 10
         offsets = rows[:, 8]
         assert (offsets[-1], len(set(offsets))) == ((-279, 4) if case == "spread" else (0, 1))
-    else:
+    elif case == "stuck":
         # two failed searches wait in band 0 without holdover, and the third locks
         assert resets[-1] == 18 and band[1700] == 0 and not holdover.any()
         assert locked[-1] and not freeze.any()
+    else:
+        # one step to a slower band, a held count cleared by the run of 30 bits, one step back,
+        # and then the code held at the top of band 0 with no faster band left
+        assert [step[1:] for step in chip.steps] == [(0, 1), (1, 2), (2, 1), (1, 0)]
+        assert rises(freeze) == 1 and not holdover.any() and chip.steps[1][0] > 4000
+        assert rows[-1, 9] == 1 and not rows[:7000, 9].any()
 
 
 TRIM_TB = """`timescale 1ns/1ps
@@ -1271,6 +1303,7 @@ module trim_tb;
   logic update, full, busy, trim_clear, write, fail;
   logic [4:0] band, phase_sel, phase_sel_result;
   logic [15:0] acc, k_i, a0, a1, mu_t0, kdco_delta, target, shaped;
+  logic [7:0] band_step;
   logic signed [16:0] mu_delta;
   logic shape_request, shape_taken, shaped_done;
   int first_ppm [0:31] = '{{{first}}};
@@ -1282,7 +1315,7 @@ module trim_tb;
   trim dut (.ck16, .rst_n, .ref_clk, .start_first, .start_second, .update, .full, .cnt, .mu_t,
             .mu_delta, .shape_taken, .shaped, .shaped_done, .shape_request,
             .busy, .band, .acc, .phase_sel, .clear(trim_clear), .write, .phase_sel_result, .k_i,
-            .a0, .a1, .mu_t0, .kdco_delta, .fail);
+            .a0, .a1, .mu_t0, .kdco_delta, .band_step, .fail);
   // the trim borrows tcomp's shape unit, here with a target that nothing reads
   tcomp tc (.ck16, .rst_n, .a0(16'd16384), .a1(16'd100), .mu_t0(16'd30000), .mu_t,
             .offset(16'sd0), .borrow(shape_request), .mu_borrow(mu_t0), .target,
@@ -1343,7 +1376,8 @@ module trim_tb;
     @(posedge ck16);
     wait (!busy);
     repeat (4) @(posedge ck16);
-    $fdisplay(out, "r %0d %0d %0d %0d %0d %0d", phase_sel_result, k_i, a0, a1, mu_t0, kdco_delta);
+    $fdisplay(out, "r %0d %0d %0d %0d %0d %0d %0d", phase_sel_result, k_i, a0, a1, mu_t0, kdco_delta,
+              band_step);
     $fclose(out);
     $finish;
   end
@@ -1379,6 +1413,7 @@ def replay_point(lines):
 
     band, acc, offset = logic.trim_band_and_code(cycles_at)
     kdco_delta = logic.trim_kdco(cycles_at, band, acc)
+    step_count = logic.trim_band_step(cycles_at, band, acc, offset)
     assert asked == [[b, a, windows[w]] for b, a, w, _ in measures]
 
     counts, densities = {}, {}
@@ -1390,7 +1425,7 @@ def replay_point(lines):
             densities[phase_sel] = logic.trim_window_density(counts[phase_sel], offset)[0]
             assert (densities[phase_sel], len(counts[phase_sel])) == (density, used + 1)
     assert sorted(densities) == list(range(32))
-    return dict(band=band, acc=acc, offset=offset, kdco_delta=kdco_delta,
+    return dict(band=band, acc=acc, offset=offset, kdco_delta=kdco_delta, step_count=step_count,
                 densities=[densities[k] for k in range(32)],
                 long_windows=sum(len(c) == logic.WINDOW_COUNTS + 1 for c in counts.values()))
 
@@ -1410,7 +1445,10 @@ def test_trim_replica_matches_the_rtl(tmp_path):
     registers = [int(x) for x in second_lines[-1][1:]]
     assert second_lines[-1][0] == "r"
     assert registers == [result["phase_sel"], result["k_i"], result["a0"], result["a1"],
-                         result["mu_t0"], points[1]["kdco_delta"]]
+                         result["mu_t0"], points[1]["kdco_delta"], result["band_step"]]
+    # the ring law's band step is 4%, about 655 counts, or some 210 codes at 0.02% a code
+    assert all(600 < point["step_count"] < 700 for point in points)
+    assert 190 < result["band_step"] < 230
     # the case must measure a legal window over sixteen counts at each point, refer the
     # densities to 16 MHz by a non-zero offset and reach a slope
     assert all(point["long_windows"] == 1 for point in points)
@@ -1432,7 +1470,7 @@ def test_trim_keeps_two_windows_in_the_rtl(tmp_path):
     result = logic.trim_result(*points)
     registers = [int(x) for x in second_lines[-1][1:]]
     assert registers == [result["phase_sel"], result["k_i"], result["a0"], result["a1"],
-                         result["mu_t0"], points[1]["kdco_delta"]]
+                         result["mu_t0"], points[1]["kdco_delta"], result["band_step"]]
     scores = [max(abs(d1 - logic.DENSITY_HALF), abs(d2 - logic.DENSITY_HALF))
               for d1, d2 in zip(points[0]["densities"], points[1]["densities"])]
     assert result["phase_sel"] == 6 and min(range(32), key=scores.__getitem__) == 7

@@ -94,9 +94,9 @@ The sequencer has two modes. In automatic mode (control bit 4 high, the reset va
      - the trim-loaded bit is set
    * - SEARCH
      - searched band, code 512
-     - the band search ends, to LOOP, or to RETRY when its final count lies outside 2 to 30
+     - the band search ends, to LOOP, or to RETRY when its final count is 0 or 32
    * - LOOP
-     - found band, integrator
+     - found band, integrator, band steps
      - a trim-loaded command or a trim start
    * - TRIM
      - trim engine
@@ -154,7 +154,9 @@ A plain count of 32 bits misses the density by up to 1.2 counts after full settl
 
 The 32 settling bits cover the modulator's recovery after a reset, which the fitted plants put at 1, 5 and 5 bits at tt, slow and fast. They would not cover a recovery from saturation without the reset, which took 64 to 320 bits in the first closed loop.
 
-A search whose final count (the plain count of the last step) lies outside 2 to 30 ends with search_fail set in the status register. The band returns to 0, the code to 1023 and the loop stays disabled. The sequencer waits 16384 ck16 cycles in RETRY, no more than 1.02 ms because band 0 runs at 16 MHz or faster, and then repeats the search from its start. search_fail shows the result of the last search that ended, so it stays set through the repeats and clears when a search ends with a count inside the range. It also clears in manual mode.
+A search whose final count (the plain count of the last step) is saturated, 0 or 32, ends with search_fail set in the status register. The band returns to 0, the code to 1023 and the loop stays disabled. The sequencer waits 16384 ck16 cycles in RETRY, no more than 1.02 ms because band 0 runs at 16 MHz or faster, and then repeats the search from its start. search_fail shows the result of the last search that ended, so it stays set through the repeats and clears when a search ends with any other count. It also clears in manual mode.
+
+The last trial band lies within a band step of 16 MHz at code 512, so its density lies within about 0.08 of the target. At a target of 0.14 or 0.86 a second-order modulator gives counts of 1 or 31 there, and a narrower limit (an earlier form failed counts outside 2 to 30) would fail a healthy die and repeat the search in the same band without end. A stuck bitstream gives 0 or 32.
 
 Within a search step a stuck bitstream cannot be told from a healthy modulator that saturates in a far band. At the slow corner the first trial band runs about 41% slow, and with a target density of 0.27 or less the next trial saturates on the same side, so no run-length rule applies during the search. Only the final count, taken in a band next to the result, is judged. A bitstream that sticks inside the last step can leave that count inside the range, and the loop then starts and holdover catches it with the code at 512.
 
@@ -165,15 +167,42 @@ At each update the loop filter forms ``e = target − cnt`` as a 17-bit signed n
 
 .. math::
 
-   \mathrm{acc} \leftarrow \min\left(\max\left(\mathrm{acc} + \left\lfloor \frac{K_I\, e + 512}{1024} \right\rfloor,\ 0\right),\ 1023 \cdot 64\right)
+   \mathrm{acc} \leftarrow \min\left(\max\left(\mathrm{acc} + \left\lfloor \frac{K_I\, e + 512}{1024} \right\rfloor,\ \mathrm{floor}\right),\ 1023 \cdot 64\right)
 
-The division is an arithmetic shift, and the 512 added before it rounds the step to the integrator's unit. A floored step would leave a mean error of 511.5/K_I counts, −10 to −12 ppm at the trimmed K_I of the fitted plants. K_I carries 6 fractional bits and a count unit is 1024 in cnt, so ``K_I e / 1024`` is the step in 1/64 of a fine LSB. The product comes from a shift-and-add multiplier started by the update strobe. The accumulator takes the new value 17 ck16 cycles after the strobe and fine follows one cycle later. While the loop is disabled the accumulator holds the preset, so the loop starts without a step. The driven code is ``fine = acc / 64`` (truncated) plus the spread, clamped to 0 to 1023.
+The floor is 0 with the spread off. With the spread on it is one LSB above the spread's depth in whole LSB, ((depth / 64) + 1) · 64 in acc, so the code plus the spread never falls below 0, even at the deepest rounded step of the triangle. The spread only lowers the code, so the top stays at 1023. The division is an arithmetic shift, and the 512 added before it rounds the step to the integrator's unit. A floored step would leave a mean error of 511.5/K_I counts, −10 to −12 ppm at the trimmed K_I of the fitted plants. K_I carries 6 fractional bits and a count unit is 1024 in cnt, so ``K_I e / 1024`` is the step in 1/64 of a fine LSB. The product comes from a shift-and-add multiplier started by the update strobe. The accumulator takes the new value 17 ck16 cycles after the strobe and fine follows one cycle later. While the loop is disabled the accumulator holds the preset, so the loop starts without a step. The driven code is ``fine = acc / 64`` (truncated) plus the spread, clamped to 0 to 1023.
 
 The count comes from three running sums instead of the usual integrators and combs. A bit at phase p of the 32-bit period weighs T(32 − p) in the count of its own period, 1024 − T(32 − p) − T(p − 1) in the next and T(p − 1) in the one after, with T(k) = k(k + 1)/2, which is the sinc³ window. Each sum holds at most 32768, so 16 bits hold it, and the count lands in the same cycle as it would from the combs.
 
-The spread generator forms its depth, min(k_i · 1843 / 512, 255 · 64), and then the spread, (level · depth + 256) / 512, in 16 steps of one shift-and-add multiplier after each bit strobe. The spread reaches fine 18 cycles after the strobe, well before the comparator clock of the next bit. A k_i written while the spread runs changes the depth within one bit, and that bit sees a depth between the old and the new.
+The spread generator forms its depth, min(k_i · 1843 / 512, 255 · 64), which also sets the integrator's floor, and then the spread, (level · depth + 256) / 512, in 16 steps of one shift-and-add multiplier after each bit strobe. The spread reaches fine 18 cycles after the strobe, well before the comparator clock of the next bit. A k_i written while the spread runs changes the depth within one bit, and that bit sees a depth between the old and the new.
 
 The dither modulator adds the 6 fractional bits of acc into a 6-bit phase at every bit strobe and drives the carry to dither, one bit later. The mean of dither is the fraction over 64, so the mean frequency sits on the integrator's value and not up to one LSB below it. The dither cell adds one unit on top of the segmented code, so at code 1023 it still has effect.
+
+Band step
+~~~~~~~~~
+
+In the loop the integrator can reach a clamp because the search ended in a band whose fine range misses 16 MHz (a disturbance during a search step can do that), or because drift has carried the lock beyond the fine range. band_search then moves the band by one. An update is held when the integrator step would pass the floor or the top and the clamp takes it there. After 16 held updates in a row on the same side the step is armed, and at the next update the band moves by one toward that side, to a slower band when held at the floor and to a faster band when held at the top. The decision waits that one update because a bitstream that sticks within an update reaches the integrator's count before the run-length counter reaches 24 bits. A run that began in the sixteenth update freezes the integrator before the next one, and the freeze clears the count.
+
+The integrator and its two holdover copies are loaded with the code that keeps the frequency, the rail moved by the trim's band step (the band_step field, in fine codes):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Held at
+     - New band
+     - New acc
+   * - floor
+     - band + 1
+     - floor + 58 · band_step
+   * - top
+     - band − 1
+     - 1023 · 64 − 80 · band_step
+
+The trim measures K_DCO and the band step near the lock code, where K_DCO is about 10% lower than between code 0 and the preset and about 20% higher than between the preset and 1023, so the step is taken as 58/64 and 80/64 of band_step. Over the fitted plants the output then moves by less than 0.45% at a band step within two bands of the trim's band (0.04 to 0.36% in the logic bench). The plants' bank has a larger step at its binary carries (band 15 to 16 is 3.04% against 2.38 to 2.51% beside it at tt), and a step there moves the output by up to 0.6%.
+
+The band change clears the decimator, pulses int_rst and blanks holdover's counter as in the search, so locked drops at every band step and the loop takes up again three updates later. The rule is blocked, and its count cleared, by the freeze (any run of 24 equal bits, held through the eight quiet updates that clear holdover), by holdover, by manual mode, by the trim and whenever the loop is disabled. A bitstream that sticks within the last 23 bits before the move cannot yet be told from a healthy one, so the band moves and holdover then holds the new band and code, which keep the frequency from before the fault as closely as any band step does.
+
+At band 0 held at the top, or band 31 held at the floor, no band lies beyond. The code stays at its rail and status bit 12 (band_end) is set while the count stays armed. Status bit 13 (band_stepped) is set at every band step and kept until command bit 3.
 
 Lock detection
 ~~~~~~~~~~~~~~
@@ -230,16 +259,17 @@ At each point the engine:
 2. finds the code to a quarter LSB by successive approximation over acc bits 15 to 4, counting over 256 periods for the integer bits and 1024 for the two fractional bits, and sets acc bit 3,
 3. counts over 4096 periods and keeps the offset from 65536, or sets cal_fail when it exceeds 64 (about 1000 ppm),
 4. counts over 1024 periods at two codes 64 apart around the found code (moved inward near the ends) and keeps the difference, K_DCO in counts, or sets cal_fail when it is not positive,
-5. steps phase_sel over all 32 windows with the ring held at the found code. Each step clears the decimator and pulses int_rst, and skips the first full count, which still holds bits from the reset. Two counts give the density, and a window whose density lies within 0.3125 of 0.5 is measured again over sixteen counts. Each density is referred to exactly 16 MHz by subtracting 0.9 times the offset of step 3 (Kµ = 1.8), computed as ⌊115 · offset / 128⌋, which equals ⌊29491 · offset / 32768⌋ for every offset that step 3 passes,
-6. records µT at the end.
+5. counts over 1024 periods at the found code in the band that differs from the found band in the lowest bit, and keeps the difference from 16384 plus a quarter of step 3's offset, the band step in counts (limited to 2047),
+6. steps phase_sel over all 32 windows with the ring held at the found code. Each step clears the decimator and pulses int_rst, and skips the first full count, which still holds bits from the reset. Two counts give the density, and a window whose density lies within 0.3125 of 0.5 is measured again over sixteen counts. Each density is referred to exactly 16 MHz by subtracting 0.9 times the offset of step 3 (Kµ = 1.8), computed as ⌊115 · offset / 128⌋, which equals ⌊29491 · offset / 32768⌋ for every offset that step 3 passes,
+7. records µT at the end.
 
 Every count window starts two ref_clk edges after a change. At the first point the engine keeps the index and density of the first two windows, in phase_sel order, whose density lies within 0.3125 of 0.5 (the legal 0.25 to 0.75 widened by 0.0625 for the temperature swing between the points). At the second point each kept window is scored by the larger distance of its two densities from 0.5, and the window with the lowest score, the first on a tie, is taken for both points. cal_fail is set when no window was kept, when the lowest score exceeds 0.3125, or when the two readings of µT lie less than 2048 apart. The readings are compared when tcomp's shape unit takes the second, up to 114 cycles after the scan ends, and µT2 below is that reading. Otherwise the engine writes
 
 .. math::
 
-   a_0 = d_1,\quad \mu_{T0} = \mu_{T1},\quad a_1 = \frac{4096\,(d_2 - d_1)}{s(\mu_{T2} - \mu_{T1})},\quad k_i = \frac{186414}{\bar{\Delta}}
+   a_0 = d_1,\quad \mu_{T0} = \mu_{T1},\quad a_1 = \frac{4096\,(d_2 - d_1)}{s(\mu_{T2} - \mu_{T1})},\quad k_i = \frac{186414}{\bar{\Delta}},\quad \mathrm{band\_step} = \frac{64\, S_2}{\bar{\Delta}}
 
-with d the two densities of the chosen window times 32768, s the shaped reading of tcomp (formed by tcomp's shape unit in the borrowed round), Δ̄ the mean of the two K_DCO counts, the quotients truncated and a1 clipped to ±32767. The constant gives a loop gain G = K_I · K_DCO · 32 · Kµ of 0.16 for Kµ = 1.8, which puts the closed-loop bandwidth near 500 Hz (Loop model, Loop gain and bandwidth). The write sets the trim-loaded bit, which restarts the search. A point takes about 20 ms, of which the window scan takes 8 ms and step 3 4 ms. Step 3 and the sixteen counts are there because the code found by counting lies up to a quarter LSB and one count (about 110 ppm) below 16 MHz, and two counts scatter by about 85 ppm.
+with S₂ the band step count of the second point, band_step limited to 255, d the two densities of the chosen window times 32768, s the shaped reading of tcomp (formed by tcomp's shape unit in the borrowed round), Δ̄ the mean of the two K_DCO counts, the quotients truncated and a1 clipped to ±32767. The constant gives a loop gain G = K_I · K_DCO · 32 · Kµ of 0.16 for Kµ = 1.8, which puts the closed-loop bandwidth near 500 Hz (Loop model, Loop gain and bandwidth). The write sets the trim-loaded bit, which restarts the search. A point takes about 21 ms, of which the window scan takes 8 ms and step 3 4 ms. Step 3 and the sixteen counts are there because the code found by counting lies up to a quarter LSB and one count (about 110 ppm) below 16 MHz, and two counts scatter by about 85 ppm.
 
 A third window legal at the first point is not kept and cannot be chosen. That never changes the choice where the density falls by more than 0.3125 a window, because no three windows then fit into the legal span of 0.625, and the fitted plants fall by 0.50 to 0.51 a window (the modulator's gain times 2π/32). The trim's Icarus test checks the RTL against the replica with three legal windows at the first point.
 
@@ -309,10 +339,10 @@ A write takes place at the ck16 rising edge where bus_sel and bus_we are both hi
      - preset code in manual mode, held by the integrator while loop_en is low
    * - 0x3
      - phase_sel
-     - [4:0]
+     - [15:8], [4:0]
      - rw
      - 7
-     - trim value, demodulation pair (k, k+2)
+     - trim values, bits 4:0 the demodulation pair (k, k+2), bits 15:8 band_step, the band step in fine codes
    * - 0x4
      - target
      - [15:0]
@@ -348,7 +378,7 @@ A write takes place at the ck16 rising edge where bus_sel and bus_we are both hi
      - [3:0]
      - w
      -
-     - bit 0 trim at the first point, bit 1 trim at the second point, bit 2 trim loaded (restarts the search), bit 3 clears the stuck bit
+     - bit 0 trim at the first point, bit 1 trim at the second point, bit 2 trim loaded (restarts the search), bit 3 clears the stuck and band_stepped bits
    * - 0xA
      - mu_t
      - [15:0]
@@ -375,10 +405,10 @@ A write takes place at the ck16 rising edge where bus_sel and bus_we are both hi
      - last decimator count
    * - 0xE
      - status
-     - [11:0]
+     - [13:0]
      - r
      - 0
-     - bit 0 full, 1 locked, 2 holdover, 3 cal_fail, 4 stuck (sticky), 5 trim loaded, 6 freeze, 7 trim busy, bits 10:8 sequencer state (START 0, TEMPERATURE 1, WAIT_TRIM 2, SEARCH 3, LOOP 4, TRIM 5, MANUAL 6, RETRY 7), bit 11 search_fail (the last search ended with a final count outside 2 to 30)
+     - bit 0 full, 1 locked, 2 holdover, 3 cal_fail, 4 stuck (sticky), 5 trim loaded, 6 freeze, 7 trim busy, bits 10:8 sequencer state (START 0, TEMPERATURE 1, WAIT_TRIM 2, SEARCH 3, LOOP 4, TRIM 5, MANUAL 6, RETRY 7), bit 11 search_fail (the last search ended with a saturated final count), bit 12 band_end (held at the floor in band 31 or at the top in band 0 for 16 updates), bit 13 band_stepped (sticky, a band step has taken place)
    * - 0xF
      - kdco
      - [15:0]
@@ -396,7 +426,7 @@ Co-simulation wrapper
 Synthesis
 ---------
 
-The logic is kept small so that the routed flow stays cheap. Storage is limited to what a decision can use (two windows in the trim), one multiplier serves several products where the time allows (the shape unit, the spread generator), and the decimators run on weighted sums instead of integrators and combs. The figures below are Yosys generic cells with each module synthesised as its own top, its submodules included (``read_slang --top``, ``synth -top``, run synth_after). The trim's figure includes its divider but not the shape unit that it borrows from tcomp. ``make synth`` on the whole logic gives 8,149 cells and 1,159 registers, and the same netlist mapped to sky130_fd_sc_hd at tt (``dfflibmap`` and ``abc`` with the Liberty file, not the flow's script) gives 7,451 cells and 67,579 µm². The flow's own synthesis script, with its buffering and its sky130hd mapping, gives 8,393 cells and 77,557 µm² (bench flow in the clean-clone CI run of commit 7731e55, doc/flow.rst).
+The logic is kept small so that the routed flow stays cheap. Storage is limited to what a decision can use (two windows in the trim), one multiplier serves several products where the time allows (the shape unit, the spread generator), and the decimators run on weighted sums instead of integrators and combs. The figures below are Yosys generic cells with each module synthesised as its own top, its submodules included (``read_slang --top``, ``synth -top``). The loop_filter, band_search, trim, regs and spread rows come from run h_recovery, with the band step, and the others from run synth_after. The trim's figure includes its divider but not the shape unit that it borrows from tcomp. ``make synth`` on the whole logic gives 8,814 cells and 1,196 registers (run h_recovery), against 8,149 cells and 1,159 registers before the band step. The band step's share is the spread's floor and the rail's preset in the loop filter (338 cells), the held count in band_search (103) and the step count, its state and its division in the trim (256). Before the band step, the same netlist mapped to sky130_fd_sc_hd at tt (``dfflibmap`` and ``abc`` with the Liberty file, not the flow's script) gave 7,451 cells and 67,579 µm², and the flow's own synthesis script, with its buffering and its sky130hd mapping, gave 8,393 cells and 77,557 µm² (bench flow in the clean-clone CI run of commit 7731e55, doc/flow.rst). Neither has been run with the band step.
 
 .. list-table::
    :header-rows: 1
@@ -406,20 +436,20 @@ The logic is kept small so that the routed flow stays cheap. Storage is limited 
      - Cells
      - Registers
    * - trim (with divider)
-     - 2,526
-     - 377
+     - 2,782
+     - 398
    * - spread (with sinc3)
-     - 1,351
+     - 1,346
      - 180
    * - tcomp (with shape)
      - 1,030
      - 84
    * - loop_filter
-     - 717
+     - 1,055
      - 122
    * - regs
-     - 625
-     - 131
+     - 664
+     - 140
    * - decimator
      - 524
      - 74
@@ -427,8 +457,8 @@ The logic is kept small so that the routed flow stays cheap. Storage is limited 
      - 429
      - 76
    * - band_search
-     - 303
-     - 39
+     - 406
+     - 46
    * - sequencer
      - 137
      - 21
@@ -487,6 +517,14 @@ The closed-loop bench (``tests/logic/run_bench.py``, with ``bench_top.sv``, ``lo
      - locked by 8 ms with spread_en set before the search
    * - spread with K_DCO × 1, 0.75 and 1.25
      - depth 0.95 to 1.05% of frequency, top of the spread within 300 ppm of the lock without spread, mean code shift within 1.5 LSB, lock kept with no freeze (doc/blocks/spread.rst)
+   * - band step
+     - run last, every plant scaled so that 16 MHz lies at code 400 of band 12 at its own temperature except in the stuck search. Each case must lock within 20 ms of the disturbance's end, with no freeze or holdover on a healthy bitstream, and every band step with the loop running must move the clock by less than 0.5% (the frequency before and after is logged):
+
+       - stuck at 0 from the start of the search's last count, and from the middle of its last settling, released 2 ms later or in the third count of a repeated search (tt, unscaled),
+       - the loop enabled in band 12 with 16 MHz one and three band steps beyond its fine range on either side (code 60 or 980 of the band beyond), at the slow and fast plants,
+       - flat targets 0.14 and 0.86 with the last search trial slower by the band step less the search's margin (0.14) or a full band step faster (0.86), at the slow and fast plants: no search_fail,
+       - stuck at 0 and at 1 from the middle of the update after the code has been held at the floor for 15 updates (tt): band unchanged, holdover set, code frozen within one LSB of the onset's,
+       - the spread on with the lock moved to code 30 and code 1000 once the loop runs (tt): code plus spread never at 0 or above 1023 in lock
 
 stuck_flag_us is the longest time from the fault to holdover over the stuck cases flagged by holdover, counted from the loop enable when the fault came earlier. A case that is never flagged counts with its whole wait. holdover_code_steps counts changes of the code while holdover is set. runt_pulses counts high or low phases of the gated output shorter than 40% of the period, and ck16 edges without an output edge while the output is expected.
 
@@ -495,7 +533,7 @@ The logic fault ``tests/faults/holdover_in_lock.patch`` lets the run-length coun
 Results
 -------
 
-The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (run logic_size, with ``LOGIC_BENCH_LOG`` kept for the figures of single cases) with the committed plant files, fitted to simulations of the schematic blocks at each corner. Lock times and errors are the RTL's own behaviour around that plant. The specification's lock-time row is judged by the model's cold start, not by this bench.
+The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (run logic_size, and run h_recovery for the band step, whose whole bench took 106.5 s of CPU against 101.0 s without the band step cases on the same machine, with ``LOGIC_BENCH_LOG`` kept for the figures of single cases) with the committed plant files, fitted to simulations of the schematic blocks at each corner. Lock times and errors are the RTL's own behaviour around that plant. The specification's lock-time row is judged by the model's cold start, not by this bench.
 
 .. list-table::
    :header-rows: 1
@@ -549,8 +587,17 @@ The figures below come from ``sh tests/logic/run_logic_bench.sh`` on Verilator (
    * - holdover and freeze with a bitstream toggling every 23 bits in lock
      - 0 / 265 bits
      - 0 / none
+   * - band step cases, lock after the disturbance's end (run h_recovery)
+     - 1.28 to 7.08 ms
+     - 20 ms
+   * - band step cases, clock moved by a band step (run h_recovery)
+     - +0.006 to +0.363%
+     - 0.5%
+   * - band step cases, stuck one update short of the step at 0 / at 1
+     - band unchanged, code frozen at 0 / 0
+     - code at the onset
    * - simulated time and wall time of the whole bench
-     - 865 ms, 115 s
+     - 865 ms, 115 s (run logic_size, without the band step cases)
      -
 
 The freeze in the toggling case is set once, at the onset. The pattern starts with 23 zeros, and at the tt lock (band 12, code 378) the last two bits before it were zeros, so the first run reached 25 bits. It clears after eight quiet updates, and the case checks only holdover and the lock afterwards.

@@ -53,6 +53,14 @@ TOGGLE_BITS = 23
 TOGGLE_US = 3000.0
 UPDATE_BITS = 32
 
+# band step cases: lock within 20 ms of the disturbance's end, the lock band placed in band 12
+RELOCK_US = 20000.0
+STEP_BAND = 12
+STEP_JUMP_PCT = 0.5
+BAND_OFFSETS = (-3, -1, 1, 3)
+STUCK_AT_US = 2000.0
+HELD_SHORT = 15
+
 # trim states as rtl/trim.sv encodes them, and how far into each the reference stops
 REF_LOSS_STEPS = [("BAND", 1, 300.0), ("FINE", 2, 300.0), ("CHECK", 3, 1000.0),
                   ("KDCO_LOW", 4, 300.0), ("KDCO_HIGH", 5, 300.0), ("WINDOW", 6, 2000.0)]
@@ -196,8 +204,8 @@ class Harness:
         return int(dut.bus_rdata.value)
 
     async def load_trim(self, words):
-        for address, name in [(PHASE_SEL, "phase_sel"), (K_I, "k_i"), (A0, "a0"), (A1, "a1"),
-                              (MU_T0, "mu_t0")]:
+        await self.write(PHASE_SEL, phase_sel_word(words))
+        for address, name in [(K_I, "k_i"), (A0, "a0"), (A1, "a1"), (MU_T0, "mu_t0")]:
             await self.write(address, words[name])
         await self.write(COMMAND, TRIM_LOAD)
 
@@ -219,6 +227,11 @@ class Harness:
         await self.write(COMMAND, TRIM_LOAD)
         await self.run_for(40)
         return await self.run_for(2000, lambda r: r["loop_en"] or r["state"] == RETRY_STATE)
+
+
+def phase_sel_word(words):
+    """Register 0x3 holds phase_sel in bits 4:0 and the band step in bits 15:8."""
+    return words["phase_sel"] | words.get("band_step", 0) << 8
 
 
 def sweep_words(plant, density):
@@ -465,6 +478,226 @@ async def toggle_in_lock(h, plant):
         h.miss(case, "no lock after the toggling ended")
 
 
+class Scaled:
+    """A plant whose ring runs at a fixed factor of its own frequency, every other part kept."""
+
+    def __init__(self, plant, factor):
+        self.plant, self.factor = plant, factor
+
+    def __getattr__(self, name):
+        return getattr(self.plant, name)
+
+    def ck16_hz(self, band, code, dither_mean=0.0, temp_c=None, vdd=None):
+        return self.factor * self.plant.ck16_hz(band, code, dither_mean, temp_c, vdd)
+
+
+def placed(plant, band=STEP_BAND, code=400):
+    """The plant scaled so that 16 MHz lies at a band and code at its own temperature."""
+    return Scaled(plant, checks.F_OUT / plant.ck16_hz(band, code))
+
+
+def log_band_steps(h, case, mark):
+    """Frequency before and after every band change with the loop running; returns the jumps in %."""
+    jumps = []
+    records = h.records[mark:]
+    for before, after in zip(records, records[1:]):
+        if before["loop_en"] and after["loop_en"] and after["band"] != before["band"]:
+            jump = (after["freq_hz"] / before["freq_hz"] - 1) * 100
+            jumps.append(jump)
+            cocotb.log.info("%s: band step %d to %d at %.1f us, %.4f to %.4f MHz (%+.3f%%)", case,
+                            before["band"], after["band"], after["time_us"], before["freq_hz"] / 1e6,
+                            after["freq_hz"] / 1e6, jump)
+            if abs(jump) >= STEP_JUMP_PCT:
+                h.miss(case, f"band step {before['band']} to {after['band']} moved the clock {jump:+.2f}%")
+    return jumps
+
+
+async def relock(h, case, since_us, healthy=True):
+    """Lock within 20 ms of the disturbance's end, without freeze or holdover on a healthy stream."""
+    mark = len(h.records)
+    last = await h.run_for(since_us + RELOCK_US - get_sim_time("us"), lambda r: r["locked"])
+    # a holdover still set from the fault is left out, as it clears after 8 quiet updates
+    while mark < len(h.records) and (h.records[mark]["freeze"] or h.records[mark]["holdover"]):
+        mark += 1
+    if not last["locked"]:
+        h.miss(case, f"no lock within {RELOCK_US / 1000:.0f} ms, band {last['band']}, code {last['fine']}")
+    else:
+        cocotb.log.info("%s: locked %.1f us after the disturbance, band %d, code %d", case,
+                        last["time_us"] - since_us, last["band"], last["fine"])
+    if healthy and any(r["freeze"] or r["holdover"] for r in h.records[mark:]):
+        h.miss(case, "freeze or holdover on a healthy bitstream")
+    return last["locked"]
+
+
+def beyond(plant, offset):
+    """Ring scale that puts 16 MHz offset band steps beyond the fine range of STEP_BAND, near the
+    end of that band's range that the loop reaches last."""
+    return plant.ck16_hz(STEP_BAND, 400) / plant.ck16_hz(STEP_BAND + offset, 60 if offset > 0 else 980)
+
+
+async def enabled_off(h, case, plant, offset):
+    """The loop enabled in STEP_BAND with 16 MHz offset band steps beyond its fine range."""
+    h.use(plant)
+    await h.reset()
+    h.dut.expect_output.value = 1
+    await h.load_trim(checks.trim_words(plant, TRIM_TEMPS))
+    last = await h.run_for(LOCK_BY_US, lambda r: r["loop_en"])
+    h.move(scale=beyond(plant, offset))
+    mark = len(h.records)
+    cocotb.log.info("%s: loop enabled in band %d", case, last["band"])
+    await relock(h, case, last["time_us"])
+    log_band_steps(h, case, mark)
+    await h.run_for(500)
+    await h.lock_error(case, LOCK_PPM)
+    h.dut.expect_output.value = 0
+
+
+async def search_released(h, plant, case, into_bits, repeat_bits=None):
+    """A bitstream stuck at 0 from a point of the search's last step, back 2 ms after the stuck
+    start, or where given that far into a repeated search."""
+    h.use(plant)
+    await h.reset()
+    h.dut.expect_output.value = 1
+    await h.load_trim(checks.trim_words(plant, TRIM_TEMPS))
+    await h.run_for(LOCK_BY_US, lambda r: r["state"] == SEARCH_STATE)
+    await h.run_bits((SEARCH_STEPS - 1) * (SETTLE_BITS + COUNT_BITS) + into_bits)
+    h.stuck = 0
+    if repeat_bits is None:
+        await h.run_for(STUCK_AT_US)
+    else:
+        await h.run_for(STUCK_AT_US, lambda r: r["state"] == RETRY_STATE)
+        await h.run_for(STUCK_AT_US, lambda r: r["state"] == SEARCH_STATE)
+        await h.run_bits(repeat_bits)
+    h.stuck = None
+    release = get_sim_time("us")
+    mark = len(h.records)
+    last = h.records[-1]
+    cocotb.log.info("%s: released in state %d, band %d, search_fail %d", case, last["state"],
+                    last["band"], last["search_fail"])
+    await relock(h, case, release)
+    log_band_steps(h, case, mark)
+    if h.records[-1]["locked"]:
+        await h.run_for(500)
+        await h.lock_error(case, LOCK_PPM)
+    h.dut.expect_output.value = 0
+
+
+async def last_trial_off(h, corner, plant, density):
+    """Target 0.14 or 0.86 with the last search trial a full band step slower or faster."""
+    case = f"target {density} at {corner}, last trial a band step off"
+    # The last trial is always odd. For 0.86 the target sits at code 512 of the even band above
+    # it, a full band step slower. For 0.14 it sits at code 470 of the even band below it, which
+    # the margin keeps, so the last trial is slower by the band step less the margin.
+    band, code = (STEP_BAND, 470) if density < 0.5 else (STEP_BAND + 2, 512)
+    h.use(plant)
+    await h.reset()
+    h.move(scale=sweep_target_hz(plant, density) / plant.ck16_hz(band, code))
+    h.search_steps = []
+    words = sweep_words(plant, density)
+    await h.load_trim(words)
+    last = await h.run_for(LOCK_BY_US, lambda r: r["loop_en"] or r["state"] == RETRY_STATE)
+    log_search_steps(h, case, words["a0"])
+    mark = len(h.records)
+    if last["search_fail"] or not last["loop_en"]:
+        h.miss(case, f"search_fail set, band {last['band']}")
+        return
+    await relock(h, case, last["time_us"])
+    log_band_steps(h, case, mark)
+
+
+async def stuck_short(h, plant, level):
+    """Stuck at 0 or 1 with the code held at the bottom one update short of arming the step."""
+    case = f"stuck at {level} one update short of the band step"
+    h.use(plant)
+    await h.reset()
+    h.dut.expect_output.value = 1
+    await h.load_trim(checks.trim_words(plant, TRIM_TEMPS))
+    await h.run_for(LOCK_BY_US, lambda r: r["loop_en"])
+    h.move(scale=beyond(plant, 1))
+    search = h.dut.dut.band_search_0
+    last = await h.run_for(RELOCK_US, lambda r: int(search.held.value) == HELD_SHORT)
+    if int(search.held.value) != HELD_SHORT:
+        h.miss(case, "the code was never held at its rail")
+        return
+    # the fault starts halfway into the next update, so that update sees half a stuck count
+    await h.run_bits(UPDATE_BITS // 2)
+    band, code = last["band"], h.records[-1]["fine"]
+    onset = get_sim_time("us")
+    mark = len(h.records)
+    h.stuck = level
+    await h.run_for(300.0)
+    h.stuck = None
+    during = h.records[mark:]
+    frozen = [r["fine"] for r in during if r["holdover"]]
+    moved = [r["band"] for r in during if r["band"] != band]
+    latency = checks.flag_latency_us(during, onset)
+    h.latencies.append(latency if math.isfinite(latency) else 300.0)
+    cocotb.log.info("%s: band %d, code %d at the onset, holdover %s, code held %s, band %s", case,
+                    band, code, any(r["holdover"] for r in during), frozen[:1] or "none",
+                    moved[:1] or "unchanged")
+    if moved:
+        h.miss(case, f"band moved to {moved[0]} during the stuck bitstream")
+    if not frozen:
+        h.miss(case, "holdover never set")
+    if frozen and abs(frozen[0] - code) > 1:
+        h.miss(case, f"code frozen at {frozen[0]} against {code} before the fault")
+    h.code_steps += checks.code_steps(during)
+    mark = len(h.records)
+    await relock(h, case, get_sim_time("us"), healthy=False)
+    log_band_steps(h, case, mark)
+    h.dut.expect_output.value = 0
+
+
+async def spread_at_end(h, plant, code):
+    """The spread on with the lock code near one end of the fine range."""
+    case = f"spread with the lock near code {code}"
+    h.use(plant)
+    await h.reset()
+    h.dut.expect_output.value = 1
+    await h.write(CONTROL, CONTROL_AUTO | CONTROL_SPREAD)
+    await h.load_trim(checks.trim_words(plant, TRIM_TEMPS))
+    h.watch_spread = True
+    last = await h.run_for(LOCK_BY_US, lambda r: r["loop_en"])
+    h.move(scale=plant.ck16_hz(last["band"], 400) / plant.ck16_hz(last["band"], code))
+    mark = len(h.records)
+    await relock(h, case, last["time_us"])
+    await h.run_for(1000)
+    h.watch_spread = False
+    log_band_steps(h, case, mark)
+    locked = [r for r in h.records[mark:] if r["locked"]]
+    clipped = sum(r["fine"] == 0 or r["fine"] - r["spread"] > 1023 for r in locked)
+    cocotb.log.info("%s: %d bits in lock, %d with the code at 0, band %d, top code %d", case,
+                    len(locked), clipped, h.records[-1]["band"],
+                    max((r["fine"] - r["spread"] for r in locked), default=-1))
+    if clipped:
+        h.miss(case, f"code and spread clipped in {clipped} bits of the lock")
+    await h.write(CONTROL, CONTROL_AUTO)
+    h.dut.expect_output.value = 0
+
+
+async def band_step_cases(h, plants):
+    # from the start of the last count, halfway into the last settling, and released in the
+    # third count of a repeat, where the search ends in a band whose range misses 16 MHz
+    await search_released(h, plants["tt"], "stuck at 0 from the last count, released 2 ms later",
+                          SETTLE_BITS)
+    await search_released(h, plants["tt"], "stuck at 0 from the last settling, released 2 ms later",
+                          SETTLE_BITS // 2)
+    await search_released(h, plants["tt"], "stuck at 0 from the last settling, released in a repeat",
+                          SETTLE_BITS // 2, 2 * (SETTLE_BITS + COUNT_BITS) + SETTLE_BITS + COUNT_BITS // 2)
+    for corner in ("slow", "fast"):
+        plant = placed(plants[corner])
+        for offset in BAND_OFFSETS:
+            await enabled_off(h, f"loop enabled {abs(offset)} band{'s' * (abs(offset) > 1)} "
+                              f"{'fast' if offset < 0 else 'slow'} at {corner}", plant, offset)
+        for density in (0.14, 0.86):
+            await last_trial_off(h, corner, plant, density)
+    tt = placed(plants["tt"])
+    for level in (0, 1):
+        await stuck_short(h, tt, level)
+    for code in (30, 1000):
+        await spread_at_end(h, tt, code)
+
+
 async def out_enable_toggle(h):
     for gap in (3, 7, 11):
         await h.write(CONTROL, CONTROL_AUTO & ~0x04)
@@ -513,10 +746,14 @@ async def trim_case(h, case, plant, expected_phase_sel=None):
 
     # the registers take the trim's words in the cycle after trim busy falls
     await h.run_bits(1)
-    phase_sel = await h.read(PHASE_SEL)
+    word = await h.read(PHASE_SEL)
+    phase_sel, band_step = word & 31, word >> 8
     regs = h.dut.dut.regs_0
-    cocotb.log.info("%s: trim words phase_sel %d, k_i %d, a0 %d, a1 %d, mu_t0 %d", case, phase_sel,
-                    int(regs.k_i.value), int(regs.a0.value), int(regs.a1.value), int(regs.mu_t0.value))
+    cocotb.log.info("%s: trim words phase_sel %d, k_i %d, a0 %d, a1 %d, mu_t0 %d, band_step %d", case,
+                    phase_sel, int(regs.k_i.value), int(regs.a0.value), int(regs.a1.value),
+                    int(regs.mu_t0.value), band_step)
+    if not 0 < band_step < 255:
+        h.miss(case, f"band step {band_step} codes")
     if expected_phase_sel is not None and phase_sel != expected_phase_sel:
         h.miss(case, f"phase_sel {phase_sel}, expected {expected_phase_sel}")
     last = await h.run_for(LOCK_BY_US, lambda r: r["locked"])
@@ -724,7 +961,9 @@ async def ref_loss_case(h, case, words, step=None):
         return
     stored = {name: await h.read(address) for address, name in
               [(PHASE_SEL, "phase_sel"), (K_I, "k_i"), (A0, "a0"), (A1, "a1"), (MU_T0, "mu_t0")]}
-    if stored != words or h.records[-1]["phase_sel"] != words["phase_sel"]:
+    expected = dict(words, phase_sel=phase_sel_word(words))
+    expected.pop("band_step", None)
+    if stored != expected or h.records[-1]["phase_sel"] != words["phase_sel"]:
         h.miss(case, f"loop runs with {stored}, not the stored trim")
     await h.run_for(1000)
     await h.lock_error(case, LOCK_PPM)
@@ -810,6 +1049,7 @@ async def logic_bench(dut):
         ("search_range", lambda: search_range(h, plants)),
         ("update_positions", lambda: update_positions(h, plants["tt"])),
         ("toggle", lambda: toggle_in_lock(h, plants["tt"])),
+        ("band_step", lambda: band_step_cases(h, plants)),
     ]
     for name, group in groups:
         if not only or name in only:

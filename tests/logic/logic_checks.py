@@ -92,26 +92,29 @@ def trim_words(plant, temps_c, phase_sel=None):
     mu1, mu2 = (int(round(plant.sensor_density(t) * SENSOR_SCALE)) for t in temps_c)
     # tcomp fits the shaped reading, so the slope is taken over the shaped step
     slope = (d2 - d1) * TARGET_SCALE / logic.shape(mu2 - mu1) * SLOPE_ONE
-    # K_DCO as the trim measures it: at each point, in the band and near the code it found
-    delta = sum(trim_kdco_count(plant, t) for t in temps_c) // 2
+    # K_DCO and the band step as the trim measures them: in the band and near the code it found
+    counts = [trim_counts(plant, t) for t in temps_c]
+    delta = (counts[0][0] + counts[1][0]) // 2
     return {
         "phase_sel": phase_sel,
         "k_i": min(int(round(KI_SCALE / delta)), 0xffff),
         "a0": int(round(d1 * TARGET_SCALE)),
         "a1": int(round(slope)) & 0xffff,
         "mu_t0": mu1,
+        "band_step": min((counts[1][1] << logic.ACC_FRAC) // delta, logic.BAND_STEP_MAX),
     }
 
 
-def trim_kdco_count(plant, temp_c):
-    """K_DCO count of rtl/trim.sv at a temperature: the band, the code and the two counts
-    64 codes apart, replayed by the logic model on the plant with ref_clk's phase at zero."""
+def trim_counts(plant, temp_c):
+    """K_DCO count and band step count of rtl/trim.sv at a temperature: the band, the code,
+    the two counts 64 codes apart and the count in the neighbour band, replayed by the logic
+    model on the plant with ref_clk's phase at zero."""
     def cycles_at(band, acc, window):
         code, fraction = acc >> logic.ACC_FRAC, (acc & 63) / 64
         return math.floor(plant.ck16_hz(band, code, fraction, temp_c) * window / REF_HZ)
 
-    band, acc, _ = logic.trim_band_and_code(cycles_at)
-    return logic.trim_kdco(cycles_at, band, acc)
+    band, acc, offset = logic.trim_band_and_code(cycles_at)
+    return logic.trim_kdco(cycles_at, band, acc), logic.trim_band_step(cycles_at, band, acc, offset)
 
 
 def toggling(period_bits):
