@@ -129,8 +129,8 @@ loop-open:
 loop-spread:
 	$(PYTHON) -m illorc.loop spread --corner $(CORNER)
 
-# the last updates of a settling run and the open-loop run at the converged step limit,
-# beside the same runs at the settling run's own limit, a corner at a time (outside CI)
+# the last updates of a settling run and the open-loop run at half of bench loop's step
+# limit, beside the same runs at its own limit, a corner at a time (outside CI)
 loop-repeat:
 	for c in tt slow fast; do $(PYTHON) -m illorc.loop_repeat --corner $$c || exit 1; done
 

@@ -33,10 +33,10 @@ from .loop_spread import (SPREAD_EN, SPREAD_MEASURED, SPREAD_OFFSET, SPREAD_PERI
 from .loop_sweep import MODULATOR_MHZ, decision_timing, modulator
 
 # The settling run starts beside the open-loop run from the density that the open-loop run
-# gave last (make loop-open, extracted front end), and is run again from the
-# new density if the two differ by more than DENSITY_SLACK (about 170 ppm, where a 10% error
-# in KMU costs 17 ppm).
-EXPECTED_DENSITY = {"tt": 0.4692, "slow": 0.4853, "fast": 0.3878}
+# gave at 2.5 ns (bench loop at tt, and the 16 MHz points of make deadband at slow and fast,
+# extracted front end), and is run again from the new density if the two differ by more
+# than DENSITY_SLACK (about 170 ppm, where a 10% error in KMU costs 17 ppm).
+EXPECTED_DENSITY = {"tt": 0.4685, "slow": 0.4847, "fast": 0.3871}
 DENSITY_SLACK = 0.0003
 
 

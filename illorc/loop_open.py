@@ -3,7 +3,7 @@
 from . import spice
 from .fits import note
 from .loop_decks import read_trace, settle_deck, simulate
-from .loop_settings import F_OUT, KMU, PHASE_SEL, SINC_FULL, UPDATE
+from .loop_settings import F_OUT, KMU, PHASE_SEL, SETTLE_T_MAX, SINC_FULL, UPDATE
 
 OPEN_UPDATES = 12
 OPEN_AVERAGED = 9
@@ -19,7 +19,7 @@ def open_loop(name, clock, band, code_lock, start, vdd):
         presets = dict(band=band, code=round(code_lock), phase_sel=phase_sel,
                        target=SINC_FULL // 2, k_i=0)
         folder, path = settle_deck("loop_open", clock, ([0, 1023], [F_OUT, F_OUT]), start,
-                                   presets, t_open, vdd)
+                                   presets, t_open, vdd, t_max=SETTLE_T_MAX)
         _, _, seconds = simulate(path, folder)
         cpu += seconds
         dens, drift = open_density(read_trace(folder))

@@ -1,4 +1,4 @@
-"""The settling run's last updates and the open-loop run repeated at a converged step limit."""
+"""The settling run's last updates and the open-loop run at bench loop's step limit and at a finer one."""
 
 import argparse
 import os
@@ -13,12 +13,7 @@ from .loop import (F_OUT, KMU, LOOP_GAIN, OPEN_UPDATES, PHASE_SEL, ROOT, SINC_FU
                    beside, bridge_mean, clock_path, clock_path_params, compile_logic,
                    dco_include, open_density, operating_point, oscillator_fit, read_trace,
                    settle_ic, target_frequency, write_presets)
-
-# The settling run's own limit, and the one at which halving the step moved the twin's
-# charge by under 20 ppm a cycle at every corner (doc/failures.rst, Twin not converged at
-# 20 ns).
-CI_T_MAX = 20e-9
-CONVERGED_T_MAX = 2.5e-9
+from .loop_settings import SETTLE_T_MAX
 
 # the decimator fills for three updates before the loop is enabled
 FILL_UPDATES = 3
@@ -146,6 +141,7 @@ def report(tag, result, suffix):
 
 
 def main(t_max, code=None):
+    ci_t_max = seconds(SETTLE_T_MAX)
     name, vdd, _ = spice.corner_settings()
     cpu = {}
     div, phase, cpu["clock_path"] = clock_path()
@@ -156,14 +152,14 @@ def main(t_max, code=None):
     start, cpu["operating_point"] = operating_point(osc["band"], osc["code_lock"], "repeat_op")
     phase_sel = PHASE_SEL[name]
     note(f"{name}: band {osc['band']}, 16 MHz at code {osc['code_lock']:.2f}, K_I {k_i / 64:.2f}, "
-         f"limits {label(CI_T_MAX)} and {label(t_max)}")
+         f"limits {label(ci_t_max)} and {label(t_max)}")
 
     # one ngspice process a limit
-    ci_job = beside(repeat, CI_T_MAX, clock, osc, start, vdd, phase_sel, k_i, code)
+    ci_job = beside(repeat, ci_t_max, clock, osc, start, vdd, phase_sel, k_i, code)
     converged = repeat(t_max, clock, osc, start, vdd, phase_sel, k_i, code)
     ci = ci_job.result()
 
-    report(label(CI_T_MAX), ci, "_20n")
+    report(label(ci_t_max), ci, "_ci")
     report(label(t_max), converged, "")
     say("repeat_t_max_ns", t_max * 1e9)
     say("repeat_lock_difference_ppm", converged["lock_ppm"] - ci["lock_ppm"])
@@ -176,10 +172,10 @@ def main(t_max, code=None):
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description="settling and open-loop runs at a converged "
-                                                 "step limit, beside the 20 ns runs")
+    parser = argparse.ArgumentParser(description="settling and open-loop runs at a finer step "
+                                                 "limit, beside runs at bench loop's own")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--t-max", type=seconds, default=CONVERGED_T_MAX)
+    parser.add_argument("--t-max", type=seconds, default=seconds(SETTLE_T_MAX) / 2)
     parser.add_argument("--code", type=float, default=None,
                         help="preset code with its fraction, the fitted lock code if not given")
     args = parser.parse_args()

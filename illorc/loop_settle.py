@@ -5,10 +5,11 @@ import numpy as np
 from . import measure, spice
 from .fits import note, say
 from .loop_decks import read_trace, settle_deck, simulate
-from .loop_settings import F_OUT, KMU, UPDATE
+from .loop_settings import F_OUT, KMU, SETTLE_T_MAX, UPDATE
 
 # At G = 0.16 a 44-code step settles within 0.1 code in 18 updates, and at G = 0.14
-# (K_DCO 12% under its fit) in 27, so the last four of 30 updates are settled.
+# (K_DCO 12% under its fit) in 27. The run lasts 30 update periods, and the update that
+# would end the 30th falls after the run stops, so 29 updates are judged by their last four.
 SETTLE_UPDATES = 30
 LOCK_UPDATES = 4
 
@@ -16,7 +17,8 @@ LOCK_UPDATES = 4
 def settle_run(clock, dco, start, vdd, dither, presets):
     """The settling run from the preset, SETTLE_UPDATES long."""
     folder, path = settle_deck("loop_settle", clock, dco, start, presets,
-                               SETTLE_UPDATES * UPDATE + 5e-6, vdd, dither=dither)
+                               SETTLE_UPDATES * UPDATE + 5e-6, vdd, dither=dither,
+                               t_max=SETTLE_T_MAX)
     figures, _, seconds = simulate(path, folder)
     return dict(presets=presets, figures=figures, trace=read_trace(folder), cpu=seconds,
                 wave=measure.read_wrdata(folder / "settle.dat"))
