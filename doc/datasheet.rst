@@ -69,9 +69,11 @@ The ports between the analog top and the logic (band, fine, dither, demod_pre, c
 Operation
 ---------
 
-After reset the sequencer enables the bias and starts the ring in band 0 at code 1023, the fastest setting. It waits for the first temperature reading and for the trim-loaded bit, then searches the 32 capacitor bands by the sign of a triangular-weighted 32-bit count against the target, resetting the modulator's integrators at each band change, and enables the loop. The loop filter integrates the error between the decimated count and the target into the fine code, and a first-order delta-sigma on its six fractional bits drives the DAC's dither cell. Lock is flagged after eight updates with a small error. A bitstream stuck for 24 bits in the loop freezes the code at its value from two updates earlier, and 64 equal bits set holdover. A search whose final count lies outside 2 to 30 sets search_fail (status bit 11), returns the ring to band 0 at code 1023 and repeats after 16384 ck16 cycles.
+After reset the sequencer enables the bias and starts the ring in band 0 at code 1023, the fastest setting. It waits for the first temperature reading and for the trim-loaded bit, then searches the 32 capacitor bands by the sign of a triangular-weighted 32-bit count against the target, resetting the modulator's integrators at each band change, and enables the loop. The loop filter integrates the error between the decimated count and the target into the fine code, and a first-order delta-sigma on its six fractional bits drives the DAC's dither cell. Lock is flagged after eight updates with a small error. A bitstream stuck for 24 bits in the loop freezes the code at its value from two updates earlier, and 64 equal bits set holdover. A search whose final count is saturated (0 or 32, which only a stuck bitstream gives) sets search_fail (status bit 11), returns the ring to band 0 at code 1023 and repeats after 16384 ck16 cycles.
 
-The trim runs once at each of two die temperatures. Firmware holds the die at the first temperature and writes command bit 0, then at the second writes command bit 1. At each point the engine locks the ring to 16 MHz against ref_clk by counting, measures K_DCO from two fine codes, chooses one demodulation pair for both points and records the density and the sensor reading. It then writes a0, a1, µT0, k_i and phase_sel, and sets the trim-loaded bit. Firmware stores these five values and writes them back after each power-up, followed by command bit 2. The frequency-error figures assume trim points at −10 and 75 °C. cal_fail is set when 16 MHz or a legal density is out of reach.
+In lock the fine code follows temperature and supply within one ring band. If the code reaches either end of its range and the loop still pushes outward for 16 updates (about 1 ms), the logic moves the ring by one band in that direction and loads the fine code that keeps the output frequency, from the band step and K_DCO measured at trim. The output moves by less than 0.5% within two bands of the trimmed band, and by up to 0.6% across the bank's binary steps (band 15 to 16). locked drops at the step and returns within a few milliseconds. The same rule recovers a search that ended in a band whose range misses 16 MHz. It never acts in manual mode, during the trim, while the code is frozen or in holdover, and a run of 24 equal bits clears its count. With the spread on, the code is held at least the spread's depth above code 0, so the spread never clips. Status bit 12 (band_end) shows the code held at a rail with no band beyond (band 0 or 31), and status bit 13 (band_stepped) records that a band step has occurred until command bit 3 clears it.
+
+The trim runs once at each of two die temperatures. Firmware holds the die at the first temperature and writes command bit 0, then at the second writes command bit 1. At each point the engine locks the ring to 16 MHz against ref_clk by counting, measures K_DCO from two fine codes, chooses one demodulation pair for both points and records the density and the sensor reading. It also counts the neighbouring band at the found code for the band step in fine codes. It then writes a0, a1, µT0, k_i, and phase_sel with the band step (one word), and sets the trim-loaded bit. Firmware stores these five words and writes them back after each power-up, followed by command bit 2. The frequency-error figures assume trim points at −10 and 75 °C. cal_fail is set when 16 MHz or a legal density is out of reach.
 
 Spread spectrum is enabled by control bit 5. The triangle's depth is 0.05625·k_i fine LSB, which is 1% of the frequency for the K_DCO that the trim measured, and the target is lowered by half the depth so that the top of the spread stays at the frequency held without it.
 
@@ -218,7 +220,7 @@ The table gives every row of the specification and the figures that verification
      - −74.6
      - ≤ 200 (lock rows)
      - extracted, two-run arrangement
-     - bench loop, CI run (30 updates at G = 0.16)
+     - bench loop, CI run (29 updates at G = 0.16)
    * - Closed-loop lock on transistors (lock_ppm)
      - 54.0
      - 90.7

@@ -1070,6 +1070,39 @@ Fix: the run-length counter is held at zero for the first 32 bits after every ba
 
 Run: ``LOGIC_PLANT_DIR=<development plants> sh tests/logic/run_logic_bench.sh`` (Verilator, nominal tt plant with the ring scaled by 0.71 and 1.45, the bridge by 0.79 and 1.3 and reset recoveries of 24 and 8 bits): failures 1 before, 0 after, 75 CPU-seconds.
 
+Band step jump at the bank's binary carries
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+What failed: the band step's preset code, the rail moved by the trim's band step, moves the output by up to 0.6% at band 15 to 16, against the 0.5% aimed at, and by 1 to 1.7% seven or more bands from the trim's band.
+
+Cause: the plants' band step differs by 20 to 30% across the bank's binary carries (3.04% at 15 to 16 at tt against 2.38 to 2.51% beside it), and the trim measures one step, near its own band.
+
+Fix: none in the logic. It needs the analog bank's carries matched or a correction a carry, and stands in ``signoff/pending`` (band_step_jump). Within two bands of the trim's band the jump is under 0.45% over the fitted plants.
+
+Run: the preset evaluated on the committed plant files (run h_recovery, scripts factors.py and eval.py), model.
+
+Band step preset from the trim's K_DCO as measured
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+What failed: the rail moved by the band step over the trim's K_DCO jumped the output by 0.7 to 1.2%.
+
+Cause: K_DCO at code 0 is about 1.21 times, and at code 1023 about 0.86 times, its value near the trim's code at every corner.
+
+Fix: loop_filter takes the step as 58/64 of the band step at the floor and 80/64 at the top, fitted over the plants.
+
+Run: h_recovery (ideal.py and factors.py on the committed plant files), model.
+
+Stuck onset just before a band step
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+What failed: a bitstream that sticks within the 23 bits before an armed band step still moves the band, and holdover then holds the new band and code rather than the code from before the fault.
+
+Cause: 23 equal bits cannot be told from a healthy stream, and the move is due one update after the rule arms.
+
+Fix: none short of reverting the step. The new band and code keep the frequency as closely as any band step does. The replica case in ``tests/test_model.py`` (band_step_spread) tests the block with the run inside a held count, and the onset just before the move is listed in ``signoff/pending`` (band_step_stuck_onset).
+
+Run: h_recovery, replica.
+
 Logic bench
 ~~~~~~~~~~~
 

@@ -10,7 +10,7 @@ Benches
 
 Bench model measures the blocks at the corner through the short analyses of ``illorc/fits.py``: the tuning points looped in one ngspice session, the bridge by ``.ac``, the sensor by ``.dc`` and one transient, and the modulator and phasegen by one short transient each. It then runs the loop model (``illorc/model.py``, a bit-true replica of the logic around the fitted blocks) and, at the corners, the jitter estimate (``illorc/noise.py``). At a mismatch sample it runs only the range sweep, the front end, the modulator and the sensor, which the sampled rows need. Each part prints its CPU time.
 
-Bench loop uses two runs in place of one closed loop on transistors, because the deck with every block on transistors costs 14 to 32 ms of CPU a time step (lightly and heavily loaded machine). The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner. The oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches, the latter loaded by the front end. The settling run starts 44 codes from lock and runs 30 updates (a 44-code step settles within 0.1 code in 18 updates at G = 0.16). Its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. The settling run starts from the density that ``make loop-open`` recorded, and it is run again when the open-loop run differs from it by more than 0.0003.
+Bench loop uses two runs in place of one closed loop on transistors, because the deck with every block on transistors costs 14 to 32 ms of CPU a time step (lightly and heavily loaded machine). The settling run keeps the bias, front end and modulator on transistors with the logic in d_cosim, and replaces the ring, DAC, divider and retiming by behavioural models fitted at the corner. The oscillator is a cubic through the tuning points of every code that the run visits, and the divider and retiming take their rise and fall delays, edges and drive resistance from the div32 and phasegen benches, the latter loaded by the front end. The settling run starts 44 codes from lock and runs 30 update periods, of which 29 updates end inside the run (a 44-code step settles within 0.1 code in 18 updates at G = 0.16). Its lock figure is the mean frequency over the last four updates against the frequency at which the same front end and modulator, held open loop, give the target density. The settling run starts from the open-loop density recorded at 2.5 ns (bench loop at tt, the 16 MHz points of ``make deadband`` at slow and fast), and it is run again when the open-loop run differs from it by more than 0.0003. Both runs take a 2.5 ns step limit.
 
 Ten reference cycles (drive periods) with every block on transistors start in lock at every corner, the last two after a step of the code, beside a settling-run twin started from the same state. Both decks start the drive on the same ck16 edge, and the twin's logic takes the decisions that the transistor deck's logic recorded, so both integrate the same windows in every cycle, while the twin's own comparator must give within 2 ones of the transistors'. The transistor deck starts the ring running with its band groups' bottom plates at their running level, as the ring bench does. The twin runs at a 2.5 ns step limit and the transistor deck at 0.3125 ns, the limits at which halving the step moves the compared charge by under 20 ppm (Design failures, Twin not converged at 20 ns, Transistor deck step limit and Twin one cycle behind at slow after the amplifier's raise). Both must count 32 ck16 edges a period, the step must move the first integrator the right way in both and by amounts within a factor of 2, and the net charge over the eight cycles before the step must agree with the twin within 100 ppm (about 0.38 mV at tt). lock_ppm is printed only where they agree, and the tt deck gives the power row. The transistor deck drives the logic's static bits (band, fine, bias_en and out_en) straight from the bridge and keeps kit buffers on the clocks, resets and dither. Every deck includes the drawn front end's extraction with its parallel fingers joined into one instance each (Design failures, Cost of bench loop with the reference cycles at every corner). The reference cycles and the open-loop run run beside the settling run, each in its own ngspice process, and the transistor deck starts before the clock path fit ends.
 
@@ -56,7 +56,7 @@ The table gives the row names of the locked limits behind the README's table and
      - Least headroom of the fine code to either end of its range from −40 to 85 °C and over the supply range, in the band that a cold start at either end of the temperature range finds, with the spread's depth included.
    * - lock_typical, lock_corners
      - loop
-     - The settling-run lock error (30 updates at G = 0.16), printed as lock_ppm where the reference cycles agree with their twin (extracted).
+     - The settling-run lock error (29 updates at G = 0.16), printed as lock_ppm where the reference cycles agree with their twin (extracted).
    * - model_agreement
      - loop
      - Largest difference of the normalised code responses of the model and the settling run from the same preset.
@@ -137,7 +137,7 @@ These figures are not rows of the specification. They are the project's own rows
      - −74.6
      - ≤ 200 (lock rows)
      - extracted, settling run
-     - bench loop, CI run (30 updates at G = 0.16)
+     - bench loop, CI run (29 updates at G = 0.16)
    * - Transistor cycles against their twin (ppm of charge)
      - +63.3
      - +74.9
