@@ -7,7 +7,7 @@ export TERM ?= xterm
 	dco frontend modulator-offset modulator-supply modulator-recovery modulator-leak noise \
 	model-batch model-report model-plots plant loop-fault band-change loop-dither \
 	gds extract layout-plot frontend-slope loop-check crossings flow flow-figures \
-	loop-spread loop-open loop-repeat
+	loop-spread loop-open loop-repeat deadband
 
 all: synth extract
 
@@ -131,6 +131,13 @@ loop-spread:
 # beside the same runs at the settling run's own limit, a corner at a time (outside CI)
 loop-repeat:
 	for c in tt slow fast; do $(PYTHON) -m illorc.loop_repeat --corner $$c || exit 1; done
+
+# the open-loop count over drive frequency at the converged step limit, a corner at a time
+# with DEADBAND_JOBS points at once (outside CI)
+DEADBAND_CORNERS ?= tt slow fast
+DEADBAND_JOBS ?= 1
+deadband:
+	for c in $(DEADBAND_CORNERS); do $(PYTHON) -m illorc.loop_deadband --corner $$c --jobs $(DEADBAND_JOBS) || exit 1; done
 
 loop-fault:
 	$(PYTHON) -m illorc.loop planted tests/faults/demod_delay.patch --corner tt
