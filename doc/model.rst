@@ -205,6 +205,40 @@ b = 2.1 with the trim at −10 and 75 °C is kept. The best b for each die alone
 
 The figures that CI prints (ferr_ppm at every corner and sample, with sensor_shape_b and the range of x) are in the README. The batch polynomial (row freq_error_batch) now corrects the residual against the shaped curve, not against a straight line.
 
+Dead bands of the modulator are not in the model, whose two integrators do not leak, so they
+are counted on top of its figures. Where the open-loop count
+holds over a band of drive frequency, the loop stops at the band's edge instead of its
+target, so half the widest band is counted in the frequency error and in the lock. The widest
+band at 2.5 ns is 50 ppm at tt and fast and none at slow (``make deadband``, schematic with the
+extracted front end, runs sweep_tt, sweep_slow and sweep_fast). With the step limit halved at
+the fast band's edges the band reaches 75 ppm (runs conv_fast and conv_fast2,
+doc/blocks/frontend.rst, Dead bands), and half of that, 37.5 ppm, is counted at every corner,
+because temperature moves the target across the cycles that each corner shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Budget (ppm)
+     - tt
+     - slow
+     - fast
+   * - ferr_ppm with the dead-band term, against 2,000
+     - 190 + 37.5 = 227.5
+     - 165 + 37.5 = 202.5
+     - 91 + 37.5 = 128.5
+   * - ferr_batch_ppm with the dead-band term, against 500
+     - 66 + 37.5 = 103.5
+     - 308 + 37.5 = 345.5
+     - 141 + 37.5 = 178.5
+   * - settling-run lock error with the dead-band term, against 200
+     - 54.0 + 37.5 = 91.5
+     - 90.7 + 37.5 = 128.2
+     - 74.6 + 37.5 = 112.1
+
+The model's figures are those of the CI run that the README records, and the lock errors those
+of bench loop's settling runs in the same CI run (extracted front end, 20 ns step limit).
+
 Commands
 --------
 

@@ -39,14 +39,16 @@ def slope_move(first_ppm, last_ppm, slope=SLOPE):
 
 
 def dead_bands(offsets_ppm, counts, tolerance=TOLERANCE, slope=SLOPE):
-    """Maximal runs of adjacent points that hold, over which the slope would carry the count
-    out of any window of 2 tolerance, widest first.
+    """Maximal runs of adjacent points that hold, over which the slope would move the count
+    by more than tolerance, widest first.
 
     A run of points i to j holds when all their counts lie within tolerance of a common value,
     that is when the largest and the smallest differ by 2 tolerance at most. It is a dead band
-    only when slope_move over its span exceeds 2 tolerance, because a shorter run can hold on
-    the slope alone. The band's width is the span of its points, so the frequencies at which
-    the cycle truly holds reach past it by less than a step at either end.
+    when slope_move over its span also exceeds tolerance. The band's width is the span of its
+    points, so the frequencies at which the cycle truly holds reach past it by less than a
+    step at either end. A noise-free slope rounded to whole counts holds over four steps of
+    25 ppm at Kµ = 1.88, so a band of 100 ppm or less is told from the slope only by the
+    scatter of the counts off a cycle.
     """
     offsets = list(offsets_ppm)
     if len(offsets) != len(counts) or any(np.diff(offsets) <= 0):
@@ -61,7 +63,7 @@ def dead_bands(offsets_ppm, counts, tolerance=TOLERANCE, slope=SLOPE):
         runs.append((first, last))
     bands = []
     for first, last in runs:
-        if slope_move(offsets[first], offsets[last], slope) <= 2 * tolerance:
+        if slope_move(offsets[first], offsets[last], slope) <= tolerance:
             continue
         pooled = np.concatenate([np.asarray(r, float) for r in counts[first:last + 1]])
         value = (pooled.max() + pooled.min()) / 2
@@ -98,23 +100,32 @@ def bit_cycle(wave, vdd):
     return 0, 0
 
 
-def point(name, offset_ppm, clock, osc, start, vdd, t_max):
-    """Open-loop run with the oscillator flat at offset_ppm from 16 MHz."""
-    f_drive = F_OUT * (1 + offset_ppm * 1e-6)
+def point_tag(name, offset_ppm, t_max):
     tag = f"deadband_{name}_{'m' if offset_ppm < 0 else 'p'}{abs(offset_ppm):03d}"
     if t_max != CONVERGED_T_MAX:
         tag += f"_{label(t_max).replace('.', 'p')}"
-    presets = dict(band=osc["band"], code=round(osc["code_lock"]), phase_sel=PHASE_SEL[name],
-                   target=SINC_FULL // 2, k_i=0)
-    folder, path = settle_deck(tag, clock, ([0, 1023], [f_drive, f_drive]), start, presets,
-                               OPEN_UPDATES * UPDATE + 5e-6, vdd, t_max=label(t_max))
-    _, _, cpu = simulate(path, folder)
+    return tag
+
+
+def point_result(tag, folder, offset_ppm, vdd, cpu):
     trace = read_trace(folder)
     if trace.shape[0] < OPEN_UPDATES - 1:
         raise spice.SimulationError(f"{tag} gave {trace.shape[0]} counts")
     counts = trace[-OPEN_AVERAGED:, 1].astype(int)
     period, ones = bit_cycle(measure.read_wrdata(folder / "settle.dat"), vdd)
     return dict(tag=tag, offset=offset_ppm, counts=counts, period=period, ones=ones, cpu=cpu)
+
+
+def point(name, offset_ppm, clock, osc, start, vdd, t_max):
+    """Open-loop run with the oscillator flat at offset_ppm from 16 MHz."""
+    f_drive = F_OUT * (1 + offset_ppm * 1e-6)
+    tag = point_tag(name, offset_ppm, t_max)
+    presets = dict(band=osc["band"], code=round(osc["code_lock"]), phase_sel=PHASE_SEL[name],
+                   target=SINC_FULL // 2, k_i=0)
+    folder, path = settle_deck(tag, clock, ([0, 1023], [f_drive, f_drive]), start, presets,
+                               OPEN_UPDATES * UPDATE + 5e-6, vdd, t_max=label(t_max))
+    _, _, cpu = simulate(path, folder)
+    return point_result(tag, folder, offset_ppm, vdd, cpu)
 
 
 def sweep(offsets, t_max, jobs):
@@ -133,22 +144,38 @@ def sweep(offsets, t_max, jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         jobs_run = [pool.submit(point, name, p, clock, osc, start, vdd, t_max) for p in offsets]
         points = [job.result() for job in jobs_run]
+    report(points, cpu)
 
+
+def read_back(offsets, t_max):
+    """The sweep's figures from the point folders of an earlier run, with no simulation.
+    The runs' CPU is not stored in their folders, so none is printed."""
+    name, vdd, _ = spice.corner_settings()
+    points = []
+    for offset in offsets:
+        tag = point_tag(name, offset, t_max)
+        points.append(point_result(tag, spice.run_folder(tag), offset, vdd, float("nan")))
+    report(points, None)
+
+
+def report(points, cpu):
     for p in points:
         cycle = f"{p['ones']}/{p['period']}" if p["period"] else "none"
+        spent = f", cpu {p['cpu']:.0f} s" if cpu is not None else ""
         note(f"{p['offset']:+4d} ppm ({p['tag']}): counts {' '.join(str(c) for c in p['counts'])}"
-             f", mean {p['counts'].mean():.1f}, bit cycle {cycle}, cpu {p['cpu']:.0f} s")
+             f", mean {p['counts'].mean():.1f}, bit cycle {cycle}{spent}")
         key = f"{'m' if p['offset'] < 0 else 'p'}{abs(p['offset']):03d}"
         say(f"deadband_count_{key}", p["counts"].mean())
         say(f"deadband_period_{key}", p["period"])
-        say(f"deadband_cpu_{key}_s", p["cpu"])
+        if cpu is not None:
+            say(f"deadband_cpu_{key}_s", p["cpu"])
 
     offsets_run = [p["offset"] for p in points]
     table = [p["counts"] for p in points]
     means = np.array([c.mean() for c in table])
     lnf = np.log1p(np.array(offsets_run) * 1e-6)
     if len(points) > 1:
-        say("deadband_slope", np.polyfit(lnf, means, 1)[0] / SINC_FULL)
+        say("deadband_kmu", np.polyfit(lnf, means, 1)[0] / SINC_FULL)
     say("deadband_widest_hold_ppm", widest_hold(offsets_run, table))
     bands = dead_bands(offsets_run, table)
     if bands:
@@ -170,6 +197,8 @@ def sweep(offsets, t_max, jobs):
     else:
         note(f"no band: every run that holds within ±{TOLERANCE} is one the slope allows")
         say("deadband_width_ppm", 0)
+    if cpu is None:
+        return
     for part, value in cpu.items():
         say(f"deadband_cpu_{part}_s", value)
     say("deadband_cpu_points_s", sum(p["cpu"] for p in points))
@@ -191,10 +220,15 @@ if __name__ == "__main__":
     parser.add_argument("--ppm", type=offset_list, default=OFFSETS_PPM,
                         help="drive offsets from 16 MHz, comma separated")
     parser.add_argument("--jobs", type=int, default=1, help="points run at once")
+    parser.add_argument("--read-back", action="store_true",
+                        help="figures from the point folders of an earlier run, no simulation")
     args = parser.parse_args()
     os.environ["ILLORC_CORNER"] = args.corner
     try:
-        sweep(sorted(args.ppm), args.t_max, max(1, args.jobs))
+        if args.read_back:
+            read_back(sorted(args.ppm), args.t_max)
+        else:
+            sweep(sorted(args.ppm), args.t_max, max(1, args.jobs))
     except (spice.SimulationError, ValueError, subprocess.CalledProcessError) as error:
         print(f"loop_deadband failed: {error}", file=sys.stderr)
         sys.exit(2)

@@ -27,9 +27,21 @@ def test_the_slope_alone_names_no_band_wider_than_the_rule_allows():
 
 
 def test_a_steeper_slope_names_no_band():
-    rows = [np.full(9, 14000 + 3 * k) for k in range(13)]
+    rows = [np.full(9, 14000 + 5 * k) for k in range(13)]
     assert dead_bands(OFFSETS_PPM, rows) == []
-    assert widest_hold(OFFSETS_PPM, rows) == 50
+    assert widest_hold(OFFSETS_PPM, rows) == 25
+
+
+def test_scattered_counts_off_a_cycle_name_no_band():
+    assert dead_bands(OFFSETS_PPM, on_slope(OFFSETS_PPM, noise=12)) == []
+
+
+def test_a_short_plateau_is_named_once_the_slope_passes_the_tolerance():
+    rows = [np.full(9, 12000 + 40 * k) for k in range(13)]
+    rows[4:6] = [np.full(9, 12684)] * 2
+    assert dead_bands(OFFSETS_PPM, rows) == []
+    rows[6] = np.full(9, 12685)
+    assert [(b["first"], b["last"]) for b in dead_bands(OFFSETS_PPM, rows)] == [(-50, 0)]
 
 
 def test_a_plateau_on_the_15_in_32_cycle():
@@ -48,7 +60,7 @@ def test_the_widest_of_two_plateaus_comes_first():
     rows[1:4] = [np.full(9, 12684)] * 3
     rows[6:12] = [np.array([12683, 12684, 12685] * 3)] * 6
     bands = dead_bands(OFFSETS_PPM, rows)
-    assert [(b["first"], b["last"]) for b in bands] == [(0, 125)]
+    assert [(b["first"], b["last"]) for b in bands] == [(0, 125), (-125, -75)]
     assert bands[0]["cycle"] == Fraction(12, 31)
 
 

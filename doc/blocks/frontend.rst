@@ -287,6 +287,162 @@ Power and cost at tt:
      - about 600 s
      - ``python3 -m illorc.modulator recovery``
 
+Dead bands
+----------
+
+A second-order modulator whose first integrator leaks can lock onto a short cycle and hold
+its count while the drive frequency moves. Across such a band the loop sees no error, so it
+stops where it enters the band rather than at its target. The leak sets the width: about
+300 ppm with the first integrator leaking 1% a frame, and the raised first amplifier leaks
+0.42 to 0.60% (doc/failures.rst, Leak and limit cycles).
+
+``make deadband`` (``illorc/loop_deadband.py``) measures the bands. Each point is the
+open-loop run of bench loop's settling deck, with the bias, front end and modulator on
+transistors (schematic, drawn front end from its extraction), the logic in d_cosim with the
+loop held (k_i = 0) and the behavioural oscillator flat at the point's frequency, so the
+drive runs at that frequency over 32. Band, code, phase_sel, clock path fit and operating
+point are those of ``make loop-repeat`` at the corner (bands 13, 3 and 31, codes 488, 571 and
+451, phase_sel 7, 8 and 6 at tt, slow and fast). A run lasts 12 updates at the 2.5 ns step
+limit and keeps its last nine sinc³ counts. The 13 points lie 25 ppm apart from −150 to
++150 ppm of 16 MHz, the frequency at which bench loop takes the loop's target density, one
+ngspice process a point. ``DEADBAND_JOBS`` sets how many points run at once (1 by default)
+and ``DEADBAND_CORNERS`` the corners. ``--read-back`` prints the figures again from the
+point folders of an earlier run without simulating.
+
+A run of adjacent points holds when every count of every point lies within ±3 of one value,
+so the largest and smallest count differ by 6 at most. It is a dead band when the modulator
+gain alone (Kµ = 1.88, 61,600 counts per unit of ln f) would also move the count by more
+than 3 across the run's span, which at 1.54 counts a step takes two steps (50 ppm) or more.
+The band's width is the span from its first to its last point, and the cycle truly holds
+past either end by less than one step, so a band of width w lies between w and w + 50 ppm.
+The cycle is the fraction with at most 64 frames nearest the band's middle count, and the
+last 256 decisions of each point give its own period where one up to 64 frames exists.
+A noise-free slope rounded to whole counts would hold over 100 ppm, so the rule relies on the
+scatter of the counts off a cycle, 19 to 56 counts from lowest to highest in these runs.
+A cycle whose period spans two updates gives alternating counts and is not held by the rule.
+
+At tt the open-loop run at 16 MHz gave exactly the same bits at 1.25 ns as at 2.5 ns (density
+0.468533, design review, Review of the lock at every corner), so 2.5 ns is converged away from
+a band's edge. The step limit was halved at each band's neighbours and at two points of the
+fast band (runs conv_tt, conv_fast and conv_fast2, points deadband_tt_p050_1p25n and so on,
+1,011, 1,065 and 1,613 s of CPU with their fits). At fast, 0 ppm, inside the band, gave exactly
+the 386 decisions of its 2.5 ns run. At the edges the decisions part after 74 to 303 frames and
+differ in 2 to 30 of 386, because the cycle breaks for an update now and then there and the
+moment of a break moves with the step. At tt the neighbours (+50 and +150 ppm) still break the
+15/32 cycle at 1.25 ns, in the same counts two updates apart, so the tt band stands at 50 ppm.
+At fast, +50 ppm holds the 12/31 cycle at 1.25 ns through all nine counts (12,682 to 12,687),
+where the 2.5 ns run broke it twice, while −50, +75 and +100 ppm break it as at 2.5 ns. The
+points at −25 and +25 ppm were not run at 1.25 ns. If they hold there as at 2.5 ns, the fast
+band at 1.25 ns reaches from −25 to +50 ppm (75 ppm, under 125 ppm in truth by its neighbours),
+so the edges of a band are good to about one step at 2.5 ns.
+
+.. list-table:: Open-loop counts at 2.5 ns, mean and range of the nine counts
+   :header-rows: 1
+
+   * - Drive (ppm)
+     - tt
+     - slow
+     - fast
+   * - −150
+     - 15,344.9 (15,332 to 15,360)
+     - 15,873.4 (15,862 to 15,885)
+     - 12,675.3 (12,656 to 12,687)
+   * - −125
+     - 15,346.8 (15,332 to 15,360)
+     - 15,873.7 (15,849 to 15,901)
+     - 12,677.2 (12,655 to 12,687)
+   * - −100
+     - 15,349.3 (15,332 to 15,360)
+     - 15,877.3 (15,863 to 15,899)
+     - 12,680.7 (12,659 to 12,687)
+   * - −75
+     - 15,347.9 (15,332 to 15,360)
+     - 15,877.4 (15,860 to 15,892)
+     - 12,679.3 (12,667 to 12,687)
+   * - −50
+     - 15,351.4 (15,332 to 15,360)
+     - 15,881.8 (15,866 to 15,909)
+     - 12,680.7 (12,662 to 12,685)
+   * - −25
+     - 15,352.7 (15,332 to 15,360)
+     - 15,881.6 (15,858 to 15,914)
+     - 12,684.3 (12,684 to 12,685)
+   * - 0
+     - 15,352.9 (15,332 to 15,360)
+     - 15,883.9 (15,866 to 15,900)
+     - 12,684.3 (12,684 to 12,685)
+   * - +25
+     - 15,356.4 (15,341 to 15,360)
+     - 15,887.1 (15,866 to 15,903)
+     - 12,684.4 (12,682 to 12,687)
+   * - +50
+     - 15,356.4 (15,341 to 15,360)
+     - 15,887.9 (15,868 to 15,913)
+     - 12,688.1 (12,683 to 12,712)
+   * - +75
+     - 15,360.0 (all nine)
+     - 15,888.4 (15,864 to 15,917)
+     - 12,687.9 (12,682 to 12,717)
+   * - +100
+     - 15,360.0 (all nine)
+     - 15,885.8 (15,870 to 15,894)
+     - 12,691.6 (12,682 to 12,717)
+   * - +125
+     - 15,360.0 (all nine)
+     - 15,891.0 (15,887 to 15,909)
+     - 12,695.2 (12,682 to 12,717)
+   * - +150
+     - 15,363.6 (15,360 to 15,386)
+     - 15,893.7 (15,870 to 15,907)
+     - 12,695.7 (12,683 to 12,717)
+
+.. list-table:: Widest dead band
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - widest band (ppm of drive frequency)
+     - 50 (+75 to +125)
+     - none
+     - 50 (−25 to +25)
+   * - counts in the band, and cycle
+     - all 15,360, 15/32
+     -
+     - 12,682 to 12,687, 12/31 (12,684.4)
+   * - neighbours outside the band
+     - +50 and +150 ppm
+     -
+     - −50 and +50 ppm
+   * - slope of the mean counts over the sweep (Kµ)
+     - 1.82
+     - 1.96
+     - 1.99
+   * - CPU of a point, and of the sweep with its fits (s)
+     - 273 to 307, 3,851
+     - 266 to 303, 3,751
+     - 282 to 310, 3,898
+
+The runs are sweep_tt, sweep_slow and sweep_fast, each holding its points as deadband_tt_m150
+to deadband_tt_p150 and so on. The three corners ran side by side, one point at a time each,
+11,500 s of CPU in all. Every band is at most 100 ppm wide at either step limit, the width
+above which the design review calls for a mended modulator (Review of the lock at every corner,
+N3), so the raised first amplifier's leak is low enough and the dead bands are met.
+
+Outside the bands the cycle is held in part of the updates and broken in the others. At tt the
+count is 15,360 in 1 to 7 of the nine updates from −150 to +50 ppm and in 6 at +150 ppm, the
+others lying up to 28 below or 26 above it. At fast most counts lie within 1 of 12,684 over the
+whole sweep, the others up to 29 below or 33 above. The mean count therefore follows the slope
+(Kµ of 1.82 and 1.99 from a line through the means), so the loop's integrator, which sums the
+count errors, still finds its target there, though the error reaches it in bursts. At slow no
+count holds. Its −150 ppm point ends on a cycle of 31 ones in 64 frames (counts alternating
+between 15,868 and 15,876), at the end of the sweep, which the rule does not hold and whose
+extent below −150 ppm was not run.
+
+Half the widest band at either step limit, 37.5 ppm, is counted in the lock and frequency error
+budgets (doc/model.rst, Frequency error).
+
 Limitations
 -----------
 
