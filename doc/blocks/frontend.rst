@@ -329,7 +329,7 @@ fast band (runs conv_tt, conv_fast and conv_fast2, points deadband_tt_p050_1p25n
 the 386 decisions of its 2.5 ns run. At the edges the decisions part after 74 to 303 frames and
 differ in 2 to 30 of 386, because the cycle breaks for an update now and then there and the
 moment of a break moves with the step. At tt the neighbours (+50 and +150 ppm) still break the
-15/32 cycle at 1.25 ns, with the same counts one or two updates earlier, so the tt band stands at 50 ppm.
+15/32 cycle at 1.25 ns, with the same counts one or two updates apart, so the tt band stands at 50 ppm.
 At fast, +50 ppm holds the 12/31 cycle at 1.25 ns through all nine counts (12,682 to 12,687),
 where the 2.5 ns run broke it twice, while −50, +75 and +100 ppm break it as at 2.5 ns. The
 points at −25 and +25 ppm were not run at 1.25 ns. If they hold there as at 2.5 ns, the fast
