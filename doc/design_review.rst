@@ -327,7 +327,7 @@ The built design was read again as a designer would, with CI rerun on a clean cl
 Findings on the lock at every corner
 ------------------------------------
 
-The design was read again with CI rerun on a clean clone, an RTL bench of the recovery from a disturbance and open-loop runs at the converged step limit. N7 is mended. The other findings of this reading come with the parts that they call for (the band step out of a wrong band, the dead-band sweep, converged settling in CI, the README as a front page and the plots from the CI run), and stand in ``signoff/pending`` under review_lock_corners until they are built.
+The design was read again with CI rerun on a clean clone, an RTL bench of the recovery from a disturbance and open-loop runs at the converged step limit (N1 to N7), then the logic's modes with the band step of N1 in them (N8 to N12), and the sensor calculation (N13). N14 (the supply pushing in the datasheet) is not built and stands in ``signoff/pending`` under review_lock_corners.
 
 .. list-table::
    :header-rows: 1
@@ -338,8 +338,68 @@ The design was read again with CI rerun on a clean clone, an RTL bench of the re
      - Severity
      - Fix
      - Test or run that covers it
+   * - N1
+     - The loop can be stranded in a wrong band: a bitstream released in the middle of a repeated search left the loop in band 7 with the code pinned at 0.
+     - serious
+     - In closed loop an integrator held at its clamp for 16 updates with the error pushing outward moves the band by one toward that side, with the code that keeps the frequency (N8), and status bit 13 records it (doc/blocks/logic.rst, Band step).
+     - Logic bench, band step cases: the stuck bitstream released in the last count, in the last settling and in the third count of a repeated search (locked 2.3 to 3.4 ms after the release), and the loop enabled one and three bands off on each side at the slow and fast plants, where 16 MHz lies beyond the enabled band's whole fine range (locked 3.3 to 7.1 ms after, every step under 0.37%) (run band_step3, RTL). The exact wrong-band ending of the review was not reproduced in three stuck timings, since every repeated search ended in the right band.
+   * - N2
+     - freq_error's pending row repeated a floor that M1 disproved.
+     - moderate
+     - The shaped sensor reading (M1, M14) was built before the row was judged.
+     - Row freq_error at every corner and the five samples: 91 to 190 ppm (bench model, CI run of commit 7731e55). The row is met and gone from ``signoff/pending``.
+   * - N3
+     - Dead bands remain next to short cycles.
+     - moderate
+     - Measured at every corner, and half of the widest band counted in the lock and frequency-error budgets (doc/model.rst).
+     - ``make deadband`` (``illorc/loop_deadband.py``), 13 open-loop points from −150 to +150 ppm at 2.5 ns at each corner: the count holds 15,360 (15/32) over 50 ppm at tt (+75 to +125 ppm), 12,684 ± 1 (12/31) over 50 ppm at fast (−25 to +25 ppm) and nowhere at slow (runs sweep_tt, sweep_slow and sweep_fast, extracted front end). At 1.25 ns the band edges move by up to one step, so the fast band may reach 75 ppm (runs conv_fast, conv_fast2 and conv_tt). Every band is under 100 ppm, so modulator_limit_cycles has left ``signoff/pending``, and half of 75 ppm is counted in the budgets (doc/blocks/frontend.rst, Dead bands; doc/model.rst, Frequency error).
+   * - N4
+     - The lock figures in CI came from 20 ns decks.
+     - moderate
+     - The settling and open-loop runs of bench loop run at 2.5 ns (``illorc/loop_settings.py``), and ``make loop-repeat`` compares them with runs at 1.25 ns.
+     - Bench loop at tt at 2.5 ns: lock −55.7 ppm against −54.0 ppm at 20 ns, open-loop density 0.468533, the 1.25 ns figure of the review exactly, 1,821 s of CPU against 1,212 s (run loop_tt_2n5_rule, extracted front end). CI's lock rows at every corner come from the 2.5 ns runs (Verification, CI record).
+   * - N5
+     - The lock plot was older than the loop it showed.
+     - minor
+     - ``make plots RUN=DIR`` draws every plot from a CI run's own outputs, each caption naming its run.
+     - The plots in doc/img from the CI run of commit 7731e55 (Verification, Plots); the spread and cold-start scripts fail unless their figures match the run's.
+   * - N6
+     - The README read as a run log.
+     - minor
+     - The README keeps the front page (what the IP is, its diagram, the specification's rows, the commands and the tools) in under 8,000 characters, and the run records moved to the verification chapter.
+     - README.md, 7,938 characters at the merge.
    * - N7
      - The logic is three times the size that a controller of this kind needs: 11,857 cells and 1,780 registers after synthesis, so the flow cost 36 to 77 core-minutes and stayed out of CI.
      - moderate
      - The trim stores the two windows that the common-window choice needs and borrows tcomp's shape unit, the spread's depth is computed serially, the decimators are weighted sums and lock detection reads the loop filter's error (doc/blocks/logic.rst).
      - Bench flow in CI: 8,393 cells and 1,159 registers after the flow's synthesis, the flow and its layout-versus-schematic comparison about 19.5 core-minutes, and the four flow rows and flow_lvs met (clean-clone CI run of commit 7731e55, doc/flow.rst). The logic bench still gives 0 failures.
+   * - N8
+     - A band step with the code preset to mid-range hops the clock the wrong way.
+     - critical
+     - The preset is the rail moved by the trim's band step, taken as 58/64 of it at the floor and 80/64 at the top where K_DCO differs from the trim's figure, and locked drops at every band change.
+     - Logic bench, band step cases with the frequency before and after each step printed: 0.006 to 0.36% over the slow and fast plants, no freeze and no holdover on a healthy bitstream (run band_step3, RTL). Up to 0.6% at the bank's binary carry (band 15 to 16), which stays in ``signoff/pending`` (band_step_jump).
+   * - N9
+     - The fine range's budget for drift did not close in the plan.
+     - moderate
+     - The band step carries drift beyond the fine range, and the model's cold start and headroom sweep run with the rule in the replica.
+     - Bench model's report at tt, slow and fast with the rule in the replica: lock 3.59, 4.07 and 2.94 ms, headroom 11.5, 3.8 and 29.6%, no band step in any cold start or in the headroom sweep (``python3 -m illorc.model report`` on the plant files, run h_recovery, model).
+   * - N10
+     - The search's 2-to-30 check could fail a healthy die.
+     - moderate
+     - search_fail only on a saturated final count, 0 or 32.
+     - Logic bench: targets 0.14 and 0.86 at the slow and fast plants locked in 1.4 to 2.6 ms with search_fail never set (run band_step3, RTL).
+   * - N11
+     - The spread was added after the only clamp.
+     - moderate
+     - With the spread on, the integrator's floor sits one LSB above the spread's depth, so the sum never clips, and the band step watches that floor. The top clamp stays at 1023, since the downspread only lowers the code.
+     - Logic bench: the spread on with the lock moved to code 30 (one band step, +0.28%, no clipping) and to code 1000 (no step, no clipping) (run band_step3, RTL), and the replica case band_step_spread in ``tests/test_model.py``.
+   * - N12
+     - The freeze did not block the band step.
+     - moderate
+     - Any run of 24 equal bits, the freeze, holdover, manual mode and the trim block the rule and clear its count.
+     - Logic bench: stuck at 0 and at 1 with the code pinned one update short of the rule, band unchanged through the fault, code frozen and holdover set, and one step after the release (run band_step3, RTL). A bitstream that sticks within the 23 bits before an armed step still moves the band (``signoff/pending``, band_step_stuck_onset).
+   * - N13
+     - A power of the ratio needs no pole placement.
+     - serious (for freq_error)
+     - The reading is shaped as (e^{bx} − 1)/b about the die's own reading at the first trim point, in tcomp and the trim (M14), which like r^n keeps its shape when a corner scales r.
+     - Row freq_error at every corner and the five samples, with b and the range of x printed at each (bench model, CI run).
