@@ -14,8 +14,8 @@ from .fits import note, say
 from .loop_decks import operating_point, read_trace, settle_deck, simulate
 from .loop_fit import clock_path, clock_path_params, oscillator_fit
 from .loop_open import OPEN_AVERAGED, OPEN_UPDATES
-from .loop_repeat import CONVERGED_T_MAX, CYCLE_BITS, CYCLE_CHECKED, label, seconds
-from .loop_settings import F_OUT, KMU, PHASE_SEL, SINC_FULL, UPDATE
+from .loop_repeat import CYCLE_BITS, CYCLE_CHECKED, label, seconds
+from .loop_settings import F_OUT, KMU, PHASE_SEL, SETTLE_T_MAX, SINC_FULL, UPDATE
 
 STEP_PPM = 25
 OFFSETS_PPM = list(range(-150, 151, STEP_PPM))
@@ -102,7 +102,7 @@ def bit_cycle(wave, vdd):
 
 def point_tag(name, offset_ppm, t_max):
     tag = f"deadband_{name}_{'m' if offset_ppm < 0 else 'p'}{abs(offset_ppm):03d}"
-    if t_max != CONVERGED_T_MAX:
+    if t_max != seconds(SETTLE_T_MAX):
         tag += f"_{label(t_max).replace('.', 'p')}"
     return tag
 
@@ -216,7 +216,7 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="open-loop count over drive frequency "
                                                  "around 16 MHz, and its dead bands")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--t-max", type=seconds, default=CONVERGED_T_MAX)
+    parser.add_argument("--t-max", type=seconds, default=seconds(SETTLE_T_MAX))
     parser.add_argument("--ppm", type=offset_list, default=OFFSETS_PPM,
                         help="drive offsets from 16 MHz, comma separated")
     parser.add_argument("--jobs", type=int, default=1, help="points run at once")
