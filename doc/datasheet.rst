@@ -322,7 +322,7 @@ The table gives every row of the specification and the figures that verification
 
 The frequency error after the two-point trim at −10 and 75 °C comes from the model with the block fits of each corner and sample. The shaping of the sensor reading sits in the logic (tcomp and the trim engine), not in the converter, and its constant b = 2.1 was chosen over the corners and the five mismatch samples (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt against the shaped curve, is a stretch row. The closed loop on transistors locks at −54, +11 and −73 ppm at tt, slow and fast in its settling runs (runs settle_amp_tt, settle_amp_slow and settle_amp_fast), and bench loop prints that figure wherever the ten transistor cycles agree with their settling-run twin, which CI checks at every corner. In the last CI run they agree at every corner (+63, +75 and +51 ppm of charge against 100 ppm), with the twin taking the transistor deck's decisions (doc/failures.rst, Twin one cycle behind at slow after the amplifier's raise). With the spread on, a settling run at tt holds the top of the spread 242 ppm above the loop's target frequency with a depth of 0.972%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
 
-With the first amplifier before its raise, the modulator's first integrator leaked about 1.05% of its state a frame, so near a short cycle of the bitstream its count stayed fixed over a band of drive frequency, and the loop could lock anywhere inside that band. At fast the 16 MHz density lay next to 11/28, and the settling run locked at −207 ppm. Open-loop runs at the settling run's 20 ns step limit held the count from about −250 to +50 ppm, and at the converged 2.5 ns limit from about +100 to beyond +300 ppm (schematic blocks, extracted front end, runs deadband_fast and deadband_fast_2n5). The raised amplifier leaks 0.42 to 0.60% a frame. Its open-loop count over drive frequency has not been swept, so whether such bands remain is not shown.
+With the first amplifier before its raise, the modulator's first integrator leaked about 1.05% of its state a frame, so near a short cycle of the bitstream its count stayed fixed over a band of drive frequency, and the loop could lock anywhere inside that band. At fast the 16 MHz density lay next to 11/28, and the settling run locked at −207 ppm. Open-loop runs at the settling run's 20 ns step limit held the count from about −250 to +50 ppm, and at the converged 2.5 ns limit from about +100 to beyond +300 ppm (schematic blocks, extracted front end, runs deadband_fast and deadband_fast_2n5). The raised amplifier leaks 0.42 to 0.60% a frame. Its open-loop count at 2.5 ns, swept in 25 ppm steps over ±150 ppm of 16 MHz, holds on a short cycle over 50 ppm at tt (15/32) and at fast (12/31, up to 75 ppm at 1.25 ns) and nowhere at slow (``make deadband``, runs sweep_tt, sweep_slow and sweep_fast, schematic blocks with the extracted front end). Half of 75 ppm is counted in the lock and frequency-error budgets (doc/model.rst, Frequency error).
 
 Plots
 -----

@@ -242,7 +242,9 @@ Rows not yet met, and parts not yet built, are listed in ``signoff/pending``, wh
 Loop at the converged step limit
 --------------------------------
 
-``make loop-repeat`` repeats the open-loop run and fifteen settling updates started at the fitted lock code, once at the settling run's 20 ns step limit and once at the converged 2.5 ns, and judges the last eight updates (schematic blocks, extracted front end). The record below was made with the first amplifier before its raise and has not been repeated since. 2.5 ns is the limit at which halving the step moved the twin's charge by under 20 ppm a cycle (Design failures, Twin not converged at 20 ns). The open-loop density and the bitstream period were not run at 1.25 ns, so their own convergence at 2.5 ns is not shown. The run at fast is repeat_fast. At tt and slow the target and code came from runs repeat_tt and repeat_slow, whose 2.5 ns settling decks failed to compile while the logic sources were being edited. Those decks were run again from the open-loop traces of the same runs (runs repeat_tt_resume and repeat_slow_resume).
+Bench loop's settling and open-loop runs take a 2.5 ns step limit. ``make loop-repeat`` repeats the open-loop run and fifteen settling updates started at the fitted lock code, at bench loop's limit and at half of it (1.25 ns by default, ``--t-max`` to change it), and judges the last eight updates (schematic blocks, extracted front end). It has not been run at 2.5 against 1.25 ns. At tt the open-loop run at 1.25 ns gave the 2.5 ns bits exactly (density 0.468533), and at fast so did the 16 MHz point of ``make deadband`` (run conv_fast), while points at the edge of a dead band differ in 2 to 30 of 386 decisions (doc/blocks/frontend.rst, Dead bands). The settling run itself has not been run at 1.25 ns.
+
+The record below was made with the first amplifier before its raise, when bench loop still ran at 20 ns, and compares 20 with 2.5 ns. 2.5 ns is the limit at which halving the step moved the twin's charge by under 20 ppm a cycle (Design failures, Twin not converged at 20 ns). The run at fast is repeat_fast. At tt and slow the target and code came from runs repeat_tt and repeat_slow, whose 2.5 ns settling decks failed to compile while the logic sources were being edited. Those decks were run again from the open-loop traces of the same runs (runs repeat_tt_resume and repeat_slow_resume).
 
 .. list-table::
    :header-rows: 1
@@ -335,9 +337,11 @@ Runs outside CI
    * - ``make loop-fault``
      - the transistor check at tt on a copy with 1 ns added to the demodulation route (``tests/faults/demod_delay.patch``)
    * - ``make loop-open``
-     - the open-loop density at 16 MHz at tt, slow and fast, which bench loop's settling run starts from (``EXPECTED_DENSITY`` in ``illorc/loop.py``)
+     - the open-loop density at 16 MHz at tt, slow and fast, at bench loop's step limit, from which its settling run starts (``EXPECTED_DENSITY`` in ``illorc/loop.py``)
    * - ``make loop-repeat``
-     - at tt, slow and fast, the open-loop run and the last eight of fifteen settling updates from the fitted lock code, at 20 ns and at the converged 2.5 ns step limit side by side (``illorc/loop_repeat.py``)
+     - at tt, slow and fast, the open-loop run and the last eight of fifteen settling updates from the fitted lock code, at bench loop's 2.5 ns step limit and at half of it side by side (``illorc/loop_repeat.py``)
+   * - ``make deadband``
+     - at ``DEADBAND_CORNERS`` (tt, slow and fast), the open-loop count at 13 drive frequencies from −150 to +150 ppm at 2.5 ns, one ngspice process a point, and the widest band over which it holds within ±3 (``illorc/loop_deadband.py``, doc/blocks/frontend.rst, Dead bands)
    * - ``make loop-spread``
      - a settling run in lock with the spread on at ``CORNER`` (Spread generator)
    * - ``make band-change``, ``make loop-dither``

@@ -25,7 +25,7 @@ of the virtual grounds through 500 kΩ to vdd/2.
 Chopped first integrator
 ------------------------
 
-The first amplifier is a two-stage Miller amplifier. Its nmos input pair (15 µA) senses
+The first amplifier is a two-stage Miller amplifier. Its nmos input pair (25 µA) senses
 ``vg_p`` and ``vg_n``, and ``ota_p`` is the inverting output for ``vg_p``. The first stage has
 pmos loads whose gates sit at the common mode of the two drains through 200 kΩ, and the
 output common mode is sensed by two 500 kΩ resistors and corrected by a pair that steers
