@@ -11,10 +11,9 @@ import numpy as np
 
 from . import measure, spice
 from .fits import note, say
-from .loop_decks import operating_point, read_trace, settle_deck, simulate
-from .loop_fit import clock_path, clock_path_params, oscillator_fit
+from .loop_decks import read_trace, settle_deck, simulate
 from .loop_open import OPEN_AVERAGED, OPEN_UPDATES
-from .loop_repeat import CYCLE_BITS, CYCLE_CHECKED, label, seconds
+from .loop_repeat import CYCLE_BITS, CYCLE_CHECKED, corner_plant, label, seconds
 from .loop_settings import F_OUT, KMU, PHASE_SEL, SETTLE_T_MAX, SINC_FULL, UPDATE
 
 STEP_PPM = 25
@@ -129,14 +128,8 @@ def point(name, offset_ppm, clock, osc, start, vdd, t_max):
 
 
 def sweep(offsets, t_max, jobs):
-    name, vdd, _ = spice.corner_settings()
-    cpu = {}
-    div, phase, cpu["clock_path"] = clock_path()
-    clock = clock_path_params(div, phase)
-    osc, tuning_cpu = oscillator_fit()
-    cpu.update({f"tuning_{part}": value for part, value in tuning_cpu.items()})
-    start, cpu["operating_point"] = operating_point(osc["band"], osc["code_lock"],
-                                                    f"deadband_op_{name}")
+    name = spice.corner_settings()[0]
+    _, vdd, clock, osc, start, cpu = corner_plant(f"deadband_op_{name}")
     note(f"{name}: band {osc['band']}, code {round(osc['code_lock'])}, phase_sel "
          f"{PHASE_SEL[name]}, limit {label(t_max)}, {len(offsets)} points from 16 MHz")
 

@@ -140,16 +140,22 @@ def report(tag, result, suffix):
     say(f"repeat_cpu_settle{suffix}_s", result["cpu_settle"])
 
 
-def main(t_max, code=None):
-    ci_t_max = seconds(SETTLE_T_MAX)
+def corner_plant(op_tag):
+    """The corner's clock path, fitted oscillator and operating point at the lock code."""
     name, vdd, _ = spice.corner_settings()
     cpu = {}
     div, phase, cpu["clock_path"] = clock_path()
     clock = clock_path_params(div, phase)
     osc, tuning_cpu = oscillator_fit()
     cpu.update({f"tuning_{part}": value for part, value in tuning_cpu.items()})
+    start, cpu["operating_point"] = operating_point(osc["band"], osc["code_lock"], op_tag)
+    return name, vdd, clock, osc, start, cpu
+
+
+def main(t_max, code=None):
+    ci_t_max = seconds(SETTLE_T_MAX)
+    name, vdd, clock, osc, start, cpu = corner_plant("repeat_op")
     k_i = int(round(64 * LOOP_GAIN / (osc["kdco"] * 32 * KMU)))
-    start, cpu["operating_point"] = operating_point(osc["band"], osc["code_lock"], "repeat_op")
     phase_sel = PHASE_SEL[name]
     note(f"{name}: band {osc['band']}, 16 MHz at code {osc['code_lock']:.2f}, K_I {k_i / 64:.2f}, "
          f"limits {label(ci_t_max)} and {label(t_max)}")
