@@ -89,7 +89,7 @@ A register is written at the ck16 rising edge where bus_sel and bus_we are both 
 Performance
 -----------
 
-The table gives every row of the specification and the figures that verification needs, at the three corners. Schematic means transistor-level blocks on the kit's models with estimated wire loads, extracted means the drawn front end from its capacitance-only extraction with the other blocks as schematic, and model means the loop model with its parameters from block simulations at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``signoff run`` on commit 7731e55, recorded in the verification chapter (Verification, CI record).
+The table gives every row of the specification and the figures that verification needs, at the three corners. Schematic means transistor-level blocks on the kit's models with estimated wire loads, extracted means the drawn front end from its capacitance-only extraction with the other blocks as schematic, and model means the loop model with its parameters from block simulations at the same corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise. "CI run" is the clean-clone run of ``signoff run`` on commit 1d69673, recorded in the verification chapter (Verification, CI record).
 
 .. list-table::
    :header-rows: 1
@@ -208,23 +208,23 @@ The table gives every row of the specification and the figures that verification
      - extracted, settling run
      - ``make loop-spread`` at tt (doc/blocks/spread.rst), first amplifier before its raise
    * - Open-loop density at 16 MHz
-     - 0.4692
-     - 0.4852
-     - 0.3878
+     - 0.4685
+     - 0.4847
+     - 0.3871
      - 
      - extracted
      - bench loop, CI run
    * - Settling-run lock error (ppm)
-     - −54.0
-     - −90.7
-     - −74.6
+     - −55.7
+     - −4.4
+     - −45.9
      - ≤ 200 (lock rows)
      - extracted, two-run arrangement
-     - bench loop, CI run (29 updates at G = 0.16)
+     - bench loop, CI run (29 updates at G = 0.16, 2.5 ns step limit)
    * - Closed-loop lock on transistors (lock_ppm)
-     - 54.0
-     - 90.7
-     - 74.6
+     - 55.7
+     - 4.4
+     - 45.9
      - ≤ 200
      - extracted
      - bench loop, CI run: the settling-run figure, printed where the reference cycles agree with their twin
@@ -293,8 +293,8 @@ The table gives every row of the specification and the figures that verification
      - bench logic, CI run
    * - Setup and hold slack of the routed logic at slow and fast, 5% derate (ns)
      - 
-     - 1.386, 0.304
-     - 9.404, 0.099
+     - 1.450, 0.124
+     - 9.344, 0.143
      - ≥ 0
      - routed logic
      - bench flow, CI run
@@ -313,21 +313,21 @@ The table gives every row of the specification and the figures that verification
      - routed logic
      - bench flow, CI run (row flow_lvs)
    * - Logic after synthesis: cells, registers, area (µm²)
-     - 8,393, 1,159, 77,557
+     - 9,085, 1,196, 82,743
      - 
      - 
      - 
      - synthesis for sky130_fd_sc_hd
-     - bench flow, CI run; 442 × 442 µm die at 45 % utilisation (doc/flow.rst)
+     - bench flow, CI run; 457 × 457 µm die at 45 % utilisation (doc/flow.rst)
 
-The frequency error after the two-point trim at −10 and 75 °C comes from the model with the block fits of each corner and sample. The shaping of the sensor reading sits in the logic (tcomp and the trim engine), not in the converter, and its constant b = 2.1 was chosen over the corners and the five mismatch samples (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt against the shaped curve, is a stretch row. The closed loop on transistors locks at −54, +11 and −73 ppm at tt, slow and fast in its settling runs (runs settle_amp_tt, settle_amp_slow and settle_amp_fast), and bench loop prints that figure wherever the ten transistor cycles agree with their settling-run twin, which CI checks at every corner. In the last CI run they agree at every corner (+63, +75 and +51 ppm of charge against 100 ppm), with the twin taking the transistor deck's decisions (doc/failures.rst, Twin one cycle behind at slow after the amplifier's raise). With the spread on, a settling run at tt holds the top of the spread 242 ppm above the loop's target frequency with a depth of 0.972%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
+The frequency error after the two-point trim at −10 and 75 °C comes from the model with the block fits of each corner and sample. The shaping of the sensor reading sits in the logic (tcomp and the trim engine), not in the converter, and its constant b = 2.1 was chosen over the corners and the five mismatch samples (doc/model.rst, Frequency error). The batch polynomial, fitted once at tt against the shaped curve, is a stretch row. The closed loop on transistors locks at −55.7, −4.4 and −45.9 ppm at tt, slow and fast in bench loop's settling runs at a 2.5 ns step limit (CI run; at 20 ns the same runs gave −54.0, −90.7 and −74.6 ppm), and bench loop prints that figure wherever the ten transistor cycles agree with their settling-run twin, which CI checks at every corner. In the last CI run they agree at every corner (+63, +75 and +51 ppm of charge against 100 ppm), with the twin taking the transistor deck's decisions (doc/failures.rst, Twin one cycle behind at slow after the amplifier's raise). With the spread on, a settling run at tt holds the top of the spread 242 ppm above the loop's target frequency with a depth of 0.972%, against +193 ppm and 1.028% in the model (``make loop-spread``, doc/blocks/spread.rst). Rows not met and parts not built are listed in ``signoff/pending``.
 
 With the first amplifier before its raise, the modulator's first integrator leaked about 1.05% of its state a frame, so near a short cycle of the bitstream its count stayed fixed over a band of drive frequency, and the loop could lock anywhere inside that band. At fast the 16 MHz density lay next to 11/28, and the settling run locked at −207 ppm. Open-loop runs at the settling run's 20 ns step limit held the count from about −250 to +50 ppm, and at the converged 2.5 ns limit from about +100 to beyond +300 ppm (schematic blocks, extracted front end, runs deadband_fast and deadband_fast_2n5). The raised amplifier leaks 0.42 to 0.60% a frame. Its open-loop count at 2.5 ns, swept in 25 ppm steps over ±150 ppm of 16 MHz, holds on a short cycle over 50 ppm at tt (15/32) and at fast (12/31, up to 75 ppm at 1.25 ns) and nowhere at slow (``make deadband``, runs sweep_tt, sweep_slow and sweep_fast, schematic blocks with the extracted front end). Half of 75 ppm is counted in the lock and frequency-error budgets (doc/model.rst, Frequency error).
 
 Plots
 -----
 
-Every plot is drawn by ``make plots`` from the CI run of commit 7731e55 (Verification, Plots).
+Every plot is drawn by ``make plots`` from the CI run of commit 1d69673 (Verification, Plots).
 
 Tuning of the ring at tt from the tuning points of benches model and loop (schematic, ``plots/tuning.py``):
 

@@ -322,7 +322,7 @@ The built design was read again as a designer would, with CI rerun on a clean cl
      - The CI budget left no room for the ten-cycle decks.
      - moderate
      - Bench loop is budgeted at about 40 core-minutes a corner with its deck, and step limits are fixed by halving studies outside CI.
-     - CI's CPU recorded part by part in the README. With the front end's fingers joined, the static logic bits off the kit buffers and the reference cycles cut to 25 µs, bench loop costs 37 to 42 core-minutes a corner, and all of CI 169 core-minutes and 39 minutes (clean-clone run of commit a486695), against 337 and 80 before. The clean-clone run of commit 8f123a4, on a machine about 1.7 times as fast a step and with the transistor deck at 0.3125 ns, took 111 core-minutes and 25.7 minutes, bench loop 24 to 27 core-minutes a corner. With the routed flow in CI (bench flow, about 19.5 core-minutes), the clean-clone run of commit 7731e55 took 23.5 minutes and 122 core-minutes by GNU time (133 core-minutes by the benches' own CPU figures), and bench loop 20 to 22 core-minutes a corner.
+     - CI's CPU recorded part by part in the README. With the front end's fingers joined, the static logic bits off the kit buffers and the reference cycles cut to 25 µs, bench loop costs 37 to 42 core-minutes a corner, and all of CI 169 core-minutes and 39 minutes (clean-clone run of commit a486695), against 337 and 80 before. The clean-clone run of commit 8f123a4, on a machine about 1.7 times as fast a step and with the transistor deck at 0.3125 ns, took 111 core-minutes and 25.7 minutes, bench loop 24 to 27 core-minutes a corner. With the routed flow in CI (bench flow, about 19.5 core-minutes), the clean-clone run of commit 7731e55 took 23.5 minutes and 122 core-minutes by GNU time (133 core-minutes by the benches' own CPU figures), and bench loop 20 to 22 core-minutes a corner. With the settling and open-loop runs at 2.5 ns and the band step, the run of commit 1d69673 took 26.1 minutes and 159 core-minutes by GNU time (169 core-minutes by the benches' own figures before the untimed parts), bench loop 30 to 33 core-minutes a corner (Verification, CI record).
 
 Findings on the lock at every corner
 ------------------------------------
@@ -357,7 +357,7 @@ The design was read again with CI rerun on a clean clone, an RTL bench of the re
      - The lock figures in CI came from 20 ns decks.
      - moderate
      - The settling and open-loop runs of bench loop run at 2.5 ns (``illorc/loop_settings.py``), and ``make loop-repeat`` compares them with runs at 1.25 ns.
-     - Bench loop at tt at 2.5 ns: lock −55.7 ppm against −54.0 ppm at 20 ns, open-loop density 0.468533, the 1.25 ns figure of the review exactly, 1,821 s of CPU against 1,212 s (run loop_tt_2n5_rule, extracted front end). CI's lock rows at every corner come from the 2.5 ns runs (Verification, CI record).
+     - Bench loop at tt at 2.5 ns: lock −55.7 ppm against −54.0 ppm at 20 ns, open-loop density 0.468533, the 1.25 ns figure of the review exactly, 1,821 s of CPU against 1,212 s (run loop_tt_2n5_rule, extracted front end). In CI (commit 1d69673) the 2.5 ns runs lock at −55.7, −4.4 and −45.9 ppm at tt, slow and fast, against −54.0, −90.7 and −74.6 ppm at 20 ns, and settle_step_limit has left ``signoff/pending``. The settling run itself has not been run at 1.25 ns; the open-loop run at 1.25 ns gave the 2.5 ns bits at tt and at fast (run conv_fast).
    * - N5
      - The lock plot was older than the loop it showed.
      - minor

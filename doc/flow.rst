@@ -127,7 +127,7 @@ Figures
 
 Every slack is OpenSTA's worst after the 5 % derate, on the routed layout with OpenRCX
 parasitics (extracted layout). All figures below come from bench flow in the clean-clone
-CI run of commit 7731e55 (``build/flow`` of that run), on the present logic.
+CI run of commit 1d69673 (``build/flow`` of that run), on the present logic with the band step.
 
 .. list-table::
    :header-rows: 1
@@ -137,13 +137,13 @@ CI run of commit 7731e55 (``build/flow`` of that run), on the present logic.
      - slow
      - fast
    * - Worst setup slack (ns)
-     - 1.386
-     - 9.404
+     - 1.450
+     - 9.344
    * - Worst hold slack (ns)
-     - 0.304
-     - 0.099
+     - 0.124
+     - 0.143
    * - Highest ck16 for the worst setup path (MHz)
-     - 38.7
+     - 38.8
      -
 
 .. list-table::
@@ -153,27 +153,32 @@ CI run of commit 7731e55 (``build/flow`` of that run), on the present logic.
    * - Figure
      - Value
    * - Cells after synthesis
-     - 8,393 (77,557 µm²)
+     - 9,085 (82,743 µm²)
    * - Registers
-     - 1,159 (1,093 with reset, 66 with set)
+     - 1,196 (1,130 with reset, 66 with set)
    * - Cells placed, taps and antenna diodes included, fill excluded
-     - 11,303
+     - 12,149
    * - Die
-     - 442.33 × 442.33 µm (core 192,580 µm²)
+     - 456.82 × 456.82 µm (core 205,000 µm²)
    * - Utilisation
-     - 45 % (87,373 µm² of cells)
+     - 45 % (93,076 µm² of cells)
    * - Clock tree (buffers and inverters)
-     - 195 and 74
+     - 187 and 90
    * - Timing-repair buffers
-     - 460
+     - 506
    * - Antenna diodes
-     - 21
+     - 3
    * - Routing violations after detailed routing
      - 0
    * - Antenna violations after detailed routing
      - 0
    * - Layout against netlist (netgen)
      - Circuits match uniquely, 0 differences
+
+The CI run of commit 7731e55, before the band step (8,393 cells and 1,159 registers after
+synthesis), gave 1.386 and 9.404 ns of setup slack and 0.304 and 0.099 ns of hold slack, with
+no routing, antenna or layout-versus-schematic difference. The band step added 692 cells and
+37 registers, most of them in the loop filter.
 
 The logic shrank from 11,857 cells and 1,780 registers (the flow runs before, on the
 logic with 32 stored window densities in the trim) by keeping only the two windows that
@@ -188,15 +193,15 @@ The ring bench gives 37.0 MHz for band 0 at code 1023 at fast, 0.8 % above the c
 Cost
 ----
 
-In the CI run of commit 7731e55, on an 8-core machine with bench loop and bench model
-running beside it (load about 12), bench flow took 13.1 minutes of wall time and about
-19.5 core-minutes: 1,114 s of CPU for place and route, as the stage logs give it, and
-about 55 s for Magic's extraction and netgen. Of the place and route, detailed routing
-took 842 s of CPU (7.4 minutes), global routing with its timing and antenna repair 134 s,
-global placement 73 s and synthesis 18 s. The router cleared 3,452 first-pass violations
-in six passes. The check after detailed routing still found 5 antenna violations, so the
-flow repaired them and routed again (122 violations, cleared in four passes), about
-150 s of CPU with its second pin access.
+In the CI run of commit 1d69673, on an 8-core machine with bench loop and bench model
+running beside it, bench flow took 16.1 minutes of wall time and about 22 core-minutes:
+1,265 s of CPU for place and route, as the stage logs give it, and about 55 s for Magic's
+extraction and netgen. Of the place and route, detailed routing took 970 s of CPU (9.3
+minutes), global routing with its timing and antenna repair 140 s, global placement 79 s
+and synthesis 21 s. The router cleared 3,893 first-pass violations in five passes. The
+check after detailed routing still found 2 antenna violations, so the flow repaired them
+and routed again (29 violations, cleared in two passes). In the CI run of commit 7731e55,
+before the band step, the flow took about 19.5 core-minutes and 13.1 minutes.
 
 On the logic before it shrank, the same settings took 38.5 core-minutes and 21.7 minutes
 of wall time beside other jobs (run flow_a, 0 routing, antenna and layout-versus-schematic

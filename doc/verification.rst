@@ -3,7 +3,7 @@ Verification
 
 Illorc is signed off by ``signoff run`` on the two configurations in ``signoff/``, which ``make test`` runs in CI after the logic has been synthesised and the front end drawn and extracted. ``signoff/frontend.toml`` (kind analog) checks the drawn front end for DRC, LVS and extraction and holds its phase slope to the specification. ``signoff/illorc.toml`` (kind models) runs benches model, loop, logic, flow and crossing, holds every figure to the locked rows of the specification and to the project's own rows, and checks that each planted fault is caught. Benches model and loop run at tt, slow and fast, and bench model also runs at five mismatch samples at tt for the sampled rows. Runs that take too long for CI are make targets, and their records are kept below.
 
-Every figure names its source. Schematic means transistor-level blocks on the kit's models with estimated wire loads, extracted means the drawn front end from its capacitance-only extraction with the other blocks as schematic, and model means the loop model with its parameters from block simulations at the same corner. Benches model and loop simulate the front end's extraction. Random jitter and phase noise are estimates from simulated sensitivities and device noise. "CI run" means the clean-clone run of commit 7731e55 recorded under CI record.
+Every figure names its source. Schematic means transistor-level blocks on the kit's models with estimated wire loads, extracted means the drawn front end from its capacitance-only extraction with the other blocks as schematic, and model means the loop model with its parameters from block simulations at the same corner. Benches model and loop simulate the front end's extraction. Random jitter and phase noise are estimates from simulated sensitivities and device noise. "CI run" means the clean-clone run of commit 1d69673 recorded under CI record.
 
 Benches
 -------
@@ -125,19 +125,19 @@ These figures are not rows of the specification. They are the project's own rows
      - extracted, settling run
      - ``make loop-spread`` at tt (Spread generator), first amplifier before its raise
    * - Open-loop density at 16 MHz
-     - 0.4692
-     - 0.4852
-     - 0.3878
+     - 0.4685
+     - 0.4847
+     - 0.3871
      -
      - extracted
      - bench loop, CI run
    * - Settling-run lock error (ppm)
-     - −54.0
-     - −90.7
-     - −74.6
+     - −55.7
+     - −4.4
+     - −45.9
      - ≤ 200 (lock rows)
      - extracted, settling run
-     - bench loop, CI run (29 updates at G = 0.16)
+     - bench loop, CI run (29 updates at G = 0.16, 2.5 ns step limit)
    * - Transistor cycles against their twin (ppm of charge)
      - +63.3
      - +74.9
@@ -160,7 +160,7 @@ These figures are not rows of the specification. They are the project's own rows
      - routed logic
      - bench flow, CI run
    * - Logic after synthesis: cells, registers
-     - 8,393, 1,159
+     - 9,085, 1,196
      -
      -
      -
@@ -275,7 +275,7 @@ The open-loop density moves by −382, −308 and −193 ppm of frequency from 2
 CI record
 ---------
 
-CI on a clean clone of commit 7731e55 (``.ci/run`` with an empty HOME under ``/usr/bin/time -v``, on an 8-core machine with nothing else running) passed with signoff/frontend.toml and signoff/illorc.toml both at SIGNOFF PASS. signoff/illorc.toml met 24 of 24 items of its spec check (the specification's 22 binding rows, with the stretch row freq_error_batch printed apart, and the project's flow_lvs and div32_hot_fast_low) and caught 3 of 3 faults, and signoff/frontend.toml caught its one fault by LVS. The items of ``signoff/pending`` are the project's own open items, under keys with no colon. The run took 23.5 minutes of wall time and 121.8 core-minutes by GNU time (user 7,185 s, system 121 s), against 45 minutes and 180 core-minutes. The benches' own CPU figures (each ngspice, flow stage and tool process as its parent reaped it) add up to 7,950 s, 132.5 core-minutes, more than GNU time counts. The difference was not traced, and the larger figure is the one held against the budget, so a 2-core machine would need at least 66 minutes against CI's 120. In wall time, the build, pytest and the front end's check took about 65 s, the spec check 1,026 s and the fault check 315 s. In CPU, bench loop took 1,212, 1,196 and 1,310 s at tt, slow and fast (62 core-minutes), of which the transistor deck took 686, 649 and 725 s, the settling run 294 to 311 s, the open-loop run 121 to 125 s, the tuning 42 to 91 s, the clock path fit 40 to 43 s and the twin 11 to 14 s. Bench model took 314, 308 and 359 s at the corners (the sensor's converter fit 121 to 143 s of it, the jitter estimate 43 to 44 s) and 224 to 240 s at each of the five samples (the converter fit 120 to 130 s), 2,150 s in all. Bench flow took about 1,170 s (1,114 s for place and route by its stage logs, about 55 s for Magic and netgen) and 13.1 minutes of wall time beside benches loop and model. The fault ring_band4_units reruns bench model at the three corners, 915 s. The build, pytest, the logic bench, the crossing, the front end's check and the other two faults were not timed one by one. The run of commit 32791d7 (before the logic was made smaller and the flow entered CI) took 29.2 minutes and 121.5 core-minutes by GNU time on another 8-core machine, beside jobs that only edited files.
+CI on a clean clone of commit 1d69673 (``.ci/run`` with an empty HOME under ``/usr/bin/time -v``, on an 8-core machine with nothing else running) passed with signoff/frontend.toml and signoff/illorc.toml both at SIGNOFF PASS. signoff/illorc.toml met 24 of 24 items of its spec check (the specification's 22 binding rows, with the stretch row freq_error_batch printed apart, and the project's flow_lvs and div32_hot_fast_low) and caught 3 of 3 faults. The items of ``signoff/pending`` are the project's own open items, under keys with no colon. The run took 26.1 minutes of wall time and 159.0 core-minutes by GNU time (user 9,373 s, system 167 s), against 45 minutes and 180 core-minutes. The benches' own CPU figures (each ngspice, flow stage and tool process as its parent reaped it) add up to 10,158 s, 169.3 core-minutes, before the parts that were not timed one by one (the build, pytest, the logic bench, the crossing, the front end's check and two of the faults, a few hundred seconds), which is more than GNU time counts. The difference was not traced. Held against the larger figure the margin to 180 core-minutes is thin, under 5%, and a 2-core machine would need about 88 minutes against CI's 120. In wall time the build, pytest and the front end's check took about 56 s, the spec check 1,173 s and the fault check 336 s. In CPU, bench loop took 1,873, 1,795 and 1,993 s at tt, slow and fast (94 core-minutes) with its settling and open-loop runs at 2.5 ns: the transistor deck 731, 705 and 799 s, the settling run 702 to 747 s, the open-loop run 289 to 295 s, the tuning 43 to 93 s, the clock path fit 41 to 43 s and the twin 12 to 13 s. Bench model took 320, 322 and 366 s at the corners (the sensor's converter fit 119 to 138 s of it, the jitter estimate 45 to 48 s) and 233 to 246 s at each of the five samples (the converter fit 117 to 127 s), 2,206 s in all. Bench flow took about 1,320 s (1,265 s for place and route by its stage logs, about 55 s for Magic and netgen) and 16.1 minutes of wall time beside benches loop and model. The fault ring_band4_units reruns bench model at the three corners, 972 s. The run of commit 7731e55, with the settling and open-loop runs at 20 ns and before the band step, took 23.5 minutes and 121.8 core-minutes by GNU time (132.5 by the benches' own figures) on the same machine, bench loop 1,212, 1,196 and 1,310 s and bench flow about 1,170 s. The commits after 1d69673 change documents and plots, and move the shared corner set-up of ``make loop-repeat`` and ``make deadband`` (outside CI) into one function, with pytest run again.
 
 Release check
 -------------
@@ -285,31 +285,31 @@ The release check (``signoff run CONFIG --release``) was run on the clean clone 
 Plots
 -----
 
-``make plots RUN=DIR`` draws the plots from the outputs that ``signoff run signoff/illorc.toml`` left in DIR (default ``build/signoff/illorc``), and the layout plot from the GDS that ``make gds`` writes. A CI run keeps no trace or plant file of the loop model, so the spread and cold-start plots rebuild bench model's parameters at tt from the logs and traces that the run kept, with the bench's own parsing code and without a simulation, and run the model again. The scripts fail unless the 7th-harmonic drop and the lock time come out as the run printed them. The plots below come from the CI run of commit 7731e55.
+``make plots RUN=DIR`` draws the plots from the outputs that ``signoff run signoff/illorc.toml`` left in DIR (default ``build/signoff/illorc``), and the layout plot from the GDS that ``make gds`` writes. A CI run keeps no trace or plant file of the loop model, so the spread and cold-start plots rebuild bench model's parameters at tt from the logs and traces that the run kept, with the bench's own parsing code and without a simulation, and run the model again. The scripts fail unless the 7th-harmonic drop and the lock time come out as the run printed them. The plots below come from the CI run of commit 1d69673.
 
 .. image:: img/tuning_tt.png
 
-Tuning of the ring and fine DAC at tt (schematic, ``benches/fit_tuning.sp``), CI run of commit 7731e55 (``plots/tuning.py``). Every band at codes 0 and 1023 and the lock band's curve come from bench model's range and fine sweeps, the coarse bands at code 512 and the codes around lock from bench loop. The run keeps no other codes of the other bands.
+Tuning of the ring and fine DAC at tt (schematic, ``benches/fit_tuning.sp``), CI run of commit 1d69673 (``plots/tuning.py``). Every band at codes 0 and 1023 and the lock band's curve come from bench model's range and fine sweeps, the coarse bands at code 512 and the codes around lock from bench loop. The run keeps no other codes of the other bands.
 
 .. image:: img/lock_tt.png
 
-Lock transient of bench loop's settling run at tt (transistor bias and modulator, extracted front end, behavioural oscillator and divider), CI run of commit 7731e55, with the loop model's codes from the same preset (``plots/lock.py``).
+Lock transient of bench loop's settling run at tt (transistor bias and modulator, extracted front end, behavioural oscillator and divider), CI run of commit 1d69673, with the loop model's codes from the same preset (``plots/lock.py``).
 
 .. image:: img/phase_noise_tt.png
 
-Impulse sensitivity and phase noise by source at tt, bench model's jitter estimate from .noise and the ISF of the schematic ring, CI run of commit 7731e55 (``plots/noise.py``).
+Impulse sensitivity and phase noise by source at tt, bench model's jitter estimate from .noise and the ISF of the schematic ring, CI run of commit 1d69673 (``plots/noise.py``).
 
 .. image:: img/spread_tt.png
 
-The 7th harmonic in a 100 kHz Gaussian RBW with the spread on and off, the loop model at tt rerun from bench model's parameters of the CI run of commit 7731e55 (``plots/spread.py``).
+The 7th harmonic in a 100 kHz Gaussian RBW with the spread on and off, the loop model at tt rerun from bench model's parameters of the CI run of commit 1d69673 (``plots/spread.py``).
 
 .. image:: img/model_tt.png
 
-Cold start at 27 °C and frequency error over temperature after the two-point trim, the loop model at tt rerun from bench model's parameters of the CI run of commit 7731e55 (``plots/model_cold_start.py``).
+Cold start at 27 °C and frequency error over temperature after the two-point trim, the loop model at tt rerun from bench model's parameters of the CI run of commit 1d69673 (``plots/model_cold_start.py``).
 
 .. image:: img/layout_frontend.png
 
-Layout of the front end, 211.7 × 194.1 µm, drawn by ``layout/plot.py`` from the GDS of ``layout/frontend.py`` at commit 7731e55.
+Layout of the front end, 211.7 × 194.1 µm, drawn by ``layout/plot.py`` from the GDS of ``layout/frontend.py`` at commit 1d69673.
 
 Runs outside CI
 ---------------

@@ -426,7 +426,7 @@ Co-simulation wrapper
 Synthesis
 ---------
 
-The logic is kept small so that the routed flow stays cheap. Storage is limited to what a decision can use (two windows in the trim), one multiplier serves several products where the time allows (the shape unit, the spread generator), and the decimators run on weighted sums instead of integrators and combs. The figures below are Yosys generic cells with each module synthesised as its own top, its submodules included (``read_slang --top``, ``synth -top``). The loop_filter, band_search, trim, regs and spread rows come from run h_recovery, with the band step, and the others from run synth_after. The trim's figure includes its divider but not the shape unit that it borrows from tcomp. ``make synth`` on the whole logic gives 8,814 cells and 1,196 registers (run h_recovery), against 8,149 cells and 1,159 registers before the band step. The band step's share is the spread's floor and the rail's preset in the loop filter (338 cells), the held count in band_search (103) and the step count, its state and its division in the trim (256). Before the band step, the same netlist mapped to sky130_fd_sc_hd at tt (``dfflibmap`` and ``abc`` with the Liberty file, not the flow's script) gave 7,451 cells and 67,579 µm², and the flow's own synthesis script, with its buffering and its sky130hd mapping, gave 8,393 cells and 77,557 µm² (bench flow in the clean-clone CI run of commit 7731e55, doc/flow.rst). Neither has been run with the band step.
+The logic is kept small so that the routed flow stays cheap. Storage is limited to what a decision can use (two windows in the trim), one multiplier serves several products where the time allows (the shape unit, the spread generator), and the decimators run on weighted sums instead of integrators and combs. The figures below are Yosys generic cells with each module synthesised as its own top, its submodules included (``read_slang --top``, ``synth -top``). The loop_filter, band_search, trim, regs and spread rows come from run h_recovery, with the band step, and the others from run synth_after. The trim's figure includes its divider but not the shape unit that it borrows from tcomp. ``make synth`` on the whole logic gives 8,814 cells and 1,196 registers (run h_recovery), against 8,149 cells and 1,159 registers before the band step. The band step's share is the spread's floor and the rail's preset in the loop filter (338 cells), the held count in band_search (103) and the step count, its state and its division in the trim (256). Before the band step, the same netlist mapped to sky130_fd_sc_hd at tt (``dfflibmap`` and ``abc`` with the Liberty file, not the flow's script) gave 7,451 cells and 67,579 µm², and the flow's own synthesis script, with its buffering and its sky130hd mapping, gave 8,393 cells and 77,557 µm² (bench flow in the clean-clone CI run of commit 7731e55), and with the band step 9,085 cells and 82,743 µm² (CI run of commit 1d69673, doc/flow.rst). Neither has been run with the band step.
 
 .. list-table::
    :header-rows: 1

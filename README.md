@@ -23,7 +23,7 @@ Illorc is a crystal-less 16 MHz spread-spectrum clock generator for SKY130 micro
 
 ## Specification
 
-The table holds the specification's rows as the CI run of commit 7731e55 measured them. Schematic means transistor-level blocks with estimated wire loads, extracted means the drawn front end from its extraction with the other blocks as schematic, and model means the loop model with its parameters from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise.
+The table holds the specification's rows as the CI run of commit 1d69673 measured them. Schematic means transistor-level blocks with estimated wire loads, extracted means the drawn front end from its extraction with the other blocks as schematic, and model means the loop model with its parameters from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | tt | slow | fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
@@ -37,13 +37,13 @@ The table holds the specification's rows as the CI run of commit 7731e55 measure
 | Random period jitter (ps rms) | 57.7 | 53.1 | 62.5 | ≤ 100 | model, estimate | bench model |
 | 7th-harmonic drop, spread on, 100 kHz RBW (dB) | 9.36 | 9.29 | 9.34 | ≥ 8 | model | bench model |
 | Fine headroom over temperature and supply (%) | 11.5 | 3.8 | 29.6 | ≥ 0 | model | bench model |
-| Lock on transistors (ppm) | 54.0 | 90.7 | 74.6 | ≤ 200 | extracted | bench loop, settling run and reference cycles |
+| Lock on transistors (ppm) | 55.7 | 4.4 | 45.9 | ≤ 200 | extracted | bench loop, settling run and reference cycles |
 | Model against transistors, step response (%) | 2.3 | 2.3 | 2.3 | ≤ 20 | model, extracted | bench loop |
 | Power into 2 pF, logic excluded (mW) | 0.396 | | | ≤ 0.8 | extracted | bench loop, reference cycles |
 | Stuck bitstream flagged (µs) | 145.5 | | | ≤ 256 | RTL | bench logic |
 | Code steps in holdover, runt pulses | 0, 0 | | | 0, 0 | RTL | bench logic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL | bench logic |
-| Setup and hold slack, 5% derate (ns) | | 1.386, 0.304 | 9.404, 0.099 | ≥ 0 | routed logic | bench flow |
+| Setup and hold slack, 5% derate (ns) | | 1.450, 0.124 | 9.344, 0.143 | ≥ 0 | routed logic | bench flow |
 | Routing and antenna violations | 0, 0 | | | 0, 0 | routed logic | bench flow |
 | Front end phase slope at 500 kHz (rad) | 0.6758 | 0.6790 | 0.6768 | ≥ 0.6 | extracted | signoff/frontend.toml |
 
@@ -51,15 +51,15 @@ Both configurations ended SIGNOFF PASS in that run. Rows not yet met and parts n
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
-Bench loop's settling run at tt (extracted front end, behavioural oscillator), CI run of commit 7731e55, with the loop model's codes from the same preset.
+Bench loop's settling run at tt at a 2.5 ns step limit (extracted front end, behavioural oscillator), CI run of commit 1d69673, with the loop model's codes from the same preset.
 
 ![7th harmonic with the spread on and off at tt](doc/img/spread_tt.png)
 
-The loop model at tt, rerun from bench model's parameters of the CI run of commit 7731e55.
+The loop model at tt, rerun from bench model's parameters of the CI run of commit 1d69673.
 
 ![Front end layout](doc/img/layout_frontend.png)
 
-The front end's layout, drawn from the GDS of `layout/frontend.py` at commit 7731e55.
+The front end's layout, drawn from the GDS of `layout/frontend.py` at commit 1d69673.
 
 ## Commands
 
