@@ -347,7 +347,7 @@ The design was read again with CI rerun on a clean clone, an RTL bench of the re
      - freq_error's pending row repeated a floor that M1 disproved.
      - moderate
      - The shaped sensor reading (M1, M14) was built before the row was judged.
-     - Row freq_error at every corner and the five samples: 91 to 190 ppm (bench model, CI run of commit 7731e55). The row is met and gone from ``signoff/pending``.
+     - Row freq_error at every corner and the five samples: 91 to 190 ppm (bench model, CI runs of commits 7731e55 and 1d69673). The row is met and gone from ``signoff/pending``.
    * - N3
      - Dead bands remain next to short cycles.
      - moderate
@@ -362,7 +362,7 @@ The design was read again with CI rerun on a clean clone, an RTL bench of the re
      - The lock plot was older than the loop it showed.
      - minor
      - ``make plots RUN=DIR`` draws every plot from a CI run's own outputs, each caption naming its run.
-     - The plots in doc/img from the CI run of commit 7731e55 (Verification, Plots); the spread and cold-start scripts fail unless their figures match the run's.
+     - The plots in doc/img from the CI run of commit 1d69673 (Verification, Plots); the spread and cold-start scripts fail unless their figures match the run's.
    * - N6
      - The README read as a run log.
      - minor
