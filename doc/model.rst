@@ -232,12 +232,13 @@ because temperature moves the target across the cycles that each corner shows.
      - 308 + 37.5 = 345.5
      - 141 + 37.5 = 178.5
    * - settling-run lock error with the dead-band term, against 200
-     - 54.0 + 37.5 = 91.5
-     - 90.7 + 37.5 = 128.2
-     - 74.6 + 37.5 = 112.1
+     - 55.7 + 37.5 = 93.2
+     - 4.4 + 37.5 = 41.9
+     - 45.9 + 37.5 = 83.4
 
-The model's figures are those of the CI run that the README records, and the lock errors those
-of bench loop's settling runs in the same CI run (extracted front end, 20 ns step limit).
+The model's figures are those of the CI run that the README records (commit 1d69673), and the
+lock errors those of bench loop's settling runs in the same CI run (extracted front end, 2.5 ns
+step limit).
 
 Commands
 --------
