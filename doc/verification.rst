@@ -280,7 +280,7 @@ CI on a clean clone of commit 1d69673 (``.ci/run`` with an empty HOME under ``/u
 Release check
 -------------
 
-The release check (``signoff run CONFIG --release``) was run on the clean clone of commit 7731e55 after its CI run, on the same machine. signoff/frontend.toml ended SIGNOFF PASS, and signoff/illorc.toml ended SIGNOFF PASS with every spec item met (24 of 24), lock 2 of 2 and faults 3 of 3, in 27.5 minutes and 146 core-minutes (user 8,638 s, system 138 s, beside other jobs). Nothing stopped a SIGNOFF PASS at that commit. The items that stand in ``signoff/pending`` are the project's own, under keys with no colon (block-level figures and review findings that signoff does not judge), and are listed there with their reasons. The check before it, before the reference cycles and the flow entered CI, ended SIGNOFF FAIL on the seven items that then stood in ``signoff/pending`` under colon keys, because at a release a pending row may stand only where the locked row carries its three attempts as out of reach.
+The release check (``signoff run CONFIG --release``) was run on the clean clone of commit 1d69673 after its CI run, on the same machine with nothing else running. signoff/frontend.toml ended SIGNOFF PASS, and signoff/illorc.toml ended SIGNOFF PASS with every spec item met (24 of 24), lock 2 of 2 and faults 3 of 3, in 24.2 minutes and 152.6 core-minutes by GNU time (user 8,995 s, system 160 s). Nothing stopped a SIGNOFF PASS at that commit. The items that stand in ``signoff/pending`` are the project's own, under keys with no colon (block-level figures and review findings that signoff does not judge), and are listed there with their reasons. The same check on the clean clone of commit 7731e55 also ended SIGNOFF PASS on both configurations (27.5 minutes and 146 core-minutes beside other jobs). The check before those, before the reference cycles and the flow entered CI, ended SIGNOFF FAIL on the seven items that then stood in ``signoff/pending`` under colon keys, because at a release a pending row may stand only where the locked row carries its three attempts as out of reach.
 
 Plots
 -----
