@@ -478,14 +478,18 @@ async def toggle_in_lock(h, plant):
         h.miss(case, "no lock after the toggling ended")
 
 
-class Scaled:
-    """A plant whose ring runs at a fixed factor of its own frequency, every other part kept."""
+class PlantView:
+    """A plant with its ring's tuning changed by a factor, every other part kept."""
 
     def __init__(self, plant, factor):
         self.plant, self.factor = plant, factor
 
     def __getattr__(self, name):
         return getattr(self.plant, name)
+
+
+class Scaled(PlantView):
+    """The ring at a fixed factor of its own frequency."""
 
     def ck16_hz(self, band, code, dither_mean=0.0, temp_c=None, vdd=None):
         return self.factor * self.plant.ck16_hz(band, code, dither_mean, temp_c, vdd)
@@ -775,14 +779,8 @@ async def trim_case(h, case, plant, expected_phase_sel=None):
         h.miss(case, f"{error:+.0f} ppm from 16 MHz at {TRIM_TEMPS[0]} C")
 
 
-class KdcoScaled:
-    """A plant whose fine-code slope is scaled about code 512, every other part kept."""
-
-    def __init__(self, plant, factor):
-        self.plant, self.factor = plant, factor
-
-    def __getattr__(self, name):
-        return getattr(self.plant, name)
+class KdcoScaled(PlantView):
+    """The fine-code slope scaled about code 512."""
 
     def ck16_hz(self, band, code, dither_mean=0.0, temp_c=None, vdd=None):
         centre = self.plant.ck16_hz(band, 512, 0.0, temp_c, vdd)
