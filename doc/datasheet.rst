@@ -71,11 +71,11 @@ Operation
 
 After reset the sequencer enables the bias and starts the ring in band 0 at code 1023, the fastest setting. It waits for the first temperature reading and for the trim-loaded bit, then searches the 32 capacitor bands by the sign of a triangular-weighted 32-bit count against the target, resetting the modulator's integrators at each band change, and enables the loop. The loop filter integrates the error between the decimated count and the target into the fine code, and a first-order delta-sigma on its six fractional bits drives the DAC's dither cell. Lock is flagged after eight updates with a small error. A bitstream stuck for 24 bits in the loop freezes the code at its value from two updates earlier, and 64 equal bits set holdover. A search whose final count is saturated (0 or 32, which only a stuck bitstream gives) sets search_fail (status bit 11), returns the ring to band 0 at code 1023 and repeats after 16384 ck16 cycles.
 
-In lock the fine code follows temperature and supply within one ring band. If the code reaches either end of its range and the loop still pushes outward for 16 updates (about 1 ms), the logic moves the ring by one band in that direction and loads the fine code that keeps the output frequency, from the band step and K_DCO measured at trim. The output moves by less than 0.5% within two bands of the trimmed band, and by up to 0.6% across the bank's binary steps (band 15 to 16). locked drops at the step and returns within a few milliseconds. The same rule recovers a search that ended in a band whose range misses 16 MHz. It never acts in manual mode, during the trim, while the code is frozen or in holdover, and a run of 24 equal bits clears its count. With the spread on, the code is held at least the spread's depth above code 0, so the spread never clips. Status bit 12 (band_end) shows the code held at a rail with no band beyond (band 0 or 31), and status bit 13 (band_stepped) records that a band step has occurred until command bit 3 clears it.
+In lock the fine code follows temperature and supply within one ring band. If the code reaches either end of its range and the loop still pushes outward for 16 updates (about 1 ms), the logic moves the ring by one band in that direction and loads the fine code that keeps the output frequency, from the band step and K_DCO measured at trim. The output moves by less than 0.5% within two bands of the trimmed band, by up to 0.6% across the bank's binary steps (band 15 to 16), and by 1 to 1.7% seven or more bands away. locked drops at the step and returns within a few milliseconds. The same rule recovers a search that ended in a band whose range misses 16 MHz. It never acts in manual mode, during the trim, while the code is frozen or in holdover, and a run of 24 equal bits clears its count. With the spread on, the code is held at least the spread's depth above code 0, so the spread never clips. Status bit 12 (band_end) shows the code held at a rail with no band beyond (band 0 or 31), and status bit 13 (band_stepped) records that a band step has occurred until command bit 3 clears it.
 
 The trim runs once at each of two die temperatures. Firmware holds the die at the first temperature and writes command bit 0, then at the second writes command bit 1. At each point the engine locks the ring to 16 MHz against ref_clk by counting, measures K_DCO from two fine codes, chooses one demodulation pair for both points and records the density and the sensor reading. It also counts the neighbouring band at the found code for the band step in fine codes. It then writes a0, a1, µT0, k_i, and phase_sel with the band step (one word), and sets the trim-loaded bit. Firmware stores these five words and writes them back after each power-up, followed by command bit 2. The frequency-error figures assume trim points at −10 and 75 °C. cal_fail is set when 16 MHz or a legal density is out of reach.
 
-Spread spectrum is enabled by control bit 5. The triangle's depth is 0.05625·k_i fine LSB, which is 1% of the frequency for the K_DCO that the trim measured, and the target is lowered by half the depth so that the top of the spread stays at the frequency held without it.
+Spread spectrum is enabled by control bit 5. The triangle's depth is 0.05625·k_i fine LSB, which is 1% of the frequency for the K_DCO that the trim measured, and the target is lowered by half the depth so that the top of the spread stays within about 0.07% above the frequency held without it.
 
 Registers
 ---------
@@ -136,14 +136,14 @@ The table gives every row of the specification and the figures that verification
      - 91
      - ≤ 2000
      - model
-     - bench model, CI run; 118 to 190 at the samples; reading shaped as (e^{bx} − 1)/b, trim at −10 and 75 °C
+     - bench model, CI run; 118 to 190 at the samples; reading shaped as (e^{bx} − 1)/b, trim at −10 and 75 °C. These are the model's figures, whose modulator has one gain and no temperature behaviour of its own. The transistor modulator departs from it at the cold end, most at slow, so the circuit's error at −40 °C is larger than the model's, and the project has not measured it.
    * - Frequency error with the batch polynomial (ppm)
      - 66
      - 308
      - 141
      - ≤ 500, stretch
      - model
-     - bench model, CI run; 45 to 237 at the samples; the polynomial was fitted at tt with the present blocks
+     - bench model, CI run; 45 to 237 at the samples; the polynomial was fitted at tt with the present blocks. These are the model's figures, on the same modulator as the row above, so the circuit's error at −40 °C is larger than the model's, most at slow, and the project has not measured it.
    * - Lock from cold start (ms)
      - 3.58
      - 4.07
@@ -157,14 +157,21 @@ The table gives every row of the specification and the figures that verification
      - 512
      - 300 to 800
      - model
-     - bench model, CI run; 0 dB of peaking at the highest K_DCO of the temperature and supply sweep
+     - bench model, CI run; 0 dB of peaking at the highest K_DCO of the temperature and supply sweep. These are the model's figures at its Kµ of 1.71 to 1.76. The transistor modulator's slope (row below) puts the loop gain at about 0.165 to 0.18, about 570 to 660 Hz by the table in doc/model.rst, Loop gain and bandwidth.
    * - Modulator gain Kµ at the trimmed window
      - 1.72
      - 1.71
      - 1.76
      - 1.7 planned
      - model (extracted front end)
-     - bench model, CI run
+     - bench model, CI run: the modulator's gain per radian for a step of the drive's delay, times the slope of the bridge's fundamental phase
+   * - Modulator gain of the transistor modulator, slope of the mean count over ln f
+     - 1.82
+     - 1.96
+     - 1.99
+     - 1.7 planned
+     - schematic blocks, extracted front end
+     - ``make deadband``, runs sweep_tt, sweep_slow and sweep_fast (doc/blocks/frontend.rst, Dead bands)
    * - Random period jitter (ps rms, estimate)
      - 57.7
      - 53.1
@@ -199,7 +206,7 @@ The table gives every row of the specification and the figures that verification
      - +108
      - 
      - model
-     - bench model, CI run; the logic bench gives +118 to +207 at tt with K_DCO scaled by 0.75 to 1.25
+     - bench model, CI run, at the model's Kµ of 1.71 to 1.76; the logic bench gives +118 to +207 at tt with K_DCO scaled by 0.75 to 1.25. The target offset assumes Kµ = 1.7, and its term 0.5% · (1 − 1.7/Kµ) alone is +330, +660 and +730 ppm at the transistor modulator's 1.82, 1.96 and 1.99 (``make deadband``; doc/blocks/spread.rst, Target offset)
    * - Top of the spread against the loop's target, and depth, in the settling run (ppm, %)
      - +242, 0.972
      - 

@@ -100,7 +100,7 @@ The trim sets k_i = 186414 / Δ̄, which gives G = K_I · K_DCO · 32 · Kµ = 0
      - 1.0
      - 56°
 
-The fitted modulator gain is 1.71 to 1.75, below the trim's 1.8, so the loop runs at G of about 0.155. Bench model gave the figures below at each corner, with the block fits of the same run. The highest K_DCO is the largest over the codes of the headroom sweep, against the K_DCO at the lock code. With G = 0.12, bench model in the last CI run gave 361, 363 and 358 Hz and lock times of 4.21, 4.84 and 3.64 ms.
+The model's modulator gain, its gain per radian for a step of the drive's delay times the slope of the bridge's fundamental phase, is 1.71 to 1.75, below the trim's 1.8, so the model's loop runs at G of about 0.155. The transistor modulator's open-loop count moves by 1.82, 1.96 and 1.99 per unit of ln f at tt, slow and fast (``make deadband``, runs sweep_tt, sweep_slow and sweep_fast, schematic blocks with the extracted front end), which puts G at about 0.165 to 0.18 and the −3 dB point at about 570 to 660 Hz by the table above. Bench model gave the model's figures below at each corner, with the block fits of the same run. The highest K_DCO is the largest over the codes of the headroom sweep, against the K_DCO at the lock code. With G = 0.12, bench model in the last CI run gave 361, 363 and 358 Hz and lock times of 4.21, 4.84 and 3.64 ms.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +203,7 @@ b and the trim temperatures were chosen with the present blocks' fits at tt, slo
 
 b = 2.1 with the trim at −10 and 75 °C is kept. The best b for each die alone lies within 2.25 to 2.34 on the balance alone, and within 2.04 to 2.17 with the converter's offset, which leaves 36 to 80 ppm on the ideal curve before the trim's own rounding (scratch fits, sensor_design runs). The first temperature reading (÷512) carries the same shape, and the cold start still locks in 3.6 ms at tt (``make model-report CORNER=tt``, plant file before the present sensor table).
 
-The figures that CI prints (ferr_ppm at every corner and sample, with sensor_shape_b and the range of x) are in the README. The batch polynomial (row freq_error_batch) now corrects the residual against the shaped curve, not against a straight line.
+The figures that CI prints (ferr_ppm at every corner and sample, with sensor_shape_b and the range of x) are in the README. They are the model's, whose modulator has one gain and no temperature behaviour of its own. The transistor modulator departs from it at the cold end, most at slow, so the circuit's error at −40 °C is larger than the model's, and the project has not measured it. The batch polynomial (row freq_error_batch) now corrects the residual against the shaped curve, not against a straight line.
 
 Dead bands of the modulator are not in the model, whose two integrators do not leak, so they
 are counted on top of its figures. Where the open-loop count

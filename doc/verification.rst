@@ -102,7 +102,14 @@ These figures are not rows of the specification. They are the project's own rows
      - 1.76
      - 1.7 planned
      - model (extracted front end)
-     - bench model, CI run
+     - bench model, CI run: the modulator's gain per radian for a step of the drive's delay, times the slope of the bridge's fundamental phase
+   * - Modulator gain of the transistor modulator, slope of the mean count over ln f
+     - 1.82
+     - 1.96
+     - 1.99
+     - 1.7 planned
+     - schematic blocks, extracted front end
+     - ``make deadband``, runs sweep_tt, sweep_slow and sweep_fast (doc/blocks/frontend.rst, Dead bands)
    * - Target density over temperature
      - 0.422 to 0.527
      - 0.383 to 0.488
@@ -116,7 +123,7 @@ These figures are not rows of the specification. They are the project's own rows
      - +108
      -
      - model
-     - bench model, CI run. The logic bench gives +118 to +207 at tt with K_DCO scaled by 0.75 to 1.25.
+     - bench model, CI run, at the model's Kµ of 1.71 to 1.76. The logic bench gives +118 to +207 at tt with K_DCO scaled by 0.75 to 1.25. The target offset's term 0.5% · (1 − 1.7/Kµ) alone is +330, +660 and +730 ppm at the transistor modulator's 1.82, 1.96 and 1.99 (``make deadband``; Spread generator, Target offset).
    * - Top of the spread against the loop's target, and depth, in the settling run (ppm, %)
      - +242, 0.972
      -

@@ -1,6 +1,6 @@
 # Illorc
 
-Illorc is a crystal-less 16 MHz spread-spectrum clock generator for SKY130 microcontroller-class systems on chip. A current-starved ring oscillator with a 5-bit capacitor band and a 10-bit segmented current DAC gives ck16, which is locked in frequency to the phase of an on-chip Wien bridge. A static divide-by-32 drives the differential bridge of res_high_po and cap_mim_m3_1 at 500 kHz. Its output current is integrated by a chopped first integrator, whose demodulator sits inside its feedback loop, followed by a switched-capacitor second integrator and a comparator, which together form a second-order phase-domain delta-sigma modulator. The logic decimates the bitstream by 32 (sinc³, 15.625 kHz), integrates the count error into the fine code and dithers the code's LSB with a first-order delta-sigma on the integrator's fractional bits. It also contains the start-up sequencer, the band search, lock detection, holdover, the temperature sensor's decimator and compensation, the two-point trim and a 1% triangular downspread at 31.25 kHz. Every analog block is a hand-written transistor-level SPICE subcircuit on the kit's devices, the front end (the Wien bridge, the first integrator's choppers and its capacitors) is drawn by a gdstk script and simulated from its extraction, and the logic is synthesisable SystemVerilog. The datasheet (doc/datasheet.rst) is the reference manual, and the verification chapter (doc/verification.rst) describes the benches and their records.
+Illorc is a crystal-less 16 MHz spread-spectrum clock generator for SKY130 microcontroller-class systems on chip. A current-starved ring oscillator with a 5-bit capacitor band and a 10-bit segmented current DAC gives ck16, locked in frequency to the phase of an on-chip Wien bridge. A static divide-by-32 drives the differential bridge of res_high_po and cap_mim_m3_1 at 500 kHz. Its output current drives a second-order phase-domain delta-sigma modulator: a chopped first integrator with its demodulator inside its feedback loop, a switched-capacitor second integrator and a comparator. The logic decimates the bitstream by 32 (sinc³, 15.625 kHz), integrates the count error into the fine code and dithers its LSB with a first-order delta-sigma on the fractional bits. It also holds the sequencer, band search, lock detection, holdover, temperature compensation, the two-point trim and a 1% triangular downspread at 31.25 kHz. Every analog block is a hand-written transistor-level SPICE subcircuit, the front end (bridge, choppers, integrating capacitors) is drawn by a gdstk script and simulated from its extraction, and the logic is synthesisable SystemVerilog. The datasheet (doc/datasheet.rst) is the reference manual, and the verification chapter (doc/verification.rst) describes the benches and their records.
 
 ```
           band[4:0]            ck16                     drive_p/n
@@ -23,7 +23,7 @@ Illorc is a crystal-less 16 MHz spread-spectrum clock generator for SKY130 micro
 
 ## Specification
 
-The table holds the specification's rows as the CI run of commit 1d69673 measured them. Schematic means transistor-level blocks with estimated wire loads, extracted means the drawn front end from its extraction with the other blocks as schematic, and model means the loop model with its parameters from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise.
+The table gives the specification's rows from the CI run of commit 1d69673. Schematic means transistor-level blocks with estimated wire loads, extracted the drawn front end from its extraction with the other blocks as schematic, and model the loop model with parameters from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise.
 
 | Row | tt | slow | fast | Limit | Source | Run |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,9 @@ The table holds the specification's rows as the CI run of commit 1d69673 measure
 | Routing and antenna violations | 0, 0 | | | 0, 0 | routed logic | bench flow |
 | Front end phase slope at 500 kHz (rad) | 0.6758 | 0.6790 | 0.6768 | ≥ 0.6 | extracted | signoff/frontend.toml |
 
-Both configurations ended SIGNOFF PASS in that run. Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints with the reason and the best figure of each. Block-level figures, the runs outside CI and the CI record are in the verification chapter.
+The frequency-error and bandwidth rows are the model's, whose modulator has one gain (Kµ 1.71 to 1.76) and no temperature behaviour. The transistor modulator's slope, 1.82 to 1.99 (`make deadband`), puts the loop gain at about 0.165 to 0.18 (about 570 to 660 Hz). It departs from the model at the cold end, so the circuit's error at −40 °C is larger than the model's, most at slow, and has not been measured.
+
+Both configurations ended SIGNOFF PASS in that run. Rows not yet met and parts not yet built are in `signoff/pending`, which CI prints with their reasons and best figures.
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
@@ -63,27 +65,27 @@ The front end's layout, drawn from the GDS of `layout/frontend.py` at commit 1d6
 
 ## Commands
 
-The test command synthesises the logic, draws and extracts the front end, runs the pytest suite and runs `signoff run` on every configuration in `signoff/`:
+The test command synthesises the logic, draws and extracts the front end, runs the pytest suite and `signoff run` on every configuration in `signoff/`:
 
     make test
 
-`make loop CORNER=slow` runs bench loop at a corner, `make model CORNER=tt` bench model, and `make bench B=ring CORNER=tt` one block bench. `make plots RUN=build/signoff/illorc` redraws the plots in `doc/img` from a CI run's outputs. Longer runs are make targets kept out of CI, listed in the verification chapter with their records.
+`make loop CORNER=slow` runs bench loop at a corner, `make model CORNER=tt` bench model, and `make bench B=ring CORNER=tt` one block bench. `make plots RUN=build/signoff/illorc` redraws the plots in `doc/img` from a CI run's outputs. Longer runs are make targets outside CI, listed with their records in the verification chapter.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine: `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that everything that failed is on the pending list). It also needs ngspice 45 (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen and KLayout (which signoff drives for the drawn front end), Python 3.11 with NumPy, SciPy, Matplotlib, pytest, cocotb and gdstk, and the SKY130 kit under `$PDK_ROOT`.
+The project needs `signoff`, the machine's sign-off command: `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is on the pending list). It also needs ngspice 45 (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen and KLayout (which signoff drives for the drawn front end), Python 3.11 with NumPy, SciPy, Matplotlib, pytest, cocotb and gdstk, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | blocks/ | one subcircuit a block, and the analog top `illorc.sp` |
-| benches/ | one ngspice deck a block, the fit decks of bench model, the loop decks, the bench-only behavioural library and the logic's d_cosim wrapper |
+| benches/ | block decks, bench model's fit decks, loop decks with their behavioural library, the logic's d_cosim wrapper |
 | rtl/ | the logic, one module a file, under `illorc_logic` |
-| layout/ | the gdstk script that draws the front end, and its plot |
+| layout/ | the gdstk script of the front end, and its plot |
 | flow/ | the OpenROAD flow's configuration, constraints and driver |
 | illorc/ | the deck runner, block analyses, loop model, jitter estimate, loop bench and measurements |
-| tests/ | pytest suite, logic bench, planted faults, and their inputs in tests/cases |
-| signoff/ | the configurations, the copies of the locked limits, and the pending list |
+| tests/ | pytest suite, logic bench, planted faults, their inputs in tests/cases |
+| signoff/ | the configurations, copies of the locked limits and the pending list |
 | doc/ | datasheet, verification, loop model, flow, design review, design failures, block notes |
 | plots/ | the scripts that draw the plots in doc/img |
