@@ -165,7 +165,7 @@ The table gives every row of the specification and the figures that verification
      - 1.7 planned
      - model (extracted front end)
      - bench model, CI run: the modulator's gain per radian for a step of the drive's delay, times the slope of the bridge's fundamental phase
-   * - Modulator gain of the transistor modulator, slope of the mean count over ln f
+   * - Modulator gain of the transistor modulator, slope of the mean density over ln f
      - 1.82
      - 1.96
      - 1.99

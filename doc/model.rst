@@ -100,7 +100,7 @@ The trim sets k_i = 186414 / Δ̄, which gives G = K_I · K_DCO · 32 · Kµ = 0
      - 1.0
      - 56°
 
-The model's modulator gain, its gain per radian for a step of the drive's delay times the slope of the bridge's fundamental phase, is 1.71 to 1.75, below the trim's 1.8, so the model's loop runs at G of about 0.155. The transistor modulator's open-loop count moves by 1.82, 1.96 and 1.99 per unit of ln f at tt, slow and fast (``make deadband``, runs sweep_tt, sweep_slow and sweep_fast, schematic blocks with the extracted front end), which puts G at about 0.165 to 0.18 and the −3 dB point at about 570 to 660 Hz by the table above. Bench model gave the model's figures below at each corner, with the block fits of the same run. The highest K_DCO is the largest over the codes of the headroom sweep, against the K_DCO at the lock code. With G = 0.12, bench model in the last CI run gave 361, 363 and 358 Hz and lock times of 4.21, 4.84 and 3.64 ms.
+The model's modulator gain, its gain per radian for a step of the drive's delay times the slope of the bridge's fundamental phase, is 1.71 to 1.75, below the trim's 1.8, so the model's loop runs at G of about 0.155. The transistor modulator's open-loop mean density moves by 1.82, 1.96 and 1.99 per unit of ln f at tt, slow and fast (``make deadband``, runs sweep_tt, sweep_slow and sweep_fast, schematic blocks with the extracted front end), which puts G at about 0.165 to 0.18 and the −3 dB point at about 570 to 660 Hz by the table above. Bench model gave the model's figures below at each corner, with the block fits of the same run. The highest K_DCO is the largest over the codes of the headroom sweep, against the K_DCO at the lock code. With G = 0.12, bench model in the last CI run gave 361, 363 and 358 Hz and lock times of 4.21, 4.84 and 3.64 ms.
 
 .. list-table::
    :header-rows: 1

@@ -103,7 +103,7 @@ These figures are not rows of the specification. They are the project's own rows
      - 1.7 planned
      - model (extracted front end)
      - bench model, CI run: the modulator's gain per radian for a step of the drive's delay, times the slope of the bridge's fundamental phase
-   * - Modulator gain of the transistor modulator, slope of the mean count over ln f
+   * - Modulator gain of the transistor modulator, slope of the mean density over ln f
      - 1.82
      - 1.96
      - 1.99
@@ -284,7 +284,7 @@ CI record
 
 CI on a clean clone of commit 1d69673 (``.ci/run`` with an empty HOME under ``/usr/bin/time -v``, on an 8-core machine with nothing else running) passed with signoff/frontend.toml and signoff/illorc.toml both at SIGNOFF PASS. signoff/illorc.toml met 24 of 24 items of its spec check (the specification's 22 binding rows, with the stretch row freq_error_batch printed apart, and the project's flow_lvs and div32_hot_fast_low) and caught 3 of 3 faults. The items of ``signoff/pending`` are the project's own open items, under keys with no colon. The run took 26.1 minutes of wall time and 159.0 core-minutes by GNU time (user 9,373 s, system 167 s), against 45 minutes and 180 core-minutes. The benches' own CPU figures (each ngspice, flow stage and tool process as its parent reaped it) add up to 10,158 s, 169.3 core-minutes, before the parts that were not timed one by one (the build, pytest, the logic bench, the crossing, the front end's check and two of the faults, a few hundred seconds), which is more than GNU time counts. The difference was not traced. Held against the larger figure the margin to 180 core-minutes is thin, under 5%, and a 2-core machine would need about 88 minutes against CI's 120. In wall time the build, pytest and the front end's check took about 56 s, the spec check 1,173 s and the fault check 336 s. In CPU, bench loop took 1,873, 1,795 and 1,993 s at tt, slow and fast (94 core-minutes) with its settling and open-loop runs at 2.5 ns: the transistor deck 731, 705 and 799 s, the settling run 702 to 747 s, the open-loop run 289 to 295 s, the tuning 43 to 93 s, the clock path fit 41 to 43 s and the twin 12 to 13 s. Bench model took 320, 322 and 366 s at the corners (the sensor's converter fit 119 to 138 s of it, the jitter estimate 45 to 48 s) and 233 to 246 s at each of the five samples (the converter fit 117 to 127 s), 2,206 s in all. Bench flow took about 1,320 s (1,265 s for place and route by its stage logs, about 55 s for Magic and netgen) and 16.1 minutes of wall time beside benches loop and model. The fault ring_band4_units reruns bench model at the three corners, 972 s. The run of commit 7731e55, with the settling and open-loop runs at 20 ns and before the band step, took 23.5 minutes and 121.8 core-minutes by GNU time (132.5 by the benches' own figures) on the same machine, bench loop 1,212, 1,196 and 1,310 s and bench flow about 1,170 s. The commits after 1d69673 change documents and plots, and move the shared corner set-up of ``make loop-repeat`` and ``make deadband`` (outside CI) into one function. CI on a clean clone of commit 3c4a0bc, which holds them, passed on the same machine in 26.4 minutes and 158.6 core-minutes by GNU time (user 9,353 s, system 163 s), both configurations at SIGNOFF PASS, with every figure of values.csv as in the run of 1d69673. The one commit after it that touches CI gives the logic bench's two plant wrappers a common base class, and the logic bench run on its own after it printed the same figures and case lines as in that CI run. CI on a clean clone of that commit (6c7be07) passed in 26.7 minutes and 166.7 core-minutes by GNU time (user 9,826 s, system 173 s) on the same machine, both configurations at SIGNOFF PASS with the same values.csv; its CPU is 8 core-minutes above the run before with the same benches, which shows how much the same run varies here.
 
-CI on a clean clone of commit c330069, whose change from 6c7be07 is in documents alone, passed on an 8-core KVM machine (Intel Xeon at 2.00 GHz, nothing else running) with signoff/frontend.toml and signoff/illorc.toml both at SIGNOFF PASS, 24 of 24 spec items and 3 of 3 faults, and every figure of values.csv as in the run of 1d69673. It took 60.1 minutes of wall time and 342.4 core-minutes by GNU time (user 20,257 s, system 289 s), against 45 minutes and 180 core-minutes, so CI's budget is not met on this machine and stands in ``signoff/pending`` (ci_budget). The runs above were made on a machine whose processor was not recorded, and each part of this run took 1.8 to 2.9 times the CPU recorded for it there. Bench loop took 4,100, 3,975 and 4,275 s at tt, slow and fast (206 core-minutes): the transistor deck 1,964, 1,847 and 2,056 s, the settling run 1,341 to 1,387 s and the open-loop run 552 to 569 s. Bench model took 810, 829 and 927 s at the corners and 654 to 725 s at each of the five samples (6,032 s in all, by the sum of its printed CPU figures), bench flow 2,449 s for place and route by its stage logs, and the fault ring_band4_units 1,772 s. In wall time pytest took 76 s, the spec check 2,902 s and the fault check 575 s. On 2 cores of this machine the run would need about 170 minutes, against CI's 120.
+CI on a clean clone of commit c330069 (``.ci/run`` with an empty HOME under ``/usr/bin/time -v``), whose change from 6c7be07 is in documents alone, passed on an 8-core KVM machine (Intel Xeon at 2.00 GHz, nothing else running) with signoff/frontend.toml and signoff/illorc.toml both at SIGNOFF PASS, 24 of 24 spec items and 3 of 3 faults. Every figure of its values.csv agrees with the README's table of the run of 1d69673 at the table's rounding. It took 60.1 minutes of wall time and 342.4 core-minutes by GNU time (user 20,257 s, system 289 s), against 45 minutes and 180 core-minutes, so CI's budget is not met on this machine and stands in ``signoff/pending`` (ci_budget). The runs above were made on a machine whose processor was not recorded, and each part of this run took 1.8 to 2.9 times the CPU recorded for it there. Bench loop took 4,100, 3,975 and 4,275 s at tt, slow and fast (206 core-minutes): the transistor deck 1,964, 1,847 and 2,056 s, the settling run 1,341 to 1,387 s and the open-loop run 552 to 569 s. Bench model took 810, 829 and 927 s at the corners and 654 to 725 s at each of the five samples (6,032 s in all, by the sum of its printed CPU figures), bench flow 2,449 s for place and route by its stage logs, and the fault ring_band4_units 1,772 s. In wall time pytest took 76 s, the spec check 2,902 s and the fault check 575 s. On 2 cores of this machine the run would need about 170 minutes, against CI's 120.
 
 Release check
 -------------

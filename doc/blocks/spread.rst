@@ -27,7 +27,7 @@ The loop holds the mean count at the target, so without an offset the mean of th
 
 tcomp adds the offset after its own register, so the offset acts at the update where the count changes. A new sensor reading takes 115 to 228 cycles to reach the target, because tcomp shapes it first.
 
-The offset assumes Kµ = 1.7, and the top of the spread lands 0.5% · (1 − 1.7/Kµ) above the lock without spread, plus half of the depth's own error. The transistor modulator's mean count moves by 1.82, 1.96 and 1.99 per unit of ln f at tt, slow and fast (``make deadband``, runs sweep_tt, sweep_slow and sweep_fast, schematic blocks with the extracted front end; doc/blocks/frontend.rst, Dead bands), which puts the first term at +330, +660 and +730 ppm. The model's plants take Kµ = 1.71 to 1.75 from the slope of the bridge's fundamental phase, which puts it within +140 ppm, and the model's figures below are at those gains.
+The offset assumes Kµ = 1.7, and the top of the spread lands 0.5% · (1 − 1.7/Kµ) above the lock without spread, plus half of the depth's own error. The transistor modulator's mean density moves by 1.82, 1.96 and 1.99 per unit of ln f at tt, slow and fast (``make deadband``, runs sweep_tt, sweep_slow and sweep_fast, schematic blocks with the extracted front end; doc/blocks/frontend.rst, Dead bands), which puts the first term at +330, +660 and +730 ppm. The model's plants take Kµ = 1.71 to 1.75 from the slope of the bridge's fundamental phase, which puts it within +140 ppm, and the model's figures below are at those gains.
 
 Control
 -------

@@ -47,7 +47,7 @@ The table gives the specification's rows from the CI run of commit 1d69673. Sche
 | Routing and antenna violations | 0, 0 | | | 0, 0 | routed logic | bench flow |
 | Front end phase slope at 500 kHz (rad) | 0.6758 | 0.6790 | 0.6768 | ≥ 0.6 | extracted | signoff/frontend.toml |
 
-The frequency-error and bandwidth rows are the model's, whose modulator has one gain (Kµ 1.71 to 1.76) and no temperature behaviour. The transistor modulator's slope, 1.82 to 1.99 (`make deadband`), puts the loop gain at about 0.165 to 0.18 (about 570 to 660 Hz). It departs from the model at the cold end, so the circuit's error at −40 °C is larger than the model's, most at slow, and has not been measured.
+The frequency-error and bandwidth rows are the model's, whose modulator has one gain (Kµ 1.71 to 1.76) and no temperature behaviour. The transistor modulator's slope, 1.82 to 1.99 (`make deadband`, extracted front end), puts the loop gain at about 0.165 to 0.18 (570 to 660 Hz). It departs from the model when cold, so the circuit's error at −40 °C is larger than the model's, most at slow, and has not been measured.
 
 Both configurations ended SIGNOFF PASS in that run. Rows not yet met and parts not yet built are in `signoff/pending`, which CI prints with their reasons and best figures.
 
@@ -73,7 +73,7 @@ The test command synthesises the logic, draws and extracts the front end, runs t
 
 ## Tools
 
-The project needs `signoff`, the machine's sign-off command: `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is on the pending list). It also needs ngspice 45 (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen and KLayout (which signoff drives for the drawn front end), Python 3.11 with NumPy, SciPy, Matplotlib, pytest, cocotb and gdstk, and the SKY130 kit under `$PDK_ROOT`.
+The project needs `signoff`, the machine's sign-off command: `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN: all that failed is on the pending list). It also needs ngspice 45 (with d_cosim and Icarus Verilog's libvvp), Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen and KLayout (which signoff drives for the drawn front end), Python 3.11 with NumPy, SciPy, Matplotlib, pytest, cocotb and gdstk, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Repository
 
